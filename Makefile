@@ -1,0 +1,67 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF ?= signoff
+
+# CELLS
+RING_P := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
+RING_N := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
+CELLS := $(RING_P) $(RING_N)
+
+# Cells that hold a MOS device or a pnp. None does yet, so `make ringcheck`
+# fails until the first such cell is listed.
+RING_CHECK_CELLS :=
+
+LAYOUT := layout/nookcell.tcl layout/build.tcl
+views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
+
+.PHONY: all layouts test check signoff ringcheck lef pending clean
+.DELETE_ON_ERROR:
+
+all: layouts
+
+layouts: $(foreach cell,$(CELLS),$(call views,$(cell)))
+
+$(foreach cell,$(RING_P),$(call views,$(cell))) &: layout/guard_ring_p.tcl $(LAYOUT)
+	@mkdir -p build/log
+	NOOKCELL_SCRIPT=$< $(MAGIC) layout/build.tcl > build/log/guard_ring_p.log 2>&1 \
+	  || { tail -20 build/log/guard_ring_p.log; exit 1; }
+
+$(foreach cell,$(RING_N),$(call views,$(cell))) &: layout/guard_ring_n.tcl $(LAYOUT)
+	@mkdir -p build/log
+	NOOKCELL_SCRIPT=$< $(MAGIC) layout/build.tcl > build/log/guard_ring_n.log 2>&1 \
+	  || { tail -20 build/log/guard_ring_n.log; exit 1; }
+
+# Copies the LEF just built over the committed views.
+lef: layouts
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+# CHECKS
+ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)
+	tclsh check/ring.tcl $^
+
+test: layouts
+	tclsh tests/all.tcl
+
+signoff: layouts
+	status=0; \
+	for config in primitives stage1; do \
+	  $(SIGNOFF) run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+# Every part runs even when an earlier one fails, so that CI prints all of it.
+check: layouts
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build

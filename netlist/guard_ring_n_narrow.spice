@@ -1,0 +1,3 @@
+* guard_ring_n_narrow
+.subckt guard_ring_n_narrow VDD
+.ends

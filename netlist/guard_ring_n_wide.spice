@@ -1,0 +1,3 @@
+* guard_ring_n_wide
+.subckt guard_ring_n_wide VDD
+.ends

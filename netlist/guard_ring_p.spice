@@ -1,0 +1,3 @@
+* guard_ring_p
+.subckt guard_ring_p VSS
+.ends

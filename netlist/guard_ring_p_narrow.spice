@@ -1,0 +1,3 @@
+* guard_ring_p_narrow
+.subckt guard_ring_p_narrow VSS
+.ends

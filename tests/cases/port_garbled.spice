@@ -1,0 +1,2 @@
+guard_ring_n VDD
+= ends (

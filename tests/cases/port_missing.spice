@@ -1,0 +1,3 @@
+* guard_ring_n without its port
+.subckt guard_ring_n
+.ends

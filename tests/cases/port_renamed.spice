@@ -1,0 +1,3 @@
+* guard_ring_n with its port renamed
+.subckt guard_ring_n VDDX
+.ends

@@ -1,0 +1,48 @@
+# nookcell
+
+nookcell is a Magic Tcl library of SKY130 layout primitives for switched-capacitor and bias circuits: guard rings, a common-centroid pair, a cascoded mirror, a MiM unit array, an xhigh_po resistor segment and a ringed pnp. We prove the library on a real block, the first stage of the 'Proposed I' 2-2 cascade sigma-delta modulator (unity STF, digital adder inside the first-stage loop) with its folded-cascode OTA, two SC integrators, 5-bit binary MiM DAC and constant-gm bias.
+
+Every cell is generated from Tcl by make, checked by `signoff`, and characterised after parasitic extraction. No layout, GDS or extraction output is committed. Each cell has a hand-written netlist in `netlist/` and a LEF written by Magic in `lef/`.
+
+## Use
+
+```
+make          # every layout, GDS, LEF and flat copy into build/
+make check    # unit tests, signoff run on both configurations, then signoff/pending
+```
+
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `.ci/run` installs what CI needs and calls `make check`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic (sky130A technology from `$PDK_ROOT`) | layout generation, extraction, LEF and GDS |
+| netgen | the port match of cells that hold no device |
+| ngspice | benches and probes |
+| KLayout | DRC through `signoff` |
+| tclsh 8.6 with tcllib | the ring check and the tcltest suites |
+| python3 with numpy | the behavioural model of the loop |
+| `signoff` | the project's sign-off |
+
+`signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches over corners and holds every figure against the specification's rows in `signoff/*.limits.toml`. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which `make check` prints.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| layout/ | `nookcell.tcl` (the procedures), `build.tcl` (the driver) and one build script for each family of cells |
+| netlist/ | hand-written SPICE subcircuits |
+| check/ | the ring check and the port match |
+| signoff/ | configurations, the locked limits and pending |
+| tests/ | tcltest suites, cases/, misses |
+| lef/ | committed LEF |
+| doc/ | design notes and the design review |
+
+## Primitives
+
+| procedure | cells | parameters |
+|---|---|---|
+| `nookcell::guard_ring` | guard_ring_p, guard_ring_n (each also _wide and _narrow) | type (ptap or nwell), inner width and height, ring width, in um |
+
+The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
