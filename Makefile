@@ -37,6 +37,8 @@ $(foreach cell,$(RING_N),$(call views,$(cell))) &: layout/guard_ring_n.tcl $(LAY
 lef: layouts
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
+include bench/probe/probe.mk
+
 # CHECKS
 ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)
 	tclsh check/ring.tcl $^

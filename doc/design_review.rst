@@ -49,3 +49,38 @@ Before any design work, three independent reviews of the first-stage plan, given
      - settle_x1 and settle_x2; ota_swing_loop; the transfer test of the sndr bench
 
 The reviews found these sound: the loop algebra (Y = U + (1/d)(1 - z^-1)^4 E2 with E1 cancelled), the 31-level code with its fixed unit, the charge signs through both phases, every switch off at its node, β1 and kT/C, the MiM mismatch per unit, the code range at -6 dBFS, the output headroom, the MiM array area, and Magic's extraction of the pnp, the MiM and xhigh_po. They did not show the CI time to fail, but about 130 transient runs of the extracted first stage must each take 20 s or less.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised four more cases, none of them simulated. We ran the shortest probe that would show each one (``make probe-NAME``, decks in bench/probe/) and all four held. None of the parts they touch is built yet, so each rule went into the first-stage design notes and each case into the reason of the pending row that will close it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 8 28
+
+   * - #
+     - failing case
+     - what we ran
+     - severity
+     - rule, and the row that holds it open
+   * - S1
+     - A reset that shorts each feedback capacitor turns the OTA into a follower, so its inputs fall from VCMI = 1.1 V to VCM = 0.8 V and the input pair's tail leaves saturation. The DAC step and transfer tests start from reset, so they would measure a starved OTA.
+     - reset_headroom at ss, -40 C, 1.62 V: with the inputs at 0.80 V the tail sits 62 mV into triode and carries 67.5% of its current, with gm 28% down. At 0.96 V, the first φ2 after release, it carries 96%.
+     - high
+     - Reset takes the input plate of each feedback capacitor to VCMI and its output plate to VCM, in both integrators. nookcell:cell:integrator1 and integrator2.
+   * - S2
+     - The current budget applied only the hot end of the resistor's temperature change. Current follows 1/R and the temperature in a constant-gm core, so the spread is the product of both ends, and the plan's 1.32 mA at the highest-current point is too low.
+     - bias_spread, a K = 4 core near weak inversion with the temperature coefficients on the body: the current moves 3.61 times between the two points (2.37 without them), so the plan's 0.47 mA becomes 1.70 mA.
+     - high
+     - Budget with the measured spread, at most 1.5 mA over the spread at the lowest-current point (0.41 mA at 3.61). stage1:spec:supply_current and nookcell:run:bias_spread.
+   * - S3
+     - The settling budget left out the capacitance of the 150 Ω switches, the reset switches and the CMFB capacitors, which lower β1 and raise the load on x1.
+     - switch_cap at ss, -40 C, 1.62 V: 80 um and 72 um LVT devices give 142 Ω, 0.149 pF at a conducting terminal and 0.060 pF off. Cp comes to about 0.6 pF, β1 to 0.34, the effective load to 1.37 pF, and gm1 to about 2.2 mS against 1.6 mS. The case's 0.5 pF a switch was high, but its conclusion holds.
+     - high
+     - Size the switches first and put their capacitance and the CMFB capacitors into β1 and the load before gm1 and the current. stage1:spec:settle_x1 and nookcell:run:switch_ron.
+   * - S4
+     - No time was given for Q1, the forming of E1, Q2 and the adder between the sampling of U[n] and the rise of φ2, which leaves about 1 ns. A late code adds a loop delay the model lacks, and every row would still pass, because the benches drive D from ideal sources.
+     - nothing to simulate before the quantizers exist; the plan's phases give the 1 ns by arithmetic.
+     - medium
+     - A phase plan with 8 ns for the decisions and 1 ns of D setup, φ1 of 19.5 ns and φ2 of 20 ns, used by every stage1 bench, and a figure for x1 settling onto Cs2 in φ1. nookcell:cell:stage1 and stage1:spec:settle_x1.

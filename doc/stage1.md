@@ -1,0 +1,76 @@
+# First stage design notes
+
+The first stage is not built yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
+
+## Timing
+
+One period is 50 ns. The loop needs Y[n], which holds U[n], on the DAC before the first integrator starts to integrate, so Q1, the forming of E1, Q2 and the adder must all fit between the end of sampling and the rise of φ2. The plan's symmetric phases left about 1 ns for that, so we give the decisions their own interval.
+
+| edge | time (ns) |
+|---|---|
+| P1 rises, P1D rises 0.5 ns later | 0 |
+| P1 falls | 19.5 |
+| P1D falls, U[n] is sampled, Q1 decides | 20.0 |
+| E1 formed, Q2 decides, adder and DAC drivers settle | 20.0 to 28.0 |
+| D[4:0] valid (1 ns setup) | 28.0 |
+| P2 rises, P2D rises 0.5 ns later | 29.0 |
+| P2 falls | 49.0 |
+| P2D falls, D[4:0] may change after this | 49.5 |
+| P1 of the next period rises | 50.0 |
+
+- φ2 is 20 ns, which the settle rows already assume.
+- φ1 shrinks to 19.5 ns. In it Cs2 samples x1 while the first OTA holds, so the settle bench must also report x1 settling onto Cs2 within 0.1% before P1 falls.
+- Every stage1 bench drives the phases and D[4:0] with this timing, not with ideal instantaneous codes.
+
+## Reset
+
+The first OTA's input sits at VCMI = 1.1 V and its output at VCM = 0.8 V, so each feedback capacitor holds 0.3 V of common mode. A reset that shorts Ci1 makes the OTA a follower and pulls its inputs to 0.8 V.
+
+| input common mode | tail VDS - VDSAT | tail current | gm of one side |
+|---|---|---|---|
+| 0.80 V (shorted reset) | -62 mV | 67.5% | 0.58 mS |
+| 0.96 V (first φ2 after release) | +56 mV | 96.3% | 0.78 mS |
+| 1.10 V (normal) | +172 mV | 100% | 0.81 mS |
+
+Probe reset_headroom, ss with res and cap high, -40 C, 1.62 V, a 24/0.5 um pair per side on a gm/ID = 12 tail.
+
+Rule: in reset, the input plate of each feedback capacitor connects to VCMI and its output plate to VCM, in both integrators. The reset switches are LVT transmission gates like the others and count in the parasitic budget below. The DAC step test and the transfer test then start from the normal operating point.
+
+## Bias spread and current
+
+A constant-gm core sets gm by 1/R, so its current follows R and the temperature. With the kit's coefficients applied to the res_xhigh_po body, a K = 4 core near weak inversion moves its current 3.61 times between the lowest-current point (ss, res and cap high, -40 C, 1.62 V) and the highest (ff, res and cap low, 125 C, 1.98 V). Without them ngspice gives 2.37, close to the plan's 2.35.
+
+| core | ratio without tc | ratio with tc | gm at ss, -40 C, with tc against without |
+|---|---|---|---|
+| 16/1 pair, 1.9 to 6.8 uA (gm/ID 22 at tt) | 2.37 | 3.61 | -14% |
+| 0.5/1 pair, 5.5 to 38 uA (strong inversion) | 3.94 | 6.81 | -13% |
+
+Probe bias_spread. The plan's spread of 2.8 took the resistor's change at the hot end only. At 3.61 the plan's 0.47 mA at the lowest-current point becomes 1.70 mA at the highest, over the 1.5 mA row.
+
+Rule: budget the current with the spread that the bias spread run measures, with the temperature coefficients applied, and hold the lowest-current total to 1.5 mA divided by that spread (0.41 mA at 3.61). The margin can come from smaller capacitors, a higher gm/ID, or a bias resistor whose temperature coefficient is flattened by a series piece of positive coefficient (the kit's n-well and n-diffusion resistors have tc1 near +1.4e-3/K).
+
+## Settling budget with the switches
+
+A transmission gate sized for 150 Ω at ss, -40 C, 1.62 V needs an 80 um nfet_01v8_lvt (L = 0.15 um) and a 72 um pfet_01v8_lvt (L = 0.35 um, the shortest the kit models).
+
+| figure | at 0.8 V | at 1.1 V |
+|---|---|---|
+| on-resistance | 139 Ω | 142 Ω |
+| capacitance at one terminal, switch on | 0.115 pF | 0.149 pF |
+| capacitance at one terminal, switch off | 0.060 pF | 0.060 pF |
+
+Probe switch_cap. The same gate at 2/4 um reads 6.33 kΩ at 0.8 V, as the plan measured.
+
+At the first OTA's input in φ2 we count two conducting series switches (0.30 pF), the two top-plate switches to VCMI and the reset switch, all off (0.18 pF), the input pair's gate (about 0.07 pF) and wiring (0.05 pF), so Cp is about 0.6 pF and not 0.3 pF. β1 falls from 0.37 to 0.34 at ss with cap high. At x1 the off switches of Cs2 and of the reset, and a switched-capacitor CMFB of about 0.15 pF a side, raise the load from 0.25 to about 0.52 pF, and the effective load from 1.06 to 1.37 pF. For the same 1.9 ns time constant gm1 must then be about 2.2 mS instead of 1.6 mS.
+
+Rule: size the switches first, and put their capacitance and the CMFB capacitors into β1 and the load before gm1 and the current are set. Together with the spread above, the plan's sizing would draw about 2.1 mA at the highest-current point, so the integrator and DAC sizing must be revisited before the OTA is sized.
+
+## Hand checks of the probes
+
+| probe figure | simulated | by hand |
+|---|---|---|
+| tail VDS at 1.10 V input, reset_headroom | 0.308 V | 1.10 V less a VGS of about 0.79 V, 0.31 V |
+| branch current of the 16/1 core at tt, bias_spread | 3.30 uA | n UT ln 4 / R with n = 1.3 and R = 15.0 kΩ, 3.11 uA |
+| spread of the 16/1 core without and with tc | 2.37 and 3.61 | (398/233) x (R ratio 1.354) = 2.31, times 1.172/0.780 = 3.46 |
+| xhigh_po segment at tt (w 0.69, l 4.76) | 15.01 kΩ | 2000 Ω/sq x 4.70/0.634 plus two 92 Ω heads, 15.0 kΩ |
+| on-resistance at 1.1 V, switch_cap | 142 Ω | the 2/4 um gate's 2.60 kΩ scaled by 4/72, 144 Ω |
