@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # unit tests, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `.ci/run` installs what CI needs and calls `make check`.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, outside CI. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Tools
 
@@ -33,11 +33,12 @@ make check    # unit tests, signoff run on both configurations, then signoff/pen
 |---|---|
 | layout/ | `nookcell.tcl` (the procedures), `build.tcl` (the driver) and one build script for each family of cells |
 | netlist/ | hand-written SPICE subcircuits |
+| bench/ | ngspice decks (probe/ holds the probes of the first-stage notes) |
 | check/ | the ring check and the port match |
 | signoff/ | configurations, the locked limits and pending |
 | tests/ | tcltest suites, cases/, misses |
 | lef/ | committed LEF |
-| doc/ | design notes and the design review |
+| doc/ | primitive and first-stage notes, the design review |
 
 ## Primitives
 

@@ -71,6 +71,6 @@ Rule: size the switches first, and put their capacitance and the CMFB capacitors
 |---|---|---|
 | tail VDS at 1.10 V input, reset_headroom | 0.308 V | 1.10 V less a VGS of about 0.79 V, 0.31 V |
 | branch current of the 16/1 core at tt, bias_spread | 3.30 uA | n UT ln 4 / R with n = 1.3 and R = 15.0 kΩ, 3.11 uA |
-| spread of the 16/1 core without and with tc | 2.37 and 3.61 | (398/233) x (R ratio 1.354) = 2.31, times 1.172/0.780 = 3.46 |
+| spread of the 16/1 core without and with tc | 2.37 and 3.61 | (398/233) x (R ratio 1.354) = 2.31, times 1.172/0.780 = 3.47 |
 | xhigh_po segment at tt (w 0.69, l 4.76) | 15.01 kΩ | 2000 Ω/sq x 4.70/0.634 plus two 92 Ω heads, 15.0 kΩ |
 | on-resistance at 1.1 V, switch_cap | 142 Ω | the 2/4 um gate's 2.60 kΩ scaled by 4/72, 144 Ω |
