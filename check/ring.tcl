@@ -8,8 +8,13 @@ namespace eval ringcheck {
                                nsonos mvnmosesd}}
         pmos {tap ntap layers {pmos pmoslvt pmoshvt pmosmvt mvpmos scpmos scpmoshvt
                                ppu mvpmosesd}}
-        pnp  {tap ntap layers {nbase}}
+        pnp  {tap ntap layers {}}
     }
+    # A pnp is its emitter, the p-diffusion inside the nbase marker. The
+    # marker also covers the base contact ring, so it cannot stand for the
+    # device itself.
+    variable pnp_marker nbase
+    variable pnp_emitter {pdiff pdiffc}
     variable taps {
         ptap {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
         ntap {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
@@ -26,6 +31,10 @@ namespace eval ringcheck {
         foreach layer $layers {
             dict set roles $layer [list tap $kind]
         }
+    }
+    dict set roles $pnp_marker [list marker pnp]
+    foreach layer $pnp_emitter {
+        dict set roles $layer [list emitter pnp]
     }
 }
 
@@ -57,6 +66,8 @@ proc ringcheck::read_layout {path} {
 
     set devices [dict create nmos {} pmos {} pnp {}]
     set taps [dict create ptap {} ntap {}]
+    set markers [list]
+    set emitters [list]
     set scale 0.01
     set tech ""
     set section ""
@@ -123,10 +134,11 @@ proc ringcheck::read_layout {path} {
                     }
                     if {[dict exists $roles $section]} {
                         lassign [dict get $roles $section] role name
-                        if {$role eq "device"} {
-                            dict lappend devices $name [list $x0 $y0 $x1 $y1 $section]
-                        } else {
-                            dict lappend taps $name [list $x0 $y0 $x1 $y1]
+                        switch -- $role {
+                            device  {dict lappend devices $name [list $x0 $y0 $x1 $y1 $section]}
+                            tap     {dict lappend taps $name [list $x0 $y0 $x1 $y1]}
+                            marker  {lappend markers [list $x0 $y0 $x1 $y1]}
+                            emitter {lappend emitters [list $x0 $y0 $x1 $y1]}
                         }
                     }
                     set parsed 1
@@ -146,6 +158,21 @@ proc ringcheck::read_layout {path} {
     }
     if {!$ended} {
         unreadable "no << end >> line"
+    }
+
+    # Emitters
+    foreach marker $markers {
+        lassign $marker mx0 my0 mx1 my1
+        foreach emitter $emitters {
+            lassign $emitter ex0 ey0 ex1 ey1
+            set x0 [expr {max($mx0, $ex0)}]
+            set y0 [expr {max($my0, $ey0)}]
+            set x1 [expr {min($mx1, $ex1)}]
+            set y1 [expr {min($my1, $ey1)}]
+            if {$x0 < $x1 && $y0 < $y1} {
+                dict lappend devices pnp [list $x0 $y0 $x1 $y1 pnp]
+            }
+        }
     }
     return [dict create scale $scale devices $devices taps $taps]
 }

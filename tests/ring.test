@@ -77,6 +77,14 @@ test ring-pnp {nbase inside an n-tap ring passes} -body {
     ringtest::verdict {"*PASS ring_pnp: 1 device enclosed*"} [ringtest::case ring_pnp]
 } -result {0 1}
 
+test ring-pnp-marker {a pnp whose nbase covers its base ring passes on its emitter} -body {
+    ringtest::verdict {"*PASS ring_pnp_marker: 1 device enclosed*"} [ringtest::case ring_pnp_marker]
+} -result {0 1}
+
+test ring-pnp-open {a pnp with an open base ring fails inside a closed collector ring} -body {
+    ringtest::verdict {"*FAIL ring_pnp_open: pnp device at (1.00, 1.00) um:*"} [ringtest::case ring_pnp_open]
+} -result {1 1}
+
 # CORNER CONTACT
 
 test ring-corner {tap pieces meeting only at corners do not close the ring} -body {

@@ -42,8 +42,8 @@ The areas are those that `signoff run signoff/primitives.toml` reports. In that 
 
 ## Ring check
 
-`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device or pnp that is not enclosed by a closed loop of the right tap: ptap for NMOS, n-tap for PMOS and the pnp (its nbase layer). Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
+`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device or pnp that is not enclosed by a closed loop of the right tap: ptap for NMOS, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
 `make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS. No signed cell holds a device yet, so the list is empty and the target fails with a usage error, which is why `make check` does not call it yet. tests/ring.test runs the check on the small layouts in tests/cases/.
 
-The check reads tap shape only. It does not look at wells, contacts or ring width, and it decides `open ring` against `outside ring` for the whole cell, so a device whose own ring is open reads `outside ring` where another closed ring exists.
+The check reads tap shape only. It does not look at wells, contacts or ring width, and it decides `open ring` against `outside ring` for the whole cell, so a device whose own ring is open reads `outside ring` where another closed ring exists. A pnp whose base ring is open inside its closed collector ring reads `wrong ring kind`. Non-Manhattan shapes (`tri` lines) are refused as unreadable.
