@@ -73,7 +73,7 @@ test ring-pmos {closed n-tap ring around a pmos passes} -body {
     ringtest::verdict {"*PASS ring_pmos: 1 device enclosed*"} [ringtest::case ring_pmos]
 } -result {0 1}
 
-test ring-pnp {nbase inside an n-tap ring passes} -body {
+test ring-pnp {a pnp emitter inside an n-tap ring passes} -body {
     ringtest::verdict {"*PASS ring_pnp: 1 device enclosed*"} [ringtest::case ring_pnp]
 } -result {0 1}
 
