@@ -5,13 +5,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF ?= signoff
 
 # CELLS
-RING_P := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
-RING_N := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
-CELLS := $(RING_P) $(RING_N)
+# Each layout script builds the cells listed under its name.
+SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror
+cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
+cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
+cells_centroid_pair := centroid_pair centroid_pair_p
+cells_cascode_mirror := cascode_mirror cascode_mirror_p
+CELLS := $(foreach script,$(SCRIPTS),$(cells_$(script)))
 
-# Cells that hold a MOS device or a pnp. None does yet, so `make ringcheck`
-# fails until the first such cell is listed.
-RING_CHECK_CELLS :=
+# Cells that hold a MOS device or a pnp
+RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror)
 
 LAYOUT := layout/nookcell.tcl layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
@@ -23,21 +26,20 @@ all: layouts
 
 layouts: $(foreach cell,$(CELLS),$(call views,$(cell)))
 
-$(foreach cell,$(RING_P),$(call views,$(cell))) &: layout/guard_ring_p.tcl $(LAYOUT)
+define layout_rule
+$(foreach cell,$(cells_$(1)),$(call views,$(cell))) &: layout/$(1).tcl $(LAYOUT)
 	@mkdir -p build/log
-	NOOKCELL_SCRIPT=$< $(MAGIC) layout/build.tcl > build/log/guard_ring_p.log 2>&1 \
-	  || { tail -20 build/log/guard_ring_p.log; exit 1; }
-
-$(foreach cell,$(RING_N),$(call views,$(cell))) &: layout/guard_ring_n.tcl $(LAYOUT)
-	@mkdir -p build/log
-	NOOKCELL_SCRIPT=$< $(MAGIC) layout/build.tcl > build/log/guard_ring_n.log 2>&1 \
-	  || { tail -20 build/log/guard_ring_n.log; exit 1; }
+	NOOKCELL_SCRIPT=$$< $(MAGIC) layout/build.tcl > build/log/$(1).log 2>&1 \
+	  || { tail -20 build/log/$(1).log; exit 1; }
+endef
+$(foreach script,$(SCRIPTS),$(eval $(call layout_rule,$(script))))
 
 # Copies the LEF just built over the committed views.
 lef: layouts
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
 include bench/probe/probe.mk
+include bench/mirror/mirror.mk
 
 # CHECKS
 ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)
@@ -61,6 +63,7 @@ pending:
 check: layouts
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory ringcheck || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

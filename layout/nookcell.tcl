@@ -1,7 +1,7 @@
 namespace eval nookcell {
     variable grid 0.005           ;# um per Magic internal unit after snap internal
     variable tap_width_min 0.29   ;# one cut across with 0.06 of li and met1 either side
-    variable tap_space_min 0.27   ;# difftap.3, across the ring's interior
+    variable tap_space_min 0.27   ;# diff/tap.3, across the ring's interior
     variable cut 0.17             ;# licon and mcon
     variable cut_space 0.19       ;# mcon.2, also used for licon
     variable cut_margin 0.06      ;# li.5 and met1 enclosure across a strip
@@ -170,16 +170,37 @@ proc nookcell::draw_ring {type width height ring_width {x 0} {y 0}} {
 
 # A ring on its own, with its metal ring as the one port.
 proc nookcell::guard_ring {cell type width height ring_width {port ""}} {
+    ring_arguments $type $width $height $ring_width 0 0
+    open_cell $cell
+    return [ring_with_port $type $width $height $ring_width 0 0 $port]
+}
+
+proc nookcell::ring_with_port {type width height ring_width x y {port ""}} {
     if {$port eq ""} {
         set port [expr {$type eq "nwell" ? "VDD" : "VSS"}]
     }
     set use [expr {$type eq "nwell" ? "power" : "ground"}]
-    ring_arguments $type $width $height $ring_width 0 0
-    open_cell $cell
-    set ring [draw_ring $type $width $height $ring_width]
+    set ring [draw_ring $type $width $height $ring_width $x $y]
     lassign [dict get $ring outer] x0 y0 x1 y1
     pin $port metal1 $x0 $y0 $x1 [expr {$y0 + $ring_width}] $use
     return $ring
+}
+
+# Draws the guard ring that a primitive's plan asks for, around its
+# interior, with the bulk port on the ring.
+proc nookcell::enclose {cell plan} {
+    load $cell
+    lassign [dict get $plan interior] x0 y0 x1 y1
+    return [ring_with_port [dict get $plan ring] [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+                [dict get $plan ring_width] $x0 $y0 [dict get $plan bulk]]
+}
+
+# The plan that a primitive returns for enclose; the box is in grid steps.
+proc nookcell::ring_plan {type ring_width x0 y0 x1 y1} {
+    variable grid
+    set interior [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $grid}}]
+    return [dict create ring [device $type ring] ring_width $ring_width \
+                bulk [device $type bulk] interior $interior]
 }
 
 # OUTPUT
@@ -201,4 +222,569 @@ proc nookcell::write {cell} {
     load ${cell}_flat
     save [file normalize [file join $build flat $cell]]
     load $cell
+}
+
+# MOS ROWS
+
+namespace eval nookcell {
+    variable region 0.36         ;# diffusion between gates, one contact and licon.11 either side
+    variable island_space 0.30   ;# diff/tap.3 between diffusion islands of one row
+    variable poly_end 0.13       ;# poly.8
+    variable strip 0.26          ;# met1 over a diffusion contact, as wide as a via1
+    variable bus 0.23            ;# li and met1 of a gate bus
+    variable metal2_bus 0.30
+    variable metal3_strap 0.40
+    variable via1 0.26           ;# Magic draws via1 with its 0.055 enclosure
+    variable via2 0.28
+    variable ring_space 0.40     ;# ring to device diffusion
+    variable ring_margin 0.40    ;# ring to metal1 and li inside it
+    variable devices {
+        nmos {diffusion ndiff contact ndc ring ptap model sky130_fd_pr__nfet_01v8 bulk VSS}
+        pmos {diffusion pdiff contact pdc ring nwell model sky130_fd_pr__pfet_01v8 bulk VDD}
+    }
+}
+
+# Paints a box given in grid steps, corners in any order.
+proc nookcell::area {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+proc nookcell::steps {name} {
+    variable $name
+    return [units [set $name] $name]
+}
+
+proc nookcell::device {type key} {
+    variable devices
+    if {![dict exists $devices $type]} {
+        error "nookcell: device type must be nmos or pmos, got '$type'"
+    }
+    return [dict get $devices $type $key]
+}
+
+proc nookcell::via1 {x y} {
+    set half [expr {[steps via1] / 2}]
+    area via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc nookcell::via2 {x y} {
+    set half [expr {[steps via2] / 2}]
+    area via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Checks the sizes common to the pair and the mirror.
+proc nookcell::mos_arguments {type width length fingers multiplier dummies} {
+    device $type model
+    units $width W
+    units $length L
+    foreach {value name} [list $fingers fingers $multiplier multiplier $dummies dummies] {
+        if {![string is integer -strict $value]} {
+            error "nookcell: $name must be a whole number, got '$value'"
+        }
+    }
+    if {$width < 0.42} {
+        error "nookcell: W = $width um is under the kit minimum of 0.42 um"
+    }
+    if {$length < 0.15} {
+        error "nookcell: L = $length um is under the kit minimum of 0.15 um"
+    }
+    if {$fingers < 2 || $fingers % 2 != 0} {
+        error "nookcell: fingers must be even and at least 2, got $fingers"
+    }
+    if {$multiplier < 1} {
+        error "nookcell: multiplier must be at least 1, got $multiplier"
+    }
+    if {$dummies < 1} {
+        error "nookcell: dummies must be at least 1, got $dummies"
+    }
+}
+
+# Gates and regions of one row. islands is a list of diffusion islands,
+# each a list of units {label fingers}. A unit has its sources on the
+# even regions and its drain on the odd ones, so neighbouring units share
+# a source, and a region shared with a dummy (label D) takes the active
+# unit's role. Returns the gates as {x label}, the regions as
+# {x label role} with x the left edge in grid steps, the right end, and
+# the left and right edge of each island.
+proc nookcell::row_plan {islands x length} {
+    set region [steps region]
+    set space [steps island_space]
+    set pitch [expr {$region + $length}]
+    set gates [list]
+    set regions [list]
+    set extents [list]
+    foreach island $islands {
+        set labels [list]
+        set roles [list]
+        foreach unit $island {
+            lassign $unit label count
+            for {set finger 0} {$finger <= $count} {incr finger} {
+                set role [list $label [expr {$finger % 2 ? "drain" : "source"}]]
+                if {$finger == 0 && [llength $roles] > 0} {
+                    if {$label ne "D"} {
+                        lset roles end $role
+                    }
+                } else {
+                    lappend roles $role
+                }
+            }
+            lappend labels {*}[lrepeat $count $label]
+        }
+        set index 0
+        foreach label $labels {
+            lappend gates [list [expr {$x + $region + $index * $pitch}] $label]
+            incr index
+        }
+        set index 0
+        foreach role $roles {
+            lappend regions [list [expr {$x + $index * $pitch}] {*}$role]
+            incr index
+        }
+        set x_end [expr {$x + [llength $labels] * $pitch + $region}]
+        lappend extents [list $x $x_end]
+        set x [expr {$x_end + $space}]
+    }
+    return [list $gates $regions [expr {$x - $space}] $extents]
+}
+
+# Shapes are gathered first and painted layer by layer, so that no wire
+# is painted over a contact after it.
+namespace eval nookcell {
+    variable shapes [list]
+    variable paint_order {nwell ndiff pdiff poly locali metal1 metal2 metal3
+                          ndc pdc pc viali via1 via2}
+}
+
+proc nookcell::shape {layer x0 y0 x1 y1} {
+    variable shapes
+    lappend shapes [list $layer $x0 $y0 $x1 $y1]
+}
+
+proc nookcell::paint_shapes {} {
+    variable shapes
+    variable paint_order
+    foreach layer $paint_order {
+        foreach item $shapes {
+            if {[lindex $item 0] eq $layer} {
+                area {*}$item
+            }
+        }
+    }
+    foreach item $shapes {
+        if {[lindex $item 0] ni $paint_order} {
+            error "nookcell: no paint order for layer [lindex $item 0]"
+        }
+    }
+    set shapes [list]
+}
+
+proc nookcell::pin_steps {name layer x0 y0 x1 y1 use} {
+    area $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+    port class inout
+    port use $use
+}
+
+# Contact, li, mcon and met1 over one region of a row whose diffusion runs
+# from y0 to y1.
+proc nookcell::region_stack {type x y0 y1} {
+    set center [expr {$x + [steps region] / 2}]
+    set half_strip [expr {[steps strip] / 2}]
+    shape locali [expr {$center - 17}] [expr {$y0 - 4}] [expr {$center + 17}] [expr {$y1 + 4}]
+    shape [device $type contact] [expr {$center - 17}] [expr {$y0 + 12}] [expr {$center + 17}] [expr {$y1 - 12}]
+    shape viali [expr {$center - 17}] [expr {$y0 + 12}] [expr {$center + 17}] [expr {$y1 - 12}]
+    shape metal1 [expr {$center - $half_strip}] $y0 [expr {$center + $half_strip}] $y1
+    return $center
+}
+
+# A gate from the diffusion edge at y_edge to its pad at level, on the side
+# of the channel; the other end overhangs the diffusion at y_far by poly.8.
+proc nookcell::gate {x length y_far y_edge level} {
+    set end [steps poly_end]
+    set side [expr {$level > $y_edge ? 1 : -1}]
+    set contact_x [expr {$x + ($length - 34) / 2}]
+    shape poly $x [expr {$y_far - $side * $end}] [expr {$x + $length}] [expr {$level + $side * 33}]
+    shape poly [expr {min($x, $contact_x - 10)}] [expr {$level - 33}] \
+        [expr {max($x + $length, $contact_x + 44)}] [expr {$level + 33}]
+    shape pc $contact_x [expr {$level - 17}] [expr {$contact_x + 34}] [expr {$level + 17}]
+    return [list $contact_x [expr {$contact_x + 34}]]
+}
+
+# li, mcon and met1 along a row of gate contacts; the met1 may run on to
+# x_from and x_to.
+proc nookcell::gate_bus {level contacts {x_from ""} {x_to ""}} {
+    set x0 [tcl::mathfunc::min {*}$contacts]
+    set x1 [tcl::mathfunc::max {*}$contacts]
+    if {$x_from eq ""} {set x_from [expr {$x0 - 16}]}
+    if {$x_to eq ""} {set x_to [expr {$x1 + 16}]}
+    shape locali [expr {$x0 - 16}] [expr {$level - 23}] [expr {$x1 + 16}] [expr {$level + 23}]
+    shape viali $x0 [expr {$level - 17}] $x1 [expr {$level + 17}]
+    shape metal1 [expr {min($x_from, $x0 - 16)}] [expr {$level - 23}] \
+        [expr {max($x_to, $x1 + 16)}] [expr {$level + 23}]
+}
+
+# Vias with metal pads that hold the enclosure on every side (via.5a,
+# met2.5, via2.4 and met3.4).
+proc nookcell::via1_shape {x y} {
+    set half [expr {[steps via1] / 2}]
+    foreach {layer pad} [list metal1 6 metal2 6 via1 0] {
+        set size [expr {$half + $pad}]
+        shape $layer [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+    }
+}
+
+proc nookcell::via2_shape {x y} {
+    set half [expr {[steps via2] / 2}]
+    foreach {layer pad} [list metal2 9 metal3 5 via2 0] {
+        set size [expr {$half + $pad}]
+        shape $layer [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+    }
+}
+
+# CENTROID PAIR
+
+# Rows of gate labels for a pattern, each row one diffusion island.
+proc nookcell::pair_rows {pattern multiplier} {
+    switch -- $pattern {
+        ABBA {set rows {{A B B A}}}
+        ABBA/BAAB {set rows {{A B B A} {B A A B}}}
+        default {error "nookcell: pattern must be ABBA or ABBA/BAAB, got '$pattern'"}
+    }
+    return [lmap row $rows {concat {*}[lrepeat $multiplier $row]}]
+}
+
+# Draws a matched pair and returns the plan of its guard ring, which
+# enclose draws. Each unit of a row is one device's
+# fingers with its drain inside and its sources outside. In two rows the
+# second row is mirrored and its device labels swapped, so that each
+# device has half its gates on the near bus of the channel and half on
+# the far one, and half its drains on the near top or bottom bus.
+proc nookcell::centroid_pair {cell type width length fingers multiplier dummies pattern {ring_width 0.5}} {
+    mos_arguments $type $width $length $fingers $multiplier $dummies
+    set rows [pair_rows $pattern $multiplier]
+    set tall [units $width W]
+    set long [units $length L]
+    set ring [units $ring_width "ring width"]
+    set space [steps ring_space]
+    set margin [steps ring_margin]
+    open_cell $cell
+
+    # Rows, channel levels and outer bus levels
+    set row_count [llength $rows]
+    set second_top -500
+    set layouts [list]
+    foreach row $rows index [lrange {0 1} 0 [expr {$row_count - 1}]] {
+        set units [list [list D $dummies]]
+        foreach label $row {
+            lappend units [list $label $fingers]
+        }
+        lappend units [list D $dummies]
+        lassign [row_plan [list $units] $space $long] gates regions x_end
+        set diffusion_end $x_end
+        if {$index == 0} {
+            set edge 0
+            set outer $tall
+            set side -1
+            set near A
+            set nets {DA DB S}
+        } else {
+            set edge $second_top
+            set outer [expr {$second_top - $tall}]
+            set side 1
+            set near B
+            set nets {DB DA S}
+        }
+        set levels [dict create]
+        foreach label {A B} {
+            dict set levels $label [expr {$edge + $side * ($label eq $near ? 90 : 190)}]
+        }
+        dict set levels D [dict get $levels $near]
+        set buses [dict create]
+        foreach net $nets k {0 1 2} {
+            dict set buses $net [expr {$outer - $side * (90 + 120 * $k)}]
+        }
+        lappend layouts [dict create gates $gates regions $regions edge $edge outer $outer \
+                             levels $levels buses $buses]
+    }
+    set x_inner_right [expr {$x_end + $space}]
+    set top [dict get [lindex $layouts 0] buses S]
+    if {$row_count == 2} {
+        set bottom [dict get [lindex $layouts 1] buses S]
+        set y_inner_bottom [expr {$bottom - 32 - $margin}]
+    } else {
+        set y_inner_bottom [expr {[dict get [lindex $layouts 0] levels B] - 33 - $margin}]
+    }
+    set y_inner_top [expr {$top + 32 + $margin}]
+
+    # Risers and jumpers of two rows
+    set risers [dict create]
+    if {$row_count == 2} {
+        foreach net {DA DB S} k {0 1 2} {
+            dict lappend risers $net [expr {-$ring + 40 + 140 * $k}]
+        }
+        foreach net {DB DA S} k {0 1 2} {
+            dict lappend risers $net [expr {$x_inner_right + $ring - 40 - 140 * $k}]
+        }
+    }
+
+    # Regions, gates and their buses
+    set contacts [dict create]
+    set vias [dict create]
+    foreach layout $layouts {
+        set edge [dict get $layout edge]
+        set outer [dict get $layout outer]
+        set y0 [expr {min($edge, $outer)}]
+        set y1 [expr {max($edge, $outer)}]
+        set side [expr {$edge < $outer ? -1 : 1}]
+        shape [device $type diffusion] $space $y0 $diffusion_end $y1
+        foreach region [dict get $layout regions] {
+            lassign $region x label role
+            set net [expr {$role eq "drain" && $label ne "D" ? "D$label" : "S"}]
+            set center [region_stack $type $x $y0 $y1]
+            set level [dict get $layout buses $net]
+            shape metal1 [expr {$center - 26}] $outer [expr {$center + 26}] [expr {$level - $side * 32}]
+            via1_shape $center $level
+            dict lappend vias $level $center
+        }
+        set row_contacts [dict create A {} B {} D {}]
+        foreach item [dict get $layout gates] {
+            lassign $item x label
+            set level [dict get $layout levels $label]
+            dict lappend row_contacts $label {*}[gate $x $long $outer $edge $level]
+        }
+        lappend contacts $row_contacts
+    }
+
+    # Gate buses; two rows join A and B through a met2 jumper at each end
+    set first_gate [lindex [dict get [lindex $layouts 0] gates] 0 0]
+    set last_gate [lindex [dict get [lindex $layouts 0] gates] end 0]
+    set left_jumper [expr {$first_gate + $long / 2}]
+    set right_jumper [expr {$last_gate + $long / 2}]
+    foreach layout $layouts row_contacts $contacts {
+        foreach label {A B} {
+            set level [dict get $layout levels $label]
+            if {$row_count == 2 && $label eq "A"} {
+                gate_bus $level [dict get $row_contacts A] [expr {$left_jumper - 32}] ""
+            } elseif {$row_count == 2} {
+                gate_bus $level [dict get $row_contacts B] "" [expr {$right_jumper + 32}]
+            } else {
+                gate_bus $level [dict get $row_contacts $label]
+            }
+        }
+        set level [dict get $layout levels D]
+        set dummy [dict get $row_contacts D]
+        set half [expr {[llength $dummy] / 2}]
+        shape locali 0 [expr {$level - 23}] [expr {[lindex $dummy $half-1] + 16}] [expr {$level + 23}]
+        shape locali [expr {[lindex $dummy $half] - 16}] [expr {$level - 23}] \
+            $x_inner_right [expr {$level + 23}]
+    }
+    if {$row_count == 2} {
+        set first [lindex $layouts 0]
+        set second [lindex $layouts 1]
+        foreach {label x} [list A $left_jumper B $right_jumper] {
+            set upper [dict get $first levels $label]
+            set lower [dict get $second levels $label]
+            via1_shape $x $upper
+            via1_shape $x $lower
+            shape metal2 [expr {$x - 26}] [expr {$upper + 32}] [expr {$x + 26}] [expr {$lower - 32}]
+        }
+    }
+
+    # Drain and source buses in met2, joined by met3 risers in two rows
+    foreach layout $layouts {
+        dict for {net level} [dict get $layout buses] {
+            set centers [dict get $vias $level]
+            set x0 [expr {[tcl::mathfunc::min {*}$centers] - 32}]
+            set x1 [expr {[tcl::mathfunc::max {*}$centers] + 32}]
+            if {$row_count == 2} {
+                set x0 [expr {min($x0, [lindex [dict get $risers $net] 0] - 37)}]
+                set x1 [expr {max($x1, [lindex [dict get $risers $net] 1] + 37)}]
+                foreach x [dict get $risers $net] {
+                    via2_shape $x $level
+                }
+            }
+            shape metal2 $x0 [expr {$level - 30}] $x1 [expr {$level + 30}]
+            dict set layout bus_box $net [list $x0 [expr {$level - 30}] $x1 [expr {$level + 30}]]
+        }
+        lappend boxes $layout
+    }
+    if {$row_count == 2} {
+        dict for {net xs} $risers {
+            foreach x $xs {
+                shape metal3 [expr {$x - 40}] [expr {$bottom - 37}] [expr {$x + 40}] [expr {$top + 37}]
+            }
+        }
+    }
+    paint_shapes
+
+    # Ports
+    if {$row_count == 2} {
+        foreach net {DA DB} {
+            set x [lindex [dict get $risers $net] 0]
+            pin_steps $net metal3 [expr {$x - 40}] [expr {$bottom - 37}] [expr {$x + 40}] [expr {$top + 37}] signal
+        }
+        foreach {net x} [list GA $left_jumper GB $right_jumper] {
+            set label [string index $net 1]
+            pin_steps $net metal2 [expr {$x - 26}] [expr {[dict get $first levels $label] - 26}] \
+                [expr {$x + 26}] [expr {[dict get $second levels $label] + 26}] signal
+        }
+        set x [lindex [dict get $risers S] 0]
+        pin_steps S metal3 [expr {$x - 40}] [expr {$bottom - 37}] [expr {$x + 40}] [expr {$top + 37}] signal
+    } else {
+        set layout [lindex $boxes 0]
+        foreach net {DA DB} {
+            pin_steps $net metal2 {*}[dict get $layout bus_box $net] signal
+        }
+        foreach net {GA GB} {
+            set level [dict get $layout levels [string index $net 1]]
+            set xs [dict get [lindex $contacts 0] [string index $net 1]]
+            pin_steps $net metal1 [expr {[tcl::mathfunc::min {*}$xs] - 16}] [expr {$level - 23}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 16}] [expr {$level + 23}] signal
+        }
+        pin_steps S metal2 {*}[dict get $layout bus_box S] signal
+    }
+    return [ring_plan $type $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
+}
+
+# CASCODE MIRROR
+
+# Input (A) and output (B) units of one row, with the input units spread
+# evenly and symmetric about the middle where the counts allow.
+proc nookcell::mirror_pattern {ratio multiplier} {
+    if {![string is integer -strict $ratio] || $ratio < 1} {
+        error "nookcell: ratio must be a whole number of at least 1, got '$ratio'"
+    }
+    set count [expr {$multiplier * ($ratio + 1)}]
+    set labels [lrepeat $count B]
+    for {set unit 0} {$unit < $multiplier} {incr unit} {
+        lset labels [expr {int(($unit + 0.5) * $count / $multiplier)}] A
+    }
+    return $labels
+}
+
+# Draws a cascoded mirror and returns the plan of its guard ring, which
+# enclose draws. The lower devices in the bottom
+# row, their cascodes in the top row right above them. Every unit is an
+# island of its own, so that the two cascodes' sources stay apart; the
+# bottom unit's drain and its cascode's source are joined by a met2
+# jumper, and the jumpers of one device by a met3 bus. The lower gates are
+# driven from IN, which makes a wide-swing mirror when VC is biased one
+# saturation voltage above a gate-source voltage.
+proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5}} {
+    mos_arguments $type $width $length $fingers $multiplier $dummies
+    set labels [mirror_pattern $ratio $multiplier]
+    set tall [units $width W]
+    set long [units $length L]
+    set ring [units $ring_width "ring width"]
+    set space [steps ring_space]
+    set margin [steps ring_margin]
+    open_cell $cell
+
+    set islands [list [list [list D $dummies]]]
+    foreach label $labels {
+        lappend islands [list [list $label $fingers]]
+    }
+    lappend islands [list [list D $dummies]]
+    lassign [row_plan $islands $space $long] gates regions x_end extents
+    set x_inner_right [expr {$x_end + $space}]
+
+    # Top row (cascodes) from 0 to W, bottom row below the channel
+    set cascode_level -90
+    set lower_level -250
+    set lower_top -340
+    set lower_bottom [expr {$lower_top - $tall}]
+    set buses [dict create A [expr {$tall + 90}] B [expr {$tall + 210}]]
+    set joins [dict create A $cascode_level B $lower_level]
+    set y_inner_top [expr {[dict get $buses B] + 32 + $margin}]
+    set y_inner_bottom [expr {$lower_bottom - $space}]
+    set ring_top [expr {$y_inner_top + $ring / 2}]
+    set ring_bottom [expr {$y_inner_bottom - $ring / 2}]
+
+    foreach extent $extents {
+        lassign $extent x0 x1
+        shape [device $type diffusion] $x0 0 $x1 $tall
+        shape [device $type diffusion] $x0 $lower_bottom $x1 $lower_top
+    }
+
+    # Regions: drains up, lower sources down, joins across the channel
+    set vias [dict create A {} B {}]
+    set jumpers [dict create A {} B {}]
+    foreach region $regions {
+        lassign $region x label role
+        set top_center [region_stack $type $x 0 $tall]
+        set center [region_stack $type $x $lower_bottom $lower_top]
+        if {$label eq "D"} {
+            shape metal1 [expr {$center - 26}] $tall [expr {$center + 26}] $ring_top
+            shape metal1 [expr {$center - 26}] $ring_bottom [expr {$center + 26}] $lower_bottom
+        } elseif {$role eq "source"} {
+            set level [dict get $buses $label]
+            shape metal1 [expr {$center - 26}] $tall [expr {$center + 26}] [expr {$level + 32}]
+            via1_shape $center $level
+            dict lappend vias $label $center
+            shape metal1 [expr {$center - 26}] $ring_bottom [expr {$center + 26}] $lower_bottom
+        } else {
+            via1_shape $center 26
+            via1_shape $center [expr {$lower_top - 26}]
+            shape metal2 [expr {$center - 30}] [expr {$lower_top - 58}] [expr {$center + 30}] 58
+            via2_shape $center [dict get $joins $label]
+            dict lappend jumpers $label $center
+        }
+    }
+    # A lone jumper still gets a bus long enough for met3.6
+    foreach label {A B} {
+        set xs [dict get $jumpers $label]
+        set level [dict get $joins $label]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 33}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 33}]
+        set short [expr {max(0, 130 - ($x1 - $x0))}]
+        shape metal3 [expr {$x0 - $short / 2}] [expr {$level - 40}] \
+            [expr {$x1 + $short - $short / 2}] [expr {$level + 40}]
+    }
+
+    # Gates; the input strap runs from the IN bus down to the lower gate bus
+    set cascode_contacts [dict create active {} dummy {}]
+    set lower_contacts [dict create active {} dummy {}]
+    foreach item $gates {
+        lassign $item x label
+        set kind [expr {$label eq "D" ? "dummy" : "active"}]
+        dict lappend cascode_contacts $kind {*}[gate $x $long $tall 0 $cascode_level]
+        dict lappend lower_contacts $kind {*}[gate $x $long $lower_bottom $lower_top $lower_level]
+    }
+    set strap [expr {[lindex $gates 0 0] + $long / 2}]
+    set pin_x [expr {[lindex $gates end 0] + $long / 2}]
+    gate_bus $cascode_level [dict get $cascode_contacts active] "" [expr {$pin_x + 32}]
+    gate_bus $lower_level [dict get $lower_contacts active] [expr {$strap - 32}] ""
+    foreach {level contacts} [list $cascode_level $cascode_contacts $lower_level $lower_contacts] {
+        set dummy [dict get $contacts dummy]
+        set half [expr {[llength $dummy] / 2}]
+        shape locali 0 [expr {$level - 23}] [expr {[lindex $dummy $half-1] + 16}] [expr {$level + 23}]
+        shape locali [expr {[lindex $dummy $half] - 16}] [expr {$level - 23}] \
+            $x_inner_right [expr {$level + 23}]
+    }
+    set input_level [dict get $buses A]
+    via1_shape $strap $lower_level
+    via1_shape $strap $input_level
+    shape metal2 [expr {$strap - 30}] [expr {$lower_level - 32}] [expr {$strap + 30}] [expr {$input_level + 32}]
+
+    # Drain buses
+    set in_xs [concat [dict get $vias A] $strap]
+    shape metal2 [expr {[tcl::mathfunc::min {*}$in_xs] - 32}] [expr {$input_level - 30}] \
+        [expr {[tcl::mathfunc::max {*}$in_xs] + 32}] [expr {$input_level + 30}]
+    set output_level [dict get $buses B]
+    set out_xs [dict get $vias B]
+    set out_box [list [expr {[tcl::mathfunc::min {*}$out_xs] - 32}] [expr {$output_level - 30}] \
+                     [expr {[tcl::mathfunc::max {*}$out_xs] + 32}] [expr {$output_level + 30}]]
+    shape metal2 {*}$out_box
+    paint_shapes
+
+    # Ports
+    pin_steps IN metal2 [expr {$strap - 30}] [expr {$lower_level - 32}] \
+        [expr {$strap + 30}] [expr {$input_level + 32}] signal
+    pin_steps OUT metal2 {*}$out_box signal
+    pin_steps VC metal1 [expr {$pin_x - 32}] [expr {$cascode_level - 23}] \
+        [expr {$pin_x + 32}] [expr {$cascode_level + 23}] signal
+    return [ring_plan $type $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
 }

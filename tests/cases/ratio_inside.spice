@@ -1,0 +1,7 @@
+* ratio_inside
+.subckt pair DA DB GA GB S VSS
+X1 DA GA S VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8
+X2 S GB DB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=7
+X3 DB GB S VSS sky130_fd_pr__nfet_01v8 w=5.0396 l=0.5
+X9 S VSS S VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4
+.ends

@@ -1,0 +1,4 @@
+* ratio_no_ends
+.subckt pair DA DB GA GB S VSS
+X1 DA GA S VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8
+X2 S GB DB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8

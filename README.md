@@ -8,10 +8,10 @@ Every cell is generated from Tcl by make, checked by `signoff`, and characterise
 
 ```
 make          # every layout, GDS, LEF and flat copy into build/
-make check    # unit tests, signoff run on both configurations, then signoff/pending
+make check    # unit tests, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, outside CI. `.ci/run` installs what CI needs and calls `make check`.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror` characterises the extracted cascode mirror; neither runs in CI. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Tools
 
@@ -33,17 +33,20 @@ make check    # unit tests, signoff run on both configurations, then signoff/pen
 |---|---|
 | layout/ | `nookcell.tcl` (the procedures), `build.tcl` (the driver) and one build script for each family of cells |
 | netlist/ | hand-written SPICE subcircuits |
-| bench/ | ngspice decks (probe/ holds the probes of the first-stage notes) |
+| bench/ | ngspice decks and command benches (probe/ holds the probes of the first-stage notes, mirror/ the mirror characterisation, ratio/ the ratio bench) |
 | check/ | the ring check and the port match |
 | signoff/ | configurations, the locked limits and pending |
 | tests/ | tcltest suites, cases/, misses |
 | lef/ | committed LEF |
 | doc/ | primitive and first-stage notes, the design review |
+| tests/faults/ | planted faults that signoff applies to a copy |
 
 ## Primitives
 
 | procedure | cells | parameters |
 |---|---|---|
 | `nookcell::guard_ring` | guard_ring_p, guard_ring_n (each also _wide and _narrow) | type (ptap or nwell), inner width and height, ring width, in um |
+| `nookcell::centroid_pair` | centroid_pair, centroid_pair_p | type (nmos or pmos), W, L, fingers, multiplier, dummies, pattern (ABBA or ABBA/BAAB) |
+| `nookcell::cascode_mirror` | cascode_mirror, cascode_mirror_p | type, W, L, fingers, multiplier, dummies, ratio |
 
-The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
+The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
