@@ -274,11 +274,11 @@ proc nookcell::via2 {x y} {
     area via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Checks the sizes common to the pair and the mirror.
-proc nookcell::mos_arguments {type width length fingers multiplier dummies} {
+# Checks the sizes common to the pair and the mirror, and returns W, L
+# and the ring width in grid steps.
+proc nookcell::mos_arguments {type width length fingers multiplier dummies {ring_width 0.5}} {
     device $type model
-    units $width W
-    units $length L
+    set steps [list [units $width W] [units $length L] [units $ring_width "ring width"]]
     foreach {value name} [list $fingers fingers $multiplier multiplier $dummies dummies] {
         if {![string is integer -strict $value]} {
             error "nookcell: $name must be a whole number, got '$value'"
@@ -299,6 +299,7 @@ proc nookcell::mos_arguments {type width length fingers multiplier dummies} {
     if {$dummies < 1} {
         error "nookcell: dummies must be at least 1, got $dummies"
     }
+    return $steps
 }
 
 # Gates and regions of one row. islands is a list of diffusion islands,
@@ -426,6 +427,16 @@ proc nookcell::gate_bus {level contacts {x_from ""} {x_to ""}} {
         [expr {max($x_to, $x1 + 16)}] [expr {$level + 23}]
 }
 
+# li from the dummy gate contacts of each end to the ring, whose interior
+# runs from 0 to x_right. contacts holds the x0 x1 of every dummy contact,
+# left end first.
+proc nookcell::dummy_stubs {level contacts x_right} {
+    set half [expr {[llength $contacts] / 2}]
+    shape locali 0 [expr {$level - 23}] [expr {[lindex $contacts $half-1] + 16}] [expr {$level + 23}]
+    shape locali [expr {[lindex $contacts $half] - 16}] [expr {$level - 23}] \
+        $x_right [expr {$level + 23}]
+}
+
 # Vias with metal pads that hold the enclosure on every side (via.5a,
 # met2.5, via2.4 and met3.4).
 proc nookcell::via1_shape {x y} {
@@ -463,11 +474,9 @@ proc nookcell::pair_rows {pattern multiplier} {
 # device has half its gates on the near bus of the channel and half on
 # the far one, and half its drains on the near top or bottom bus.
 proc nookcell::centroid_pair {cell type width length fingers multiplier dummies pattern {ring_width 0.5}} {
-    mos_arguments $type $width $length $fingers $multiplier $dummies
+    lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
+        tall long ring
     set rows [pair_rows $pattern $multiplier]
-    set tall [units $width W]
-    set long [units $length L]
-    set ring [units $ring_width "ring width"]
     set space [steps ring_space]
     set margin [steps ring_margin]
     open_cell $cell
@@ -574,12 +583,7 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
                 gate_bus $level [dict get $row_contacts $label]
             }
         }
-        set level [dict get $layout levels D]
-        set dummy [dict get $row_contacts D]
-        set half [expr {[llength $dummy] / 2}]
-        shape locali 0 [expr {$level - 23}] [expr {[lindex $dummy $half-1] + 16}] [expr {$level + 23}]
-        shape locali [expr {[lindex $dummy $half] - 16}] [expr {$level - 23}] \
-            $x_inner_right [expr {$level + 23}]
+        dummy_stubs [dict get $layout levels D] [dict get $row_contacts D] $x_inner_right
     }
     if {$row_count == 2} {
         set first [lindex $layouts 0]
@@ -674,11 +678,9 @@ proc nookcell::mirror_pattern {ratio multiplier} {
 # driven from IN, which makes a wide-swing mirror when VC is biased one
 # saturation voltage above a gate-source voltage.
 proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5}} {
-    mos_arguments $type $width $length $fingers $multiplier $dummies
+    lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
+        tall long ring
     set labels [mirror_pattern $ratio $multiplier]
-    set tall [units $width W]
-    set long [units $length L]
-    set ring [units $ring_width "ring width"]
     set space [steps ring_space]
     set margin [steps ring_margin]
     open_cell $cell
@@ -757,13 +759,8 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     set pin_x [expr {[lindex $gates end 0] + $long / 2}]
     gate_bus $cascode_level [dict get $cascode_contacts active] "" [expr {$pin_x + 32}]
     gate_bus $lower_level [dict get $lower_contacts active] [expr {$strap - 32}] ""
-    foreach {level contacts} [list $cascode_level $cascode_contacts $lower_level $lower_contacts] {
-        set dummy [dict get $contacts dummy]
-        set half [expr {[llength $dummy] / 2}]
-        shape locali 0 [expr {$level - 23}] [expr {[lindex $dummy $half-1] + 16}] [expr {$level + 23}]
-        shape locali [expr {[lindex $dummy $half] - 16}] [expr {$level - 23}] \
-            $x_inner_right [expr {$level + 23}]
-    }
+    dummy_stubs $cascode_level [dict get $cascode_contacts dummy] $x_inner_right
+    dummy_stubs $lower_level [dict get $lower_contacts dummy] $x_inner_right
     set input_level [dict get $buses A]
     via1_shape $strap $lower_level
     via1_shape $strap $input_level

@@ -50,9 +50,9 @@ test cascode_mirror-ratio "the mirror refuses a ratio of zero" -body {
     nookcell::cascode_mirror mirror nmos 2.5 1.0 2 1 1 0
 } -returnCodes error -result "nookcell: ratio must be a whole number of at least 1, got '0'"
 
-test mos-minimum "the kit minimum W and L are accepted" -body {
+test mos-minimum "the kit minimum W and L are accepted, in grid steps" -body {
     nookcell::mos_arguments pmos 0.42 0.15 2 1 1
-} -result ""
+} -result {84 30 100}
 
 # PATTERNS
 test pair_rows-two "ABBA over BAAB, twice along" -body {
