@@ -6,15 +6,20 @@ SIGNOFF ?= signoff
 
 # CELLS
 # Each layout script builds the cells listed under its name.
-SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror
+SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp \
+  mim_array
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
 cells_cascode_mirror := cascode_mirror cascode_mirror_p
+cells_xhigh_resistor := xhigh_resistor xhigh_resistor_narrow
+cells_ringed_pnp := ringed_pnp ringed_pnp_small
+cells_mim_array := mim_array
 CELLS := $(foreach script,$(SCRIPTS),$(cells_$(script)))
 
-# Cells that hold a MOS device or a pnp
-RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror)
+# Cells that hold a MOS device, a pnp or an xhigh_po resistor
+RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh_resistor) \
+  $(cells_ringed_pnp)
 
 LAYOUT := layout/nookcell.tcl layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
@@ -40,6 +45,8 @@ lef: layouts
 
 include bench/probe/probe.mk
 include bench/mirror/mirror.mk
+include bench/pnp/pnp.mk
+include bench/resistor_tc/resistor_tc.mk
 
 # CHECKS
 ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)

@@ -9,6 +9,7 @@ namespace eval ringcheck {
         pmos {tap ntap layers {pmos pmoslvt pmoshvt pmosmvt mvpmos scpmos scpmoshvt
                                ppu mvpmosesd}}
         pnp  {tap ntap layers {}}
+        xhigh_po {tap ptap layers {xpolyres}}
     }
     # A pnp is its emitter, the p-diffusion inside the nbase marker. The
     # marker also covers the base contact ring, so it cannot stand for the
@@ -64,7 +65,7 @@ proc ringcheck::read_layout {path} {
         close $channel
     }
 
-    set devices [dict create nmos {} pmos {} pnp {}]
+    set devices [dict create nmos {} pmos {} pnp {} xhigh_po {}]
     set taps [dict create ptap {} ntap {}]
     set markers [list]
     set emitters [list]

@@ -98,8 +98,8 @@ proc nookcell::ring_arguments {type width height ring_width x y} {
     variable tap_width_min
     variable tap_space_min
 
-    if {$type ni {ptap nwell}} {
-        error "nookcell: ring type must be ptap or nwell, got '$type'"
+    if {$type ni {ptap nwell ntap}} {
+        error "nookcell: ring type must be ptap, nwell or ntap, got '$type'"
     }
     foreach {value name} [list $width "inner width" $height "inner height" \
                               $ring_width "ring width" $x x $y y] {
@@ -140,6 +140,10 @@ proc nookcell::draw_ring {type width height ring_width {x 0} {y 0}} {
     if {$type eq "nwell"} {
         rect nwell [expr {$x0 - $nwell_enclosure}] [expr {$y0 - $nwell_enclosure}] \
             [expr {$x1 + $nwell_enclosure}] [expr {$y1 + $nwell_enclosure}]
+    } elseif {$type eq "ntap"} {
+        frame nwell [expr {$x0 - $nwell_enclosure}] [expr {$y0 - $nwell_enclosure}] \
+            [expr {$x1 + $nwell_enclosure}] [expr {$y1 + $nwell_enclosure}] \
+            [expr {$ring_width + 2 * $nwell_enclosure}]
     }
     frame $tap $x0 $y0 $x1 $y1 $ring_width
     frame locali $x0 $y0 $x1 $y1 $ring_width
@@ -177,9 +181,9 @@ proc nookcell::guard_ring {cell type width height ring_width {port ""}} {
 
 proc nookcell::ring_with_port {type width height ring_width x y {port ""}} {
     if {$port eq ""} {
-        set port [expr {$type eq "nwell" ? "VDD" : "VSS"}]
+        set port [expr {$type eq "ptap" ? "VSS" : "VDD"}]
     }
-    set use [expr {$type eq "nwell" ? "power" : "ground"}]
+    set use [expr {$type eq "ptap" ? "ground" : "power"}]
     set ring [draw_ring $type $width $height $ring_width $x $y]
     lassign [dict get $ring outer] x0 y0 x1 y1
     pin $port metal1 $x0 $y0 $x1 [expr {$y0 + $ring_width}] $use
@@ -196,11 +200,10 @@ proc nookcell::enclose {cell plan} {
 }
 
 # The plan that a primitive returns for enclose; the box is in grid steps.
-proc nookcell::ring_plan {type ring_width x0 y0 x1 y1} {
+proc nookcell::ring_plan {ring bulk ring_width x0 y0 x1 y1} {
     variable grid
     set interior [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $grid}}]
-    return [dict create ring [device $type ring] ring_width $ring_width \
-                bulk [device $type bulk] interior $interior]
+    return [dict create ring $ring ring_width $ring_width bulk $bulk interior $interior]
 }
 
 # OUTPUT
@@ -354,8 +357,9 @@ proc nookcell::row_plan {islands x length} {
 # is painted over a contact after it.
 namespace eval nookcell {
     variable shapes [list]
-    variable paint_order {nwell ndiff pdiff poly locali metal1 metal2 metal3
-                          ndc pdc pc viali via1 via2}
+    variable paint_order {nwell ndiff pdiff poly xpolyres locali metal1 metal2 metal3
+                          mimcap metal4 metal5 ndc pdc pc xpc viali via1 via2 via3
+                          mimcc via4}
 }
 
 proc nookcell::shape {layer x0 y0 x1 y1} {
@@ -650,7 +654,7 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
         }
         pin_steps S metal2 {*}[dict get $layout bus_box S] signal
     }
-    return [ring_plan $type $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
+    return [ring_plan [device $type ring] [device $type bulk] $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
 }
 
 # CASCODE MIRROR
@@ -783,5 +787,316 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     pin_steps OUT metal2 {*}$out_box signal
     pin_steps VC metal1 [expr {$pin_x - 32}] [expr {$cascode_level - 23}] \
         [expr {$pin_x + 32}] [expr {$cascode_level + 23}] signal
-    return [ring_plan $type $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
+    return [ring_plan [device $type ring] [device $type bulk] $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
+}
+
+# XHIGH_PO RESISTOR
+
+namespace eval nookcell {
+    variable resistor_widths {0.35 0.69 1.41 2.85 5.73}
+    variable resistor_contact 2.16   ;# xpc beyond the body, licon.1c with li.5
+    variable resistor_gap 0.50       ;# between segments, poly.2 asks 0.21
+    variable resistor_space 0.60     ;# ring to body and contacts, poly.9 asks 0.48
+}
+
+# Draws res_xhigh_po segments side by side, joined in series by met1 at
+# alternate ends from A to B, with dummy segments at both sides whose
+# contacts are tied to the ring. Magic extracts each segment with
+# l = L + 0.16. Returns the plan of the ptap ring.
+proc nookcell::xhigh_resistor {cell width length segments dummies {ring_width 0.5}} {
+    variable resistor_widths
+    if {$width ni $resistor_widths} {
+        error "nookcell: W must be a kit width ([join $resistor_widths {, }] um), got '$width'"
+    }
+    set wide [units $width W]
+    set long [units $length L]
+    set ring [units $ring_width "ring width"]
+    foreach {value name} [list $segments segments $dummies dummies] {
+        if {![string is integer -strict $value]} {
+            error "nookcell: $name must be a whole number, got '$value'"
+        }
+    }
+    if {$length < 0.5} {
+        error "nookcell: L = $length um is under the kit minimum of 0.5 um"
+    }
+    if {$segments < 1} {
+        error "nookcell: segments must be at least 1, got $segments"
+    }
+    if {$dummies < 0} {
+        error "nookcell: dummies must not be negative, got $dummies"
+    }
+    set contact [steps resistor_contact]
+    set gap [steps resistor_gap]
+    set space [steps resistor_space]
+    open_cell $cell
+
+    set count [expr {$segments + 2 * $dummies}]
+    set pitch [expr {$wide + $gap}]
+    set x_right [expr {2 * $space + $count * $pitch - $gap}]
+    set y_bottom [expr {-$contact - $space}]
+    set y_top [expr {$long + $contact + $space}]
+    set ends [dict create bottom [list [expr {-$contact}] 0] top [list $long [expr {$long + $contact}]]]
+
+    # Bodies and contacts
+    for {set index 0} {$index < $count} {incr index} {
+        set x0 [expr {$space + $index * $pitch}]
+        set x1 [expr {$x0 + $wide}]
+        shape xpolyres $x0 0 $x1 $long
+        dict for {end span} $ends {
+            lassign $span y0 y1
+            shape locali $x0 $y0 $x1 $y1
+            shape metal1 $x0 $y0 $x1 $y1
+            shape xpc $x0 $y0 $x1 $y1
+            shape viali [expr {$x0 + ($wide - 34) / 2}] [expr {$y0 + 30}] \
+                [expr {$x0 + ($wide - 34) / 2 + 34}] [expr {$y1 - 30}]
+        }
+    }
+
+    # Series joins at alternate ends, and dummies to the ring
+    for {set segment 0} {$segment < $segments - 1} {incr segment} {
+        set end [expr {$segment % 2 ? "bottom" : "top"}]
+        lassign [dict get $ends $end] y0 y1
+        set x0 [expr {$space + ($dummies + $segment) * $pitch}]
+        shape metal1 $x0 [expr {$y0 + 100}] [expr {$x0 + $pitch + $wide}] [expr {$y1 - 100}]
+    }
+    if {$dummies > 0} {
+        dict for {end span} $ends {
+            lassign $span y0 y1
+            shape metal1 [expr {-$ring / 2}] [expr {$y0 + 100}] \
+                [expr {$space + $dummies * $pitch - $gap}] [expr {$y1 - 100}]
+            shape metal1 [expr {$x_right - $space - $dummies * $pitch + $gap}] [expr {$y0 + 100}] \
+                [expr {$x_right + $ring / 2}] [expr {$y1 - 100}]
+        }
+    }
+    paint_shapes
+
+    # Ports on the free ends
+    set first [expr {$space + $dummies * $pitch}]
+    set last [expr {$first + ($segments - 1) * $pitch}]
+    lassign [dict get $ends bottom] y0 y1
+    pin_steps A metal1 $first $y0 [expr {$first + $wide}] $y1 signal
+    lassign [dict get $ends [expr {$segments % 2 ? "top" : "bottom"}]] y0 y1
+    pin_steps B metal1 $last $y0 [expr {$last + $wide}] $y1 signal
+    return [ring_plan ptap VSS $ring_width 0 $y_bottom $x_right $y_top]
+}
+
+# RINGED PNP
+
+namespace eval nookcell {
+    variable pnp_models {3.40 sky130_fd_pr__pnp_05v5_W3p40L3p40 0.68 sky130_fd_pr__pnp_05v5_W0p68L0p68}
+    variable base_space 0.45       ;# emitter to base contact ring
+    variable collector_space 0.40  ;# base well to collector ring
+    variable guard_space 1.40      ;# base well to guard well, nwell.2a asks 1.27
+}
+
+# Draws a vertical pnp from its layers: a square emitter, the base well
+# (Magic's pnp type) with its n-tap contact ring, the p-tap collector ring
+# on the substrate, and an outer n-well guard ring. The emitter's lower
+# left corner is at the origin.
+proc nookcell::ringed_pnp {cell {emitter 3.40} {ring_width 0.5}} {
+    variable pnp_models
+    variable nwell_enclosure
+    variable base_space
+    variable collector_space
+    variable guard_space
+    if {![dict exists $pnp_models $emitter]} {
+        error "nookcell: emitter must be 3.40 or 0.68 um, got '$emitter'"
+    }
+    units $ring_width "ring width"
+    ring_arguments ptap 1.0 1.0 $ring_width 0 0
+    open_cell $cell
+
+    # Emitter
+    set side [units $emitter emitter]
+    shape pdiff 0 0 $side $side
+    shape locali -4 -4 [expr {$side + 4}] [expr {$side + 4}]
+    shape metal1 0 0 $side $side
+    shape pdc 12 12 [expr {$side - 12}] [expr {$side - 12}]
+    shape viali 12 12 [expr {$side - 12}] [expr {$side - 12}]
+    paint_shapes
+
+    # Base ring and well
+    set inner [expr {-$base_space}]
+    set span [expr {$emitter + 2 * $base_space}]
+    set base [draw_ring nwell $span $span $ring_width $inner $inner]
+    set well [expr {$inner - $ring_width - $nwell_enclosure}]
+    rect pnp $well $well [expr {$emitter - $well}] [expr {$emitter - $well}]
+
+    # Collector and guard rings
+    set inner [expr {$well - $collector_space}]
+    set span [expr {$emitter - 2 * $inner}]
+    set collector [draw_ring ptap $span $span $ring_width $inner $inner]
+    set inner [expr {$well - $guard_space - $nwell_enclosure}]
+    set span [expr {$emitter - 2 * $inner}]
+    set guard [draw_ring ntap $span $span $ring_width $inner $inner]
+
+    # Ports
+    pin E metal1 0 0 $emitter $emitter signal
+    foreach {name ring use} [list B $base signal VSS $collector ground VDD $guard power] {
+        lassign [dict get $ring outer] x0 y0 x1 y1
+        pin $name metal1 $x0 $y0 $x1 [expr {$y0 + $ring_width}] $use
+    }
+    return [dict get $pnp_models $emitter]
+}
+
+# MIM UNIT ARRAY
+
+namespace eval nookcell {
+    variable mim_plate 0.15      ;# met3 beyond the MiM top plate, capm.3 asks 0.14
+    variable mim_gap_y 1.50      ;# plate to the next top plate is 1.35, capm.11 asks 1.34
+    variable mim_gap_x 2.30      ;# the same past a dummy's longer tab
+    variable mim_line_pitch 0.50 ;# bottom-plate lines in a channel
+}
+
+# x of a group's line in the channel left of the unit column at x0. The
+# order turns by one place from column to column, so that each group
+# takes each place equally often when the columns allow.
+proc nookcell::mim_line {x0 index column count} {
+    set place [expr {$column < 0 ? $index : ($index + $column) % $count}]
+    return [expr {$x0 - 230 - [steps mim_line_pitch] * $place}]
+}
+
+# Draws a MiM unit array in sky130_fd_pr__cap_mim_m3_1. groups is a list
+# of rows, top row first, holding the group of each active unit. Each
+# unit's top plate rises through met4 and one via4 to a met5 plane over
+# the whole array, the TOP port. Each unit's bottom plate leaves through a
+# met3 tab on its left, a via stack in a hole of the met2 shield (VSS) and
+# an li jumper to its group's met1 line in the channel, so that every
+# active unit sees the same wiring above the shield and the lines see none.
+# The lines join a met2 bus per group under the array. Dummy units short
+# their plates to each other and to the shield.
+proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1}} {
+    if {![string is integer -strict $rings] || $rings < 0} {
+        error "nookcell: dummy rings must be a whole number of at least 0, got '$rings'"
+    }
+    foreach {value name} [list $width W $length L] {
+        units $value $name
+        if {$value < 2.0} {
+            error "nookcell: unit $name = $value um is under 2.0 um, which a via4 needs"
+        }
+    }
+    set rows [llength $groups]
+    if {$rows == 0} {
+        error "nookcell: the group map holds no row"
+    }
+    set columns [llength [lindex $groups 0]]
+    set names [list]
+    foreach row $groups {
+        if {[llength $row] != $columns || $columns == 0} {
+            error "nookcell: every row of the group map must hold $columns groups, got '$row'"
+        }
+        foreach name $row {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name] || $name in {TOP VSS}} {
+                error "nookcell: '$name' cannot name a group"
+            }
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    set names [lsort $names]
+    open_cell $cell
+
+    set wide [units $width W]
+    set long [units $length L]
+    set plate [steps mim_plate]
+    set line_pitch [steps mim_line_pitch]
+    set gap_y [steps mim_gap_y]
+    set gap_x [expr {max([steps mim_gap_x], 300 + $line_pitch * [llength $names])}]
+    set pitch_x [expr {$wide + $gap_x}]
+    set pitch_y [expr {$long + $gap_y}]
+    set all_rows [expr {$rows + 2 * $rings}]
+    set all_columns [expr {$columns + 2 * $rings}]
+
+    # Array box, met2 shield and met5 plane
+    set x_left [expr {-190 - 40}]
+    set x_right [expr {($all_columns - 1) * $pitch_x + $wide + $plate + 40}]
+    set y_bottom [expr {-$plate - 40}]
+    set y_top [expr {($all_rows - 1) * $pitch_y + $long + $plate + 40}]
+    area metal2 $x_left $y_bottom $x_right $y_top
+    shape metal5 $x_left $y_bottom $x_right $y_top
+
+    for {set row 0} {$row < $all_rows} {incr row} {
+        for {set column 0} {$column < $all_columns} {incr column} {
+            set x0 [expr {$column * $pitch_x}]
+            set y0 [expr {($all_rows - 1 - $row) * $pitch_y}]
+            set x1 [expr {$x0 + $wide}]
+            set y1 [expr {$y0 + $long}]
+            set middle [expr {$y0 + $long / 2}]
+            set active_row [expr {$row - $rings}]
+            set active_column [expr {$column - $rings}]
+            set dummy [expr {$active_row < 0 || $active_row >= $rows
+                             || $active_column < 0 || $active_column >= $columns}]
+            set tab [expr {$dummy ? 190 : 110}]
+
+            # Plates
+            shape metal3 [expr {$x0 - $plate}] [expr {$y0 - $plate}] [expr {$x1 + $plate}] [expr {$y1 + $plate}]
+            shape metal3 [expr {$x0 - $tab}] [expr {$middle - 35}] [expr {$x0 - $plate}] [expr {$middle + 35}]
+            shape mimcap $x0 $y0 $x1 $y1
+            shape mimcc [expr {$x0 + 16}] [expr {$y0 + 16}] [expr {$x1 - 16}] [expr {$y1 - 16}]
+            shape metal4 $x0 $y0 $x1 $y1
+            via2_shape [expr {$x0 - 75}] $middle
+            if {$dummy} {
+                shape metal4 [expr {$x0 - $tab}] [expr {$middle - 35}] $x0 [expr {$middle + 35}]
+                shape via3 [expr {$x0 - 182}] [expr {$middle - 32}] [expr {$x0 - 118}] [expr {$middle + 32}]
+                continue
+            }
+            set center_x [expr {$x0 + $wide / 2}]
+            set center_y [expr {$y0 + $long / 2}]
+            shape via4 [expr {$center_x - 118}] [expr {$center_y - 118}] \
+                [expr {$center_x + 118}] [expr {$center_y + 118}]
+
+            # Bottom plate through the shield to the group's line
+            set group [lindex $groups $active_row $active_column]
+            set index [lsearch -exact $names $group]
+            # The shield is wide metal, so the hole keeps met2.3b's 0.28 um
+            box values [expr {$x0 - 172}] [expr {$middle - 97}] [expr {$x0 + 22}] [expr {$middle + 97}]
+            erase metal2
+            via1_shape [expr {$x0 - 75}] $middle
+            set line_x [mim_line $x0 $index $active_column [llength $names]]
+            set far_x [mim_line $x0 [llength $names] -1 [llength $names]]
+            shape locali [expr {$far_x + $line_pitch - 40}] [expr {$middle - 23}] \
+                [expr {$x0 - 58}] [expr {$middle + 23}]
+            shape viali [expr {$x0 - 92}] [expr {$middle - 17}] [expr {$x0 - 58}] [expr {$middle + 17}]
+            shape viali [expr {$line_x - 17}] [expr {$middle - 17}] [expr {$line_x + 17}] [expr {$middle + 17}]
+        }
+    }
+
+    # Group lines down to one met2 bus each under the array
+    set buses [dict create]
+    set bus_x0 ""
+    set bus_x1 ""
+    for {set column $rings} {$column < $rings + $columns} {incr column} {
+        set x0 [expr {$column * $pitch_x}]
+        set index 0
+        foreach name $names {
+            set line_x [mim_line $x0 $index [expr {$column - $rings}] [llength $names]]
+            set level [expr {$y_bottom - 100 - 120 * $index}]
+            shape metal1 [expr {$line_x - 30}] [expr {$level - 32}] [expr {$line_x + 30}] \
+                [expr {$y_top - 40}]
+            via1_shape $line_x $level
+            dict lappend buses $name $line_x
+            incr index
+        }
+    }
+    set bus_boxes [dict create]
+    set index 0
+    foreach name $names {
+        set level [expr {$y_bottom - 100 - 120 * $index}]
+        incr index
+        set xs [dict get $buses $name]
+        set box [list [expr {[tcl::mathfunc::min {*}$xs] - 32}] [expr {$level - 30}] \
+                     [expr {[tcl::mathfunc::max {*}$xs] + 32}] [expr {$level + 30}]]
+        shape metal2 {*}$box
+        dict set bus_boxes $name $box
+    }
+    paint_shapes
+
+    # Ports
+    pin_steps TOP metal5 $x_left $y_bottom $x_right $y_top signal
+    foreach name $names {
+        pin_steps $name metal2 {*}[dict get $bus_boxes $name] signal
+    }
+    pin_steps VSS metal2 $x_left [expr {$y_top - 100}] $x_right $y_top ground
+    return $names
 }

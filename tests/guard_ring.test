@@ -23,9 +23,9 @@ test guard_ring-off-grid "a size off the grid is refused" -body {
     nookcell::guard_ring ring ptap 10.0 8.0 0.2923
 } -returnCodes error -result "nookcell: ring width = 0.2923 um is off the 0.005 um grid"
 
-test guard_ring-type "a ring type other than ptap or nwell is refused" -body {
+test guard_ring-type "a ring type other than ptap, nwell or ntap is refused" -body {
     nookcell::guard_ring ring pwell 10.0 8.0 0.5
-} -returnCodes error -result "nookcell: ring type must be ptap or nwell, got 'pwell'"
+} -returnCodes error -result "nookcell: ring type must be ptap, nwell or ntap, got 'pwell'"
 
 test guard_ring-not-number "a size that is not a number is refused" -body {
     nookcell::guard_ring ring ptap 10.0 wide 0.5

@@ -58,6 +58,17 @@ test ring-wrong-kind {n-tap ring around an nmos fails} -body {
         [ringtest::case ring_wrong_kind]
 } -result {1 1}
 
+# RESISTOR RINGS
+
+test ring-resistor {closed ptap ring around an xhigh_po body passes} -body {
+    ringtest::verdict {"*PASS ring_resistor: 1 device enclosed*"} [ringtest::case ring_resistor]
+} -result {0 1}
+
+test ring-resistor-ntap {n-tap ring around an xhigh_po body fails} -body {
+    ringtest::verdict {"*FAIL ring_resistor_ntap: xpolyres device at (0.00, 0.00) um: wrong ring kind*"} \
+        [ringtest::case ring_resistor_ntap]
+} -result {1 1}
+
 test ring-outside {only the nmos outside the closed ring fails} -body {
     ringtest::count {^FAIL ring_outside: nmos device at \(2\.00, 0\.00\) um: outside ring$} \
         [ringtest::case ring_outside]

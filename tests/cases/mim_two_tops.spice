@@ -1,0 +1,8 @@
+* mim_two_tops
+.subckt array TOP A B VSS
+X1 TOP A sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=8
+X2 TOP B sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=7
+X3 TOP2 B sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+X9 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=20
+Cw1 A TOP 14.4f
+.ends array

@@ -1,0 +1,52 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+source layout/nookcell.tcl
+
+# RESISTOR ARGUMENTS
+foreach {name arguments message} {
+    width          {0.5 2.2 2 1} "W must be a kit width (0.35, 0.69, 1.41, 2.85, 5.73 um), got '0.5'"
+    short          {0.69 0.495 2 1} "L = 0.495 um is under the kit minimum of 0.5 um"
+    no-segments    {0.69 2.2 0 1} "segments must be at least 1, got 0"
+    negative-dummy {0.69 2.2 2 -1} "dummies must not be negative, got -1"
+    fraction       {0.69 2.2 1.5 1} "segments must be a whole number, got '1.5'"
+    off-grid       {0.69 2.2013 2 1} "L = 2.2013 um is off the 0.005 um grid"
+} {
+    test xhigh_resistor-$name "the resistor refuses $name" -body [list \
+        nookcell::xhigh_resistor resistor {*}$arguments] -returnCodes error -result "nookcell: $message"
+}
+
+# PNP ARGUMENTS
+test ringed_pnp-emitter "an emitter other than the kit's two is refused" -body {
+    nookcell::ringed_pnp pnp 1.00
+} -returnCodes error -result "nookcell: emitter must be 3.40 or 0.68 um, got '1.00'"
+
+test ringed_pnp-ring "a ring under the tap minimum is refused" -body {
+    nookcell::ringed_pnp pnp 3.40 0.25
+} -returnCodes error -result "nookcell: ring width = 0.25 um is under the contacted tap minimum of 0.29 um"
+
+test draw_ring-ntap "an n-tap ring with its well under the ring only is accepted" -body {
+    nookcell::ring_arguments ntap 1.0 1.0 0.5 0 0
+} -result ""
+
+# MIM ARGUMENTS
+foreach {name arguments message} {
+    ragged     {{{A B} {A}}} "every row of the group map must hold 2 groups, got 'A'"
+    empty      {{}} "the group map holds no row"
+    top        {{{A TOP}}} "'TOP' cannot name a group"
+    digit      {{{A 1B}}} "'1B' cannot name a group"
+    small      {{{A B}} 1.95 4.0} "unit W = 1.95 um is under 2.0 um, which a via4 needs"
+    rings      {{{A B}} 4.0 4.0 -1} "dummy rings must be a whole number of at least 0, got '-1'"
+} {
+    test mim_array-$name "the array refuses $name" -body [list \
+        nookcell::mim_array array {*}$arguments] -returnCodes error -result "nookcell: $message"
+}
+
+# Two groups over four columns take each place twice
+test mim_line-turn "the line order turns from column to column" -body {
+    lmap column {0 1 2 3} {nookcell::mim_line 0 0 $column 2}
+} -result {-230 -330 -230 -330}
+
+test mim_line-dummy "a line left of the array keeps its own place" -body {
+    nookcell::mim_line 1000 3 -1 3
+} -result 470

@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # unit tests, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror` characterises the extracted cascode mirror; neither runs in CI. `.ci/run` installs what CI needs and calls `make check`.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. None of these four runs in CI. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Tools
 
@@ -21,7 +21,7 @@ make check    # unit tests, ring check, signoff run on both configurations, then
 | netgen | the port match of cells that hold no device |
 | ngspice | benches and probes |
 | KLayout | DRC through `signoff` |
-| tclsh 8.6 with tcllib | the ring check and the tcltest suites |
+| tclsh 8.6 with tcllib | the ring check, the ratio benches, the resistor temperature correction and the tcltest suites |
 | python3 with numpy | the behavioural model of the loop |
 | `signoff` | the project's sign-off |
 
@@ -33,7 +33,7 @@ make check    # unit tests, ring check, signoff run on both configurations, then
 |---|---|
 | layout/ | `nookcell.tcl` (the procedures), `build.tcl` (the driver) and one build script for each family of cells |
 | netlist/ | hand-written SPICE subcircuits |
-| bench/ | ngspice decks and command benches (probe/ holds the probes of the first-stage notes, mirror/ the mirror characterisation, ratio/ the ratio bench) |
+| bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), mirror/, pnp/ and resistor_tc/ (characterisation), and resistor_tc.tcl (the temperature correction) |
 | check/ | the ring check and the port match |
 | signoff/ | configurations, the locked limits and pending |
 | tests/ | tcltest suites, cases/, misses |
@@ -48,5 +48,8 @@ make check    # unit tests, ring check, signoff run on both configurations, then
 | `nookcell::guard_ring` | guard_ring_p, guard_ring_n (each also _wide and _narrow) | type (ptap or nwell), inner width and height, ring width, in um |
 | `nookcell::centroid_pair` | centroid_pair, centroid_pair_p | type (nmos or pmos), W, L, fingers, multiplier, dummies, pattern (ABBA or ABBA/BAAB) |
 | `nookcell::cascode_mirror` | cascode_mirror, cascode_mirror_p | type, W, L, fingers, multiplier, dummies, ratio |
+| `nookcell::xhigh_resistor` | xhigh_resistor, xhigh_resistor_narrow | W (a kit width), L, segments, dummies |
+| `nookcell::ringed_pnp` | ringed_pnp, ringed_pnp_small | emitter (3.40 or 0.68 um), ring width |
+| `nookcell::mim_array` | mim_array | group map, unit W and L, dummy rings |
 
 The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.

@@ -4,7 +4,7 @@ Every procedure lives in the namespace `nookcell`, runs inside Magic with the sk
 
 ## Guard rings
 
-`nookcell::guard_ring CELL TYPE WIDTH HEIGHT RING_WIDTH ?PORT?` writes a ring on its own, and `nookcell::draw_ring` draws the same ring into the cell being built, around an interior whose lower-left corner is given. TYPE is `ptap` (for NMOS) or `nwell` (for PMOS and the pnp). WIDTH and HEIGHT are the clear interior inside the tap.
+`nookcell::guard_ring CELL TYPE WIDTH HEIGHT RING_WIDTH ?PORT?` writes a ring on its own, and `nookcell::draw_ring` draws the same ring into the cell being built, around an interior whose lower-left corner is given. TYPE is `ptap` (for NMOS), `nwell` (for PMOS and the pnp's base) or `ntap`, an n-tap ring whose well lies under the ring only (the pnp's outer guard ring). WIDTH and HEIGHT are the clear interior inside the tap.
 
 The tap diffusion, li and met1 are the same frame, so the met1 ring is one piece and serves as the port. Cuts are drawn as single squares, licon and mcon stacked, at a 0.36 um pitch:
 
@@ -21,7 +21,7 @@ The n-well ring draws its well 0.18 um beyond the tap and across the whole inter
 | ring width | 0.29 um or more | one cut with 0.06 um either side |
 | interior | 0.27 um or more each way | difftap.3 across the interior |
 
-Anything under these limits, a negative size, a size that is not a number and a type other than ptap or nwell is refused with an error that names the argument (tests/guard_ring.test).
+Anything under these limits, a negative size, a size that is not a number and a type other than ptap, nwell or ntap is refused with an error that names the argument (tests/guard_ring.test).
 
 ### Signed cells
 
@@ -118,16 +118,183 @@ Both pass drc, lvs, pex, lef, rebuilt and the ring check in the same signoff run
 
 The hand figures use the operating point. The output resistance is (gm + gmb) / (gds_C2 gds_M2), which at 1.2 V is (1.011 + 0.196) mS / (8.34 uS x 40.7 uS) = 3.55 MΩ, 4% under the sweep. The ratio error comes from the VDS of M2 against M1, gds_M2 (V(X2) - V(X1)) / ID = 40.7 uS x (0.2961 - 0.2927) V / 110.1 uA = +0.128%, against +0.129% from the sweep. At 0.6 V the output cascode has only 0.31 V of VDS, its gds rises to 36.7 uS, and the output resistance falls to a fifth.
 
+## xhigh_po resistor
+
+`nookcell::xhigh_resistor CELL W L SEGMENTS DUMMIES ?RING_WIDTH?` draws SEGMENTS res_xhigh_po bodies side by side and joins them in series in met1 at alternate ends, from port A to port B. W must be one of the kit widths (0.35, 0.69, 1.41, 2.85 or 5.73 um) and L, the drawn body, at least 0.5 um. Each end carries the 2.16 um poly contact that licon.1c asks for, with li, mcon and met1 over it. DUMMIES segments of the same size stand at each side, and both of their ends are tied to the ring. The procedure returns the plan of a ptap ring, which `enclose` draws, and the bulk port is VSS.
+
+Magic extracts each segment as sky130_fd_pr__res_xhigh_po_<W> with l = L + 0.16 um, and the hand-written netlists use the same l. The segments stand 0.5 um apart (poly.2 asks 0.21 um) and 0.6 um from the ring (poly.9 asks 0.48 um).
+
+| cell | W (um) | L (um) | segments | dummies | area (um²) |
+|---|---|---|---|---|---|
+| xhigh_resistor | 0.69 | 2.2 | 2 | 1 each side | 60.19 |
+| xhigh_resistor_narrow | 0.35 | 1.0 | 3 | 2 each side | 61.38 |
+
+Both pass drc, lvs, pex, lef, rebuilt and the ring check in `signoff run signoff/primitives.toml`. xhigh_resistor is the bias resistor of the plan. ngspice reads the extracted cell as 14.884 kΩ at tt and 27 C, and 14.812 kΩ with the body's temperature coefficients put back (`make resistor-tc`, build/resistor_tc/cell_figures). By hand, each segment is 2000 x 2.3008 / 0.634 = 7258 Ω of body and 2 x 92.07 Ω of heads, 14.884 kΩ for the two at the kit's 25 C.
+
+## Ringed pnp
+
+`nookcell::ringed_pnp CELL ?EMITTER? ?RING_WIDTH?` draws a vertical pnp from its layers, with no kit cell placed or copied. From the centre outwards it holds:
+
+- a square p+ emitter of 3.40 um (or 0.68 um) with one contact area, li and met1 over it,
+- the base, Magic's pnp well type, with an n-tap contact ring 0.45 um outside the emitter,
+- a p-tap collector ring 0.40 um outside the base well,
+- an n-well guard ring whose well starts 1.40 um outside the base well (nwell.2a asks 1.27 um) and does not cover the inside.
+
+The guard ring uses `draw_ring` with the type `ntap`, which draws the well under the ring only. Magic extracts the device as sky130_fd_pr__pnp_05v5_W3p40L3p40 (or W0p68L0p68) from the 11.56 um² (or 0.4624 um²) emitter, with the collector on the substrate that the p-tap ring ties.
+
+| port | layer | net |
+|---|---|---|
+| E | met1 | emitter |
+| B | met1 (base ring) | base |
+| VSS | met1 (collector ring) | collector and substrate |
+| VDD | met1 (guard ring) | guard well |
+
+| cell | emitter | device | area (um²) |
+|---|---|---|---|
+| ringed_pnp | 3.40 x 3.40 um | sky130_fd_pr__pnp_05v5_W3p40L3p40 | 103.63 |
+| ringed_pnp_small | 0.68 x 0.68 um | sky130_fd_pr__pnp_05v5_W0p68L0p68 | 55.65 |
+
+Both pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml`, and the ring check finds the emitter inside the closed base ring.
+
+### Characterisation
+
+`make pnp` extracts ringed_pnp and ringed_pnp_small with `signoff extract` and runs bench/pnp/pnp_vbe.spice on the extracted netlists at tt. Each cell is connected as in a bandgap, with base and collector at 0 V, the guard ring at 1.8 V and the emitter fed from a current source of 1 uA or 10 uA. The figures below come from `make pnp`, and we take n as ΔVBE over (kT/q) ln 10, the emission coefficient seen at the terminals.
+
+| temperature | VBE at 1 uA | VBE at 10 uA | ΔVBE | (kT/q) ln 10 | n |
+|---|---|---|---|---|---|
+| -40 C | 804.123 mV | 851.195 mV | 47.07 mV | 46.26 mV | 1.018 |
+| 27 C | 679.572 mV | 740.293 mV | 60.72 mV | 59.56 mV | 1.020 |
+| 125 C | 484.610 mV | 565.476 mV | 80.87 mV | 79.00 mV | 1.024 |
+
+The model's own NF for the 3.40 um emitter is 1.0009. Most of the excess comes from the model's reverse Early voltage (VAR = 4.3 V, which acts on VBE directly with VBC at 0) and from its high-injection knee (IKF = 386 uA). At 10 uA, VBE falls by 1.732 mV/K from -40 C to 125 C.
+
+The small cell (0.68 um emitter) under the same bias:
+
+| temperature | VBE at 1 uA | VBE at 10 uA | ΔVBE | (kT/q) ln 10 | n |
+|---|---|---|---|---|---|
+| -40 C | 853.575 mV | 907.341 mV | 53.77 mV | 46.26 mV | 1.162 |
+| 27 C | 742.539 mV | 812.833 mV | 70.29 mV | 59.56 mV | 1.180 |
+| 125 C | 566.849 mV | 662.951 mV | 96.10 mV | 79.00 mV | 1.216 |
+
+At 10 uA its VBE falls by 1.481 mV/K. The model's NF is 1.028, but 10 uA is already near the knee of this emitter (IKF = 33 uA, lowered further by TIKF1 as the temperature rises), and its 219 Ω emitter resistance drops about 2 mV at 10 uA. n therefore rises with temperature, and ΔVBE is not a clean PTAT voltage at this current. ringed_pnp is the cell for a ΔVBE core between 1 uA and 10 uA, and ringed_pnp_small should run well below 10 uA wherever ΔVBE matters.
+
+## MiM unit array
+
+`nookcell::mim_array CELL GROUPS ?W? ?L? ?RINGS?` draws an array of sky130_fd_pr__cap_mim_m3_1 units, W x L each (4 x 4 um by default, 2 um at least), surrounded by RINGS rings of dummy units. GROUPS is the group map, a list of rows (top row first) that names the group of each active unit. Each group becomes a port of its own name, with TOP for the common top plate and VSS for the shield and the dummies.
+
+Every unit is drawn the same way:
+
+- The bottom plate is met3, 0.15 um beyond the top plate, with a tab on its left.
+- The top plate rises through mimcc to met4 over the unit and through one via4 at its centre to a met5 plane over the whole array. The plane is the TOP port.
+- The tab drops through via2 and via1 into a hole of a met2 shield that covers the array and is tied to VSS. Under the shield an li jumper runs to the group's met1 line in the channel left of the unit column.
+
+The group lines run down the channels to one met2 bus per group under the array. Their order turns by one place from column to column, so that in the signed cell each group takes each place in the channel equally often. Everything that a group adds beyond its own units lies under the shield, so the wiring capacitance from a group to TOP grows with its unit count. Dummy units tie their top plate to their bottom plate through via3 on a longer tab, and their bottom plate to the shield.
+
+The pitch follows capm.11, which keeps a top plate 1.34 um from any other met3. Units stand 1.5 um apart in a column and 2.3 um apart in a row, or wider when a channel holds more than two group lines. The holes keep the 0.28 um that met2.3b asks of wide met2.
+
+The signed cell mim_array holds 4 x 4 active units in two groups of 8, ABBA over BAAB over BAAB over ABBA, so that both groups have their centroid at the middle, with one ring of dummies (6 x 6 units, 1271.5 um²). It passes drc, lvs and pex, and its LEF is committed.
+
+### Ratio bench
+
+`tclsh bench/ratio/mim_ratio.tcl SCHEMATIC [EXTRACTED]` takes every MiM whose plates are on different nets, checks that they share one top plate net, and groups them by bottom plate. A group's capacitance is the kit's area term, 2 fF/um² x (W + 0.15) x (L + 0.15) at the nominal corner (read from the kit's parameters_cap_nom.spice), summed over its units, plus in the extraction the wiring capacitance between the group and the top plate. The bench prints the largest ratio error as `error_pct`, as the pair bench does, then each group's wiring per unit in fF and their spread in percent of the mean. A second top plate net, a model other than the MiM, a missing size, an unreadable line, an extraction with no wiring to the top plate, a missing file and an unset PDK_ROOT fail.
+
+In `signoff run signoff/primitives.toml` (bench mim_ratio, build/signoff/primitives/spec/mim_ratio/tt/command.log) the signed cell reads:
+
+| group | units | MiM | wiring to TOP | per unit |
+|---|---|---|---|---|
+| A | 8 | 275.56 fF | 14.3731 fF | 1.79664 fF |
+| B | 8 | 275.56 fF | 14.3747 fF | 1.79684 fF |
+
+The ratio error is 0.00055% against the 0.1% row, and the wiring per unit of the two groups differs by 0.011% of its mean. In a trial extraction with the line order fixed (not kept in the repository), group A, whose line sat next to every hole, had about 0.05% more wiring per unit than B, so the DAC array must keep the turn. tests/mim_ratio.test holds cases just past (0.101%) and just inside (0.099%) the row, more wiring on A and on B, and one wide unit checked by hand (0.286246%).
+
 ## Port match for cells with no device
 
 `tclsh check/port_match.tcl CELL LAYOUT.mag SCHEMATIC.spice` extracts the layout with Magic (`ext2spice lvs`) and runs netgen with the kit's setup against the hand-written netlist. With no device on either side netgen reports "Cell pin lists are equivalent" even for a renamed or missing pin, so the script ignores that line. It fails unless both circuits hold no device, their net and pin counts agree, and every row of netgen's pin table pairs the same name. A missing file, a netlist netgen cannot read and a report without its summaries or pin table fail too. tests/port_match.test runs it on the six rings and on a renamed, a missing and an extra port, a garbled netlist and the wrong layout.
 
 ## Ring check
 
-`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device or pnp that is not enclosed by a closed loop of the right tap: ptap for NMOS, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
+`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or xhigh_po resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the resistor, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
-`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the two pairs and the two mirrors), and `make check` calls it. tests/ring.test runs the check on the small layouts in tests/cases/.
+`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors and pnps), and `make check` calls it. tests/ring.test runs the check on the small layouts in tests/cases/.
 
 Two planted faults guard the rings of the pair. tests/faults/ring_spacing_cut.patch cuts the space from ring to diffusion to 0.20 um, under the 0.27 um of diff/tap.3, and signoff's drc must fail. tests/faults/ring_deleted.patch drops the `enclose` call for centroid_pair, and `make ringcheck` must print `missing ring`. signoff plants both in a copy on every run, and both were caught in the last run.
 
 The check reads tap shape only. It does not look at wells, contacts or ring width, and it decides `open ring` against `outside ring` for the whole cell, so a device whose own ring is open reads `outside ring` where another closed ring exists. A pnp whose base ring is open inside its closed collector ring reads `wrong ring kind`. Non-Manhattan shapes (`tri` lines) are refused as unreadable.
+
+## Resistor temperature correction
+
+ngspice does not apply tc1 and tc2 to the body of the kit's res_xhigh_po, because the body is a resistor whose value is an expression of v(t1,t2). The two heads have constant values, and ngspice scales them itself. Left alone, a segment moves by about 0.2% between -40 and 125 C, where the kit's coefficients move it by +17% and -22%.
+
+`resistortc::scale TEXT TEMPERATURE ?RS?` in bench/resistor_tc.tcl puts the body coefficients back before ngspice runs. The body resistance is proportional to leff = l - 0.0592 um, so the procedure rewrites the l of every res_xhigh_po instance as
+
+    l' = 0.0592 + f (l - 0.0592)
+    f  = 1 + tc1 (T - 25) + tc2 (T - 25)²
+
+with the kit's body coefficients, tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6. rs is the sheet resistance of the run's corner in Ω/sq (sw_sky130_fd_pr__res_xhigh_po_rs). The procedure does not read the corner, so the bench must pass its rs:
+
+| corner files | rs (Ω/sq) | tc1 (1/K) |
+|---|---|---|
+| tt, parameters_res_nom (the default) | 2000 | -2.47e-3 |
+| parameters_res_high | 2300 | -2.62e-3 |
+| parameters_res_low | 1700 | -2.32e-3 |
+
+The command line writes the scaled copy of a file:
+
+```
+tclsh bench/resistor_tc.tcl IN.spice OUT.spice TEMPERATURE [RS]
+```
+
+It exits with 1 and a message on a refusal or a missing file, with 2 on wrong arguments and with 3 on an internal error.
+
+A bench that simulates a bias runs the procedure once for each temperature on its deck and on every netlist it includes that holds res_xhigh_po, because the procedure reads only the text it is given and does not follow `.include` or `.lib`. ngspice then runs the scaled copy at that temperature. A scaled netlist is right at one temperature only, so a temperature sweep over it (`dc temp`, or a loop over `option temp`) is wrong everywhere else.
+
+### What is rewritten
+
+An instance is an X line, with its `+` continuation lines, whose model is sky130_fd_pr__res_xhigh_po or one of the fixed-width cells (_0p35, _0p69, _1p41, _2p85, _5p73), in upper or lower case and with its parameters in any order. Only the value of l changes, written with eight significant digits. Every other byte stays as it was, including line ends and inline comments after `;` or `$`. Comment lines between continuation lines are skipped as ngspice skips them, and the lines of a `.control` block are left alone. At 25 C the text comes back unchanged. The first line is read like any other, so a title that starts with x and names the model is taken for an instance.
+
+A bare decimal number is a length in um, as the kit reads it (4.76, 476e-2). A number with a SPICE scale suffix is a length in metres (4.76u, 2360n) and keeps its suffix when scaled. The kit's subcircuit reads l in um and ngspice fails on l=4.76u with it, so the suffixed form is accepted only to keep such a netlist consistent. A netlist that mixes the two forms is refused, because a bare 4.76 and a 4.76u differ by a factor of 10⁶.
+
+These are refused with a message that gives the line number (the first line of a continued statement) and the statement:
+
+| refused | example |
+|---|---|
+| other than three nodes | `XR1 a vss sky130_fd_pr__res_xhigh_po l=4.76` |
+| model not the last word before the parameters | `XR1 a b sky130_fd_pr__res_xhigh_po vss l=4.76` |
+| a parameter with no value | `l=`, `l= mult=1` |
+| no l, or l given twice | |
+| l that is not a decimal number, expressions included | `l=long`, `l={length_res}` |
+| l not longer than 0.0592 um | `l=0`, `l=-4.76`, `l=0.05` |
+| bare and suffixed lengths in one netlist | |
+| a temperature or rs that is not a decimal number, rs not positive | `hot`, `25C`, `NaN` |
+
+A bench whose l comes from a `.param` must therefore write the number out before it calls the procedure. tests/resistor_tc.test holds 36 cases, among them the hand figures at -40 and 125 C (l = 4.76 becomes 5.568338 and 3.725824 um) and with rs of 2300 and 1700.
+
+### Limits
+
+Scaling l moves everything else in the subcircuit that depends on l. For the segment below:
+
+- The end capacitance to substrate (sky130_fd_pr__model__parasitic__cap_p2ps, half at each end) is drawn over l + 2.08 um, so it changes by (f - 1) leff / (l + 2.08). It is 0.460 fF in all at tt, 0.514 fF (+11.8%) when scaled for -40 C and 0.390 fF (-15.1%) when scaled for 125 C.
+- The voltage factor of the body uses Efac = (1 + bp22/w + bp23 min(0.2, leff - 0.5) ln(leff/w)) / leff, which comes out 12.9% low at -40 C and 23.9% high at 125 C. The voltage term is small, so at the same voltage across the body the resistance is off by less than 0.04% at 0.5 V and by +0.07% (-40 C) or -0.15% (125 C) at 1 V.
+- The mismatch term divides by sqrt(w l mult), so with MC_MM_SWITCH set its sigma goes as 1/sqrt(f), 7.6% small at -40 C and 13.2% large at 125 C.
+
+### Segment over temperature
+
+`make resistor-tc` runs bench/resistor_tc/segment.spice at tt, once as written and once scaled for each temperature, and writes build/resistor_tc/figures. The segment is w = 0.69 um, l = 4.76 um, about 15 kΩ like the plan's bias resistor. 1 uA flows into r0 with r1 and sub grounded, which keeps the voltage term under 1 ppm.
+
+| temperature | f | ngspice, unscaled | ngspice, scaled | by hand, body f and heads | by hand, R(25) f |
+|---|---|---|---|---|---|
+| -40 C | 1.17196 | 15008.2 Ω | 17558.2 Ω | 17558.2 Ω | 17594.8 Ω |
+| 27 C | 0.99507 | 15013.0 Ω | 14939.9 Ω | 14939.9 Ω | 14939.2 Ω |
+| 125 C | 0.78000 | 14981.3 Ω | 11718.9 Ω | 11718.9 Ω | 11710.3 Ω |
+
+The hand figures come from the kit's equations at tt, with weff = 0.69 - 0.056 = 0.634 um. The body is 2000 x 4.7008 / 0.634 = 14829.02 Ω and each head 188.2 / (0.634 + 1.41) = 92.07 Ω, so R(25) = 15013.17 Ω. The heads keep their own coefficients (model reshead, tc1 = -4.3e-4, tc2 = -1.3e-5), which ngspice applies, so the column for body and heads is 14829.02 f + 184.15 fhead with fhead = 1 - 4.3e-4 (T - 25) - 1.3e-5 (T - 25)². The scaled runs agree with it to 0.01 Ω. R(25) f treats the heads like the body, so it is 0.21% high at -40 C and 0.07% low at 125 C. The unscaled runs move only with the heads. The deck also holds the same segment as sky130_fd_pr__res_xhigh_po_0p69 with l on a continuation line, and it reads the same to all eight printed digits.
+
+### The extracted bias resistor
+
+The same target runs the procedure on the extracted xhigh_resistor cell (build/extracted/xhigh_resistor.spice, two segments of l = 2.36 um as Magic writes them) and simulates it with bench/resistor_tc/cell.spice, which shows the procedure at work on a netlist from `signoff extract`. The figures are in build/resistor_tc/cell_figures.
+
+| temperature | ngspice, unscaled | ngspice, scaled |
+|---|---|---|
+| -40 C | 14874.4 Ω | 17370.5 Ω |
+| 27 C | 14884.0 Ω | 14812.4 Ω |
+| 125 C | 14820.6 Ω | 11627.1 Ω |
