@@ -277,16 +277,20 @@ proc nookcell::via2 {x y} {
     area via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+proc nookcell::whole_numbers {args} {
+    foreach {name value} $args {
+        if {![string is integer -strict $value]} {
+            error "nookcell: $name must be a whole number, got '$value'"
+        }
+    }
+}
+
 # Checks the sizes common to the pair and the mirror, and returns W, L
 # and the ring width in grid steps.
 proc nookcell::mos_arguments {type width length fingers multiplier dummies {ring_width 0.5}} {
     device $type model
     set steps [list [units $width W] [units $length L] [units $ring_width "ring width"]]
-    foreach {value name} [list $fingers fingers $multiplier multiplier $dummies dummies] {
-        if {![string is integer -strict $value]} {
-            error "nookcell: $name must be a whole number, got '$value'"
-        }
-    }
+    whole_numbers fingers $fingers multiplier $multiplier dummies $dummies
     if {$width < 0.42} {
         error "nookcell: W = $width um is under the kit minimum of 0.42 um"
     }
@@ -811,11 +815,7 @@ proc nookcell::xhigh_resistor {cell width length segments dummies {ring_width 0.
     set wide [units $width W]
     set long [units $length L]
     set ring [units $ring_width "ring width"]
-    foreach {value name} [list $segments segments $dummies dummies] {
-        if {![string is integer -strict $value]} {
-            error "nookcell: $name must be a whole number, got '$value'"
-        }
-    }
+    whole_numbers segments $segments dummies $dummies
     if {$length < 0.5} {
         error "nookcell: L = $length um is under the kit minimum of 0.5 um"
     }
