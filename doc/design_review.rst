@@ -71,9 +71,9 @@ A second reading of the plan and the specification raised four more cases, none 
      - Reset takes the input plate of each feedback capacitor to VCMI and its output plate to VCM, in both integrators. nookcell:cell:integrator1 and integrator2.
    * - S2
      - The current budget applied only the hot end of the resistor's temperature change. Current follows 1/R and the temperature in a constant-gm core, so the spread is the product of both ends, and the plan's 1.32 mA at the highest-current point is too low.
-     - bias_spread, a K = 4 core near weak inversion with the temperature coefficients on the body: the current moves 3.61 times between the two points (2.37 without them), so the plan's 0.47 mA becomes 1.70 mA.
+     - bias_spread, a K = 4 core near weak inversion with the temperature coefficients on the body: the current moves 3.57 times between the two points (2.37 without them), so the plan's 0.47 mA becomes 1.68 mA. The first run read 3.61 with the nominal tc1 at every corner.
      - high
-     - Budget with the measured spread, at most 1.5 mA over the spread at the lowest-current point (0.41 mA at 3.61). stage1:spec:supply_current and nookcell:run:bias_spread.
+     - Budget with the measured spread, at most 1.5 mA over the spread at the lowest-current point (0.42 mA at 3.57). stage1:spec:supply_current and nookcell:run:bias_spread.
    * - S3
      - The settling budget left out the capacitance of the 150 Ω switches, the reset switches and the CMFB capacitors, which lower β1 and raise the load on x1.
      - switch_cap at ss, -40 C, 1.62 V: 80 um and 72 um LVT devices give 142 Ω, 0.149 pF at a conducting terminal and 0.060 pF off. Cp comes to about 0.6 pF, β1 to 0.34, the effective load to 1.37 pF, and gm1 to about 2.2 mS against 1.6 mS. The case's 0.5 pF a switch was high, but its conclusion holds.

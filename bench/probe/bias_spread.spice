@@ -5,9 +5,11 @@ nookcell probe bias_spread: K = 4 beta-multiplier current across corners
 * RESISTOR TEMPERATURE COEFFICIENTS
 * ngspice drops tc1 and tc2 on the kit's res_xhigh_po body because the body
 * is an expression-valued resistor. The body length is scaled here instead,
-* standing in for the project's own scaling procedure, which is not written yet.
+* as bench/resistor_tc.tcl does, because the probe takes its length from a
+* parameter. tc1 follows the corner's sheet resistance as the kit's does.
 .param length_resistor = 4.76
-.param tc_factor = {1 - 2.47e-3*(temperature - 25) + 2.7e-6*(temperature - 25)*(temperature - 25)}
+.param tc1_body = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+.param tc_factor = {1 + tc1_body*(temperature - 25) + 2.7e-6*(temperature - 25)*(temperature - 25)}
 .param length_resistor_tc = {0.0592 + (length_resistor - 0.0592)*tc_factor}
 
 * BETA-MULTIPLIER CORE

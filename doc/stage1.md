@@ -38,16 +38,16 @@ Rule: in reset, the input plate of each feedback capacitor connects to VCMI and 
 
 ## Bias spread and current
 
-A constant-gm core sets gm by 1/R, so its current follows R and the temperature. With the kit's coefficients applied to the res_xhigh_po body, a K = 4 core near weak inversion moves its current 3.61 times between the lowest-current point (ss, res and cap high, -40 C, 1.62 V) and the highest (ff, res and cap low, 125 C, 1.98 V). Without them ngspice gives 2.37, close to the plan's 2.35.
+A constant-gm core sets gm by 1/R, so its current follows R and the temperature. With the kit's coefficients applied to the res_xhigh_po body, a K = 4 core near weak inversion moves its current 3.57 times between the lowest-current point (ss, res and cap high, -40 C, 1.62 V) and the highest (ff, res and cap low, 125 C, 1.98 V). Without them ngspice gives 2.37, close to the plan's 2.35.
 
 | core | ratio without tc | ratio with tc | gm at ss, -40 C, with tc against without |
 |---|---|---|---|
-| 16/1 pair, 1.9 to 6.8 uA (gm/ID 22 at tt) | 2.37 | 3.61 | -14% |
-| 0.5/1 pair, 5.5 to 38 uA (strong inversion) | 3.94 | 6.81 | -13% |
+| 16/1 pair, 1.9 to 6.6 uA (gm/ID 22 at tt) | 2.37 | 3.57 | -15% |
+| 0.5/1 pair, 5.5 to 37 uA (strong inversion) | 3.94 | 6.81 | -13% |
 
-Probe bias_spread. The plan's spread of 2.8 took the resistor's change at the hot end only. At 3.61 the plan's 0.47 mA at the lowest-current point becomes 1.70 mA at the highest, over the 1.5 mA row.
+Probe bias_spread. The plan's spread of 2.8 took the resistor's change at the hot end only. At 3.57 the plan's 0.47 mA at the lowest-current point becomes 1.68 mA at the highest, over the 1.5 mA row. The probe takes tc1 of the body from the corner's sheet resistance (-2.62e-3/K with res high, -2.32e-3/K with res low). Its first run used the nominal -2.47e-3/K at every corner and read 3.61.
 
-Rule: budget the current with the spread that the bias spread run measures, with the temperature coefficients applied, and hold the lowest-current total to 1.5 mA divided by that spread (0.41 mA at 3.61). The margin can come from smaller capacitors, a higher gm/ID, or a bias resistor whose temperature coefficient is flattened by a series piece of positive coefficient (the kit's n-well and n-diffusion resistors have tc1 near +1.4e-3/K).
+Rule: budget the current with the spread that the bias spread run measures, with the temperature coefficients applied, and hold the lowest-current total to 1.5 mA divided by that spread (0.42 mA at 3.57). The margin can come from smaller capacitors, a higher gm/ID, or a bias resistor whose temperature coefficient is flattened by a series piece of positive coefficient (the kit's n-well and n-diffusion resistors have tc1 near +1.4e-3/K).
 
 ## Settling budget with the switches
 
@@ -71,6 +71,6 @@ Rule: size the switches first, and put their capacitance and the CMFB capacitors
 |---|---|---|
 | tail VDS at 1.10 V input, reset_headroom | 0.308 V | 1.10 V less a VGS of about 0.79 V, 0.31 V |
 | branch current of the 16/1 core at tt, bias_spread | 3.30 uA | n UT ln 4 / R with n = 1.3 and R = 15.0 kΩ, 3.11 uA |
-| spread of the 16/1 core without and with tc | 2.37 and 3.61 | (398/233) x (R ratio 1.354) = 2.31, times 1.172/0.780 = 3.47 |
+| spread of the 16/1 core without and with tc | 2.37 and 3.57 | (398/233) x (R ratio 1.354) = 2.31, times 1.182/0.795 = 3.43 |
 | xhigh_po segment at tt (w 0.69, l 4.76) | 15.01 kΩ | 2000 Ω/sq x 4.70/0.634 plus two 92 Ω heads, 15.0 kΩ |
 | on-resistance at 1.1 V, switch_cap | 142 Ω | the 2/4 um gate's 2.60 kΩ scaled by 4/72, 144 Ω |
