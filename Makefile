@@ -3,6 +3,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF ?= signoff
+PYTHON ?= python3
 
 # CELLS
 # Each layout script builds the cells listed under its name.
@@ -24,7 +25,7 @@ RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh
 LAYOUT := layout/nookcell.tcl layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
-.PHONY: all layouts test check signoff ringcheck lef pending clean
+.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -53,7 +54,21 @@ ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)
 	tclsh check/ring.tcl $^
 
 test: layouts
-	tclsh tests/all.tcl
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	$(PYTHON) -m pytest -q tests/model || status=1; \
+	exit $$status
+
+# Figures of the behavioural model for doc/model.md (outside CI)
+model-analysis:
+	@mkdir -p build/model
+	$(PYTHON) -m model.sndr > build/model/figures.txt
+	$(PYTHON) -m model.analysis table1 > build/model/table1.md
+	$(PYTHON) -m model.analysis sensitivity > build/model/sensitivity.md
+	$(PYTHON) -m model.analysis montecarlo --runs 40 > build/model/montecarlo.txt
+	$(PYTHON) -m model.analysis bins > build/model/bins.txt
+	@cat build/model/figures.txt build/model/table1.md build/model/sensitivity.md
+	@tail -2 build/model/montecarlo.txt
 
 signoff: layouts
 	status=0; \
@@ -70,6 +85,7 @@ pending:
 check: layouts
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(PYTHON) -m pytest -q tests/model || status=1; \
 	$(MAKE) --no-print-directory ringcheck || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

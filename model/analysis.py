@@ -1,0 +1,158 @@
+import argparse
+import sys
+
+import numpy as np
+
+from model import loop, spectrum
+from model.dac import FIXED, FRACTIONAL, WEIGHTS, Dac
+
+# Proposed I, d = 4, from Table I of the paper: overload level in dBFS and
+# the output swing of the four amplifiers
+TABLE_I = {"overload_dbfs": 0.50, "swing": (0.15, 0.10, 0.15, 0.10)}
+MISMATCH = 0.0047        # MiM sigma of dC/C times sqrt(area in um^2)
+UNIT_AREA = 16.0         # um^2, 4 x 4 um unit
+
+
+def summary(values):
+    """Worst, median and best of a list of SNDR figures."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("a summary needs finite figures")
+    return {"worst": float(values.min()), "median": float(np.median(values)),
+            "best": float(values.max())}
+
+
+def level_dbfs(amplitude):
+    return 20 * np.log10(amplitude)
+
+
+def sweep(interstage, levels):
+    """SNDR and the peak of each amplifier's output at each input level."""
+    rows = []
+    for level in levels:
+        out = loop.run(spectrum.sine(amplitude=10 ** (level / 20)), interstage)
+        try:
+            sndr = spectrum.sndr(out["y"])
+        except ValueError:
+            sndr = float("nan")
+        settled = slice(spectrum.WARMUP, None)
+        swing = tuple(float(np.abs(out[name][settled]).max()) for name in ("x1", "x2", "z1", "z2"))
+        rows.append((level, sndr, swing))
+    return rows
+
+
+def overload(rows, reference=-6.0, drop=6.0):
+    """Highest input level at which the SNDR stays within drop dB of the
+    line of slope 1 through the SNDR at the reference level, with every
+    level below it inside too."""
+    line = {level: sndr for level, sndr, _ in rows}
+    if reference not in line:
+        raise ValueError(f"the sweep has no point at {reference} dBFS")
+    base = line[reference] - reference
+    highest = None
+    for level, sndr, _ in sorted(rows):
+        if level < reference:
+            continue
+        if not np.isfinite(sndr) or sndr < base + level - drop:
+            break
+        highest = level
+    return highest
+
+
+def table_i(levels=None):
+    if levels is None:
+        levels = np.round(np.arange(-6.0, 3.01, 0.25), 2)
+    lines = ["| d | overload (dBFS) | x1 | x2 | z1 | z2 | at |",
+             "|---|---|---|---|---|---|---|"]
+    paper = TABLE_I["swing"]
+    lines.append(f"| 4, paper | {TABLE_I['overload_dbfs']:.2f} | "
+                 + " | ".join(f"{value:.2f}" for value in paper) + " | |")
+    for interstage in (4, 1):
+        rows = sweep(interstage, levels)
+        highest = overload(rows)
+        for level, _, swing in rows:
+            if level in (-6.0, 0.0):
+                lines.append(f"| {interstage} | {highest:.2f} | "
+                             + " | ".join(f"{value:.3f}" for value in swing)
+                             + f" | {level:.0f} dBFS |")
+    return "\n".join(lines)
+
+
+def sensitivity(errors=(1e-4, 2e-4, 1e-3)):
+    """SNDR at d = 1 with one bit weight off by each relative error."""
+    lines = ["| bit | " + " | ".join(f"{error:g}" for error in errors) + " |",
+             "|---|" + "---|" * len(errors)]
+    signal = spectrum.sine()
+    for bit, nominal in enumerate(WEIGHTS):
+        figures = []
+        for error in errors:
+            weights = list(WEIGHTS)
+            weights[bit] = nominal * (1 + error)
+            out = loop.run(signal, 1, Dac(weights))
+            figures.append(spectrum.sndr(out["y"]))
+        lines.append(f"| {int(nominal)} units | " + " | ".join(f"{value:.1f}" for value in figures) + " |")
+    return "\n".join(lines)
+
+
+def signal_bins(bins=(31, 53, 67, 79, 89, 97, 101, 103, 107, 109, 113, 127, 131, 151, 163, 173,
+                       181, 191)):
+    """SNDR of the ideal d = 1 loop with the sine in each prime bin."""
+    return [(bin_, spectrum.sndr(loop.run(spectrum.sine(signal_bin=bin_), 1)["y"], signal_bin=bin_))
+            for bin_ in bins]
+
+
+def mismatched_weights(generator, unit_area=UNIT_AREA):
+    """Bit, fractional and fixed weights of a differential DAC whose units
+    each carry the kit's MiM mismatch. A weight is the mean of its two
+    sides, because both sides switch together."""
+    sigma = MISMATCH / np.sqrt(unit_area)
+    sides = []
+    for _ in range(2):
+        bits = [float(np.sum(1 + sigma * generator.standard_normal(int(nominal))))
+                for nominal in WEIGHTS]
+        fractional = [nominal * (1 + sigma / np.sqrt(nominal) * generator.standard_normal())
+                      for nominal in FRACTIONAL]
+        fixed = FIXED * (1 + sigma * generator.standard_normal())
+        sides.append((bits, fractional, fixed))
+    bits = [(a + b) / 2 for a, b in zip(sides[0][0], sides[1][0])]
+    fractional = [(a + b) / 2 for a, b in zip(sides[0][1], sides[1][1])]
+    fixed = (sides[0][2] + sides[1][2]) / 2
+    return bits, fractional, fixed
+
+
+def monte_carlo(runs=40, unit_area=UNIT_AREA):
+    signal = spectrum.sine()
+    figures = []
+    for seed in range(runs):
+        bits, fractional, fixed = mismatched_weights(np.random.default_rng(seed), unit_area)
+        out = loop.run(signal, 1, Dac(bits, fractional, fixed))
+        figures.append((seed, spectrum.sndr(out["y"]), spectrum.sndr(out["level"])))
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.analysis")
+    parser.add_argument("study", choices=("table1", "sensitivity", "montecarlo", "bins"))
+    parser.add_argument("--runs", type=int, default=40)
+    options = parser.parse_args(arguments)
+    if options.study == "table1":
+        print(table_i())
+    elif options.study == "sensitivity":
+        print(sensitivity())
+    elif options.study == "bins":
+        for bin_, figure in signal_bins():
+            print(f"bin {bin_}: sndr {figure:.2f} dB")
+    else:
+        figures = monte_carlo(options.runs)
+        for seed, plain, corrected in figures:
+            print(f"seed {seed:2d}: sndr {plain:.1f} dB, corrected {corrected:.1f} dB")
+        for name, values in (("sndr", [row[1] for row in figures]),
+                             ("corrected", [row[2] for row in figures])):
+            result = summary(values)
+            print(f"{name}: worst {result['worst']:.1f} dB, median {result['median']:.1f} dB, "
+                  f"best {result['best']:.1f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+import json
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import analysis, sndr, spectrum
+
+CASES = "tests/cases"
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "model.sndr", *arguments],
+                          capture_output=True, text=True)
+
+
+# FFT BENCH
+def test_window_is_blackman_harris():
+    window = spectrum.window(8)
+    assert window[0] == pytest.approx(0.35875 - 0.48829 + 0.14128 - 0.01168)
+    assert window[4] == pytest.approx(0.35875 + 0.48829 + 0.14128 + 0.01168)
+
+
+def test_short_record_is_refused():
+    with pytest.raises(ValueError, match="needs 18432 samples"):
+        spectrum.sndr(np.zeros(1000))
+
+
+def test_nan_output_is_refused():
+    output = spectrum.sine()
+    output[5000] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        spectrum.sndr(output)
+
+
+def test_pure_tone_with_known_noise():
+    # a tone of 0.125 power and white noise of 1e-8 gives 1e-8 / 16 in band
+    generator = np.random.default_rng(0)
+    output = spectrum.sine() + generator.normal(0, 1e-4, spectrum.POINTS + spectrum.WARMUP)
+    expected = 10 * np.log10(0.125 / (1e-8 * (512 - 5 - 9) / 8192))
+    assert abs(spectrum.sndr(output) - expected) < 0.3
+
+
+# COMMAND LINE
+def test_nominal_figures():
+    result = run()
+    assert result.returncode == 0
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["sndr_db", "sndr_d4_db", "sndr_thermal_db", "sndr_corrected_db"]
+
+
+def test_measured_file():
+    result = run(f"{CASES}/model_measured.json")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["sndr_db"]) < float(figures["sndr_corrected_db"]) - 5
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent", "cannot read"),
+    ("model_garbled", "is not JSON"),
+    ("model_short", "weights must hold 5 numbers"),
+    ("model_nan", "finite"),
+    ("model_negative", "more than 5% from 8.0"),
+    ("model_far", "more than 5% from 16.0"),
+    ("model_hot", "temperature_c = 150 is outside"),
+    ("model_unknown", "unknown keys"),
+    ("model_gain", "integrators.x1.gain = 0.2 is outside"),
+    ("model_levels", "integrator levels must rise"),
+    ("model_no_weights", "no weights"),
+])
+def test_bad_measurements_fail(case, message):
+    result = run(f"{CASES}/{case}.json")
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_nan_in_json_text():
+    with pytest.raises(sndr.InputError, match="finite"):
+        sndr.measurements(json.loads('{"weights": [1, 2, NaN, 8, 16]}'))
+
+
+# ANALYSIS
+@pytest.mark.parametrize("values", [[80.0, 70.0, 75.0], [70.0, 80.0, 75.0]])
+def test_summary_in_both_orders(values):
+    assert analysis.summary(values) == {"worst": 70.0, "median": 75.0, "best": 80.0}
+
+
+def test_summary_refuses_nothing():
+    with pytest.raises(ValueError):
+        analysis.summary([])
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([(-6.0, 90.0, ()), (-3.0, 93.0, ()), (0.0, 85.0, ())], -3.0),
+    ([(-6.0, 90.0, ()), (-3.0, 86.0, ()), (0.0, 97.0, ())], -6.0),
+])
+def test_overload_stops_at_first_drop(rows, expected):
+    assert analysis.overload(rows) == expected
+
+
+def test_mismatch_by_hand():
+    # a 4 x 4 um unit has 0.47% / 4 = 0.1175%; the 16-unit weight averaged
+    # over two sides has 0.1175% x 16 / sqrt(32) = 0.332% of a unit
+    spread = [analysis.mismatched_weights(np.random.default_rng(seed))[0][4] for seed in range(400)]
+    assert np.std(spread) == pytest.approx(0.001175 * 16 / np.sqrt(32), rel=0.1)

@@ -8,10 +8,10 @@ Every cell is generated from Tcl by make, checked by `signoff`, and characterise
 
 ```
 make          # every layout, GDS, LEF and flat copy into build/
-make check    # unit tests, ring check, signoff run on both configurations, then signoff/pending
+make check    # tcltest and pytest suites, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. None of these four runs in CI. `.ci/run` installs what CI needs and calls `make check`.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these five runs in CI. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Tools
 
@@ -22,7 +22,7 @@ make check    # unit tests, ring check, signoff run on both configurations, then
 | ngspice | benches and probes |
 | KLayout | DRC through `signoff` |
 | tclsh 8.6 with tcllib | the ring check, the ratio benches, the resistor temperature correction and the tcltest suites |
-| python3 with numpy | the behavioural model of the loop |
+| python3 with numpy and pytest | the behavioural model of the loop and its tests (.ci/run installs both from PyPI when missing) |
 | `signoff` | the project's sign-off |
 
 `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches over corners and holds every figure against the specification's rows in `signoff/*.limits.toml`. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which `make check` prints.
@@ -36,9 +36,10 @@ make check    # unit tests, ring check, signoff run on both configurations, then
 | bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), mirror/, pnp/ and resistor_tc/ (characterisation), and resistor_tc.tcl (the temperature correction) |
 | check/ | the ring check and the port match |
 | signoff/ | configurations, the locked limits and pending |
-| tests/ | tcltest suites, cases/, misses |
+| tests/ | tcltest suites, pytest suites (model/), cases/, misses |
 | lef/ | committed LEF |
-| doc/ | primitive and first-stage notes, the design review |
+| model/ | the numpy model of the Proposed I loop, its FFT bench and analyses |
+| doc/ | primitive, model and first-stage notes, the design review |
 | tests/faults/ | planted faults that signoff applies to a copy |
 
 ## Primitives
