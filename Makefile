@@ -7,8 +7,8 @@ PYTHON ?= python3
 
 # CELLS
 # Each layout script builds the cells listed under its name.
-SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp \
-  mim_array
+SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp nd_resistor \
+  mim_array cgm_bias
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
@@ -16,16 +16,18 @@ cells_cascode_mirror := cascode_mirror cascode_mirror_p
 cells_xhigh_resistor := xhigh_resistor xhigh_resistor_narrow
 cells_ringed_pnp := ringed_pnp ringed_pnp_small
 cells_mim_array := mim_array
+cells_nd_resistor := nd_resistor nd_resistor_wide
+cells_cgm_bias := cgm_bias
 CELLS := $(foreach script,$(SCRIPTS),$(cells_$(script)))
 
 # Cells that hold a MOS device, a pnp or an xhigh_po resistor
 RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh_resistor) \
-  $(cells_ringed_pnp)
+  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_cgm_bias)
 
 LAYOUT := layout/nookcell.tcl layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
-.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis
+.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -39,6 +41,13 @@ $(foreach cell,$(cells_$(1)),$(call views,$(cell))) &: layout/$(1).tcl $(LAYOUT)
 	  || { tail -20 build/log/$(1).log; exit 1; }
 endef
 $(foreach script,$(SCRIPTS),$(eval $(call layout_rule,$(script))))
+
+# Bias spread of the extracted cgm_bias over corners (outside CI)
+build/extracted/cgm_bias.spice: build/mag/cgm_bias.mag netlist/cgm_bias.spice
+	$(SIGNOFF) extract signoff/stage1.toml cgm_bias
+
+bias-spread: build/extracted/cgm_bias.spice
+	tclsh bench/bias/spread.tcl $< build/bias_spread 2
 
 # Copies the LEF just built over the committed views.
 lef: layouts

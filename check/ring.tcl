@@ -10,6 +10,7 @@ namespace eval ringcheck {
                                ppu mvpmosesd}}
         pnp  {tap ntap layers {}}
         xhigh_po {tap ptap layers {xpolyres}}
+        ndiff_resistor {tap ptap layers {ndiffres}}
     }
     # A pnp is its emitter, the p-diffusion inside the nbase marker. The
     # marker also covers the base contact ring, so it cannot stand for the
@@ -65,7 +66,7 @@ proc ringcheck::read_layout {path} {
         close $channel
     }
 
-    set devices [dict create nmos {} pmos {} pnp {} xhigh_po {}]
+    set devices [dict create nmos {} pmos {} pnp {} xhigh_po {} ndiff_resistor {}]
     set taps [dict create ptap {} ntap {}]
     set markers [list]
     set emitters [list]

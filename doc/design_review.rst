@@ -84,3 +84,33 @@ A second reading of the plan and the specification raised four more cases, none 
      - nothing to simulate before the quantizers exist; the plan's phases give the 1 ns by arithmetic.
      - medium
      - A phase plan with 8 ns for the decisions and 1 ns of D setup, φ1 of 19.5 ns and φ2 of 20 ns, used by every stage1 bench, and a figure for x1 settling onto Cs2 in φ1. nookcell:cell:stage1 and stage1:spec:settle_x1.
+
+Third review
+------------
+
+The revised timing, settling, spread and current budget went, with the requirements, to one reviewer who recomputed it by hand, with numpy and with short one-thread ngspice probes on schematic devices. The settling arithmetic, slewing on the 0.5 V step, the timing table, the headroom at ss, -40 C, 1.62 V, the spread and the CI run count held. Three faults were shown, all in the current budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - gm/ID = 31 at ss, -40 C needs about 1.6 mm of input pair (1.54 pF of gate), while a 200 um pair gives 27.9 at 0.21 pF. With the gate and the 150 Ω switches inside Cp, the lowest-current total is 0.42 to 0.46 mA, which a spread of 3.61 takes to 1.52 to 1.64 mA against the 1.5 mA row, and keeping a 0.14 mA tail instead misses settle_x1.
+     - high
+     - gm1 chosen from a simulated table of gm/ID against gate capacitance with the gate in Cp; Cs1 and the DAC share their top-plate switches; switches sized by the time constant they add; the bias resistor made of res_xhigh_po in series with an equal res_generic_nd segment; the unit goes to 3.5 x 3.5 um if the measured current margin is under 10%.
+     - ``make bias-spread`` (nookcell:run:bias_spread, a spread of 1.96 on the extracted cgm_bias against 3.27 with res_xhigh_po only); the OTA current table; stage1:spec:supply_current and settle_x1
+   * - B2
+     - gm2 of 0.6 mS or more needs Cp2 of 0.1 pF or less. With Cp2 = 0.2 pF and 0.40 pF of load outside Ci2, a 0.5 V step settles in 22.8 ns.
+     - medium
+     - β2 and the x2 load stated in the plan, gm2 about 0.75 mS (a 0.055 mA tail), carried into the current total.
+     - the project rows of ota2 (gm2, ota2_gain); stage1:spec:settle_x2
+   * - B3
+     - PMOS sources at exactly the tail current leave the steered cascode with 0.15% of its current on the 0.5 V step, so any mirror error puts the source in triode, and margin on the sources broke the old total.
+     - medium
+     - Sources at about 1.2 times the tail in both OTAs, and the total closed again at 0.54 mA at the lowest-current point, 1.35 mA at a spread of 2.5.
+     - the ota_swing and settle benches; the OTA current table in the first-stage notes

@@ -74,7 +74,13 @@ proc nookcell::cuts {layers xs ys} {
     }
 }
 
+namespace eval nookcell {
+    variable current ""
+    variable pins [dict create]   ;# cell to {name layer x0 y0 x1 y1} in grid steps
+}
+
 proc nookcell::open_cell {cell} {
+    variable current
     if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
         error "nookcell: cell $cell exists already"
     }
@@ -82,6 +88,7 @@ proc nookcell::open_cell {cell} {
     cellname create $cell
     load $cell
     select clear
+    set current $cell
 }
 
 proc nookcell::pin {name layer x0 y0 x1 y1 use} {
@@ -90,6 +97,13 @@ proc nookcell::pin {name layer x0 y0 x1 y1 use} {
     port make
     port class inout
     port use $use
+    record_pin $name $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {units $value coordinate}]
+}
+
+proc nookcell::record_pin {name layer x0 y0 x1 y1} {
+    variable current
+    variable pins
+    dict lappend pins $current [list $name $layer $x0 $y0 $x1 $y1]
 }
 
 # GUARD RING
@@ -193,7 +207,9 @@ proc nookcell::ring_with_port {type width height ring_width x y {port ""}} {
 # Draws the guard ring that a primitive's plan asks for, around its
 # interior, with the bulk port on the ring.
 proc nookcell::enclose {cell plan} {
+    variable current
     load $cell
+    set current $cell
     lassign [dict get $plan interior] x0 y0 x1 y1
     return [ring_with_port [dict get $plan ring] [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
                 [dict get $plan ring_width] $x0 $y0 [dict get $plan bulk]]
@@ -208,7 +224,9 @@ proc nookcell::ring_plan {ring bulk ring_width x0 y0 x1 y1} {
 
 # OUTPUT
 
-proc nookcell::write {cell} {
+# Saves the cell into build/mag, and unless only the .mag is asked for (a
+# part placed in a larger cell), its GDS, LEF and flat copy.
+proc nookcell::write {cell {views all}} {
     variable build
     foreach folder {mag gds lef flat} {
         file mkdir [file join $build $folder]
@@ -217,6 +235,9 @@ proc nookcell::write {cell} {
     select top cell
     cellname filepath $cell [file normalize [file join $build mag]]
     save
+    if {$views eq "mag"} {
+        return
+    }
     gds write [file normalize [file join $build gds $cell.gds]]
     lef write [file normalize [file join $build lef $cell.lef]]
 
@@ -361,7 +382,7 @@ proc nookcell::row_plan {islands x length} {
 # is painted over a contact after it.
 namespace eval nookcell {
     variable shapes [list]
-    variable paint_order {nwell ndiff pdiff poly xpolyres locali metal1 metal2 metal3
+    variable paint_order {nwell ndiff pdiff ndiffres poly xpolyres locali metal1 metal2 metal3
                           mimcap metal4 metal5 ndc pdc pc xpc viali via1 via2 via3
                           mimcc via4}
 }
@@ -395,6 +416,8 @@ proc nookcell::pin_steps {name layer x0 y0 x1 y1 use} {
     port make
     port class inout
     port use $use
+    record_pin $name $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
 }
 
 # Contact, li, mcon and met1 over one region of a row whose diffusion runs
@@ -663,32 +686,81 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
 
 # CASCODE MIRROR
 
-# Input (A) and output (B) units of one row, with the input units spread
-# evenly and symmetric about the middle where the counts allow.
-proc nookcell::mirror_pattern {ratio multiplier} {
-    if {![string is integer -strict $ratio] || $ratio < 1} {
-        error "nookcell: ratio must be a whole number of at least 1, got '$ratio'"
+# Units of one row: the input (A) and one device for each output ratio
+# (B, C and on). The input units are spread evenly and symmetric about
+# the middle where the counts allow, and the outputs share the rest, each
+# taking the next free place while it is furthest behind its share.
+proc nookcell::mirror_pattern {ratios multiplier} {
+    foreach ratio $ratios {
+        if {![string is integer -strict $ratio] || $ratio < 1} {
+            error "nookcell: ratio must be a whole number of at least 1, got '$ratio'"
+        }
     }
-    set count [expr {$multiplier * ($ratio + 1)}]
-    set labels [lrepeat $count B]
+    if {[llength $ratios] == 0} {
+        error "nookcell: a mirror needs at least one output ratio"
+    }
+    set count [expr {$multiplier * (1 + [tcl::mathop::+ {*}$ratios])}]
+    set labels [lrepeat $count ""]
     for {set unit 0} {$unit < $multiplier} {incr unit} {
         lset labels [expr {int(($unit + 0.5) * $count / $multiplier)}] A
+    }
+    set outputs [lrange {B C D E F G H} 0 [llength $ratios]-1]
+    set placed [dict create]
+    foreach label $outputs {
+        dict set placed $label 0
+    }
+    set free [expr {$count - $multiplier}]
+    set step 0
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $labels $index] ne ""} {
+            continue
+        }
+        incr step
+        set best ""
+        foreach label $outputs ratio $ratios {
+            set behind [expr {double($ratio * $multiplier) * $step / $free
+                              - [dict get $placed $label]}]
+            if {$best eq "" || $behind > $most + 1e-9} {
+                set best $label
+                set most $behind
+            }
+        }
+        lset labels $index $best
+        dict incr placed $best
     }
     return $labels
 }
 
 # Draws a cascoded mirror and returns the plan of its guard ring, which
-# enclose draws. The lower devices in the bottom
-# row, their cascodes in the top row right above them. Every unit is an
-# island of its own, so that the two cascodes' sources stay apart; the
-# bottom unit's drain and its cascode's source are joined by a met2
-# jumper, and the jumpers of one device by a met3 bus. The lower gates are
-# driven from IN, which makes a wide-swing mirror when VC is biased one
-# saturation voltage above a gate-source voltage.
-proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5}} {
+# enclose draws. The lower devices sit in the bottom row and their
+# cascodes in the top row right above them. Every unit is an island of
+# its own, so that the cascodes of different devices keep their sources
+# apart. Each lower unit's drain and its cascode's source are joined by a
+# met2 jumper, and the jumpers of one device by a met3 bus in the channel.
+# IN drives the lower gates, which makes a wide-swing mirror when VC is
+# biased one saturation voltage above a gate-source voltage. ratio is one
+# output ratio (port OUT) or a list of them (OUT1, OUT2 and on). The
+# outputs listed in split, counted from 1, have their lower sources on a
+# port of their own (SOUT or SOUT1 and on) instead of the ring.
+proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5} {split {}}} {
     lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
         tall long ring
     set labels [mirror_pattern $ratio $multiplier]
+    set outputs [lrange {B C D E F G H} 0 [llength $ratio]-1]
+    set devices [concat A $outputs]
+    set names [dict create A IN]
+    set index 0
+    foreach label $outputs {
+        incr index
+        dict set names $label [expr {[llength $outputs] == 1 ? "OUT" : "OUT$index"}]
+    }
+    set split_labels [list]
+    foreach index $split {
+        if {![string is integer -strict $index] || $index < 1 || $index > [llength $outputs]} {
+            error "nookcell: split must name outputs 1 to [llength $outputs], got '$index'"
+        }
+        lappend split_labels [lindex $outputs $index-1]
+    }
     set space [steps ring_space]
     set margin [steps ring_margin]
     open_cell $cell
@@ -701,15 +773,27 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     lassign [row_plan $islands $space $long] gates regions x_end extents
     set x_inner_right [expr {$x_end + $space}]
 
-    # Top row (cascodes) from 0 to W, bottom row below the channel
+    # Top row (cascodes) from 0 to W, the channel with one join level a
+    # device, bottom row below it and a split-source bus under that
     set cascode_level -90
-    set lower_level -250
-    set lower_top -340
+    set buses [dict create]
+    set joins [dict create]
+    set index 0
+    foreach label $devices {
+        dict set buses $label [expr {$tall + 90 + 120 * $index}]
+        dict set joins $label [expr {$cascode_level - 160 * $index}]
+        incr index
+    }
+    set lower_level [expr {min(-250, [dict get $joins [lindex $devices end]])}]
+    set lower_top [expr {$lower_level - 90}]
     set lower_bottom [expr {$lower_top - $tall}]
-    set buses [dict create A [expr {$tall + 90}] B [expr {$tall + 210}]]
-    set joins [dict create A $cascode_level B $lower_level]
-    set y_inner_top [expr {[dict get $buses B] + 32 + $margin}]
-    set y_inner_bottom [expr {$lower_bottom - $space}]
+    set source_level [expr {$lower_bottom - 90}]
+    set y_inner_top [expr {[dict get $buses [lindex $devices end]] + 32 + $margin}]
+    if {[llength $split_labels] > 0} {
+        set y_inner_bottom [expr {$source_level - 120 * ([llength $split_labels] - 1) - 32 - $margin}]
+    } else {
+        set y_inner_bottom [expr {$lower_bottom - $space}]
+    }
     set ring_top [expr {$y_inner_top + $ring / 2}]
     set ring_bottom [expr {$y_inner_bottom - $ring / 2}]
 
@@ -720,8 +804,9 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     }
 
     # Regions: drains up, lower sources down, joins across the channel
-    set vias [dict create A {} B {}]
-    set jumpers [dict create A {} B {}]
+    set vias [dict create]
+    set jumpers [dict create]
+    set sources [dict create]
     foreach region $regions {
         lassign $region x label role
         set top_center [region_stack $type $x 0 $tall]
@@ -734,7 +819,15 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
             shape metal1 [expr {$center - 26}] $tall [expr {$center + 26}] [expr {$level + 32}]
             via1_shape $center $level
             dict lappend vias $label $center
-            shape metal1 [expr {$center - 26}] $ring_bottom [expr {$center + 26}] $lower_bottom
+            set split_index [lsearch -exact $split_labels $label]
+            if {$split_index < 0} {
+                shape metal1 [expr {$center - 26}] $ring_bottom [expr {$center + 26}] $lower_bottom
+            } else {
+                set level [expr {$source_level - 120 * $split_index}]
+                shape metal1 [expr {$center - 26}] [expr {$level - 32}] [expr {$center + 26}] $lower_bottom
+                via1_shape $center $level
+                dict lappend sources $label $center
+            }
         } else {
             via1_shape $center 26
             via1_shape $center [expr {$lower_top - 26}]
@@ -744,7 +837,7 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
         }
     }
     # A lone jumper still gets a bus long enough for met3.6
-    foreach label {A B} {
+    foreach label $devices {
         set xs [dict get $jumpers $label]
         set level [dict get $joins $label]
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 33}]
@@ -774,50 +867,59 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     via1_shape $strap $input_level
     shape metal2 [expr {$strap - 30}] [expr {$lower_level - 32}] [expr {$strap + 30}] [expr {$input_level + 32}]
 
-    # Drain buses
-    set in_xs [concat [dict get $vias A] $strap]
-    shape metal2 [expr {[tcl::mathfunc::min {*}$in_xs] - 32}] [expr {$input_level - 30}] \
-        [expr {[tcl::mathfunc::max {*}$in_xs] + 32}] [expr {$input_level + 30}]
-    set output_level [dict get $buses B]
-    set out_xs [dict get $vias B]
-    set out_box [list [expr {[tcl::mathfunc::min {*}$out_xs] - 32}] [expr {$output_level - 30}] \
-                     [expr {[tcl::mathfunc::max {*}$out_xs] + 32}] [expr {$output_level + 30}]]
-    shape metal2 {*}$out_box
+    # Drain and split-source buses
+    dict lappend vias A $strap
+    set boxes [dict create]
+    foreach label $devices {
+        set xs [dict get $vias $label]
+        set level [dict get $buses $label]
+        set box [list [expr {[tcl::mathfunc::min {*}$xs] - 32}] [expr {$level - 30}] \
+                     [expr {[tcl::mathfunc::max {*}$xs] + 32}] [expr {$level + 30}]]
+        shape metal2 {*}$box
+        dict set boxes $label $box
+    }
+    set index -1
+    foreach label $split_labels {
+        incr index
+        set xs [dict get $sources $label]
+        set level [expr {$source_level - 120 * $index}]
+        set box [list [expr {[tcl::mathfunc::min {*}$xs] - 32}] [expr {$level - 30}] \
+                     [expr {[tcl::mathfunc::max {*}$xs] + 32}] [expr {$level + 30}]]
+        shape metal2 {*}$box
+        dict set boxes S$label $box
+    }
     paint_shapes
 
     # Ports
     pin_steps IN metal2 [expr {$strap - 30}] [expr {$lower_level - 32}] \
         [expr {$strap + 30}] [expr {$input_level + 32}] signal
-    pin_steps OUT metal2 {*}$out_box signal
+    foreach label $outputs {
+        pin_steps [dict get $names $label] metal2 {*}[dict get $boxes $label] signal
+    }
     pin_steps VC metal1 [expr {$pin_x - 32}] [expr {$cascode_level - 23}] \
         [expr {$pin_x + 32}] [expr {$cascode_level + 23}] signal
+    foreach label $split_labels {
+        pin_steps S[dict get $names $label] metal2 {*}[dict get $boxes S$label] signal
+    }
     return [ring_plan [device $type ring] [device $type bulk] $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
 }
 
-# XHIGH_PO RESISTOR
+# RESISTORS
 
 namespace eval nookcell {
     variable resistor_widths {0.35 0.69 1.41 2.85 5.73}
     variable resistor_contact 2.16   ;# xpc beyond the body, licon.1c with li.5
-    variable resistor_gap 0.50       ;# between segments, poly.2 asks 0.21
+    variable resistor_gap 0.50       ;# between segments, poly.2 asks 0.21 and diff/tap.3 0.27
     variable resistor_space 0.60     ;# ring to body and contacts, poly.9 asks 0.48
+    variable diffusion_end 0.36      ;# n-diffusion beyond the body, one contact
 }
 
-# Draws res_xhigh_po segments side by side, joined in series by met1 at
-# alternate ends from A to B, with dummy segments at both sides whose
-# contacts are tied to the ring. Magic extracts each segment with
-# l = L + 0.16. Returns the plan of the ptap ring.
-proc nookcell::xhigh_resistor {cell width length segments dummies {ring_width 0.5}} {
-    variable resistor_widths
-    if {$width ni $resistor_widths} {
-        error "nookcell: W must be a kit width ([join $resistor_widths {, }] um), got '$width'"
-    }
-    set wide [units $width W]
-    set long [units $length L]
-    set ring [units $ring_width "ring width"]
+proc nookcell::resistor_arguments {width length segments dummies minimum} {
     whole_numbers segments $segments dummies $dummies
-    if {$length < 0.5} {
-        error "nookcell: L = $length um is under the kit minimum of 0.5 um"
+    units $width W
+    units $length L
+    if {$length < $minimum} {
+        error "nookcell: L = $length um is under the kit minimum of $minimum um"
     }
     if {$segments < 1} {
         error "nookcell: segments must be at least 1, got $segments"
@@ -825,59 +927,108 @@ proc nookcell::xhigh_resistor {cell width length segments dummies {ring_width 0.
     if {$dummies < 0} {
         error "nookcell: dummies must not be negative, got $dummies"
     }
-    set contact [steps resistor_contact]
-    set gap [steps resistor_gap]
-    set space [steps resistor_space]
-    open_cell $cell
+}
 
+# Draws resistor segments side by side, joined in series by met1 at
+# alternate ends from A to B, with dummy segments at both sides whose ends
+# are tied to the ring. kind is xhigh_po or ndiff. Returns the plan of the
+# ptap ring.
+proc nookcell::resistor_segments {kind wide long segments dummies ring_width space} {
+    set ring [units $ring_width "ring width"]
+    set gap [steps resistor_gap]
+    if {$kind eq "xhigh_po"} {
+        set end [steps resistor_contact]
+    } else {
+        set end [steps diffusion_end]
+    }
     set count [expr {$segments + 2 * $dummies}]
     set pitch [expr {$wide + $gap}]
     set x_right [expr {2 * $space + $count * $pitch - $gap}]
-    set y_bottom [expr {-$contact - $space}]
-    set y_top [expr {$long + $contact + $space}]
-    set ends [dict create bottom [list [expr {-$contact}] 0] top [list $long [expr {$long + $contact}]]]
+    set y_bottom [expr {-$end - $space}]
+    set y_top [expr {$long + $end + $space}]
+    set ends [dict create bottom [list [expr {-$end}] 0] top [list $long [expr {$long + $end}]]]
 
-    # Bodies and contacts
+    # Bodies and ends, with the met1 pad of each end
+    set pads [dict create]
     for {set index 0} {$index < $count} {incr index} {
         set x0 [expr {$space + $index * $pitch}]
         set x1 [expr {$x0 + $wide}]
-        shape xpolyres $x0 0 $x1 $long
-        dict for {end span} $ends {
+        set middle [expr {$x0 + $wide / 2}]
+        dict for {side span} $ends {
             lassign $span y0 y1
-            shape locali $x0 $y0 $x1 $y1
-            shape metal1 $x0 $y0 $x1 $y1
-            shape xpc $x0 $y0 $x1 $y1
-            shape viali [expr {$x0 + ($wide - 34) / 2}] [expr {$y0 + 30}] \
-                [expr {$x0 + ($wide - 34) / 2 + 34}] [expr {$y1 - 30}]
+            if {$kind eq "xhigh_po"} {
+                shape xpolyres $x0 0 $x1 $long
+                shape locali $x0 $y0 $x1 $y1
+                shape xpc $x0 $y0 $x1 $y1
+                shape viali [expr {$middle - 17}] [expr {$y0 + 30}] [expr {$middle + 17}] [expr {$y1 - 30}]
+                set pad [list $x0 [expr {$y0 + 100}] $x1 [expr {$y1 - 100}]]
+                shape metal1 $x0 $y0 $x1 $y1
+            } else {
+                shape ndiffres $x0 0 $x1 $long
+                shape ndiff $x0 $y0 $x1 $y1
+                set outer [expr {$side eq "bottom" ? $y0 : $y1}]
+                set inward [expr {$side eq "bottom" ? 1 : -1}]
+                set contact [list [expr {$middle - 17}] [expr {$outer + $inward * 14}] \
+                                 [expr {$middle + 17}] [expr {$outer + $inward * 48}]]
+                lassign $contact cx0 cy0 cx1 cy1
+                shape locali $cx0 [expr {$cy0 - $inward * 16}] $cx1 [expr {$cy1 + $inward * 16}]
+                shape ndc {*}$contact
+                shape viali {*}$contact
+                set pad [list [expr {$middle - 29}] [expr {$cy0 - $inward * 12}] \
+                             [expr {$middle + 29}] [expr {$cy1 + $inward * 12}]]
+                shape metal1 {*}$pad
+            }
+            dict set pads $index $side $pad
         }
     }
 
     # Series joins at alternate ends, and dummies to the ring
     for {set segment 0} {$segment < $segments - 1} {incr segment} {
-        set end [expr {$segment % 2 ? "bottom" : "top"}]
-        lassign [dict get $ends $end] y0 y1
-        set x0 [expr {$space + ($dummies + $segment) * $pitch}]
-        shape metal1 $x0 [expr {$y0 + 100}] [expr {$x0 + $pitch + $wide}] [expr {$y1 - 100}]
+        set side [expr {$segment % 2 ? "bottom" : "top"}]
+        lassign [dict get $pads [expr {$dummies + $segment}] $side] x0 y0
+        lassign [dict get $pads [expr {$dummies + $segment + 1}] $side] - - x1 y1
+        shape metal1 $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
     }
     if {$dummies > 0} {
-        dict for {end span} $ends {
-            lassign $span y0 y1
-            shape metal1 [expr {-$ring / 2}] [expr {$y0 + 100}] \
-                [expr {$space + $dummies * $pitch - $gap}] [expr {$y1 - 100}]
-            shape metal1 [expr {$x_right - $space - $dummies * $pitch + $gap}] [expr {$y0 + 100}] \
-                [expr {$x_right + $ring / 2}] [expr {$y1 - 100}]
+        foreach side {bottom top} {
+            lassign [dict get $pads [expr {$dummies - 1}] $side] - y0 x1 y1
+            shape metal1 [expr {-$ring / 2}] $y0 $x1 $y1
+            lassign [dict get $pads [expr {$count - $dummies}] $side] x0 y0 - y1
+            shape metal1 $x0 $y0 [expr {$x_right + $ring / 2}] $y1
         }
     }
     paint_shapes
 
     # Ports on the free ends
-    set first [expr {$space + $dummies * $pitch}]
-    set last [expr {$first + ($segments - 1) * $pitch}]
-    lassign [dict get $ends bottom] y0 y1
-    pin_steps A metal1 $first $y0 [expr {$first + $wide}] $y1 signal
-    lassign [dict get $ends [expr {$segments % 2 ? "top" : "bottom"}]] y0 y1
-    pin_steps B metal1 $last $y0 [expr {$last + $wide}] $y1 signal
+    pin_steps A metal1 {*}[dict get $pads $dummies bottom] signal
+    set last_side [expr {$segments % 2 ? "top" : "bottom"}]
+    pin_steps B metal1 {*}[dict get $pads [expr {$dummies + $segments - 1}] $last_side] signal
     return [ring_plan ptap VSS $ring_width 0 $y_bottom $x_right $y_top]
+}
+
+# res_xhigh_po segments of a kit width. Magic extracts each segment with
+# l = L + 0.16.
+proc nookcell::xhigh_resistor {cell width length segments dummies {ring_width 0.5}} {
+    variable resistor_widths
+    if {$width ni $resistor_widths} {
+        error "nookcell: W must be a kit width ([join $resistor_widths {, }] um), got '$width'"
+    }
+    resistor_arguments $width $length $segments $dummies 0.5
+    open_cell $cell
+    return [resistor_segments xhigh_po [units $width W] [units $length L] $segments $dummies \
+                $ring_width [steps resistor_space]]
+}
+
+# res_generic_nd segments: the body is Magic's ndiffres, each end an
+# n-diffusion with one contact.
+proc nookcell::nd_resistor {cell width length segments dummies {ring_width 0.5}} {
+    resistor_arguments $width $length $segments $dummies 1.0
+    if {$width < 0.42} {
+        error "nookcell: W = $width um is under 0.42 um, which the end contact needs"
+    }
+    open_cell $cell
+    return [resistor_segments ndiff [units $width W] [units $length L] $segments $dummies \
+                $ring_width [steps ring_space]]
 }
 
 # RINGED PNP
@@ -1099,4 +1250,126 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1}} {
     }
     pin_steps VSS metal2 $x_left [expr {$y_top - 100}] $x_right $y_top ground
     return $names
+}
+
+# COMPOSITION
+
+namespace eval nookcell {
+    variable part_gap 1.50       ;# between placed parts, nwell.2a asks 1.27
+    variable track_pitch 0.80    ;# met3 tracks under the parts
+    variable column_pitch 0.70   ;# met4 drops from the pins
+}
+
+proc nookcell::via3_shape {x y} {
+    foreach {layer size} {metal3 38 metal4 33 via3 32} {
+        shape $layer [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+    }
+}
+
+proc nookcell::narrower {first second} {
+    expr {([lindex $first 6] - [lindex $first 4]) - ([lindex $second 6] - [lindex $second 4])}
+}
+
+# A free met4 column inside x0..x1, nearest the middle.
+proc nookcell::free_column {x0 x1 used} {
+    set pitch [steps column_pitch]
+    set middle [expr {($x0 + $x1) / 2 / 10 * 10}]
+    set reach [expr {max(0, ($x1 - $x0) / 2 - 40)}]
+    for {set offset 0} {$offset <= $reach} {incr offset 10} {
+        foreach column [list [expr {$middle - $offset}] [expr {$middle + $offset}]] {
+            set clear 1
+            foreach other $used {
+                if {abs($column - $other) < $pitch} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                return $column
+            }
+        }
+    }
+    error "nookcell: no free met4 column between $x0 and $x1"
+}
+
+# Places parts left to right with their lower edges on one line and joins
+# their pins. Each net of connections, {net {part pin ...}}, gets a met3
+# track under the parts, in the order given, and each pin drops to it in
+# met4 through a via stack at a column of its own. ports maps the nets to
+# export to their use.
+proc nookcell::compose {cell parts connections ports} {
+    variable pins
+    open_cell $cell
+    set gap [steps part_gap]
+    set x 0
+    set offsets [dict create]
+    foreach part $parts {
+        load $part
+        select top cell
+        lassign [box values] bx0 by0 bx1 by1
+        load $cell
+        box values $x 0 $x 0
+        getcell $part
+        dict set offsets $part [list [expr {$x - $bx0}] [expr {-$by0}]]
+        set x [expr {$x + $bx1 - $bx0 + $gap}]
+    }
+    select clear
+
+    # Pins in the cell's coordinates; the narrowest choose their column first
+    set joins [list]
+    foreach connection $connections {
+        lassign $connection net members
+        foreach {part name} $members {
+            set found [lsearch -all -inline -exact -index 0 [dict get $pins $part] $name]
+            if {[llength $found] != 1} {
+                error "nookcell: $part has [llength $found] pins named $name"
+            }
+            lassign [lindex $found 0] - layer x0 y0 x1 y1
+            lassign [dict get $offsets $part] dx dy
+            lappend joins [list $net $part $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                               [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+        }
+    }
+    set columns [dict create]
+    foreach join [lsort -command nookcell::narrower $joins] {
+        lassign $join net part name layer x0 y0 x1 y1
+        dict set columns $part/$name [free_column $x0 $x1 [dict values $columns]]
+    }
+
+    set tracks [dict create]
+    set level -200
+    foreach connection $connections {
+        set net [lindex $connection 0]
+        set xs [list]
+        foreach join $joins {
+            lassign $join join_net part name layer x0 y0 x1 y1
+            if {$join_net ne $net} {
+                continue
+            }
+            set column [dict get $columns $part/$name]
+            lappend xs $column
+            set y [expr {$y1 - $y0 > 200 ? $y1 - 40 : ($y0 + $y1) / 2}]
+            switch -- $layer {
+                metal1 {via1_shape $column $y; via2_shape $column $y; via3_shape $column $y}
+                metal2 {via2_shape $column $y; via3_shape $column $y}
+                metal3 {via3_shape $column $y}
+                default {error "nookcell: pin $part/$name on $layer cannot be joined"}
+            }
+            # met3.6 asks 0.24 um² of a lone pad
+            shape metal3 [expr {$column - 38}] [expr {$y - 65}] [expr {$column + 38}] [expr {$y + 65}]
+            shape metal4 [expr {$column - 30}] [expr {$level - 33}] [expr {$column + 30}] [expr {$y + 33}]
+            via3_shape $column $level
+        }
+        set box [list [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$level - 40}] \
+                     [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$level + 40}]]
+        shape metal3 {*}$box
+        dict set tracks $net $box
+        set level [expr {$level - [steps track_pitch]}]
+    }
+    paint_shapes
+
+    dict for {net use} $ports {
+        pin_steps $net metal3 {*}[dict get $tracks $net] $use
+    }
+    return $offsets
 }

@@ -36,7 +36,10 @@ if {[file exists tests/misses]} {
             continue
         }
         regexp {^(\S+)\s*(.*)$} $line -> name reason
-        dict set misses $name $reason
+        # pytest's misses carry their file, tests/model/test_x.py::name
+        if {[string first :: $name] < 0} {
+            dict set misses $name $reason
+        }
     }
     close $channel
 }
@@ -73,5 +76,6 @@ if {$skipped > 0} {
     puts "$skipped skipped"
     set status 1
 }
+puts "tests/misses: [dict size $misses] tcltest cases listed"
 puts "$passed passed, $failed failed"
 exit $status

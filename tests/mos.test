@@ -94,3 +94,21 @@ test row_plan-islands "islands stand apart by the island space" -body {
     lassign [nookcell::row_plan {{{A 2}} {{B 2}}} 0 100] gates regions x_end extents
     set extents
 } -result {{0 416} {476 892}}
+
+# MIRRORS WITH SEVERAL OUTPUTS
+test mirror_pattern-outputs "each output gets its share of the row" -body {
+    set labels [nookcell::mirror_pattern {1 4} 1]
+    list $labels [llength [lsearch -all $labels C]] [llength [lsearch -all $labels B]]
+} -result {{C C B A C C} 4 1}
+
+test mirror_pattern-three "three equal outputs around the input" -body {
+    nookcell::mirror_pattern {1 1 1} 1
+} -result {B C A D}
+
+test mirror_pattern-empty "a mirror with no output is refused" -body {
+    nookcell::mirror_pattern {} 1
+} -returnCodes error -result "nookcell: a mirror needs at least one output ratio"
+
+test cascode_mirror-split "a split source must name an output" -body {
+    nookcell::cascode_mirror mirror nmos 2.0 1.0 2 1 1 {1 4} 0.5 {3}
+} -returnCodes error -result "nookcell: split must name outputs 1 to 2, got '3'"

@@ -50,3 +50,12 @@ test mim_line-turn "the line order turns from column to column" -body {
 test mim_line-dummy "a line left of the array keeps its own place" -body {
     nookcell::mim_line 1000 3 -1 3
 } -result 470
+
+# N-DIFFUSION RESISTOR ARGUMENTS
+test nd_resistor-narrow "a width under the end contact is refused" -body {
+    nookcell::nd_resistor resistor 0.35 13.7 4 1
+} -returnCodes error -result "nookcell: W = 0.35 um is under 0.42 um, which the end contact needs"
+
+test nd_resistor-short "a body under 1 um is refused" -body {
+    nookcell::nd_resistor resistor 0.42 0.9 4 1
+} -returnCodes error -result "nookcell: L = 0.9 um is under the kit minimum of 1.0 um"

@@ -64,6 +64,11 @@ test ring-resistor {closed ptap ring around an xhigh_po body passes} -body {
     ringtest::verdict {"*PASS ring_resistor: 1 device enclosed*"} [ringtest::case ring_resistor]
 } -result {0 1}
 
+test ring-ndiff-resistor {an n-diffusion resistor outside any ring fails} -body {
+    ringtest::verdict {"*FAIL ring_ndiff_resistor: ndiffres device at (0.00, 0.00) um: missing ring*"} \
+        [ringtest::case ring_ndiff_resistor]
+} -result {1 1}
+
 test ring-resistor-ntap {n-tap ring around an xhigh_po body fails} -body {
     ringtest::verdict {"*FAIL ring_resistor_ntap: xpolyres device at (0.00, 0.00) um: wrong ring kind*"} \
         [ringtest::case ring_resistor_ntap]

@@ -1,0 +1,124 @@
+source [file join [file dirname [info script]] .. ratio netlist.tcl]
+source [file join [file dirname [info script]] .. resistor_tc.tcl]
+
+namespace eval biasbench {
+    variable sheet {high 2300 low 1700 typ 2000 nom 2000 "" 2000}  ;# res_xhigh_po rs, ohm/sq
+    variable band 0.01             ;# settled within 1% of the final current
+    variable ramp 1e-6             ;# VDD ramp, s
+    variable stop 10e-6            ;# end of the start-up run, s
+    variable quiet 1e-6            ;# a run that leaves the band this close to its end never settled
+    variable least 1e-9            ;# A, a final current under this is the zero-current state
+}
+
+proc biasbench::fail {message} {
+    throw {NETLIST REFUSED} $message
+}
+
+proc biasbench::sheet_resistance {res} {
+    variable sheet
+    if {![dict exists $sheet $res]} {
+        fail "no res_xhigh_po sheet resistance for the res corner '$res'"
+    }
+    return [dict get $sheet $res]
+}
+
+# Instances of the MOS devices whose gate is gate and whose drain and
+# source are the two nets of pair, in either order.
+proc biasbench::core_devices {path gate pair} {
+    set netlist [netlist::read $path]
+    set pair [lsort [string tolower $pair]]
+    set found [list]
+    foreach instance [dict get $netlist instances] {
+        lassign $instance name nodes model
+        if {![regexp {^sky130_fd_pr__[np]fet_} $model] || [llength $nodes] != 4} {
+            continue
+        }
+        lassign $nodes drain device_gate source
+        if {$device_gate eq [string tolower $gate] && [lsort [list $drain $source]] eq $pair} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] == 0} {
+        fail "$path holds no device with gate $gate between [join $pair { and }]"
+    }
+    return $found
+}
+
+# Reads ngspice wrdata output of one vector: time and value a line.
+proc biasbench::read_wrdata {path} {
+    if {![file isfile $path]} {
+        fail "no simulation output $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set times [list]
+    set values [list]
+    set number 0
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
+            || ![string is double -strict [lindex $fields 1]]} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        lappend times [lindex $fields 0]
+        lappend values [lindex $fields 1]
+    }
+    if {[llength $times] < 10} {
+        fail "$path holds [llength $times] samples"
+    }
+    return [list $times $values]
+}
+
+# Time in us from the end of the VDD ramp until the current stays within
+# the band of its final value, the value at the end of the run.
+proc biasbench::settled {times values} {
+    variable band
+    variable ramp
+    variable quiet
+    variable least
+    set end [lindex $times end]
+    set final [lindex $values end]
+    if {abs($final) < $least} {
+        fail "the current ends at [format %.3g $final] A, the zero-current state"
+    }
+    set last_out $ramp
+    foreach time $times value $values {
+        if {abs($value - $final) > $band * abs($final)} {
+            set last_out [expr {max($last_out, $time)}]
+        }
+    }
+    if {$last_out > $end - $quiet} {
+        fail "the current never settles: it leaves the 1% band at [format %.3f [expr {$last_out * 1e6}]] us of a [format %.1f [expr {$end * 1e6}]] us run"
+    }
+    return [expr {($last_out - $ramp) * 1e6}]
+}
+
+# Runs ngspice on deck in its folder; any error line fails the run.
+proc biasbench::ngspice {deck} {
+    set folder [file dirname $deck]
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deck] >& [file tail $log] << ""} message]
+    cd $here
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line] || [string match "*could not find*" $line]} {
+            fail "ngspice: $deck: [string trim $line]"
+        }
+    }
+    if {$status} {
+        fail "ngspice: $deck ended with an error: $message"
+    }
+    return $text
+}
+
+proc biasbench::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -1,0 +1,97 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+source bench/bias/spread.tcl
+
+# A current that starts at zero, jumps to 1 uA at 1.2 us and rings down
+proc bias_wave {excursion at {samples 400}} {
+    set times [list]
+    set values [list]
+    for {set index 0} {$index <= $samples} {incr index} {
+        set time [expr {$index * 10e-6 / $samples}]
+        set value [expr {$time < 1.2e-6 ? 0.0 : 1e-6}]
+        if {abs($time - $at) < 1e-12} {
+            set value [expr {1e-6 * (1 + $excursion)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+proc bias_refusal {body} {
+    try {
+        uplevel 1 $body
+    } trap {NETLIST REFUSED} {message} {
+        return $message
+    }
+    return "no refusal"
+}
+
+# SETTLING
+test bias-settled "the last sample outside the band sets the time" -body {
+    lassign [bias_wave 0.0 0] times values
+    format %.3f [biasbench::settled $times $values]
+} -result 0.175
+
+test bias-settled-just-past "a sample 1.01% off at 3 us counts as outside" -body {
+    lassign [bias_wave 0.0101 3e-6] times values
+    format %.3f [biasbench::settled $times $values]
+} -result 2.000
+
+test bias-settled-just-inside "a sample 0.99% off at 3 us counts as settled" -body {
+    lassign [bias_wave 0.0099 3e-6] times values
+    format %.3f [biasbench::settled $times $values]
+} -result 0.175
+
+test bias-never-settles "a current still moving near the end fails" -body {
+    lassign [bias_wave 0.05 9.5e-6] times values
+    bias_refusal {biasbench::settled $times $values}
+} -match glob -result "the current never settles*"
+
+test bias-zero-state "a run that ends with no current fails" -body {
+    bias_refusal {biasbench::settled {0 1e-6 2e-6 3e-6} {0 0 0 0}}
+} -match glob -result "*the zero-current state"
+
+# SIMULATOR OUTPUT
+test bias-no-output "a missing simulator output fails" -body {
+    bias_refusal {biasbench::read_wrdata tests/cases/bias_absent.txt}
+} -match glob -result "no simulation output*"
+
+test bias-garbled-output "a garbled simulator output fails" -body {
+    bias_refusal {biasbench::read_wrdata tests/cases/bias_garbled.txt}
+} -match glob -result "*:3: cannot read '2.0e-08 nan?'"
+
+test bias-short-output "a run of a few samples fails" -body {
+    bias_refusal {biasbench::read_wrdata tests/cases/bias_short.txt}
+} -match glob -result "*holds 2 samples"
+
+# EXTREMES
+test bias-extremes-forward "lowest and highest in one order" -body {
+    biasbench::extremes {{a 2.0} {b 1.0} {c 3.0}}
+} -result {{b 1.0} {c 3.0}}
+
+test bias-extremes-backward "lowest and highest in the other order" -body {
+    biasbench::extremes {{c 3.0} {b 1.0} {a 2.0}}
+} -result {{b 1.0} {c 3.0}}
+
+test bias-extremes-none "no point fails" -body {
+    bias_refusal {biasbench::extremes {}}
+} -result "no operating point to compare"
+
+# CORNERS AND DEVICES
+test bias-sheet "the res corners map to the kit's sheet resistance" -body {
+    lmap res {high low typ} {biasbench::sheet_resistance $res}
+} -result {2300 1700 2000}
+
+test bias-sheet-unknown "an unknown res corner fails" -body {
+    bias_refusal {biasbench::sheet_resistance nokit}
+} -result "no res_xhigh_po sheet resistance for the res corner 'nokit'"
+
+test bias-core-devices "core devices are found with drain and source either way" -body {
+    biasbench::core_devices tests/cases/bias_core.spice vgn {x1 VSS}
+} -result {x0 x2}
+
+test bias-core-missing "a netlist without the core fails" -body {
+    bias_refusal {biasbench::core_devices tests/cases/bias_core.spice vgx {x1 VSS}}
+} -match glob -result "*holds no device with gate vgx*"

@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # tcltest and pytest suites, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these five runs in CI. `.ci/run` installs what CI needs and calls `make check`.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these six runs in CI. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Tools
 
@@ -36,11 +36,10 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 | bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), mirror/, pnp/ and resistor_tc/ (characterisation), and resistor_tc.tcl (the temperature correction) |
 | check/ | the ring check and the port match |
 | signoff/ | configurations, the locked limits and pending |
-| tests/ | tcltest suites, pytest suites (model/), cases/, misses |
+| tests/ | tcltest suites, pytest suites (model/), cases/, faults/ and misses, the list of cases known to fail with the reason for each (empty when none fails), which `make check` prints |
 | lef/ | committed LEF |
 | model/ | the numpy model of the Proposed I loop, its FFT bench and analyses |
 | doc/ | primitive, model and first-stage notes, the design review |
-| tests/faults/ | planted faults that signoff applies to a copy |
 
 ## Primitives
 
@@ -52,5 +51,8 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 | `nookcell::xhigh_resistor` | xhigh_resistor, xhigh_resistor_narrow | W (a kit width), L, segments, dummies |
 | `nookcell::ringed_pnp` | ringed_pnp, ringed_pnp_small | emitter (3.40 or 0.68 um), ring width |
 | `nookcell::mim_array` | mim_array | group map, unit W and L, dummy rings |
+| `nookcell::nd_resistor` | nd_resistor, nd_resistor_wide | W, L, segments, dummies |
 
-The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
+The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`.
+
+The first block built from them is cgm_bias, the constant-gm bias that each OTA will hold, placed and wired by `nookcell::compose` and signed in `signoff/stage1.toml`. doc/stage1.md gives its circuit, its spread over the corners and its start-up. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.

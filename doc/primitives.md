@@ -100,6 +100,8 @@ A row holds MULTIPLIER input units and RATIO x MULTIPLIER output units, the inpu
 | VC | met1 | cascode gates |
 | VSS or VDD | met1 (ring) | sources, bulk and dummies |
 
+ratio may also be a list, one ratio for each output, with ports OUT1, OUT2 and on; the outputs share the row after the input units, each taking the next free place while it is furthest behind its share. The outputs named in the optional split list (counted from 1) have their lower sources on a met2 bus of their own under the bottom row, port SOUT (or SOUT1 and on), instead of the ring. The bias cell uses both: its core is a 1:4 mirror with the output's sources on the resistor, and its VBN branch a mirror with outputs of 1 and 4.
+
 | cell | type | W x L (um) | fingers per unit | ratio | M1, M2 | area (um²) |
 |---|---|---|---|---|---|---|
 | cascode_mirror | nmos | 2.5 x 1.0 | 2 | 1:4 | 5 um, 20 um | 225.99 |
@@ -130,6 +132,17 @@ Magic extracts each segment as sky130_fd_pr__res_xhigh_po_<W> with l = L + 0.16 
 | xhigh_resistor_narrow | 0.35 | 1.0 | 3 | 2 each side | 61.38 |
 
 Both pass drc, lvs, pex, lef, rebuilt and the ring check in `signoff run signoff/primitives.toml`. xhigh_resistor is the bias resistor of the plan. ngspice reads the extracted cell as 14.884 kΩ at tt and 27 C, and 14.812 kΩ with the body's temperature coefficients put back (`make resistor-tc`, build/resistor_tc/cell_figures). By hand, each segment is 2000 x 2.3008 / 0.634 = 7258 Ω of body and 2 x 92.07 Ω of heads, 14.884 kΩ for the two at the kit's 25 C.
+
+## n-diffusion resistor
+
+`nookcell::nd_resistor CELL W L SEGMENTS DUMMIES ?RING_WIDTH?` draws res_generic_nd segments in the same arrangement as the xhigh_po resistor: bodies side by side, joined in series at alternate ends from A to B, dummies at both sides tied to the ring, a ptap ring with VSS. The body is Magic's ndiffres, and each end is 0.36 um of n-diffusion with one contact, li, mcon and a met1 pad. W is at least 0.42 um, which the end contact needs, and L at least 1 um. Magic extracts each segment as sky130_fd_pr__res_generic_nd with the drawn w and l. The xhigh_po resistor and this one share `resistor_segments`.
+
+| cell | W (um) | L (um) | segments | dummies | area (um²) |
+|---|---|---|---|---|---|
+| nd_resistor | 0.42 | 13.7 | 4 | 1 each side | 116.44 |
+| nd_resistor_wide | 1.0 | 5.0 | 3 | 2 each side | 70.32 |
+
+Both pass drc, lvs, pex, lef, rebuilt and the ring check in `signoff run signoff/primitives.toml`. nd_resistor is the second half of the bias resistor. ngspice keeps the coefficients of this model-card resistor (tc1 = 1.422e-3/K, tc2 = 6.569e-7/K², about 30 C), and tests/nd_tc.test holds a 0.42 x 100 um segment at tt to them: 24.92, 27.46 and 31.45 kΩ at -40, 27 and 125 C (10 uA through it), within 0.1% of the hand ratios f(T)/f(27) with f(T) = 1 + tc1 (T - 30) + tc2 (T - 30)². At 27.46 kΩ per 100 um the default cell is 15.05 kΩ.
 
 ## Ringed pnp
 
@@ -207,15 +220,19 @@ In `signoff run signoff/primitives.toml` (bench mim_ratio, build/signoff/primiti
 
 The ratio error is 0.00055% against the 0.1% row, and the wiring per unit of the two groups differs by 0.011% of its mean. In a trial extraction with the line order fixed (not kept in the repository), group A, whose line sat next to every hole, had about 0.05% more wiring per unit than B, so the DAC array must keep the turn. tests/mim_ratio.test holds cases just past (0.101%) and just inside (0.099%) the row, more wiring on A and on B, and one wide unit checked by hand (0.286246%).
 
+## Composing cells
+
+`nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts keep all their wiring below met3 except the mirrors' channel buses, and nothing else runs in met4, so the drops cross the parts freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. The bias cell is the first user.
+
 ## Port match for cells with no device
 
 `tclsh check/port_match.tcl CELL LAYOUT.mag SCHEMATIC.spice` extracts the layout with Magic (`ext2spice lvs`) and runs netgen with the kit's setup against the hand-written netlist. With no device on either side netgen reports "Cell pin lists are equivalent" even for a renamed or missing pin, so the script ignores that line. It fails unless both circuits hold no device, their net and pin counts agree, and every row of netgen's pin table pairs the same name. A missing file, a netlist netgen cannot read and a report without its summaries or pin table fail too. tests/port_match.test runs it on the six rings and on a renamed, a missing and an extra port, a garbled netlist and the wrong layout.
 
 ## Ring check
 
-`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or xhigh_po resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the resistor, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
+`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the xhigh_po and n-diffusion resistors, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
-`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors and pnps), and `make check` calls it. tests/ring.test runs the check on the small layouts in tests/cases/.
+`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps and the bias cell), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
 
 Two planted faults guard the rings of the pair. tests/faults/ring_spacing_cut.patch cuts the space from ring to diffusion to 0.20 um, under the 0.27 um of diff/tap.3, and signoff's drc must fail. tests/faults/ring_deleted.patch drops the `enclose` call for centroid_pair, and `make ringcheck` must print `missing ring`. signoff plants both in a copy on every run, and both were caught in the last run.
 

@@ -38,6 +38,8 @@ Rule: in reset, the input plate of each feedback capacitor connects to VCMI and 
 
 ## Bias spread and current
 
+The measured spread of the bias cell is in the section above. The probe below came first and set the rule.
+
 A constant-gm core sets gm by 1/R, so its current follows R and the temperature. With the kit's coefficients applied to the res_xhigh_po body, a K = 4 core near weak inversion moves its current 3.57 times between the lowest-current point (ss, res and cap high, -40 C, 1.62 V) and the highest (ff, res and cap low, 125 C, 1.98 V). Without them ngspice gives 2.37, close to the plan's 2.35.
 
 | core | ratio without tc | ratio with tc | gm at ss, -40 C, with tc against without |
@@ -48,6 +50,55 @@ A constant-gm core sets gm by 1/R, so its current follows R and the temperature.
 Probe bias_spread. The plan's spread of 2.8 took the resistor's change at the hot end only. At 3.57 the plan's 0.47 mA at the lowest-current point becomes 1.68 mA at the highest, over the 1.5 mA row. The probe takes tc1 of the body from the corner's sheet resistance (-2.62e-3/K with res high, -2.32e-3/K with res low). Its first run used the nominal -2.47e-3/K at every corner and read 3.61.
 
 Rule: budget the current with the spread that the bias spread run measures, with the temperature coefficients applied, and hold the lowest-current total to 1.5 mA divided by that spread (0.42 mA at 3.57). The margin can come from smaller capacitors, a higher gm/ID, or a bias resistor whose temperature coefficient is flattened by a series piece of positive coefficient (the kit's n-well and n-diffusion resistors have tc1 near +1.4e-3/K).
+
+## Bias cell
+
+cgm_bias is the constant-gm bias that each OTA cell will hold. Its core is a K = 4 β-multiplier near weak inversion: an nfet_01v8 unit of 8/1 (M1, diode-connected through its cascode) against four units (M2) whose sources sit on the resistor, under a 1:1 pfet_01v8 mirror. The resistor is the 14.8 kΩ xhigh_resistor in series with the 15.1 kΩ nd_resistor, whose positive coefficient (tc1 = +1.42e-3/K) flattens the negative one of res_xhigh_po. Both NMOS branches of the core are cascoded with VCN, so the core current moves by 2% over the supply range, most of it from the plain PMOS mirror.
+
+| port | function | tt, 27 C, 1.62 V | tt, 27 C, 1.98 V |
+|---|---|---|---|
+| VBN | gate of the NMOS tail and sinks (unit 4/1 at about 1.7 uA) | 0.615 V | 0.615 V |
+| VCN | gate of the NMOS cascodes, from a diode at a quarter of the unit's W/L | 0.818 V | 0.821 V |
+| VBP | gate of the PMOS sources (unit 1.68/1 at about 1.7 uA) | 0.567 V | 0.926 V |
+| VCP | gate of the PMOS cascodes, from a diode at a sixth of the unit's W/L | 0.300 V | 0.656 V |
+| VDD, VSS | supply | | |
+
+The voltages are from `make bias-spread` on the extracted cell (build/bias_spread/composite/tt_27_*/op.log).
+
+Three PMOS outputs of the mirror feed the VBN diode, the VCN diode and the core's M1 side. An NMOS cascode mirror off VBN feeds the VCP diode and, at four times the unit, the start-up replica. The start-up holds a node SENSE high through a weak PMOS whose gate is VCN, and SENSE turns on a kick device that pulls VBP down. In the zero-current state VCN is at 0 V, so the pull-up conducts and the kick starts the core. Once the bias runs, VCN lifts the pull-up's gate and the replica, sized to sink more than the pull-up can give at every corner, holds SENSE near 0 V (22 mV at ff, 125 C, 1.98 V in the schematic). The start-up then draws the pull-up's current, part of the 8.2 to 9.1 uA the cell takes at tt, 27 C.
+
+| group | primitive | devices |
+|---|---|---|
+| core NMOS | cascode_mirror, 1:4, W 4, L 1, the output's sources split to the resistor | M1, M2 and their cascodes |
+| VBN | cascode_mirror, outputs 1 and 4, W 2, L 1 | VBN diode, VCP sink, start-up replica |
+| PMOS mirror | centroid_pair, W 0.42, L 1, ABBA | diode and output to M1 |
+| PMOS branches | centroid_pair, W 0.42, L 1, ABBA | outputs to the VBN and VCN diodes |
+| VCN and kick | centroid_pair, W 0.42, L 8, ABBA | VCN diode, start-up kick |
+| VCP and pull-up | centroid_pair, W 0.42, L 6, ABBA | VCP diode, start-up pull-up |
+| resistor | xhigh_resistor and nd_resistor | 2 segments and 4 segments, dummies at both sides |
+
+Each group is a cell of its own in its own ring, and `nookcell::compose` places them side by side and joins their pins with met4 drops to met3 tracks underneath. The cell is 6342 um², most of it in the two long-L pairs. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds its 102 devices enclosed.
+
+### Spread
+
+`make bias-spread` extracts the cell with `signoff extract`, scales every res_xhigh_po body with the procedure of the primitive notes for the corner's sheet resistance, and runs it at tt, ss (res and cap high) and ff (res and cap low), at -40, 27 and 125 C and 1.62 and 1.98 V. It runs again with each n-diffusion segment replaced by a res_xhigh_po segment of the same value (0.69 x 1.196 um). Each point starts from 0 V on a 1 us ramp and is read at 6 us, because the DC solver overflows in the res_xhigh_po body at some points. The tables are in build/bias_spread/report.md.
+
+| resistor | core current, lowest point | core current, highest point | spread | temperature ratio times resistor ratio |
+|---|---|---|---|---|
+| xhigh_po and n-diffusion | 1.213 uA | 2.380 uA | 1.961 | 2.151 |
+| xhigh_po only | 1.000 uA | 3.267 uA | 3.268 | 3.464 |
+
+The lowest current falls at ss, -40 C, 1.62 V and the highest at ff, 125 C, 1.98 V in both runs, the points the plan names. The core device's gm is 31.2 uS at the lowest point and 40.1 uS at the highest. The hand column takes the current as T/R, with the resistance read as V(SR) over the core current at the two points. The simulated spreads are 9% and 6% under it, because n and the PMOS mirror also move with the corner.
+
+At tt, 27 C the core carries 1.657 uA at 1.62 V and 1.687 uA at 1.98 V against n UT ln 4 / R = 1.560 and 1.575 uA with n = 1.3 and R = 29.87 and 29.59 kΩ. The 6% between them is the core's gm/ID of 21.5 /V, where the weak-inversion formula starts to read low.
+
+With the composite resistor the current budget becomes 1.5 mA / 1.96 = 0.77 mA at the lowest-current point, against the 0.54 mA the plan holds, so the margin is 30%. The plan's 2.5 was an estimate from the coefficients alone.
+
+### Start-up
+
+The row bias_startup of stage1.toml runs bench/bias/startup.tcl on the extracted cell at the three corners, -40, 27 and 125 C, and 1.62 and 1.98 V. Every node starts at 0 V, VDD ramps in 1 us, and the bench reports the time from the end of the ramp until the core current (the sum over the extracted fingers of M1) stays within 1% of its value at 10 us. A run that ends at zero current or still leaves the band in its last microsecond fails. The locked startup row of the OTA will run the same script.
+
+In `signoff run signoff/stage1.toml` the 18 points settle between 0.030 and 0.206 us after the ramp, the slowest at ss, -40 C, 1.62 V, against the 5 us row. tests/bias.test checks the settling arithmetic on waveforms whose answer is known: a sample 1.01% off at 3 us sets 2.000 us and one 0.99% off does not, a run still moving in its last microsecond and one that ends at zero current fail, and a missing, garbled or short simulator output fails.
 
 ## Settling budget with the switches
 
