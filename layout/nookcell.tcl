@@ -92,12 +92,7 @@ proc nookcell::open_cell {cell} {
 }
 
 proc nookcell::pin {name layer x0 y0 x1 y1 use} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-    port class inout
-    port use $use
-    record_pin $name $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {units $value coordinate}]
+    pin_steps $name $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {units $value coordinate}] $use
 }
 
 proc nookcell::record_pin {name layer x0 y0 x1 y1} {
