@@ -8,7 +8,7 @@ PYTHON ?= python3
 # CELLS
 # Each layout script builds the cells listed under its name.
 SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp nd_resistor \
-  mim_array cgm_bias
+  mim_array cgm_bias ota
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
@@ -18,16 +18,18 @@ cells_ringed_pnp := ringed_pnp ringed_pnp_small
 cells_mim_array := mim_array
 cells_nd_resistor := nd_resistor nd_resistor_wide
 cells_cgm_bias := cgm_bias
+cells_ota := ota ota2
+deps_ota := build/mag/cgm_bias.mag
 CELLS := $(foreach script,$(SCRIPTS),$(cells_$(script)))
 
 # Cells that hold a MOS device, a pnp or an xhigh_po resistor
 RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh_resistor) \
-  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_cgm_bias)
+  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_cgm_bias) $(cells_ota)
 
 LAYOUT := layout/nookcell.tcl layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
-.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread
+.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread gm-id ota-hand
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -35,12 +37,34 @@ all: layouts
 layouts: $(foreach cell,$(CELLS),$(call views,$(cell)))
 
 define layout_rule
-$(foreach cell,$(cells_$(1)),$(call views,$(cell))) &: layout/$(1).tcl $(LAYOUT)
+$(foreach cell,$(cells_$(1)),$(call views,$(cell))) &: layout/$(1).tcl $(LAYOUT) $(deps_$(1))
 	@mkdir -p build/log
 	NOOKCELL_SCRIPT=$$< $(MAGIC) layout/build.tcl > build/log/$(1).log 2>&1 \
 	  || { tail -20 build/log/$(1).log; exit 1; }
 endef
 $(foreach script,$(SCRIPTS),$(eval $(call layout_rule,$(script))))
+
+# gm/ID against gate capacitance of the input device (outside CI)
+gm-id:
+	@mkdir -p build/ota
+	{ echo '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1'; \
+	  for file in continuous/parameters_fet_ss continuous/parameters_res_high continuous/parameters_cap_high \
+	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	    continuous/models_resistors continuous/models_capacitors corners/ss corners/ss/specialized_cells \
+	    rescap/res_high__cap_high rescap/res_high__cap_high__lin; do \
+	    echo ".include $(PDK_ROOT)/sky130A/libs.tech/combined/$$file.spice"; done; \
+	  echo '.temp -40'; } > build/ota/header.spice
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/ota/.spiceinit
+	cp bench/ota/gm_id.spice build/ota/
+	cd build/ota && ngspice -b gm_id.spice 2>&1 | grep '^length' | tee gm_id.txt
+
+# Operating point of the OTA for the hand checks (outside CI)
+ota-hand:
+	@mkdir -p build/ota_hand
+	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/ota_hand/header.spice
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/ota_hand/.spiceinit
+	cp bench/ota/hand.spice build/ota_hand/
+	cd build/ota_hand && ngspice -b hand.spice 2>&1 | grep ' = '
 
 # Bias spread of the extracted cgm_bias over corners (outside CI)
 build/extracted/cgm_bias.spice: build/mag/cgm_bias.mag netlist/cgm_bias.spice

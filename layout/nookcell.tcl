@@ -332,8 +332,14 @@ proc nookcell::mos_arguments {type width length fingers multiplier dummies {ring
 # unit's role. Returns the gates as {x label}, the regions as
 # {x label role} with x the left edge in grid steps, the right end, and
 # the left and right edge of each island.
+# Diffusion between gates. Short gates get wider regions, so that the
+# NPC around neighbouring gate contacts keeps npc.2's 0.27 um.
+proc nookcell::region_width {length} {
+    expr {max([steps region], 128 - $length)}
+}
+
 proc nookcell::row_plan {islands x length} {
-    set region [steps region]
+    set region [region_width $length]
     set space [steps island_space]
     set pitch [expr {$region + $length}]
     set gates [list]
@@ -417,8 +423,8 @@ proc nookcell::pin_steps {name layer x0 y0 x1 y1 use} {
 
 # Contact, li, mcon and met1 over one region of a row whose diffusion runs
 # from y0 to y1.
-proc nookcell::region_stack {type x y0 y1} {
-    set center [expr {$x + [steps region] / 2}]
+proc nookcell::region_stack {type x y0 y1 {region 72}} {
+    set center [expr {$x + $region / 2}]
     set half_strip [expr {[steps strip] / 2}]
     shape locali [expr {$center - 17}] [expr {$y0 - 4}] [expr {$center + 17}] [expr {$y1 + 4}]
     shape [device $type contact] [expr {$center - 17}] [expr {$y0 + 12}] [expr {$center + 17}] [expr {$y1 - 12}]
@@ -554,14 +560,15 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
     }
     set y_inner_top [expr {$top + 32 + $margin}]
 
-    # Risers and jumpers of two rows
+    # Risers of two rows, outside the ring so that the gate jumpers and
+    # the risers can each be reached from above in a column of their own
     set risers [dict create]
     if {$row_count == 2} {
         foreach net {DA DB S} k {0 1 2} {
-            dict lappend risers $net [expr {-$ring + 40 + 140 * $k}]
+            dict lappend risers $net [expr {-$ring - 50 - 140 * (2 - $k)}]
         }
         foreach net {DB DA S} k {0 1 2} {
-            dict lappend risers $net [expr {$x_inner_right + $ring - 40 - 140 * $k}]
+            dict lappend risers $net [expr {$x_inner_right + $ring + 50 + 140 * (2 - $k)}]
         }
     }
 
@@ -578,7 +585,7 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
         foreach region [dict get $layout regions] {
             lassign $region x label role
             set net [expr {$role eq "drain" && $label ne "D" ? "D$label" : "S"}]
-            set center [region_stack $type $x $y0 $y1]
+            set center [region_stack $type $x $y0 $y1 [region_width $long]]
             set level [dict get $layout buses $net]
             shape metal1 [expr {$center - 26}] $outer [expr {$center + 26}] [expr {$level - $side * 32}]
             via1_shape $center $level
@@ -682,7 +689,7 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
 # CASCODE MIRROR
 
 # Units of one row: the input (A) and one device for each output ratio
-# (B, C and on). The input units are spread evenly and symmetric about
+# (B, C, E and on; D marks dummies). The input units are spread evenly and symmetric about
 # the middle where the counts allow, and the outputs share the rest, each
 # taking the next free place while it is furthest behind its share.
 proc nookcell::mirror_pattern {ratios multiplier} {
@@ -699,7 +706,7 @@ proc nookcell::mirror_pattern {ratios multiplier} {
     for {set unit 0} {$unit < $multiplier} {incr unit} {
         lset labels [expr {int(($unit + 0.5) * $count / $multiplier)}] A
     }
-    set outputs [lrange {B C D E F G H} 0 [llength $ratios]-1]
+    set outputs [lrange {B C E F G H J} 0 [llength $ratios]-1]
     set placed [dict create]
     foreach label $outputs {
         dict set placed $label 0
@@ -736,12 +743,14 @@ proc nookcell::mirror_pattern {ratios multiplier} {
 # biased one saturation voltage above a gate-source voltage. ratio is one
 # output ratio (port OUT) or a list of them (OUT1, OUT2 and on). The
 # outputs listed in split, counted from 1, have their lower sources on a
-# port of their own (SOUT or SOUT1 and on) instead of the ring.
-proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5} {split {}}} {
+# port of their own (SOUT or SOUT1 and on) instead of the ring. With taps
+# set, each device's join bus is a port too (XIN, XOUT or XOUT1 and on),
+# for a folded cascode whose folding node is the join.
+proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5} {split {}} {taps 0}} {
     lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
         tall long ring
     set labels [mirror_pattern $ratio $multiplier]
-    set outputs [lrange {B C D E F G H} 0 [llength $ratio]-1]
+    set outputs [lrange {B C E F G H J} 0 [llength $ratio]-1]
     set devices [concat A $outputs]
     set names [dict create A IN]
     set index 0
@@ -804,8 +813,8 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     set sources [dict create]
     foreach region $regions {
         lassign $region x label role
-        set top_center [region_stack $type $x 0 $tall]
-        set center [region_stack $type $x $lower_bottom $lower_top]
+        set top_center [region_stack $type $x 0 $tall [region_width $long]]
+        set center [region_stack $type $x $lower_bottom $lower_top [region_width $long]]
         if {$label eq "D"} {
             shape metal1 [expr {$center - 26}] $tall [expr {$center + 26}] $ring_top
             shape metal1 [expr {$center - 26}] $ring_bottom [expr {$center + 26}] $lower_bottom
@@ -832,14 +841,17 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
         }
     }
     # A lone jumper still gets a bus long enough for met3.6
+    set join_boxes [dict create]
     foreach label $devices {
         set xs [dict get $jumpers $label]
         set level [dict get $joins $label]
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 33}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 33}]
         set short [expr {max(0, 130 - ($x1 - $x0))}]
-        shape metal3 [expr {$x0 - $short / 2}] [expr {$level - 40}] \
-            [expr {$x1 + $short - $short / 2}] [expr {$level + 40}]
+        set box [list [expr {$x0 - $short / 2}] [expr {$level - 40}] \
+                     [expr {$x1 + $short - $short / 2}] [expr {$level + 40}]]
+        shape metal3 {*}$box
+        dict set join_boxes $label $box
     }
 
     # Gates; the input strap runs from the IN bus down to the lower gate bus
@@ -895,6 +907,11 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
         [expr {$pin_x + 32}] [expr {$cascode_level + 23}] signal
     foreach label $split_labels {
         pin_steps S[dict get $names $label] metal2 {*}[dict get $boxes S$label] signal
+    }
+    if {$taps} {
+        foreach label $devices {
+            pin_steps X[dict get $names $label] metal3 {*}[dict get $join_boxes $label] signal
+        }
     }
     return [ring_plan [device $type ring] [device $type bulk] $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
 }
@@ -1252,7 +1269,7 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1}} {
 namespace eval nookcell {
     variable part_gap 1.50       ;# between placed parts, nwell.2a asks 1.27
     variable track_pitch 0.80    ;# met3 tracks under the parts
-    variable column_pitch 0.70   ;# met4 drops from the pins
+    variable column_pitch 0.70   ;# met4 drops from the pins, 0.3 um apart at their met3 pads
 }
 
 proc nookcell::via3_shape {x y} {
@@ -1268,7 +1285,7 @@ proc nookcell::narrower {first second} {
 # A free met4 column inside x0..x1, nearest the middle.
 proc nookcell::free_column {x0 x1 used} {
     set pitch [steps column_pitch]
-    set middle [expr {($x0 + $x1) / 2 / 10 * 10}]
+    set middle [expr {($x0 + $x1) / 2}]
     set reach [expr {max(0, ($x1 - $x0) / 2 - 40)}]
     for {set offset 0} {$offset <= $reach} {incr offset 10} {
         foreach column [list [expr {$middle - $offset}] [expr {$middle + $offset}]] {
@@ -1285,6 +1302,43 @@ proc nookcell::free_column {x0 x1 used} {
         }
     }
     error "nookcell: no free met4 column between $x0 and $x1"
+}
+
+# Reads a cell that an earlier build saved into build/mag, and records its
+# ports from the file for compose.
+proc nookcell::load_part {cell} {
+    variable build
+    variable pins
+    set path [file join $build mag $cell.mag]
+    if {![file isfile $path]} {
+        error "nookcell: no part $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
+        error "nookcell: $path is not in 0.005 um units"
+    }
+    dict set pins $cell {}
+    set layer ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {$layer eq "metal4" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            dict lappend pins $cell [list "" metal4 $x0 $y0 $x1 $y1]
+        }
+    }
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x0 y0 x1 y1 name]
+            && [string match "port *" $next]} {
+            dict lappend pins $cell [list $name $layer $x0 $y0 $x1 $y1]
+        }
+    }
+    if {[llength [lsearch -all -exact -index 0 -not [dict get $pins $cell] ""]] == 0} {
+        error "nookcell: $path has no port"
+    }
+    load [file normalize $path]
 }
 
 # Places parts left to right with their lower edges on one line and joins
@@ -1325,10 +1379,24 @@ proc nookcell::compose {cell parts connections ports} {
                                [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
         }
     }
+    # met4 inside a part (a composed part's own drops) blocks its columns
     set columns [dict create]
+    foreach part $parts {
+        lassign [dict get $offsets $part] dx dy
+        set index 0
+        foreach item [dict get $pins $part] {
+            lassign $item name layer x0 y0 x1 y1
+            if {$name eq "" && $layer eq "metal4"} {
+                dict set columns $part/metal4/[incr index] [expr {($x0 + $x1) / 2 + $dx}]
+            }
+        }
+    }
     foreach join [lsort -command nookcell::narrower $joins] {
         lassign $join net part name layer x0 y0 x1 y1
-        dict set columns $part/$name [free_column $x0 $x1 [dict values $columns]]
+        if {[catch {free_column $x0 $x1 [dict values $columns]} column]} {
+            error "$column, for $part/$name"
+        }
+        dict set columns $part/$name $column
     }
 
     set tracks [dict create]
@@ -1351,12 +1419,16 @@ proc nookcell::compose {cell parts connections ports} {
                 default {error "nookcell: pin $part/$name on $layer cannot be joined"}
             }
             # met3.6 asks 0.24 um² of a lone pad
-            shape metal3 [expr {$column - 38}] [expr {$y - 65}] [expr {$column + 38}] [expr {$y + 65}]
+            if {$layer ne "metal3"} {
+                shape metal3 [expr {$column - 38}] [expr {$y - 65}] [expr {$column + 38}] [expr {$y + 65}]
+            }
             shape metal4 [expr {$column - 30}] [expr {$level - 33}] [expr {$column + 30}] [expr {$y + 33}]
             via3_shape $column $level
         }
-        set box [list [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$level - 40}] \
-                     [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$level + 40}]]
+        # a track of one pin still keeps met3.6
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 40, $x0 + 160)}]
+        set box [list $x0 [expr {$level - 40}] $x1 [expr {$level + 40}]]
         shape metal3 {*}$box
         dict set tracks $net $box
         set level [expr {$level - [steps track_pitch]}]

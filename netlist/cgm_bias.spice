@@ -23,10 +23,10 @@ XP4 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4
 XDP VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4
 * VBN, VCP SINK AND START-UP REPLICA
 XM5 X5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
-XM6 X6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
+XM6 X6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
 XM7 X7 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
 XC5 VBN VCN X5 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
-XC6 VCP VCN X6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
+XC6 VCP VCN X6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
 XC7 SENSE VCN X7 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
 XDVBN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
 * VCN DIODE AND START-UP KICK

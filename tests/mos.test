@@ -103,7 +103,7 @@ test mirror_pattern-outputs "each output gets its share of the row" -body {
 
 test mirror_pattern-three "three equal outputs around the input" -body {
     nookcell::mirror_pattern {1 1 1} 1
-} -result {B C A D}
+} -result {B C A E}
 
 test mirror_pattern-empty "a mirror with no output is refused" -body {
     nookcell::mirror_pattern {} 1

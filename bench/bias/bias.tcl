@@ -95,18 +95,34 @@ proc biasbench::settled {times values} {
     return [expr {($last_out - $ramp) * 1e6}]
 }
 
-# Runs ngspice on deck in its folder; any error line fails the run.
-proc biasbench::ngspice {deck} {
+# Runs ngspice on deck in its folder; any error line fails the run, but
+# for those that match a pattern of tolerated.
+proc biasbench::ngspice {deck {tolerated {}}} {
     set folder [file dirname $deck]
     set log [file join $folder [file rootname [file tail $deck]].log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] >& [file tail $log] << ""} message]
+    # stdout and stderr apart, because ngspice's notes on stderr can land
+    # in the middle of a printed line
+    set errors [file rootname $log].err
+    set status [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2> [file tail $errors] << ""} message]
     cd $here
     set channel [open $log]
     set text [read $channel]
     close $channel
-    foreach line [split $text \n] {
+    set channel [open $errors]
+    set diagnostics [read $channel]
+    close $channel
+    foreach line [split "$text\n$diagnostics" \n] {
+        set known 0
+        foreach pattern $tolerated {
+            if {[string match $pattern $line]} {
+                set known 1
+            }
+        }
+        if {$known} {
+            continue
+        }
         if {[regexp -nocase {^\s*error} $line] || [string match "*could not find*" $line]} {
             fail "ngspice: $deck: [string trim $line]"
         }

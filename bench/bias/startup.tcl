@@ -1,19 +1,20 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE
+# usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE [INPUTS]
 # The core current is the sum over the extracted devices whose gate is GATE
 # between DRAIN and SOURCE. PORTS lists the cell's ports in order; VDD and
-# VSS are driven and the rest left open.
+# VSS are driven, INPUTS (PORT=volts ...) ramp up with VDD, and the rest
+# are left open.
 
 source [file join [file dirname [info script]] bias.tcl]
 
 proc biasbench::startup {arguments} {
     variable ramp
     variable stop
-    if {[llength $arguments] != 5} {
-        puts stderr "usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE"
+    if {[llength $arguments] ni {5 6}} {
+        puts stderr "usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE \[INPUTS\]"
         return 2
     }
-    lassign $arguments cell ports gate drain source
+    lassign $arguments cell ports gate drain source inputs
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RES} {
         if {![info exists ::env($name)]} {
             fail "$name is not set"
@@ -43,6 +44,13 @@ proc biasbench::startup {arguments} {
 .include $::env(SIGNOFF_HEADER)
 .include scaled.spice
 vsupply vdd 0 pwl(0 0 $ramp $vdd)
+[join [lmap input $inputs {
+    lassign [split $input =] port value
+    if {![string is double -strict $value] || [string tolower $port] ni $nodes} {
+        fail "cannot drive '$input'"
+    }
+    format "v%s %s 0 pwl(0 0 %s %s)" [string tolower $port] [string tolower $port] $ramp $value
+}] \n]
 xdut $nodes $cell
 .control
 save [join $saves]

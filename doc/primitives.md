@@ -51,7 +51,9 @@ The areas are those that `signoff run signoff/primitives.toml` reports. In that 
 
 Each device gets FINGERS x 2 x MULTIPLIER fingers in every row. A row is one continuous diffusion, so neighbouring units share a source. The dummies share the outer source region, all their diffusion ties to S, and their gates run in li to the ring, which holds them off.
 
-In two rows the second row is mirrored and its labels swapped. The channel between the rows holds four gate buses (li and met1, with mcon all along). Row 1 reaches GA on the near bus and GB on the far one, and row 2 the other way round, so each device has half its gates on a short poly run and half on a long one. Drains and sources go up from row 1 to met2 buses in the order DA, DB, S, and down from row 2 in the order DB, DA, S. Met3 risers at both ends join the upper and lower buses, with DA outermost on the left and DB outermost on the right. A met2 jumper joins the two GA buses at the left end and one joins the GB buses at the right.
+In two rows the second row is mirrored and its labels swapped. The channel between the rows holds four gate buses (li and met1, with mcon all along). Row 1 reaches GA on the near bus and GB on the far one, and row 2 the other way round, so each device has half its gates on a short poly run and half on a long one. Drains and sources go up from row 1 to met2 buses in the order DA, DB, S, and down from row 2 in the order DB, DA, S. Met3 risers just outside the ring at both ends join the upper and lower buses, with DA outermost on the left and DB outermost on the right, so that a cell above can reach the risers and the gate jumpers in columns of their own. A met2 jumper joins the two GA buses at the left end and one joins the GB buses at the right.
+
+Gates shorter than 0.28 um get wider diffusion between them (0.64 um of gate pitch in all), so that the NPC around neighbouring gate contacts keeps the 0.27 um of npc.2. KLayout's deck found the narrower spacing in the OTA's L = 0.15 um pair, where Magic's rules had passed it.
 
 | port | layer | net |
 |---|---|---|
@@ -66,7 +68,7 @@ One row (`ABBA`) has no risers, its ports are the met2 buses and the met1 gate b
 
 | cell | type | W x L (um) | fingers per device | pattern | dummy gates | area (um²) |
 |---|---|---|---|---|---|---|
-| centroid_pair | nmos | 5 x 0.5 | 8 (40 um) | ABBA/BAAB | 4 | 200.05 |
+| centroid_pair | nmos | 5 x 0.5 | 8 (40 um) | ABBA/BAAB | 4 | 262.74 |
 | centroid_pair_p | pmos | 3 x 0.5 | 8 (24 um) | ABBA, twice along | 2 | 145.53 |
 
 centroid_pair is sized like the OTA input pair of the plan. At 80 uA a side it runs at 1 uA per square, near weak inversion. Both cells pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml`, which also reports the areas, and both pass the ring check.
@@ -75,10 +77,10 @@ The wiring capacitance that Magic extracts (`signoff extract signoff/primitives.
 
 | coupling (fF) | centroid_pair, A | centroid_pair, B | centroid_pair_p, A | centroid_pair_p, B |
 |---|---|---|---|---|
-| drain to S | 7.649 | 7.649 | 2.963 | 3.662 |
-| drain to own gate | 1.550 | 1.550 | 1.091 | 0.848 |
-| drain to bulk | 2.007 | 2.007 | 0.471 | 0.487 |
-| gate to S | 2.043 | 2.043 | 1.140 | 0.848 |
+| drain to S | 7.634 | 7.634 | 2.963 | 3.662 |
+| drain to own gate | 1.545 | 1.545 | 1.091 | 0.848 |
+| drain to bulk | 2.228 | 2.228 | 0.471 | 0.487 |
+| gate to S | 1.791 | 1.791 | 1.140 | 0.848 |
 | gate to bulk | 1.908 | 1.908 | 1.801 | 2.814 |
 
 ### Ratio bench
@@ -100,7 +102,7 @@ A row holds MULTIPLIER input units and RATIO x MULTIPLIER output units, the inpu
 | VC | met1 | cascode gates |
 | VSS or VDD | met1 (ring) | sources, bulk and dummies |
 
-ratio may also be a list, one ratio for each output, with ports OUT1, OUT2 and on; the outputs share the row after the input units, each taking the next free place while it is furthest behind its share. The outputs named in the optional split list (counted from 1) have their lower sources on a met2 bus of their own under the bottom row, port SOUT (or SOUT1 and on), instead of the ring. The bias cell uses both: its core is a 1:4 mirror with the output's sources on the resistor, and its VBN branch a mirror with outputs of 1 and 4.
+ratio may also be a list, one ratio for each output, with ports OUT1, OUT2 and on; the outputs share the row after the input units, each taking the next free place while it is furthest behind its share. With the optional taps set, the join bus of each device (the lower drain and the cascode source) is a port too, XIN and XOUT1 and on, which makes a folded cascode's PMOS sources and folding cascodes one mirror whose joins are the folding nodes. The outputs named in the optional split list (counted from 1) have their lower sources on a met2 bus of their own under the bottom row, port SOUT (or SOUT1 and on), instead of the ring. The bias cell uses both: its core is a 1:4 mirror with the output's sources on the resistor, and its VBN branch a mirror with outputs of 1 and 4.
 
 | cell | type | W x L (um) | fingers per unit | ratio | M1, M2 | area (um²) |
 |---|---|---|---|---|---|---|
@@ -222,7 +224,7 @@ The ratio error is 0.00055% against the 0.1% row, and the wiring per unit of the
 
 ## Composing cells
 
-`nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts keep all their wiring below met3 except the mirrors' channel buses, and nothing else runs in met4, so the drops cross the parts freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. The bias cell is the first user.
+`nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts keep all their wiring below met3 except the mirrors' channel buses, so the drops cross the parts freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part built by an earlier script, such as cgm_bias inside the OTAs, is read with `nookcell::load_part`, which takes its ports from the .mag and marks its own met4 drops, so that no new drop lands on them. The bias cell and both OTAs are built this way.
 
 ## Port match for cells with no device
 

@@ -57,27 +57,27 @@ cgm_bias is the constant-gm bias that each OTA cell will hold. Its core is a K =
 
 | port | function | tt, 27 C, 1.62 V | tt, 27 C, 1.98 V |
 |---|---|---|---|
-| VBN | gate of the NMOS tail and sinks (unit 4/1 at about 1.7 uA) | 0.615 V | 0.615 V |
+| VBN | NMOS current-source gate in the bias cell's geometry (unit 4/1 at about 1.7 uA), left unused by the OTAs | 0.615 V | 0.615 V |
 | VCN | gate of the NMOS cascodes, from a diode at a quarter of the unit's W/L | 0.818 V | 0.821 V |
-| VBP | gate of the PMOS sources (unit 1.68/1 at about 1.7 uA) | 0.567 V | 0.926 V |
-| VCP | gate of the PMOS cascodes, from a diode at a sixth of the unit's W/L | 0.300 V | 0.656 V |
+| VBP | PMOS current-source gate (unit 1.68/1 at about 1.7 uA), which each OTA's boost pair mirrors | 0.567 V | 0.926 V |
+| VCP | gate of the PMOS cascodes, from a diode at a sixth of the unit's W/L carrying twice its current | 0.135 V | 0.477 V |
 | VDD, VSS | supply | | |
 
 The voltages are from `make bias-spread` on the extracted cell (build/bias_spread/composite/tt_27_*/op.log).
 
-Three PMOS outputs of the mirror feed the VBN diode, the VCN diode and the core's M1 side. An NMOS cascode mirror off VBN feeds the VCP diode and, at four times the unit, the start-up replica. The start-up holds a node SENSE high through a weak PMOS whose gate is VCN, and SENSE turns on a kick device that pulls VBP down. In the zero-current state VCN is at 0 V, so the pull-up conducts and the kick starts the core. Once the bias runs, VCN lifts the pull-up's gate and the replica, sized to sink more than the pull-up can give at every corner, holds SENSE near 0 V (22 mV at ff, 125 C, 1.98 V in the schematic). The start-up then draws the pull-up's current, part of the 8.2 to 9.1 uA the cell takes at tt, 27 C.
+Three PMOS outputs of the mirror feed the VBN diode, the VCN diode and the core's M1 side. An NMOS cascode mirror off VBN feeds the VCP diode at twice the unit and the start-up replica at four times. The start-up holds a node SENSE high through a weak PMOS whose gate is VCN, and SENSE turns on a kick device that pulls VBP down. In the zero-current state VCN is at 0 V, so the pull-up conducts and the kick starts the core. Once the bias runs, VCN lifts the pull-up's gate and the replica, sized to sink more than the pull-up can give at every corner, holds SENSE near 0 V (22 mV at ff, 125 C, 1.98 V in the schematic). The start-up then draws the pull-up's current, part of the 9.8 to 10.8 uA the cell takes at tt, 27 C.
 
 | group | primitive | devices |
 |---|---|---|
 | core NMOS | cascode_mirror, 1:4, W 4, L 1, the output's sources split to the resistor | M1, M2 and their cascodes |
-| VBN | cascode_mirror, outputs 1 and 4, W 2, L 1 | VBN diode, VCP sink, start-up replica |
+| VBN | cascode_mirror, outputs 2 and 4, W 2, L 1 | VBN diode, VCP sink, start-up replica |
 | PMOS mirror | centroid_pair, W 0.42, L 1, ABBA | diode and output to M1 |
 | PMOS branches | centroid_pair, W 0.42, L 1, ABBA | outputs to the VBN and VCN diodes |
 | VCN and kick | centroid_pair, W 0.42, L 8, ABBA | VCN diode, start-up kick |
 | VCP and pull-up | centroid_pair, W 0.42, L 6, ABBA | VCP diode, start-up pull-up |
 | resistor | xhigh_resistor and nd_resistor | 2 segments and 4 segments, dummies at both sides |
 
-Each group is a cell of its own in its own ring, and `nookcell::compose` places them side by side and joins their pins with met4 drops to met3 tracks underneath. The cell is 6342 um², most of it in the two long-L pairs. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds its 102 devices enclosed.
+Each group is a cell of its own in its own ring, and `nookcell::compose` places them side by side and joins their pins with met4 drops to met3 tracks underneath. The cell is 6425 um², most of it in the two long-L pairs. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds its 102 devices enclosed.
 
 ### Spread
 
@@ -98,7 +98,90 @@ With the composite resistor the current budget becomes 1.5 mA / 1.96 = 0.77 mA a
 
 The row bias_startup of stage1.toml runs bench/bias/startup.tcl on the extracted cell at the three corners, -40, 27 and 125 C, and 1.62 and 1.98 V. Every node starts at 0 V, VDD ramps in 1 us, and the bench reports the time from the end of the ramp until the core current (the sum over the extracted fingers of M1) stays within 1% of its value at 10 us. A run that ends at zero current or still leaves the band in its last microsecond fails. The locked startup row of the OTA will run the same script.
 
-In `signoff run signoff/stage1.toml` the 18 points settle between 0.030 and 0.206 us after the ramp, the slowest at ss, -40 C, 1.62 V, against the 5 us row. tests/bias.test checks the settling arithmetic on waveforms whose answer is known: a sample 1.01% off at 3 us sets 2.000 us and one 0.99% off does not, a run still moving in its last microsecond and one that ends at zero current fail, and a missing, garbled or short simulator output fails.
+In `signoff run signoff/stage1.toml` the 18 points settle between 0.028 and 0.196 us after the ramp, the slowest at ss, -40 C, 1.62 V, against the 5 us row. tests/bias.test checks the settling arithmetic on waveforms whose answer is known: a sample 1.01% off at 3 us sets 2.000 us and one 0.99% off does not, a run still moving in its last microsecond and one that ends at zero current fail, and a missing, garbled or short simulator output fails.
+
+## OTAs
+
+ota and ota2 are fully differential folded cascodes in nfet_01v8 and pfet_01v8, each with its own cgm_bias. An NMOS pair at L = 0.15 um runs near weak inversion into PMOS sources and PMOS folding cascodes, and NMOS cascoded sinks load the outputs. Half the tail takes the local NMOS bias and half takes the CMFB input, which the integrator's switched-capacitor CMFB will drive. The benches close the common-mode loop with a testbench source that drives CMFB from the output common mode against VCM = 0.8 V.
+
+### Input device
+
+`make gm-id` runs bench/ota/gm_id.spice, one side of the pair at 80 uA, diode-connected, at ss with res and cap high, -40 C (build/ota/gm_id.txt).
+
+| L (um) | W (um) | gm/ID (1/V) | gate capacitance | VGS |
+|---|---|---|---|---|
+| 0.15 | 100 | 23.5 | 63 fF | 0.690 V |
+| 0.15 | 200 | 25.6 | 118 fF | 0.663 V |
+| 0.15 | 400 | 27.7 | 223 fF | 0.637 V |
+| 0.25 | 200 | 27.0 | 229 fF | 0.691 V |
+| 0.25 | 400 | 28.2 | 437 fF | 0.666 V |
+| 0.35 | 200 | 25.9 | 322 fF | 0.666 V |
+| 0.5 | 200 | 24.9 | 463 fF | 0.665 V |
+| 0.5 | 400 | 26.4 | 878 fF | 0.638 V |
+
+For a given gm/ID, L = 0.15 um has about half the gate capacitance of L = 0.25 um, and the longer lengths only cost capacitance. We take 300 um a side at L = 0.15 um, about 26.6 at 80 uA and 0.17 pF, which stays inside the 0.6 to 0.9 pF of Cp in the plan. ota2 takes 80 um a side at L = 0.15 um.
+
+### Local bias
+
+The first design mirrored the bias cell's VBN and VBP straight into W = 8.75 um fingers. In the schematic at tt the PMOS sources then carried a quarter of their intended current, because the bias cell's pfet_01v8 fingers are 0.42 um wide and the narrow-width effect of the kit moves their threshold against wide fingers. Each OTA therefore makes its own bias in its own geometry:
+
+- a boost pair of 32 pfet_01v8 fingers, 0.42 x 1 um like the bias cell's mirror, on VBP, which gives 8 times the core current,
+- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with outputs for the two sinks and a feed of twice its input into the PMOS mirror,
+- a PMOS cascode mirror in 8 x 1 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
+- the tail in 8.5 x 1 um fingers, half on the local NMOS gate and half on CMFB.
+
+The cascode gates come from the bias cell. Its VCP branch was doubled to two units (ratio 2 in the VBN mirror), which lowers VCP by about 0.2 V so that the wide PMOS sources stay in saturation at the cold corners. The tail current follows from the common-mode loop, as twice the difference between a source and a sink, so gm1 is set by the source and sink ratios rather than by the tail device.
+
+| | ota | ota2 |
+|---|---|---|
+| input pair, a side | 40 fingers of 7.5 x 0.15 um | 16 fingers of 5 x 0.15 um |
+| NMOS mirror outputs (units of 16 um) | sinks 11 and 11, feed 2 | sinks 6 and 6, feed 2 |
+| PMOS mirror outputs (units of 16 um, input 2 units) | sources 10 and 10 | sources 5 and 5 |
+| tail, each half | 16 fingers of 8.5 x 1 um | 8 fingers of 8 x 1 um |
+| area | 23105 um² | 18179 um² |
+
+Both layouts place cgm_bias, the boost pair, the two mirrors, the tail pair and the input pair side by side with `nookcell::compose`. They pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds every device of both inside its ring.
+
+### Results
+
+The benches are bench/ota/ota.tcl. Each scales the res_xhigh_po bodies of the extracted cell for the run's temperature and res corner, and runs at tt, ss and ff, at -40, 27 and 125 C and 1.62 and 1.98 V:
+
+- ac: the open-loop response with 1.4 pF on each output, the effective load of the plan. It gives gain_db at 10 Hz and, beside it, the unity-gain frequency and phase margin, gm of the input pair (the sum over its extracted fingers), the least VDS - VDSAT of the tail fingers and the supply current.
+- swing: the OTA as an inverting amplifier with 1 MΩ input and feedback resistors, swept from the balanced point outwards in two halves of 50 mV steps. The incremental gain is the output over the difference at the OTA's own inputs. range_vpp is the widest range centred on the common mode where it stays at 37 dB or more, and min_gain_db and min_gain_loop_db the least gain over 0.4 and 0.6 Vpp (0.244 Vpp for ota2).
+- startup: VDD and VCMI ramp from 0 V in 1 us with every node at 0 V, and the bias core current inside the OTA must settle within 1%, judged by the same arithmetic as bias_startup.
+
+The figures are from `signoff run signoff/stage1.toml`, the worst of each row over its 18 points and the range of the others.
+
+| row | cell | bound | worst | at | range over the 18 points |
+|---|---|---|---|---|---|
+| ota_gain | ota | 40 dB or more | 62.77 dB | ff, 125 C, 1.62 V | 62.77 to 72.79 dB |
+| ota_swing_range | ota | 0.4 Vpp or more | 1.292 Vpp | ff, 125 C, 1.62 V | 1.292 to 2.594 Vpp |
+| ota_swing_gain | ota | 37 dB or more | 59.00 dB | ff, 125 C, 1.62 V | 59.00 to 64.09 dB |
+| ota_swing_loop | ota | 37 dB or more | 58.04 dB | ff, 125 C, 1.62 V | 58.04 to 64.05 dB |
+| startup | ota | 5 us or less | 0.695 us | ss, -40 C, 1.62 V | 0.115 to 0.695 us |
+| gm1 | ota | 2.2 mS or more | 2.433 mS | ss, -40 C, 1.62 V | 2.433 to 3.389 mS |
+| ota2_gain | ota2 | 40 dB or more | 61.61 dB | ff, 125 C, 1.62 V | 61.61 to 71.52 dB |
+| ota2_swing_range | ota2 | 0.244 Vpp or more | 1.291 Vpp | ff, 125 C, 1.62 V | 1.291 to 2.591 Vpp |
+| ota2_swing_gain | ota2 | 37 dB or more | 55.48 dB | ff, 125 C, 1.62 V | 55.48 to 58.63 dB |
+| gm2 | ota2 | 0.75 mS or more | 1.066 mS | ss, -40 C, 1.62 V | 1.066 to 1.406 mS |
+
+Beside the gain, the ac bench of ota gives a unity-gain frequency of 156 to 214 MHz with 1.4 pF a side and a phase margin of 36 to 41 degrees in open loop, and the least VDS - VDSAT of its tail is 0.328 V at ss, -40 C, 1.62 V. ota2 gives 90 to 119 MHz, 58 to 64 degrees and 0.294 V. The phase margin is that of the open loop. In the integrator the feedback factor of about 0.34 lowers the loop's crossing, and the settle rows of the first stage will check the step response.
+
+### Hand checks
+
+`make ota-hand` runs bench/ota/hand.spice on the schematic at tt, 27 C, 1.8 V with the same load and common-mode loop. The operating point gives gm1 = 2.842 mS, and the cascoded output resistances are (gm + gmb) / (gds_cascode (gds_source + gds_pair)) = 2.239 MΩ on the PMOS side and (gm + gmb) / (gds_cascode gds_sink) = 2.100 MΩ on the NMOS side. gm1 times the two in parallel gives 69.77 dB against 69.66 dB from the ac analysis of the same deck. gm1 / (2π 1.4 pF) gives 322.8 MHz against 240.4 MHz. The simulated figure is lower, because the folding nodes put a second pole near the unity-gain frequency, which the phase margin of about 45 degrees shows. The extracted cells read lower again, because the extraction adds the drain capacitance of the output devices.
+
+### Current
+
+Each ac run prints the supply current of the OTA with its own bias (command.log of each point under build/signoff/stage1/spec/ota_ac and ota2_ac). The first stage draws nothing else from VDD, because the clock drivers and references are outside it and the CMFB is switched-capacitor.
+
+| point | ota | ota2 | total |
+|---|---|---|---|
+| ss, res and cap high, -40 C, 1.62 V (lowest) | 0.426 mA | 0.231 mA | 0.657 mA |
+| tt, 27 C, 1.62 V | 0.581 mA | 0.315 mA | 0.896 mA |
+| ff, res and cap low, 125 C, 1.98 V (highest) | 0.837 mA | 0.454 mA | 1.291 mA |
+
+The total at the highest-current point is 1.291 mA, under the 1.35 mA that keeps 10% below the 1.5 mA row, so the unit capacitor stays at 4 x 4 um for the DAC and the integrators. This is the first attempt, and no resizing was needed. The ratio of the two ends, 1.96, is the bias spread, as it should be when every current is a mirror of the core.
 
 ## Settling budget with the switches
 
