@@ -138,3 +138,25 @@ proc biasbench::write {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# Checks the environment of a signoff command bench, writes the extracted
+# netlist with its res_xhigh_po bodies scaled for the run's temperature
+# and res corner as scaled.spice, and returns the run's folder.
+proc biasbench::prepare {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RES} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set channel [open $::env(SIGNOFF_NETLIST)]
+    set text [read $channel]
+    close $channel
+    set rs [sheet_resistance $::env(SIGNOFF_RES)]
+    if {[catch {resistortc::scale $text $::env(SIGNOFF_TEMP) $rs} scaled]} {
+        fail "$::env(SIGNOFF_NETLIST): $scaled"
+    }
+    write [file join $folder scaled.spice] $scaled
+    write [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
+    return $folder
+}

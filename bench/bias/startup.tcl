@@ -1,38 +1,21 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE [INPUTS]
+# usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE
 # The core current is the sum over the extracted devices whose gate is GATE
 # between DRAIN and SOURCE. PORTS lists the cell's ports in order; VDD and
-# VSS are driven, INPUTS (PORT=volts ...) ramp up with VDD, and the rest
-# are left open.
+# VSS are driven and the rest left open.
 
 source [file join [file dirname [info script]] bias.tcl]
 
 proc biasbench::startup {arguments} {
     variable ramp
     variable stop
-    if {[llength $arguments] ni {5 6}} {
-        puts stderr "usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE \[INPUTS\]"
+    if {[llength $arguments] != 5} {
+        puts stderr "usage: tclsh bench/bias/startup.tcl CELL PORTS GATE DRAIN SOURCE"
         return 2
     }
-    lassign $arguments cell ports gate drain source inputs
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RES} {
-        if {![info exists ::env($name)]} {
-            fail "$name is not set"
-        }
-    }
-    set folder $::env(SIGNOFF_DIR)
+    lassign $arguments cell ports gate drain source
+    set folder [prepare]
     set vdd $::env(SIGNOFF_VDD)
-    set temperature $::env(SIGNOFF_TEMP)
-    set rs [sheet_resistance $::env(SIGNOFF_RES)]
-
-    # res_xhigh_po bodies scaled for the run temperature
-    set channel [open $::env(SIGNOFF_NETLIST)]
-    set text [read $channel]
-    close $channel
-    if {[catch {resistortc::scale $text $temperature $rs} scaled]} {
-        fail "$::env(SIGNOFF_NETLIST): $scaled"
-    }
-    write [file join $folder scaled.spice] $scaled
     set devices [core_devices [file join $folder scaled.spice] $gate [list $drain $source]]
 
     set nodes [lmap port $ports {
@@ -44,13 +27,6 @@ proc biasbench::startup {arguments} {
 .include $::env(SIGNOFF_HEADER)
 .include scaled.spice
 vsupply vdd 0 pwl(0 0 $ramp $vdd)
-[join [lmap input $inputs {
-    lassign [split $input =] port value
-    if {![string is double -strict $value] || [string tolower $port] ni $nodes} {
-        fail "cannot drive '$input'"
-    }
-    format "v%s %s 0 pwl(0 0 %s %s)" [string tolower $port] [string tolower $port] $ramp $value
-}] \n]
 xdut $nodes $cell
 .control
 save [join $saves]
@@ -61,7 +37,6 @@ wrdata startup.txt core
 .end
 "
     write [file join $folder startup.spice] $deck
-    write [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
     ngspice [file join $folder startup.spice]
     lassign [read_wrdata [file join $folder startup.txt]] times values
     puts "* core current at the end: [format %.4g [expr {[lindex $values end] * 1e6}]] uA through [llength $devices] devices"

@@ -13,25 +13,6 @@ namespace eval otabench {
     variable limit_gain 37.0     ;# dB, the swing rows
 }
 
-proc otabench::prepare {cell} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RES} {
-        if {![info exists ::env($name)]} {
-            biasbench::fail "$name is not set"
-        }
-    }
-    set folder $::env(SIGNOFF_DIR)
-    set channel [open $::env(SIGNOFF_NETLIST)]
-    set text [read $channel]
-    close $channel
-    set rs [biasbench::sheet_resistance $::env(SIGNOFF_RES)]
-    if {[catch {resistortc::scale $text $::env(SIGNOFF_TEMP) $rs} scaled]} {
-        biasbench::fail "$::env(SIGNOFF_NETLIST): $scaled"
-    }
-    biasbench::write [file join $folder scaled.spice] $scaled
-    biasbench::write [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
-    return $folder
-}
-
 proc otabench::testbench {cell {ramp 0}} {
     variable vcmi
     variable vcm
@@ -79,7 +60,7 @@ proc otabench::printed {text names} {
 }
 
 proc otabench::ac {cell} {
-    set folder [prepare $cell]
+    set folder [biasbench::prepare]
     set scaled [file join $folder scaled.spice]
     set pair [biasbench::core_devices $scaled inp {fa tail}]
     set tails [concat [biasbench::core_devices $scaled bn {tail VSS}] \
@@ -208,7 +189,7 @@ proc otabench::swing_figures {inputs outputs {ranges {0.4 0.6}}} {
 # sources sit at 1.4 V, which puts the inputs at VCMI with the outputs at VCM.
 proc otabench::swing {cell {ranges {0.4 0.6}}} {
     variable vcm
-    set folder [prepare $cell]
+    set folder [biasbench::prepare]
     biasbench::write [file join $folder swing.spice] "* $cell swing
 .include $::env(SIGNOFF_HEADER)
 .include scaled.spice
@@ -277,7 +258,7 @@ wrdata swing_error_down.txt error
 # node starts at 0 V, and the core current of the bias must settle. The
 # common-mode loop of the testbench is closed, as in the other benches.
 proc otabench::startup {cell} {
-    set folder [prepare $cell]
+    set folder [biasbench::prepare]
     set scaled [file join $folder scaled.spice]
     set devices [biasbench::core_devices $scaled xbias_vgn {xbias_x1 VSS}]
     set saves [lmap device $devices {format "@m.xdut.%s.msky130_fd_pr__nfet_01v8\[id\]" $device}]
