@@ -8,7 +8,7 @@ PYTHON ?= python3
 # CELLS
 # Each layout script builds the cells listed under its name.
 SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp nd_resistor \
-  mim_array cgm_bias ota
+  mim_array dac5 cgm_bias ota
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
@@ -16,6 +16,7 @@ cells_cascode_mirror := cascode_mirror cascode_mirror_p
 cells_xhigh_resistor := xhigh_resistor xhigh_resistor_narrow
 cells_ringed_pnp := ringed_pnp ringed_pnp_small
 cells_mim_array := mim_array
+cells_dac5 := dac5
 cells_nd_resistor := nd_resistor nd_resistor_wide
 cells_cgm_bias := cgm_bias
 cells_ota := ota ota2
@@ -29,7 +30,7 @@ RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh
 LAYOUT := layout/nookcell.tcl layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
-.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread gm-id ota-hand
+.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread gm-id ota-hand dac-hand
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -65,6 +66,18 @@ ota-hand:
 	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/ota_hand/.spiceinit
 	cp bench/ota/hand.spice build/ota_hand/
 	cd build/ota_hand && ngspice -b hand.spice 2>&1 | grep ' = '
+
+# Bit capacitance of the extracted dac5 by AC current, against dac_ratio (outside CI)
+build/extracted/dac5.spice: build/mag/dac5.mag netlist/dac5.spice
+	$(SIGNOFF) extract signoff/stage1.toml dac5
+
+dac-hand: build/extracted/dac5.spice
+	@mkdir -p build/dac_hand
+	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/dac_hand/header.spice
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/dac_hand/.spiceinit
+	cp bench/dac/hand.spice build/dac_hand/
+	cd build/dac_hand && ngspice -b hand.spice 2>&1 | grep ' fF'
+	tclsh bench/ratio/dac_ratio.tcl netlist/dac5.spice $< | grep '^\* group'
 
 # Bias spread of the extracted cgm_bias over corners (outside CI)
 build/extracted/cgm_bias.spice: build/mag/cgm_bias.mag netlist/cgm_bias.spice

@@ -37,6 +37,10 @@ foreach {name arguments message} {
     digit      {{{A 1B}}} "'1B' cannot name a group"
     small      {{{A B}} 1.95 4.0} "unit W = 1.95 um is under 2.0 um, which a via4 needs"
     rings      {{{A B}} 4.0 4.0 -1} "dummy rings must be a whole number of at least 0, got '-1'"
+    tops-count {{{A B} {B A}} 4.0 4.0 1 {TP}} "tops must name the top plate of each of the 2 active rows, got 'TP'"
+    tops-three {{{A} {B} {C}} 4.0 4.0 1 {TP TN TX}} "at most two top plates, got 'TP TN TX'"
+    tops-vss   {{{A} {B}} 4.0 4.0 1 {TP VSS}} "'VSS' cannot name a top plate"
+    tops-group {{{A} {TN}} 4.0 4.0 1 {TP TN}} "'TN' cannot name a group"
 } {
     test mim_array-$name "the array refuses $name" -body [list \
         nookcell::mim_array array {*}$arguments] -returnCodes error -result "nookcell: $message"

@@ -34,11 +34,11 @@ proc mimratio::kit_values {} {
 }
 
 # MiM capacitance of each group, in F, keyed by bottom-plate net, with the
-# one net that every top plate shares. Devices with both plates on one net
-# are dummies and left out.
-proc mimratio::groups {netlist area_capacitance width_offset} {
+# top plate of each group. Devices with both plates on one net are dummies
+# and left out. With single set, every top plate must be one net.
+proc mimratio::groups {netlist area_capacitance width_offset {single 1}} {
     variable model
-    set top ""
+    set plates [dict create]
     set sums [dict create]
     set counts [dict create]
     foreach instance [dict get $netlist instances] {
@@ -53,11 +53,14 @@ proc mimratio::groups {netlist area_capacitance width_offset} {
         if {$plate eq $bottom} {
             continue
         }
-        if {$top eq ""} {
-            set top $plate
-        } elseif {$plate ne $top} {
-            netlist::refuse "$where: top plate on $plate, where the others are on $top"
+        set others [lsort -unique [dict values $plates]]
+        if {$single && [llength $others] > 0 && $plate ni $others} {
+            netlist::refuse "$where: top plate on $plate, where the others are on [lindex $others 0]"
         }
+        if {[dict exists $plates $bottom] && [dict get $plates $bottom] ne $plate} {
+            netlist::refuse "$where: group $bottom has top plates [dict get $plates $bottom] and $plate"
+        }
+        dict set plates $bottom $plate
         set width [netlist::parameter $instance w]
         set length [netlist::parameter $instance l]
         set multiplier [netlist::parameter $instance m 1.0]
@@ -70,17 +73,21 @@ proc mimratio::groups {netlist area_capacitance width_offset} {
         dict set sums $bottom [expr {[dict get $sums $bottom] + $capacitance}]
         dict set counts $bottom [expr {[dict get $counts $bottom] + $multiplier}]
     }
-    if {$top eq ""} {
+    if {[dict size $plates] == 0} {
         netlist::refuse "[dict get $netlist name] holds no MiM outside its dummies"
     }
-    return [list $top $sums $counts]
+    return [list $plates $sums $counts]
 }
 
-# Wiring capacitance from each group to the top plate.
-proc mimratio::wiring {netlist top groups} {
-    set wiring [dict create]
-    foreach group [dict keys $groups] {
-        dict set wiring $group 0.0
+# Wiring capacitance from each group to its top plate, and to the other
+# top plates. plates maps each group to its top plate.
+proc mimratio::wiring {netlist plates} {
+    set own [dict create]
+    set cross [dict create]
+    set tops [lsort -unique [dict values $plates]]
+    foreach group [dict keys $plates] {
+        dict set own $group 0.0
+        dict set cross $group 0.0
     }
     foreach parasitic [dict get $netlist parasitics] {
         lassign $parasitic kind first second value
@@ -88,36 +95,27 @@ proc mimratio::wiring {netlist top groups} {
             continue
         }
         foreach {plate group} [list $first $second $second $first] {
-            if {$plate eq $top && [dict exists $wiring $group]} {
-                dict set wiring $group [expr {[dict get $wiring $group] + $value}]
+            if {![dict exists $plates $group] || $plate ni $tops} {
+                continue
             }
+            set kind [expr {$plate eq [dict get $plates $group] ? "own" : "cross"}]
+            dict set $kind $group [expr {[dict get [set $kind] $group] + $value}]
         }
     }
-    return $wiring
+    return [list $own $cross]
 }
 
 proc mimratio::main {arguments} {
-    if {[llength $arguments] == 1 && [info exists ::env(SIGNOFF_NETLIST)]} {
-        lappend arguments $::env(SIGNOFF_NETLIST)
-    }
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh bench/ratio/mim_ratio.tcl SCHEMATIC \[EXTRACTED\] (or SIGNOFF_NETLIST set)"
-        return 2
-    }
-    lassign $arguments schematic_path extracted_path
+    lassign [netlist::both mim_ratio $arguments] schematic_netlist extracted_netlist
     lassign [kit_values] area_capacitance width_offset
-    set schematic_netlist [netlist::read $schematic_path]
-    set extracted_netlist [netlist::read $extracted_path]
-    set name [dict get $schematic_netlist name]
-    if {$name ne [dict get $extracted_netlist name]} {
-        netlist::refuse "the schematic holds $name and the extracted netlist [dict get $extracted_netlist name]"
-    }
-    lassign [groups $schematic_netlist $area_capacitance $width_offset] top schematic counts
-    lassign [groups $extracted_netlist $area_capacitance $width_offset] extracted_top mim extracted_counts
+    lassign [groups $schematic_netlist $area_capacitance $width_offset] plates schematic counts
+    lassign [groups $extracted_netlist $area_capacitance $width_offset] extracted_plates mim extracted_counts
+    set top [lindex [dict values $plates] 0]
+    set extracted_top [lindex [dict values $extracted_plates] 0]
     if {$extracted_top ne $top} {
         netlist::refuse "the top plate is $top in the schematic and $extracted_top in the extracted netlist"
     }
-    set wiring [wiring $extracted_netlist $top $mim]
+    set wiring [lindex [wiring $extracted_netlist $extracted_plates] 0]
     set extracted [dict create]
     dict for {group capacitance} $mim {
         dict set extracted $group [expr {$capacitance + [dict get $wiring $group]}]

@@ -178,6 +178,25 @@ proc netlist::largest_ratio_error {schematic extracted} {
     return [list $worst $worst_pair]
 }
 
+# The schematic and the extracted netlist of a ratio bench, from its
+# arguments or SIGNOFF_NETLIST, both holding the same subcircuit.
+proc netlist::both {bench arguments} {
+    if {[llength $arguments] == 1 && [info exists ::env(SIGNOFF_NETLIST)]} {
+        lappend arguments $::env(SIGNOFF_NETLIST)
+    }
+    if {[llength $arguments] != 2} {
+        throw {NETLIST USAGE} "usage: tclsh bench/ratio/$bench.tcl SCHEMATIC \[EXTRACTED\] (or SIGNOFF_NETLIST set)"
+    }
+    lassign $arguments schematic_path extracted_path
+    set schematic [read $schematic_path]
+    set extracted [read $extracted_path]
+    set name [dict get $schematic name]
+    if {$name ne [dict get $extracted name]} {
+        refuse "the schematic holds $name and the extracted netlist [dict get $extracted name]"
+    }
+    return [list $schematic $extracted]
+}
+
 # Runs body, a bench's main, with its usual exits: 1 on a refused input,
 # 2 on a usage error, 3 on an internal error.
 proc netlist::run {bench body} {
@@ -186,6 +205,10 @@ proc netlist::run {bench body} {
         if {[lrange $code 0 1] eq {NETLIST REFUSED}} {
             puts stderr "$bench: $status"
             exit 1
+        }
+        if {[lrange $code 0 1] eq {NETLIST USAGE}} {
+            puts stderr $status
+            exit 2
         }
         puts stderr "$bench: internal error: [dict get $options -errorinfo]"
         exit 3

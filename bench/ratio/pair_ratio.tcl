@@ -36,20 +36,7 @@ proc pairratio::groups {netlist} {
 }
 
 proc pairratio::main {arguments} {
-    if {[llength $arguments] == 1 && [info exists ::env(SIGNOFF_NETLIST)]} {
-        lappend arguments $::env(SIGNOFF_NETLIST)
-    }
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh bench/ratio/pair_ratio.tcl SCHEMATIC \[EXTRACTED\] (or SIGNOFF_NETLIST set)"
-        return 2
-    }
-    lassign $arguments schematic_path extracted_path
-    set schematic_netlist [netlist::read $schematic_path]
-    set extracted_netlist [netlist::read $extracted_path]
-    set name [dict get $schematic_netlist name]
-    if {$name ne [dict get $extracted_netlist name]} {
-        netlist::refuse "the schematic holds $name and the extracted netlist [dict get $extracted_netlist name]"
-    }
+    lassign [netlist::both pair_ratio $arguments] schematic_netlist extracted_netlist
     set schematic [groups $schematic_netlist]
     set extracted [groups $extracted_netlist]
     lassign [netlist::largest_ratio_error $schematic $extracted] worst pair

@@ -1,0 +1,10 @@
+* dac_schematic
+.subckt dac TOP_P TOP_N B0_P B1_P B2_P B0_N B1_N B2_N VSS
+XB0P TOP_P B0_P sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XB1P TOP_P B1_P sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
+XB2P TOP_P B2_P sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
+XB0N TOP_N B0_N sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XB1N TOP_N B1_N sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
+XB2N TOP_N B2_N sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
+XDUMMY VSS VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
+.ends

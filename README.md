@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # tcltest and pytest suites, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, and `make ota-hand` gives the operating point behind the OTA's hand checks. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eight runs in CI. `.ci/run` installs what CI needs and calls `make check`.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these nine runs in CI. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Tools
 
@@ -50,9 +50,9 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 | `nookcell::cascode_mirror` | cascode_mirror, cascode_mirror_p | type, W, L, fingers, multiplier, dummies, ratio |
 | `nookcell::xhigh_resistor` | xhigh_resistor, xhigh_resistor_narrow | W (a kit width), L, segments, dummies |
 | `nookcell::ringed_pnp` | ringed_pnp, ringed_pnp_small | emitter (3.40 or 0.68 um), ring width |
-| `nookcell::mim_array` | mim_array | group map, unit W and L, dummy rings |
+| `nookcell::mim_array` | mim_array | group map, unit W and L, dummy rings, top plate of each row |
 | `nookcell::nd_resistor` | nd_resistor, nd_resistor_wide | W, L, segments, dummies |
 
 The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`.
 
-The first blocks built from them are cgm_bias, the constant-gm bias, and the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias. They are placed and wired by `nookcell::compose` and signed in `signoff/stage1.toml`, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
+The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias, and dac5, the 5-bit binary MiM DAC array of the first integrator. The bias and the OTAs are placed and wired by `nookcell::compose`, and dac5 is one mim_array with two top plates. All four are signed in `signoff/stage1.toml`, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.

@@ -195,7 +195,7 @@ At 10 uA its VBE falls by 1.481 mV/K. The model's NF is 1.028, but 10 uA is alre
 
 ## MiM unit array
 
-`nookcell::mim_array CELL GROUPS ?W? ?L? ?RINGS?` draws an array of sky130_fd_pr__cap_mim_m3_1 units, W x L each (4 x 4 um by default, 2 um at least), surrounded by RINGS rings of dummy units. GROUPS is the group map, a list of rows (top row first) that names the group of each active unit. Each group becomes a port of its own name, with TOP for the common top plate and VSS for the shield and the dummies.
+`nookcell::mim_array CELL GROUPS ?W? ?L? ?RINGS? ?TOPS?` draws an array of sky130_fd_pr__cap_mim_m3_1 units, W x L each (4 x 4 um by default, 2 um at least), surrounded by RINGS rings of dummy units. GROUPS is the group map, a list of rows (top row first) that names the group of each active unit. Each group becomes a port of its own name, with TOP for the common top plate and VSS for the shield and the dummies. TOPS, when given, names the top plate of each active row, with two names at most; the DAC array uses it for its two sides.
 
 Every unit is drawn the same way:
 
@@ -203,7 +203,9 @@ Every unit is drawn the same way:
 - The top plate rises through mimcc to met4 over the unit and through one via4 at its centre to a met5 plane over the whole array. The plane is the TOP port.
 - The tab drops through via2 and via1 into a hole of a met2 shield that covers the array and is tied to VSS. Under the shield an li jumper runs to the group's met1 line in the channel left of the unit column.
 
-The group lines run down the channels to one met2 bus per group under the array. Their order turns by one place from column to column, so that in the signed cell each group takes each place in the channel equally often. Everything that a group adds beyond its own units lies under the shield, so the wiring capacitance from a group to TOP grows with its unit count. Dummy units tie their top plate to their bottom plate through via3 on a longer tab, and their bottom plate to the shield.
+The group lines run down the channels to one met2 bus per group under the array. A channel carries only the lines of the groups in the column to its right. Their order turns by one place from column to column, so that in the signed cell each group takes each place in the channel equally often.
+
+With two top plates, each active row has a met5 stripe over its units instead of the plane, 1.6 um from the next (met5.2), so that a stripe covers 3.9 um of a 4 um unit. The stripes of the first name join a 2 um met5 spine left of the array and those of the second a spine right of it, two combs on one layer. Dummy rows have no stripe. Everything that a group adds beyond its own units lies under the shield, so the wiring capacitance from a group to TOP grows with its unit count. Dummy units tie their top plate to their bottom plate through via3 on a longer tab, and their bottom plate to the shield.
 
 The pitch follows capm.11, which keeps a top plate 1.34 um from any other met3. Units stand 1.5 um apart in a column and 2.3 um apart in a row, or wider when a channel holds more than two group lines. The holes keep the 0.28 um that met2.3b asks of wide met2.
 

@@ -183,6 +183,70 @@ Each ac run prints the supply current of the OTA with its own bias (command.log 
 
 The total at the highest-current point is 1.291 mA, under the 1.35 mA that keeps 10% below the 1.5 mA row, so the unit capacitor stays at 4 x 4 um for the DAC and the integrators. This is the first attempt, and no resizing was needed. The ratio of the two ends, 1.96, is the bias spread, as it should be when every current is a mirror of the core.
 
+## DAC array
+
+dac5 is the feedback DAC of the first integrator: one `nookcell::mim_array` of 8 x 8 active units of 4 x 4 um, 32 a side, in a ring of dummy units, 10 x 10 units and 89.2 x 61.46 um in all (5482.2 um²). The unit stays at 4 x 4 um, because the current table above left the stage under 1.35 mA. layout/dac5.tcl builds it and netlist/dac5.spice is its netlist.
+
+| port | what |
+|---|---|
+| TOP_P, TOP_N | top plates of the two sides, met5 spines left and right of the array |
+| B0_P to B4_P, B0_N to B4_N | bottom plates of the bits of 1, 2, 4, 8 and 16 units, met2 buses under the array |
+| FIXED_P, FIXED_N | bottom plate of the fixed unit of each side |
+| VSS | the met2 shield and the dummy units |
+
+### Placement
+
+Side P takes rows 0, 2, 5 and 7 of the array and side N rows 1, 3, 4 and 6, counted from the top, so each side is symmetric about the array's middle row. Both sides hold the same map, one row of it in each of their rows, top first:
+
+| side row | columns 0 to 7 |
+|---|---|
+| 1 | B4 B3 B4 B1 B4 B2 B3 B4 |
+| 2 | B3 B4 B4 B0 B4 B3 B4 B2 |
+| 3 | B2 B4 B3 B4 FIXED B4 B4 B3 |
+| 4 | B4 B3 B2 B4 B1 B4 B3 B4 |
+
+The map is the same after a turn of 180 degrees about the centre, with B0 and FIXED swapped, so every bit of two or more units has its centroid at the array centre on each side, and B0 and FIXED sit as a pair beside it.
+
+Two things in a unit's surroundings change its wiring to its own top plate. A unit in an edge column has a dummy on one side, and a unit of N in rows 3 and 4 has a row of its own side next to it, whose stripe and top plates it sees. Each bit takes its share of both where its size allows: B4 and B3 have a quarter of their units in the edge columns and B2 half of them (2 of 4, because its units come in turned pairs); in the map's rows 2 and 3, which are rows 3 and 4 for N, B4, B3 and B2 have half their units, B1 none, and B0 and FIXED their one unit each. A channel carries the lines of the groups in the column beside it, at most three a side and six in all, so units stand 4.5 um apart in a row.
+
+### Ratio bench
+
+`tclsh bench/ratio/dac_ratio.tcl SCHEMATIC [EXTRACTED]` groups the MiMs by bottom plate as the mim_ratio bench does, but keeps the top plate of each group and judges each top plate's groups apart. A group's capacitance is its MiM by the kit's area term plus the extracted wiring to its own top plate. It prints:
+
+- `error_pct`, the largest error of any ratio between two groups of one side against the netlist's ratio, the figure of the dac_ratio row;
+- `bit_error_pct_GROUP`, each group against its share of its side's total;
+- `msb_error_pct_GROUP` for the largest group of each side, against the rest of its side as the major carry sees it, and `msb_error_pct`, the larger of the two in size;
+- the wiring per unit of each group, and in comment lines the MiM, the wiring and the coupling to the other top plate.
+
+A group on the wrong top plate, a side with no single largest group, an extraction with no wiring to a top plate, an unreadable line, a missing file and an unset PDK_ROOT fail. tests/dac_ratio.test holds cases just past (0.101%) and just inside (0.099%) the row, the largest error on the LSB of side P and on the MSB of side N, the MSB figure taken from each side in turn, and two hand calculations.
+
+### Results
+
+In `signoff run signoff/stage1.toml` (bench dac_ratio, build/signoff/stage1/spec/dac_ratio/tt/command.log):
+
+| bit | units | wiring per unit, P | error, P | wiring per unit, N | error, N |
+|---|---|---|---|---|---|
+| B0 | 1 | 1.72997 fF | -0.00293% | 1.74409 fF | 0.01982% |
+| B1 | 2 | 1.73243 fF | 0.00389% | 1.72984 fF | -0.01958% |
+| B2 | 4 | 1.73070 fF | -0.00092% | 1.73722 fF | 0.00083% |
+| B3 | 8 | 1.73015 fF | -0.00243% | 1.73638 fF | -0.00151% |
+| B4 | 16 | 1.73148 fF | 0.00125% | 1.73711 fF | 0.00052% |
+| FIXED | 1 | 1.73039 fF | -0.00176% | 1.74409 fF | 0.01982% |
+
+Each error is the bit against its share of its side. The largest ratio error is 0.0394%, B0_N over B1_N, against the 0.1% row. The MSB against the rest of its side is 0.00250% on P and 0.00103% on N, 2.5e-5, inside the 1e-4 that the sndr row needs. The spread on N is the row effect above: the units of N in rows 3 and 4 read about 0.014 fF more than those in rows 1 and 6, and B0 and B1, which cannot split, carry it.
+
+The coupling from a group to the other side's top plate is 0.015 to 0.38 fF. Taking it into the differential weight of each bit (both sides' own capacitance less both cross terms, from the `make dac-hand` figures below), the largest bit error against its share is 0.0136% (B1) and the MSB against the rest 0.0025%. Between bottom plates the lines couple by up to 28 fF (B2_P to B3_N); this loads the DAC drivers and does not move charge onto a top plate while they hold their levels.
+
+### Hand checks
+
+The kit's MiM is 2 fF/um² over the drawn sides each grown by 0.15 um, so a 4 x 4 um unit is 2 x 4.15 x 4.15 = 34.445 fF: 32 fF of area, 2.4 fF along its 16 um of edge and 0.045 fF at the corners. The bench reads 34.445 fF for every extracted unit, and B4_P sums to 16 x 34.445 = 551.12 fF.
+
+`make dac-hand` extracts dac5 with `signoff extract`, drives one bottom plate at a time with 1 V at 1 MHz in ngspice at tt, holds both top plates at 0 V and takes each capacitance from the top plate's current. B0_P reads 36.175 fF to TOP_P against 34.445 + 1.72997 = 36.17497 fF from the bench, and B4_P 578.824 fF against 551.12 + 27.7037 = 578.8237 fF. B4_N reads 578.914 fF to TOP_N and 0.37906 fF to TOP_P, as the bench's comment lines give.
+
+### Planted fault
+
+tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. The second fault on this array, which must fail the sndr row, waits for the sndr bench.
+
 ## Settling budget with the switches
 
 A transmission gate sized for 150 Ω at ss, -40 C, 1.62 V needs an 80 um nfet_01v8_lvt (L = 0.15 um) and a 72 um pfet_01v8_lvt (L = 0.35 um, the shortest the kit models).
