@@ -1202,7 +1202,7 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {
     if {[llength $plates] == 1} {
         shape metal5 $x_left $y_bottom $x_right $y_top
     } else {
-        set stripes [mim_stripes $tops $rings $long $pitch_y $all_rows $x_left $x_right]
+        set spines [mim_stripes $tops $rings $long $pitch_y $all_rows $x_left $x_right]
     }
 
     for {set row 0} {$row < $all_rows} {incr row} {
@@ -1287,7 +1287,7 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {
     if {[llength $plates] == 1} {
         pin_steps [lindex $plates 0] metal5 $x_left $y_bottom $x_right $y_top signal
     } else {
-        dict for {name box} $stripes {
+        dict for {name box} $spines {
             pin_steps $name metal5 {*}$box signal
         }
     }
