@@ -1202,7 +1202,7 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {
     if {[llength $plates] == 1} {
         shape metal5 $x_left $y_bottom $x_right $y_top
     } else {
-        set spines [mim_stripes $tops $rings $long $pitch_y $all_rows $x_left $x_right]
+        set spines [mim_stripes $plates $tops $rings $long $pitch_y $all_rows $x_left $x_right]
     }
 
     for {set row 0} {$row < $all_rows} {incr row} {
@@ -1321,20 +1321,14 @@ proc nookcell::mim_plates {tops rows} {
     return $plates
 }
 
-# Draws the met5 stripe of each active row and the two spines. Returns a
-# dict from top-plate name to its spine.
-proc nookcell::mim_stripes {tops rings long pitch_y all_rows x_left x_right} {
+# Draws the met5 stripe of each active row and the spines of the two
+# plates, the first on the left. Returns a dict from plate to its spine.
+proc nookcell::mim_stripes {plates tops rings long pitch_y all_rows x_left x_right} {
     set space [steps mim_stripe_space]
     set spine [steps mim_spine]
-    set order [list]
-    foreach name $tops {
-        if {$name ni $order} {
-            lappend order $name
-        }
-    }
     set ends [dict create]
     set spines [dict create]
-    foreach name $order side {left right} {
+    foreach name $plates side {left right} {
         if {$side eq "left"} {
             dict set ends $name [list [expr {$x_left - $space - $spine}] $x_right]
             set spine_x [list [expr {$x_left - $space - $spine}] [expr {$x_left - $space}]]

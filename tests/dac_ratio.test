@@ -93,6 +93,8 @@ foreach {name pattern} {
     garbled   "*a parasitic needs two nets and a value*"
     wrong_top "*group b0_n has its top plate on top_n in the schematic and on top_p*"
     no_wiring "*holds no wiring capacitance to top_n*"
+    split_top "*group b1_n has top plates top_n and top_p*"
+    extra_group "*has group b5_p that the schematic lacks*"
     absent    "*cannot read tests/cases/dac_absent.spice*"
 } {
     test dac_ratio-refuses-$name "the $name case fails" -body {

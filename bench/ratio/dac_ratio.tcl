@@ -17,7 +17,10 @@ proc dacratio::main {arguments} {
     lassign [mimratio::groups $extracted_netlist $area_capacitance $width_offset 0] \
         extracted_plates mim extracted_counts
     dict for {group top} $extracted_plates {
-        if {[dict exists $plates $group] && [dict get $plates $group] ne $top} {
+        if {![dict exists $plates $group]} {
+            netlist::refuse "the extracted netlist has group $group that the schematic lacks"
+        }
+        if {[dict get $plates $group] ne $top} {
             netlist::refuse "group $group has its top plate on [dict get $plates $group] in the schematic and on $top in the extracted netlist"
         }
     }
@@ -34,9 +37,7 @@ proc dacratio::main {arguments} {
     set bit_errors [dict create]
     foreach top [lsort -unique [dict values $plates]] {
         set drawn [dict filter $schematic script {group value} {expr {[dict get $plates $group] eq $top}}]
-        set built [dict filter $extracted script {group value} {
-            expr {[dict exists $plates $group] && [dict get $plates $group] eq $top}
-        }]
+        set built [dict filter $extracted script {group value} {expr {[dict get $plates $group] eq $top}}]
         set sizes [lsort -real -decreasing [dict values $drawn]]
         if {[llength $sizes] < 2 || [lindex $sizes 0] == [lindex $sizes 1]} {
             netlist::refuse "top plate $top has no single largest group, so no MSB"

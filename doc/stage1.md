@@ -218,7 +218,7 @@ Two things in a unit's surroundings change its wiring to its own top plate. A un
 - `msb_error_pct_GROUP` for the largest group of each side, against the rest of its side as the major carry sees it, and `msb_error_pct`, the larger of the two in size;
 - the wiring per unit of each group, and in comment lines the MiM, the wiring and the coupling to the other top plate.
 
-A group on the wrong top plate, a side with no single largest group, an extraction with no wiring to a top plate, an unreadable line, a missing file and an unset PDK_ROOT fail. tests/dac_ratio.test holds cases just past (0.101%) and just inside (0.099%) the row, the largest error on the LSB of side P and on the MSB of side N, the MSB figure taken from each side in turn, and two hand calculations.
+A group on the wrong top plate or on both, a group that the schematic lacks, a side with no single largest group, an extraction with no wiring to a top plate, an unreadable line, a missing file and an unset PDK_ROOT fail. tests/dac_ratio.test holds cases just past (0.101%) and just inside (0.099%) the row, the largest error on the LSB of side P and on the MSB of side N, the MSB figure taken from each side in turn, and two hand calculations.
 
 ### Results
 
