@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # tcltest and pytest suites, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these nine runs in CI. `.ci/run` installs what CI needs and calls `make check`.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these nine runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/.
 
 ## Tools
 
@@ -22,7 +22,7 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 | ngspice | benches and probes |
 | KLayout | DRC through `signoff` |
 | tclsh 8.6 with tcllib | the ring check, the ratio benches, the resistor temperature correction and the tcltest suites |
-| python3 with numpy and pytest | the behavioural model of the loop and its tests (.ci/run installs both from PyPI when missing) |
+| python3 with numpy and pytest | the behavioural model of the loop and its tests |
 | `signoff` | the project's sign-off |
 
 `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches over corners and holds every figure against the specification's rows in `signoff/*.limits.toml`. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which `make check` prints.
