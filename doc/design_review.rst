@@ -114,3 +114,38 @@ The revised timing, settling, spread and current budget went, with the requireme
      - medium
      - Sources at about 1.2 times the tail in both OTAs, and the total closed again at 0.54 mA at the lowest-current point, 1.35 mA at a spread of 2.5.
      - the ota_swing and settle benches; the OTA current table in the first-stage notes
+
+Fourth review
+-------------
+
+Before the integrators were built, their plan went, with the requirements, the first-stage notes, both OTA netlists and the figures of a closed-loop step probe of the extracted ota, to one reviewer who worked the cases by hand, and the probe ran the first case too. The supply total, the load on REFP and REFN, the CMFB polarity and start-up, x1 settling onto Cs2 in φ1 and the loop arithmetic held. Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Half of ota's tail sat on CMFB, so the common-mode loop set the tail to twice a source less a sink (about 175 µA at ss, -40 C). With every tail finger's W halved, the probe still settled in 11.55 ns against 11.52 ns, so the fault that must fail settling could not.
+     - high
+     - The whole tail mirrors the local NMOS bias, and CMFB drives a split part of the NMOS sinks, under the same cascodes.
+     - the fault ota_tail_halved against ota_step (and against settle_x1 once the first stage is built)
+   * - C2
+     - A switched-capacitor CMFB settles the output common mode at VCM plus the difference between the controlled gate's operating voltage (about 0.5 to 0.73 V over the corners) and its refresh voltage. No port carried that gate voltage, and a refresh against VCM or VCMI leaves the common mode at 0.2 to 0.73 V, so a 0.5 V step leaves the 37 dB window at ff, 125 C.
+     - high
+     - Each OTA brings its sink bias out as the port SINKBIAS, and the CMFB refreshes between VCM and it. The OTA benches hold CMFB as that CMFB will and print the gate, the sink bias and the common mode.
+     - the rows ota_cm and ota2_cm; the integrators' common-mode rows, integrator1_cm and integrator2_cm
+   * - C3
+     - The probe was slowest hot (14.9 ns at ss, 125 C against 11.5 ns at -40 C) at 0.45 V. The 0.5 V step adds about 1.7 ns and the switches about 4 ns, so settle_x1 lands near 20.7 ns, and P2D rising 0.5 ns after P2 left only 19.5 ns of charge window.
+     - medium
+     - Raise the folding node's pole before adding current, size the shared series switch by the settling it gives, let each delayed phase rise with its phase, and hold the OTA's share in rows of our own at every point.
+     - ota_step and ota2_step at 18 points; settle_x1 and settle_x2
+   * - C4
+     - The thermal figure counted only kT/C of the sampling. The first OTA's own noise held on Ci1, about 2γkT/(β1 Ceff) with γ about 1.9, adds 1.0e-8 V² in band at the input against 7.1e-9 V², so the noise limit is about 68.5 dB, not 72.5 dB.
+     - low
+     - sndr_thermal includes the OTA's noise, compared once with this hand figure or a transient noise run.
+     - the stretch row sndr_thermal

@@ -21,5 +21,5 @@ foreach {side row} {P 0 N 0 P 1 N 1 N 2 P 2 N 3 P 3} {
     lappend groups $names
     lappend tops TOP_$side
 }
-nookcell::mim_array dac5 $groups 4.0 4.0 1 $tops
+nookcell::mim_array dac5 $groups 3.5 3.5 1 $tops
 nookcell::write dac5

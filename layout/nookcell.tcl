@@ -479,11 +479,17 @@ proc nookcell::via1_shape {x y} {
     }
 }
 
-proc nookcell::via2_shape {x y} {
+# With metal2_height, the met2 pad keeps via2.4a's enclosure across x only
+# and is that many steps tall, no less than via2.4 allows.
+proc nookcell::via2_shape {x y {metal2_height ""}} {
     set half [expr {[steps via2] / 2}]
     foreach {layer pad} [list metal2 9 metal3 5 via2 0] {
         set size [expr {$half + $pad}]
-        shape $layer [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+        set tall $size
+        if {$layer eq "metal2" && $metal2_height ne ""} {
+            set tall [expr {min($size, max($half + 1, $metal2_height / 2))}]
+        }
+        shape $layer [expr {$x - $size}] [expr {$y - $tall}] [expr {$x + $size}] [expr {$y + $tall}]
     }
 }
 
@@ -1511,10 +1517,12 @@ proc nookcell::compose {cell parts connections ports} {
             }
             set column [dict get $columns $part/$name]
             lappend xs $column
+            # A pad no taller than a met2 bus leaves no notch beside
+            # the bus's own via1 pads
             set y [expr {$y1 - $y0 > 200 ? $y1 - 40 : ($y0 + $y1) / 2}]
             switch -- $layer {
                 metal1 {via1_shape $column $y; via2_shape $column $y; via3_shape $column $y}
-                metal2 {via2_shape $column $y; via3_shape $column $y}
+                metal2 {via2_shape $column $y [expr {$y1 - $y0}]; via3_shape $column $y}
                 metal3 {via3_shape $column $y}
                 default {error "nookcell: pin $part/$name on $layer cannot be joined"}
             }

@@ -1,37 +1,44 @@
 nookcell::load_part cgm_bias
 
-# One folded-cascode OTA: the sink mirror's output ratios, the tail's
-# finger width and multiplier, the pair's finger width and multiplier, and
-# the source mirror's ratios
-proc build_ota {cell sink tail_width tail_multiplier pair_width pair_multiplier source} {
+# One folded-cascode OTA: the sink mirror's output ratios, the CMFB sinks'
+# finger width, multiplier and pattern, the tail's finger width and
+# multiplier, the pair's finger width and multiplier, and the source
+# mirror's ratios
+proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tail_multiplier
+                pair_width pair_multiplier source} {
     set plan [nookcell::centroid_pair ${cell}_boost pmos 0.42 1.0 2 4 1 ABBA]
     nookcell::enclose ${cell}_boost $plan
-    set plan [nookcell::cascode_mirror ${cell}_sink nmos 8.0 1.0 2 1 1 $sink]
+    set plan [nookcell::cascode_mirror ${cell}_sink nmos 8.0 1.0 2 1 1 $sink 0.5 {} 1]
     nookcell::enclose ${cell}_sink $plan
+    set plan [nookcell::centroid_pair ${cell}_cmfb nmos $cmfb_width 1.0 2 $cmfb_multiplier 1 $cmfb_pattern]
+    nookcell::enclose ${cell}_cmfb $plan
     set plan [nookcell::centroid_pair ${cell}_tail nmos $tail_width 1.0 2 $tail_multiplier 1 ABBA/BAAB]
     nookcell::enclose ${cell}_tail $plan
     set plan [nookcell::centroid_pair ${cell}_pair nmos $pair_width 0.15 2 $pair_multiplier 1 ABBA/BAAB]
     nookcell::enclose ${cell}_pair $plan
-    set plan [nookcell::cascode_mirror ${cell}_source pmos 8.0 1.0 2 2 1 $source 0.5 {} 1]
+    set plan [nookcell::cascode_mirror ${cell}_source pmos 8.0 0.5 2 1 1 $source 0.5 {} 1]
     nookcell::enclose ${cell}_source $plan
-    set parts [list cgm_bias ${cell}_boost ${cell}_sink ${cell}_tail ${cell}_pair ${cell}_source]
+    set parts [list cgm_bias ${cell}_boost ${cell}_sink ${cell}_cmfb ${cell}_tail ${cell}_pair ${cell}_source]
     foreach part [lrange $parts 1 end] {
         nookcell::write $part mag
     }
 
     set boost ${cell}_boost
     set sink ${cell}_sink
+    set cmfb ${cell}_cmfb
     set tail ${cell}_tail
     set pair ${cell}_pair
     set source ${cell}_source
     nookcell::compose $cell $parts [list \
-        [list VSS [list cgm_bias VSS $sink VSS $tail S $tail VSS $pair VSS]] \
+        [list VSS [list cgm_bias VSS $sink VSS $cmfb S $cmfb VSS $tail S $tail VSS $pair VSS]] \
         [list VDD [list cgm_bias VDD $boost S $boost VDD $source VDD]] \
         [list VBP [list cgm_bias VBP $boost GA $boost GB]] \
         [list VCN [list cgm_bias VCN $sink VC]] \
         [list VCP [list cgm_bias VCP $source VC]] \
-        [list BN [list $boost DA $boost DB $sink IN $tail GA]] \
+        [list SINKBIAS [list $boost DA $boost DB $sink IN $tail GA $tail GB]] \
         [list BP [list $sink OUT3 $source IN]] \
+        [list NA [list $sink XOUT1 $cmfb DA]] \
+        [list NB [list $sink XOUT2 $cmfb DB]] \
         [list TAIL [list $tail DA $tail DB $pair S]] \
         [list FA [list $pair DA $source XOUT1]] \
         [list FB [list $pair DB $source XOUT2]] \
@@ -39,10 +46,10 @@ proc build_ota {cell sink tail_width tail_multiplier pair_width pair_multiplier 
         [list OUTP [list $sink OUT2 $source OUT2]] \
         [list INP [list $pair GA]] \
         [list INN [list $pair GB]] \
-        [list CMFB [list $tail GB]] \
-    ] {INP signal INN signal OUTP signal OUTN signal CMFB signal VDD power VSS ground}
+        [list CMFB [list $cmfb GA $cmfb GB]] \
+    ] {INP signal INN signal OUTP signal OUTN signal CMFB signal SINKBIAS signal VDD power VSS ground}
     nookcell::write $cell
 }
 
-build_ota ota {11 11 2} 8.5 2 7.5 5 {10 10}
-build_ota ota2 {6 6 2} 8.0 1 5.0 2 {5 5}
+build_ota ota {7 7 2} 6.0 1 ABBA/BAAB 8.0 2 7.5 5 {9 9}
+build_ota ota2 {3 3 2} 6.0 1 ABBA 7.0 1 5.0 2 {4 4}

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/ota/ota.tcl ac|swing|startup CELL [RANGES]
-# The extracted OTA runs at VCMI with a 1.4 pF load a side. A testbench
-# source closes the common-mode loop: it drives CMFB from the output
-# common mode against VCM, as the integrator's switched-capacitor CMFB will.
+# usage: tclsh bench/ota/ota.tcl ac|swing|startup|step CELL [RANGES]
+# The extracted OTA runs at VCMI. A testbench source closes the
+# common-mode loop as the integrator's switched-capacitor CMFB will: it
+# holds CMFB at the sink bias plus the output common mode's distance from
+# VCM, so the common mode settles where the integrator's will.
 
 source [file join [file dirname [info script]] .. bias bias.tcl]
 
@@ -11,11 +12,33 @@ namespace eval otabench {
     variable vcm 0.8
     variable load 1.4e-12
     variable limit_gain 37.0     ;# dB, the swing rows
+    variable lost_common 0.2     ;# V, a common mode this far from VCM is a loop that never settled
+
+    # Integrating phase of each OTA's integrator, a side: MiM units on the
+    # input and in feedback, and the fixed capacitances of the switches,
+    # the CMFB and the summer. The next sampling capacitor is not on the
+    # output in this phase, only its open switch.
+    variable unit 3.5
+    variable integrators {
+        ota  {input 48 feedback 32 input_fixed 0.40e-12 output_fixed 0.41e-12}
+        ota2 {input 8 feedback 8 input_fixed 0.10e-12 output_fixed 0.37e-12}
+    }
+    variable step 0.5            ;# V, differential output step
+    variable hold 60e-9          ;# s, each level is held this long
+    variable edge 0.1e-9         ;# s, rise of the stepping source
+    variable band 0.001          ;# settled within 0.1% of the step
+    variable bias_resistor 1e9   ;# ohm, sets the DC point without loading the step
+    variable swing_ramp 1e-3     ;# s, each half of the swing's drive
+    variable swing_hold 28e-6    ;# s, start-up, and the drive's rest between the halves
+}
+
+proc otabench::cmfb_source {} {
+    variable vcm
+    return "bcmfb cmfb 0 v = max(0, min($::env(SIGNOFF_VDD), v(sinkbias) + (v(outp) + v(outn)) / 2 - $vcm))"
 }
 
 proc otabench::testbench {cell {ramp 0}} {
     variable vcmi
-    variable vcm
     variable load
     if {$ramp > 0} {
         set supply "pwl(0 0 $ramp $::env(SIGNOFF_VDD))"
@@ -32,10 +55,10 @@ einp inp vcmi vid 0 0.5
 einn inn vcmi vid 0 -0.5
 vcmi vcmi 0 $common
 * common-mode loop of the testbench
-bcmfb cmfb 0 v = max(0, min($::env(SIGNOFF_VDD), 0.7 + 5 * ((v(outp) + v(outn)) / 2 - $vcm)))
+[cmfb_source]
 cloadp outp 0 $load
 cloadn outn 0 $load
-xdut inp inn outp outn cmfb vdd 0 $cell
+xdut inp inn outp outn cmfb sinkbias vdd 0 $cell
 "
 }
 
@@ -63,8 +86,7 @@ proc otabench::ac {cell} {
     set folder [biasbench::prepare]
     set scaled [file join $folder scaled.spice]
     set pair [biasbench::core_devices $scaled inp {fa tail}]
-    set tails [concat [biasbench::core_devices $scaled bn {tail VSS}] \
-                   [biasbench::core_devices $scaled cmfb {tail VSS}]]
+    set tails [biasbench::core_devices $scaled sinkbias {tail VSS}]
     set parameter {@m.xdut.%s.msky130_fd_pr__nfet_01v8[%s]}
     set gms [lmap device $pair {format $parameter $device gm}]
     set drains [lmap device $tails {format $parameter $device vds}]
@@ -77,13 +99,16 @@ op
 [join $lines \n]
 let supply = -i(vsupply)
 let common = (v(outp) + v(outn)) / 2
-print supply common
+let cmfb_gate = v(cmfb)
+let sink_bias = v(sinkbias)
+print supply common cmfb_gate sink_bias
 ac dec 50 1 10g
 let gain = vdb(outp, outn)
 let phase = 180 / pi * cph(v(outp) - v(outn))
 meas ac gain_db find gain at=10
 meas ac ugf_hz when gain=0
 meas ac phase_ugf find phase when gain=0
+meas ac pole2_hz when phase=-135
 .endc
 .end
 "
@@ -97,13 +122,21 @@ meas ac phase_ugf find phase when gain=0
     puts [format "gm_ms = %.4f" [dict get $figures gm_ms]]
     puts [format "tail_margin_v = %.4f" [dict get $figures tail_margin_v]]
     puts [format "supply_ma = %.4f" [dict get $figures supply_ma]]
+    puts [format "pole2_mhz = %.2f" [dict get $figures pole2_mhz]]
+    puts [format "cmfb_v = %.4f" [dict get $figures cmfb_v]]
+    puts [format "sinkbias_v = %.4f" [dict get $figures sinkbias_v]]
+    puts [format "cm_offset_mv = %.2f" [dict get $figures cm_offset_mv]]
     return 0
 }
 
 # Figures of the ac run from the printed values: the pair's gm summed, the
-# least VDS - VDSAT over the tail fingers, and the loop's own figures.
+# least VDS - VDSAT over the tail fingers, the loop's own figures, and the
+# CMFB gate against the sink bias, whose difference is the common mode's
+# distance from VCM. pole2_mhz is where the phase reaches -135 degrees,
+# the second pole when the first lies far below it.
 proc otabench::ac_figures {text gms drains saturations} {
     variable vcm
+    variable lost_common
     set gm [tcl::mathop::+ {*}[printed $text $gms]]
     set margin ""
     foreach drain [printed $text $drains] saturation [printed $text $saturations] {
@@ -116,13 +149,16 @@ proc otabench::ac_figures {text gms drains saturations} {
     if {$margin eq ""} {
         biasbench::fail "no tail device"
     }
-    lassign [printed $text {supply common gain_db ugf_hz phase_ugf}] supply common gain ugf phase
-    if {abs($common - $vcm) > 0.05} {
+    lassign [printed $text {supply common cmfb_gate sink_bias gain_db ugf_hz phase_ugf pole2_hz}] \
+        supply common gate bias gain ugf phase pole2
+    if {abs($common - $vcm) > $lost_common} {
         biasbench::fail "the common-mode loop did not settle, the outputs sit at $common V"
     }
     return [dict create gain_db $gain ugf_mhz [expr {$ugf / 1e6}] \
                 phase_margin_deg [expr {180 + $phase}] gm_ms [expr {$gm * 1e3}] \
-                tail_margin_v $margin supply_ma [expr {$supply * 1e3}]]
+                tail_margin_v $margin supply_ma [expr {$supply * 1e3}] \
+                pole2_mhz [expr {$pole2 / 1e6}] cmfb_v $gate sinkbias_v $bias \
+                cm_offset_mv [expr {($common - $vcm) * 1e3}]]
 }
 
 # Widest output range centred on zero over which the incremental gain
@@ -179,66 +215,126 @@ proc otabench::swing_figures {inputs outputs {ranges {0.4 0.6}}} {
     return $figures
 }
 
+# Rows of a wrdata file of several vectors, each written as time and
+# value, as lists of time and the values.
+proc otabench::read_columns {path count} {
+    if {![file isfile $path]} {
+        biasbench::fail "no simulation output $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows [list]
+    set number 0
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $count} {
+            biasbench::fail "$path:$number: cannot read '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                biasbench::fail "$path:$number: cannot read '$line'"
+            }
+        }
+        lappend rows [concat [lindex $fields 0] [lmap {time value} $fields {set value}]]
+    }
+    if {[llength $rows] < 10} {
+        biasbench::fail "$path holds [llength $rows] samples"
+    }
+    return $rows
+}
+
+# Output and input error at each drive level of levels, interpolated
+# between the samples of rows ({time drive output error}) from start to
+# stop, in which the drive must move one way across every level.
+proc otabench::resample {rows start stop levels} {
+    set window [list]
+    foreach row $rows {
+        if {[lindex $row 0] >= $start && [lindex $row 0] <= $stop} {
+            lappend window $row
+        }
+    }
+    set outputs [list]
+    set errors [list]
+    foreach level $levels {
+        set found 0
+        foreach first [lrange $window 0 end-1] second [lrange $window 1 end] {
+            lassign $first - drive0 output0 error0
+            lassign $second - drive1 output1 error1
+            if {($drive0 - $level) * ($drive1 - $level) <= 0 && $drive0 != $drive1} {
+                set share [expr {($level - $drive0) / ($drive1 - $drive0)}]
+                lappend outputs [expr {$output0 + $share * ($output1 - $output0)}]
+                lappend errors [expr {$error0 + $share * ($error1 - $error0)}]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            biasbench::fail "the drive never reaches $level V"
+        }
+    }
+    return [list $outputs $errors]
+}
+
 # The OTA runs as an inverting amplifier with 1 MOhm resistors, input and
-# feedback, so that every point of the sweep converges; the incremental
-# gain is the output over the difference at the OTA's own inputs. ngspice
-# needs gmin stepping at every point of the extracted cell, about 0.7 s a
-# point, so the sweep takes 50 mV steps. It runs from the balanced point
-# outwards in two halves, because a sweep that starts with the outputs on
-# the rails can overflow in the res_xhigh_po body of the bias. The
-# sources sit at 1.4 V, which puts the inputs at VCMI with the outputs at VCM.
+# feedback, and the incremental gain is the output over the difference at
+# the OTA's own inputs, in 50 mV steps of the drive. The sweep is a slow
+# transient from a start-up with every node at 0 V: the drive ramps to
+# +1.8 V, returns to 0 and ramps to -1.8 V, 1.8 V a millisecond, which
+# leaves a dynamic error of a few nV at the inputs. A DC sweep of the
+# extracted cell needed gmin stepping at every point, and the stepping
+# settled ota2 at tt, 125 C, 1.98 V on a false solution with VBP at -0.59 V,
+# and jumped to another in the middle of some sweeps. The sources sit at
+# 1.4 V, which puts the inputs at VCMI with the outputs at VCM.
 proc otabench::swing {cell {ranges {0.4 0.6}}} {
-    variable vcm
+    variable swing_ramp
+    variable swing_hold
     set folder [biasbench::prepare]
+    set vdd $::env(SIGNOFF_VDD)
+    set hold $swing_hold
+    set up $hold
+    set back [expr {$up + $swing_ramp}]
+    set down [expr {$back + 2 * $hold}]
+    set stop [expr {$down + $swing_ramp}]
+    set drive [format "pwl(0 0 %.6g 0 %.6g 1.8 %.6g 0 %.6g 0 %.6g -1.8)" \
+                   $up $back [expr {$back + $hold}] $down $stop]
     biasbench::write [file join $folder swing.spice] "* $cell swing
 .include $::env(SIGNOFF_HEADER)
 .include scaled.spice
 .option reltol=1e-5 vntol=1e-8
-vsupply vdd 0 $::env(SIGNOFF_VDD)
-vdrive drive 0 dc 0
+vsupply vdd 0 pwl(0 0 1u $vdd)
+vdrive drive 0 $drive
 esourcep sourcep center drive 0 0.5
 esourcen sourcen center drive 0 -0.5
-vcenter center 0 1.4
+vcenter center 0 pwl(0 0 1u 1.4)
 rinp sourcep inp 1meg
 rinn sourcen inn 1meg
 rfbp outn inp 1meg
 rfbn outp inn 1meg
-bcmfb cmfb 0 v = max(0, min($::env(SIGNOFF_VDD), 0.7 + 5 * ((v(outp) + v(outn)) / 2 - $vcm)))
-xdut inp inn outp outn cmfb vdd 0 $cell
+[cmfb_source]
+xdut inp inn outp outn cmfb sinkbias vdd 0 $cell
 .control
-dc vdrive 0 1.8 0.05
+tran 2u [format %.6g $stop] 0 2u uic
 let output = v(outp) - v(outn)
 let error = v(inp) - v(inn)
-wrdata swing_output_up.txt output
-wrdata swing_error_up.txt error
-dc vdrive 0 -1.8 -0.05
-let output = v(outp) - v(outn)
-let error = v(inp) - v(inn)
-wrdata swing_output_down.txt output
-wrdata swing_error_down.txt error
+wrdata swing.txt v(drive) output error
 .endc
 .end
 "
-    # A trial step of gmin stepping can overflow in the res_xhigh_po body
-    # and be abandoned while the sweep goes on, so that message is let
-    # through and each half must then hold all its points.
     biasbench::ngspice [file join $folder swing.spice] {{Error: * out of range for ^}}
-    set outputs [list]
-    set errors [list]
-    foreach half {down up} {
-        lassign [biasbench::read_wrdata [file join $folder swing_output_$half.txt]] drives half_outputs
-        lassign [biasbench::read_wrdata [file join $folder swing_error_$half.txt]] drives half_errors
-        if {[llength $half_outputs] != 37 || [llength $half_errors] != 37} {
-            biasbench::fail "the $half half of the sweep holds [llength $half_outputs] of its 37 points"
-        }
-        if {$half eq "down"} {
-            set outputs [lreverse $half_outputs]
-            set errors [lreverse $half_errors]
-        } else {
-            lappend outputs {*}[lrange $half_outputs 1 end]
-            lappend errors {*}[lrange $half_errors 1 end]
-        }
+    set rows [read_columns [file join $folder swing.txt] 3]
+    set levels [list]
+    for {set step 0} {$step <= 36} {incr step} {
+        lappend levels [expr {$step * 0.05}]
     }
+    # each window opens in the rest before its ramp, where the drive is 0
+    set rest [expr {$hold / 4}]
+    lassign [resample $rows [expr {$up - $rest}] $back $levels] up_outputs up_errors
+    lassign [resample $rows [expr {$down - $rest}] $stop [lmap level $levels {expr {-$level}}]] \
+        down_outputs down_errors
+    set outputs [concat [lreverse $down_outputs] [lrange $up_outputs 1 end]]
+    set errors [concat [lreverse $down_errors] [lrange $up_errors 1 end]]
 
     # The amplifier inverts, so the errors fall along the sweep
     if {[lindex $errors 0] > [lindex $errors end]} {
@@ -279,10 +375,151 @@ wrdata startup.txt core
     return 0
 }
 
+# STEP
+
+# Time from start until the output stays within the band of its final
+# value, the value at stop, with the band a fraction of the step taken
+# from start. The crossing out of the band is interpolated between
+# samples. An output whose step is under half of the expected one, or
+# that still leaves the band within quiet of stop, fails.
+proc otabench::settle_time {times values start stop expected {quiet 10e-9} {band ""}} {
+    if {$band eq ""} {
+        set band $otabench::band
+    }
+    set initial ""
+    set final ""
+    set window [list]
+    foreach time $times value $values {
+        if {$time <= $start} {
+            set initial $value
+        }
+        if {$time >= $start && $time <= $stop} {
+            lappend window $time $value
+            set final $value
+        }
+    }
+    if {$initial eq "" || [llength $window] < 20 || [lindex $times end] < $stop - 1e-12} {
+        biasbench::fail "the output record does not cover [format %.1f [expr {$start * 1e9}]] to [format %.1f [expr {$stop * 1e9}]] ns"
+    }
+    set step [expr {$final - $initial}]
+    if {abs($step) < 0.5 * abs($expected) || $step * $expected < 0} {
+        biasbench::fail "the output moves by [format %.4f $step] V where a step of $expected V was driven"
+    }
+    set width [expr {$band * abs($step)}]
+    set left $start
+    set previous ""
+    foreach {time value} $window {
+        set error [expr {abs($value - $final)}]
+        if {$previous ne ""} {
+            lassign $previous time0 error0
+            if {$error0 > $width && $error <= $width} {
+                set left [expr {$time0 + ($time - $time0) * ($error0 - $width) / ($error0 - $error)}]
+            } elseif {$error > $width} {
+                set left $time
+            }
+        }
+        set previous [list $time $error]
+    }
+    if {$left > $stop - $quiet} {
+        biasbench::fail "the output never settles: it leaves the band at [format %.2f [expr {($left - $start) * 1e9}]] ns of a [format %.1f [expr {($stop - $start) * 1e9}]] ns hold"
+    }
+    return [expr {$left - $start}]
+}
+
+# The later of the up and down settling times, in ns, with both, and the
+# time constant of the up step's linear tail, taken between its last exits
+# from bands of 2% and 0.2% of the step.
+proc otabench::step_figures {times values edges expected} {
+    lassign $edges up down stop
+    set rise [settle_time $times $values $up $down $expected]
+    set fall [settle_time $times $values $down $stop [expr {-$expected}]]
+    set wide [settle_time $times $values $up $down $expected 10e-9 0.02]
+    set narrow [settle_time $times $values $up $down $expected 10e-9 0.002]
+    return [dict create step_ns [expr {max($rise, $fall) * 1e9}] \
+                up_ns [expr {$rise * 1e9}] down_ns [expr {$fall * 1e9}] \
+                tau_ns [expr {($narrow - $wide) / log(10) * 1e9}]]
+}
+
+# The OTA in its integrator's integrating phase: the input capacitor,
+# stepped from its bottom plate, and the feedback capacitor are the kit's
+# MiM devices, so the corner's capacitance applies. Large resistors set
+# the DC point with the output at minus half the step, as in the swing
+# bench, and leak less than 1e-4 of the step over a hold. The output then
+# steps up by the step and back down, each level held for hold.
+proc otabench::step {cell} {
+    variable integrators
+    variable unit
+    variable vcmi
+    variable vcm
+    variable step
+    variable hold
+    variable edge
+    variable bias_resistor
+    if {![dict exists $integrators $cell]} {
+        biasbench::fail "no integrator is known for $cell"
+    }
+    set folder [biasbench::prepare]
+    dict with integrators $cell {}
+
+    # each side takes half of the differential drive
+    set drive [expr {$step * double($feedback) / $input / 2}]
+    set up 2e-9
+    set down [expr {$up + $hold}]
+    set stop [expr {$down + $hold}]
+    set points [list 0 0 $up 0 [expr {$up + $edge}] $drive $down $drive [expr {$down + $edge}] 0]
+    set positive [join [lmap {at level} $points {format "%.4g %.6f" $at [expr {$vcm + $level}]}]]
+    set negative [join [lmap {at level} $points {format "%.4g %.6f" $at [expr {$vcm - $level}]}]]
+    set offset [expr {$step / 4}]
+    set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit"
+    biasbench::write [file join $folder step.spice] "* $cell step in the integrating phase
+.include $::env(SIGNOFF_HEADER)
+.include scaled.spice
+.option reltol=1e-4 vntol=1e-7
+vsupply vdd 0 $::env(SIGNOFF_VDD)
+vcmi vcmi 0 $vcmi
+vbiasp biasp 0 [expr {2 * $vcmi - $vcm - $offset}]
+vbiasn biasn 0 [expr {2 * $vcmi - $vcm + $offset}]
+vbottomp bottomp 0 pwl($positive)
+vbottomn bottomn 0 pwl($negative)
+xinputp inp bottomp $mim m=$input
+xinputn inn bottomn $mim m=$input
+xfeedbackp outn inp $mim m=$feedback
+xfeedbackn outp inn $mim m=$feedback
+cinputp inp 0 $input_fixed
+cinputn inn 0 $input_fixed
+coutputp outp 0 $output_fixed
+coutputn outn 0 $output_fixed
+rbiasp inp biasp $bias_resistor
+rbiasn inn biasn $bias_resistor
+rfeedbackp outn inp $bias_resistor
+rfeedbackn outp inn $bias_resistor
+[cmfb_source]
+xdut inp inn outp outn cmfb sinkbias vdd 0 $cell
+.control
+tran 0.2n [format %.4g $stop]
+let output = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+wrdata step_output.txt output
+wrdata step_common.txt common
+.endc
+.end
+"
+    biasbench::ngspice [file join $folder step.spice] {{Error: * out of range for ^}}
+    lassign [biasbench::read_wrdata [file join $folder step_output.txt]] times values
+    lassign [biasbench::read_wrdata [file join $folder step_common.txt]] times commons
+    set figures [step_figures $times $values [list $up $down [expr {$stop - $edge}]] $step]
+    puts "* common mode at the end: [format %.4f [lindex $commons end]] V"
+    puts [format "up_ns = %.3f" [dict get $figures up_ns]]
+    puts [format "down_ns = %.3f" [dict get $figures down_ns]]
+    puts [format "step_ns = %.3f" [dict get $figures step_ns]]
+    puts [format "tau_ns = %.3f" [dict get $figures tau_ns]]
+    return 0
+}
+
 proc otabench::main {arguments} {
-    if {[llength $arguments] ni {2 3} || [lindex $arguments 0] ni {ac swing startup}
+    if {[llength $arguments] ni {2 3} || [lindex $arguments 0] ni {ac swing startup step}
         || ([llength $arguments] == 3 && [lindex $arguments 0] ne "swing")} {
-        puts stderr "usage: tclsh bench/ota/ota.tcl ac|swing|startup CELL \[RANGES\]"
+        puts stderr "usage: tclsh bench/ota/ota.tcl ac|swing|startup|step CELL \[RANGES\]"
         return 2
     }
     return [[lindex $arguments 0] {*}[lrange $arguments 1 end]]
