@@ -8,7 +8,7 @@ PYTHON ?= python3
 # CELLS
 # Each layout script builds the cells listed under its name.
 SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp nd_resistor \
-  mim_array dac5 cgm_bias ota
+  mim_array switch dac5 cgm_bias ota
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
@@ -16,6 +16,8 @@ cells_cascode_mirror := cascode_mirror cascode_mirror_p
 cells_xhigh_resistor := xhigh_resistor xhigh_resistor_narrow
 cells_ringed_pnp := ringed_pnp ringed_pnp_small
 cells_mim_array := mim_array
+cells_switch := switch switch_top switch_series switch_input switch_common switch_dac switch_reset \
+  switch_cmfb
 cells_dac5 := dac5
 cells_nd_resistor := nd_resistor nd_resistor_wide
 cells_cgm_bias := cgm_bias
@@ -25,9 +27,9 @@ CELLS := $(foreach script,$(SCRIPTS),$(cells_$(script)))
 
 # Cells that hold a MOS device, a pnp or an xhigh_po resistor
 RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh_resistor) \
-  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_cgm_bias) $(cells_ota)
+  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_cgm_bias) $(cells_ota)
 
-LAYOUT := layout/nookcell.tcl layout/build.tcl
+LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
 .PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread gm-id ota-hand dac-hand
@@ -94,6 +96,7 @@ include bench/probe/probe.mk
 include bench/mirror/mirror.mk
 include bench/pnp/pnp.mk
 include bench/resistor_tc/resistor_tc.mk
+include bench/switch/switch.mk
 
 # CHECKS
 ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)

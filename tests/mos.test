@@ -39,7 +39,7 @@ foreach {name arguments message} {
     no-multiplier  {nmos 5.0 0.5 2 0 1 ABBA} "multiplier must be at least 1, got 0"
     fraction       {nmos 5.0 0.5 2.5 1 1 ABBA} "fingers must be a whole number, got '2.5'"
     off-grid       {nmos 5.0012 0.5 2 1 1 ABBA} "W = 5.0012 um is off the 0.005 um grid"
-    type           {nokit 5.0 0.5 2 1 1 ABBA} "device type must be nmos or pmos, got 'nokit'"
+    type           {nokit 5.0 0.5 2 1 1 ABBA} "device type must be one of nmos, pmos, nmoslvt, pmoslvt, got 'nokit'"
     pattern        {nmos 5.0 0.5 2 1 1 ABAB} "pattern must be ABBA or ABBA/BAAB, got 'ABAB'"
 } {
     test centroid_pair-$name "the pair refuses $name" -body [list \

@@ -1,0 +1,17 @@
+nookcell::switch switch 2.0 0.15 4 2 1
+nookcell::write switch
+
+# SIZED SWITCHES
+# cell, NMOS finger width, fingers, PMOS to NMOS width ratio
+foreach {cell width fingers ratio} {
+    switch_top      0.5  4 12
+    switch_series   0.6  8 16
+    switch_input    5.0  2 2
+    switch_common   5.0  6 0.25
+    switch_dac      1.5  2 0.75
+    switch_reset    1.5  2 0.75
+    switch_cmfb     2.0  2 1.25
+} {
+    nookcell::switch $cell $width 0.15 $fingers $ratio 1
+    nookcell::write $cell
+}

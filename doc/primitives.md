@@ -2,6 +2,8 @@
 
 Every procedure lives in the namespace `nookcell`, runs inside Magic with the sky130A technology and takes its sizes in um on the 0.005 um grid. A size off the grid is refused, not rounded. `layout/build.tcl` sources `layout/nookcell.tcl`, runs one build script and exits non-zero on any Tcl error, and `nookcell::write` saves the cell, its GDS, its LEF and a flat copy for the ring check into build/.
 
+`layout/nookcell.tcl` holds what every family shares: units, shapes and vias, pins, the output and `nookcell::compose`. It sources one file for each family from `layout/nookcell/`: guard_ring.tcl, mos.tcl (the MOS rows, the centroid pair and the cascode mirror), resistor.tcl, pnp.tcl, mim.tcl and switch.tcl.
+
 ## Guard rings
 
 `nookcell::guard_ring CELL TYPE WIDTH HEIGHT RING_WIDTH ?PORT?` writes a ring on its own, and `nookcell::draw_ring` draws the same ring into the cell being built, around an interior whose lower-left corner is given. TYPE is `ptap` (for NMOS), `nwell` (for PMOS and the pnp's base) or `ntap`, an n-tap ring whose well lies under the ring only (the pnp's outer guard ring). WIDTH and HEIGHT are the clear interior inside the tap.
@@ -224,6 +226,54 @@ In `signoff run signoff/primitives.toml` (bench mim_ratio, build/signoff/primiti
 
 The ratio error is 0.00055% against the 0.1% row, and the wiring per unit of the two groups differs by 0.011% of its mean. In a trial extraction with the line order fixed (not kept in the repository), group A, whose line sat next to every hole, had about 0.05% more wiring per unit than B, so the DAC array must keep the turn. tests/mim_ratio.test holds cases just past (0.101%) and just inside (0.099%) the row, more wiring on A and on B, and one wide unit checked by hand (0.286246%).
 
+## Transmission gate
+
+`nookcell::switch CELL W L FINGERS RATIO DUMMIES ?RING_WIDTH? ?PMOS_LENGTH?` draws a CMOS transmission gate of nfet_01v8_lvt and pfet_01v8_lvt between A and B, both devices and both rings in one cell. The NMOS row sits in a ptap ring at the bottom, and the PMOS row is turned over in an n-well ring above it, so that the A and B buses of the two rows face each other across a 0.8 um gap between the rings. met3 straps cross the gap, alternately A and B at a 0.8 um pitch, and join the rows through via2 onto met2 buses as tall as a via2 pad. Each row is built from the same pieces as the pair (`row_plan`, `region_stack`, `gate`, `gate_bus`, `dummy_stubs`) and enclosed with `enclose`.
+
+| parameter | meaning |
+|---|---|
+| W | NMOS finger width, 0.42 um or more |
+| L | NMOS length, 0.15 um or more |
+| FINGERS | fingers of each device, even; both rows have the same count |
+| RATIO | PMOS to NMOS width, so the PMOS fingers are RATIO x W wide (0.42 um or more, on the grid) |
+| DUMMIES | dummy gates at each end of both rows, at least 1 |
+| RING_WIDTH | both rings, 0.5 um unless given |
+| PMOS_LENGTH | 0.35 um or more, by default the larger of L and 0.35 um, the shortest pfet_01v8_lvt the kit models |
+
+| port | layer | net |
+|---|---|---|
+| A, B | met3 (the middle strap of each net) | the switched terminals |
+| CK | met1 (NMOS gate bus) | NMOS gates |
+| CKB | met1 (PMOS gate bus) | PMOS gates |
+| VSS | met1 (ptap ring) | NMOS bulk and dummy gates |
+| VDD | met1 (n-well ring) | PMOS bulk and dummy gates |
+
+Sources (the even regions) are A and drains B. The row ends and the dummies' diffusion are on A, so A carries more junction than B (a 2-finger row has four A regions to one B), and B should face the node whose capacitance counts. The dummies' gates run in li to their ring, as in the pair, which ties the NMOS dummies to VSS and the PMOS dummies to VDD. Magic tells an LVT device from a standard one by the channel layer, so the device table in mos.tcl carries a channel layer (nmoslvt, pmoslvt) and the shortest length of each type, and `gate` paints the channel layer over the gate when the table gives one. The pair and the mirror take the LVT types through the same table, though no LVT pair or mirror is signed.
+
+The procedure is named as Tcl's own switch command, which it hides inside the namespace, so the namespace's code calls `::switch`.
+
+A W, L or PMOS width under the kit minimum, a PMOS length under 0.35 um, a ratio that is not a positive number, a PMOS width off the grid, odd fingers, no dummies and a ring under 0.29 um are refused with an error that names the argument (tests/switch.test).
+
+### Signed cells
+
+| cell | NMOS fingers | PMOS fingers | size (um) | area (um²) |
+|---|---|---|---|---|
+| switch | 4 of 2 x 0.15 | 4 of 4 x 0.35 | 6.78 x 14.23 | 97.33 |
+| switch_top | 4 of 0.5 x 0.15 | 4 of 6 x 0.35 | 6.78 x 14.73 | 100.72 |
+| switch_series | 8 of 0.6 x 0.15 | 8 of 9.6 x 0.35 | 9.62 x 18.43 | 178.50 |
+| switch_input | 2 of 5 x 0.15 | 2 of 10 x 0.35 | 5.36 x 23.23 | 125.18 |
+| switch_common | 6 of 5 x 0.15 | 6 of 1.25 x 0.35 | 8.20 x 14.48 | 119.76 |
+| switch_dac | 2 of 1.5 x 0.15 | 2 of 1.125 x 0.35 | 5.36 x 10.855 | 58.85 |
+| switch_reset | 2 of 1.5 x 0.15 | 2 of 1.125 x 0.35 | 5.36 x 10.855 | 58.85 |
+| switch_cmfb | 2 of 2 x 0.15 | 2 of 2.5 x 0.35 | 5.36 x 12.73 | 68.90 |
+
+Every row has one dummy at each end. switch is the primitive at one representative size, and the others are the switches of the first integrator, sized in the first-stage design notes (Switches). All eight pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml`, which reports the areas, and the ring check finds their devices enclosed.
+
+A switch's on-resistance is some tens to thousands of ohms, so signoff extracts these cells with wire resistance (`parasitics = "rc"`). Two things in that extraction were seen in `signoff extract` and are not mended:
+
+- Magic's contact resistance (185 Ω a cut on n-diffusion, 585 Ω on p-diffusion) is added to the source and drain resistance that the kit's model already holds, which may count part of it twice. The input switch at 0.3 V reads 130.7 Ω with it and 91.2 Ω from the extraction without wire resistance.
+- The junction area of A is split wrongly across the shorted dummies. Against the drawn regions, the extraction with resistance counts FINGERS/2 + 1.5 of the FINGERS/2 + 3 A regions, and the extraction without resistance counts 1.6 to 3.3 times the drawn area (switch_series and switch_input). B is counted exactly in both.
+
 ## Composing cells
 
 `nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts keep all their wiring below met3 except the mirrors' channel buses, so the drops cross the parts freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part built by an earlier script, such as cgm_bias inside the OTAs, is read with `nookcell::load_part`, which takes its ports from the .mag and marks its own met4 drops, so that no new drop lands on them. The bias cell and both OTAs are built this way.
@@ -236,7 +286,7 @@ The ratio error is 0.00055% against the 0.1% row, and the wiring per unit of the
 
 `tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the xhigh_po and n-diffusion resistors, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
-`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps and the bias cell), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
+`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the bias cell and the OTAs), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
 
 Two planted faults guard the rings of the pair. tests/faults/ring_spacing_cut.patch cuts the space from ring to diffusion to 0.20 um, under the 0.27 um of diff/tap.3, and signoff's drc must fail. tests/faults/ring_deleted.patch drops the `enclose` call for centroid_pair, and `make ringcheck` must print `missing ring`. signoff plants both in a copy on every run, and both were caught in the last run.
 
