@@ -97,6 +97,7 @@ include bench/mirror/mirror.mk
 include bench/pnp/pnp.mk
 include bench/resistor_tc/resistor_tc.mk
 include bench/switch/switch.mk
+include bench/ota/crossings.mk
 
 # CHECKS
 ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)

@@ -34,10 +34,10 @@ let ugf_hand_mhz = gm1 / (2 * pi * (1.4e-12 + cout)) / 1e6
 * step bench's integrating phase at tt: 3.5 um MiM units of 2 fF/um2 over
 * sides grown by 0.15 um, the bench's fixed capacitances and the pair's gate
 let unit = 2e-15 * 3.65 * 3.65
-let c_input = 48 * unit + 0.43e-12 + @m.xota.xma.msky130_fd_pr__nfet_01v8[cgg]
+let c_input = 48 * unit + 0.40e-12 + @m.xota.xma.msky130_fd_pr__nfet_01v8[cgg]
 let c_feedback = 32 * unit
 let beta = c_feedback / (c_feedback + c_input)
-let c_effective = 0.35e-12 + cout + c_feedback * (1 - beta)
+let c_effective = 0.41e-12 + cout + c_feedback * (1 - beta)
 let tau_hand_ns = c_effective / (beta * gm1) * 1e9
 let cgg_pair_pf = @m.xota.xma.msky130_fd_pr__nfet_01v8[cgg] * 1e12
 echo "gm1_ms = $&gm1_ms"

@@ -1,15 +1,16 @@
 namespace eval switchron {
     # Each switch's path in the first integrator: what it passes (a range
     # of the resistance sweep, or exact levels), the capacitance it charges
-    # at cap high and the time constant it may add.
+    # at cap high and the time constant it may add. A 3.5 x 3.5 um MiM unit
+    # is 2.23 fF/um2 over sides grown by 0.245 um there, 31.28 fF.
     variable paths {
-        switch_top    {path "Cs1 and DAC top plate to VCMI, P1" range {1.1 1.1} cap 1.92e-12 budget 1.0e-9}
-        switch_series {path "top plate to the OTA input, P2" range {1.1 1.1} cap 1.92e-12 budget 0.3e-9}
-        switch_input  {path "INP or INN onto Cs1, P1D" range {0.3 1.3} cap 0.64e-12 budget 1.0e-9}
-        switch_common {path "Cs1 bottom plate to VCM, P2D" range {0.8 0.8} cap 0.64e-12 budget 0.3e-9}
-        switch_dac    {path "DAC unit to REFP, REFN or VCM, P2D and P1D" levels {0.3 0.8 1.3} cap 40e-15
+        switch_top    {path "Cs1 and DAC top plate to VCMI, P1" range {1.1 1.1} cap 1.501e-12 budget 1.0e-9}
+        switch_series {path "top plate to the OTA input, P2" range {1.1 1.1} cap 1.501e-12 budget 0.3e-9}
+        switch_input  {path "INP or INN onto Cs1, P1D" range {0.3 1.3} cap 0.500e-12 budget 1.0e-9}
+        switch_common {path "Cs1 bottom plate to VCM, P2D" range {0.8 0.8} cap 0.500e-12 budget 0.3e-9}
+        switch_dac    {path "DAC unit to REFP, REFN or VCM, P2D and P1D" levels {0.3 0.8 1.3} cap 31.28e-15
                        budget 0.3e-9}
-        switch_reset  {path "Ci1 plates to VCMI and VCM, RST" levels {0.8 1.1} cap 1.28e-12 budget 10e-9}
+        switch_reset  {path "Ci1 plates to VCMI and VCM, RST" levels {0.8 1.1} cap 1.001e-12 budget 10e-9}
         switch_cmfb   {path "CMFB capacitors, P1 and P2" range {0.45 1.1} cap 0.15e-12 budget 1.0e-9}
     }
 

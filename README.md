@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # tcltest and pytest suites, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the first integrator at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these ten runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the first integrator at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V, and `make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges (bench/point.tcl runs a command bench at a point outside signoff's corners). `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eleven runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/.
 
 ## Tools
 
@@ -33,7 +33,7 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 |---|---|
 | layout/ | `nookcell.tcl` (units, shapes, output and composition), nookcell/ (the procedures of each family of primitives), `build.tcl` (the driver) and one build script for each family of cells |
 | netlist/ | hand-written SPICE subcircuits |
-| bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), and resistor_tc.tcl (the temperature correction) |
+| bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/ and ota/ (the bias and OTA benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction) and point.tcl (a command bench at one point outside signoff's corners) |
 | check/ | the ring check and the port match |
 | signoff/ | configurations, the locked limits and pending |
 | tests/ | tcltest suites, pytest suites (model/), cases/, faults/ and misses, the list of cases known to fail with the reason for each (empty when none fails), which `make check` prints |
@@ -56,4 +56,4 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 
 The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The switch, an LVT transmission gate, draws its ptap and n-well rings itself with the same procedure.
 
-The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias, and dac5, the 5-bit binary MiM DAC array of the first integrator. The bias and the OTAs are placed and wired by `nookcell::compose`, and dac5 is one mim_array with two top plates. All four are signed in `signoff/stage1.toml`, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
+The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias with its tail on its own mirror and its sink bias brought out for the integrator's CMFB, and dac5, the 5-bit binary MiM DAC array of the first integrator in 3.5 x 3.5 um units. The bias and the OTAs are placed and wired by `nookcell::compose`, and dac5 is one mim_array with two top plates. All four are signed in `signoff/stage1.toml`, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.

@@ -102,7 +102,17 @@ In `signoff run signoff/stage1.toml` the 18 points settle between 0.028 and 0.19
 
 ## OTAs
 
-ota and ota2 are fully differential folded cascodes in nfet_01v8 and pfet_01v8, each with its own cgm_bias. An NMOS pair at L = 0.15 um runs near weak inversion into PMOS sources and PMOS folding cascodes, and NMOS cascoded sinks load the outputs. Half the tail takes the local NMOS bias and half takes the CMFB input, which the integrator's switched-capacitor CMFB will drive. The benches close the common-mode loop with a testbench source that drives CMFB from the output common mode against VCM = 0.8 V.
+ota and ota2 are fully differential folded cascodes in nfet_01v8 and pfet_01v8, each with its own cgm_bias. An NMOS pair at L = 0.15 um runs near weak inversion into PMOS sources and PMOS folding cascodes, and NMOS cascoded sinks load the outputs. The whole tail is a mirror of the local NMOS bias, so the tail current, and with it gm1 and the slew current, is set by one mirror as the current table assumes. About a third of each sink's lower fingers take their gate from CMFB instead of the local bias, and they share the sink's cascode. The integrator's switched-capacitor CMFB drives that input and refreshes its capacitors between VCM and SINKBIAS, the gate of the other sink fingers, so the output common mode settles at VCM whatever the corner.
+
+| port | function |
+|---|---|
+| INP, INN | inputs, at VCMI = 1.1 V |
+| OUTP, OUTN | outputs, at VCM = 0.8 V; OUTP rises with INP |
+| CMFB | gate of the split sinks, driven by the integrator's CMFB |
+| SINKBIAS | gate of the other sinks and of the tail, the CMFB's refresh level |
+| VDD, VSS | supply |
+
+The benches close the common-mode loop with a testbench source that holds CMFB at SINKBIAS plus the output common mode's distance from VCM, which is what the switched-capacitor CMFB does in the steady state. The common mode then settles where the integrator's will.
 
 ### Input device
 
@@ -119,73 +129,155 @@ ota and ota2 are fully differential folded cascodes in nfet_01v8 and pfet_01v8, 
 | 0.5 | 200 | 24.9 | 463 fF | 0.665 V |
 | 0.5 | 400 | 26.4 | 878 fF | 0.638 V |
 
-For a given gm/ID, L = 0.15 um has about half the gate capacitance of L = 0.25 um, and the longer lengths only cost capacitance. We take 300 um a side at L = 0.15 um, about 26.6 at 80 uA and 0.17 pF, which stays inside the 0.6 to 0.9 pF of Cp in the plan. ota2 takes 80 um a side at L = 0.15 um.
+For a given gm/ID, L = 0.15 um has about half the gate capacitance of L = 0.25 um, and the longer lengths only cost capacitance. We take 300 um a side at L = 0.15 um, about 26.6 at 80 uA and 0.17 pF. ota2 takes 80 um a side.
 
-### Local bias
+### Local bias and sizes
 
-The first design mirrored the bias cell's VBN and VBP straight into W = 8.75 um fingers. In the schematic at tt the PMOS sources then carried a quarter of their intended current, because the bias cell's pfet_01v8 fingers are 0.42 um wide and the narrow-width effect of the kit moves their threshold against wide fingers. Each OTA therefore makes its own bias in its own geometry:
+Each OTA makes its own bias in its own geometry, because the bias cell's 0.42 um pfet_01v8 fingers mirror poorly into wide ones:
 
-- a boost pair of 32 pfet_01v8 fingers, 0.42 x 1 um like the bias cell's mirror, on VBP, which gives 8 times the core current,
-- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with outputs for the two sinks and a feed of twice its input into the PMOS mirror,
-- a PMOS cascode mirror in 8 x 1 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
-- the tail in 8.5 x 1 um fingers, half on the local NMOS gate and half on CMFB.
+- a boost pair of 32 pfet_01v8 fingers, 0.42 x 1 um like the bias cell's mirror, on VBP, which gives 8 times the core current (one unit),
+- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks and a feed of two units into the PMOS diode as outputs,
+- the split sinks, a centroid pair on CMFB whose drains join the sinks' cascode sources,
+- a PMOS cascode mirror in 8 x 0.5 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
+- the tail, a centroid pair of 1 um long fingers with both halves on SINKBIAS.
 
-The cascode gates come from the bias cell. Its VCP branch was doubled to two units (ratio 2 in the VBN mirror), which lowers VCP by about 0.2 V so that the wide PMOS sources stay in saturation at the cold corners. The tail current follows from the common-mode loop, as twice the difference between a source and a sink, so gm1 is set by the source and sink ratios rather than by the tail device.
+The cascode gates come from the bias cell. Currents are in units of the NMOS diode's current.
 
 | | ota | ota2 |
 |---|---|---|
 | input pair, a side | 40 fingers of 7.5 x 0.15 um | 16 fingers of 5 x 0.15 um |
-| NMOS mirror outputs (units of 16 um) | sinks 11 and 11, feed 2 | sinks 6 and 6, feed 2 |
-| PMOS mirror outputs (units of 16 um, input 2 units) | sources 10 and 10 | sources 5 and 5 |
-| tail, each half | 16 fingers of 8.5 x 1 um | 8 fingers of 8 x 1 um |
-| area | 23105 um² | 18179 um² |
+| tail | 32 fingers of 8 x 1 um, 16 units | 16 fingers of 7 x 1 um, 7 units |
+| PMOS source, a side (input 2 fingers of 8 x 0.5 um at 2 units) | 18 fingers, 18 units | 8 fingers, 8 units |
+| sink on SINKBIAS, a side | 14 fingers of 8 x 1 um, 7 units | 6 fingers, 3 units |
+| sink on CMFB, a side | 8 fingers of 6 x 1 um, 3 units | 4 fingers of 6 x 1 um, 1.5 units |
+| source over tail | 1.125 | 1.14 |
+| area | 19885 um² | 16755 um² |
 
-Both layouts place cgm_bias, the boost pair, the two mirrors, the tail pair and the input pair side by side with `nookcell::compose`. They pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds every device of both inside its ring.
+A source carries half the tail plus both sinks (18 = 8 + 7 + 3 in ota, 8 = 3.5 + 3 + 1.5 in ota2), so the CMFB gate sits at SINKBIAS when every mirror is exact. The sources stay above the tail, so that the folding cascode on the side that the pair steers keeps 1/8 of the tail while the pair slews. The cascode over a split sink carries 10/7 of the diode's current density in ota and 3/2 in ota2.
+
+The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml` the gate stays between 9.2 mV under and 0.5 mV over SINKBIAS (-9.19 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
+
+The layouts place cgm_bias, the boost pair, the sink mirror, the CMFB pair, the tail, the input pair and the source mirror side by side with `nookcell::compose`. They pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds 432 devices of ota and 286 of ota2 inside their rings.
+
+### Folding node
+
+The folding node carries the drains of the PMOS source and of the input pair and the source of the folding cascode. With 8 x 1 um PMOS fingers, 40 a side, the cascode's gate alone put about 1.8 pF on it (2/3 W L Cox over 320 um²), and the second pole sat near the unity-gain frequency. We halved L of the PMOS mirror at the same W/L per finger (8 x 0.5 um fingers, half as many), and trimmed the currents in the same step (see Current), so the cascode's gate area falls from 320 to 72 um² a side and the drain width from 320 to 144 um. The gain margin over the 40 dB row falls from 22 to 16 dB.
+
+| | as built, 8 x 1 um | 8 x 0.5 um |
+|---|---|---|
+| open-loop phase margin, ota, tt, 27 C, 1.62 V | 38.0 degrees | 61.7 degrees |
+| second pole (phase at -135 degrees), ota, tt, 27 C, 1.62 V | 149 MHz | 352 MHz |
+| second pole, ota, ss, -40 C, 1.62 V | 133 MHz | 310 MHz |
+| second pole, ota, ss, 125 C, 1.62 V | 150 MHz | 351 MHz |
+| ota step, tt, 27 C, 1.62 V | did not settle | 11.88 ns |
+| ota step, ss, -40 C, 1.62 V | 22.10 ns | 14.65 ns |
+| ota step, ss, 125 C, 1.62 V | did not settle | 12.46 ns |
+| ota2 step, tt, 27 C, 1.62 V | 12.37 ns | 12.81 ns |
+| ota2 step, ss, -40 C, 1.62 V | 13.29 ns | 14.51 ns |
+| ota2 step, ss, 125 C, 1.62 V | 9.77 ns | 13.39 ns |
+
+Both columns come from the step bench below with the same loads, the as-built cells extracted from the last commit before this change and run by the same bench with the old benches' common-mode source (CMFB at 0.7 V plus 5 times the common mode's distance from VCM, on half the tail). In that arrangement the as-built ota's common mode rang by about 20 mV at tt and at ss, 125 C, so its output never stayed in the 0.1% band over the 60 ns hold. The new columns are from `signoff run signoff/stage1.toml`. ota2's step slowed because its current was cut by 17% (see Current), and its second pole moved from 164 to 396 MHz at tt.
 
 ### Results
 
 The benches are bench/ota/ota.tcl. Each scales the res_xhigh_po bodies of the extracted cell for the run's temperature and res corner, and runs at tt, ss and ff, at -40, 27 and 125 C and 1.62 and 1.98 V:
 
-- ac: the open-loop response with 1.4 pF on each output, the effective load of the plan. It gives gain_db at 10 Hz and, beside it, the unity-gain frequency and phase margin, gm of the input pair (the sum over its extracted fingers), the least VDS - VDSAT of the tail fingers and the supply current.
-- swing: the OTA as an inverting amplifier with 1 MΩ input and feedback resistors, swept from the balanced point outwards in two halves of 50 mV steps. The incremental gain is the output over the difference at the OTA's own inputs. range_vpp is the widest range centred on the common mode where it stays at 37 dB or more, and min_gain_db and min_gain_loop_db the least gain over 0.4 and 0.6 Vpp (0.244 Vpp for ota2).
-- startup: VDD and VCMI ramp from 0 V in 1 us with every node at 0 V, and the bias core current inside the OTA must settle within 1%, judged by the same arithmetic as bias_startup.
+- ac: the open-loop response with 1.4 pF on each output. It gives gain_db at 10 Hz and, beside it, the unity-gain frequency, the phase margin, the second pole (where the phase reaches -135 degrees), gm of the input pair, the least VDS - VDSAT of the tail fingers, the supply current, the CMFB gate, SINKBIAS and the common mode's distance from VCM.
+- swing: the OTA as an inverting amplifier with 1 MΩ input and feedback resistors. The drive ramps slowly from a start-up to +1.8 V and then to -1.8 V in a transient, and the output and the difference at the OTA's own inputs are read at every 50 mV of drive. range_vpp is the widest range centred on the common mode where the incremental gain stays at 37 dB or more, and min_gain_db and min_gain_loop_db the least gain over 0.4 and 0.6 Vpp (0.244 Vpp for ota2).
+- startup: VDD and VCMI ramp from 0 V in 1 us with every node at 0 V, and the bias core current inside the OTA must settle within 1%.
+- step: see Step bench.
+
+The swing was a DC sweep until this change. With the new common-mode source, gmin stepping, which ngspice needed at every point of the sweep, settled ota2 at tt, 125 C, 1.98 V on a false solution (VBP at -0.59 V, every gain near 8 dB), and in other runs jumped to a wrong branch in the middle of a sweep. The transient follows one branch from the start-up. Over the 36 points it gives the same range as the DC sweep within 0.1 mV and a least gain 0 to 0.5 dB lower, because the numerical noise on the input difference is larger, and it takes 17 s a point instead of 50 s.
 
 The figures are from `signoff run signoff/stage1.toml`, the worst of each row over its 18 points and the range of the others.
 
 | row | cell | bound | worst | at | range over the 18 points |
 |---|---|---|---|---|---|
-| ota_gain | ota | 40 dB or more | 62.77 dB | ff, 125 C, 1.62 V | 62.77 to 72.79 dB |
-| ota_swing_range | ota | 0.4 Vpp or more | 1.292 Vpp | ff, 125 C, 1.62 V | 1.292 to 2.594 Vpp |
-| ota_swing_gain | ota | 37 dB or more | 59.00 dB | ff, 125 C, 1.62 V | 59.00 to 64.09 dB |
-| ota_swing_loop | ota | 37 dB or more | 58.04 dB | ff, 125 C, 1.62 V | 58.04 to 64.05 dB |
-| startup | ota | 5 us or less | 0.695 us | ss, -40 C, 1.62 V | 0.115 to 0.695 us |
-| gm1 | ota | 2.2 mS or more | 2.433 mS | ss, -40 C, 1.62 V | 2.433 to 3.389 mS |
-| ota2_gain | ota2 | 40 dB or more | 61.61 dB | ff, 125 C, 1.62 V | 61.61 to 71.52 dB |
-| ota2_swing_range | ota2 | 0.244 Vpp or more | 1.291 Vpp | ff, 125 C, 1.62 V | 1.291 to 2.591 Vpp |
-| ota2_swing_gain | ota2 | 37 dB or more | 55.48 dB | ff, 125 C, 1.62 V | 55.48 to 58.63 dB |
-| gm2 | ota2 | 0.75 mS or more | 1.066 mS | ss, -40 C, 1.62 V | 1.066 to 1.406 mS |
+| ota_gain | ota | 40 dB or more | 56.33 dB | ff, 125 C, 1.62 V | 56.33 to 66.65 dB |
+| ota_swing_range | ota | 0.4 Vpp or more | 0.992 Vpp | ff, 125 C, 1.62 V | 0.992 to 2.592 Vpp |
+| ota_swing_gain | ota | 37 dB or more | 53.57 dB | ff, 125 C, 1.62 V | 53.57 to 60.53 dB |
+| ota_swing_loop | ota | 37 dB or more | 51.49 dB | ff, 125 C, 1.62 V | 51.49 to 60.53 dB |
+| startup | ota | 5 us or less | 0.285 us | ss, -40 C, 1.62 V | 0.051 to 0.285 us |
+| ota_step | ota | 15 ns or less | 14.65 ns | ss, -40 C, 1.62 V | 9.31 to 14.65 ns |
+| ota_cm | ota | within 50 mV | -9.19 mV | ff, -40 C, 1.62 V | -9.19 to -1.91 mV |
+| gm1 | ota | 2.2 mS or more | 2.306 mS | ss, -40 C, 1.62 V | 2.306 to 3.192 mS |
+| ota2_gain | ota2 | 40 dB or more | 55.52 dB | ff, 125 C, 1.62 V | 55.52 to 66.45 dB |
+| ota2_swing_range | ota2 | 0.244 Vpp or more | 0.991 Vpp | ff, 125 C, 1.62 V | 0.991 to 2.589 Vpp |
+| ota2_swing_gain | ota2 | 37 dB or more | 51.45 dB | ff, 125 C, 1.62 V | 51.45 to 56.58 dB |
+| ota2_step | ota2 | 15 ns or less | 14.51 ns | ss, -40 C, 1.62 V | 10.64 to 14.51 ns |
+| ota2_cm | ota2 | within 50 mV | -6.42 mV | ff, -40 C, 1.62 V | -6.42 to 0.50 mV |
+| gm2 | ota2 | 0.75 mS or more | 0.982 mS | ss, 27 C, 1.62 V | 0.982 to 1.347 mS |
 
-Beside the gain, the ac bench of ota gives a unity-gain frequency of 156 to 214 MHz with 1.4 pF a side and a phase margin of 36 to 41 degrees in open loop, and the least VDS - VDSAT of its tail is 0.328 V at ss, -40 C, 1.62 V. ota2 gives 90 to 119 MHz, 58 to 64 degrees and 0.294 V. The phase margin is that of the open loop. In the integrator the feedback factor of about 0.34 lowers the loop's crossing, and the settle rows of the first stage will check the step response.
+Beside the gain, the ac bench of ota gives a unity-gain frequency of 186 to 253 MHz with 1.4 pF a side and an open-loop phase margin of 61.0 to 63.2 degrees, and the least VDS - VDSAT of its tail is 0.33 V at ss, -40 C, 1.62 V. ota2 gives 94 to 129 MHz and 75.5 to 78.7 degrees.
 
-### Hand checks
+### Step bench
 
-`make ota-hand` runs bench/ota/hand.spice on the schematic at tt, 27 C, 1.8 V with the same load and common-mode loop. The operating point gives gm1 = 2.842 mS, and the cascoded output resistances are (gm + gmb) / (gds_cascode (gds_source + gds_pair)) = 2.239 MΩ on the PMOS side and (gm + gmb) / (gds_cascode gds_sink) = 2.100 MΩ on the NMOS side. gm1 times the two in parallel gives 69.77 dB against 69.66 dB from the ac analysis of the same deck. gm1 / (2π 1.4 pF) gives 322.8 MHz against 240.4 MHz. The simulated figure is lower, because the folding nodes put a second pole near the unity-gain frequency, which the phase margin of about 45 degrees shows. The extracted cells read lower again, because the extraction adds the drain capacitance of the output devices.
+`tclsh bench/ota/ota.tcl step CELL` puts the extracted OTA in the integrating phase of its integrator, a side:
+
+| | ota (integrator1) | ota2 (integrator2) |
+|---|---|---|
+| input capacitor, stepped from its bottom plate | Cs1 and the DAC, 48 units | Cs2, 8 units |
+| feedback capacitor | Ci1, 32 units | Ci2, 8 units |
+| fixed capacitance at the input | 0.40 pF | 0.10 pF |
+| fixed capacitance at the output | 0.41 pF | 0.37 pF |
+
+The capacitors are sky130_fd_pr__cap_mim_m3_1 of 3.5 x 3.5 um, so the corner's capacitance applies (26.6 fF a unit at tt, 31.3 fF at cap high). At ota's input the fixed part is the conducting series switch (0.323 pF), the open top-plate and reset switches (0.016 and 0.006 pF, their B side facing the input) from the switch table below and 0.05 pF of wiring. At its output it is the summer's 0.15 pF, the CMFB's 0.15 pF, the open CMFB switches (0.035 pF), the open reset switch (0.006 pF), the open switch of Cs2 (0.020 pF) and 0.05 pF of wiring. Cs2 itself is not on x1 in φ2, because it samples x1 in φ1 while the first integrator holds. ota2's switches are not sized yet, so its input carries a sixth of ota's switch capacitance and 0.03 pF of wiring.
+
+Large resistors (1 GΩ) set the DC point with the output at -0.25 V differential and leak less than 1e-4 of the step over a hold. The bottom plates then step so that the output moves by +0.5 V and, 60 ns later, by -0.5 V, with 0.1 ns edges, each level held 60 ns. The figure is the later of the two times from the edge after which the output stays within 0.1% of the step of its value at the end of the hold, with the crossing of the band interpolated between samples. The bench also prints tau_ns, the time constant of the up step's tail between its last exits from 2% and 0.2% bands. An output whose step is under half the driven one or against it, one still outside the band in the last 10 ns of its hold, and a record that does not cover the hold fail.
+
+tests/ota.test holds the step arithmetic on waveforms whose answer is known: samples 0.101% of the step off (above and below) count as outside and 0.099% inside, a last exit at 15.01 ns fails the 15 ns row and one at 14.99 ns passes, the later step is reported whether it rises or falls, and a flat output, one against the drive, one still leaving the band near the end, a short record and a missing or garbled simulator output fail.
+
+The rows ota_step and ota2_step hold the OTAs' share of settle_x1 and settle_x2, at most 15 ns at every point, which leaves 5 ns to the switches and the clock edges.
+
+### Planted fault
+
+tests/faults/ota_tail_halved.patch halves W of every tail finger of ota in its netlist and in its layout generator (8 to 4 um), so lvs still matches. signoff plants it in a copy, and the row ota_step must fail, which it does in `signoff run signoff/stage1.toml`. The entry against settle_x1 that the specification asks for waits for the first stage.
 
 ### Current
 
-Each ac run prints the supply current of the OTA with its own bias (command.log of each point under build/signoff/stage1/spec/ota_ac and ota2_ac). The first stage draws nothing else from VDD, because the clock drivers and references are outside it and the CMFB is switched-capacitor.
+Each ac run prints the supply current of the OTA with its own bias (command.log of each point under build/signoff/stage1/spec/ota_ac and ota2_ac, and under build/crossings for the crossings). The first stage draws nothing else from VDD, because the clock drivers and references are outside it and the CMFB is switched-capacitor.
+
+The constant-gm core's current rises as R falls and as the NMOS slows, so the highest-current point is a crossing, slow transistors with low passives at 125 C and 1.98 V, and not ff with low passives. The plan's line of 1.35 mA, 10% under the 1.5 mA row, is judged there.
 
 | point | ota | ota2 | total |
 |---|---|---|---|
-| ss, res and cap high, -40 C, 1.62 V (lowest) | 0.426 mA | 0.231 mA | 0.657 mA |
-| tt, 27 C, 1.62 V | 0.581 mA | 0.315 mA | 0.896 mA |
-| ff, res and cap low, 125 C, 1.98 V (highest) | 0.837 mA | 0.454 mA | 1.291 mA |
+| ss, res and cap high, -40 C, 1.62 V | 0.388 mA | 0.193 mA | 0.580 mA |
+| tt, 27 C, 1.62 V | 0.529 mA | 0.263 mA | 0.792 mA |
+| ff, res and cap low, 125 C, 1.98 V | 0.763 mA | 0.379 mA | 1.142 mA |
+| ss, res and cap low, 125 C, 1.98 V (highest) | 0.864 mA | 0.429 mA | 1.293 mA |
 
-The total at the highest-current point is 1.291 mA, under the 1.35 mA that keeps 10% below the 1.5 mA row, so the unit capacitor stays at 4 x 4 um for the DAC and the integrators. This is the first attempt, and no resizing was needed. The ratio of the two ends, 1.96, is the bias spread, as it should be when every current is a mirror of the core.
+The as-built OTAs drew 0.948 and 0.515 mA at the highest point, 1.463 mA together. We trimmed them in two attempts, each recorded with the step that ota must still meet:
+
+1. The folding node at L = 0.5 um, and both OTAs trimmed with the 4 x 4 um unit: the tail of ota from 17 to 16 units and its sources from 20 to 18, the tail of ota2 from 8 to 7 units and its sources from 10 to 8. The total at the highest point fell to 1.293 mA, but ota's step at ss, -40 C, 1.62 V took 15.64 ns against the 15 ns row, with a preliminary load (0.43 pF at the input, 0.35 pF at the output). The untrimmed ota took 15.13 ns there with the same load.
+2. The plan's fallback, a 3.5 x 3.5 um unit, with the same trims. Every capacitor of the plan scales by 0.78 (31.3 against 40.2 fF at cap high) while gm1 falls by 6%, and ota's step at ss, -40 C, 1.62 V fell to 14.08 ns with the preliminary load and 14.65 ns with the load of the built switches. This is the design.
+
+The 3.5 um unit costs about 1.1 dB of kT/C noise in sndr_thermal and about 1.2 dB of Monte Carlo spread in sndr_mc, rows that this release already expects short. dac5 and the capacitor plan of the integrators move to it.
+
+### Crossings
+
+`make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges, outside CI, and writes build/crossings/report.md. The points are ss with res and cap low at 125 C and 1.98 V, ff with res and cap high at -40 and 125 C and 1.62 V, and sf and fs with res and cap high at -40 C and low at 125 C, each at 1.62 and 1.98 V.
+
+| point | ota step | ota gm | ota current | ota2 step | ota2 gm | ota2 current | total |
+|---|---|---|---|---|---|---|---|
+| ss, res and cap low, 125 C, 1.98 V | 8.97 ns | 3.265 mS | 0.864 mA | 10.93 ns | 1.262 mS | 0.429 mA | 1.293 mA |
+| ff, res and cap high, -40 C, 1.62 V | 16.44 ns | 2.028 mS | 0.355 mA | 13.91 ns | 1.032 mS | 0.176 mA | 0.531 mA |
+| ff, res and cap high, 125 C, 1.62 V | 13.25 ns | 2.501 mS | 0.591 mA | 14.45 ns | 0.960 mS | 0.294 mA | 0.885 mA |
+| sf, res and cap high, -40 C, 1.62 V | 15.20 ns | 2.197 mS | 0.372 mA | 13.92 ns | 1.023 mS | 0.184 mA | 0.556 mA |
+| sf, res and cap high, -40 C, 1.98 V | 14.26 ns | 2.314 mS | 0.381 mA | 13.44 ns | 1.045 mS | 0.189 mA | 0.570 mA |
+| sf, res and cap low, 125 C, 1.62 V | 9.49 ns | 3.199 mS | 0.798 mA | 11.62 ns | 1.222 mS | 0.395 mA | 1.193 mA |
+| sf, res and cap low, 125 C, 1.98 V | 8.96 ns | 3.286 mS | 0.813 mA | 11.18 ns | 1.238 mS | 0.404 mA | 1.217 mA |
+| fs, res and cap high, -40 C, 1.62 V | 15.70 ns | 2.154 mS | 0.373 mA | 14.70 ns | 0.982 mS | 0.185 mA | 0.558 mA |
+| fs, res and cap high, -40 C, 1.98 V | 14.79 ns | 2.268 mS | 0.382 mA | 14.24 ns | 1.004 mS | 0.190 mA | 0.571 mA |
+| fs, res and cap low, 125 C, 1.62 V | 9.69 ns | 3.160 mS | 0.802 mA | 12.00 ns | 1.196 mS | 0.398 mA | 1.199 mA |
+| fs, res and cap low, 125 C, 1.98 V | 9.10 ns | 3.256 mS | 0.818 mA | 11.50 ns | 1.214 mS | 0.406 mA | 1.224 mA |
+
+Every gain is 56 dB or more, every phase margin 60 degrees or more and every common mode within 12 mV of VCM. The highest total current is the first row's, 1.293 mA, under the 1.35 mA line.
+
+ota misses its 15 ns step at three cold points with high passives and 1.62 V: 16.44 ns at ff, 15.70 ns at fs and 15.20 ns at sf, and gm1 falls to 2.03 mS at ff against the 2.2 mS of its row. The lowest-gm point is therefore fast transistors with high resistors and not ss, although the core holds its own gm at 1/R. We have not separated how much of the 12% comes from the pair's gm/ID against the core's and how much from the mirrors. ota draws 0.355 mA there, 2.43 times under its current at the highest point, so the 10% more gm1 that the step needs there would take the highest point to about 1.38 mA, over the 1.35 mA line. We list these three points as misses in signoff/pending (the crossings row) and leave the fix to the integrator work, where the real switch and wiring capacitance replace the step bench's estimates.
 
 ## DAC array
 
-dac5 is the feedback DAC of the first integrator: one `nookcell::mim_array` of 8 x 8 active units of 4 x 4 um, 32 a side, in a ring of dummy units, 10 x 10 units and 89.2 x 61.46 um in all (5482.2 um²). The unit stays at 4 x 4 um, because the current table above left the stage under 1.35 mA. layout/dac5.tcl builds it and netlist/dac5.spice is its netlist.
+dac5 is the feedback DAC of the first integrator: one `nookcell::mim_array` of 8 x 8 active units of 3.5 x 3.5 um, 32 a side, in a ring of dummy units, 10 x 10 units and 84.2 x 56.46 um in all (4753.9 um²). The unit went from 4 x 4 to 3.5 x 3.5 um in the second attempt at the current line (see Current). layout/dac5.tcl builds it and netlist/dac5.spice is its netlist.
 
 | port | what |
 |---|---|
@@ -207,7 +299,7 @@ Side P takes rows 0, 2, 5 and 7 of the array and side N rows 1, 3, 4 and 6, coun
 
 The map is the same after a turn of 180 degrees about the centre, with B0 and FIXED swapped, so every bit of two or more units has its centroid at the array centre on each side, and B0 and FIXED sit as a pair beside it.
 
-Two things in a unit's surroundings change its wiring to its own top plate. A unit in an edge column has a dummy on one side, and a unit of N in rows 3 and 4 has a row of its own side next to it, whose stripe and top plates it sees. Each bit takes its share of both where its size allows: B4 and B3 have a quarter of their units in the edge columns and B2 half of them (2 of 4, because its units come in turned pairs); in the map's rows 2 and 3, which are rows 3 and 4 for N, B4, B3 and B2 have half their units, B1 none, and B0 and FIXED their one unit each. A channel carries the lines of the groups in the column beside it, at most three a side and six in all, so units stand 4.5 um apart in a row.
+Two things in a unit's surroundings change its wiring to its own top plate. A unit in an edge column has a dummy on one side, and a unit of N in rows 3 and 4 has a row of its own side next to it, whose stripe and top plates it sees. Each bit takes its share of both where its size allows: B4 and B3 have a quarter of their units in the edge columns and B2 half of them (2 of 4, because its units come in turned pairs); in the map's rows 2 and 3, which are rows 3 and 4 for N, B4, B3 and B2 have half their units, B1 none, and B0 and FIXED their one unit each. A channel carries the lines of the groups in the column beside it, at most three a side and six in all, so units stand 4.5 um apart in a row at 4 um and 4.0 um apart at 3.5 um.
 
 ### Ratio bench
 
@@ -226,30 +318,76 @@ In `signoff run signoff/stage1.toml` (bench dac_ratio, build/signoff/stage1/spec
 
 | bit | units | wiring per unit, P | error, P | wiring per unit, N | error, N |
 |---|---|---|---|---|---|
-| B0 | 1 | 1.72997 fF | -0.00293% | 1.74409 fF | 0.01982% |
-| B1 | 2 | 1.73243 fF | 0.00389% | 1.72984 fF | -0.01958% |
-| B2 | 4 | 1.73070 fF | -0.00092% | 1.73722 fF | 0.00083% |
-| B3 | 8 | 1.73015 fF | -0.00243% | 1.73638 fF | -0.00151% |
-| B4 | 16 | 1.73148 fF | 0.00125% | 1.73711 fF | 0.00052% |
-| FIXED | 1 | 1.73039 fF | -0.00176% | 1.74409 fF | 0.01982% |
+| B0 | 1 | 1.36833 fF | -0.00569% | 1.38075 fF | 0.02253% |
+| B1 | 2 | 1.37233 fF | 0.00859% | 1.36817 fF | -0.02235% |
+| B2 | 4 | 1.36941 fF | -0.00183% | 1.37478 fF | 0.00124% |
+| B3 | 8 | 1.36878 fF | -0.00410% | 1.37387 fF | -0.00201% |
+| B4 | 16 | 1.37048 fF | 0.00199% | 1.37462 fF | 0.00067% |
+| FIXED | 1 | 1.36903 fF | -0.00319% | 1.38075 fF | 0.02253% |
 
-Each error is the bit against its share of its side. The largest ratio error is 0.0394%, B0_N over B1_N, against the 0.1% row. The MSB against the rest of its side is 0.00250% on P and 0.00103% on N, 2.5e-5, inside the 1e-4 that the sndr row needs. The spread on N is the row effect above: the units of N in rows 3 and 4 read about 0.014 fF more than those in rows 1 and 6, and B0 and B1, which cannot split, carry it.
+Each error is the bit against its share of its side. The largest ratio error is 0.0449%, B0_N over B1_N, against the 0.1% row. The MSB against the rest of its side is 0.00398% on P and 0.00134% on N, 4.0e-5, inside the 1e-4 that the sndr row needs. The spread on N is the row effect above, and B0 and B1, which cannot split, carry it. The smaller unit raised every error by about a quarter against the 4 x 4 um array (0.0394% and 2.5e-5 there), because the wiring per unit fell only from 1.73 to 1.37 fF while the MiM fell from 34.4 to 26.6 fF.
 
-The coupling from a group to the other side's top plate is 0.015 to 0.38 fF. Taking it into the differential weight of each bit (both sides' own capacitance less both cross terms, from the `make dac-hand` figures below), the largest bit error against its share is 0.0136% (B1) and the MSB against the rest 0.0025%. Between bottom plates the lines couple by up to 28 fF (B2_P to B3_N); this loads the DAC drivers and does not move charge onto a top plate while they hold their levels.
+The coupling from a group to the other side's top plate is 0.014 to 0.34 fF. Taking it into the differential weight of each bit (both sides' own capacitance less both cross terms, from the `make dac-hand` figures below), the largest bit error against its share is 0.0143% (B1) and the MSB against the rest 0.0038%. The lines between bottom plates load the DAC drivers and do not move charge onto a top plate while the drivers hold their levels.
 
 ### Hand checks
 
-The kit's MiM is 2 fF/um² over the drawn sides each grown by 0.15 um, so a 4 x 4 um unit is 2 x 4.15 x 4.15 = 34.445 fF: 32 fF of area, 2.4 fF along its 16 um of edge and 0.045 fF at the corners. The bench reads 34.445 fF for every extracted unit, and B4_P sums to 16 x 34.445 = 551.12 fF.
+The kit's MiM is 2 fF/um² at tt over the drawn sides each grown by 0.15 um, so a 3.5 x 3.5 um unit is 2 x 3.65 x 3.65 = 26.645 fF: 24.5 fF of area, 2.1 fF along its 14 um of edge and 0.045 fF at the corners. The bench reads 26.645 fF for every extracted unit, and B4_P sums to 16 x 26.645 = 426.32 fF.
 
-`make dac-hand` extracts dac5 with `signoff extract`, drives one bottom plate at a time with 1 V at 1 MHz in ngspice at tt, holds both top plates at 0 V and takes each capacitance from the top plate's current. B0_P reads 36.175 fF to TOP_P against 34.445 + 1.72997 = 36.17497 fF from the bench, and B4_P 578.824 fF against 551.12 + 27.7037 = 578.8237 fF. B4_N reads 578.914 fF to TOP_N and 0.37906 fF to TOP_P, as the bench's comment lines give.
+`make dac-hand` extracts dac5 with `signoff extract`, drives one bottom plate at a time with 1 V at 1 MHz in ngspice at tt, holds both top plates at 0 V and takes each capacitance from the top plate's current. B0_P reads 28.0133 fF to TOP_P against 26.645 + 1.36833 = 28.01333 fF from the bench, and B4_P 448.248 fF against 426.32 + 21.9277 = 448.2477 fF. B4_N reads 448.314 fF to TOP_N and 0.34342 fF to TOP_P, as the bench's comment lines give.
 
 ### Planted fault
 
 tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. The second fault on this array, which must fail the sndr row, waits for the sndr bench.
 
-## Settling budget with the switches
+## Switches
 
-A transmission gate sized for 150 Ω at ss, -40 C, 1.62 V needs an 80 um nfet_01v8_lvt (L = 0.15 um) and a 72 um pfet_01v8_lvt (L = 0.35 um, the shortest the kit models).
+Every switch of the first integrator is an LVT transmission gate drawn by `nookcell::switch`, one cell for each kind of path. We sized each by the time constant it adds to its path at ss with res and cap high, -40 C, 1.62 V: its worst on-resistance over what it passes, times the capacitance of the path at cap high. The sizes were chosen for the 4 x 4 um unit, and we kept them after the move to 3.5 x 3.5 um, which leaves every switch under its budget with more margin. The NMOS length is 0.15 um and the PMOS length 0.35 um (the shortest the kit models for pfet_01v8_lvt) in every cell. A bit of the DAC uses one switch_dac for each of its units.
+
+`make switch-ron` extracts each cell with `signoff extract` (with wire resistance, because the switches' on-resistance is tens of ohms) and runs it in ngspice at that point and at ff with res and cap low, 125 C, 1.98 V, with the gates at the rails. The on-resistance is the DC resistance with 1 mV across the switch, swept in 10 mV steps. The capacitance is the imaginary part of a terminal's admittance at 1 MHz, taken every 50 mV, with the other terminal held at its DC level, measured with the other terminal 1 mV above and 1 mV below and averaged. C_A+B is taken with both terminals driven together, which is what a conducting switch adds to the node it joins. bench/switch/ron.tcl reads the logs, picks the worst point of each switch and writes build/switch_ron/table.md. It fails on a missing, unfinished or garbled log, on a switch over its budget at the sizing point and on a hand check outside its tolerance. tests/switch_ron.test holds cases just past and inside a budget and the tolerance, the worst point first and last, and the broken logs.
+
+| switch | NMOS / PMOS | passes | worst on-resistance | added τ | budget | τ at ff, 125 C, 1.98 V |
+|---|---|---|---|---|---|---|
+| switch_top | 2 / 24 um | 1.1 V onto 1.50 pF | 460 Ω at 1.10 V | 0.691 ns | 1 ns | 0.489 ns |
+| switch_series | 4.8 / 76.8 um | 1.1 V onto 1.50 pF | 146 Ω at 1.10 V | 0.220 ns | 0.3 ns | 0.165 ns |
+| switch_input | 10 / 20 um | 0.3 to 1.3 V onto 0.50 pF | 1317 Ω at 0.86 V | 0.658 ns | 1 ns | 0.147 ns |
+| switch_common | 30 / 7.5 um | 0.8 V onto 0.50 pF | 407 Ω at 0.80 V | 0.204 ns | 0.3 ns | 0.033 ns |
+| switch_dac | 3 / 2.25 um | 0.3, 0.8 and 1.3 V onto 31.3 fF a unit | 5966 Ω at 0.80 V | 0.187 ns | 0.3 ns | 0.060 ns |
+| switch_reset | 3 / 2.25 um | 0.8 and 1.1 V onto 1.00 pF | 5966 Ω at 0.80 V | 5.97 ns | 10 ns | 0.917 ns |
+| switch_cmfb | 4 / 5 um | 0.45 to 1.1 V onto 0.15 pF | 5528 Ω at 0.86 V | 0.829 ns | 1 ns | 0.091 ns |
+
+The φ2 path adds 0.220 + 0.204 = 0.424 ns through the series and common switches and 0.407 ns through the series and DAC switches, both under the 0.6 ns of the plan. At 1.1 V the NMOS of a gate barely conducts at the sizing point, so the top and series switches are almost all PMOS, while at 0.8 V the NMOS carries most of the common switch.
+
+Capacitance at ss, -40 C, 1.62 V, the largest over what each switch passes:
+
+| switch | C_A on | C_B on | C_A+B on | C_A off | C_B off |
+|---|---|---|---|---|---|
+| switch_top | 0.0523 pF | 0.0390 pF | 0.1091 pF | 0.0281 pF | 0.0159 pF |
+| switch_series | 0.1382 pF | 0.1186 pF | 0.3230 pF | 0.0642 pF | 0.0461 pF |
+| switch_input | 0.0700 pF | 0.0391 pF | 0.1246 pF | 0.0488 pF | 0.0194 pF |
+| switch_common | 0.0574 pF | 0.0422 pF | 0.0944 pF | 0.0459 pF | 0.0306 pF |
+| switch_dac | 0.0145 pF | 0.0081 pF | 0.0208 pF | 0.0124 pF | 0.0061 pF |
+| switch_reset | 0.0146 pF | 0.0084 pF | 0.0208 pF | 0.0120 pF | 0.0059 pF |
+| switch_cmfb | 0.0231 pF | 0.0134 pF | 0.0362 pF | 0.0173 pF | 0.0079 pF |
+
+- Terminal A holds the row ends and the dummies, so B has 40 to 70% of A's off capacitance. B of the top and reset switches should face the OTA's input, which puts 0.016 and 0.006 pF there in φ2 instead of 0.028 and 0.012 pF.
+- The conducting series switch adds 0.323 pF to the node, more than C_A on and C_B on together (0.257 pF), because with both terminals driven all of the channel charge moves.
+- The built cells put 0.323 + 0.016 + 0.006 = 0.345 pF at one input of ota in φ2, against the 0.48 pF that the probe's 80 and 72 um gate gave in the section below.
+
+The sizing point is not the worst one for the switches that the PMOS carries. A one-off run of the same deck at ss with res and cap high, 125 C, 1.62 V (not part of `make switch-ron`) read the series switch at 154 Ω and the top switch at 484 Ω, 0.231 and 0.727 ns with the 3.5 um unit. The sizing is also steep near the fixed levels: the common switch reads 206 Ω at 0.75 V and 1005 Ω at 0.85 V, and the series switch 169 Ω at 1.05 V. The budgets hold with VCM at 0.8 V and the OTA's input within a few mV of 1.1 V in the last part of the settling.
+
+The extraction with wire resistance adds Magic's contact resistance to the source and drain resistance that the kit's model holds, which may count part of it twice. Without wire resistance the series switch reads 128 Ω and the input switch 1288 Ω. That extraction also misplaces the junction of terminal A across the shorted dummies and counts 1.5 A regions too few (about 8 fF on the series switch), so the C_A figures read a little low. B is extracted exactly.
+
+The run compares one point with 1/(µCox (W/L)(VGS - VTH)): the input switch at ss, -40 C, 1.62 V and 0.3 V, where its PMOS has 0.3 V of VSG and is off. One NMOS finger has VGS = 1.3208 V and VTH = 0.7548 V, and its gm at its own VDS of 0.609 mV gives µCox = gm / ((W/L) VDS) = 252.5 µA/V² with the effective W/L of 35.80. Over the two fingers the formula gives 97.7 Ω against 130.7 Ω simulated, 25% low, inside the 30% that the run allows. The formula leaves out the 52 Ω of source, drain and wire resistance, and it reads 25% high on the channels alone (78.3 Ω), because the mobility falls with the gate field and gm/VDS then reads µCox low.
+
+## Settling budget at the worst point
+
+The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.65 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance. The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gives about 17.6 ns against the 20 ns of settle_x1. That leaves about 2.4 ns for the wiring of the integrator and for P2D, which rises with P2 in the revised phase plan. The settle rows of the first stage measure the whole path.
+
+The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.697 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 48 + (0.40 + 0.148) pF / 26.645 fF) = 0.318 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.99 pF. τ = C / (β gm1) = 1.155 ns against 1.371 ns from the step bench's tail on the extracted ota at the same point, 16% low. The hand figure leaves out the extracted cell's own capacitance at its output and input, which the bench holds.
+
+## Probe of the switch capacitance
+
+Before the switches were drawn, we measured one probe gate. A transmission gate sized for 150 Ω at ss, -40 C, 1.62 V needs an 80 um nfet_01v8_lvt (L = 0.15 um) and a 72 um pfet_01v8_lvt (L = 0.35 um, the shortest the kit models).
 
 | figure | at 0.8 V | at 1.1 V |
 |---|---|---|
