@@ -8,7 +8,7 @@ import numpy as np
 from model import loop, spectrum
 from model.dac import FIXED, FRACTIONAL, WEIGHTS, Dac
 
-CAPACITORS = {"cs1": 0.58e-12, "cdac": 1.15e-12, "cs2": 0.29e-12}   # F, at tt
+CAPACITORS = {"cs1": 0.4263e-12, "cdac": 0.8526e-12, "cs2": 0.2132e-12}   # F, 3.5 um units at tt
 TEMPERATURE = 27.0
 WEIGHT_TOLERANCE = 0.05        # of the binary value
 GAIN_RANGE = (0.5, 1.5)

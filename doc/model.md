@@ -34,13 +34,13 @@ tests/model/test_loop.py holds the loop to eq. (2) on its own outputs. Y - U equ
 | sndr_thermal_db | d = 1 with kT/C noise of the drawn capacitors at the given temperature |
 | sndr_corrected_db | d = 1, output read through the DAC levels |
 
-With no file the weights are binary, the integrators ideal and the capacitors those of the plan at tt (Cs1 = 0.58 pF, Cdac = 1.15 pF, Cs2 = 0.29 pF) at 27 C. `make model-analysis` runs it and writes build/model/figures.txt:
+With no file the weights are binary, the integrators ideal and the capacitors those of the first stage at tt with 3.5 x 3.5 um units (Cs1 = 0.4263 pF, Cdac = 0.8526 pF, Cs2 = 0.2132 pF) at 27 C. `make model-analysis` runs it and writes build/model/figures.txt:
 
 | figure | value | by hand |
 |---|---|---|
 | sndr_db | 98.07 dB | 97.96 dB, (1/8)²/12 x π^8/(9 x 16^9) of noise against 0.125 |
 | sndr_d4_db | 109.89 dB | 110.0 dB, the same with a quarter of the step |
-| sndr_thermal_db | 73.86 dB | 73.7 dB, 12kT/Cs1 over OSR against 0.125 |
+| sndr_thermal_db | 72.54 dB | 72.3 dB, 12kT/Cs1 over OSR against 0.125 |
 | sndr_corrected_db | 98.07 dB | equal to sndr_db with binary weights |
 
 The ideal figure moves by about ±1 dB with the signal bin, from 96.88 to 99.98 dB over 18 prime bins from 31 to 191 (`python3 -m model.analysis bins`, build/model/bins.txt), because one FFT of a noise shaped this steeply is a coarse estimate. Bin 103 reads 98.07 dB. The kT/C figure is the noise limit that the plan expects, and it is a stretch row.
