@@ -6,9 +6,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 
 # CELLS
-# Each layout script builds the cells listed under its name.
+# Each layout script builds the cells listed under its name, and the parts
+# listed under it as .mag files only.
 SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp nd_resistor \
-  mim_array switch dac5 cgm_bias ota
+  mim_array switch inverter capacitors dac5 cgm_bias ota integrator
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
@@ -17,17 +18,27 @@ cells_xhigh_resistor := xhigh_resistor xhigh_resistor_narrow
 cells_ringed_pnp := ringed_pnp ringed_pnp_small
 cells_mim_array := mim_array
 cells_switch := switch switch_top switch_series switch_input switch_common switch_dac switch_reset \
-  switch_cmfb
+  switch_cmfb switch_dac2 switch_dac4 switch_dac8 switch_dac16 switch_dac32 switch_top2 switch_series2 \
+  switch_input2 switch_common2
+cells_inverter := inverter
+parts_capacitors := cs1 ci1 cs2 ci2 cmfb_cc cmfb_cr
 cells_dac5 := dac5
 cells_nd_resistor := nd_resistor nd_resistor_wide
 cells_cgm_bias := cgm_bias
 cells_ota := ota ota2
 deps_ota := build/mag/cgm_bias.mag
+cells_integrator := integrator1 integrator2
+# The integrators read their netlists and every part's ports
+deps_integrator := build/mag/ota.mag build/mag/ota2.mag build/mag/dac5.mag build/mag/inverter.mag \
+  $(foreach cell,$(cells_switch),build/mag/$(cell).mag) $(foreach part,$(parts_capacitors),build/mag/$(part).mag) \
+  $(wildcard netlist/*.spice)
 CELLS := $(foreach script,$(SCRIPTS),$(cells_$(script)))
+PARTS := $(foreach script,$(SCRIPTS),$(parts_$(script)))
 
 # Cells that hold a MOS device, a pnp or an xhigh_po resistor
 RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh_resistor) \
-  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_cgm_bias) $(cells_ota)
+  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_inverter) $(cells_cgm_bias) $(cells_ota) \
+  $(cells_integrator)
 
 LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
@@ -37,10 +48,11 @@ views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1)
 
 all: layouts
 
-layouts: $(foreach cell,$(CELLS),$(call views,$(cell)))
+layouts: $(foreach cell,$(CELLS),$(call views,$(cell))) $(foreach part,$(PARTS),build/mag/$(part).mag)
 
 define layout_rule
-$(foreach cell,$(cells_$(1)),$(call views,$(cell))) &: layout/$(1).tcl $(LAYOUT) $(deps_$(1))
+$(foreach cell,$(cells_$(1)),$(call views,$(cell))) $(foreach part,$(parts_$(1)),build/mag/$(part).mag) &: \
+  layout/$(1).tcl $(LAYOUT) $(deps_$(1))
 	@mkdir -p build/log
 	NOOKCELL_SCRIPT=$$< $(MAGIC) layout/build.tcl > build/log/$(1).log 2>&1 \
 	  || { tail -20 build/log/$(1).log; exit 1; }

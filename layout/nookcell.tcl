@@ -236,6 +236,17 @@ namespace eval nookcell {
     variable part_gap 1.50       ;# between placed parts, nwell.2a asks 1.27
     variable track_pitch 0.80    ;# met3 tracks under the parts
     variable column_pitch 0.70   ;# met4 drops from the pins, 0.3 um apart at their met3 pads
+    variable metal_space 0.30    ;# met3.2 and met4.2
+    variable wide_space 0.28     ;# met1.3b and met2.3b, beside wide metal
+    variable pin_reach 1.00      ;# how far a met1 or met2 pin may be lengthened to a free column
+    variable plate_clear 1.34    ;# capm.2b_a keeps other met3 1.2 um from a MiM top plate grown by 0.14
+    variable blocks [dict create] ;# cell to {layer x0 y0 x1 y1} in grid steps, what a join keeps clear of
+    # Layers of a .mag and the metals they carry, with MiM top plates
+    variable block_layers {
+        metal1 metal1 viali metal1 metal2 metal2 via1 {metal1 metal2} via2 {metal2 metal3}
+        metal3 metal3 via3 {metal3 metal4} metal4 metal4 mimcapcontact metal4 via4 metal4
+        mimcap mimcap
+    }
 }
 
 proc nookcell::via3_shape {x y} {
@@ -248,21 +259,85 @@ proc nookcell::narrower {first second} {
     expr {([lindex $first 6] - [lindex $first 4]) - ([lindex $second 6] - [lindex $second 4])}
 }
 
-# A free met4 column inside x0..x1, nearest the middle.
-proc nookcell::free_column {x0 x1 used} {
+# The open x interval in which a shape x0..x1 with half width half, from
+# y0 to y1, would come closer than distance to a rectangle; empty when the
+# rectangle is that far away in y alone.
+proc nookcell::keepout {rectangle half y0 y1 distance} {
+    lassign $rectangle rx0 ry0 rx1 ry1
+    set gap [expr {max($ry0 - $y1, $y0 - $ry1, 0)}]
+    if {$gap >= $distance} {
+        return {}
+    }
+    set reach [expr {sqrt(double($distance) * $distance - double($gap) * $gap) + $half}]
+    return [list [expr {$rx0 - $reach}] [expr {$rx1 + $reach}]]
+}
+
+# The x intervals barred to a join's column by the shapes of its part. A
+# met4 drop with pads of half width half runs from below the part up to
+# top, and keeps the metal space from the edges of met4. With pitched set
+# it also keeps the column pitch from the middle of every met4 shape, as
+# from a drop. A met3 pad of half width 38 from pad_y0 to pad_y1, when the
+# join has one, keeps the metal space from met3 and plate_clear from MiM
+# top plates.
+proc nookcell::barred {shapes half top {pad {}} {pitched 1}} {
     set pitch [steps column_pitch]
+    set space [steps metal_space]
+    set intervals [list]
+    foreach item $shapes {
+        lassign $item layer x0 y0 x1 y1
+        set rectangle [list $x0 $y0 $x1 $y1]
+        ::switch -- $layer {
+            metal4 {
+                if {$y0 < $top + $space} {
+                    if {$pitched} {
+                        set middle [expr {($x0 + $x1) / 2}]
+                        lappend intervals [list [expr {$middle - $pitch}] [expr {$middle + $pitch}]]
+                    }
+                    lappend intervals [keepout $rectangle $half -1e9 $top $space]
+                }
+            }
+            metal3 {
+                if {[llength $pad] > 0} {
+                    lappend intervals [keepout $rectangle 38 {*}$pad $space]
+                }
+            }
+            mimcap {
+                if {[llength $pad] > 0} {
+                    lappend intervals [keepout $rectangle 38 {*}$pad [steps plate_clear]]
+                }
+            }
+        }
+    }
+    return [lsearch -all -inline -not -exact $intervals {}]
+}
+
+# A free met4 column inside x0..x1, at least inset from both ends and
+# nearest the middle, that keeps the pitch and the metal space from the
+# columns in used ({x half} each), lies in no barred interval and, when
+# accept is given, is one that the command prefix accept takes.
+proc nookcell::free_column {x0 x1 used {half 33} {barred {}} {inset 40} {accept {}}} {
+    set pitch [steps column_pitch]
+    set space [steps metal_space]
     set middle [expr {($x0 + $x1) / 2}]
-    set reach [expr {max(0, ($x1 - $x0) / 2 - 40)}]
+    set reach [expr {max(0, ($x1 - $x0) / 2 - $inset)}]
     for {set offset 0} {$offset <= $reach} {incr offset 10} {
         foreach column [list [expr {$middle - $offset}] [expr {$middle + $offset}]] {
             set clear 1
             foreach other $used {
-                if {abs($column - $other) < $pitch} {
+                lassign $other x other_half
+                if {abs($column - $x) < max($pitch, $half + $other_half + $space)} {
                     set clear 0
                     break
                 }
             }
-            if {$clear} {
+            foreach interval $barred {
+                lassign $interval low high
+                if {$column > $low && $column < $high} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear && ($accept eq "" || [{*}$accept $column])} {
                 return $column
             }
         }
@@ -270,11 +345,92 @@ proc nookcell::free_column {x0 x1 used} {
     error "nookcell: no free met4 column between $x0 and $x1"
 }
 
+# Whether lengthening the pin x0 y0 x1 y1 on its layer out to a via pad at
+# column keeps the wide-metal space from every shape on that layer that
+# does not touch the pin.
+proc nookcell::lengthening_clear {shapes layer pin column} {
+    lassign $pin x0 y0 x1 y1
+    set box [list [expr {min($x0, $column - 23)}] $y0 [expr {max($x1, $column + 23)}] $y1]
+    set space [steps wide_space]
+    foreach item $shapes {
+        lassign $item shape_layer sx0 sy0 sx1 sy1
+        if {$shape_layer ne $layer || ($sx0 <= $x1 && $sx1 >= $x0 && $sy0 <= $y1 && $sy1 >= $y0)} {
+            continue
+        }
+        set gap_x [expr {max($sx0 - [lindex $box 2], [lindex $box 0] - $sx1, 0)}]
+        set gap_y [expr {max($sy0 - $y1, $y0 - $sy1, 0)}]
+        if {hypot($gap_x, $gap_y) < $space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Applies a Magic transform {a b c d e f} to a box.
+proc nookcell::transform_box {transform box} {
+    lassign $transform a b c d e f
+    lassign $box x0 y0 x1 y1
+    set xs [list [expr {$a * $x0 + $b * $y0 + $c}] [expr {$a * $x1 + $b * $y1 + $c}]]
+    set ys [list [expr {$d * $x0 + $e * $y0 + $f}] [expr {$d * $x1 + $e * $y1 + $f}]]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# The shapes of a saved cell on the layers in block_layers, with those of
+# its subcells, which are read from the same folder, in the cell's own
+# coordinates: a list of {layer x0 y0 x1 y1}.
+proc nookcell::mag_shapes {path} {
+    variable block_layers
+    if {![file isfile $path]} {
+        error "nookcell: no part $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set shapes [list]
+    set layer ""
+    set use ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^use (\S+)} $line -> use]} {
+            continue
+        }
+        if {$use ne "" && [string match "transform *" $line]} {
+            set transform [lrange $line 1 end]
+            if {[llength $transform] != 6 || ![string is list $transform]
+                || [lsearch -not -regexp $transform {^-?\d+$}] >= 0} {
+                error "nookcell: $path: cannot read '$line'"
+            }
+            foreach item [mag_shapes [file join [file dirname $path] $use.mag]] {
+                lassign $item name x0 y0 x1 y1
+                lappend shapes [list $name {*}[transform_box $transform [list $x0 $y0 $x1 $y1]]]
+            }
+            set use ""
+            continue
+        }
+        if {[dict exists $block_layers $layer] && [string match "rect *" $line]} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+                error "nookcell: $path: cannot read '$line'"
+            }
+            foreach name [dict get $block_layers $layer] {
+                lappend shapes [list $name $x0 $y0 $x1 $y1]
+            }
+        }
+    }
+    if {$use ne ""} {
+        error "nookcell: $path: no transform for the use of $use"
+    }
+    return $shapes
+}
+
 # Reads a cell that an earlier build saved into build/mag, and records its
-# ports from the file for compose.
+# ports from the file and the shapes that its joins keep clear of.
 proc nookcell::load_part {cell} {
     variable build
     variable pins
+    variable blocks
     set path [file join $build mag $cell.mag]
     if {![file isfile $path]} {
         error "nookcell: no part $path"
@@ -286,46 +442,50 @@ proc nookcell::load_part {cell} {
         error "nookcell: $path is not in 0.005 um units"
     }
     dict set pins $cell {}
-    set layer ""
-    foreach line $lines {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            continue
-        }
-        if {$layer eq "metal4" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            dict lappend pins $cell [list "" metal4 $x0 $y0 $x1 $y1]
-        }
-    }
     foreach line $lines next [lrange $lines 1 end] {
         if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x0 y0 x1 y1 name]
             && [string match "port *" $next]} {
             dict lappend pins $cell [list $name $layer $x0 $y0 $x1 $y1]
         }
     }
-    if {[llength [lsearch -all -exact -index 0 -not [dict get $pins $cell] ""]] == 0} {
+    if {[llength [dict get $pins $cell]] == 0} {
         error "nookcell: $path has no port"
     }
+    dict set blocks $cell [mag_shapes $path]
     load [file normalize $path]
 }
 
 # Places parts left to right with their lower edges on one line and joins
-# their pins. Each net of connections, {net {part pin ...}}, gets a met3
+# their pins. A part is a cell, or {instance cell} where one cell is placed
+# more than once. Each net of connections, {net {part pin ...}}, gets a met3
 # track under the parts, in the order given, and each pin drops to it in
-# met4 through a via stack at a column of its own. ports maps the nets to
-# export to their use.
+# met4 through a via stack at a column of its own. A pin on met5 is joined
+# by a via4 under its lower edge. ports maps the nets to export to their
+# use.
 proc nookcell::compose {cell parts connections ports} {
     variable pins
+    variable blocks
     open_cell $cell
     set gap [steps part_gap]
     set x 0
     set offsets [dict create]
+    set cells [dict create]
     foreach part $parts {
-        load $part
+        lassign $part name master
+        if {$master eq ""} {
+            set master $name
+        }
+        if {[dict exists $offsets $name]} {
+            error "nookcell: part $name is placed twice"
+        }
+        load $master
         select top cell
         lassign [box values] bx0 by0 bx1 by1
         load $cell
         box values $x 0 $x 0
-        getcell $part
-        dict set offsets $part [list [expr {$x - $bx0}] [expr {-$by0}]]
+        getcell $master
+        dict set offsets $name [list [expr {$x - $bx0}] [expr {-$by0}]]
+        dict set cells $name $master
         set x [expr {$x + $bx1 - $bx0 + $gap}]
     }
     select clear
@@ -335,7 +495,10 @@ proc nookcell::compose {cell parts connections ports} {
     foreach connection $connections {
         lassign $connection net members
         foreach {part name} $members {
-            set found [lsearch -all -inline -exact -index 0 [dict get $pins $part] $name]
+            if {![dict exists $cells $part]} {
+                error "nookcell: $net names $part, which is not placed"
+            }
+            set found [lsearch -all -inline -exact -index 0 [dict get $pins [dict get $cells $part]] $name]
             if {[llength $found] != 1} {
                 error "nookcell: $part has [llength $found] pins named $name"
             }
@@ -345,24 +508,81 @@ proc nookcell::compose {cell parts connections ports} {
                                [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
         }
     }
-    # met4 inside a part (a composed part's own drops) blocks its columns
-    set columns [dict create]
-    foreach part $parts {
+    set shapes [dict create]
+    dict for {part master} $cells {
         lassign [dict get $offsets $part] dx dy
-        set index 0
-        foreach item [dict get $pins $part] {
-            lassign $item name layer x0 y0 x1 y1
-            if {$name eq "" && $layer eq "metal4"} {
-                dict set columns $part/metal4/[incr index] [expr {($x0 + $x1) / 2 + $dx}]
+        set moved [list]
+        if {[dict exists $blocks $master]} {
+            foreach item [dict get $blocks $master] {
+                lassign $item layer x0 y0 x1 y1
+                lappend moved [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                                   [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
             }
         }
+        dict set shapes $part $moved
     }
+    set columns [dict create]
+    set levels [dict create]
+    set used [list]
     foreach join [lsort -command nookcell::narrower $joins] {
         lassign $join net part name layer x0 y0 x1 y1
-        if {[catch {free_column $x0 $x1 [dict values $columns]} column]} {
-            error "$column, for $part/$name"
+        # A pad no taller than a met2 bus leaves no notch beside the
+        # bus's own via1 pads
+        set y [expr {$y1 - $y0 > 200 ? $y1 - 40 : ($y0 + $y1) / 2}]
+        set half 33
+        set inset 40
+        set pad [list [expr {$y - 65}] [expr {$y + 65}]]
+        ::switch -- $layer {
+            metal3 {set pad {}}
+            metal5 {
+                set y [expr {$y0 - 118}]
+                set half 118
+                set inset 160
+                set pad {}
+            }
+        }
+        # met4 that ends on a met3 pin is the part's own drop to it, and a
+        # column there continues it downwards
+        set nearby [list]
+        set own [list]
+        foreach item [dict get $shapes $part] {
+            lassign $item shape_layer sx0 sy0 sx1 sy1
+            if {$sx1 <= $x0 - 1000 || $sx0 >= $x1 + 1000} {
+                continue
+            }
+            if {$layer eq "metal3" && $shape_layer eq "metal4" && $sx0 < $x1 && $sx1 > $x0
+                && $sy0 >= $y0 && $sy0 <= $y1} {
+                lappend own $item
+            } else {
+                lappend nearby $item
+            }
+        }
+        set barred [barred $nearby $half [expr {$y + $half}] $pad 0]
+        set owned [barred [concat $nearby $own] $half [expr {$y + $half}] $pad]
+        if {[catch {free_column $x0 $x1 $used $half $owned $inset} column]} {
+            set message $column
+            set column ""
+            foreach item $own {
+                lassign $item - sx0 - sx1
+                if {$sx1 - $sx0 >= 60
+                    && ![catch {free_column $sx0 $sx1 $used $half $barred [expr {($sx1 - $sx0) / 2}]} column]} {
+                    break
+                }
+                set column ""
+            }
+            # A short met1 or met2 pin, such as a bus of one line or the gate
+            # bus of two fingers, may be lengthened at its own height
+            set reach [steps pin_reach]
+            if {$column eq "" && ($layer ni {metal1 metal2} || [catch {
+                free_column [expr {$x0 - $reach}] [expr {$x1 + $reach}] $used $half $barred $inset \
+                    [list nookcell::lengthening_clear $nearby $layer [list $x0 $y0 $x1 $y1]]
+            } column])} {
+                error "$message, for $part/$name"
+            }
         }
         dict set columns $part/$name $column
+        dict set levels $part/$name $y
+        lappend used [list $column $half]
     }
 
     set tracks [dict create]
@@ -376,18 +596,29 @@ proc nookcell::compose {cell parts connections ports} {
                 continue
             }
             set column [dict get $columns $part/$name]
+            set y [dict get $levels $part/$name]
             lappend xs $column
-            # A pad no taller than a met2 bus leaves no notch beside
-            # the bus's own via1 pads
-            set y [expr {$y1 - $y0 > 200 ? $y1 - 40 : ($y0 + $y1) / 2}]
+            if {$layer in {metal1 metal2} && ($column - 23 < $x0 || $column + 23 > $x1)} {
+                shape $layer [expr {min($x0, $column - 23)}] $y0 [expr {max($x1, $column + 23)}] $y1
+            }
             ::switch -- $layer {
                 metal1 {via1_shape $column $y; via2_shape $column $y; via3_shape $column $y}
-                metal2 {via2_shape $column $y [expr {$y1 - $y0}]; via3_shape $column $y}
+                metal2 {
+                    via2_shape $column $y [expr {$y1 - $y0}]
+                    via3_shape $column $y
+                }
                 metal3 {via3_shape $column $y}
+                metal5 {
+                    # The via4 hangs under the pin, its met4 top at the
+                    # pin's lower edge, in a met5 tab 1.6 um wide (met5.1)
+                    shape metal5 [expr {$column - 160}] [expr {$y - 142}] [expr {$column + 160}] $y0
+                    shape via4 [expr {$column - 118}] [expr {$y - 118}] [expr {$column + 118}] [expr {$y + 118}]
+                    shape metal4 [expr {$column - 118}] [expr {$y - 118}] [expr {$column + 118}] [expr {$y + 118}]
+                }
                 default {error "nookcell: pin $part/$name on $layer cannot be joined"}
             }
             # met3.6 asks 0.24 um² of a lone pad
-            if {$layer ne "metal3"} {
+            if {$layer in {metal1 metal2}} {
                 shape metal3 [expr {$column - 38}] [expr {$y - 65}] [expr {$column + 38}] [expr {$y + 65}]
             }
             shape metal4 [expr {$column - 30}] [expr {$level - 33}] [expr {$column + 30}] [expr {$y + 33}]
@@ -409,10 +640,118 @@ proc nookcell::compose {cell parts connections ports} {
     return $offsets
 }
 
+# The subcircuits of a SPICE file: a dict from each name to {ports {port
+# ...} instances {{name master {net ...}} ...}}, the parameters of an
+# instance left out. A line inside a subcircuit other than an X line is
+# refused.
+proc nookcell::read_subckts {path} {
+    if {![file isfile $path]} {
+        error "nookcell: no netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set statements [list]
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $statements] == 0} {
+                error "nookcell: $path: line $index continues nothing"
+            }
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend statements [list $index $line]
+    }
+    set subckts [dict create]
+    set current ""
+    foreach statement $statements {
+        lassign $statement index line
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {$current ne "" || [llength $words] < 2} {
+                error "nookcell: $path: line $index: cannot read '$line'"
+            }
+            set current [lindex $words 1]
+            dict set subckts $current [dict create ports [lrange $words 2 end] instances {}]
+        } elseif {$head eq ".ends"} {
+            if {$current eq ""} {
+                error "nookcell: $path: line $index: .ends without .subckt"
+            }
+            set current ""
+        } elseif {$current ne ""} {
+            set words [lsearch -all -inline -not -glob $words *=*]
+            if {[string index $head 0] ne "x" || [llength $words] < 3} {
+                error "nookcell: $path: line $index: not an instance: '$line'"
+            }
+            dict with subckts $current {
+                lappend instances [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "nookcell: $path: $current has no .ends"
+    }
+    return $subckts
+}
+
+# Joins for compose of a cell as its netlist in folder reads, each part
+# named as its instance and its pins from the part's own netlist. Returns
+# the parts as {instance master}, the connections with the nets in first
+# ahead and the rest as they appear, and the ports with their use (VDD
+# power, VSS ground).
+proc nookcell::netlist_joins {folder cell first} {
+    set subckts [read_subckts [file join $folder $cell.spice]]
+    if {![dict exists $subckts $cell]} {
+        error "nookcell: [file join $folder $cell.spice] has no subcircuit $cell"
+    }
+    set parts [list]
+    set members [dict create]
+    foreach net $first {
+        dict set members $net {}
+    }
+    foreach instance [dict get $subckts $cell instances] {
+        lassign $instance name master nets
+        if {[string match sky130_* $master]} {
+            error "nookcell: $name is a device of the kit, not a part"
+        }
+        set ports [dict get [read_subckts [file join $folder $master.spice]] $master ports]
+        if {[llength $ports] != [llength $nets]} {
+            error "nookcell: $name has [llength $nets] nets and $master [llength $ports] ports"
+        }
+        lappend parts [list $name $master]
+        foreach net $nets port $ports {
+            dict lappend members $net $name $port
+        }
+    }
+    set connections [list]
+    dict for {net pins} $members {
+        if {[llength $pins] == 0} {
+            error "nookcell: $cell has no net $net"
+        }
+        lappend connections [list $net $pins]
+    }
+    set ports [dict create]
+    foreach port [dict get $subckts $cell ports] {
+        if {![dict exists $members $port]} {
+            error "nookcell: port $port of $cell reaches no instance"
+        }
+        set uses {VDD power VSS ground}
+        dict set ports $port [expr {[dict exists $uses $port] ? [dict get $uses $port] : "signal"}]
+    }
+    return [list $parts $connections $ports]
+}
+
 # PRIMITIVE FAMILIES
 
 apply {{folder} {
-    foreach family {guard_ring mos resistor pnp mim switch} {
+    foreach family {guard_ring mos resistor pnp mim switch inverter} {
         uplevel #0 [list source [file join $folder $family.tcl]]
     }
 }} [file join [file dirname [file normalize [info script]]] nookcell]

@@ -11,6 +11,15 @@ foreach {cell width fingers ratio} {
     switch_dac      1.5  2 0.75
     switch_reset    1.5  2 0.75
     switch_cmfb     2.0  2 1.25
+    switch_dac2     3.0  2 0.75
+    switch_dac4     3.0  4 0.75
+    switch_dac8     3.0  8 0.75
+    switch_dac16    6.0  8 0.75
+    switch_dac32    6.0 16 0.75
+    switch_top2     0.5  2 4
+    switch_series2  0.6  4 5
+    switch_input2   2.5  2 2
+    switch_common2  7.5  2 0.25
 } {
     nookcell::switch $cell $width 0.15 $fingers $ratio 1
     nookcell::write $cell

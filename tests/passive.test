@@ -41,6 +41,8 @@ foreach {name arguments message} {
     tops-three {{{A} {B} {C}} 4.0 4.0 1 {TP TN TX}} "at most two top plates, got 'TP TN TX'"
     tops-vss   {{{A} {B}} 4.0 4.0 1 {TP VSS}} "'VSS' cannot name a top plate"
     tops-group {{{A} {TN}} 4.0 4.0 1 {TP TN}} "'TN' cannot name a group"
+    clear      {{{A B}} 4.0 4.0 1 {} 2} "clear must be 0 or 1, got '2'"
+    clear-word {{{A B}} 4.0 4.0 1 {} yes} "clear must be 0 or 1, got 'yes'"
 } {
     test mim_array-$name "the array refuses $name" -body [list \
         nookcell::mim_array array {*}$arguments] -returnCodes error -result "nookcell: $message"

@@ -1,8 +1,10 @@
 namespace eval switchron {
-    # Each switch's path in the first integrator: what it passes (a range
-    # of the resistance sweep, or exact levels), the capacitance it charges
-    # at cap high and the time constant it may add. A 3.5 x 3.5 um MiM unit
-    # is 2.23 fF/um2 over sides grown by 0.245 um there, 31.28 fF.
+    # Each switch's path in the integrators: what it passes (a range of
+    # the resistance sweep, or exact levels), the capacitance it charges at
+    # cap high and the time constant it may add. A 3.5 x 3.5 um MiM unit is
+    # 2.23 fF/um2 over sides grown by 0.245 um there, 31.28 fF. A bit of N/2
+    # units has two switch_dacN in series, the P2D switch and the code
+    # switch, each held to half of the 0.3 ns of a DAC path.
     variable paths {
         switch_top    {path "Cs1 and DAC top plate to VCMI, P1" range {1.1 1.1} cap 1.501e-12 budget 1.0e-9}
         switch_series {path "top plate to the OTA input, P2" range {1.1 1.1} cap 1.501e-12 budget 0.3e-9}
@@ -12,6 +14,21 @@ namespace eval switchron {
                        budget 0.3e-9}
         switch_reset  {path "Ci1 plates to VCMI and VCM, RST" levels {0.8 1.1} cap 1.001e-12 budget 10e-9}
         switch_cmfb   {path "CMFB capacitors, P1 and P2" range {0.45 1.1} cap 0.15e-12 budget 1.0e-9}
+        switch_dac2   {path "one of two in series, a bit of 1 unit" levels {0.3 0.8 1.3} cap 31.28e-15
+                       budget 0.15e-9}
+        switch_dac4   {path "one of two in series, a bit of 2 units" levels {0.3 0.8 1.3} cap 62.56e-15
+                       budget 0.15e-9}
+        switch_dac8   {path "one of two in series, a bit of 4 units" levels {0.3 0.8 1.3} cap 125.12e-15
+                       budget 0.15e-9}
+        switch_dac16  {path "one of two in series, a bit of 8 units" levels {0.3 0.8 1.3} cap 250.24e-15
+                       budget 0.15e-9}
+        switch_dac32  {path "one of two in series, a bit of 16 units" levels {0.3 0.8 1.3} cap 500.48e-15
+                       budget 0.15e-9}
+        switch_top2   {path "Cs2 top plate to VCMI, P1" range {1.1 1.1} cap 0.250e-12 budget 1.0e-9}
+        switch_series2 {path "Cs2 top plate to the OTA input, P2" range {1.1 1.1} cap 0.250e-12
+                       budget 0.3e-9}
+        switch_input2 {path "X1P or X1N onto Cs2, P1D" range {0.55 1.05} cap 0.250e-12 budget 1.0e-9}
+        switch_common2 {path "Cs2 bottom plate to VCM, P2D" range {0.8 0.8} cap 0.250e-12 budget 0.3e-9}
     }
 
     # The sizing point, where the budgets hold, and the fast point

@@ -7,6 +7,7 @@ namespace eval nookcell {
     variable mim_line_pitch 0.50 ;# bottom-plate lines in a channel
     variable mim_stripe_space 1.60 ;# met5.2
     variable mim_spine 2.00      ;# met5 spine joining one top plate's stripes
+    variable mim_bus_drop 1.00   ;# buses lowered for composition, see clear
 }
 
 # x of a group's line in the channel left of the unit column at x0. The
@@ -32,9 +33,17 @@ proc nookcell::mim_line {x0 index column count} {
 # with two names at most. Each active row then has its own met5 stripe, and
 # the stripes of the first name join a spine left of the array, those of the
 # second a spine right of it, so that both combs stay on met5.
-proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {}}} {
+#
+# With clear set, the buses lie 1 um lower, so that a via stack up to met3
+# anywhere on them keeps the 1.2 um of capm.2b_a from the bottom plates, and
+# the VSS port is the foot of a met2 leg that runs down from the shield
+# left of the array, where a composing cell can reach it from below.
+proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {}} {clear 0}} {
     if {![string is integer -strict $rings] || $rings < 0} {
         error "nookcell: dummy rings must be a whole number of at least 0, got '$rings'"
+    }
+    if {$clear ni {0 1}} {
+        error "nookcell: clear must be 0 or 1, got '$clear'"
     }
     foreach {value name} [list $width W $length L] {
         units $value $name
@@ -94,6 +103,7 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {
     set x_right [expr {($all_columns - 1) * $pitch_x + $wide + $plate + 40}]
     set y_bottom [expr {-$plate - 40}]
     set y_top [expr {($all_rows - 1) * $pitch_y + $long + $plate + 40}]
+    set bus_top [expr {$y_bottom - 100 - ($clear ? [steps mim_bus_drop] : 0)}]
     area metal2 $x_left $y_bottom $x_right $y_top
     if {[llength $plates] == 1} {
         shape metal5 $x_left $y_bottom $x_right $y_top
@@ -158,7 +168,7 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {
         set index 0
         foreach name $present {
             set line_x [mim_line $x0 $index [expr {$column - $rings}] [llength $present]]
-            set level [expr {$y_bottom - 100 - 120 * [lsearch -exact $names $name]}]
+            set level [expr {$bus_top - 120 * [lsearch -exact $names $name]}]
             shape metal1 [expr {$line_x - 30}] [expr {$level - 32}] [expr {$line_x + 30}] \
                 [expr {$y_top - 40}]
             via1_shape $line_x $level
@@ -169,7 +179,7 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {
     set bus_boxes [dict create]
     set index 0
     foreach name $names {
-        set level [expr {$y_bottom - 100 - 120 * $index}]
+        set level [expr {$bus_top - 120 * $index}]
         incr index
         set xs [dict get $buses $name]
         set box [list [expr {[tcl::mathfunc::min {*}$xs] - 32}] [expr {$level - 30}] \
@@ -190,7 +200,13 @@ proc nookcell::mim_array {cell groups {width 4.0} {length 4.0} {rings 1} {tops {
     foreach name $names {
         pin_steps $name metal2 {*}[dict get $bus_boxes $name] signal
     }
-    pin_steps VSS metal2 $x_left [expr {$y_top - 100}] $x_right $y_top ground
+    if {$clear} {
+        set foot [expr {$bus_top - 120 * ([llength $names] - 1) - 30}]
+        area metal2 [expr {$x_left - 120}] $foot $x_left [expr {$y_bottom + 120}]
+        pin_steps VSS metal2 [expr {$x_left - 120}] $foot $x_left [expr {$foot + 120}] ground
+    } else {
+        pin_steps VSS metal2 $x_left [expr {$y_top - 100}] $x_right $y_top ground
+    }
     return $names
 }
 

@@ -1,0 +1,3 @@
+* open
+.subckt open IN OUT VDD VSS
+XA IN OUT VDD VSS part

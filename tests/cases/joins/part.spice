@@ -1,0 +1,5 @@
+* part
+.subckt part A B VDD VSS
+XN B A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP B A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends

@@ -1,0 +1,4 @@
+* short
+.subckt short IN OUT VDD VSS
+XA IN OUT VSS part
+.ends

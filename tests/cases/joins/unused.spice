@@ -1,0 +1,4 @@
+* unused
+.subckt unused IN OUT EN VDD VSS
+XA IN OUT VDD VSS part
+.ends

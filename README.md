@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # tcltest and pytest suites, ring check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the first integrator at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V, and `make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges (bench/point.tcl runs a command bench at a point outside signoff's corners). `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eleven runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/.
+`make lef` copies the LEF just built over the committed views, and `make ringcheck` runs the ring check on the cells that hold devices. `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the integrators at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V, and `make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges (bench/point.tcl runs a command bench at a point outside signoff's corners). `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eleven runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/.
 
 ## Tools
 
@@ -31,7 +31,7 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 
 | folder | contents |
 |---|---|
-| layout/ | `nookcell.tcl` (units, shapes, output and composition), nookcell/ (the procedures of each family of primitives), `build.tcl` (the driver) and one build script for each family of cells |
+| layout/ | `nookcell.tcl` (units, shapes, output and composition), nookcell/ (the procedures of each family of primitives), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only) and `integrator.tcl` (both integrators, composed as their netlists read) |
 | netlist/ | hand-written SPICE subcircuits |
 | bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/ and ota/ (the bias and OTA benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction) and point.tcl (a command bench at one point outside signoff's corners) |
 | check/ | the ring check and the port match |
@@ -50,10 +50,11 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 | `nookcell::cascode_mirror` | cascode_mirror, cascode_mirror_p | type, W, L, fingers, multiplier, dummies, ratio |
 | `nookcell::xhigh_resistor` | xhigh_resistor, xhigh_resistor_narrow | W (a kit width), L, segments, dummies |
 | `nookcell::ringed_pnp` | ringed_pnp, ringed_pnp_small | emitter (3.40 or 0.68 um), ring width |
-| `nookcell::mim_array` | mim_array | group map, unit W and L, dummy rings, top plate of each row |
+| `nookcell::mim_array` | mim_array | group map, unit W and L, dummy rings, top plate of each row, buses clear for composition |
 | `nookcell::nd_resistor` | nd_resistor, nd_resistor_wide | W, L, segments, dummies |
-| `nookcell::switch` | switch, and switch_top, switch_series, switch_input, switch_common, switch_dac, switch_reset and switch_cmfb for the first integrator | NMOS W and L, fingers, PMOS to NMOS width ratio, dummies, ring width, PMOS L |
+| `nookcell::switch` | switch, and switch_top, switch_series, switch_input, switch_common, switch_dac, switch_reset, switch_cmfb and switch_dac2 to switch_dac32 for the first integrator, switch_top2, switch_series2, switch_input2 and switch_common2 for the second | NMOS W and L, fingers, PMOS to NMOS width ratio, dummies, ring width, PMOS L |
+| `nookcell::inverter` | inverter | W, L, fingers, PMOS to NMOS width ratio, dummies, ring width |
 
-The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The switch, an LVT transmission gate, draws its ptap and n-well rings itself with the same procedure.
+The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The switch, an LVT transmission gate, and the inverter draw their ptap and n-well rings themselves with the same procedure.
 
-The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias with its tail on its own mirror and its sink bias brought out for the integrator's CMFB, and dac5, the 5-bit binary MiM DAC array of the first integrator in 3.5 x 3.5 um units. The bias and the OTAs are placed and wired by `nookcell::compose`, and dac5 is one mim_array with two top plates. All four are signed in `signoff/stage1.toml`, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
+The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias with its tail on its own mirror and its sink bias brought out for the integrator's CMFB, and dac5, the 5-bit binary MiM DAC array of the first integrator in 3.5 x 3.5 um units. The bias and the OTAs are placed and wired by `nookcell::compose`, and dac5 is one mim_array with two top plates. All four are signed in `signoff/stage1.toml`, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The switched-capacitor integrators integrator1 and integrator2 are composed from the OTAs, dac5, their capacitor arrays, the switches and the inverter, and are listed in the same configuration for its drawn checks. Their benches wait for the first stage. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.

@@ -2,7 +2,7 @@
 
 Every procedure lives in the namespace `nookcell`, runs inside Magic with the sky130A technology and takes its sizes in um on the 0.005 um grid. A size off the grid is refused, not rounded. `layout/build.tcl` sources `layout/nookcell.tcl`, runs one build script and exits non-zero on any Tcl error, and `nookcell::write` saves the cell, its GDS, its LEF and a flat copy for the ring check into build/.
 
-`layout/nookcell.tcl` holds what every family shares: units, shapes and vias, pins, the output and `nookcell::compose`. It sources one file for each family from `layout/nookcell/`: guard_ring.tcl, mos.tcl (the MOS rows, the centroid pair and the cascode mirror), resistor.tcl, pnp.tcl, mim.tcl and switch.tcl.
+`layout/nookcell.tcl` holds what every family shares: units, shapes and vias, pins, the output and `nookcell::compose`. It sources one file for each family from `layout/nookcell/`: guard_ring.tcl, mos.tcl (the MOS rows, the centroid pair and the cascode mirror), resistor.tcl, pnp.tcl, mim.tcl, switch.tcl and inverter.tcl.
 
 ## Guard rings
 
@@ -197,7 +197,7 @@ At 10 uA its VBE falls by 1.481 mV/K. The model's NF is 1.028, but 10 uA is alre
 
 ## MiM unit array
 
-`nookcell::mim_array CELL GROUPS ?W? ?L? ?RINGS? ?TOPS?` draws an array of sky130_fd_pr__cap_mim_m3_1 units, W x L each (4 x 4 um by default, 2 um at least), surrounded by RINGS rings of dummy units. GROUPS is the group map, a list of rows (top row first) that names the group of each active unit. Each group becomes a port of its own name, with TOP for the common top plate and VSS for the shield and the dummies. TOPS, when given, names the top plate of each active row, with two names at most; the DAC array uses it for its two sides.
+`nookcell::mim_array CELL GROUPS ?W? ?L? ?RINGS? ?TOPS? ?CLEAR?` draws an array of sky130_fd_pr__cap_mim_m3_1 units, W x L each (4 x 4 um by default, 2 um at least), surrounded by RINGS rings of dummy units. GROUPS is the group map, a list of rows (top row first) that names the group of each active unit. Each group becomes a port of its own name, with TOP for the common top plate and VSS for the shield and the dummies. TOPS, when given, names the top plate of each active row, with two names at most; the DAC array uses it for its two sides.
 
 Every unit is drawn the same way:
 
@@ -210,6 +210,8 @@ The group lines run down the channels to one met2 bus per group under the array.
 With two top plates, each active row has a met5 stripe over its units instead of the plane, 1.6 um from the next (met5.2), so that a stripe covers 3.9 um of a 4 um unit. The stripes of the first name join a 2 um met5 spine left of the array and those of the second a spine right of it, two combs on one layer. Dummy rows have no stripe. Everything that a group adds beyond its own units lies under the shield, so the wiring capacitance from a group to TOP grows with its unit count. Dummy units tie their top plate to their bottom plate through via3 on a longer tab, and their bottom plate to the shield.
 
 The pitch follows capm.11, which keeps a top plate 1.34 um from any other met3. Units stand 1.5 um apart in a column and 2.3 um apart in a row, or wider when a channel holds more than two group lines. The holes keep the 0.28 um that met2.3b asks of wide met2.
+
+A via stack up to met3 on a bus right under the array would come within the 1.2 um that capm.2b_a asks between a bottom plate and other met3, and a cell that composes the array can reach the VSS strip along its top only through a gap between unit columns. With CLEAR set to 1 the buses lie 1 um lower, so that a via stack anywhere along them keeps that distance, and the VSS port is the foot of a 0.6 um met2 leg that runs down from the shield left of the array. The capacitor arrays of the integrators are built this way by `layout/capacitors.tcl`, as parts that are not signed on their own. mim_array and dac5 keep the default.
 
 The signed cell mim_array holds 4 x 4 active units in two groups of 8, ABBA over BAAB over BAAB over ABBA, so that both groups have their centroid at the middle, with one ring of dummies (6 x 6 units, 1271.5 um²). It passes drc, lvs and pex, and its LEF is committed.
 
@@ -228,7 +230,7 @@ The ratio error is 0.00055% against the 0.1% row, and the wiring per unit of the
 
 ## Transmission gate
 
-`nookcell::switch CELL W L FINGERS RATIO DUMMIES ?RING_WIDTH? ?PMOS_LENGTH?` draws a CMOS transmission gate of nfet_01v8_lvt and pfet_01v8_lvt between A and B, both devices and both rings in one cell. The NMOS row sits in a ptap ring at the bottom, and the PMOS row is turned over in an n-well ring above it, so that the A and B buses of the two rows face each other across a 0.8 um gap between the rings. met3 straps cross the gap, alternately A and B at a 0.8 um pitch, and join the rows through via2 onto met2 buses as tall as a via2 pad. Each row is built from the same pieces as the pair (`row_plan`, `region_stack`, `gate`, `gate_bus`, `dummy_stubs`) and enclosed with `enclose`.
+`nookcell::switch CELL W L FINGERS RATIO DUMMIES ?RING_WIDTH? ?PMOS_LENGTH?` draws a CMOS transmission gate of nfet_01v8_lvt and pfet_01v8_lvt between A and B, both devices and both rings in one cell. The NMOS row sits in a ptap ring at the bottom, and the PMOS row is turned over in an n-well ring above it, so that the A and B buses of the two rows face each other across a 0.8 um gap between the rings. met3 straps cross the gap, alternately A and B at a 0.8 um pitch, and join the rows through via2 onto met2 buses as tall as a via2 pad. Each row is built from the same pieces as the pair (`row_plan`, `region_stack`, `gate`, `gate_bus`, `dummy_stubs`) by `switch_row`, and `gate_rows` draws the two rows, their straps and their rings for both the switch and the inverter.
 
 | parameter | meaning |
 |---|---|
@@ -266,17 +268,49 @@ A W, L or PMOS width under the kit minimum, a PMOS length under 0.35 um, a ratio
 | switch_dac | 2 of 1.5 x 0.15 | 2 of 1.125 x 0.35 | 5.36 x 10.855 | 58.85 |
 | switch_reset | 2 of 1.5 x 0.15 | 2 of 1.125 x 0.35 | 5.36 x 10.855 | 58.85 |
 | switch_cmfb | 2 of 2 x 0.15 | 2 of 2.5 x 0.35 | 5.36 x 12.73 | 68.90 |
+| switch_dac2 | 2 of 3 x 0.15 | 2 of 2.25 x 0.35 | 5.36 x 13.48 | 72.92 |
+| switch_dac4 | 4 of 3 x 0.15 | 4 of 2.25 x 0.35 | 6.78 x 13.48 | 92.24 |
+| switch_dac8 | 8 of 3 x 0.15 | 8 of 2.25 x 0.35 | 9.62 x 13.48 | 130.88 |
+| switch_dac16 | 8 of 6 x 0.15 | 8 of 4.5 x 0.35 | 9.62 x 18.73 | 181.39 |
+| switch_dac32 | 16 of 6 x 0.15 | 16 of 4.5 x 0.35 | 15.30 x 18.73 | 288.48 |
+| switch_top2 | 2 of 0.5 x 0.15 | 2 of 2 x 0.35 | 5.36 x 10.73 | 58.18 |
+| switch_series2 | 4 of 0.6 x 0.15 | 4 of 3 x 0.35 | 6.78 x 11.83 | 81.06 |
+| switch_input2 | 2 of 2.5 x 0.15 | 2 of 5 x 0.35 | 5.36 x 15.73 | 84.98 |
+| switch_common2 | 2 of 7.5 x 0.15 | 2 of 1.875 x 0.35 | 5.36 x 17.605 | 95.03 |
 
-Every row has one dummy at each end. switch is the primitive at one representative size, and the others are the switches of the first integrator, sized in the first-stage design notes (Switches). All eight pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml`, which reports the areas, and the ring check finds their devices enclosed.
+Every row has one dummy at each end. switch is the primitive at one representative size, and the others are the switches of the integrators, sized in the first-stage design notes (Switches). switch_dac2 to switch_dac32 are the two switches in series on each bit of the DAC, the P2D switch and the code switch, for bits of 1 to 16 units, and the cells ending in 2 are those of the second integrator. All seventeen pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml`, which reports the areas, and the ring check finds their devices enclosed.
 
 A switch's on-resistance is some tens to thousands of ohms, so signoff extracts these cells with wire resistance (`parasitics = "rc"`). Two things in that extraction were seen in `signoff extract` and are not mended:
 
 - Magic's contact resistance (185 Ω a cut on n-diffusion, 585 Ω on p-diffusion) is added to the source and drain resistance that the kit's model already holds, which may count part of it twice. The input switch at 0.3 V reads 130.7 Ω with it and 91.2 Ω from the extraction without wire resistance.
 - The junction area of A is split wrongly across the shorted dummies. Against the drawn regions, the extraction with resistance counts FINGERS/2 + 1.5 of the FINGERS/2 + 3 A regions, and the extraction without resistance counts 1.6 to 3.3 times the drawn area (switch_series and switch_input). B is counted exactly in both.
 
+## Inverter
+
+`nookcell::inverter CELL W L FINGERS RATIO DUMMIES ?RING_WIDTH?` draws a CMOS inverter of nfet_01v8 and pfet_01v8 from IN to OUT in the rows of the transmission gate: the NMOS in a ptap ring at the bottom and the PMOS turned over in an n-well ring above it, each with FINGERS fingers, W x L for the NMOS and RATIO W x L for the PMOS. The drains are joined by met3 straps across the gap. The sources and the dummies' diffusion run in met1 straight into their own ring, and the dummies' gates run in li to it, so the NMOS dummies sit on VSS and the PMOS dummies on VDD. A met3 riser over the left dummy gates joins the two gate buses through via1 and via2.
+
+| port | layer | net |
+|---|---|---|
+| IN | met3 (riser) | both gate buses |
+| OUT | met3 (middle strap) | drains |
+| VSS | met1 (ptap ring) | NMOS sources, bulk and dummies |
+| VDD | met1 (n-well ring) | PMOS sources, bulk and dummies |
+
+The arguments are checked as the switch's are, with the PMOS as long as the NMOS and 0.15 um the shortest of both (tests/inverter.test). The signed cell inverter has 8 fingers of 2 x 0.15 um in the NMOS and of 4 x 0.15 um in the PMOS, one dummy at each end, and is 9.05 x 14.23 um (129.91 um²). It drives the complements of the DAC code and of RST in the integrators. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml` and the ring check.
+
 ## Composing cells
 
-`nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts keep all their wiring below met3 except the mirrors' channel buses, so the drops cross the parts freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part built by an earlier script, such as cgm_bias inside the OTAs, is read with `nookcell::load_part`, which takes its ports from the .mag and marks its own met4 drops, so that no new drop lands on them. The bias cell and both OTAs are built this way.
+`nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The bias cell and both OTAs are built this way.
+
+A part built by an earlier script, such as cgm_bias inside the OTAs, is read with `nookcell::load_part`, which takes its ports from the .mag and its metal and MiM top plates from the .mag and those of its subcells. The joins on such a part keep clear of its shapes:
+
+- A met4 drop keeps 0.3 um from any met4 of the part that reaches down to the drop's height, and the column pitch from the middle of every met4 shape, as from an earlier drop.
+- The met3 pad on a met1 or met2 pin keeps 0.3 um from met3 and 1.34 um from a MiM top plate, because capm.2b_a keeps other met3 1.2 um from a bottom plate, which is taken as the top plate grown by 0.14 um.
+- A pin on met5, the spine or the plane of a MiM array, is joined by a via4 under its lower edge in a met5 tab 1.6 um wide (met5.1), with the top of the via's met4 at the pin's edge.
+
+Where no column along a pin is free, two more are tried. A met3 pin on which a drop of the part itself ends, such as an OTA input, whose track holds one member, takes its column on that drop and continues it downwards. A met1 or met2 pin, such as a DAC bus of one line or the gate bus of a two-finger switch, is lengthened at its own height by up to 1 um to a free column, as long as the lengthening keeps 0.28 um from every other shape on its layer.
+
+`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the reading of saved parts and of netlists, and their refusals.
 
 ## Port match for cells with no device
 
@@ -286,7 +320,7 @@ A switch's on-resistance is some tens to thousands of ohms, so signoff extracts 
 
 `tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the xhigh_po and n-diffusion resistors, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
-`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the bias cell and the OTAs), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
+`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the inverter, the bias cell, the OTAs and the integrators), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
 
 Two planted faults guard the rings of the pair. tests/faults/ring_spacing_cut.patch cuts the space from ring to diffusion to 0.20 um, under the 0.27 um of diff/tap.3, and signoff's drc must fail. tests/faults/ring_deleted.patch drops the `enclose` call for centroid_pair, and `make ringcheck` must print `missing ring`. signoff plants both in a copy on every run, and both were caught in the last run.
 
