@@ -10,7 +10,7 @@ foreach {cell width fingers ratio} {
     switch_common   5.0  6 0.25
     switch_dac      1.5  2 0.75
     switch_reset    1.5  2 0.75
-    switch_cmfb     2.0  2 1.25
+    switch_cmfb     0.5  2 2.4
     switch_dac2     3.0  2 0.75
     switch_dac4     3.0  4 0.75
     switch_dac8     3.0  8 0.75

@@ -1,7 +1,7 @@
 * switch_cmfb
 .subckt switch_cmfb A B CK CKB VDD VSS
-XN A CK B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=2
-XP A CKB B VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 m=2
-XDUMMYN A VSS A VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=2
-XDUMMYP A VDD A VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 m=2
+XN A CK B VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2
+XP A CKB B VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 m=2
+XDUMMYN A VSS A VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2
+XDUMMYP A VDD A VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 m=2
 .ends

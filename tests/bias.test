@@ -95,3 +95,28 @@ test bias-core-devices "core devices are found with drain and source either way"
 test bias-core-missing "a netlist without the core fails" -body {
     bias_refusal {biasbench::core_devices tests/cases/bias_core.spice vgx {x1 VSS}}
 } -match glob -result "*holds no device with gate vgx*"
+
+# PARALLEL FINGERS
+proc merge_case {{edit {}}} {
+    set channel [open tests/cases/merge_fingers.spice]
+    set text [string map $edit [read $channel]]
+    close $channel
+    return [biasbench::merge_parallel $text]
+}
+
+test bias-merge-fingers "fingers of one size merge, in either order of drain and source" -body {
+    lsearch -inline -all [split [merge_case] \n] xmerged*
+} -result {{xmerged1 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2.5 ps=7 w=2 l=0.15 m=2} {xmerged2 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=3 l=0.15 m=1} {xmerged3 A B sky130_fd_pr__cap_mim_m3_1 l=3.5 w=3.5 m=2}}
+
+test bias-merge-keeps "other lines stay, the merged devices before .ends" -body {
+    set lines [lsearch -all -inline -not -exact [split [merge_case] \n] {}]
+    list [lsearch -inline $lines C0*] [lindex $lines end] [llength [lsearch -all $lines X*]]
+} -result {{C0 A VSS 1.5f} {.ends cell} 0}
+
+test bias-merge-garbled "a garbled size fails" -body {
+    bias_refusal {merge_case {w=3 w=3O}}
+} -match glob -result "cannot read 'w=3O'*"
+
+test bias-merge-no-end "a netlist without .ends fails" -body {
+    bias_refusal {merge_case {{.ends cell} {}}}
+} -result "the netlist has no .ends"

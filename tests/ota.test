@@ -178,15 +178,15 @@ test ota-resample-short "a level the drive never reaches fails" -body {
 } -result "the drive never reaches 1.05 V"
 
 test ota-swing-garbled "a garbled swing record fails" -body {
-    ota_refusal {otabench::read_columns tests/cases/swing_garbled.txt 3}
+    ota_refusal {biasbench::read_columns tests/cases/swing_garbled.txt 3}
 } -match glob -result "tests/cases/swing_garbled.txt:3: cannot read*"
 
 test ota-swing-missing "a missing swing record fails" -body {
-    ota_refusal {otabench::read_columns tests/cases/swing_absent.txt 3}
+    ota_refusal {biasbench::read_columns tests/cases/swing_absent.txt 3}
 } -result "no simulation output tests/cases/swing_absent.txt"
 
 test ota-swing-columns "a record with a vector missing fails" -body {
-    ota_refusal {otabench::read_columns tests/cases/step_garbled.txt 3}
+    ota_refusal {biasbench::read_columns tests/cases/step_garbled.txt 3}
 } -match glob -result "tests/cases/step_garbled.txt:1: cannot read*"
 
 # STEP FIGURES

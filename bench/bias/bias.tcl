@@ -71,6 +71,36 @@ proc biasbench::read_wrdata {path} {
     return [list $times $values]
 }
 
+# Rows of a wrdata file of several vectors, each written as time and
+# value, as lists of time and the values.
+proc biasbench::read_columns {path count} {
+    if {![file isfile $path]} {
+        fail "no simulation output $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows [list]
+    set number 0
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $count} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                fail "$path:$number: cannot read '$line'"
+            }
+        }
+        lappend rows [concat [lindex $fields 0] [lmap {time value} $fields {set value}]]
+    }
+    if {[llength $rows] < 10} {
+        fail "$path holds [llength $rows] samples"
+    }
+    return $rows
+}
+
 # Time in us from the end of the VDD ramp until the current stays within
 # the band of its final value, the value at the end of the run.
 proc biasbench::settled {times values} {
@@ -139,10 +169,98 @@ proc biasbench::write {path text} {
     close $channel
 }
 
+# PARALLEL FINGERS
+
+# An extracted netlist with every group of parallel MOS fingers of one
+# model, W and L (drain and source in either order) as one instance with
+# m fingers, and every group of MiM units between the same two nets as one
+# with m units. The junction areas and perimeters of a group are averaged
+# over its fingers, so their totals stay. Magic writes each finger as a
+# device of its own, which made a period of the first integrator take
+# about 20 s.
+proc biasbench::merge_parallel {text} {
+    set kept [list]
+    set groups [dict create]
+    set order [list]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp {^[Xx]} $line] && [llength $fields] == 12
+            && [regexp {^sky130_fd_pr__[np]fet_} [lindex $fields 5]]} {
+            lassign $fields name drain gate source bulk model
+            set values [dict create]
+            foreach field [lrange $fields 6 end] {
+                if {![regexp {^(ad|pd|as|ps|w|l)=(\S+)$} $field -> key value]
+                    || [catch {netlist::number $value $name} number]} {
+                    fail "cannot read '$field' in '$line'"
+                }
+                dict set values $key [expr {$key in {w l} ? $value : $number}]
+            }
+            if {[dict size $values] != 6} {
+                fail "cannot read '$line'"
+            }
+            # the group's own order of drain and source
+            if {[string compare $drain $source] > 0} {
+                lassign [list $source $drain] drain source
+                dict set values swapped [list [dict get $values as] [dict get $values ps] \
+                                             [dict get $values ad] [dict get $values pd]]
+                lassign [dict get $values swapped] ad pd as ps
+                dict set values ad $ad
+                dict set values pd $pd
+                dict set values as $as
+                dict set values ps $ps
+            }
+            set key [list mos $drain $gate $source $bulk $model [dict get $values w] [dict get $values l]]
+        } elseif {[regexp {^[Xx]} $line] && [llength $fields] == 6
+                  && [lindex $fields 3] eq "sky130_fd_pr__cap_mim_m3_1"
+                  && [regexp {^l=(\S+)$} [lindex $fields 4] -> long]
+                  && [regexp {^w=(\S+)$} [lindex $fields 5] -> wide]} {
+            set key [list mim [lindex $fields 1] [lindex $fields 2] $wide $long]
+            set values {}
+        } else {
+            lappend kept $line
+            continue
+        }
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [list]
+        }
+        dict lappend groups $key $values
+    }
+
+    set merged [list]
+    set index 0
+    foreach key $order {
+        set members [dict get $groups $key]
+        set count [llength $members]
+        if {[lindex $key 0] eq "mim"} {
+            lassign $key - top bottom wide long
+            lappend merged "xmerged[incr index] $top $bottom sky130_fd_pr__cap_mim_m3_1 l=$long w=$wide m=$count"
+            continue
+        }
+        lassign $key - drain gate source bulk model wide long
+        set sums [dict create ad 0.0 pd 0.0 as 0.0 ps 0.0]
+        foreach values $members {
+            foreach name {ad pd as ps} {
+                dict set sums $name [expr {[dict get $sums $name] + [dict get $values $name]}]
+            }
+        }
+        set averages [lmap name {ad pd as ps} {format "%s=%.6g" $name [expr {[dict get $sums $name] / $count}]}]
+        lappend merged "xmerged[incr index] $drain $gate $source $bulk $model [join $averages] w=$wide l=$long m=$count"
+    }
+
+    # the merged devices go in before the end of the subcircuit
+    set end [lsearch -regexp $kept {^\.ends}]
+    if {$end < 0} {
+        fail "the netlist has no .ends"
+    }
+    return [join [concat [lrange $kept 0 $end-1] $merged [lrange $kept $end end]] \n]
+}
+
 # Checks the environment of a signoff command bench, writes the extracted
 # netlist with its res_xhigh_po bodies scaled for the run's temperature
-# and res corner as scaled.spice, and returns the run's folder.
-proc biasbench::prepare {} {
+# and res corner as scaled.spice, its parallel fingers merged when merge
+# is set, and returns the run's folder.
+proc biasbench::prepare {{merge 0}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RES} {
         if {![info exists ::env($name)]} {
             fail "$name is not set"
@@ -155,6 +273,9 @@ proc biasbench::prepare {} {
     set rs [sheet_resistance $::env(SIGNOFF_RES)]
     if {[catch {resistortc::scale $text $::env(SIGNOFF_TEMP) $rs} scaled]} {
         fail "$::env(SIGNOFF_NETLIST): $scaled"
+    }
+    if {$merge} {
+        set scaled [merge_parallel $scaled]
     }
     write [file join $folder scaled.spice] $scaled
     write [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"

@@ -215,36 +215,6 @@ proc otabench::swing_figures {inputs outputs {ranges {0.4 0.6}}} {
     return $figures
 }
 
-# Rows of a wrdata file of several vectors, each written as time and
-# value, as lists of time and the values.
-proc otabench::read_columns {path count} {
-    if {![file isfile $path]} {
-        biasbench::fail "no simulation output $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set rows [list]
-    set number 0
-    foreach line [split [string trim $text] \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 * $count} {
-            biasbench::fail "$path:$number: cannot read '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                biasbench::fail "$path:$number: cannot read '$line'"
-            }
-        }
-        lappend rows [concat [lindex $fields 0] [lmap {time value} $fields {set value}]]
-    }
-    if {[llength $rows] < 10} {
-        biasbench::fail "$path holds [llength $rows] samples"
-    }
-    return $rows
-}
-
 # Output and input error at each drive level of levels, interpolated
 # between the samples of rows ({time drive output error}) from start to
 # stop, in which the drive must move one way across every level.
@@ -323,7 +293,7 @@ wrdata swing.txt v(drive) output error
 .end
 "
     biasbench::ngspice [file join $folder swing.spice] {{Error: * out of range for ^}}
-    set rows [read_columns [file join $folder swing.txt] 3]
+    set rows [biasbench::read_columns [file join $folder swing.txt] 3]
     set levels [list]
     for {set step 0} {$step <= 36} {incr step} {
         lappend levels [expr {$step * 0.05}]

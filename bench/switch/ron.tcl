@@ -13,7 +13,7 @@ namespace eval switchron {
         switch_dac    {path "DAC unit to REFP, REFN or VCM, P2D and P1D" levels {0.3 0.8 1.3} cap 31.28e-15
                        budget 0.3e-9}
         switch_reset  {path "Ci1 plates to VCMI and VCM, RST" levels {0.8 1.1} cap 1.001e-12 budget 10e-9}
-        switch_cmfb   {path "CMFB capacitors, P1 and P2" range {0.45 1.1} cap 0.15e-12 budget 1.0e-9}
+        switch_cmfb   {path "CMFB refresh capacitor, P1 and P2" range {0.45 1.1} cap 31.28e-15 budget 1.0e-9}
         switch_dac2   {path "one of two in series, a bit of 1 unit" levels {0.3 0.8 1.3} cap 31.28e-15
                        budget 0.15e-9}
         switch_dac4   {path "one of two in series, a bit of 2 units" levels {0.3 0.8 1.3} cap 62.56e-15

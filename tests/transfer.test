@@ -1,0 +1,135 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+source bench/integrator/transfer.tcl
+
+proc transfer_refusal {body} {
+    try {
+        uplevel 1 $body
+    } trap {NETLIST REFUSED} {message} {
+        return $message
+    }
+    return "no refusal"
+}
+
+proc transfer_gain_limit {} {
+    set channel [open signoff/stage1.toml]
+    set text [read $channel]
+    close $channel
+    if {![regexp {name = "integrator1_gain"\nfigure = "[^"]*"\nmin = (-?[0-9.]+)\nmax = ([0-9.]+)\n} $text -> low high]} {
+        error "no integrator1_gain row with min and max in signoff/stage1.toml"
+    }
+    return [list $low $high]
+}
+
+# Outputs after each period of the bench's own sequence, from a model
+# x' = pole x + gain coefficient input - coefficient dac, where gain and
+# pole are commands taking the level
+proc transfer_outputs {coefficient dac gain pole} {
+    lassign [transfer::sequence $coefficient $transfer::levels $dac] inputs codes kinds
+    set outputs [list]
+    set output 0.0
+    foreach input $inputs code $codes kind $kinds {
+        if {$kind eq "reset"} {
+            set output 0.0
+        } else {
+            set error [expr {$input - [transfer::dac_level $code]}]
+            set output [expr {[{*}$pole $output] * $output + [{*}$gain $output] * $coefficient * $error}]
+        }
+        lappend outputs $output
+    }
+    return [list $outputs $kinds]
+}
+
+proc transfer_worst {coefficient dac gain pole} {
+    lassign [transfer_outputs $coefficient $dac $gain $pole] outputs kinds
+    lassign [transfer::derive $outputs $kinds $coefficient] levels gains poles
+    lmap value [transfer::worst $gains $poles] {format %.4f $value}
+}
+
+proc transfer_constant {value level} {
+    return $value
+}
+
+# The gain of the level and the step is the same, so a constant gain
+# reads back exactly
+test transfer-exact "a change of exactly 0.5 of the input reads as no error" -body {
+    transfer_worst 0.5 1 {transfer_constant 1.0} {transfer_constant 1.0}
+} -result {0.0000 0.0000}
+
+test transfer-past-limit "a gain 1.01% low fails the 1% row" -body {
+    lassign [transfer_worst 0.5 1 {transfer_constant 0.9899} {transfer_constant 1.0}] error
+    list $error [expr {$error < [lindex [transfer_gain_limit] 0]}]
+} -result {-1.0100 1}
+
+test transfer-inside-limit "a gain 0.99% high passes the 1% row" -body {
+    lassign [transfer_worst 0.5 1 {transfer_constant 1.0099} {transfer_constant 1.0}] error
+    list $error [expr {$error > [lindex [transfer_gain_limit] 1]}]
+} -result {0.9900 0}
+
+test transfer-pole "a pole of 1 - 1e-3 reads as 1000 ppm" -body {
+    transfer_worst 1.0 0 {transfer_constant 1.0} {transfer_constant 0.999}
+} -result {0.0000 1000.0000}
+
+proc transfer_low_worse {level} {
+    expr {$level < 0 ? 0.995 : 0.998}
+}
+
+proc transfer_high_worse {level} {
+    expr {$level < 0 ? 0.998 : 0.995}
+}
+
+test transfer-worst-low "the worse gain is kept when it comes first" -body {
+    transfer_worst 0.5 1 transfer_low_worse {transfer_constant 1.0}
+} -match glob -result {-0.50* 0.0000}
+
+test transfer-worst-high "the worse gain is kept when it comes last" -body {
+    transfer_worst 0.5 1 transfer_high_worse {transfer_constant 1.0}
+} -match glob -result {-0.50* 0.0000}
+
+test transfer-worst-pole "the worse pole is kept in either order" -body {
+    list [lindex [transfer_worst 1.0 0 {transfer_constant 1.0} {transfer_high_worse}] 1] \
+        [lindex [transfer_worst 1.0 0 {transfer_constant 1.0} {transfer_low_worse}] 1]
+} -result {5000.0000 5000.0000}
+
+test transfer-json "the table is the model's format" -body {
+    transfer::json x1 {-0.6 0.6} {0.998 0.997} {0.9999 0.9998}
+} -result {{"integrators": {"x1": {"level": [-0.6, 0.6], "gain": [0.998, 0.997], "pole": [0.9999, 0.9998]}}}}
+
+test transfer-levels-fall "levels that do not rise fail" -body {
+    transfer_refusal {transfer::sequence 0.5 {-0.6 -0.45 -0.3 -0.2 -0.1 0.2 0.1 0.3 0.45 0.6} 1}
+} -result "the levels must rise, 0.1 follows 0.2"
+
+test transfer-levels-few "eight levels fail" -body {
+    transfer_refusal {transfer::sequence 0.5 {-0.6 -0.45 -0.3 -0.1 0.1 0.3 0.45 0.6} 1}
+} -result "8 levels, at least 9 are needed"
+
+test transfer-levels-garbled "a level that is not a number fails" -body {
+    transfer_refusal {transfer::sequence 0.5 {-0.6 -0.45 -0.3 -0.2 -O.1 0.1 0.2 0.3 0.45 0.6} 1}
+} -result "level '-O.1' is not a number"
+
+test transfer-missing-period "an output missing for a period fails" -body {
+    lassign [transfer_outputs 0.5 1 {transfer_constant 1.0} {transfer_constant 1.0}] outputs kinds
+    transfer_refusal {transfer::derive [lrange $outputs 0 end-1] $kinds 0.5}
+} -result "30 outputs for 31 periods"
+
+test transfer-garbled-output "a garbled output fails" -body {
+    lassign [transfer_outputs 0.5 1 {transfer_constant 1.0} {transfer_constant 1.0}] outputs kinds
+    transfer_refusal {transfer::derive [lreplace $outputs 3 3 nan] $kinds 0.5}
+} -result "output 'nan' is not a number"
+
+test transfer-short-record "a record that ends before the last sample fails" -body {
+    transfer_refusal {transfer::samples {{0 0.1 0.8} {1e-8 0.1 0.8} {2e-8 0.1 0.8}} 2}
+} -match glob -result "the record does not reach*"
+
+test transfer-garbled-record "a garbled simulator record fails" -body {
+    transfer_refusal {biasbench::read_columns tests/cases/transfer_garbled.txt 2}
+} -match glob -result "tests/cases/transfer_garbled.txt:2: cannot read*"
+
+test transfer-unknown "an unknown integrator fails" -body {
+    transfer_refusal {transfer::run nokit_integrator}
+} -result "no integrator is known as nokit_integrator"
+
+test transfer-sample-between "a sample between two rows is interpolated" -body {
+    lmap value [transfer::value_at {{0 0.0 0.8} {1e-9 0.1 0.9}} 0.25e-9] {format %.3f $value}
+} -result {0.025 0.825}

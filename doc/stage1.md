@@ -8,19 +8,19 @@ One period is 50 ns. The loop needs Y[n], which holds U[n], on the DAC before th
 
 | edge | time (ns) |
 |---|---|
-| P1 rises, P1D rises 0.5 ns later | 0 |
+| P1 and P1D rise | 0 |
 | P1 falls | 19.5 |
 | P1D falls, U[n] is sampled, Q1 decides | 20.0 |
 | E1 formed, Q2 decides, adder and DAC drivers settle | 20.0 to 28.0 |
 | D[4:0] valid (1 ns setup) | 28.0 |
-| P2 rises, P2D rises 0.5 ns later | 29.0 |
+| P2 and P2D rise | 29.0 |
 | P2 falls | 49.0 |
 | P2D falls, D[4:0] may change after this | 49.5 |
 | P1 of the next period rises | 50.0 |
 
-- φ2 is 20 ns, which the settle rows already assume.
+- φ2 is 20 ns, which the settle rows already assume. Only the falling edges of the delayed phases are late, so each rises with its phase and the charge window of φ2 is the whole 20 ns (finding C3 of the design review). A delayed phase that rose 0.5 ns after its phase would leave 19.5 ns.
 - φ1 shrinks to 19.5 ns. In it Cs2 samples x1 while the first OTA holds, so the settle bench must also report x1 settling onto Cs2 within 0.1% before P1 falls.
-- Every stage1 bench drives the phases and D[4:0] with this timing, not with ideal instantaneous codes.
+- Every stage1 bench drives the phases and D[4:0] with this timing, not with ideal instantaneous codes. The edges of the ideal phase sources take 0.1 ns.
 
 ## Reset
 
