@@ -353,9 +353,20 @@ Every switch of the first integrator is an LVT transmission gate drawn by `nookc
 | switch_common | 30 / 7.5 um | 0.8 V onto 0.50 pF | 407 Ω at 0.80 V | 0.204 ns | 0.3 ns | 0.033 ns |
 | switch_dac | 3 / 2.25 um | 0.3, 0.8 and 1.3 V onto 31.3 fF a unit | 5966 Ω at 0.80 V | 0.187 ns | 0.3 ns | 0.060 ns |
 | switch_reset | 3 / 2.25 um | 0.8 and 1.1 V onto 1.00 pF | 5966 Ω at 0.80 V | 5.97 ns | 10 ns | 0.917 ns |
-| switch_cmfb | 4 / 5 um | 0.45 to 1.1 V onto 0.15 pF | 5528 Ω at 0.86 V | 0.829 ns | 1 ns | 0.091 ns |
+| switch_cmfb | 1 / 2.4 um | 0.45 to 1.1 V onto 31.3 fF | 16501 Ω at 0.81 V | 0.516 ns | 1 ns | 0.060 ns |
+| switch_dac2 | 6 / 4.5 um | 0.3, 0.8 and 1.3 V onto 1 unit | 2520 Ω at 0.80 V | 0.079 ns | 0.15 ns | 0.031 ns |
+| switch_dac4 | 12 / 9 um | the same onto 2 units | 1265 Ω at 0.80 V | 0.079 ns | 0.15 ns | 0.031 ns |
+| switch_dac8 | 24 / 18 um | the same onto 4 units | 636 Ω at 0.80 V | 0.080 ns | 0.15 ns | 0.032 ns |
+| switch_dac16 | 48 / 36 um | the same onto 8 units | 225 Ω at 0.80 V | 0.056 ns | 0.15 ns | 0.032 ns |
+| switch_dac32 | 96 / 72 um | the same onto 16 units | 115 Ω at 0.80 V | 0.057 ns | 0.15 ns | 0.033 ns |
+| switch_top2 | 1 / 4 um | 1.1 V onto 0.250 pF | 2893 Ω at 1.10 V | 0.723 ns | 1 ns | 0.366 ns |
+| switch_series2 | 2.4 / 12 um | 1.1 V onto 0.250 pF | 972 Ω at 1.10 V | 0.243 ns | 0.3 ns | 0.136 ns |
+| switch_input2 | 5 / 10 um | 0.55 to 1.05 V onto 0.250 pF | 3100 Ω at 0.85 V | 0.775 ns | 1 ns | 0.095 ns |
+| switch_common2 | 15 / 3.75 um | 0.8 V onto 0.250 pF | 731 Ω at 0.80 V | 0.183 ns | 0.3 ns | 0.033 ns |
 
-The φ2 path adds 0.220 + 0.204 = 0.424 ns through the series and common switches and 0.407 ns through the series and DAC switches, both under the 0.6 ns of the plan. At 1.1 V the NMOS of a gate barely conducts at the sizing point, so the top and series switches are almost all PMOS, while at 0.8 V the NMOS carries most of the common switch.
+The φ2 path adds 0.220 + 0.204 = 0.424 ns through the series and common switches. A bit of the DAC reaches its reference through two switches in series, the phase switch on P2D and the code switch on D or its complement, each of twice the bit's units, so the pair adds the time constant of one switch_dac to each unit (0.079 + 0.079 = 0.158 ns for B0), and the path adds at most 0.220 + 0.160 = 0.380 ns. Both are under the 0.6 ns of the plan. The second integrator's switches are sized the same way for Cs2 of 8 units, and its reset and CMFB switches are the first integrator's.
+
+switch_cmfb moves only the refresh capacitor of the CMFB (one unit), so we made it small: at 4 / 5 um it injected enough charge when it opened to hold the output common mode 26 mV above VCM in the schematic integrator at tt, and at 1 / 2.4 um the offset is under 6 mV. At 1.1 V the NMOS of a gate barely conducts at the sizing point, so the top and series switches are almost all PMOS, while at 0.8 V the NMOS carries most of the common switch.
 
 Capacitance at ss, -40 C, 1.62 V, the largest over what each switch passes:
 
@@ -367,7 +378,9 @@ Capacitance at ss, -40 C, 1.62 V, the largest over what each switch passes:
 | switch_common | 0.0574 pF | 0.0422 pF | 0.0944 pF | 0.0459 pF | 0.0306 pF |
 | switch_dac | 0.0145 pF | 0.0081 pF | 0.0208 pF | 0.0124 pF | 0.0061 pF |
 | switch_reset | 0.0146 pF | 0.0084 pF | 0.0208 pF | 0.0120 pF | 0.0059 pF |
-| switch_cmfb | 0.0231 pF | 0.0134 pF | 0.0362 pF | 0.0173 pF | 0.0079 pF |
+| switch_cmfb | 0.0110 pF | 0.0070 pF | 0.0165 pF | 0.0084 pF | 0.0045 pF |
+| switch_dac32 | 0.2077 pF | 0.1854 pF | 0.4384 pF | 0.1441 pF | 0.1210 pF |
+| switch_series2 | 0.0308 pF | 0.0227 pF | 0.0594 pF | 0.0182 pF | 0.0106 pF |
 
 - Terminal A holds the row ends and the dummies, so B has 40 to 70% of A's off capacitance. B of the top and reset switches should face the OTA's input, which puts 0.016 and 0.006 pF there in φ2 instead of 0.028 and 0.012 pF.
 - The conducting series switch adds 0.323 pF to the node, more than C_A on and C_B on together (0.257 pF), because with both terminals driven all of the channel charge moves.
