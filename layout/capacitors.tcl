@@ -11,12 +11,16 @@ proc side_rows {sides columns groups} {
 
 # SAMPLING AND FEEDBACK
 # Every array is of 3.5 x 3.5 um units in one ring of dummies, saved as a
-# part only, with its buses clear for the integrator's via stacks.
+# part only, with its buses clear for the integrator's via stacks. A top
+# plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring, so
+# the arrays of eight rows give side P rows 0 3 5 6 and side N rows 1 2 4
+# 7, one edge row each with the same centroid and spread. cs1 gives its
+# edge rows to side N, which makes up for those of side P in dac5.
 foreach {cell sides columns prefix} {
-    cs1 {P N N P}         8 CS
-    ci1 {P N P N N P N P} 8 CI
-    cs2 {P N N P}         4 CS
-    ci2 {P N N P}         4 CI
+    cs1 {N P P N}         8 CS
+    ci1 {P N N P N P P N} 8 CI
+    cs2 {P N N P N P P N} 2 CS
+    ci2 {P N N P N P P N} 2 CI
 } {
     lassign [side_rows $sides $columns [dict create P ${prefix}_P N ${prefix}_N]] rows tops
     nookcell::mim_array $cell $rows 3.5 3.5 1 $tops 1

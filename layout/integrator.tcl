@@ -1,31 +1,84 @@
 # Composes an integrator as its netlist reads, its parts placed in order
-# and the tracks of the nets in first laid nearest the parts.
-proc build_integrator {cell order first} {
-    lassign [nookcell::netlist_joins netlist $cell $first] parts connections ports
+# and the tracks asked for in channel laid first, nearest the parts. An
+# instance of order may be {name placing}, as compose takes it.
+proc build_integrator {cell order channel} {
+    lassign [nookcell::netlist_joins netlist $cell $channel] parts connections ports
     set masters [dict create {*}[concat {*}$parts]]
-    if {[lsort $order] ne [lsort [dict keys $masters]]} {
+    if {[lsort [lmap item $order {lindex $item 0}]] ne [lsort [dict keys $masters]]} {
         error "the placement of $cell does not hold each instance of its netlist once"
     }
     foreach master [lsort -unique [dict values $masters]] {
         nookcell::load_part $master
     }
-    nookcell::compose $cell [lmap name $order {list $name [dict get $masters $name]}] $connections $ports
+    set placed [lmap item $order {
+        lassign $item name placing
+        list $name [dict get $masters $name] $placing
+    }]
+    nookcell::compose $cell $placed $connections $ports
     nookcell::write $cell
 }
 
-# The placement keeps the virtual ground, top-plate and output nets short:
-# the OTA, the series and reset switches either side of Ci, then the CMFB,
-# and the top-plate switches next to Cs and the DAC. The tracks of side P
-# lie above the VSS track and those of side N below it, so that no track of
-# one side runs beside one of the other.
-set critical {SUMP TOPP X1N X2N VSS X1P X2P TOPN SUMN CMFB SINKBIAS}
-set front {XOTA XRXP XRSP XSERP XCI XSERN XRSN XRXN XINVR
-           XCC XCM3P XCM4P XCM3N XCM4N XCR XCM1P XCM2P XCM1N XCM2N
-           XTOPP XTOPN XCS XINP XINN XCOMP XCOMN}
+# The OTA's input pair and outputs lie near its right end. Right of it
+# come the CMFB and the output resets, which keep the outputs short, then
+# the input resets and Ci. Cs follows, between the series and top-plate
+# switches of side P on its left and those of side N on its right, each
+# switch the mirror image of its twin about Cs, so that each top plate sees
+# the clocks of its own switches as the other does and no top plate track
+# runs under the other side's switches. Cs stands with its side P spine on
+# the left.
+# The clocked switches keep 8 um, Magic's coupling reach, from the arrays,
+# and the reset inverter, whose nets hold still after the reset, stands
+# beyond the last array.
+proc pairs {names} {
+    set order [list]
+    foreach name $names {
+        lappend order $name [list [string replace $name end end N] {mirror 1}]
+    }
+    return $order
+}
+proc middle {array} {
+    return [list XOTA {*}[pairs XRXP] XCC {*}[pairs {XCM3P XCM4P}] XCR {*}[pairs {XCM1P XCM2P}] \
+                {*}[pairs XRSP] XCI {XSERP {space 8.0 mirror 1}} XTOPP \
+                [list XCS [concat space 8.0 $array]] {XTOPN {space 8.0 mirror 1}} XSERN]
+}
+
+# Tracks from the parts down. The top plates, the virtual grounds and the
+# outputs each lie between VSS tracks, because a coupling between the two
+# sides of a differential node weighs twice in its differential load. The
+# two tracks of each are as long, their drops too, and other nets' met4
+# drops keep 2 um from those of the top plates and virtual grounds where
+# their pins allow. The rest follow with the two sides of a net next to
+# each other, the bottom plates of Cs between VDD tracks.
+#
+# A top plate track under the DAC would be crossed by the drop of every bus
+# and so add the same 0.05 fF to every bit, whatever its size. The DAC's
+# spines are therefore reached from above, over links beside Cs.
+proc channel {output above rest} {
+    set quiet {clear 2.0 end lower}
+    set xn ${output}N
+    set xp ${output}P
+    set plan [list VSS \
+        [list TOPP [list depth TOPN {*}$quiet]] {VSS {span {TOPP TOPN}}} [list TOPN $quiet] \
+        {VSS {span {TOPP TOPN SUMP SUMN}}} \
+        [list SUMP [list span SUMN depth SUMN {*}$quiet]] {VSS {span {SUMP SUMN}}} \
+        [list SUMN [list span SUMP {*}$quiet]] \
+        [list VSS [list span [list SUMP SUMN $xn $xp]]] \
+        [list $xn [list span $xp depth $xp]] [list VSS [list span [list $xn $xp]]] [list $xp [list span $xn]] \
+        [list VSS [list span [list $xn $xp]]] \
+        CMFB SINKBIAS CRTP CRTN CRBP CRBN RST RSTB P1 P1B P2 P2B P1D P1DB P2D P2DB VCMI VCM VDD \
+        BSP BSN {VDD {span {BSP BSN}}} {*}$rest]
+    if {[llength $above] > 0} {
+        set upper [list parts $above side upper]
+        lappend plan [list TOPP [list {*}$upper link {XCS before} span TOPN depth TOPN]] \
+            [list TOPN [list {*}$upper link {XCS after} span TOPP]]
+    }
+    return $plan
+}
 
 # FIRST INTEGRATOR
-# The DAC's switches follow it bit by bit, each bit after its inverter
-set order [concat $front XDAC XRFP XFFP XRFN XFFN]
+# The DAC's switches follow the input switches bit by bit, each bit after
+# its inverter.
+set order [concat [middle {mirror 1}] {{XDAC {space 8.0}}} XINVR [pairs {XINP XCOMP}] XRFP XFFP XRFN XFFN]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend order XINV$bit
     foreach side {P N} {
@@ -34,7 +87,11 @@ for {set bit 0} {$bit < 5} {incr bit} {
         }
     }
 }
-build_integrator integrator1 $order [lsearch -all -inline -not -regexp $critical {^X2}]
+set rest {INP INN}
+foreach stem {B0 B1 B2 B3 B4 F M0 M1 M2 M3 M4} {
+    lappend rest ${stem}P ${stem}N
+}
+build_integrator integrator1 $order [channel X1 XDAC [concat $rest REFP REFN D0 D0B D1 D1B D2 D2B D3 D3B D4 D4B]]
 
 # SECOND INTEGRATOR
-build_integrator integrator2 $front [lsearch -all -inline -not -regexp $critical {^X1}]
+build_integrator integrator2 [concat [middle {}] XINVR [pairs {XINP XCOMP}]] [channel X2 {} {X1N X1P}]

@@ -239,6 +239,9 @@ namespace eval nookcell {
     variable metal_space 0.30    ;# met3.2 and met4.2
     variable wide_space 0.28     ;# met1.3b and met2.3b, beside wide metal
     variable pin_reach 1.00      ;# how far a met1 or met2 pin may be lengthened to a free column
+    variable shield_reach 1.50   ;# a shield track past the tracks it covers, at least
+    variable tie_gap 0.40        ;# a shield's tie column clear of the tracks it covers
+    variable upper_gap 3.00      ;# the first track above the parts over the tallest, clear of MiM plates
     variable plate_clear 1.34    ;# capm.2b_a keeps other met3 1.2 um from a MiM top plate grown by 0.14
     variable blocks [dict create] ;# cell to {layer x0 y0 x1 y1} in grid steps, what a join keeps clear of
     # Layers of a .mag and the metals they carry, with MiM top plates
@@ -314,14 +317,17 @@ proc nookcell::barred {shapes half top {pad {}} {pitched 1}} {
 # A free met4 column inside x0..x1, at least inset from both ends and
 # nearest the middle, that keeps the pitch and the metal space from the
 # columns in used ({x half} each), lies in no barred interval and, when
-# accept is given, is one that the command prefix accept takes.
-proc nookcell::free_column {x0 x1 used {half 33} {barred {}} {inset 40} {accept {}}} {
+# accept is given, is one that the command prefix accept takes. Of two
+# columns as near the middle, the left one is taken, or the right one with
+# side set to right, as for a mirrored part.
+proc nookcell::free_column {x0 x1 used {half 33} {barred {}} {inset 40} {accept {}} {side left}} {
     set pitch [steps column_pitch]
     set space [steps metal_space]
     set middle [expr {($x0 + $x1) / 2}]
     set reach [expr {max(0, ($x1 - $x0) / 2 - $inset)}]
+    set sign [expr {$side eq "right" ? -1 : 1}]
     for {set offset 0} {$offset <= $reach} {incr offset 10} {
-        foreach column [list [expr {$middle - $offset}] [expr {$middle + $offset}]] {
+        foreach column [list [expr {$middle - $sign * $offset}] [expr {$middle + $sign * $offset}]] {
             set clear 1
             foreach other $used {
                 lassign $other x other_half
@@ -343,6 +349,50 @@ proc nookcell::free_column {x0 x1 used {half 33} {barred {}} {inset 40} {accept 
         }
     }
     error "nookcell: no free met4 column between $x0 and $x1"
+}
+
+# The columns in used ({x half net} each) as a new column of net with half
+# width half must see them, so that it keeps the clearance in clears (net
+# to steps) between a net that has one and a net that has none. The larger
+# clearance counts, but no more than limit steps, and the met4 space is
+# kept in any case.
+proc nookcell::widened {used half net clears {limit ""}} {
+    set space [steps metal_space]
+    set own [expr {[dict exists $clears $net] ? [dict get $clears $net] : 0}]
+    set pool [list]
+    foreach other $used {
+        lassign $other x other_half other_net
+        set theirs [expr {[dict exists $clears $other_net] ? [dict get $clears $other_net] : 0}]
+        if {($own > 0) != ($theirs > 0)} {
+            set clearance [expr {max($own, $theirs)}]
+            if {$limit ne ""} {
+                set clearance [expr {min($clearance, $limit)}]
+            }
+            set other_half [expr {max($other_half, $clearance - $half - $space)}]
+        }
+        lappend pool [list $x $other_half $other_net]
+    }
+    return $pool
+}
+
+# The pools of columns that a new column tries in turn: the clearances of
+# widened cut by 20 steps at a time down to the column pitch, then used
+# itself.
+proc nookcell::column_pools {used half net clears} {
+    set pitch [steps column_pitch]
+    set most 0
+    dict for {name clearance} $clears {
+        set most [expr {max($most, $clearance)}]
+    }
+    set pools [list]
+    for {set limit $most} {$limit > $pitch} {incr limit -20} {
+        set pool [widened $used $half $net $clears $limit]
+        if {$pool ne $used && $pool ni $pools} {
+            lappend pools $pool
+        }
+    }
+    lappend pools $used
+    return $pools
 }
 
 # Whether lengthening the pin x0 y0 x1 y1 on its layer out to a via pad at
@@ -455,13 +505,170 @@ proc nookcell::load_part {cell} {
     load [file normalize $path]
 }
 
+# The x extent of each track, from a list of {net columns span side}, one
+# for each track in order, side being lower (the default) or upper. A track
+# with columns reaches 40 steps past its outermost columns and is at least
+# 160 steps long. A track with a span, a list of nets, reaches over the
+# tracks with columns of those nets on its side as well, so that the tracks
+# of a matched pair can be made alike. A track without columns is a shield,
+# which reaches over exactly the tracks of its span.
+proc nookcell::track_spans {entries} {
+    set items [list]
+    foreach entry $entries {
+        lassign $entry net xs span side
+        lappend items [list $net $xs $span [expr {$side eq "" ? "lower" : $side}]]
+    }
+    set boxes [list]
+    set pinned [dict create]
+    set index 0
+    foreach item $items {
+        lassign $item net xs span side
+        if {[llength $xs] > 0} {
+            if {[dict exists $pinned [list $net $side]]} {
+                error "nookcell: $net has two tracks with pins on the $side side"
+            }
+            dict set pinned [list $net $side] $index
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+            lappend boxes [list $x0 [expr {max([tcl::mathfunc::max {*}$xs] + 40, $x0 + 160)}]]
+        } elseif {[llength $span] == 0} {
+            error "nookcell: a second track of $net joins no pin and covers no track"
+        } else {
+            lappend boxes {}
+        }
+        incr index
+    }
+    foreach item $items {
+        lassign $item net xs span side
+        foreach name $span {
+            if {![dict exists $pinned [list $name $side]]} {
+                error "nookcell: a track of $net reaches over $name, which has no track on the $side side"
+            }
+        }
+        if {[llength $xs] == 0 && ![dict exists $pinned [list $net $side]]} {
+            error "nookcell: a shield of $net has no track of its net to tie to"
+        }
+    }
+
+    # Spans of spans, until none grows
+    set grown 1
+    while {$grown} {
+        set grown 0
+        set index 0
+        foreach item $items box $boxes {
+            lassign $item net xs span side
+            if {[llength $xs] > 0} {
+                lassign $box x0 x1
+                foreach name $span {
+                    lassign [lindex $boxes [dict get $pinned [list $name $side]]] other0 other1
+                    set x0 [expr {min($x0, $other0)}]
+                    set x1 [expr {max($x1, $other1)}]
+                }
+                if {[list $x0 $x1] ne $box} {
+                    lset boxes $index [list $x0 $x1]
+                    set grown 1
+                }
+            }
+            incr index
+        }
+    }
+
+    set index 0
+    foreach item $items {
+        lassign $item net xs span side
+        if {[llength $xs] == 0} {
+            set covered [lmap name $span {lindex $boxes [dict get $pinned [list $name $side]]}]
+            lset boxes $index [list [tcl::mathfunc::min {*}[lmap box $covered {lindex $box 0}]] \
+                                   [tcl::mathfunc::max {*}[lmap box $covered {lindex $box 1}]]]
+        }
+        incr index
+    }
+    return $boxes
+}
+
+# The first column from start onwards in steps of step (negative to go
+# left) that keeps the pitch and the metal space from the columns in used,
+# for a met4 tie of half width half. Gives up after reach steps.
+proc nookcell::tie_column {start step used {half 33} {reach 2000}} {
+    set pitch [steps column_pitch]
+    set space [steps metal_space]
+    for {set column $start} {abs($column - $start) <= $reach} {incr column $step} {
+        set clear 1
+        foreach other $used {
+            lassign $other x other_half
+            if {abs($column - $x) < max($pitch, $half + $other_half + $space)} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $column
+        }
+    }
+    error "nookcell: no free met4 column within $reach steps of $start"
+}
+
+# The nearest track of a net to a shield at level, as {level x0 x1}, from
+# tracks, a list of {net level x0 x1}. A track that reaches column is taken
+# before one that does not, which the tie then lengthens.
+proc nookcell::nearest_track {tracks net level column} {
+    set best ""
+    foreach track $tracks {
+        lassign $track name other x0 x1
+        if {$name ne $net || $other == $level} {
+            continue
+        }
+        set reaches [expr {$column - 38 >= $x0 && $column + 38 <= $x1}]
+        set key [list [expr {!$reaches}] [expr {abs($other - $level)}]]
+        if {$best eq "" || [lindex $key 0] < [lindex $best_key 0]
+            || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
+            set best [list $other $x0 $x1]
+            set best_key $key
+        }
+    }
+    if {$best eq ""} {
+        error "nookcell: no other track of $net to tie the shield at $level"
+    }
+    return $best
+}
+
+# A part's box x0 y0 x1 y1 where the part is placed with offset {dx dy},
+# or {dx dy -1} where it is mirrored left to right before the shift.
+proc nookcell::placed_box {offset box} {
+    lassign $offset dx dy flip
+    lassign $box x0 y0 x1 y1
+    if {$flip eq "-1"} {
+        return [list [expr {$dx - $x1}] [expr {$y0 + $dy}] [expr {$dx - $x0}] [expr {$y1 + $dy}]]
+    }
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
 # Places parts left to right with their lower edges on one line and joins
 # their pins. A part is a cell, or {instance cell} where one cell is placed
-# more than once. Each net of connections, {net {part pin ...}}, gets a met3
-# track under the parts, in the order given, and each pin drops to it in
-# met4 through a via stack at a column of its own. A pin on met5 is joined
-# by a via4 under its lower edge. ports maps the nets to export to their
-# use.
+# more than once, or {instance cell placing}, where the dict placing may
+# set mirror to 1 for a part mirrored left to right and space to the um
+# left free before it over the part gap. Each net of connections,
+# {net {part pin ...}}, gets a met3 track under the parts, in the order
+# given, and each pin drops to it in met4 through a via stack at a column
+# of its own. A pin on met5 is joined by a via4 under its lower edge. ports
+# maps the nets to export to their use.
+#
+# A connection may carry a third element, a dict of options:
+#   span   nets whose tracks this one reaches over as well, so that the
+#          tracks of two sides can be laid alike. A connection of a net
+#          laid already, with no pins, is a shield track of that net over
+#          exactly those tracks, tied at both ends to its net's nearest
+#          track.
+#   clear  um that other nets' drops keep from this net's drops where their
+#          pins allow, by steps of 0.1 um down to the column pitch
+#   end    lower to reach the net's tall pins at their lower end, nearest
+#          the channel, instead of their upper end
+#   depth  a net whose track the drops reach, past their own, so that the
+#          drops of two sides are as long
+#   side   upper to lay the track above the parts and join its pins from
+#          their upper ends
+#   link   {part before} or {part after}, for a track above the parts,
+#          where a met4 riser beside that part joins it to the net's track
+#          below the parts
 proc nookcell::compose {cell parts connections ports} {
     variable pins
     variable blocks
@@ -470,30 +677,96 @@ proc nookcell::compose {cell parts connections ports} {
     set x 0
     set offsets [dict create]
     set cells [dict create]
+    set placed [dict create]
+    set previous ""
+    set before [dict create]
+    set after [dict create]
+    set top 0
     foreach part $parts {
-        lassign $part name master
+        lassign $part name master placing
         if {$master eq ""} {
             set master $name
         }
         if {[dict exists $offsets $name]} {
             error "nookcell: part $name is placed twice"
         }
+        set mirror 0
+        dict for {key value} $placing {
+            ::switch -- $key {
+                mirror {
+                    if {$value ni {0 1}} {
+                        error "nookcell: mirror of part $name must be 0 or 1, got '$value'"
+                    }
+                    set mirror $value
+                }
+                space {
+                    set x [expr {$x + [units $value "space before $name"]}]
+                }
+                default {error "nookcell: part $name has an unknown placing $key"}
+            }
+        }
         load $master
         select top cell
         lassign [box values] bx0 by0 bx1 by1
         load $cell
         box values $x 0 $x 0
-        getcell $master
-        dict set offsets $name [list [expr {$x - $bx0}] [expr {-$by0}]]
+        if {$mirror} {
+            getcell $master h
+            dict set offsets $name [list [expr {$x + $bx1}] [expr {-$by0}] -1]
+        } else {
+            getcell $master
+            dict set offsets $name [list [expr {$x - $bx0}] [expr {-$by0}]]
+        }
         dict set cells $name $master
+        dict set placed $name [list $x 0 [expr {$x + $bx1 - $bx0}] [expr {$by1 - $by0}]]
+        dict set before $name $previous
+        if {$previous ne ""} {
+            dict set after $previous $name
+        }
+        set previous $name
+        set top [expr {max($top, $by1 - $by0)}]
         set x [expr {$x + $bx1 - $bx0 + $gap}]
     }
     select clear
 
+    # Options of each connection
+    set sides [list]
+    set clears [dict create]
+    set ends [dict create]
+    foreach connection $connections {
+        lassign $connection net members options
+        foreach key [dict keys $options] {
+            if {$key ni {span clear end depth side link}} {
+                error "nookcell: the track of $net has an unknown option $key"
+            }
+        }
+        set side [expr {[dict exists $options side] ? [dict get $options side] : "lower"}]
+        if {$side ni {lower upper}} {
+            error "nookcell: the track of $net lies on the lower or upper side, not '$side'"
+        }
+        if {[dict exists $options link] && $side ne "upper"} {
+            error "nookcell: only a track above the parts links to its net's track below them"
+        }
+        if {[llength $members] == 0 && $side eq "upper"} {
+            error "nookcell: a shield of $net cannot lie above the parts"
+        }
+        lappend sides $side
+        if {[dict exists $options clear]} {
+            dict set clears $net [units [dict get $options clear] "clear of $net"]
+        }
+        if {[dict exists $options end]} {
+            if {[dict get $options end] ni {lower upper}} {
+                error "nookcell: the end of $net's pins must be lower or upper, got '[dict get $options end]'"
+            }
+            dict set ends $net [dict get $options end]
+        }
+    }
+
     # Pins in the cell's coordinates; the narrowest choose their column first
     set joins [list]
+    set index 0
     foreach connection $connections {
-        lassign $connection net members
+        lassign $connection net members options
         foreach {part name} $members {
             if {![dict exists $cells $part]} {
                 error "nookcell: $net names $part, which is not placed"
@@ -503,20 +776,18 @@ proc nookcell::compose {cell parts connections ports} {
                 error "nookcell: $part has [llength $found] pins named $name"
             }
             lassign [lindex $found 0] - layer x0 y0 x1 y1
-            lassign [dict get $offsets $part] dx dy
-            lappend joins [list $net $part $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
-                               [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+            lappend joins [list $net $part $name $layer \
+                               {*}[placed_box [dict get $offsets $part] [list $x0 $y0 $x1 $y1]] $index]
         }
+        incr index
     }
     set shapes [dict create]
     dict for {part master} $cells {
-        lassign [dict get $offsets $part] dx dy
+        set offset [dict get $offsets $part]
         set moved [list]
         if {[dict exists $blocks $master]} {
             foreach item [dict get $blocks $master] {
-                lassign $item layer x0 y0 x1 y1
-                lappend moved [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
-                                   [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+                lappend moved [list [lindex $item 0] {*}[placed_box $offset [lrange $item 1 4]]]
             }
         }
         dict set shapes $part $moved
@@ -525,22 +796,28 @@ proc nookcell::compose {cell parts connections ports} {
     set levels [dict create]
     set used [list]
     foreach join [lsort -command nookcell::narrower $joins] {
-        lassign $join net part name layer x0 y0 x1 y1
+        lassign $join net part name layer x0 y0 x1 y1 index
+        set upper [expr {[lindex $sides $index] eq "upper"}]
         # A pad no taller than a met2 bus leaves no notch beside the
         # bus's own via1 pads
         set y [expr {$y1 - $y0 > 200 ? $y1 - 40 : ($y0 + $y1) / 2}]
+        if {!$upper && $y1 - $y0 > 200 && [dict exists $ends $net] && [dict get $ends $net] eq "lower"} {
+            set y [expr {$y0 + 40}]
+        }
         set half 33
         set inset 40
         set pad [list [expr {$y - 65}] [expr {$y + 65}]]
         ::switch -- $layer {
             metal3 {set pad {}}
             metal5 {
-                set y [expr {$y0 - 118}]
+                set y [expr {$upper ? $y1 + 118 : $y0 - 118}]
                 set half 118
                 set inset 160
                 set pad {}
             }
         }
+        set prefer [expr {[llength [dict get $offsets $part]] == 3 ? "right" : "left"}]
+
         # met4 that ends on a met3 pin is the part's own drop to it, and a
         # column there continues it downwards
         set nearby [list]
@@ -550,54 +827,175 @@ proc nookcell::compose {cell parts connections ports} {
             if {$sx1 <= $x0 - 1000 || $sx0 >= $x1 + 1000} {
                 continue
             }
-            if {$layer eq "metal3" && $shape_layer eq "metal4" && $sx0 < $x1 && $sx1 > $x0
+            if {!$upper && $layer eq "metal3" && $shape_layer eq "metal4" && $sx0 < $x1 && $sx1 > $x0
                 && $sy0 >= $y0 && $sy0 <= $y1} {
                 lappend own $item
+            } elseif {$upper} {
+                # A riser is a drop seen upside down
+                lappend nearby [list $shape_layer $sx0 [expr {-$sy1}] $sx1 [expr {-$sy0}]]
             } else {
                 lappend nearby $item
             }
         }
-        set barred [barred $nearby $half [expr {$y + $half}] $pad 0]
-        set owned [barred [concat $nearby $own] $half [expr {$y + $half}] $pad]
-        if {[catch {free_column $x0 $x1 $used $half $owned $inset} column]} {
-            set message $column
-            set column ""
-            foreach item $own {
-                lassign $item - sx0 - sx1
-                if {$sx1 - $sx0 >= 60
-                    && ![catch {free_column $sx0 $sx1 $used $half $barred [expr {($sx1 - $sx0) / 2}]} column]} {
-                    break
+        set reach_y [expr {$upper ? -$y : $y}]
+        if {[llength $pad] > 0} {
+            set pad [list [expr {$reach_y - 65}] [expr {$reach_y + 65}]]
+        }
+        set barred [barred $nearby $half [expr {$reach_y + $half}] $pad 0]
+        set owned [barred [concat $nearby $own] $half [expr {$reach_y + $half}] $pad]
+        foreach pool [column_pools $used $half $net $clears] {
+            set failed [catch {
+                if {[catch {free_column $x0 $x1 $pool $half $owned $inset {} $prefer} column]} {
+                    set message $column
+                    set column ""
+                    foreach item $own {
+                        lassign $item - sx0 - sx1
+                        if {$sx1 - $sx0 >= 60 && ![catch {
+                            free_column $sx0 $sx1 $pool $half $barred [expr {($sx1 - $sx0) / 2}] {} $prefer
+                        } column]} {
+                            break
+                        }
+                        set column ""
+                    }
+                    # A short met1 or met2 pin, such as a bus of one line or the
+                    # gate bus of two fingers, may be lengthened at its own height
+                    set reach [steps pin_reach]
+                    if {$column eq "" && ($layer ni {metal1 metal2} || [catch {
+                        free_column [expr {$x0 - $reach}] [expr {$x1 + $reach}] $pool $half $barred $inset \
+                            [list nookcell::lengthening_clear $nearby $layer [list $x0 $y0 $x1 $y1]] $prefer
+                    } column])} {
+                        error "$message, for $part/$name"
+                    }
                 }
-                set column ""
-            }
-            # A short met1 or met2 pin, such as a bus of one line or the gate
-            # bus of two fingers, may be lengthened at its own height
-            set reach [steps pin_reach]
-            if {$column eq "" && ($layer ni {metal1 metal2} || [catch {
-                free_column [expr {$x0 - $reach}] [expr {$x1 + $reach}] $used $half $barred $inset \
-                    [list nookcell::lengthening_clear $nearby $layer [list $x0 $y0 $x1 $y1]]
-            } column])} {
-                error "$message, for $part/$name"
+                set column
+            } column]
+            if {!$failed} {
+                break
             }
         }
-        dict set columns $part/$name $column
-        dict set levels $part/$name $y
-        lappend used [list $column $half]
+        if {$failed} {
+            error $column
+        }
+        dict set columns $index/$part/$name $column
+        dict set levels $index/$part/$name $y
+        lappend used [list $column $half $net]
     }
 
-    set tracks [dict create]
-    set level -200
+    # Levels, from the parts down below them and up above them
+    set track_levels [list]
+    set below -200
+    set above [expr {$top + [steps upper_gap]}]
+    foreach side $sides {
+        if {$side eq "upper"} {
+            lappend track_levels $above
+            set above [expr {$above + [steps track_pitch]}]
+        } else {
+            lappend track_levels $below
+            set below [expr {$below - [steps track_pitch]}]
+        }
+    }
+
+    # Links between a net's tracks above and below the parts, each in the
+    # space before or after its part, as near that part as the pitch allows
+    set links [dict create]
+    set index 0
     foreach connection $connections {
-        set net [lindex $connection 0]
+        lassign $connection net members options
+        if {[dict exists $options link]} {
+            lassign [dict get $options link] part where
+            if {$where eq ""} {
+                set where before
+            }
+            if {![dict exists $placed $part]} {
+                error "nookcell: the link of $net names $part, which is not placed"
+            }
+            if {$where ni {before after}} {
+                error "nookcell: the link of $net stands before or after $part, not '$where'"
+            }
+            set lower ""
+            set other_index 0
+            foreach other $connections other_side $sides {
+                if {[lindex $other 0] eq $net && $other_side eq "lower" && [llength [lindex $other 1]] > 0} {
+                    set lower $other_index
+                }
+                incr other_index
+            }
+            if {$lower eq ""} {
+                error "nookcell: the link of $net finds no track of it below the parts"
+            }
+            lassign [dict get $placed $part] part_x0 - part_x1
+            if {$where eq "before"} {
+                set neighbour [dict get $before $part]
+                set limit [expr {$neighbour eq "" ? -1e9 : [lindex [dict get $placed $neighbour] 2] + 150}]
+                set column [tie_column [expr {$part_x0 - 150}] -10 $used]
+                set room [expr {$column >= $limit}]
+            } else {
+                set neighbour [expr {[dict exists $after $part] ? [dict get $after $part] : ""}]
+                set limit [expr {$neighbour eq "" ? 1e9 : [lindex [dict get $placed $neighbour] 0] - 150}]
+                set column [tie_column [expr {$part_x1 + 150}] 10 $used]
+                set room [expr {$column <= $limit}]
+            }
+            if {!$room} {
+                error "nookcell: no room for the link of $net $where $part"
+            }
+            dict set links $index [list $column $lower]
+            lappend used [list $column 33 $net]
+        }
+        incr index
+    }
+
+    # Tracks, each with its level and extent
+    set entries [list]
+    set index 0
+    foreach connection $connections side $sides {
+        lassign $connection net members options
         set xs [list]
         foreach join $joins {
-            lassign $join join_net part name layer x0 y0 x1 y1
-            if {$join_net ne $net} {
+            if {[lindex $join 8] == $index} {
+                lappend xs [dict get $columns $index/[lindex $join 1]/[lindex $join 2]]
+            }
+        }
+        dict for {link plan} $links {
+            lassign $plan column lower
+            if {$link == $index || $lower == $index} {
+                lappend xs $column
+            }
+        }
+        set span [expr {[dict exists $options span] ? [dict get $options span] : {}}]
+        lappend entries [list $net $xs $span $side]
+        incr index
+    }
+    set spans [track_spans $entries]
+
+    set depths [dict create]
+    foreach entry $entries level $track_levels {
+        lassign $entry net xs - side
+        if {[llength $xs] > 0} {
+            dict set depths [list $net $side] $level
+        }
+    }
+    set tracks [dict create]
+    set laid [list]
+    set index 0
+    foreach entry $entries connection $connections level $track_levels {
+        lassign $entry net xs - side
+        set upper [expr {$side eq "upper"}]
+        set reach $level
+        set options [lindex $connection 2]
+        if {[dict exists $options depth]} {
+            set deep [dict get $options depth]
+            if {![dict exists $depths [list $deep $side]]} {
+                error "nookcell: the drops of $net reach to $deep, which has no track on the $side side"
+            }
+            set reach [dict get $depths [list $deep $side]]
+        }
+        foreach join $joins {
+            lassign $join join_net part name layer x0 y0 x1 y1 join_index
+            if {$join_index != $index} {
                 continue
             }
-            set column [dict get $columns $part/$name]
-            set y [dict get $levels $part/$name]
-            lappend xs $column
+            set column [dict get $columns $index/$part/$name]
+            set y [dict get $levels $index/$part/$name]
             if {$layer in {metal1 metal2} && ($column - 23 < $x0 || $column + 23 > $x1)} {
                 shape $layer [expr {min($x0, $column - 23)}] $y0 [expr {max($x1, $column + 23)}] $y1
             }
@@ -609,9 +1007,13 @@ proc nookcell::compose {cell parts connections ports} {
                 }
                 metal3 {via3_shape $column $y}
                 metal5 {
-                    # The via4 hangs under the pin, its met4 top at the
-                    # pin's lower edge, in a met5 tab 1.6 um wide (met5.1)
-                    shape metal5 [expr {$column - 160}] [expr {$y - 142}] [expr {$column + 160}] $y0
+                    # The via4 sits beyond the pin's edge, its met4 edge at
+                    # the pin's, in a met5 tab 1.6 um wide (met5.1)
+                    if {$upper} {
+                        shape metal5 [expr {$column - 160}] $y1 [expr {$column + 160}] [expr {$y + 142}]
+                    } else {
+                        shape metal5 [expr {$column - 160}] [expr {$y - 142}] [expr {$column + 160}] $y0
+                    }
                     shape via4 [expr {$column - 118}] [expr {$y - 118}] [expr {$column + 118}] [expr {$y + 118}]
                     shape metal4 [expr {$column - 118}] [expr {$y - 118}] [expr {$column + 118}] [expr {$y + 118}]
                 }
@@ -621,16 +1023,66 @@ proc nookcell::compose {cell parts connections ports} {
             if {$layer in {metal1 metal2}} {
                 shape metal3 [expr {$column - 38}] [expr {$y - 65}] [expr {$column + 38}] [expr {$y + 65}]
             }
-            shape metal4 [expr {$column - 30}] [expr {$level - 33}] [expr {$column + 30}] [expr {$y + 33}]
+            if {$upper} {
+                shape metal4 [expr {$column - 30}] [expr {$y - 33}] \
+                    [expr {$column + 30}] [expr {max($level, $reach) + 33}]
+            } else {
+                shape metal4 [expr {$column - 30}] [expr {min($level, $reach) - 33}] \
+                    [expr {$column + 30}] [expr {$y + 33}]
+            }
             via3_shape $column $level
         }
-        # a track of one pin still keeps met3.6
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
-        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 40, $x0 + 160)}]
-        set box [list $x0 [expr {$level - 40}] $x1 [expr {$level + 40}]]
-        shape metal3 {*}$box
-        dict set tracks $net $box
-        set level [expr {$level - [steps track_pitch]}]
+        if {[dict exists $links $index]} {
+            lassign [dict get $links $index] column lower
+            set other [lindex $track_levels $lower]
+            shape metal4 [expr {$column - 30}] [expr {$other - 33}] [expr {$column + 30}] [expr {$level + 33}]
+            via3_shape $column $level
+            via3_shape $column $other
+        }
+        if {[llength $xs] > 0} {
+            # a track of one pin still keeps met3.6
+            lassign [lindex $spans $index] x0 x1
+            set box [list $x0 [expr {$level - 40}] $x1 [expr {$level + 40}]]
+            shape metal3 {*}$box
+            if {!$upper} {
+                dict set tracks $net $box
+                lappend laid [list $net $level $x0 $x1]
+            }
+        }
+        incr index
+    }
+
+    # Shields, each tied at both ends to the nearest track of its net
+    set index 0
+    foreach entry $entries level $track_levels {
+        lassign $entry net xs
+        if {[llength $xs] == 0} {
+            lassign [lindex $spans $index] x0 x1
+            # A tie keeps the clearances of other nets' drops, so that it
+            # shields no drop of a clear net on one side only
+            set gap [steps tie_gap]
+            set pool [lindex [column_pools $used 33 $net $clears] 0]
+            set left [tie_column [expr {$x0 - $gap}] -10 $pool]
+            set right [tie_column [expr {$x1 + $gap}] 10 $pool]
+            set reach [steps shield_reach]
+            set x0 [expr {min($x0 - $reach, $left - 40)}]
+            set x1 [expr {max($x1 + $reach, $right + 40)}]
+            shape metal3 $x0 [expr {$level - 40}] $x1 [expr {$level + 40}]
+            lappend laid [list $net $level $x0 $x1]
+            foreach column [list $left $right] {
+                lassign [nearest_track $laid $net $level $column] other other0 other1
+                if {$column - 40 < $other0 || $column + 40 > $other1} {
+                    shape metal3 [expr {min($other0, $column - 40)}] [expr {$other - 40}] \
+                        [expr {max($other1, $column + 40)}] [expr {$other + 40}]
+                }
+                shape metal4 [expr {$column - 30}] [expr {min($level, $other) - 33}] \
+                    [expr {$column + 30}] [expr {max($level, $other) + 33}]
+                via3_shape $column $level
+                via3_shape $column $other
+                lappend used [list $column 33 $net]
+            }
+        }
+        incr index
     }
     paint_shapes
 
@@ -705,7 +1157,11 @@ proc nookcell::read_subckts {path} {
 # named as its instance and its pins from the part's own netlist. Returns
 # the parts as {instance master}, the connections with the nets in first
 # ahead and the rest as they appear, and the ports with their use (VDD
-# power, VSS ground).
+# power, VSS ground). An item of first may be {net options}, where options
+# go to compose with the net's track. A net named again in first gets a
+# second track there: with parts in its options, a list of instances, the
+# net's pins on those instances move to it, and without, it is a shield,
+# which must have a span.
 proc nookcell::netlist_joins {folder cell first} {
     set subckts [read_subckts [file join $folder $cell.spice]]
     if {![dict exists $subckts $cell]} {
@@ -713,8 +1169,20 @@ proc nookcell::netlist_joins {folder cell first} {
     }
     set parts [list]
     set members [dict create]
-    foreach net $first {
+    set options [dict create]
+    set order [list]
+    foreach item $first {
+        lassign $item net settings
+        if {[dict exists $members $net]} {
+            if {![dict exists $settings span] && ![dict exists $settings parts]} {
+                error "nookcell: $net is asked for twice, and its second track covers no track"
+            }
+            lappend order [list $net {} $settings]
+            continue
+        }
         dict set members $net {}
+        dict set options $net $settings
+        lappend order $net
     }
     foreach instance [dict get $subckts $cell instances] {
         lassign $instance name master nets
@@ -730,12 +1198,55 @@ proc nookcell::netlist_joins {folder cell first} {
             dict lappend members $net $name $port
         }
     }
-    set connections [list]
     dict for {net pins} $members {
         if {[llength $pins] == 0} {
             error "nookcell: $cell has no net $net"
         }
-        lappend connections [list $net $pins]
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    # Pins that a second track of a net takes from its first
+    set moved [dict create]
+    set position 0
+    foreach item $order {
+        if {[llength $item] == 3} {
+            lassign $item net - settings
+            set taken [list]
+            if {[dict exists $settings parts]} {
+                set kept [list]
+                set found [list]
+                foreach {part pin} [dict get $members $net] {
+                    if {$part in [dict get $settings parts]} {
+                        lappend taken $part $pin
+                        lappend found $part
+                    } else {
+                        lappend kept $part $pin
+                    }
+                }
+                foreach part [dict get $settings parts] {
+                    if {$part ni $found} {
+                        error "nookcell: $part has no pin on $net"
+                    }
+                }
+                dict set members $net $kept
+            }
+            dict set moved $position $taken
+        }
+        incr position
+    }
+    set connections [list]
+    set position 0
+    foreach item $order {
+        if {[llength $item] == 3} {
+            lassign $item net - settings
+            lappend connections [list $net [dict get $moved $position] [dict remove $settings parts]]
+        } elseif {[dict exists $options $item] && [dict size [dict get $options $item]] > 0} {
+            lappend connections [list $item [dict get $members $item] [dict get $options $item]]
+        } else {
+            lappend connections [list $item [dict get $members $item]]
+        }
+        incr position
     }
     set ports [dict create]
     foreach port [dict get $subckts $cell ports] {

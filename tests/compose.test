@@ -88,6 +88,140 @@ test free_column-full "a pin with no free column fails" -body {
     nookcell::free_column 0 100 {{50 33}}
 } -returnCodes error -result "nookcell: no free met4 column between 0 and 100"
 
+test free_column-mirrored "of two columns as near the middle a mirrored part takes the right one" -body {
+    list [nookcell::free_column 0 400 {{200 33}}] [nookcell::free_column 0 400 {{200 33}} 33 {} 40 {} right]
+} -result {60 340}
+
+# CLEARANCE
+test widened-clear "a plain net's column grows to the clearance a clear net asks" -body {
+    nookcell::widened {{100 33 A} {300 33 B}} 33 A {A 400}
+} -result {{100 33 A} {300 307 B}}
+
+test widened-both-ways "a clear net's column grows as a plain net sees it" -body {
+    nookcell::widened {{100 33 A} {300 33 B}} 33 B {A 400}
+} -result {{100 307 A} {300 33 B}}
+
+test widened-alike "two clear nets keep only the pitch from each other" -body {
+    nookcell::widened {{100 33 A} {300 33 C}} 33 A {A 400 C 200}
+} -result {{100 33 A} {300 33 C}}
+
+test widened-larger "the larger of two clearances counts, whichever asks it" -body {
+    list [nookcell::widened {{100 33 B}} 33 A {A 200 B 0}] [nookcell::widened {{100 33 A}} 33 B {A 200}]
+} -result {{{100 107 B}} {{100 107 A}}}
+
+test widened-limit "a limit cuts the clearance" -body {
+    nookcell::widened {{100 33 A}} 33 B {A 400} 300
+} -result {{100 207 A}}
+
+test widened-small "a clearance under the pitch leaves the column as it was" -body {
+    nookcell::widened {{100 33 A}} 33 B {A 100}
+} -result {{100 33 A}}
+
+test column_pools-steps "pools step down by 20 from the clearance while over the pitch, then the plain one" -body {
+    nookcell::column_pools {{100 33 A}} 33 B {A 200}
+} -result {{{100 107 A}} {{100 87 A}} {{100 67 A}} {{100 33 A}}}
+
+test column_pools-just-over "a clearance one step over the pitch gives one pool before the plain one" -body {
+    llength [nookcell::column_pools {{100 33 A}} 33 B {A 141}]
+} -result 2
+
+test column_pools-none "with no clearance the plain pool alone is tried" -body {
+    nookcell::column_pools {{100 33 A}} 33 B {}
+} -result {{{100 33 A}}}
+
+test column_pools-garbled "a clearance that is no number fails" -body {
+    nookcell::column_pools {{100 33 A}} 33 B {A wide}
+} -returnCodes error -match glob -result *
+
+# TRACKS
+test track_spans-pinned "a track reaches 40 steps past its columns and is at least 160 long" -body {
+    nookcell::track_spans {{A {100 300}} {B {500}}}
+} -result {{60 340} {460 620}}
+
+test track_spans-matched "a matched pair takes the union of both, the longer first or last" -body {
+    list [nookcell::track_spans {{A {100 300} B} {B {200 600} A}}] \
+        [nookcell::track_spans {{A {200 600} B} {B {100 300} A}}]
+} -result {{{60 640} {60 640}} {{60 640} {60 640}}}
+
+test track_spans-chain "spans of spans grow until none grows" -body {
+    nookcell::track_spans {{A {100} B} {B {400} C} {C {900}}}
+} -result {{60 1020} {360 1020} {860 1020}}
+
+test track_spans-shield "a shield covers exactly the tracks it names" -body {
+    nookcell::track_spans {{VSS {0 2000}} {A {100 300} B} {VSS {} {A}} {B {200 600} A}}
+} -result {{-40 2040} {60 640} {60 640} {60 640}}
+
+test track_spans-sides "a span names the tracks on its own side" -body {
+    nookcell::track_spans {{A {100} B} {B {900}} {A {2000} B upper} {B {3000} {} upper}}
+} -result {{60 1020} {860 1020} {1960 3120} {2960 3120}}
+
+test track_spans-bare-shield "a second track with no pin and no span fails" -body {
+    nookcell::track_spans {{VSS {0 2000}} {VSS {}}}
+} -returnCodes error -result "nookcell: a second track of VSS joins no pin and covers no track"
+
+test track_spans-unknown "a span naming a net with no track fails" -body {
+    nookcell::track_spans {{A {100} B}}
+} -returnCodes error -result "nookcell: a track of A reaches over B, which has no track on the lower side"
+
+test track_spans-other-side "a span naming a track on the other side only fails" -body {
+    nookcell::track_spans {{A {100} B} {B {900} {} upper}}
+} -returnCodes error -result "nookcell: a track of A reaches over B, which has no track on the lower side"
+
+test track_spans-twice "two tracks with pins of one net on one side fail" -body {
+    nookcell::track_spans {{A {100}} {A {900}}}
+} -returnCodes error -result "nookcell: A has two tracks with pins on the lower side"
+
+test track_spans-orphan "a shield of a net with no track fails" -body {
+    nookcell::track_spans {{A {100}} {VSS {} {A}}}
+} -returnCodes error -result "nookcell: a shield of VSS has no track of its net to tie to"
+
+# SHIELD TIES
+test tie_column-free "a free start is taken" -body {
+    nookcell::tie_column 1000 10 {}
+} -result 1000
+
+test tie_column-pitch "a column the pitch away is free, one step nearer is not" -body {
+    list [nookcell::tie_column 1000 10 {{1140 33}}] [nookcell::tie_column 1000 10 {{1139 33}}]
+} -result {1000 1280}
+
+test tie_column-left "a negative step searches to the left" -body {
+    nookcell::tie_column 1000 -10 {{1000 33}}
+} -result 860
+
+test tie_column-none "no free column within the reach fails" -body {
+    nookcell::tie_column 1000 10 {{1000 33} {1140 33} {1280 33}} 33 300
+} -returnCodes error -result "nookcell: no free met4 column within 300 steps of 1000"
+
+test nearest_track-reaching "a track that reaches the column goes before a nearer one that does not" -body {
+    nookcell::nearest_track {{VSS -200 0 5000} {VSS -840 2000 3000} {A -520 0 5000}} VSS -1000 1000
+} -result {-200 0 5000}
+
+test nearest_track-nearer "of two tracks that reach, the nearer is taken, listed first or last" -body {
+    list [nookcell::nearest_track {{VSS -200 0 5000} {VSS -680 900 2000}} VSS -1000 1000] \
+        [nookcell::nearest_track {{VSS -680 900 2000} {VSS -200 0 5000}} VSS -1000 1000]
+} -result {{-680 900 2000} {-680 900 2000}}
+
+test nearest_track-short "with no track reaching, the nearest is taken to be lengthened" -body {
+    nookcell::nearest_track {{VSS -200 2000 5000} {VSS -680 3000 4000}} VSS -1000 100
+} -result {-680 3000 4000}
+
+test nearest_track-none "a net with no other track fails" -body {
+    nookcell::nearest_track {{VSS -1000 0 5000} {A -200 0 5000}} VSS -1000 100
+} -returnCodes error -result "nookcell: no other track of VSS to tie the shield at -1000"
+
+# PLACING
+test placed_box-shift "a part as drawn is shifted" -body {
+    nookcell::placed_box {1136 303} {-136 -303 936 1843}
+} -result {1000 0 2072 2146}
+
+test placed_box-mirror "a mirrored part keeps its box where the drawn one would be" -body {
+    nookcell::placed_box {1936 303 -1} {-136 -303 936 1843}
+} -result {1000 0 2072 2146}
+
+test placed_box-mirror-pin "a pin near a mirrored part's left edge ends near its right edge" -body {
+    nookcell::placed_box {1936 303 -1} {-100 0 0 100}
+} -result {1936 303 2036 403}
+
 # LENGTHENING
 test lengthening-just-clear "met2 the wide-metal space beyond the lengthened pin is clear" -body {
     nookcell::lengthening_clear {{metal2 279 0 400 60}} metal2 {0 0 100 60} 200
@@ -170,6 +304,26 @@ test netlist_joins-unused "a port that reaches no instance fails" -body {
 test netlist_joins-unknown "a net asked for first that the cell lacks fails" -body {
     nookcell::netlist_joins tests/cases/joins top {SUMP}
 } -returnCodes error -result "nookcell: top has no net SUMP"
+
+test netlist_joins-options "options go with their net's connection" -body {
+    lindex [nookcell::netlist_joins tests/cases/joins top {{OUT {span IN}} VSS}] 1 0
+} -result {OUT {XB B} {span IN}}
+
+test netlist_joins-shield "a net asked for again with a span gets a shield with no pins" -body {
+    lrange [lindex [nookcell::netlist_joins tests/cases/joins top {VSS OUT {VSS {span OUT}}}] 1] 0 2
+} -result {{VSS {XA VSS XB VSS}} {OUT {XB B}} {VSS {} {span OUT}}}
+
+test netlist_joins-moved "a net asked for again with parts takes their pins from its first track" -body {
+    lrange [lindex [nookcell::netlist_joins tests/cases/joins top {MID {MID {parts XB side upper}}}] 1] 0 1
+} -result {{MID {XA B}} {MID {XB A} {side upper}}}
+
+test netlist_joins-moved-absent "parts without a pin on the net fail" -body {
+    nookcell::netlist_joins tests/cases/joins top {OUT {OUT {parts XA}}}
+} -returnCodes error -result "nookcell: XA has no pin on OUT"
+
+test netlist_joins-twice "a net asked for again with neither span nor parts fails" -body {
+    nookcell::netlist_joins tests/cases/joins top {VSS {VSS {clear 1.0}}}
+} -returnCodes error -result "nookcell: VSS is asked for twice, and its second track covers no track"
 
 test netlist_joins-no-cell "a file without the cell's subcircuit fails" -body {
     file copy -force tests/cases/joins/top.spice [file join [temporaryDirectory] other.spice]

@@ -310,7 +310,22 @@ A part built by an earlier script, such as cgm_bias inside the OTAs, is read wit
 
 Where no column along a pin is free, two more are tried. A met3 pin on which a drop of the part itself ends, such as an OTA input, whose track holds one member, takes its column on that drop and continues it downwards. A met1 or met2 pin, such as a DAC bus of one line or the gate bus of a two-finger switch, is lengthened at its own height by up to 1 um to a free column, as long as the lengthening keeps 0.28 um from every other shape on its layer.
 
-`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the reading of saved parts and of netlists, and their refusals.
+A part may also be given as {instance cell placing}, where placing sets `mirror 1` to place the part mirrored left to right and `space` to leave that many um free before it, over the part gap. A mirrored part takes, of two columns as near the middle of a pin, the one on the right, so that its columns are the mirror image of its twin's.
+
+A connection may carry a third element, a dict of options for its track:
+
+| option | effect |
+|---|---|
+| span | the track also reaches over the tracks of the nets listed, on its own side, so that the two tracks of a differential pair are as long |
+| clear | um that the drops of other nets keep from this net's drops where their pins allow, cut by 0.1 um at a time down to the column pitch (two nets that both ask for one keep only the pitch) |
+| end | `lower` reaches the net's tall pins at their lower end, nearest the channel |
+| depth | a net whose track the drops reach, past their own, so that the drops of both sides are as long |
+| side | `upper` lays the track above the parts, 3 um over the tallest, and joins its pins from their upper ends, a met5 pin through a via4 above its upper edge |
+| link | for a track above the parts, {part before} or {part after}, the side of the part where a met4 riser joins the track to its net's track below the parts, as near the part as the pitch allows |
+
+A net listed again with no pins and a span is a shield, a track of that net over exactly the tracks it names and 1.5 um past their ends. A met4 column at each end ties it to the nearest other track of its net, which is lengthened where it falls short, and keeps the clearances that other nets' drops ask for, so that it screens no drop on one side of a pair only.
+
+`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. An item of FIRST may be {net options}, and the options go with the net's connection. A net listed again gets a second track: with `parts` in its options it takes the net's pins on those instances, and otherwise it is a shield. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the clearances, the extent of tracks and shields, the shield ties, the placing of mirrored parts, the reading of saved parts and of netlists, and their refusals.
 
 ## Port match for cells with no device
 

@@ -379,6 +379,34 @@ The extraction with wire resistance adds Magic's contact resistance to the sourc
 
 The run compares one point with 1/(µCox (W/L)(VGS - VTH)): the input switch at ss, -40 C, 1.62 V and 0.3 V, where its PMOS has 0.3 V of VSG and is off. One NMOS finger has VGS = 1.3208 V and VTH = 0.7548 V, and its gm at its own VDS of 0.609 mV gives µCox = gm / ((W/L) VDS) = 252.5 µA/V² with the effective W/L of 35.80. Over the two fingers the formula gives 97.7 Ω against 130.7 Ω simulated, 25% low, inside the 30% that the run allows. The formula leaves out the 52 Ω of source, drain and wire resistance, and it reads 25% high on the channels alone (78.3 Ω), because the mobility falls with the gate field and gm/VDS then reads µCox low.
 
+## Integrator layout
+
+integrator1 and integrator2 are composed in one row by `layout/integrator.tcl` from their netlists, with every net on a met3 track in the channel under the parts. Left to right, the row holds the OTA, the CMFB and the output resets, the input resets and Ci. Cs follows between the series and top-plate switches of side P on its left and those of side N on its right. Each switch of side N is the mirror image of its side P twin about Cs, so each top plate sees the clocks of its own switches as the other does and no top plate track runs under the other side's switches. In integrator1 the DAC comes next. The reset inverter, whose nets hold still after the reset, stands after the last array and keeps the input and DAC switches beyond it away from the spines. Every clocked switch keeps 8 um, Magic's coupling reach, from the arrays.
+
+From the parts down, the channel holds VSS, the two top plates, the two virtual grounds and the two outputs, each track between VSS tracks, then the other nets with the two sides of a net side by side. A coupling between the two sides of a differential node counts twice in its differential load, so those sides do not run next to each other. The two tracks of a pair are laid over the same length, and the drops of both sides reach the same depth. Other nets' drops keep 2 um from those of the top plates and virtual grounds where the pins leave room. The DAC's spines are reached from above, over a track above the parts and links beside Cs, because a top plate track under the DAC is crossed by the drop of every bus, and each crossing adds about 0.05 fF to its bit whatever the bit's size.
+
+A top plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring. The arrays of eight rows (ci1, cs2 and ci2) give side P rows 0, 3, 5 and 6 and side N rows 1, 2, 4 and 7, one edge row each at the same centroid and spread. cs1 keeps four rows with side N at the edges, which offsets the edge rows of side P in dac5.
+
+We extracted both cells with `signoff extract` and summed the coupling capacitors between nets. The figures below are the total between the nets, including what the parts hold by themselves.
+
+| coupling | integrator1 | integrator2 |
+|---|---|---|
+| top plate to output, either side | 0.00 fF | 0.00 fF |
+| virtual ground to the other side's output | 0.91 fF | 0.49 fF |
+| virtual ground to its own output, beyond Ci's array | 0.22 fF | 0.21 fF |
+| virtual ground to CMFB, P and N | 0.18 and 0.16 fF | 0.18 and 0.16 fF |
+| top plate to P2B, each side | 2.72 fF | 1.12 fF |
+| virtual ground to P2B, each side | 2.77 fF | 1.04 fF |
+| virtual ground to RSTB, P and N | 1.41 and 1.37 fF | 1.41 and 1.37 fF |
+| top plate to any other phase, each side | 0.86 fF at most | 0.90 fF at most |
+| total of TOPP and TOPN | 252.5 and 252.0 fF | 63.1 and 63.0 fF |
+| total of SUMP and SUMN | 251.3 and 250.4 fF | 134.4 and 133.6 fF |
+| total of the outputs, P and N | 472.8 and 476.3 fF | 228.7 and 229.2 fF |
+
+The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own, and in integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds 1.3 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.02 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The settle rows have not been run on the new layout.
+
+`tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells gives the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% before. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 still shows an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stays at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and falls to +9 uV when the couplings among the DAC's own nets are removed, so it does not come from a difference between the sides of the layout. The schematic shows -23 uV.
+
 ## Settling budget at the worst point
 
 The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.65 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance. The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gives about 17.6 ns against the 20 ns of settle_x1. That leaves about 2.4 ns for the wiring of the integrator and for P2D, which rises with P2 in the revised phase plan. The settle rows of the first stage measure the whole path.
