@@ -226,7 +226,7 @@ wrdata transfer.txt output common"
     return "* $cell transfer over [llength $inputs] periods
 .include $::env(SIGNOFF_HEADER)
 .include scaled.spice
-.option reltol=1e-5 vntol=1e-7 klu
+.option reltol=1e-4 vntol=1e-6 klu
 vsupply vdd 0 $vdd
 vcm vcm 0 $vcm
 vcmi vcmi 0 $vcmi

@@ -392,7 +392,34 @@ The extraction with wire resistance adds Magic's contact resistance to the sourc
 
 The run compares one point with 1/(µCox (W/L)(VGS - VTH)): the input switch at ss, -40 C, 1.62 V and 0.3 V, where its PMOS has 0.3 V of VSG and is off. One NMOS finger has VGS = 1.3208 V and VTH = 0.7548 V, and its gm at its own VDS of 0.609 mV gives µCox = gm / ((W/L) VDS) = 252.5 µA/V² with the effective W/L of 35.80. Over the two fingers the formula gives 97.7 Ω against 130.7 Ω simulated, 25% low, inside the 30% that the run allows. The formula leaves out the 52 Ω of source, drain and wire resistance, and it reads 25% high on the channels alone (78.3 Ω), because the mobility falls with the gate field and gm/VDS then reads µCox low.
 
-## Integrator layout
+## Integrators
+
+integrator1 and integrator2 are the delaying, fully differential switched-capacitor integrators of the first stage. Each samples in φ1 and integrates in φ2 on its OTA, with bottom-plate sampling: the top plates leave on P1 and P2, the bottom plates on the delayed P1D and P2D. The first integrator's input capacitor on side N samples INP and integrates into X1P, and side P samples INN into X1N, so x1 = X1P - X1N grows with INP - INN. The second integrator samples x1 the same way while the first holds.
+
+| cell | holds | φ1 | φ2 |
+|---|---|---|---|
+| integrator1 | ota, dac5, Cs1 (16 units a side), Ci1 (32 units a side) | Cs1's bottom plates take INN and INP (P1D), the shared top plates of Cs1 and the DAC go to VCMI (P1), the DAC's bottom plates go to VCM (P1D) | the top plates join the OTA's inputs through one series switch a side (P2), Cs1's bottom plates go to VCM (P2D), each bit's bottom plates take REFP or REFN by its code bit (P2D) |
+| integrator2 | ota2, Cs2 (8 units a side), Ci2 (8 units a side) | Cs2's bottom plates take X1N and X1P (P1D), its top plates go to VCMI (P1) | the top plates join the OTA's inputs (P2), the bottom plates go to VCM (P2D) |
+
+A set code bit puts its capacitors on REFN on side P and on REFP on side N, and the fixed unit sits there in every φ2, so code k gives a DAC level of (k - 15) / 8 of the reference and x1 moves by a1 (U - DAC level) with a1 = Cs1 / Ci1 = 0.5. A bit reaches its reference through two switches in series: a phase switch on P2D from the bottom plate to a node of its own, and on that node a code switch to each reference, one on the bit and one on its complement. An inverter a bit makes the complements of D0 to D4 inside the cell, and a sixth makes RSTB, because the port table carries no complements of the code or of the reset. The code is stable from 28 ns until P2D falls, so the code switches never switch while the phase switch conducts.
+
+RST takes each feedback capacitor's input plate to VCMI and its output plate to VCM (rule S1 of the Reset section). Each cell holds its own switched-capacitor CMFB: a capacitor of 4 units from each output to CMFB (Cc), and a refresh capacitor of 1 unit a side (Cr) that sits between VCM and SINKBIAS in φ1 and between its output and CMFB in φ2. The loop holds the voltage across Cc at VCM - SINKBIAS, so the output common mode settles where the CMFB gate needs it, within the offset that the ota_cm row bounds. No testbench source stands in for it.
+
+| port | integrator1 | integrator2 |
+|---|---|---|
+| INP, INN | differential input | |
+| X1P, X1N | output | input |
+| X2P, X2N | | output |
+| REFP, REFN | DAC references, 1.3 V and 0.3 V | |
+| VCM, VCMI | common levels, 0.8 V and 1.1 V | the same |
+| D0 to D4 | DAC code, valid from 28 ns to the fall of P2D | |
+| P1, P1B, P1D, P1DB, P2, P2B, P2D, P2DB | phases and complements | the same |
+| RST | reset while high | the same |
+| VDD, VSS | supply | the same |
+
+Every switch is an instance of a cell of the switch table above, and every capacitor array is a `nookcell::mim_array` of 3.5 x 3.5 um units with its own ring of dummies: cs1 (4 rows of 8, rows N P P N), ci1 (8 rows of 8, side P in rows 0, 3, 5 and 6), cs2 and ci2 (8 rows of 2, rows as ci1), cmfb_cc (2 rows of 4, checkered) and cmfb_cr (2 rows of 1). The row maps are explained under Layout.
+
+### Layout
 
 integrator1 and integrator2 are composed in one row by `layout/integrator.tcl` from their netlists, with every net on a met3 track in the channel under the parts. Left to right, the row holds the OTA, the CMFB and the output resets, the input resets and Ci. Cs follows between the series and top-plate switches of side P on its left and those of side N on its right. Each switch of side N is the mirror image of its side P twin about Cs, so each top plate sees the clocks of its own switches as the other does and no top plate track runs under the other side's switches. In integrator1 the DAC comes next. The reset inverter, whose nets hold still after the reset, stands after the last array and keeps the input and DAC switches beyond it away from the spines. Every clocked switch keeps 8 um, Magic's coupling reach, from the arrays.
 
@@ -418,7 +445,53 @@ We extracted both cells with `signoff extract` and summed the coupling capacitor
 
 The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own, and in integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds 1.3 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.02 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The settle rows have not been run on the new layout.
 
-`tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells gives the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% before. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 still shows an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stays at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and falls to +9 uV when the couplings among the DAC's own nets are removed, so it does not come from a difference between the sides of the layout. The schematic shows -23 uV.
+`tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells, with the bench then at reltol 1e-5, gives the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% before. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 still shows an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stays at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and falls to +9 uV when the couplings among the DAC's own nets are removed, so it does not come from a difference between the sides of the layout. The schematic shows -23 uV.
+
+### Transfer test
+
+`tclsh bench/integrator/transfer.tcl CELL` runs the extracted integrator over whole periods of the phase plan above, with ideal phase, code and input sources whose edges take 0.1 ns. An operating point with RST high gives SINKBIAS first, and the transient starts with the CMFB gate there, because from anywhere else the refresh capacitor, a fifth of the loop, would take about twenty periods to bring it there. After one period of reset the bench visits ten output levels from -0.6 to +0.6 V differential (-0.6, -0.45, -0.3, -0.2, -0.1 and their mirror images), three periods a level:
+
+1. a move to the level, with the input and, in integrator1, the code chosen so that the DAC carries most of the charge and the input stays within 0.05 V of zero;
+2. a hold with no input (code 15 in integrator1, whose DAC level is zero);
+3. a step of 0.05 V of input.
+
+The output is read in the middle of the next φ1, while the integrator holds. The pole at a level is the share of the output that survives the hold, and the gain is the step's change, less the pole's share of the held output, against a1 or a2 times the input. The bench writes transfer.json in the table format of the model's bench (integrators, then x1 or x2 with its level, gain and pole lists) and prints it as a comment line, with gain_error_pct and pole_error_ppm, the largest error of each over the levels, and cm_mv, the settled output common mode less VCM, the larger of the values at the end of the last φ1 and the last φ2.
+
+The extracted cells have each MOS finger and each MiM unit as a device of their own, which made a period of integrator1 take about 20 s. The bench merges every group of parallel fingers of one model, W and L (drain and source in either order) into one instance with m fingers and their junction areas averaged, and every group of MiM units between the same two nets likewise. That takes integrator1 from 1494 MOS devices and 296 MiM units to 251 and 21. Over six periods at tt the merged and the unmerged netlists gave the same output within 1.7 uV, and the run took 19 s instead of 115 s. ngspice runs with KLU at reltol 1e-4, which on the whole run at tt, 27 C, 1.8 V moved the gain error by 0.002% and the common mode by 0.08 mV against reltol 1e-5 and took 48 s instead of 88 s.
+
+tests/transfer.test holds the derivation on outputs from a model of known gain and pole: a change of exactly a1 times the input reads as no error, gains 1.01% low and 0.99% high against the 1% row, a pole of 1 - 1e-3, the worse gain and pole of two kept in either order, and levels that do not rise, eight levels, a level that is not a number, an output missing for a period, a garbled output, a short or garbled record and an unknown cell fail. tests/bias.test holds the merging.
+
+### Results
+
+`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1504 devices of integrator1 and 474 of integrator2 inside their rings.
+
+| point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | -0.37% | 2185 ppm | -25.8 mV | -0.33% | 930 ppm | -20.8 mV |
+| tt, -40 C, 1.98 V | -0.31% | 1703 ppm | -24.5 mV | -0.24% | 781 ppm | -18.9 mV |
+| tt, 125 C, 1.62 V | -6.25% | 8744 ppm | -25.0 mV | -6.56% | 7217 ppm | -22.8 mV |
+| tt, 125 C, 1.98 V | -0.43% | 2396 ppm | -20.6 mV | -0.44% | 1241 ppm | -17.4 mV |
+| ss, -40 C, 1.62 V | -0.29% | 1622 ppm | -18.4 mV | -0.28% | 795 ppm | -14.2 mV |
+| ss, -40 C, 1.98 V | -0.28% | 1290 ppm | -17.9 mV | -0.24% | 700 ppm | -12.8 mV |
+| ss, 125 C, 1.62 V | -5.69% | 7682 ppm | -18.5 mV | -5.56% | 5947 ppm | -15.0 mV |
+| ss, 125 C, 1.98 V | -0.34% | 1862 ppm | -15.1 mV | -0.40% | 1000 ppm | -10.7 mV |
+| ff, -40 C, 1.62 V | -0.45% | 3180 ppm | -35.7 mV | -0.39% | 1139 ppm | -31.5 mV |
+| ff, -40 C, 1.98 V | -0.44% | 2367 ppm | -32.5 mV | -0.32% | 900 ppm | -26.1 mV |
+| ff, 125 C, 1.62 V | -6.98% | 9971 ppm | -32.5 mV | -7.68% | 8628 ppm | -33.1 mV |
+| ff, 125 C, 1.98 V | -0.45% | 3058 ppm | -27.0 mV | -0.53% | 1545 ppm | -26.4 mV |
+
+The common-mode rows integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point, the worst -35.7 mV. The gain misses the 1% of integrator1_gain and integrator2_gain at 125 C and 1.62 V at every process, and those rows are printed as stretch rows until it is fixed. At those points the gain is within 1% only from about -0.28 to +0.23 V (integrator1 at ff, 125 C, 1.62 V: 0.9918 at +0.23 V, 0.9883 at +0.32 V, 0.9683 at +0.47 V and 0.9302 at -0.59 V), while at every other point the worst level over ±0.6 V is within 0.53%. The signal of the first integrator at d = 1 and -6 dBFS reaches ±0.23 V.
+
+The cause is the OTA's headroom at the hot, low-supply points. With the outputs at ±0.3 V from a common mode 25 mV under VCM, the high output stands at 1.075 V, and the PMOS folding cascode of that side leaves saturation (VDS - VDSAT of -0.074 V at ff, res low, 125 C, 1.62 V and -0.079 V at ss, res high, in the schematic ota), while its source keeps 0.25 V of margin. At -40 C the same devices hold 0.17 to 0.21 V on the cascode and only 0.11 to 0.13 V on the source. VCP comes from a 0.42 x 6 um diode in the bias cell, whose VSG moves with temperature unlike that of a 0.5 um cascode, so no single VCP serves both ends. A run over eight lengths and widths of that diode (1 to 3 um, one to four fingers) found none that keeps both the cold source and the hot cascode at 0.05 V or more. The NMOS sinks have a like problem with VCN: their lower devices keep only 0.015 to 0.08 V over VDSAT at the balanced point. A cascode bias in each OTA, made by diodes of the cascodes' own length and kind, is the next attempt.
+
+The pole error follows the OTA's gain. Its side-to-side difference in integrator1, larger at negative levels, is the offset drift of about +90 uV a period that the Layout section describes.
+
+### Hand checks
+
+At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.67 dB (A = 1527) for the extracted ota and 63.42 dB (1485) for ota2. From the extracted capacitances, Cs1 with its wiring to the top plate is 447.9 fF against Ci1's 895.8 fF with its wiring to the output, a ratio of 0.49994, and Cs2 is 223.9 fF against Ci2's 224.2 fF, 0.99876.
+
+- Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node (394 fF in integrator1, 176 fF in integrator2). That is -0.20% for integrator1 and -0.31% for integrator2 against the test's -0.28 to -0.35% and -0.28 to -0.34% over the levels at the same point.
+- Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 983 ppm for integrator1 and 673 ppm for integrator2. The test gives 1106 to 1415 ppm at ±0.6 V for integrator1 (the spread is its offset drift) and 750 to 960 ppm for integrator2, within a factor of 1.5 of the hand figures.
 
 ## Settling budget at the worst point
 
