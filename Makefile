@@ -9,7 +9,7 @@ PYTHON ?= python3
 # Each layout script builds the cells listed under its name, and the parts
 # listed under it as .mag files only.
 SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp nd_resistor \
-  mim_array switch inverter capacitors dac5 cgm_bias ota integrator
+  mim_array switch inverter capacitors dac5 diode cgm_bias ota integrator
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
@@ -21,6 +21,7 @@ cells_switch := switch switch_top switch_series switch_input switch_common switc
   switch_cmfb switch_dac2 switch_dac4 switch_dac8 switch_dac16 switch_dac32 switch_top2 switch_series2 \
   switch_input2 switch_common2
 cells_inverter := inverter
+cells_diode := diode_p diode_n
 parts_capacitors := cs1 ci1 cs2 ci2 cmfb_cc cmfb_cr
 cells_dac5 := dac5
 cells_nd_resistor := nd_resistor nd_resistor_wide
@@ -37,8 +38,8 @@ PARTS := $(foreach script,$(SCRIPTS),$(parts_$(script)))
 
 # Cells that hold a MOS device, a pnp or an xhigh_po resistor
 RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh_resistor) \
-  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_inverter) $(cells_cgm_bias) $(cells_ota) \
-  $(cells_integrator)
+  $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_inverter) $(cells_diode) $(cells_cgm_bias) \
+  $(cells_ota) $(cells_integrator)
 
 LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag

@@ -1262,7 +1262,7 @@ proc nookcell::netlist_joins {folder cell first} {
 # PRIMITIVE FAMILIES
 
 apply {{folder} {
-    foreach family {guard_ring mos resistor pnp mim switch inverter} {
+    foreach family {guard_ring mos resistor pnp mim switch inverter diode} {
         uplevel #0 [list source [file join $folder $family.tcl]]
     }
 }} [file join [file dirname [file normalize [info script]]] nookcell]

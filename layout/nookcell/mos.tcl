@@ -31,8 +31,9 @@ proc nookcell::device {type key} {
 }
 
 # Checks the sizes common to the pair and the mirror, and returns W, L
-# and the ring width in grid steps.
-proc nookcell::mos_arguments {type width length fingers multiplier dummies {ring_width 0.5}} {
+# and the ring width in grid steps. With even unset, any number of
+# fingers from 1 up is taken.
+proc nookcell::mos_arguments {type width length fingers multiplier dummies {ring_width 0.5} {even 1}} {
     device $type model
     set steps [list [units $width W] [units $length L] [units $ring_width "ring width"]]
     whole_numbers fingers $fingers multiplier $multiplier dummies $dummies
@@ -43,8 +44,11 @@ proc nookcell::mos_arguments {type width length fingers multiplier dummies {ring
     if {$length < $shortest} {
         error "nookcell: L = $length um is under the kit minimum of $shortest um"
     }
-    if {$fingers < 2 || $fingers % 2 != 0} {
+    if {$even && ($fingers < 2 || $fingers % 2 != 0)} {
         error "nookcell: fingers must be even and at least 2, got $fingers"
+    }
+    if {$fingers < 1} {
+        error "nookcell: fingers must be at least 1, got $fingers"
     }
     if {$multiplier < 1} {
         error "nookcell: multiplier must be at least 1, got $multiplier"

@@ -2,7 +2,7 @@
 
 Every procedure lives in the namespace `nookcell`, runs inside Magic with the sky130A technology and takes its sizes in um on the 0.005 um grid. A size off the grid is refused, not rounded. `layout/build.tcl` sources `layout/nookcell.tcl`, runs one build script and exits non-zero on any Tcl error, and `nookcell::write` saves the cell, its GDS, its LEF and a flat copy for the ring check into build/.
 
-`layout/nookcell.tcl` holds what every family shares: units, shapes and vias, pins, the output and `nookcell::compose`. It sources one file for each family from `layout/nookcell/`: guard_ring.tcl, mos.tcl (the MOS rows, the centroid pair and the cascode mirror), resistor.tcl, pnp.tcl, mim.tcl, switch.tcl and inverter.tcl.
+`layout/nookcell.tcl` holds what every family shares: units, shapes and vias, pins, the output and `nookcell::compose`. It sources one file for each family from `layout/nookcell/`: guard_ring.tcl, mos.tcl (the MOS rows, the centroid pair and the cascode mirror), resistor.tcl, pnp.tcl, mim.tcl, switch.tcl, inverter.tcl and diode.tcl.
 
 ## Guard rings
 
@@ -298,6 +298,31 @@ A switch's on-resistance is some tens to thousands of ohms, so signoff extracts 
 
 The arguments are checked as the switch's are, with the PMOS as long as the NMOS and 0.15 um the shortest of both (tests/inverter.test). The signed cell inverter has 8 fingers of 2 x 0.15 um in the NMOS and of 4 x 0.15 um in the PMOS, one dummy at each end, and is 9.05 x 14.23 um (129.91 um²). It drives the complements of the DAC code and of RST in the integrators. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml` and the ring check.
 
+## Diode-connected MOS
+
+`nookcell::diode CELL TYPE W L FINGERS DUMMIES ?RING_WIDTH?` draws a diode-connected nfet_01v8 (TYPE `nmos`) or pfet_01v8 (`pmos`) for the OTAs' local cascode bias, where a current sink feeds a PMOS diode whose gate and drain are the cascodes' gate. It is one row of the transmission gate's kind, drawn by `switch_row`: FINGERS fingers of W x L with DUMMIES dummies at each end, in a ptap ring (VSS) for nmos or an n-well ring (VDD) for pmos, 0.5 um wide unless given. The sources and the dummies' diffusion run in met1 straight into the ring, as the inverter's do, and the dummies' gates run in li to it. Each drain runs down in met1 into the gate bus, which makes the diode connection, and a met2 bus over the drains carries a met3 bus through a via2 on every drain. The met3 bus is the port D, at least 0.65 um long for met3.6.
+
+| port | layer | net |
+|---|---|---|
+| D | met3 (bus over the drains) | gates and drains |
+| VSS | met1 (ptap ring) | nmos sources, bulk and dummies |
+| VDD | met1 (n-well ring) | pmos sources, bulk and dummies |
+
+D is a met3 port like the drain risers of the two-row pair, and the ring port is met1 like every other ring's, so `nookcell::compose` joins both as it joins the OTA's parts. We composed diode_p and diode_n on one D track once outside the build, and the result passed drc and lvs.
+
+FINGERS may be odd. The regions alternate source and drain from the left, so with an odd count the last drain shares its region with the right-hand dummy, and with one finger the row is dummy, source, gate, drain, dummy. The drain therefore never lies at the end of the diffusion, but that dummy stands between D and the rail and is not shorted, so LVS counts it and the netlist lists it as XDUMMYDRAIN. With an even count the row ends on a source and every dummy is shorted.
+
+A TYPE other than nmos or pmos (the LVT types too), W under 0.42 um, L under 0.15 um, fingers that are not a whole number of at least 1, dummies that are not a whole number of at least 1, a ring under 0.29 um and any size off the grid are refused with an error that names the argument (tests/diode.test). The pair, the mirror and the gates of two rows still take even fingers only; `mos_arguments` lifts that rule for the diode alone.
+
+### Signed cells
+
+| cell | type | fingers | dummy gates | size (um) | area (um²) |
+|---|---|---|---|---|---|
+| diode_p | pmos | 1 of 1 x 0.5 | 2 | 5.10 x 4.985 | 25.42 |
+| diode_n | nmos | 1 of 1 x 1.0 | 2 | 6.24 x 4.625 | 31.64 |
+
+The sizes are those of the cells' LEF, and the areas those that `signoff run signoff/primitives.toml` reports from the GDS. The GDS of diode_n carries the p+ implant 0.125 um beyond its ptap ring, so its area is that of 6.49 x 4.875 um, and the n-well of diode_p already reaches past its ring's implant. diode_p is the size of the cascode bias, and diode_n exercises the NMOS branch. Both pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml` and the ring check.
+
 ## Composing cells
 
 `nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The bias cell and both OTAs are built this way.
@@ -335,7 +360,7 @@ A net listed again with no pins and a span is a shield, a track of that net over
 
 `tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the xhigh_po and n-diffusion resistors, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
-`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the inverter, the bias cell, the OTAs and the integrators), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
+`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the inverter, the diodes, the bias cell, the OTAs and the integrators), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
 
 Two planted faults guard the rings of the pair. tests/faults/ring_spacing_cut.patch cuts the space from ring to diffusion to 0.20 um, under the 0.27 um of diff/tap.3, and signoff's drc must fail. tests/faults/ring_deleted.patch drops the `enclose` call for centroid_pair, and `make ringcheck` must print `missing ring`. signoff plants both in a copy on every run, and both were caught in the last run.
 
