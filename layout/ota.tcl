@@ -3,7 +3,8 @@ nookcell::load_part cgm_bias
 # One folded-cascode OTA: the sink mirror's output ratios, the CMFB sinks'
 # finger width, multiplier and pattern, the tail's finger width and
 # multiplier, the pair's finger width and multiplier, and the source
-# mirror's ratios
+# mirror's ratios. The sink mirror's last output feeds the PMOS cascodes'
+# bias diode.
 proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tail_multiplier
                 pair_width pair_multiplier source} {
     set plan [nookcell::centroid_pair ${cell}_boost pmos 0.42 1.0 2 4 1 ABBA]
@@ -18,7 +19,9 @@ proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tai
     nookcell::enclose ${cell}_pair $plan
     set plan [nookcell::cascode_mirror ${cell}_source pmos 8.0 0.5 2 1 1 $source 0.5 {} 1]
     nookcell::enclose ${cell}_source $plan
-    set parts [list cgm_bias ${cell}_boost ${cell}_sink ${cell}_cmfb ${cell}_tail ${cell}_pair ${cell}_source]
+    nookcell::diode ${cell}_cascode pmos 1.0 0.5 1 1
+    set parts [list cgm_bias ${cell}_boost ${cell}_sink ${cell}_cmfb ${cell}_tail ${cell}_pair ${cell}_source \
+                   ${cell}_cascode]
     foreach part [lrange $parts 1 end] {
         nookcell::write $part mag
     }
@@ -29,12 +32,13 @@ proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tai
     set tail ${cell}_tail
     set pair ${cell}_pair
     set source ${cell}_source
+    set cascode ${cell}_cascode
     nookcell::compose $cell $parts [list \
         [list VSS [list cgm_bias VSS $sink VSS $cmfb S $cmfb VSS $tail S $tail VSS $pair VSS]] \
-        [list VDD [list cgm_bias VDD $boost S $boost VDD $source VDD]] \
+        [list VDD [list cgm_bias VDD $boost S $boost VDD $source VDD $cascode VDD]] \
         [list VBP [list cgm_bias VBP $boost GA $boost GB]] \
         [list VCN [list cgm_bias VCN $sink VC]] \
-        [list VCP [list cgm_bias VCP $source VC]] \
+        [list PCASCODE [list $sink OUT4 $cascode D $source VC]] \
         [list SINKBIAS [list $boost DA $boost DB $sink IN $tail GA $tail GB]] \
         [list BP [list $sink OUT3 $source IN]] \
         [list NA [list $sink XOUT1 $cmfb DA]] \
@@ -51,5 +55,5 @@ proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tai
     nookcell::write $cell
 }
 
-build_ota ota {7 7 2} 6.0 1 ABBA/BAAB 8.0 2 7.5 5 {9 9}
-build_ota ota2 {3 3 2} 6.0 1 ABBA 7.0 1 5.0 2 {4 4}
+build_ota ota {7 7 2 1} 6.0 1 ABBA/BAAB 8.0 2 7.5 5 {9 9}
+build_ota ota2 {3 3 2 1} 6.0 1 ABBA 7.0 1 5.0 2 {4 4}
