@@ -11,7 +11,7 @@ set plan [nookcell::centroid_pair cgm_bias_branch pmos 0.42 1.0 2 1 1 ABBA]
 nookcell::enclose cgm_bias_branch $plan
 set plan [nookcell::cascode_mirror cgm_bias_vbn nmos 2.0 1.0 2 1 1 {2 4}]
 nookcell::enclose cgm_bias_vbn $plan
-set plan [nookcell::centroid_pair cgm_bias_kick nmos 0.42 12.0 2 1 1 ABBA]
+set plan [nookcell::centroid_pair cgm_bias_kick nmos 0.42 8.0 2 1 1 ABBA]
 nookcell::enclose cgm_bias_kick $plan
 set plan [nookcell::centroid_pair cgm_bias_pull pmos 0.42 6.0 2 1 1 ABBA]
 nookcell::enclose cgm_bias_pull $plan

@@ -17,9 +17,9 @@ proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tai
     nookcell::enclose ${cell}_tail $plan
     set plan [nookcell::centroid_pair ${cell}_pair nmos $pair_width 0.15 2 $pair_multiplier 1 ABBA/BAAB]
     nookcell::enclose ${cell}_pair $plan
-    set plan [nookcell::cascode_mirror ${cell}_source pmos 8.0 0.5 2 1 1 $source 0.5 {} 1]
+    set plan [nookcell::cascode_mirror ${cell}_source pmos 12.0 0.5 2 1 1 $source 0.5 {} 1]
     nookcell::enclose ${cell}_source $plan
-    nookcell::diode ${cell}_cascode pmos 1.0 0.5 1 1
+    nookcell::diode ${cell}_cascode pmos 1.3 0.5 1 1
     set parts [list cgm_bias ${cell}_boost ${cell}_sink ${cell}_cmfb ${cell}_tail ${cell}_pair ${cell}_source \
                    ${cell}_cascode]
     foreach part [lrange $parts 1 end] {

@@ -30,9 +30,9 @@ XC6 VCP VCN X6 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
 XC7 SENSE VCN X7 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
 XDVBN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
 * VCN DIODE AND START-UP KICK
-XM8 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=4
-XM9 VBP SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=4
-XDKICK VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=2
+XM8 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=4
+XM9 VBP SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=4
+XDKICK VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2
 * VCP DIODE AND START-UP PULL-UP
 XP5 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=4
 XP6 SENSE VCN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=4

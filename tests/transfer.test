@@ -133,3 +133,51 @@ test transfer-unknown "an unknown integrator fails" -body {
 test transfer-sample-between "a sample between two rows is interpolated" -body {
     lmap value [transfer::value_at {{0 0.0 0.8} {1e-9 0.1 0.9}} 0.25e-9] {format %.3f $value}
 } -result {0.025 0.825}
+
+# INITIAL STATE
+test transfer-power-up "the power-up ramps VDD and holds every other source at its value at time 0" -body {
+    transfer::power_up "vsupply vdd 0 1.62
+vp1 p1 0 pulse(0 1.62 1e-09 1e-10 1e-10 1.94e-08 5e-08)
+vp1b p1b 0 pulse(1.62 0 1e-09 1e-10 1e-10 1.94e-08 5e-08)
+vrst rst 0 pwl(0 1.62 1.1e-08 1.62 1.11e-08 0)
+vin in 0 pwl(0 0.000000 4.1e-08 0.000000 4.11e-08 0.1)
+vcm vcm 0 0.8
+xdut inp inn outp outn vcm vcmi p1 p1b rst vdd 0 integrator2"
+} -result {vsupply vdd 0 pwl(0 0 1e-6 1.62)
+vp1 p1 0 0
+vp1b p1b 0 1.62
+vrst rst 0 1.62
+vin in 0 0.000000
+vcm vcm 0 0.8
+xdut inp inn outp outn vcm vcmi p1 p1b rst vdd 0 integrator2}
+
+proc transfer_state {text} {
+    set path [file join [makeDirectory transfer_state] power_up.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test transfer-final-state "the last row gives the cell's node voltages, without sources' nodes, branches and device internals" -body {
+    transfer::final_state [transfer_state " time d0 einp#branch m.xdut.xmerged2.msky130_fd_pr__pfet_01v8#body xdut.sinkbias xdut.xota_vbp
+ 0.0 0.0 0.0 0.0 0.0 0.0
+ 4.0e-06 1.62 -2.4e-10 3.5e-10 6.04e-01 7.08e-01
+"]
+} -result {xdut.sinkbias 6.04e-01 xdut.xota_vbp 7.08e-01}
+
+test transfer-final-state-missing "a missing power-up record fails" -body {
+    transfer_refusal {transfer::final_state [file join [temporaryDirectory] no_power_up.txt]}
+} -match glob -result "no simulation output *"
+
+test transfer-final-state-short "a row shorter than the names fails" -body {
+    transfer_refusal {transfer::final_state [transfer_state " time xdut.sinkbias xdut.cmfb
+ 4.0e-06 6.04e-01
+"]}
+} -match glob -result "cannot read the last row of *"
+
+test transfer-final-state-garbled "a value that is not a number fails" -body {
+    transfer_refusal {transfer::final_state [transfer_state " time xdut.sinkbias
+ 4.0e-06 nan-ish
+"]}
+} -match glob -result "cannot read xdut.sinkbias = 'nan-ish' in *"

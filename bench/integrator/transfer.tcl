@@ -243,20 +243,88 @@ $control
 "
 }
 
-# The CMFB gate starts at the sink bias, where the switched-capacitor CMFB
-# holds it with the outputs at VCM, because from anywhere else its
-# refresh capacitor of a fifth of the loop takes some twenty periods to
-# bring it there. An operating point with the reset asserted gives the
-# sink bias first.
-proc transfer::sink_bias {folder cell inputs codes} {
-    biasbench::write [file join $folder bias.spice] [deck $cell $inputs $codes "op
-print v(xdut.sinkbias)"]
-    set text [biasbench::ngspice [file join $folder bias.spice] {{Error: * out of range for ^}}]
-    if {![regexp {v\(xdut\.sinkbias\) = (\S+)} $text -> value] || ![string is double -strict $value]} {
-        biasbench::fail "no sink bias in the operating point"
+# INITIAL STATE
+
+# A deck of the bench turned into a power-up: VDD ramps from 0 V in 1 us
+# and every other source holds its value at time 0, so the reset stays
+# asserted and no phase switches.
+proc transfer::power_up {deck_text} {
+    set lines [list]
+    foreach line [split $deck_text \n] {
+        if {[regexp {^vsupply (\S+) (\S+) (\S+)$} $line -> plus minus value]} {
+            set line "vsupply $plus $minus pwl(0 0 1e-6 $value)"
+        } elseif {[regexp {^(v\S+ \S+ \S+) pwl\(0 (\S+)( .*)?\)$} $line -> head value]} {
+            set line "$head $value"
+        } elseif {[regexp {^(v\S+ \S+ \S+) pulse\((\S+) .*\)$} $line -> head value]} {
+            set line "$head $value"
+        }
+        lappend lines $line
     }
-    return $value
+    return [join $lines \n]
 }
+
+# Node voltages at the end of a record that ngspice wrote with its vector
+# names and one scale; branch currents and device internals are left out.
+proc transfer::final_state {path} {
+    if {![file isfile $path]} {
+        biasbench::fail "no simulation output $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        biasbench::fail "$path holds no rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[lindex $names 0] ne "time" || [llength $values] != [llength $names]} {
+        biasbench::fail "cannot read the last row of $path"
+    }
+    set voltages [dict create]
+    foreach name [lrange $names 1 end] value [lrange $values 1 end] {
+        if {![string is double -strict $value]} {
+            biasbench::fail "cannot read $name = '$value' in $path"
+        }
+        if {[regexp {^[A-Za-z0-9_]+(\.[A-Za-z0-9_]+)+$} $name] && ![string match m.* $name]} {
+            dict set voltages $name $value
+        }
+    }
+    return $voltages
+}
+
+# The operating point of the transient is seeded with every node voltage of
+# the cell after a power-up with the reset asserted. Without the seed
+# ngspice settled the extracted integrator1 at ff, 125 C, with or without
+# KLU, in a state with VBP at -0.6 V, which no circuit holds. The CMFB gate
+# starts at the sink bias, where the switched-capacitor CMFB holds it with
+# the outputs at VCM, because from anywhere else its refresh capacitor of
+# a fifth of the loop takes some twenty periods to bring it there. Returns
+# the lines to add to the transient's deck.
+proc transfer::initial {folder deck_text gates} {
+    set control "tran 10n 4u 0 50n uic
+set wr_vecnames
+set wr_singlescale
+wrdata power_up.txt all"
+    set deck_text [string map [list "\n.control\n" "\n.control\n$control\n"] [power_up $deck_text]]
+    biasbench::write [file join $folder power_up.spice] $deck_text
+    biasbench::ngspice [file join $folder power_up.spice] {{Error: * out of range for ^}}
+    set voltages [final_state [file join $folder power_up.txt]]
+    set lines [list]
+    dict for {name value} $voltages {
+        lappend lines ".nodeset v($name)=$value"
+    }
+    set conditions [list]
+    foreach {gate bias} $gates {
+        if {![dict exists $voltages $bias]} {
+            biasbench::fail "no $bias after the power-up"
+        }
+        lappend conditions "v($gate)=[dict get $voltages $bias]"
+    }
+    lappend lines ".ic [join $conditions]"
+    return [join $lines \n]
+}
+
+# RECORD
 
 # The values of a record's columns at a time, interpolated; rows hold the
 # time first.
@@ -323,9 +391,9 @@ proc transfer::run {cell} {
     dict with integrators $cell {}
     set folder [biasbench::prepare 1]
     lassign [sequence $coefficient $levels $dac] inputs codes kinds
-    set bias [sink_bias $folder $cell $inputs $codes]
+    set seed [initial $folder [deck $cell $inputs $codes " "] {xdut.cmfb xdut.sinkbias}]
     biasbench::write [file join $folder transfer.spice] \
-        [string map [list ".control" ".ic v(xdut.cmfb)=$bias\n.control"] [deck $cell $inputs $codes]]
+        [string map [list ".control" "$seed\n.control"] [deck $cell $inputs $codes]]
     biasbench::ngspice [file join $folder transfer.spice] {{Error: * out of range for ^}}
     set rows [biasbench::read_columns [file join $folder transfer.txt] 2]
     lassign [samples $rows [llength $kinds]] outputs commons

@@ -60,7 +60,7 @@ cgm_bias is the constant-gm bias that each OTA cell will hold. Its core is a K =
 | VBN | NMOS current-source gate in the bias cell's geometry (unit 4/1 at about 1.7 uA), left unused by the OTAs | 0.615 V | 0.615 V |
 | VCN | gate of the NMOS cascodes, from a diode at a quarter of the unit's W/L | 0.818 V | 0.821 V |
 | VBP | PMOS current-source gate (unit 1.68/1 at about 1.7 uA), which each OTA's boost pair mirrors | 0.567 V | 0.926 V |
-| VCP | gate of the PMOS cascodes, from a diode at a sixth of the unit's W/L carrying twice its current | 0.135 V | 0.477 V |
+| VCP | gate for PMOS cascodes, from a diode at a sixth of the unit's W/L carrying twice its current; the OTAs make their own (see Cascode bias) | 0.135 V | 0.477 V |
 | VDD, VSS | supply | | |
 
 The voltages are from `make bias-spread` on the extracted cell (build/bias_spread/composite/tt_27_*/op.log).
@@ -136,28 +136,29 @@ For a given gm/ID, L = 0.15 um has about half the gate capacitance of L = 0.25 u
 Each OTA makes its own bias in its own geometry, because the bias cell's 0.42 um pfet_01v8 fingers mirror poorly into wide ones:
 
 - a boost pair of 32 pfet_01v8 fingers, 0.42 x 1 um like the bias cell's mirror, on VBP, which gives 8 times the core current (one unit),
-- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks and a feed of two units into the PMOS diode as outputs,
+- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks, a feed of two units into the PMOS diode and a feed of one unit into the cascode bias diode as outputs,
 - the split sinks, a centroid pair on CMFB whose drains join the sinks' cascode sources,
-- a PMOS cascode mirror in 8 x 0.5 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
+- a PMOS cascode mirror in 12 x 0.5 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
+- the cascode bias, a diode_p primitive of one pfet_01v8 finger of 1.3 x 0.5 um that drives PCASCODE, the gate of the PMOS cascodes,
 - the tail, a centroid pair of 1 um long fingers with both halves on SINKBIAS.
 
-The cascode gates come from the bias cell. Currents are in units of the NMOS diode's current.
+The NMOS cascodes take VCN from the bias cell. Currents are in units of the NMOS diode's current.
 
 | | ota | ota2 |
 |---|---|---|
 | input pair, a side | 40 fingers of 7.5 x 0.15 um | 16 fingers of 5 x 0.15 um |
 | tail | 32 fingers of 8 x 1 um, 16 units | 16 fingers of 7 x 1 um, 7 units |
-| PMOS source, a side (input 2 fingers of 8 x 0.5 um at 2 units) | 18 fingers, 18 units | 8 fingers, 8 units |
+| PMOS source, a side (input 2 fingers of 12 x 0.5 um at 2 units) | 18 fingers, 18 units | 8 fingers, 8 units |
 | sink on SINKBIAS, a side | 14 fingers of 8 x 1 um, 7 units | 6 fingers, 3 units |
 | sink on CMFB, a side | 8 fingers of 6 x 1 um, 3 units | 4 fingers of 6 x 1 um, 1.5 units |
 | source over tail | 1.125 | 1.14 |
-| area | 19885 um² | 16755 um² |
+| area | 23266 um² | 19674 um² |
 
 A source carries half the tail plus both sinks (18 = 8 + 7 + 3 in ota, 8 = 3.5 + 3 + 1.5 in ota2), so the CMFB gate sits at SINKBIAS when every mirror is exact. The sources stay above the tail, so that the folding cascode on the side that the pair steers keeps 1/8 of the tail while the pair slews. The cascode over a split sink carries 10/7 of the diode's current density in ota and 3/2 in ota2.
 
-The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml` the gate stays between 9.2 mV under and 0.5 mV over SINKBIAS (-9.19 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
+The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml` the gate stays between 5.6 mV under and 2.4 mV over SINKBIAS (-5.55 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
 
-The layouts place cgm_bias, the boost pair, the sink mirror, the CMFB pair, the tail, the input pair and the source mirror side by side with `nookcell::compose`. They pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds 432 devices of ota and 286 of ota2 inside their rings.
+The layouts place cgm_bias, the boost pair, the sink mirror, the CMFB pair, the tail, the input pair and the source mirror side by side with `nookcell::compose`. They pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds 439 devices of ota and 293 of ota2 inside their rings.
 
 ### Folding node
 
@@ -178,6 +179,23 @@ The folding node carries the drains of the PMOS source and of the input pair and
 
 Both columns come from the step bench below with the same loads, the as-built cells extracted from the last commit before this change and run by the same bench with the old benches' common-mode source (CMFB at 0.7 V plus 5 times the common mode's distance from VCM, on half the tail). In that arrangement the as-built ota's common mode rang by about 20 mV at tt and at ss, 125 C, so its output never stayed in the 0.1% band over the 60 ns hold. The new columns are from `signoff run signoff/stage1.toml`. ota2's step slowed because its current was cut by 17% (see Current), and its second pole moved from 164 to 396 MHz at tt.
 
+### Cascode bias
+
+PCASCODE, the gate of the PMOS folding cascodes, comes from a diode in each OTA of the cascodes' own kind and length, a pfet_01v8 finger of 1.3 x 0.5 um (diode_p's drawing), fed one unit by a cascoded output of the sink mirror. Its VSG then follows the cascodes' over process and temperature, and the difference sets the PMOS source's VDS. The NMOS cascodes keep VCN from the bias cell.
+
+The integrators' gain at ±0.6 V depends on the headroom above the high output, 1.62 V less 1.10 V at the low supply, which the PMOS source and its cascode share. At 125 C their VDSAT rises, and in the first build, with VCP from the bias cell's 0.42 x 6 um diode, the cascode of the high side left saturation (VDS - VDSAT of -0.074 V at ff, res low, 125 C, 1.62 V in the schematic), while its source kept 0.25 V. That diode's VSG moves with temperature unlike a 0.5 um cascode's, and a scan of eight lengths and widths of it found none that kept both the cold source and the hot cascode at 0.05 V or more. We then tried three arrangements, each judged by the integrators' transfer test and the step rows:
+
+| attempt | PMOS source and cascode | PCASCODE | VCN diode in the bias cell | worst integrator gain error at 125 C, 1.62 V | ota_step, ss, -40 C, 1.62 V |
+|---|---|---|---|---|---|
+| as built | 8 x 0.5 um | bias cell, 0.42 x 6 um | L = 8 um | -7.68% | 14.65 ns |
+| 1 | 8 x 0.5 um | local, 1.0 x 0.5 um | L = 12 um | -1.18% in integrator1 | 15.34 ns |
+| 2 | 8 x 0.5 um | local, 1.0 x 0.5 um | L = 8 um | not run | 15.03 ns |
+| 3 | 12 x 0.5 um | local, 1.3 x 0.5 um | L = 8 um | -0.85% | 14.88 ns |
+
+In attempt 1 the longer VCN diode lifted the NMOS sinks' VDS - VDSAT from 0.02 to 0.06 V at ff, -40 C, but the higher VCN and the smaller PMOS source margin at -40 C (0.05 V) slowed the step past its row. Pulling 0.6 uA from VCN in the extracted ota took the step back to 14.23 ns, so attempt 2 returned the bias cell to L = 8 um. The remaining cost was the cold source margin, and a wider source and cascode lower VDSAT on both, so attempt 3 widens them by half, with a wider diode to keep the split. In the schematic at the twelve points, with the outputs at ±0.31 V about a common mode 13 mV under VCM, the high side's cascode keeps 0.108 to 0.109 V over VDSAT at 125 C and 1.62 V and the PMOS source 0.065 to 0.068 V at -40 C and 1.62 V, against 0.064 and 0.052 V in attempt 2. The incremental gain of the schematic ota at -0.6 V rises from 466 to 619 at ff, 125 C, 1.62 V. The wider fingers add gate and junction capacitance to the folding node, and its second pole falls from 352 to 307 MHz at tt, 27 C, 1.62 V, but the larger source margin leaves the step faster than in attempt 2. The area of ota grows from 19885 to 23266 um².
+
+The lowest PMOS source margin is at -40 C and the lowest cascode margin at 125 C, because the diode carries more current density than the cascodes and its VSG rises with temperature against theirs. The runs of the attempts are `signoff run signoff/stage1.toml` on each layout, and the schematic figures come from an operating-point run of netlist/ota.spice outside the project's benches.
+
 ### Results
 
 The benches are bench/ota/ota.tcl. Each scales the res_xhigh_po bodies of the extracted cell for the run's temperature and res corner, and runs at tt, ss and ff, at -40, 27 and 125 C and 1.62 and 1.98 V:
@@ -193,22 +211,22 @@ The figures are from `signoff run signoff/stage1.toml`, the worst of each row ov
 
 | row | cell | bound | worst | at | range over the 18 points |
 |---|---|---|---|---|---|
-| ota_gain | ota | 40 dB or more | 56.33 dB | ff, 125 C, 1.62 V | 56.33 to 66.65 dB |
-| ota_swing_range | ota | 0.4 Vpp or more | 0.992 Vpp | ff, 125 C, 1.62 V | 0.992 to 2.592 Vpp |
-| ota_swing_gain | ota | 37 dB or more | 53.57 dB | ff, 125 C, 1.62 V | 53.57 to 60.53 dB |
-| ota_swing_loop | ota | 37 dB or more | 51.49 dB | ff, 125 C, 1.62 V | 51.49 to 60.53 dB |
-| startup | ota | 5 us or less | 0.285 us | ss, -40 C, 1.62 V | 0.051 to 0.285 us |
-| ota_step | ota | 15 ns or less | 14.65 ns | ss, -40 C, 1.62 V | 9.31 to 14.65 ns |
-| ota_cm | ota | within 50 mV | -9.19 mV | ff, -40 C, 1.62 V | -9.19 to -1.91 mV |
-| gm1 | ota | 2.2 mS or more | 2.306 mS | ss, -40 C, 1.62 V | 2.306 to 3.192 mS |
-| ota2_gain | ota2 | 40 dB or more | 55.52 dB | ff, 125 C, 1.62 V | 55.52 to 66.45 dB |
-| ota2_swing_range | ota2 | 0.244 Vpp or more | 0.991 Vpp | ff, 125 C, 1.62 V | 0.991 to 2.589 Vpp |
-| ota2_swing_gain | ota2 | 37 dB or more | 51.45 dB | ff, 125 C, 1.62 V | 51.45 to 56.58 dB |
-| ota2_step | ota2 | 15 ns or less | 14.51 ns | ss, -40 C, 1.62 V | 10.64 to 14.51 ns |
-| ota2_cm | ota2 | within 50 mV | -6.42 mV | ff, -40 C, 1.62 V | -6.42 to 0.50 mV |
+| ota_gain | ota | 40 dB or more | 59.20 dB | ff, 125 C, 1.62 V | 59.20 to 65.64 dB |
+| ota_swing_range | ota | 0.4 Vpp or more | 1.691 Vpp | ff, 125 C, 1.62 V | 1.691 to 2.592 Vpp |
+| ota_swing_gain | ota | 37 dB or more | 56.54 dB | ff, 125 C, 1.62 V | 56.54 to 60.29 dB |
+| ota_swing_loop | ota | 37 dB or more | 56.36 dB | ff, 125 C, 1.62 V | 56.36 to 60.22 dB |
+| startup | ota | 5 us or less | 0.281 us | ss, -40 C, 1.62 V | 0.049 to 0.281 us |
+| ota_step | ota | 15 ns or less | 14.88 ns | ss, -40 C, 1.62 V | 9.12 to 14.88 ns |
+| ota_cm | ota | within 50 mV | -5.55 mV | ff, -40 C, 1.62 V | -5.55 to 0.28 mV |
+| gm1 | ota | 2.2 mS or more | 2.317 mS | ss, -40 C, 1.62 V | 2.317 to 3.248 mS |
+| ota2_gain | ota2 | 40 dB or more | 58.27 dB | ff, 125 C, 1.62 V | 58.27 to 64.98 dB |
+| ota2_swing_range | ota2 | 0.244 Vpp or more | 1.688 Vpp | ff, 125 C, 1.62 V | 1.688 to 2.589 Vpp |
+| ota2_swing_gain | ota2 | 37 dB or more | 53.09 dB | ff, 125 C, 1.62 V | 53.09 to 56.15 dB |
+| ota2_step | ota2 | 15 ns or less | 14.88 ns | ss, -40 C, 1.62 V | 10.86 to 14.88 ns |
+| ota2_cm | ota2 | within 50 mV | -3.30 mV | ff, -40 C, 1.62 V | -3.30 to 2.37 mV |
 | gm2 | ota2 | 0.75 mS or more | 0.982 mS | ss, 27 C, 1.62 V | 0.982 to 1.347 mS |
 
-Beside the gain, the ac bench of ota gives a unity-gain frequency of 186 to 253 MHz with 1.4 pF a side and an open-loop phase margin of 61.0 to 63.2 degrees, and the least VDS - VDSAT of its tail is 0.33 V at ss, -40 C, 1.62 V. ota2 gives 94 to 129 MHz and 75.5 to 78.7 degrees.
+Beside the gain, the ac bench of ota gives a unity-gain frequency of 177 to 248 MHz with 1.4 pF a side, an open-loop phase margin of 58.1 to 60.5 degrees and a second pole of 268 to 371 MHz, and the least VDS - VDSAT of its tail is 0.33 V at ss, -40 C, 1.62 V. ota2 gives 91 to 125 MHz and 73.5 to 76.9 degrees.
 
 ### Step bench
 
@@ -440,10 +458,10 @@ We extracted both cells with `signoff extract` and summed the coupling capacitor
 | virtual ground to RSTB, P and N | 1.41 and 1.37 fF | 1.41 and 1.37 fF |
 | top plate to any other phase, each side | 0.86 fF at most | 0.90 fF at most |
 | total of TOPP and TOPN | 252.5 and 252.0 fF | 63.1 and 63.0 fF |
-| total of SUMP and SUMN | 251.3 and 250.4 fF | 134.4 and 133.6 fF |
-| total of the outputs, P and N | 472.8 and 476.3 fF | 228.7 and 229.2 fF |
+| total of SUMP and SUMN | 252.6 and 251.7 fF | 135.7 and 134.9 fF |
+| total of the outputs, P and N | 494.9 and 498.4 fF | 240.5 and 241.1 fF |
 
-The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own, and in integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds 1.3 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.02 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The settle rows have not been run on the new layout.
+The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own, and in integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds 1.3 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.02 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The wider PMOS fingers of the cascode bias change (see Cascode bias) added another 22 fF to each output of integrator1 and 12 fF to those of integrator2, whose totals above are from the extraction after that change. The couplings are from the extraction before it, which did not move the parts' order or the channel.
 
 `tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells, with the bench then at reltol 1e-5, gives the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% before. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 still shows an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stays at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and falls to +9 uV when the couplings among the DAC's own nets are removed, so it does not come from a difference between the sides of the layout. The schematic shows -23 uV.
 
@@ -463,26 +481,24 @@ tests/transfer.test holds the derivation on outputs from a model of known gain a
 
 ### Results
 
-`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1504 devices of integrator1 and 474 of integrator2 inside their rings.
+`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1511 devices of integrator1 and 481 of integrator2 inside their rings. The table is from the run on the OTAs with their own cascode bias (see Cascode bias).
 
 | point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
 |---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | -0.37% | 2185 ppm | -25.8 mV | -0.33% | 930 ppm | -20.8 mV |
-| tt, -40 C, 1.98 V | -0.31% | 1703 ppm | -24.5 mV | -0.24% | 781 ppm | -18.9 mV |
-| tt, 125 C, 1.62 V | -6.25% | 8744 ppm | -25.0 mV | -6.56% | 7217 ppm | -22.8 mV |
-| tt, 125 C, 1.98 V | -0.43% | 2396 ppm | -20.6 mV | -0.44% | 1241 ppm | -17.4 mV |
-| ss, -40 C, 1.62 V | -0.29% | 1622 ppm | -18.4 mV | -0.28% | 795 ppm | -14.2 mV |
-| ss, -40 C, 1.98 V | -0.28% | 1290 ppm | -17.9 mV | -0.24% | 700 ppm | -12.8 mV |
-| ss, 125 C, 1.62 V | -5.69% | 7682 ppm | -18.5 mV | -5.56% | 5947 ppm | -15.0 mV |
-| ss, 125 C, 1.98 V | -0.34% | 1862 ppm | -15.1 mV | -0.40% | 1000 ppm | -10.7 mV |
-| ff, -40 C, 1.62 V | -0.45% | 3180 ppm | -35.7 mV | -0.39% | 1139 ppm | -31.5 mV |
-| ff, -40 C, 1.98 V | -0.44% | 2367 ppm | -32.5 mV | -0.32% | 900 ppm | -26.1 mV |
-| ff, 125 C, 1.62 V | -6.98% | 9971 ppm | -32.5 mV | -7.68% | 8628 ppm | -33.1 mV |
-| ff, 125 C, 1.98 V | -0.45% | 3058 ppm | -27.0 mV | -0.53% | 1545 ppm | -26.4 mV |
+| tt, -40 C, 1.62 V | -0.36% | 2339 ppm | -20.0 mV | -0.34% | 1037 ppm | -15.8 mV |
+| tt, -40 C, 1.98 V | -0.31% | 1867 ppm | -18.8 mV | -0.28% | 929 ppm | -13.9 mV |
+| tt, 125 C, 1.62 V | -0.64% | 3189 ppm | -17.6 mV | -0.71% | 1640 ppm | -17.4 mV |
+| tt, 125 C, 1.98 V | -0.37% | 2287 ppm | -15.6 mV | -0.37% | 1176 ppm | -13.1 mV |
+| ss, -40 C, 1.62 V | -0.30% | 1753 ppm | -14.0 mV | -0.30% | 898 ppm | -10.4 mV |
+| ss, -40 C, 1.98 V | -0.28% | 1463 ppm | -13.2 mV | -0.29% | 858 ppm | -9.0 mV |
+| ss, 125 C, 1.62 V | -0.58% | 2424 ppm | -12.2 mV | -0.62% | 1336 ppm | -10.1 mV |
+| ss, 125 C, 1.98 V | -0.31% | 1764 ppm | -10.9 mV | -0.35% | 940 ppm | -7.1 mV |
+| ff, -40 C, 1.62 V | -0.46% | 3406 ppm | -27.7 mV | -0.39% | 1294 ppm | -24.5 mV |
+| ff, -40 C, 1.98 V | -0.43% | 2550 ppm | -24.9 mV | -0.35% | 1075 ppm | -19.4 mV |
+| ff, 125 C, 1.62 V | -0.74% | 4388 ppm | -23.6 mV | -0.85% | 2050 ppm | -26.5 mV |
+| ff, 125 C, 1.98 V | -0.39% | 2945 ppm | -20.9 mV | -0.46% | 1478 ppm | -21.1 mV |
 
-The common-mode rows integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point, the worst -35.7 mV. The gain misses the 1% of integrator1_gain and integrator2_gain at 125 C and 1.62 V at every process, and those rows are printed as stretch rows until it is fixed. At those points the gain is within 1% only from about -0.28 to +0.23 V (integrator1 at ff, 125 C, 1.62 V: 0.9918 at +0.23 V, 0.9883 at +0.32 V, 0.9683 at +0.47 V and 0.9302 at -0.59 V), while at every other point the worst level over ±0.6 V is within 0.53%. The signal of the first integrator at d = 1 and -6 dBFS reaches ±0.23 V.
-
-The cause is the OTA's headroom at the hot, low-supply points. With the outputs at ±0.3 V from a common mode 25 mV under VCM, the high output stands at 1.075 V, and the PMOS folding cascode of that side leaves saturation (VDS - VDSAT of -0.074 V at ff, res low, 125 C, 1.62 V and -0.079 V at ss, res high, in the schematic ota), while its source keeps 0.25 V of margin. At -40 C the same devices hold 0.17 to 0.21 V on the cascode and only 0.11 to 0.13 V on the source. VCP comes from a 0.42 x 6 um diode in the bias cell, whose VSG moves with temperature unlike that of a 0.5 um cascode, so no single VCP serves both ends. A run over eight lengths and widths of that diode (1 to 3 um, one to four fingers) found none that keeps both the cold source and the hot cascode at 0.05 V or more. The NMOS sinks have a like problem with VCN: their lower devices keep only 0.015 to 0.08 V over VDSAT at the balanced point. A cascode bias in each OTA, made by diodes of the cascodes' own length and kind, is the next attempt.
+The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.85% in integrator2 and -0.74% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9953 at +0.11 V, 0.9947 at +0.46 V, 0.9926 at +0.61 V and 0.9928 at -0.60 V). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -27.7 mV.
 
 The pole error follows the OTA's gain. Its side-to-side difference in integrator1, larger at negative levels, is the offset drift of about +90 uV a period that the Layout section describes.
 
