@@ -9,7 +9,7 @@ PYTHON ?= python3
 # Each layout script builds the cells listed under its name, and the parts
 # listed under it as .mag files only.
 SCRIPTS := guard_ring_p guard_ring_n centroid_pair cascode_mirror xhigh_resistor ringed_pnp nd_resistor \
-  mim_array switch inverter capacitors dac5 diode cgm_bias ota integrator
+  mim_array switch inverter capacitors dac5 diode cgm_bias ota integrator stage1
 cells_guard_ring_p := guard_ring_p guard_ring_p_wide guard_ring_p_narrow
 cells_guard_ring_n := guard_ring_n guard_ring_n_wide guard_ring_n_narrow
 cells_centroid_pair := centroid_pair centroid_pair_p
@@ -33,13 +33,16 @@ cells_integrator := integrator1 integrator2
 deps_integrator := build/mag/ota.mag build/mag/ota2.mag build/mag/dac5.mag build/mag/inverter.mag \
   $(foreach cell,$(cells_switch),build/mag/$(cell).mag) $(foreach part,$(parts_capacitors),build/mag/$(part).mag) \
   $(wildcard netlist/*.spice)
+cells_stage1 := stage1
+deps_stage1 := build/mag/integrator1.mag build/mag/integrator2.mag netlist/stage1.spice netlist/integrator1.spice \
+  netlist/integrator2.spice
 CELLS := $(foreach script,$(SCRIPTS),$(cells_$(script)))
 PARTS := $(foreach script,$(SCRIPTS),$(parts_$(script)))
 
 # Cells that hold a MOS device, a pnp or an xhigh_po resistor
 RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh_resistor) \
   $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_inverter) $(cells_diode) $(cells_cgm_bias) \
-  $(cells_ota) $(cells_integrator)
+  $(cells_ota) $(cells_integrator) $(cells_stage1)
 
 LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag

@@ -395,6 +395,16 @@ proc nookcell::column_pools {used half net clears} {
     return $pools
 }
 
+# The part of x0..x1 centred on target, in which free_column looks about
+# target first, or nothing when there is no target or it lies outside.
+proc nookcell::centred {x0 x1 target} {
+    if {$target eq "" || $target <= $x0 || $target >= $x1} {
+        return {}
+    }
+    set reach [expr {min($target - $x0, $x1 - $target)}]
+    return [list [expr {$target - $reach}] [expr {$target + $reach}]]
+}
+
 # Whether lengthening the pin x0 y0 x1 y1 on its layer out to a via pad at
 # column keeps the wide-metal space from every shape on that layer that
 # does not touch the pin.
@@ -632,21 +642,123 @@ proc nookcell::nearest_track {tracks net level column} {
 }
 
 # A part's box x0 y0 x1 y1 where the part is placed with offset {dx dy},
-# or {dx dy -1} where it is mirrored left to right before the shift.
+# or {dx dy -1} where it is mirrored left to right before the shift, or
+# {dx dy flip -1} where it is also turned upside down, flip being 1 or -1.
 proc nookcell::placed_box {offset box} {
-    lassign $offset dx dy flip
+    lassign $offset dx dy flip turn
     lassign $box x0 y0 x1 y1
     if {$flip eq "-1"} {
-        return [list [expr {$dx - $x1}] [expr {$y0 + $dy}] [expr {$dx - $x0}] [expr {$y1 + $dy}]]
+        lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
+    }
+    if {$turn eq "-1"} {
+        lassign [list [expr {-$y1}] [expr {-$y0}]] y0 y1
     }
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# The level of each track from the sides of the tracks in order: below the
+# parts from 1 um under their lower edge down, above them from upper_gap
+# over top up, both at the track pitch.
+proc nookcell::track_levels {sides top} {
+    set pitch [steps track_pitch]
+    set levels [list]
+    set below -200
+    set above [expr {$top + [steps upper_gap]}]
+    foreach side $sides {
+        if {$side eq "upper"} {
+            lappend levels $above
+            incr above $pitch
+        } else {
+            lappend levels $below
+            incr below -$pitch
+        }
+    }
+    return $levels
+}
+
+# The height at which a join reaches a pin from y0 to y1 on layer. A met5
+# pin is reached beyond its edge that faces the track, the lower edge or,
+# for a track above the parts or a part turned upside down, the upper one.
+# A pin taller than 1 um is reached 0.2 um inside the end that was its
+# upper end as the part was drawn, or its lower end with end lower, which
+# does not apply to a track above the parts.
+proc nookcell::join_height {layer y0 y1 upper turned end} {
+    if {$layer eq "metal5"} {
+        return [expr {$upper || $turned ? $y1 + 118 : $y0 - 118}]
+    }
+    # A pad no taller than a met2 bus leaves no notch beside the bus's own
+    # via1 pads
+    if {$y1 - $y0 <= 200} {
+        return [expr {($y0 + $y1) / 2}]
+    }
+    set lower [expr {$end eq "lower" && !$upper}]
+    if {$turned} {
+        return [expr {$lower ? $y1 - 40 : $y0 + 40}]
+    }
+    return [expr {$lower ? $y0 + 40 : $y1 - 40}]
+}
+
+# Places one part of compose with its left edge at x, and its lower edge
+# on y, or its upper edge there for a part placed below. Records its offset,
+# master and box in the caller's offsets, cells and placed, and returns the
+# x at which the next part of its row starts and its box.
+proc nookcell::place_part {cell part x y} {
+    upvar offsets offsets cells cells placed placed
+    lassign $part name master placing
+    if {$master eq ""} {
+        set master $name
+    }
+    if {[dict exists $offsets $name]} {
+        error "nookcell: part $name is placed twice"
+    }
+    set mirror 0
+    set below 0
+    dict for {key value} $placing {
+        ::switch -- $key {
+            mirror - below {
+                if {$value ni {0 1}} {
+                    error "nookcell: $key of part $name must be 0 or 1, got '$value'"
+                }
+                set $key $value
+            }
+            space {
+                set x [expr {$x + [units $value "space before $name"]}]
+            }
+            default {error "nookcell: part $name has an unknown placing $key"}
+        }
+    }
+    load $master
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    load $cell
+    set height [expr {$by1 - $by0}]
+    set low [expr {$below ? $y - $height : $y}]
+    box values $x $low $x $low
+    set dx [expr {$mirror ? $x + $bx1 : $x - $bx0}]
+    if {$below} {
+        getcell $master [expr {$mirror ? "180" : "v"}]
+        dict set offsets $name [list $dx [expr {$y + $by0}] [expr {$mirror ? -1 : 1}] -1]
+    } elseif {$mirror} {
+        getcell $master h
+        dict set offsets $name [list $dx [expr {$y - $by0}] -1]
+    } else {
+        getcell $master
+        dict set offsets $name [list $dx [expr {$y - $by0}]]
+    }
+    dict set cells $name $master
+    set box [list $x $low [expr {$x + $bx1 - $bx0}] [expr {$low + $height}]]
+    dict set placed $name $box
+    return [list [expr {$x + $bx1 - $bx0 + [steps part_gap]}] $box]
 }
 
 # Places parts left to right with their lower edges on one line and joins
 # their pins. A part is a cell, or {instance cell} where one cell is placed
 # more than once, or {instance cell placing}, where the dict placing may
-# set mirror to 1 for a part mirrored left to right and space to the um
-# left free before it over the part gap. Each net of connections,
+# set mirror to 1 for a part mirrored left to right, space to the um left
+# free before it over the part gap, and below to 1 for a part in a second
+# row under the tracks, turned upside down so that the edge it was drawn
+# with at the bottom faces them. Its pins rise to the tracks in met4, and
+# mirror and space count along its own row. Each net of connections,
 # {net {part pin ...}}, gets a met3 track under the parts, in the order
 # given, and each pin drops to it in met4 through a via stack at a column
 # of its own. A pin on met5 is joined by a via4 under its lower edge. ports
@@ -660,6 +772,16 @@ proc nookcell::placed_box {offset box} {
 #          track.
 #   clear  um that other nets' drops keep from this net's drops where their
 #          pins allow, by steps of 0.1 um down to the column pitch
+#   at     um from the cell's origin in x nearest which the net's columns
+#          are taken, in place of the middle of each pin that reaches over
+#          it
+#   straight
+#          1 to take the columns of the net's wider pins at the column of
+#          its narrowest, or as near it as they can, so that a drop and a
+#          riser meet in one line over a track no longer than it must be
+#   twin   a net, the other side of a pair, whose pins on each part this
+#          net's drops reach as far as its own where they lie farther
+#          from the track, so that the drops of the two sides are as long
 #   end    lower to reach the net's tall pins at their lower end, nearest
 #          the channel, instead of their upper end
 #   depth  a net whose track the drops reach, past their own, so that the
@@ -673,70 +795,18 @@ proc nookcell::compose {cell parts connections ports} {
     variable pins
     variable blocks
     open_cell $cell
-    set gap [steps part_gap]
-    set x 0
-    set offsets [dict create]
-    set cells [dict create]
-    set placed [dict create]
-    set previous ""
-    set before [dict create]
-    set after [dict create]
-    set top 0
-    foreach part $parts {
-        lassign $part name master placing
-        if {$master eq ""} {
-            set master $name
-        }
-        if {[dict exists $offsets $name]} {
-            error "nookcell: part $name is placed twice"
-        }
-        set mirror 0
-        dict for {key value} $placing {
-            ::switch -- $key {
-                mirror {
-                    if {$value ni {0 1}} {
-                        error "nookcell: mirror of part $name must be 0 or 1, got '$value'"
-                    }
-                    set mirror $value
-                }
-                space {
-                    set x [expr {$x + [units $value "space before $name"]}]
-                }
-                default {error "nookcell: part $name has an unknown placing $key"}
-            }
-        }
-        load $master
-        select top cell
-        lassign [box values] bx0 by0 bx1 by1
-        load $cell
-        box values $x 0 $x 0
-        if {$mirror} {
-            getcell $master h
-            dict set offsets $name [list [expr {$x + $bx1}] [expr {-$by0}] -1]
-        } else {
-            getcell $master
-            dict set offsets $name [list [expr {$x - $bx0}] [expr {-$by0}]]
-        }
-        dict set cells $name $master
-        dict set placed $name [list $x 0 [expr {$x + $bx1 - $bx0}] [expr {$by1 - $by0}]]
-        dict set before $name $previous
-        if {$previous ne ""} {
-            dict set after $previous $name
-        }
-        set previous $name
-        set top [expr {max($top, $by1 - $by0)}]
-        set x [expr {$x + $bx1 - $bx0 + $gap}]
-    }
-    select clear
 
     # Options of each connection
     set sides [list]
     set clears [dict create]
     set ends [dict create]
+    set straights [list]
+    set ats [dict create]
+    set twins [dict create]
     foreach connection $connections {
         lassign $connection net members options
         foreach key [dict keys $options] {
-            if {$key ni {span clear end depth side link}} {
+            if {$key ni {span clear at straight twin end depth side link}} {
                 error "nookcell: the track of $net has an unknown option $key"
             }
         }
@@ -754,6 +824,21 @@ proc nookcell::compose {cell parts connections ports} {
         if {[dict exists $options clear]} {
             dict set clears $net [units [dict get $options clear] "clear of $net"]
         }
+        if {[dict exists $options at]} {
+            dict set ats $net [units [dict get $options at] "x of $net"]
+        }
+        if {[dict exists $options twin]} {
+            dict set twins $net [dict get $options twin]
+            dict set twins [dict get $options twin] $net
+        }
+        if {[dict exists $options straight]} {
+            if {[dict get $options straight] ni {0 1}} {
+                error "nookcell: straight of $net must be 0 or 1, got '[dict get $options straight]'"
+            }
+            if {[dict get $options straight]} {
+                lappend straights $net
+            }
+        }
         if {[dict exists $options end]} {
             if {[dict get $options end] ni {lower upper}} {
                 error "nookcell: the end of $net's pins must be lower or upper, got '[dict get $options end]'"
@@ -761,6 +846,45 @@ proc nookcell::compose {cell parts connections ports} {
             dict set ends $net [dict get $options end]
         }
     }
+
+    # Parts, the second row once the depth of the tracks is known
+    set offsets [dict create]
+    set cells [dict create]
+    set placed [dict create]
+    set before [dict create]
+    set after [dict create]
+    set top 0
+    set lowered [list]
+    set x 0
+    set previous ""
+    foreach part $parts {
+        lassign $part name master placing
+        if {[dict exists $placing below] && [dict get $placing below] eq "1"} {
+            lappend lowered $part
+            continue
+        }
+        lassign [place_part $cell $part $x 0] x box
+        lassign $box - - - top_y
+        set top [expr {max($top, $top_y)}]
+        dict set before $name $previous
+        if {$previous ne ""} {
+            dict set after $previous $name
+        }
+        set previous $name
+    }
+    set track_levels [track_levels $sides $top]
+    set floor -40
+    foreach level $track_levels side $sides {
+        if {$side eq "lower"} {
+            set floor [expr {min($floor, $level)}]
+        }
+    }
+    set floor [expr {$floor - 200}]
+    set x 0
+    foreach part $lowered {
+        lassign [place_part $cell $part $x $floor] x
+    }
+    select clear
 
     # Pins in the cell's coordinates; the narrowest choose their column first
     set joins [list]
@@ -794,15 +918,33 @@ proc nookcell::compose {cell parts connections ports} {
     }
     set columns [dict create]
     set levels [dict create]
+    set fars [dict create]
     set used [list]
     foreach join [lsort -command nookcell::narrower $joins] {
         lassign $join net part name layer x0 y0 x1 y1 index
         set upper [expr {[lindex $sides $index] eq "upper"}]
-        # A pad no taller than a met2 bus leaves no notch beside the
-        # bus's own via1 pads
-        set y [expr {$y1 - $y0 > 200 ? $y1 - 40 : ($y0 + $y1) / 2}]
-        if {!$upper && $y1 - $y0 > 200 && [dict exists $ends $net] && [dict get $ends $net] eq "lower"} {
-            set y [expr {$y0 + 40}]
+        lassign [dict get $offsets $part] - - flip turn
+        set turned [expr {$turn eq "-1"}]
+        if {$upper && $turned} {
+            error "nookcell: $part lies below the tracks and cannot join the track of $net above the parts"
+        }
+        set rising [expr {$upper || $turned}]
+        set end [expr {[dict exists $ends $net] ? [dict get $ends $net] : "upper"}]
+        set y [join_height $layer $y0 $y1 $upper $turned $end]
+        # A join reaches past its pin as far as its twin's pin on the same
+        # part lies from the track
+        set far $y
+        if {[dict exists $twins $net]} {
+            set twin [dict get $twins $net]
+            set twin_end [expr {[dict exists $ends $twin] ? [dict get $ends $twin] : "upper"}]
+            foreach other $joins {
+                lassign $other other_net other_part - other_layer - other_y0 - other_y1
+                if {$other_net eq $twin && $other_part eq $part} {
+                    set beyond [join_height $other_layer $other_y0 $other_y1 $upper $turned $twin_end]
+                    set far [expr {$rising ? min($y, $beyond) : max($y, $beyond)}]
+                    break
+                }
+            }
         }
         set half 33
         set inset 40
@@ -810,42 +952,65 @@ proc nookcell::compose {cell parts connections ports} {
         ::switch -- $layer {
             metal3 {set pad {}}
             metal5 {
-                set y [expr {$upper ? $y1 + 118 : $y0 - 118}]
                 set half 118
                 set inset 160
                 set pad {}
             }
         }
-        set prefer [expr {[llength [dict get $offsets $part]] == 3 ? "right" : "left"}]
+        set prefer [expr {$flip eq "-1" ? "right" : "left"}]
 
-        # met4 that ends on a met3 pin is the part's own drop to it, and a
-        # column there continues it downwards
+        # A riser is a drop seen upside down. met4 that ends on a met3 pin
+        # from the side away from its track is the part's own drop to it,
+        # and a column there continues it towards the track.
         set nearby [list]
         set own [list]
+        set pin_y [expr {$rising ? [list [expr {-$y1}] [expr {-$y0}]] : [list $y0 $y1]}]
         foreach item [dict get $shapes $part] {
             lassign $item shape_layer sx0 sy0 sx1 sy1
             if {$sx1 <= $x0 - 1000 || $sx0 >= $x1 + 1000} {
                 continue
             }
+            if {$rising} {
+                lassign [list [expr {-$sy1}] [expr {-$sy0}]] sy0 sy1
+            }
+            set item [list $shape_layer $sx0 $sy0 $sx1 $sy1]
             if {!$upper && $layer eq "metal3" && $shape_layer eq "metal4" && $sx0 < $x1 && $sx1 > $x0
-                && $sy0 >= $y0 && $sy0 <= $y1} {
+                && $sy0 >= [lindex $pin_y 0] && $sy0 <= [lindex $pin_y 1]} {
                 lappend own $item
-            } elseif {$upper} {
-                # A riser is a drop seen upside down
-                lappend nearby [list $shape_layer $sx0 [expr {-$sy1}] $sx1 [expr {-$sy0}]]
             } else {
                 lappend nearby $item
             }
         }
-        set reach_y [expr {$upper ? -$y : $y}]
+        set reach_y [expr {$rising ? -$y : $y}]
+        set reach_top [expr {($rising ? -$far : $far) + $half}]
         if {[llength $pad] > 0} {
             set pad [list [expr {$reach_y - 65}] [expr {$reach_y + 65}]]
         }
-        set barred [barred $nearby $half [expr {$reach_y + $half}] $pad 0]
-        set owned [barred [concat $nearby $own] $half [expr {$reach_y + $half}] $pad]
+        set barred [barred $nearby $half $reach_top $pad 0]
+        set owned [barred [concat $nearby $own] $half $reach_top $pad]
+        set target ""
+        if {[dict exists $ats $net]} {
+            set target [dict get $ats $net]
+        } elseif {$net in $straights} {
+            set taken [dict keys $columns $index/*]
+            if {[llength $taken] > 0} {
+                set target [dict get $columns [lindex $taken 0]]
+            }
+        }
         foreach pool [column_pools $used $half $net $clears] {
             set failed [catch {
-                if {[catch {free_column $x0 $x1 $pool $half $owned $inset {} $prefer} column]} {
+                # Columns are looked for first about the net's x, or about
+                # the column of a straight net's narrowest pin, which the
+                # net's other columns may share
+                set column ""
+                set around [centred $x0 $x1 $target]
+                if {[llength $around] > 0} {
+                    set others [lsearch -all -inline -not -exact -index 2 $pool $net]
+                    if {[catch {free_column {*}$around $others $half $owned $inset {} $prefer} column]} {
+                        set column ""
+                    }
+                }
+                if {$column eq "" && [catch {free_column $x0 $x1 $pool $half $owned $inset {} $prefer} column]} {
                     set message $column
                     set column ""
                     foreach item $own {
@@ -878,21 +1043,8 @@ proc nookcell::compose {cell parts connections ports} {
         }
         dict set columns $index/$part/$name $column
         dict set levels $index/$part/$name $y
+        dict set fars $index/$part/$name $far
         lappend used [list $column $half $net]
-    }
-
-    # Levels, from the parts down below them and up above them
-    set track_levels [list]
-    set below -200
-    set above [expr {$top + [steps upper_gap]}]
-    foreach side $sides {
-        if {$side eq "upper"} {
-            lappend track_levels $above
-            set above [expr {$above + [steps track_pitch]}]
-        } else {
-            lappend track_levels $below
-            set below [expr {$below - [steps track_pitch]}]
-        }
     }
 
     # Links between a net's tracks above and below the parts, each in the
@@ -908,6 +1060,9 @@ proc nookcell::compose {cell parts connections ports} {
             }
             if {![dict exists $placed $part]} {
                 error "nookcell: the link of $net names $part, which is not placed"
+            }
+            if {![dict exists $before $part]} {
+                error "nookcell: the link of $net names $part, which lies below the tracks"
             }
             if {$where ni {before after}} {
                 error "nookcell: the link of $net stands before or after $part, not '$where'"
@@ -996,6 +1151,8 @@ proc nookcell::compose {cell parts connections ports} {
             }
             set column [dict get $columns $index/$part/$name]
             set y [dict get $levels $index/$part/$name]
+            set far [dict get $fars $index/$part/$name]
+            set rising [expr {$upper || [lindex [dict get $offsets $part] 3] eq "-1"}]
             if {$layer in {metal1 metal2} && ($column - 23 < $x0 || $column + 23 > $x1)} {
                 shape $layer [expr {min($x0, $column - 23)}] $y0 [expr {max($x1, $column + 23)}] $y1
             }
@@ -1009,7 +1166,7 @@ proc nookcell::compose {cell parts connections ports} {
                 metal5 {
                     # The via4 sits beyond the pin's edge, its met4 edge at
                     # the pin's, in a met5 tab 1.6 um wide (met5.1)
-                    if {$upper} {
+                    if {$rising} {
                         shape metal5 [expr {$column - 160}] $y1 [expr {$column + 160}] [expr {$y + 142}]
                     } else {
                         shape metal5 [expr {$column - 160}] [expr {$y - 142}] [expr {$column + 160}] $y0
@@ -1023,12 +1180,12 @@ proc nookcell::compose {cell parts connections ports} {
             if {$layer in {metal1 metal2}} {
                 shape metal3 [expr {$column - 38}] [expr {$y - 65}] [expr {$column + 38}] [expr {$y + 65}]
             }
-            if {$upper} {
-                shape metal4 [expr {$column - 30}] [expr {$y - 33}] \
+            if {$rising} {
+                shape metal4 [expr {$column - 30}] [expr {$far - 33}] \
                     [expr {$column + 30}] [expr {max($level, $reach) + 33}]
             } else {
                 shape metal4 [expr {$column - 30}] [expr {min($level, $reach) - 33}] \
-                    [expr {$column + 30}] [expr {$y + 33}]
+                    [expr {$column + 30}] [expr {$far + 33}]
             }
             via3_shape $column $level
         }

@@ -75,6 +75,19 @@ test free_column-barred "a barred middle moves the column to the nearer free sid
     list [nookcell::free_column 0 400 {} 33 {{150 220}}] [nookcell::free_column 0 400 {} 33 {{180 250}}]
 } -result {220 180}
 
+test centred-inside "the part of a pin centred on a target inside it" -body {
+    list [nookcell::centred 0 1000 300] [nookcell::centred 0 1000 700] [nookcell::centred 0 1000 500]
+} -result {{0 600} {400 1000} {0 1000}}
+
+test centred-outside "no target, one outside the pin or on its end gives nothing" -body {
+    list [nookcell::centred 0 1000 {}] [nookcell::centred 0 1000 1200] [nookcell::centred 0 1000 0]
+} -result {{} {} {}}
+
+test centred-column "a free column is taken at the target first, then beside it" -body {
+    list [nookcell::free_column {*}[nookcell::centred 0 1000 300] {}] \
+        [nookcell::free_column {*}[nookcell::centred 0 1000 300] {{300 33}}]
+} -result {300 160}
+
 test free_column-accept "a column that the accept command refuses is passed over" -body {
     proc refuse_middle {column} {expr {$column != 200}}
     nookcell::free_column 0 400 {} 33 {} 40 refuse_middle
@@ -221,6 +234,45 @@ test placed_box-mirror "a mirrored part keeps its box where the drawn one would 
 test placed_box-mirror-pin "a pin near a mirrored part's left edge ends near its right edge" -body {
     nookcell::placed_box {1936 303 -1} {-100 0 0 100}
 } -result {1936 303 2036 403}
+
+test placed_box-turned "a part turned upside down keeps its width and hangs from its line" -body {
+    nookcell::placed_box {1136 -1303 1 -1} {-136 -303 936 1843}
+} -result {1000 -3146 2072 -1000}
+
+test placed_box-turned-mirror "a part turned and mirrored takes the same box" -body {
+    nookcell::placed_box {1936 -1303 -1 -1} {-136 -303 936 1843}
+} -result {1000 -3146 2072 -1000}
+
+test placed_box-turned-pin "a pin at a turned part's drawn lower edge ends at its upper edge" -body {
+    list [nookcell::placed_box {1136 -1303 1 -1} {0 -303 100 -203}] \
+        [nookcell::placed_box {1936 -1303 -1 -1} {0 -303 100 -203}]
+} -result {{1136 -1100 1236 -1000} {1836 -1100 1936 -1000}}
+
+test track_levels-sides "tracks below step down from 1 um under the parts, those above up from 3 um over top" -body {
+    nookcell::track_levels {lower lower upper lower upper} 1000
+} -result {-200 -360 1600 -520 1760}
+
+test join_height-short "a pin no taller than 1 um is reached at its middle, whatever the side" -body {
+    list [nookcell::join_height metal2 0 200 0 0 upper] [nookcell::join_height metal2 0 200 1 0 lower] \
+        [nookcell::join_height metal2 0 200 0 1 lower]
+} -result {100 100 100}
+
+test join_height-tall "a tall pin is reached inside its drawn upper end, or its lower end with end lower" -body {
+    list [nookcell::join_height metal1 0 1000 0 0 upper] [nookcell::join_height metal1 0 1000 0 0 lower]
+} -result {960 40}
+
+test join_height-above "a track above the parts takes the upper end, whatever end asks" -body {
+    nookcell::join_height metal1 0 1000 1 0 lower
+} -result 960
+
+test join_height-turned "a turned part is reached where it would be upright" -body {
+    list [nookcell::join_height metal1 0 1000 0 1 upper] [nookcell::join_height metal1 0 1000 0 1 lower]
+} -result {40 960}
+
+test join_height-met5 "a met5 pin is reached beyond the edge that faces its track" -body {
+    list [nookcell::join_height metal5 0 1000 0 0 upper] [nookcell::join_height metal5 0 1000 1 0 upper] \
+        [nookcell::join_height metal5 0 1000 0 1 upper]
+} -result {-118 1118 1118}
 
 # LENGTHENING
 test lengthening-just-clear "met2 the wide-metal space beyond the lengthened pin is clear" -body {

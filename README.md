@@ -31,7 +31,7 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 
 | folder | contents |
 |---|---|
-| layout/ | `nookcell.tcl` (units, shapes, output and composition), nookcell/ (the procedures of each family of primitives), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only) and `integrator.tcl` (both integrators, composed as their netlists read) |
+| layout/ | `nookcell.tcl` (units, shapes, output and composition), nookcell/ (the procedures of each family of primitives), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, the two integrators with their channels facing) |
 | netlist/ | hand-written SPICE subcircuits |
 | bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/ and ota/ (the bias and OTA benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction) and point.tcl (a command bench at one point outside signoff's corners) |
 | check/ | the ring check and the port match |
@@ -58,4 +58,4 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 
 The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The switch, an LVT transmission gate, the inverter and the diode-connected MOS draw their ptap and n-well rings themselves with the same procedure.
 
-The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias with its tail on its own mirror and its sink bias brought out for the integrator's CMFB, and dac5, the 5-bit binary MiM DAC array of the first integrator in 3.5 x 3.5 um units. The bias and the OTAs are placed and wired by `nookcell::compose`, and dac5 is one mim_array with two top plates. The switched-capacitor integrators integrator1 and integrator2 are composed from the OTAs, dac5, their capacitor arrays, the switches and the inverter, and each holds its own switched-capacitor CMFB. All six are signed in `signoff/stage1.toml`, where the integrators' transfer test (bench/integrator/transfer.tcl) holds their gain and output common mode at the first stage's points, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
+The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias with its tail on its own mirror and its sink bias brought out for the integrator's CMFB, and dac5, the 5-bit binary MiM DAC array of the first integrator in 3.5 x 3.5 um units. The bias and the OTAs are placed and wired by `nookcell::compose`, and dac5 is one mim_array with two top plates. The switched-capacitor integrators integrator1 and integrator2 are composed from the OTAs, dac5, their capacitor arrays, the switches and the inverter, and each holds its own switched-capacitor CMFB. stage1, the first stage, holds both integrators, integrator2 turned under integrator1 so that x1 runs straight from the first integrator's outputs to the second's input switches; it has no bench of its own yet. All seven are signed in `signoff/stage1.toml`, where the integrators' transfer test (bench/integrator/transfer.tcl) holds their gain and output common mode at the first stage's points, and doc/stage1.md gives their circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.

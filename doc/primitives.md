@@ -335,7 +335,7 @@ A part built by an earlier script, such as cgm_bias inside the OTAs, is read wit
 
 Where no column along a pin is free, two more are tried. A met3 pin on which a drop of the part itself ends, such as an OTA input, whose track holds one member, takes its column on that drop and continues it downwards. A met1 or met2 pin, such as a DAC bus of one line or the gate bus of a two-finger switch, is lengthened at its own height by up to 1 um to a free column, as long as the lengthening keeps 0.28 um from every other shape on its layer.
 
-A part may also be given as {instance cell placing}, where placing sets `mirror 1` to place the part mirrored left to right and `space` to leave that many um free before it, over the part gap. A mirrored part takes, of two columns as near the middle of a pin, the one on the right, so that its columns are the mirror image of its twin's.
+A part may also be given as {instance cell placing}, where placing sets `mirror 1` to place the part mirrored left to right and `space` to leave that many um free before it, over the part gap. A mirrored part takes, of two columns as near the middle of a pin, the one on the right, so that its columns are the mirror image of its twin's. With `below 1` the part stands in a second row under the tracks, turned upside down so that the edge it was drawn with at the bottom faces them, 1 um under the last track, and its pins rise to the tracks in met4. `mirror` then turns it by 180 degrees, and `space` counts along that row from the cell's left edge. A turned part is reached where it would be reached upright, and a met3 pin on which its own drop ends from below is continued upwards. stage1 places integrator2 this way under integrator1, so that their channels face each other.
 
 A connection may carry a third element, a dict of options for its track:
 
@@ -343,6 +343,9 @@ A connection may carry a third element, a dict of options for its track:
 |---|---|
 | span | the track also reaches over the tracks of the nets listed, on its own side, so that the two tracks of a differential pair are as long |
 | clear | um that the drops of other nets keep from this net's drops where their pins allow, cut by 0.1 um at a time down to the column pitch (two nets that both ask for one keep only the pitch) |
+| at | um from the cell's origin in x nearest which the net's columns are taken, on each pin that reaches over it, in place of the pin's middle |
+| straight | 1 takes the columns of the net's wider pins at the column of its narrowest pin, or as near it as they can, so that a drop and a riser of the net meet in one line over a track of the shortest length |
+| twin | the other side of a pair, whose pin on each part this net's drops reach past their own pin where the twin's lies farther from the tracks, so that the drops of the two sides are as long |
 | end | `lower` reaches the net's tall pins at their lower end, nearest the channel |
 | depth | a net whose track the drops reach, past their own, so that the drops of both sides are as long |
 | side | `upper` lays the track above the parts, 3 um over the tallest, and joins its pins from their upper ends, a met5 pin through a via4 above its upper edge |
@@ -350,7 +353,7 @@ A connection may carry a third element, a dict of options for its track:
 
 A net listed again with no pins and a span is a shield, a track of that net over exactly the tracks it names and 1.5 um past their ends. A met4 column at each end ties it to the nearest other track of its net, which is lengthened where it falls short, and keeps the clearances that other nets' drops ask for, so that it screens no drop on one side of a pair only.
 
-`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. An item of FIRST may be {net options}, and the options go with the net's connection. A net listed again gets a second track: with `parts` in its options it takes the net's pins on those instances, and otherwise it is a shield. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the clearances, the extent of tracks and shields, the shield ties, the placing of mirrored parts, the reading of saved parts and of netlists, and their refusals.
+`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. An item of FIRST may be {net options}, and the options go with the net's connection. A net listed again gets a second track: with `parts` in its options it takes the net's pins on those instances, and otherwise it is a shield. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the search about a target, the clearances, the extent and levels of tracks and shields, the shield ties, the placing of mirrored and turned parts, the height at which a join reaches a pin, the reading of saved parts and of netlists, and their refusals.
 
 ## Port match for cells with no device
 
@@ -360,7 +363,7 @@ A net listed again with no pins and a span is a shield, a track of that net over
 
 `tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the xhigh_po and n-diffusion resistors, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
-`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the inverter, the diodes, the bias cell, the OTAs and the integrators), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
+`make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the inverter, the diodes, the bias cell, the OTAs, the integrators and the first stage), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
 
 Two planted faults guard the rings of the pair. tests/faults/ring_spacing_cut.patch cuts the space from ring to diffusion to 0.20 um, under the 0.27 um of diff/tap.3, and signoff's drc must fail. tests/faults/ring_deleted.patch drops the `enclose` call for centroid_pair, and `make ringcheck` must print `missing ring`. signoff plants both in a copy on every run, and both were caught in the last run.
 

@@ -1,6 +1,6 @@
 # First stage design notes
 
-The first stage is not built yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
+The first stage is laid out (First stage below), but its benches are not built yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
 
 ## Timing
 
@@ -492,6 +492,38 @@ At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.67 dB (A = 1527) for the e
 
 - Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node (394 fF in integrator1, 176 fF in integrator2). That is -0.20% for integrator1 and -0.31% for integrator2 against the test's -0.28 to -0.35% and -0.28 to -0.34% over the levels at the same point.
 - Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 983 ppm for integrator1 and 673 ppm for integrator2. The test gives 1106 to 1415 ppm at ±0.6 V for integrator1 (the spread is its offset drift) and 750 to 960 ppm for integrator2, within a factor of 1.5 of the hand figures.
+
+## First stage
+
+stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) with every net they share joined, and the first stage's ports as its own. It has no bench of its own yet, so the settle rows of the first stage are still open.
+
+### Layout
+
+`layout/stage1.tcl` composes stage1 from its netlist with `nookcell::compose`. integrator1 stands above the tracks as built, and integrator2 stands below them turned by 180 degrees, so that the channels of the two cells face each other across the tracks of stage1. We chose this stack over a row for x1. x1 leaves integrator1 on its output tracks, which begin at the first OTA 456 um from its left edge, and enters integrator2 at its input switches, 757 to 769 um from its left edge, the end away from its own OTA. In a row, with integrator2 left of integrator1 or either one mirrored, those two places lie about 470 um apart, and x1 would run some 500 um through the channel with its drops. In the stack, integrator2's input switches stand under integrator1's output tracks, 15 um from their end at the first OTA, where no drop of integrator1 runs below those tracks, and each side of x1 runs in one met4 line of about 75 um from its output track in integrator1 to its input switch in integrator2.
+
+The tracks of stage1 run from integrator1 down: VSS, X1N, VSS, X1P and VSS, then X2N, VSS, X2P and VSS, then RST, the phases, the levels and the ports of integrator1 alone, and nearest integrator2 the delayed phases of its input and common switches. A placing and three options of compose, which the composing notes of the layout primitives describe, shape x1 and the phases beside it:
+
+| setting | on | effect |
+|---|---|---|
+| placing `below 1`, `mirror 1` | integrator2 | the cell turned under the tracks, its pins joined by risers |
+| `straight 1` | X1P, X1N | integrator1's drop at the column of integrator2's riser, so that each side is one line over a track 0.8 um long |
+| `twin X1P` | X1N | X1P's drop reaches 1.6 um past its pin in integrator1, up to the height of X1N's pin, so that both sides cross the VSS track between them there |
+| `at` | X2P, X2N, P1D, P1DB | x2 leaves integrator2 15 and 25 um from the end of its output tracks at the second OTA, 10 um apart and beyond Magic's 8 um coupling reach; the risers of P1D and P1DB stand a half pitch either side of the middle between the two input switches |
+
+Other nets' drops keep 2 um from those of x1 and x2. The risers of P1D and P1DB must stand between the two sides of x1, because integrator2's P1D and P1DB tracks lie between its input switches. Magic's extraction shields a wire behind its nearest neighbour on each side, so X1P sees mostly P1DB and X1N mostly P1D. We therefore set them symmetric about the middle, lay their tracks nearest integrator2 with P1D's under P1DB's, so that both risers are 10 um long, and let the tracks of all four delayed phases reach past both sides of x1, so that each side crosses each of them away from its end. Before these measures X1N took 0.12 fF more from the two clocks than X1P.
+
+We extracted stage1, integrator1 and integrator2 with `signoff extract` and summed the C lines on each net. What stage1 adds is its total less what the two integrators hold on that net alone, couplings included.
+
+| net | stage1 | integrator1 alone | integrator2 alone | added by stage1 |
+|---|---|---|---|---|
+| X1P | 497.43 fF | 475.26 fF | 15.51 fF | 6.66 fF |
+| X1N | 500.94 fF | 478.79 fF | 15.40 fF | 6.75 fF |
+| X2P | 235.55 fF | | 231.21 fF | 4.34 fF |
+| X2N | 236.27 fF | | 231.86 fF | 4.41 fF |
+
+Of what x1 gains, 5.84 and 5.93 fF go to VSS, 0.29 and 0.28 fF to P1D and P1DB together, 0.14 fF between the two sides, and 0.07 to 0.09 fF each to P2D, P2DB, VDD and integrator1's SINKBIAS and CMFB, whose tracks it crosses. The two sides differ by 0.10 fF, nearly all of it to VSS. X1N's pin in integrator2 lies 0.8 um deeper than X1P's, where X1P's twin reach only lies over integrator2's own drop, so X1N's line is that much longer; we have not traced the difference further. The totals of X1P and X1N still differ by 3.5 fF, as they do in integrator1 alone.
+
+stage1 is 1537.51 x 224.32 um (0.345 mm²): integrator1's width, and the heights of the two integrators with 25.2 um of tracks between them. The ring check finds 1992 devices inside their rings, 1511 of integrator1 and 481 of integrator2. `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt` passes for stage1: drc finds no violation, lvs matches 525 devices and 26 ports, pex gives 11.37 pF of wiring, lef holds the size above with 26 pins, and the built LEF equals the committed one.
 
 ## Settling budget at the worst point
 
