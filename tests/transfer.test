@@ -181,3 +181,16 @@ test transfer-final-state-garbled "a value that is not a number fails" -body {
  4.0e-06 nan-ish
 "]}
 } -match glob -result "cannot read xdut.sinkbias = 'nan-ish' in *"
+
+test transfer-rails "a power-up state inside the supply passes" -body {
+    transfer::within_rails {xdut.sinkbias 0.606 xdut.xota_vbp 1.067 xdut.nwell 1.98} 1.98
+} -result {}
+
+test transfer-rails-over "a node 0.31 V over VDD fails" -body {
+    transfer_refusal {transfer::within_rails {xdut.sinkbias 0.606 xdut.xota_vbp 2.29} 1.98}
+} -result "the power-up left xdut.xota_vbp at 2.290 V, outside the supply of 1.98 V"
+
+test transfer-rails-under "a node 0.31 V under VSS fails" -body {
+    transfer_refusal {transfer::within_rails {xdut.xota_vbp -0.31 xdut.sinkbias 0.606} 1.62}
+} -result "the power-up left xdut.xota_vbp at -0.310 V, outside the supply of 1.62 V"
+

@@ -292,6 +292,18 @@ proc transfer::final_state {path} {
     return $voltages
 }
 
+# A node more than 0.3 V outside the supply after the power-up is a state
+# that no circuit holds. With the sources held at their values from time 0
+# and every node at 0 V (uic), ngspice left the extracted integrator1 at
+# ff, 125 C, 1.98 V with VBP at 2.75 V.
+proc transfer::within_rails {voltages vdd} {
+    dict for {name value} $voltages {
+        if {$value < -0.3 || $value > $vdd + 0.3} {
+            biasbench::fail "the power-up left $name at [format %.3f $value] V, outside the supply of $vdd V"
+        }
+    }
+}
+
 # The operating point of the transient is seeded with every node voltage of
 # the cell after a power-up with the reset asserted. Without the seed
 # ngspice settled the extracted integrator1 at ff, 125 C, with or without
@@ -301,7 +313,7 @@ proc transfer::final_state {path} {
 # a fifth of the loop takes some twenty periods to bring it there. Returns
 # the lines to add to the transient's deck.
 proc transfer::initial {folder deck_text gates} {
-    set control "tran 10n 4u 0 50n uic
+    set control "tran 10n 4u 0 50n
 set wr_vecnames
 set wr_singlescale
 wrdata power_up.txt all"
@@ -309,6 +321,7 @@ wrdata power_up.txt all"
     biasbench::write [file join $folder power_up.spice] $deck_text
     biasbench::ngspice [file join $folder power_up.spice] {{Error: * out of range for ^}}
     set voltages [final_state [file join $folder power_up.txt]]
+    within_rails $voltages $::env(SIGNOFF_VDD)
     set lines [list]
     dict for {name value} $voltages {
         lappend lines ".nodeset v($name)=$value"
@@ -320,7 +333,9 @@ wrdata power_up.txt all"
         }
         lappend conditions "v($gate)=[dict get $voltages $bias]"
     }
-    lappend lines ".ic [join $conditions]"
+    if {[llength $conditions] > 0} {
+        lappend lines ".ic [join $conditions]"
+    }
     return [join $lines \n]
 }
 

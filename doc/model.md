@@ -58,6 +58,8 @@ The file is a JSON object:
 
 A missing file, a file that is not JSON, an unknown key, a wrong count, a NaN and any value out of its range end the command with status 1 and a message on stderr (tests/model/test_bench.py).
 
+`python3 -m model.codes COUNT` prints the input and the DAC code of the first COUNT samples of the same -6 dBFS run, from the loop's reset state, one sample a line. The first stage's supply bench drives the extracted stage with them (tests/model/test_codes.py).
+
 ## Table I
 
 `python3 -m model.analysis table1` sweeps the input from -6 to +3 dBFS in 0.25 dB steps. We take the overload level as the highest input at which the SNDR stays within 6 dB of the line of slope 1 through the -6 dBFS point, and the swing of each amplifier as the peak of its output after the warm-up, in units of the reference. The figures are from `make model-analysis` (build/model/table1.md), and they are printed beside the paper's, not gated.

@@ -1,6 +1,6 @@
 # First stage design notes
 
-The first stage is laid out (First stage below), but its benches are not built yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
+The first stage is laid out and characterised (First stage below), and its settle rows are not met yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
 
 ## Timing
 
@@ -277,21 +277,21 @@ The 3.5 um unit costs about 1.1 dB of kT/C noise in sndr_thermal and about 1.2 d
 
 | point | ota step | ota gm | ota current | ota2 step | ota2 gm | ota2 current | total |
 |---|---|---|---|---|---|---|---|
-| ss, res and cap low, 125 C, 1.98 V | 8.97 ns | 3.265 mS | 0.864 mA | 10.93 ns | 1.262 mS | 0.429 mA | 1.293 mA |
-| ff, res and cap high, -40 C, 1.62 V | 16.44 ns | 2.028 mS | 0.355 mA | 13.91 ns | 1.032 mS | 0.176 mA | 0.531 mA |
-| ff, res and cap high, 125 C, 1.62 V | 13.25 ns | 2.501 mS | 0.591 mA | 14.45 ns | 0.960 mS | 0.294 mA | 0.885 mA |
-| sf, res and cap high, -40 C, 1.62 V | 15.20 ns | 2.197 mS | 0.372 mA | 13.92 ns | 1.023 mS | 0.184 mA | 0.556 mA |
-| sf, res and cap high, -40 C, 1.98 V | 14.26 ns | 2.314 mS | 0.381 mA | 13.44 ns | 1.045 mS | 0.189 mA | 0.570 mA |
-| sf, res and cap low, 125 C, 1.62 V | 9.49 ns | 3.199 mS | 0.798 mA | 11.62 ns | 1.222 mS | 0.395 mA | 1.193 mA |
-| sf, res and cap low, 125 C, 1.98 V | 8.96 ns | 3.286 mS | 0.813 mA | 11.18 ns | 1.238 mS | 0.404 mA | 1.217 mA |
-| fs, res and cap high, -40 C, 1.62 V | 15.70 ns | 2.154 mS | 0.373 mA | 14.70 ns | 0.982 mS | 0.185 mA | 0.558 mA |
-| fs, res and cap high, -40 C, 1.98 V | 14.79 ns | 2.268 mS | 0.382 mA | 14.24 ns | 1.004 mS | 0.190 mA | 0.571 mA |
-| fs, res and cap low, 125 C, 1.62 V | 9.69 ns | 3.160 mS | 0.802 mA | 12.00 ns | 1.196 mS | 0.398 mA | 1.199 mA |
-| fs, res and cap low, 125 C, 1.98 V | 9.10 ns | 3.256 mS | 0.818 mA | 11.50 ns | 1.214 mS | 0.406 mA | 1.224 mA |
+| ss, res and cap low, 125 C, 1.98 V | 9.05 ns | 3.266 mS | 0.889 mA | 11.17 ns | 1.254 mS | 0.452 mA | 1.341 mA |
+| ff, res and cap high, -40 C, 1.62 V | 16.85 ns | 2.039 mS | 0.368 mA | 14.37 ns | 1.033 mS | 0.187 mA | 0.555 mA |
+| ff, res and cap high, 125 C, 1.62 V | 12.98 ns | 2.551 mS | 0.610 mA | 14.49 ns | 0.963 mS | 0.310 mA | 0.920 mA |
+| sf, res and cap high, -40 C, 1.62 V | 15.32 ns | 2.212 mS | 0.383 mA | 14.18 ns | 1.024 mS | 0.195 mA | 0.578 mA |
+| sf, res and cap high, -40 C, 1.98 V | 14.31 ns | 2.328 mS | 0.393 mA | 13.67 ns | 1.046 mS | 0.200 mA | 0.593 mA |
+| sf, res and cap low, 125 C, 1.62 V | 9.43 ns | 3.217 mS | 0.819 mA | 11.73 ns | 1.221 mS | 0.416 mA | 1.235 mA |
+| sf, res and cap low, 125 C, 1.98 V | 8.89 ns | no figure | no figure | 11.32 ns | 1.236 mS | 0.426 mA | no figure |
+| fs, res and cap high, -40 C, 1.62 V | 16.12 ns | 2.171 mS | 0.387 mA | 15.27 ns | 0.984 mS | 0.196 mA | 0.583 mA |
+| fs, res and cap high, -40 C, 1.98 V | 15.12 ns | 2.283 mS | 0.396 mA | 14.74 ns | 1.004 mS | 0.201 mA | 0.597 mA |
+| fs, res and cap low, 125 C, 1.62 V | 9.56 ns | 3.188 mS | 0.825 mA | 12.07 ns | 1.195 mS | 0.419 mA | 1.244 mA |
+| fs, res and cap low, 125 C, 1.98 V | 9.07 ns | 3.281 mS | 0.842 mA | 11.68 ns | 1.212 mS | 0.429 mA | 1.271 mA |
 
-Every gain is 56 dB or more, every phase margin 60 degrees or more and every common mode within 12 mV of VCM. The highest total current is the first row's, 1.293 mA, under the 1.35 mA line.
+The table is from `make crossings` on the OTAs with their own cascode bias. Every other gain is 58 dB or more, every phase margin 58.6 degrees or more and every common mode within 7.5 mV of VCM. The highest total current is the first row's, 1.341 mA, 9 uA under the 1.35 mA line. The ac bench of ota at sf, res and cap low, 125 C, 1.98 V gives no figure: its operating point left the outputs at 0.29 V, and the bench refused it because the common mode never settled. A power-up before the operating point, as the transfer bench does, left VBP at -0.58 V and the bias core's resistor nodes below VSS there, a state that no circuit holds, so the gap is listed in signoff/pending (the crossings row). ota2 draws 0.426 mA at that point, and ota drew 0.813 mA there in the build before the cascode bias change.
 
-ota misses its 15 ns step at three cold points with high passives and 1.62 V: 16.44 ns at ff, 15.70 ns at fs and 15.20 ns at sf, and gm1 falls to 2.03 mS at ff against the 2.2 mS of its row. The lowest-gm point is therefore fast transistors with high resistors and not ss, although the core holds its own gm at 1/R. We have not separated how much of the 12% comes from the pair's gm/ID against the core's and how much from the mirrors. ota draws 0.355 mA there, 2.43 times under its current at the highest point, so the 10% more gm1 that the step needs there would take the highest point to about 1.38 mA, over the 1.35 mA line. We list these three points as misses in signoff/pending (the crossings row) and leave the fix to the integrator work, where the real switch and wiring capacitance replace the step bench's estimates.
+ota misses its 15 ns step at four cold points with high passives: 16.85 ns at ff, 16.12 ns at fs and 15.32 ns at sf at 1.62 V, and 15.12 ns at fs at 1.98 V, and ota2 at one, 15.27 ns at fs, 1.62 V. gm1 falls to 2.04 mS at ff against the 2.2 mS of its row. The lowest-gm point is therefore fast transistors with high resistors and not ss, although the core holds its own gm at 1/R. We have not separated how much of the 12% comes from the pair's gm/ID against the core's and how much from the mirrors. In the build before the cascode bias change ota missed at three of these points (16.44, 15.70 and 15.20 ns). These points stay as misses in signoff/pending (the crossings row); the settle rows of the first stage, which already miss at ss, -40 C, 1.62 V, carry the same cause.
 
 ## DAC array
 
@@ -443,7 +443,7 @@ integrator1 and integrator2 are composed in one row by `layout/integrator.tcl` f
 
 From the parts down, the channel holds VSS, the two top plates, the two virtual grounds and the two outputs, each track between VSS tracks, then the other nets with the two sides of a net side by side. A coupling between the two sides of a differential node counts twice in its differential load, so those sides do not run next to each other. The two tracks of a pair are laid over the same length, and the drops of both sides reach the same depth. Other nets' drops keep 2 um from those of the top plates and virtual grounds where the pins leave room. The DAC's spines are reached from above, over a track above the parts and links beside Cs, because a top plate track under the DAC is crossed by the drop of every bus, and each crossing adds about 0.05 fF to its bit whatever the bit's size.
 
-A top plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring. The arrays of eight rows (ci1, cs2 and ci2) give side P rows 0, 3, 5 and 6 and side N rows 1, 2, 4 and 7, one edge row each at the same centroid and spread. cs1 keeps four rows with side N at the edges, which offsets the edge rows of side P in dac5.
+A top plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring. The arrays of eight rows (ci1, cs2 and ci2) give side P rows 0, 3, 5 and 6 and side N rows 1, 2, 4 and 7, one edge row each at the same centroid and spread. cs1 keeps four rows with side N at the edges, which offsets the edge rows of side P in dac5. The First stage section gives a trial with each side's rows together, which we did not keep.
 
 We extracted both cells with `signoff extract` and summed the coupling capacitors between nets. The figures below are the total between the nets, including what the parts hold by themselves.
 
@@ -457,17 +457,17 @@ We extracted both cells with `signoff extract` and summed the coupling capacitor
 | virtual ground to P2B, each side | 2.77 fF | 1.04 fF |
 | virtual ground to RSTB, P and N | 1.41 and 1.37 fF | 1.41 and 1.37 fF |
 | top plate to any other phase, each side | 0.86 fF at most | 0.90 fF at most |
-| total of TOPP and TOPN | 252.5 and 252.0 fF | 63.1 and 63.0 fF |
+| total of TOPP and TOPN | 252.5 and 252.0 fF | 63.2 and 63.0 fF |
 | total of SUMP and SUMN | 252.6 and 251.7 fF | 135.7 and 134.9 fF |
 | total of the outputs, P and N | 494.9 and 498.4 fF | 240.5 and 241.1 fF |
 
-The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own, and in integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds 1.3 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.02 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The wider PMOS fingers of the cascode bias change (see Cascode bias) added another 22 fF to each output of integrator1 and 12 fF to those of integrator2, whose totals above are from the extraction after that change. The couplings are from the extraction before it, which did not move the parts' order or the channel.
+The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own, and in integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds 1.3 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.02 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The wider PMOS fingers of the cascode bias change (see Cascode bias) added another 22 fF to each output of integrator1 and 12 fF to those of integrator2. The totals above are from the extraction after that change. The couplings are from the extraction before it, which did not move the parts' order or the channel.
 
 `tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells, with the bench then at reltol 1e-5, gives the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% before. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 still shows an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stays at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and falls to +9 uV when the couplings among the DAC's own nets are removed, so it does not come from a difference between the sides of the layout. The schematic shows -23 uV.
 
 ### Transfer test
 
-`tclsh bench/integrator/transfer.tcl CELL` runs the extracted integrator over whole periods of the phase plan above, with ideal phase, code and input sources whose edges take 0.1 ns. An operating point with RST high gives SINKBIAS first, and the transient starts with the CMFB gate there, because from anywhere else the refresh capacitor, a fifth of the loop, would take about twenty periods to bring it there. After one period of reset the bench visits ten output levels from -0.6 to +0.6 V differential (-0.6, -0.45, -0.3, -0.2, -0.1 and their mirror images), three periods a level:
+`tclsh bench/integrator/transfer.tcl CELL` runs the extracted integrator over whole periods of the phase plan above, with ideal phase, code and input sources whose edges take 0.1 ns. A power-up with RST high comes first: VDD ramps from 0 V in 1 us with every other source held at its value at time 0, and after 4 us every node voltage of the cell seeds the transient's operating point (.nodeset), and the CMFB gate starts at SINKBIAS, because from anywhere else the refresh capacitor, a fifth of the loop, would take about twenty periods to bring it there. A plain operating point settled the extracted integrator1 at ff, 125 C, 1.98 V in a state with VBP at -0.6 V, and a power-up that began with every node at 0 V (uic) left it with VBP at 2.75 V. The bench fails if the power-up leaves any node more than 0.3 V outside the supply. After one period of reset the bench visits ten output levels from -0.6 to +0.6 V differential (-0.6, -0.45, -0.3, -0.2, -0.1 and their mirror images), three periods a level:
 
 1. a move to the level, with the input and, in integrator1, the code chosen so that the DAC carries most of the charge and the input stays within 0.05 V of zero;
 2. a hold with no input (code 15 in integrator1, whose DAC level is zero);
@@ -477,7 +477,7 @@ The output is read in the middle of the next φ1, while the integrator holds. Th
 
 The extracted cells have each MOS finger and each MiM unit as a device of their own, which made a period of integrator1 take about 20 s. The bench merges every group of parallel fingers of one model, W and L (drain and source in either order) into one instance with m fingers and their junction areas averaged, and every group of MiM units between the same two nets likewise. That takes integrator1 from 1494 MOS devices and 296 MiM units to 251 and 21. Over six periods at tt the merged and the unmerged netlists gave the same output within 1.7 uV, and the run took 19 s instead of 115 s. ngspice runs with KLU at reltol 1e-4, which on the whole run at tt, 27 C, 1.8 V moved the gain error by 0.002% and the common mode by 0.08 mV against reltol 1e-5 and took 48 s instead of 88 s.
 
-tests/transfer.test holds the derivation on outputs from a model of known gain and pole: a change of exactly a1 times the input reads as no error, gains 1.01% low and 0.99% high against the 1% row, a pole of 1 - 1e-3, the worse gain and pole of two kept in either order, and levels that do not rise, eight levels, a level that is not a number, an output missing for a period, a garbled output, a short or garbled record and an unknown cell fail. tests/bias.test holds the merging.
+tests/transfer.test holds the derivation on outputs from a model of known gain and pole: a change of exactly a1 times the input reads as no error, gains 1.01% low and 0.99% high against the 1% row, a pole of 1 - 1e-3, the worse gain and pole of two kept in either order, and levels that do not rise, eight levels, a level that is not a number, an output missing for a period, a garbled output, a short or garbled record and an unknown cell fail. It also holds the power-up deck made from a bench's deck, the reading of its last row (a missing record, a short row and a garbled value fail) and the rails check 0.31 V either side of the supply. tests/bias.test holds the merging.
 
 ### Results
 
@@ -485,18 +485,18 @@ tests/transfer.test holds the derivation on outputs from a model of known gain a
 
 | point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
 |---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | -0.36% | 2339 ppm | -20.0 mV | -0.34% | 1037 ppm | -15.8 mV |
+| tt, -40 C, 1.62 V | -0.36% | 2334 ppm | -20.0 mV | -0.34% | 1037 ppm | -15.8 mV |
 | tt, -40 C, 1.98 V | -0.31% | 1867 ppm | -18.8 mV | -0.28% | 929 ppm | -13.9 mV |
-| tt, 125 C, 1.62 V | -0.64% | 3189 ppm | -17.6 mV | -0.71% | 1640 ppm | -17.4 mV |
-| tt, 125 C, 1.98 V | -0.37% | 2287 ppm | -15.6 mV | -0.37% | 1176 ppm | -13.1 mV |
+| tt, 125 C, 1.62 V | -0.65% | 3189 ppm | -17.6 mV | -0.71% | 1640 ppm | -17.3 mV |
+| tt, 125 C, 1.98 V | -0.37% | 2287 ppm | -15.7 mV | -0.37% | 1184 ppm | -13.1 mV |
 | ss, -40 C, 1.62 V | -0.30% | 1753 ppm | -14.0 mV | -0.30% | 898 ppm | -10.4 mV |
-| ss, -40 C, 1.98 V | -0.28% | 1463 ppm | -13.2 mV | -0.29% | 858 ppm | -9.0 mV |
+| ss, -40 C, 1.98 V | -0.30% | 1436 ppm | -13.2 mV | -0.29% | 857 ppm | -9.0 mV |
 | ss, 125 C, 1.62 V | -0.58% | 2424 ppm | -12.2 mV | -0.62% | 1336 ppm | -10.1 mV |
-| ss, 125 C, 1.98 V | -0.31% | 1764 ppm | -10.9 mV | -0.35% | 940 ppm | -7.1 mV |
+| ss, 125 C, 1.98 V | -0.33% | 1765 ppm | -11.0 mV | -0.35% | 936 ppm | -7.1 mV |
 | ff, -40 C, 1.62 V | -0.46% | 3406 ppm | -27.7 mV | -0.39% | 1294 ppm | -24.5 mV |
-| ff, -40 C, 1.98 V | -0.43% | 2550 ppm | -24.9 mV | -0.35% | 1075 ppm | -19.4 mV |
+| ff, -40 C, 1.98 V | -0.43% | 2552 ppm | -25.0 mV | -0.35% | 1088 ppm | -19.3 mV |
 | ff, 125 C, 1.62 V | -0.74% | 4388 ppm | -23.6 mV | -0.85% | 2050 ppm | -26.5 mV |
-| ff, 125 C, 1.98 V | -0.39% | 2945 ppm | -20.9 mV | -0.46% | 1478 ppm | -21.1 mV |
+| ff, 125 C, 1.98 V | -0.38% | 2945 ppm | -20.9 mV | -0.46% | 1478 ppm | -21.1 mV |
 
 The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.85% in integrator2 and -0.74% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9953 at +0.11 V, 0.9947 at +0.46 V, 0.9926 at +0.61 V and 0.9928 at -0.60 V). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -27.7 mV.
 
@@ -504,14 +504,14 @@ The pole error follows the OTA's gain. Its side-to-side difference in integrator
 
 ### Hand checks
 
-At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.67 dB (A = 1527) for the extracted ota and 63.42 dB (1485) for ota2. From the extracted capacitances, Cs1 with its wiring to the top plate is 447.9 fF against Ci1's 895.8 fF with its wiring to the output, a ratio of 0.49994, and Cs2 is 223.9 fF against Ci2's 224.2 fF, 0.99876.
+At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.61 dB (A = 1516) for the extracted ota and 63.14 dB (1437) for ota2, in the build with the OTAs' own cascode bias (`tclsh bench/point.tcl` with the ac bench and with the transfer bench at that point, build/hand/). From the extracted capacitances, Cs1 with its wiring to the top plate is 447.9 fF against Ci1's 895.8 fF, a ratio of 0.49994, and Cs2 is 223.9 fF against Ci2's 224.2 fF, 0.99876.
 
-- Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node (394 fF in integrator1, 176 fF in integrator2). That is -0.20% for integrator1 and -0.31% for integrator2 against the test's -0.28 to -0.35% and -0.28 to -0.34% over the levels at the same point.
-- Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 983 ppm for integrator1 and 673 ppm for integrator2. The test gives 1106 to 1415 ppm at ±0.6 V for integrator1 (the spread is its offset drift) and 750 to 960 ppm for integrator2, within a factor of 1.5 of the hand figures.
+- Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node (394 fF in integrator1, 176 fF in integrator2). That is -0.19% for integrator1 and -0.32% for integrator2 against the test's -0.26 to -0.35% and -0.28 to -0.33% over the levels at the same point.
+- Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 989 ppm for integrator1 and 695 ppm for integrator2. The test gives 1121 to 1413 ppm at ±0.6 V for integrator1 (the spread is its offset drift) and 944 to 989 ppm for integrator2, within a factor of 1.5 of the hand figures.
 
 ## First stage
 
-stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) with every net they share joined, and the first stage's ports as its own. It has no bench of its own yet, so the settle rows of the first stage are still open.
+stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) with every net they share joined, and the first stage's ports as its own. Each OTA keeps its own bias inside it. Its benches are bench/stage1/settle.tcl and bench/stage1/supply.tcl, and they hold the rows settle_x1, settle_x2, x1_cs2 and supply_current at the twelve points of the first stage (tt, ss with res and cap high and ff with res and cap low, at -40 and 125 C and 1.62 and 1.98 V).
 
 ### Layout
 
@@ -532,18 +532,78 @@ We extracted stage1, integrator1 and integrator2 with `signoff extract` and summ
 
 | net | stage1 | integrator1 alone | integrator2 alone | added by stage1 |
 |---|---|---|---|---|
-| X1P | 497.43 fF | 475.26 fF | 15.51 fF | 6.66 fF |
-| X1N | 500.94 fF | 478.79 fF | 15.40 fF | 6.75 fF |
-| X2P | 235.55 fF | | 231.21 fF | 4.34 fF |
-| X2N | 236.27 fF | | 231.86 fF | 4.41 fF |
+| X1P | 517.04 fF | 494.88 fF | 15.51 fF | 6.65 fF |
+| X1N | 520.52 fF | 498.37 fF | 15.40 fF | 6.75 fF |
+| X2P | 244.85 fF | | 240.51 fF | 4.34 fF |
+| X2N | 245.53 fF | | 241.13 fF | 4.40 fF |
 
 Of what x1 gains, 5.84 and 5.93 fF go to VSS, 0.29 and 0.28 fF to P1D and P1DB together, 0.14 fF between the two sides, and 0.07 to 0.09 fF each to P2D, P2DB, VDD and integrator1's SINKBIAS and CMFB, whose tracks it crosses. The two sides differ by 0.10 fF, nearly all of it to VSS. X1N's pin in integrator2 lies 0.8 um deeper than X1P's, where X1P's twin reach only lies over integrator2's own drop, so X1N's line is that much longer; we have not traced the difference further. The totals of X1P and X1N still differ by 3.5 fF, as they do in integrator1 alone.
 
 stage1 is 1537.51 x 224.32 um (0.345 mm²): integrator1's width, and the heights of the two integrators with 25.2 um of tracks between them. The ring check finds 1992 devices inside their rings, 1511 of integrator1 and 481 of integrator2. `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt` passes for stage1: drc finds no violation, lvs matches 525 devices and 26 ports, pex gives 11.37 pF of wiring, lef holds the size above with 26 pins, and the built LEF equals the committed one.
 
+### Settle bench
+
+`tclsh bench/stage1/settle.tcl` runs the extracted stage1 with ideal phase, code, reference and input sources on the timing of the phase plan, with REFP at 1.3 V, REFN at 0.3 V, VCM at 0.8 V and VCMI at 1.1 V. A power-up with the reset asserted seeds the transient's operating point, as in the transfer bench, and each CMFB gate starts at its sink bias. Six periods follow:
+
+| period | P1 | P2 | input, code | measured |
+|---|---|---|---|---|
+| 0 | 19.5 ns | 20 ns | 0 V, 15 | reset |
+| 1 | 19.5 ns | 60 ns | +0.5 V, 11 | x1 rises by 0.5 V in P2 |
+| 2 | 60 ns | 60 ns | -0.5 V, 19 | Cs2 samples +0.5 V in P1; x1 falls by 0.5 V and x2 rises by 0.5 V in P2 |
+| 3 | 19.5 ns | 20 ns | -0.5 V, 19 | x1 falls to -0.5 V |
+| 4 | 60 ns | 60 ns | +0.5 V, 11 | Cs2 samples -0.5 V in P1; x2 falls by 0.5 V in P2 |
+| 5 | 19.5 ns | 20 ns | 0 V, 15 | |
+
+Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 rises 9.5 ns after P1 falls, P2D falls 0.5 ns after P2). The input changes 1 ns after P1 rises in the period that samples it. In the first version it changed 20 ns before the period, as in the transfer bench, which falls inside a held P2, and the step coupled through the open input switches into x1 at 41 ns, past the band. The figure of a window is the time from the phase's rising edge after which the signal stays within 0.1% of the step of its value at the end of the window, by the procedure of the OTA step bench. settle.x1_ns and settle.x2_ns are the later of the two directions, settle.x1_cs2_ns that of the differential voltage across Cs2 (both bottom plates less both top plates, side N taking X1P), and the bench also prints x1_tau_ns, the time constant of x1's rising tail between its last exits from bands of 2% and 0.2%, and the output common modes less VCM at the end of the run. A window held less than 60 ns, a signal measured in one direction only, a missing record and every failure of the step procedure fail the run. tests/stage1.test holds the phase plan, the sequence, the choice of the later direction in both orders, cases 0.01 ns either side of settle_x1 and x1_cs2, a waveform that enters the band at 12 ns and leaves it again at 18 ns, the tail's time constant and the refusals.
+
+### Supply bench
+
+`tclsh bench/stage1/supply.tcl` clocks the extracted stage1 at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
+
+### Results
+
+`signoff run signoff/stage1.toml` gives:
+
+| point | settle_x1 | settle_x2 | x1_cs2 | x1 tail τ | x1 common mode | x2 common mode | supply current | REFP | REFN |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 21.49 ns | 19.10 ns | 8.10 ns | 2.73 ns | 8.8 mV | 0.2 mV | 0.669 mA | 32.9 uA | -32.4 uA |
+| tt, -40 C, 1.98 V | 19.91 ns | 17.89 ns | 6.07 ns | 2.50 ns | 9.5 mV | 1.4 mV | 0.685 mA | 34.0 uA | -33.6 uA |
+| tt, 125 C, 1.62 V | 18.48 ns | 19.81 ns | 8.18 ns | 2.42 ns | 19.0 mV | 2.7 mV | 1.101 mA | 34.3 uA | -33.8 uA |
+| tt, 125 C, 1.98 V | 17.36 ns | 18.56 ns | 6.06 ns | 2.27 ns | 17.2 mV | 2.0 mV | 1.126 mA | 35.3 uA | -35.0 uA |
+| ss, -40 C, 1.62 V | 24.15 ns | 22.80 ns | 10.76 ns | 3.03 ns | 9.4 mV | 3.6 mV | 0.610 mA | 34.2 uA | -34.0 uA |
+| ss, -40 C, 1.98 V | 22.65 ns | 21.20 ns | 8.85 ns | 2.82 ns | 9.8 mV | 4.0 mV | 0.624 mA | 35.2 uA | -35.1 uA |
+| ss, 125 C, 1.62 V | 21.31 ns | 21.79 ns | 10.55 ns | 2.80 ns | 19.6 mV | 5.3 mV | 1.042 mA | 35.7 uA | -35.3 uA |
+| ss, 125 C, 1.98 V | 20.30 ns | 20.48 ns | 8.31 ns | 2.66 ns | 17.4 mV | 4.0 mV | 1.065 mA | 36.7 uA | -36.5 uA |
+| ff, -40 C, 1.62 V | 19.36 ns | 15.92 ns | 6.62 ns | 2.49 ns | 6.0 mV | -4.4 mV | 0.738 mA | 31.8 uA | -31.2 uA |
+| ff, -40 C, 1.98 V | 17.98 ns | 14.94 ns | 5.02 ns | 2.30 ns | 8.0 mV | -2.0 mV | 0.758 mA | 33.1 uA | -32.4 uA |
+| ff, 125 C, 1.62 V | 16.48 ns | 17.99 ns | 6.61 ns | 2.17 ns | 18.4 mV | 0.2 mV | 1.172 mA | 33.3 uA | -32.7 uA |
+| ff, 125 C, 1.98 V | 15.14 ns | 16.70 ns | 4.78 ns | 1.98 ns | 17.0 mV | -0.1 mV | 1.205 mA | 34.3 uA | -33.8 uA |
+
+REFP delivers 31.8 to 36.7 uA and REFN takes back as much, VCM takes up 0.4 to 0.9 uA and VCMI delivers about 0.1 uA. The row x1_cs2 holds at every point, and supply_current holds with 1.205 mA at ff, 125 C, 1.98 V against 1.5 mA. The highest-current point of the specification's ranges is the crossing of slow transistors with low passives at 125 C and 1.98 V, where `make crossings` reads 0.889 mA for ota and 0.452 mA for ota2 with their bias, 1.341 mA together, 9 uA under the plan's line of 1.35 mA.
+
+settle_x1 and settle_x2 miss the 20 ns at the slow points, by the most at ss, -40 C, 1.62 V (x1 in 24.15 ns and x2 in 22.81 ns; x1 misses at five points and x2 at four). At that point the OTA alone (ota_step) takes 14.88 ns, while x1's tail has a time constant of 3.03 ns against 1.76 ns in the step bench. The difference is the capacitance that the step bench leaves out, and most of it is coupling between the two sides of a differential node, which counts twice in its differential load:
+
+| coupling in the extracted stage1 | as built | each side's rows together (trial) | where |
+|---|---|---|---|
+| X1P to X1N | 125.7 fF | 119.7 fF | 57 fF in ota's interleaved output buses, 54 fF in ci1, most of it between the group lines of the two sides, which share each channel of the array over its height, and 11 fF in the CMFB capacitors |
+| TOPP to TOPN | 72.9 fF | 66.7 fF | 43 fF in dac5, 12 fF in cs1 |
+| SUMP to SUMN | 42.2 fF | 18.1 fF | 30 fF in ci1's rows, and the OTA's input |
+| X2P to X2N | 52.0 fF | 50.5 fF | 24 fF in ota2 |
+
+Removing the three couplings of the first integrator from the extracted netlist took x1 at ss, -40 C, 1.62 V from 24.16 to 19.70 ns (a one-off run outside the project's benches), and X1P to X1N alone to 21.02 ns. As a first attempt we kept each side's rows together in cs1, ci1, cs2 and ci2 (P P P P N N N N), which the second column gives. In `signoff run signoff/stage1.toml` x1 then settled in 23.61 ns and x2 in 21.73 ns at ss, -40 C, 1.62 V, but the first integrator's offset drift rose from about +90 to about +250 uV a period, which doubled the pole error that the transfer test prints (up to 9740 ppm), and TOPP held 8.8 fF more than TOPN, because dac5's edge rows were no longer offset by cs1's. The same change in the CMFB capacitors took another 12 fF off X1P to X1N but broke met4.5b where the integrators' drops meet them. For 0.5 ns of settling we did not keep it, and the arrays stay interleaved. The next attempts, in order:
+
+1. Run each array's group lines of the two sides in channels of their own, or with a VSS line between them, and end each line at its group's last unit instead of the array's top (ci1, cs1, and the DAC's bits).
+2. Lay ota's and ota2's output buses so that OUTP and OUTN do not run side by side in the mirrors.
+3. With both, add up to 10% to gm1, which the 1.5 mA row allows (0.09 mA at the highest point) but the plan's 1.35 mA line does not.
+
+### Hand checks
+
+- Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.427 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt). ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 656 fF, 1.53 pF in all. C / (β1 gm1) = 2.09 ns, 14% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
+- Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
+
 ## Settling budget at the worst point
 
-The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.65 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance. The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gives about 17.6 ns against the 20 ns of settle_x1. That leaves about 2.4 ns for the wiring of the integrator and for P2D, which rises with P2 in the revised phase plan. The settle rows of the first stage measure the whole path.
+The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 24.15 ns there (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 3.03 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stand for about 1.11 and 0.75 pF a side in the extracted stage, cross couplings counted twice (see the hand check of the settle bench).
 
 The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.697 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 48 + (0.40 + 0.148) pF / 26.645 fF) = 0.318 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.99 pF. τ = C / (β gm1) = 1.155 ns against 1.371 ns from the step bench's tail on the extracted ota at the same point, 16% low. The hand figure leaves out the extracted cell's own capacitance at its output and input, which the bench holds.
 
