@@ -139,7 +139,7 @@ Each OTA makes its own bias in its own geometry, because the bias cell's 0.42 um
 - an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks, a feed of two units into the PMOS diode and a feed of one unit into the cascode bias diode as outputs,
 - the split sinks, a centroid pair on CMFB whose drains join the sinks' cascode sources,
 - a PMOS cascode mirror in 12 x 0.5 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
-- the cascode bias, a diode_p primitive of one pfet_01v8 finger of 1.3 x 0.5 um that drives PCASCODE, the gate of the PMOS cascodes,
+- the cascode bias, a `nookcell::diode` part of one pfet_01v8 finger of 1.3 x 0.5 um that drives PCASCODE, the gate of the PMOS cascodes,
 - the tail, a centroid pair of 1 um long fingers with both halves on SINKBIAS.
 
 The NMOS cascodes take VCN from the bias cell. Currents are in units of the NMOS diode's current.
@@ -181,7 +181,7 @@ Both columns come from the step bench below with the same loads, the as-built ce
 
 ### Cascode bias
 
-PCASCODE, the gate of the PMOS folding cascodes, comes from a diode in each OTA of the cascodes' own kind and length, a pfet_01v8 finger of 1.3 x 0.5 um (diode_p's drawing), fed one unit by a cascoded output of the sink mirror. Its VSG then follows the cascodes' over process and temperature, and the difference sets the PMOS source's VDS. The NMOS cascodes keep VCN from the bias cell.
+PCASCODE, the gate of the PMOS folding cascodes, comes from a diode in each OTA of the cascodes' own kind and length, a pfet_01v8 finger of 1.3 x 0.5 um drawn by `nookcell::diode`, fed one unit by a cascoded output of the sink mirror. Its VSG then follows the cascodes' over process and temperature, and the difference sets the PMOS source's VDS. The NMOS cascodes keep VCN from the bias cell.
 
 The integrators' gain at ±0.6 V depends on the headroom above the high output, 1.62 V less 1.10 V at the low supply, which the PMOS source and its cascode share. At 125 C their VDSAT rises, and in the first build, with VCP from the bias cell's 0.42 x 6 um diode, the cascode of the high side left saturation (VDS - VDSAT of -0.074 V at ff, res low, 125 C, 1.62 V in the schematic), while its source kept 0.25 V. That diode's VSG moves with temperature unlike a 0.5 um cascode's, and a scan of eight lengths and widths of it found none that kept both the cold source and the hot cascode at 0.05 V or more. We then tried three arrangements, each judged by the integrators' transfer test and the step rows:
 
@@ -189,12 +189,12 @@ The integrators' gain at ±0.6 V depends on the headroom above the high output, 
 |---|---|---|---|---|---|
 | as built | 8 x 0.5 um | bias cell, 0.42 x 6 um | L = 8 um | -7.68% | 14.65 ns |
 | 1 | 8 x 0.5 um | local, 1.0 x 0.5 um | L = 12 um | -1.18% in integrator1 | 15.34 ns |
-| 2 | 8 x 0.5 um | local, 1.0 x 0.5 um | L = 8 um | not run | 15.03 ns |
+| 2 | 8 x 0.5 um | local, 1.0 x 0.5 um | L = 8 um | not read | 15.03 ns |
 | 3 | 12 x 0.5 um | local, 1.3 x 0.5 um | L = 8 um | -0.85% | 14.88 ns |
 
 In attempt 1 the longer VCN diode lifted the NMOS sinks' VDS - VDSAT from 0.02 to 0.06 V at ff, -40 C, but the higher VCN and the smaller PMOS source margin at -40 C (0.05 V) slowed the step past its row. Pulling 0.6 uA from VCN in the extracted ota took the step back to 14.23 ns, so attempt 2 returned the bias cell to L = 8 um. The remaining cost was the cold source margin, and a wider source and cascode lower VDSAT on both, so attempt 3 widens them by half, with a wider diode to keep the split. In the schematic at the twelve points, with the outputs at ±0.31 V about a common mode 13 mV under VCM, the high side's cascode keeps 0.108 to 0.109 V over VDSAT at 125 C and 1.62 V and the PMOS source 0.065 to 0.068 V at -40 C and 1.62 V, against 0.064 and 0.052 V in attempt 2. The incremental gain of the schematic ota at -0.6 V rises from 466 to 619 at ff, 125 C, 1.62 V. The wider fingers add gate and junction capacitance to the folding node, and its second pole falls from 352 to 307 MHz at tt, 27 C, 1.62 V, but the larger source margin leaves the step faster than in attempt 2. The area of ota grows from 19885 to 23266 um².
 
-The lowest PMOS source margin is at -40 C and the lowest cascode margin at 125 C, because the diode carries more current density than the cascodes and its VSG rises with temperature against theirs. The runs of the attempts are `signoff run signoff/stage1.toml` on each layout, and the schematic figures come from an operating-point run of netlist/ota.spice outside the project's benches.
+The lowest PMOS source margin is at -40 C and the lowest cascode margin at 125 C, because the diode carries more current density than the cascodes and its VSG rises with temperature against theirs. The runs of the attempts are `signoff run signoff/stage1.toml` on each layout (with `--only spec` for attempt 2), and the schematic figures come from an operating-point run of netlist/ota.spice outside the project's benches.
 
 ### Results
 
