@@ -187,16 +187,28 @@ proc transfer::json {name levels gains poles} {
 
 # DECK
 
+# The models, the extracted cell and the fixed levels of a deck.
+proc transfer::levels {vdd} {
+    variable vcm
+    variable vcmi
+    variable refp
+    variable refn
+    return ".include $::env(SIGNOFF_HEADER)
+.include scaled.spice
+.option reltol=1e-4 vntol=1e-6 klu
+vsupply vdd 0 $vdd
+vcm vcm 0 $vcm
+vcmi vcmi 0 $vcmi
+vrefp refp 0 $refp
+vrefn refn 0 $refn"
+}
+
 proc transfer::deck {cell inputs codes {control ""}} {
     variable period
     variable start
     variable input_change
     variable code_change
     variable reset_release
-    variable vcm
-    variable vcmi
-    variable refp
-    variable refn
     set vdd $::env(SIGNOFF_VDD)
     set stop [expr {$start + ([llength $inputs] + 1) * $period}]
     if {$control eq ""} {
@@ -224,14 +236,7 @@ wrdata transfer.txt output common"
         set dut "xdut inp inn outp outn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 $cell"
     }
     return "* $cell transfer over [llength $inputs] periods
-.include $::env(SIGNOFF_HEADER)
-.include scaled.spice
-.option reltol=1e-4 vntol=1e-6 klu
-vsupply vdd 0 $vdd
-vcm vcm 0 $vcm
-vcmi vcmi 0 $vcmi
-vrefp refp 0 $refp
-vrefn refn 0 $refn
+[levels $vdd]
 [join $sources \n]
 einp inp vcm in 0 0.5
 einn inn vcm in 0 -0.5

@@ -21,7 +21,6 @@ namespace eval settle {
     }
     # Nets of the extracted stage. Cs2's side N samples X1P.
     variable capacitor {xdut.xint2_bsn xdut.xint2_topn xdut.xint2_bsp xdut.xint2_topp}
-    variable gates {xdut.xint1_cmfb xdut.xint1_sinkbias xdut.xint2_cmfb xdut.xint2_sinkbias}
 }
 
 # Phase lengths, inputs, codes and the measured windows of the sequence.
@@ -105,11 +104,10 @@ proc settle::tail_constant {edges windows records signal} {
 proc settle::run {} {
     variable sequence
     variable capacitor
-    variable gates
     set folder [biasbench::prepare 1]
     lassign [expand $sequence] periods inputs codes windows
     set edges [stage1bench::plan $periods]
-    set initial [stage1bench::initial $folder $edges $inputs $codes $gates]
+    set initial [stage1bench::initial $folder $edges $inputs $codes]
     lassign $capacitor bottom_p top_p bottom_n top_n
     set stop [dict get [lindex $edges end] end]
     set control "tran 0.2n [format %.6g $stop]
@@ -138,7 +136,7 @@ wrdata settle.txt x1 x2 cs2 x1_common x2_common"
     puts [format "x1_tau_ns = %.3f" [expr {$tau * 1e9}]]
     foreach name {x1 x2} {
         set common [lindex [dict get $records ${name}_common] 1 end]
-        puts [format "%s_cm_mv = %.2f" $name [expr {($common - $stage1bench::vcm) * 1e3}]]
+        puts [format "%s_cm_mv = %.2f" $name [expr {($common - $transfer::vcm) * 1e3}]]
     }
     return 0
 }

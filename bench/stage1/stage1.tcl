@@ -15,11 +15,8 @@ namespace eval stage1bench {
     variable input_change 1e-9
     variable code_lead 5e-9      ;# D changes this long before P2 rises
     variable reset_release 10e-9 ;# into period 0, while the integrators sample
-    variable vcm 0.8
-    variable vcmi 1.1
-    variable refp 1.3
-    variable refn 0.3
-    variable full_scale 1.0      ;# V, differential
+    # CMFB gates of the extracted stage and the sink biases they start at
+    variable gates {xdut.xint1_cmfb xdut.xint1_sinkbias xdut.xint2_cmfb xdut.xint2_sinkbias}
 }
 
 # PHASE PLAN
@@ -98,16 +95,12 @@ proc stage1bench::pwl {name node points} {
 
 # The extracted stage with ideal sources: the phases of the plan, a reset
 # in period 0, one differential input and one code a period.
-proc stage1bench::deck {edges inputs codes control {solver klu}} {
+proc stage1bench::deck {edges inputs codes control} {
     variable input_change
     variable code_lead
     variable reset_release
     variable start
-    variable vcm
-    variable vcmi
-    variable refp
-    variable refn
-    variable full_scale
+    set full_scale $transfer::full_scale
     set vdd $::env(SIGNOFF_VDD)
     foreach input $inputs {
         if {![string is double -strict $input] || abs($input) > $full_scale} {
@@ -133,14 +126,7 @@ proc stage1bench::deck {edges inputs codes control {solver klu}} {
         lappend sources [pwl vd$bit d$bit [stepped $edges $levels P2 [expr {-$code_lead}]]]
     }
     return "* stage1 over [llength $edges] periods
-.include $::env(SIGNOFF_HEADER)
-.include scaled.spice
-.option reltol=1e-4 vntol=1e-6 $solver
-vsupply vdd 0 $vdd
-vcm vcm 0 $vcm
-vcmi vcmi 0 $vcmi
-vrefp refp 0 $refp
-vrefn refn 0 $refn
+[transfer::levels $vdd]
 [join $sources \n]
 einp inp vcm in 0 0.5
 einn inn vcm in 0 -0.5
@@ -152,8 +138,9 @@ $control
 "
 }
 
-# The operating point with the reset asserted seeds the transient's, with
-# each CMFB gate at its sink bias, as in the transfer bench.
-proc stage1bench::initial {folder edges inputs codes gates} {
-    transfer::initial $folder [deck $edges $inputs $codes "op\nprint all" ""] $gates
+# A power-up with the reset asserted seeds the transient's operating
+# point, with each CMFB gate at its sink bias, as in the transfer bench.
+proc stage1bench::initial {folder edges inputs codes} {
+    variable gates
+    transfer::initial $folder [deck $edges $inputs $codes " "] $gates
 }

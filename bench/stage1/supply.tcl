@@ -10,7 +10,6 @@ source [file join [file dirname [info script]] stage1.tcl]
 namespace eval supply {
     variable periods 10          ;# after the reset period
     variable sources {idd vsupply refp vrefp refn vrefn vcm vcm vcmi vcmi}
-    variable gates {xdut.xint1_cmfb xdut.xint1_sinkbias xdut.xint2_cmfb xdut.xint2_sinkbias}
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
@@ -76,13 +75,12 @@ proc supply::mean {times values start stop period} {
 proc supply::run {} {
     variable periods
     variable sources
-    variable gates
     set folder [biasbench::prepare 1]
     lassign [model_samples $periods] inputs codes
     set inputs [concat 0.0 $inputs]
     set codes [concat 15 $codes]
     set edges [stage1bench::plan [lrepeat [llength $inputs] $stage1bench::normal]]
-    set initial [stage1bench::initial $folder $edges $inputs $codes $gates]
+    set initial [stage1bench::initial $folder $edges $inputs $codes]
     set start [dict get [lindex $edges 1] start]
     set stop [dict get [lindex $edges end] end]
     set period [expr {([dict get [lindex $edges end] end] - [dict get [lindex $edges 1] start]) / $periods}]
