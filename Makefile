@@ -44,10 +44,13 @@ RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh
   $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_inverter) $(cells_diode) $(cells_cgm_bias) \
   $(cells_ota) $(cells_integrator) $(cells_stage1)
 
+# Block cells for Magic's antenna check
+ANTENNA_CELLS := $(cells_cgm_bias) $(cells_ota) $(cells_dac5) $(cells_integrator) $(cells_stage1)
+
 LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
-.PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread gm-id ota-hand dac-hand
+.PHONY: all layouts test check signoff ringcheck antenna lef pending clean model-analysis bias-spread gm-id ota-hand dac-hand
 .DELETE_ON_ERROR:
 
 all: layouts
@@ -119,6 +122,9 @@ include bench/ota/crossings.mk
 ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)
 	tclsh check/ring.tcl $^
 
+antenna: $(foreach cell,$(ANTENNA_CELLS),build/flat/$(cell).mag)
+	tclsh check/antenna.tcl $^
+
 test: layouts
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
@@ -153,6 +159,7 @@ check: layouts
 	tclsh tests/all.tcl || status=1; \
 	$(PYTHON) -m pytest -q tests/model || status=1; \
 	$(MAKE) --no-print-directory ringcheck || status=1; \
+	$(MAKE) --no-print-directory antenna || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
