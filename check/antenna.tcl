@@ -7,6 +7,9 @@ namespace eval antennacheck {
     # Lambda of the sky130A technology in um
     variable lambda 0.01
 
+    # Planes that antenna_magic.tcl checks with the layers above erased
+    variable planes {locali metal1 metal2 metal3 metal4 metal5}
+
     # Magic's own lines from start-up to quit that carry no verdict
     variable chatter {
         {^$}
@@ -26,6 +29,8 @@ namespace eval antennacheck {
         {^Loading "[^"]+" from command line\.$}
         {^Using technology "sky130A", version [\d.]+$}
         {^Scaled magic input cell \S+ geometry by factor of \d+$}
+        {^\[Flushed Modifications were Discarded\]$}
+        {^Adjusting size of label "[^"]+" in cell \S+\.$}
         {^Extracting \S+ into \S+\.ext:$}
         {^\S+: \d+ rects$}
         {^\S+: \d+ warnings?$}
@@ -53,13 +58,16 @@ proc antennacheck::number {text} {
 proc antennacheck::parse {text} {
     variable chatter
     variable lambda
+    variable planes
 
     set cell ""
     set read 0
     set devices ""
     set mos ""
+    set section ""
+    set sections [list]
     set running 0
-    set finished 0
+    set finished_sections [list]
     set done 0
     set scale ""
     set violations [list]
@@ -101,17 +109,28 @@ proc antennacheck::parse {text} {
             lappend block $line
             if {[llength $block] == 5} {
                 lappend violations [dict create instance $instance plane $plane ratio $ratio \
-                                        limit $limit gate $gate]
+                                        limit $limit gate $gate section $section]
                 set block [list]
             }
             continue
         }
 
         if {[regexp {^Cell: (\S+)$} $line -> instance]} {
-            if {!$running || $finished} {
+            if {!$running} {
                 unreadable "$where: a violation outside the check"
             }
             set block [list $line]
+        } elseif {[regexp {^antenna: up to (\S+)$} $line -> section]} {
+            if {$running || $done} {
+                unreadable "$where: a plane inside a check"
+            }
+            if {$section ni $planes} {
+                unreadable "$where: unknown plane $section"
+            }
+            if {$section in $sections} {
+                unreadable "$where: plane $section twice"
+            }
+            lappend sections $section
         } elseif {[regexp {^antenna: cell (\S+)$} $line -> name]} {
             if {$cell ne ""} {
                 unreadable "$where: a second cell"
@@ -132,20 +151,24 @@ proc antennacheck::parse {text} {
         } elseif {$line eq "antenna: no extraction"} {
             unreadable "$where: no extraction of $cell"
         } elseif {$line eq "Running antenna checks."} {
-            if {!$read || $devices eq ""} {
+            if {!$read || $devices eq "" || $section eq ""} {
                 unreadable "$where: the check ran before the cell was read and extracted"
+            }
+            if {$running || $section in $finished_sections} {
+                unreadable "$where: a second check of plane $section"
             }
             set running 1
         } elseif {$line eq "antennacheck finished."} {
             if {!$running} {
                 unreadable "$where: finished without running"
             }
-            set finished 1
+            set running 0
+            lappend finished_sections $section
         } elseif {[regexp {^antenna: magic says (.*)$} $line -> message]} {
             unreadable "$where: magic: $message"
         } elseif {[regexp {^antenna: gate (-?\d+ -?\d+ -?\d+ -?\d+) net (.*)$} $line -> rect name]} {
-            if {!$finished} {
-                unreadable "$where: a net named before the check finished"
+            if {$running} {
+                unreadable "$where: a net named inside a check"
             }
             dict set nets $rect [string trim $name]
         } elseif {$line eq "antenna: done"} {
@@ -176,11 +199,16 @@ proc antennacheck::parse {text} {
     if {$devices eq ""} {
         unreadable "no device count"
     }
-    if {!$running} {
+    if {[llength $finished_sections] == 0 && !$running} {
         unreadable "the check did not run"
     }
-    if {!$finished || !$done} {
+    if {$running || !$done} {
         unreadable "the check did not finish"
+    }
+    foreach plane $planes {
+        if {$plane ni $finished_sections} {
+            unreadable "plane $plane was not checked"
+        }
     }
     if {$scale eq ""} {
         unreadable "no internal unit"
@@ -188,6 +216,9 @@ proc antennacheck::parse {text} {
 
     set named [list]
     foreach violation $violations {
+        if {![counts $violation]} {
+            continue
+        }
         set gate [dict get $violation gate]
         if {[dict exists $nets $gate] && [dict get $nets $gate] ne ""} {
             dict set violation net [dict get $nets $gate]
@@ -197,6 +228,27 @@ proc antennacheck::parse {text} {
         lappend named $violation
     }
     return [dict create cell $cell devices $devices mos $mos scale $scale violations $named]
+}
+
+# A violation of a plane counts from the check with that plane on top, and
+# one of its vias from the check with the plane above on top. Any other
+# plane counts from the metal5 check.
+proc antennacheck::counts {violation} {
+    variable planes
+    set plane [dict get $violation plane]
+    set section [dict get $violation section]
+    if {[regexp {^(\S+) contact$} $plane -> base]} {
+        set index [lsearch -exact $planes $base]
+        if {$index >= 0} {
+            set above [lindex $planes [expr {min($index + 1, [llength $planes] - 1)}]]
+            return [expr {$section eq $above}]
+        }
+        return [expr {$section eq [lindex $planes end]}]
+    }
+    if {$plane in $planes} {
+        return [expr {$section eq $plane}]
+    }
+    return [expr {$section eq [lindex $planes end]}]
 }
 
 proc antennacheck::clip {line} {

@@ -96,7 +96,15 @@ test antenna-inside {the same wire 0.02 um shorter passes} -body {
     antennatest::log {"PASS antenna_inside: 1 MOS device, no antenna violation"} antenna_inside antenna_inside
 } -result {0 1}
 
-test antenna-contact {a violation on the vias of a plane is read} -body {
+test antenna-stacked {a metal2 wire tied to diffusion only through metal3 over a stacked via fails} -body {
+    antennatest::log {"*net TIED, plane metal2: ratio 1155 > limit 400*"} antenna_stacked antenna_stacked
+} -result {1 1}
+
+test antenna-once {a violation that Magic reports in the check of every plane above it counts once} -body {
+    antennatest::log {"*1 violation, worst*"} antenna_one antenna_one
+} -result {1 1}
+
+test antenna-contact {a violation on the vias of metal1 counts from the check of metal2} -body {
     antennatest::log {"*net LONG, plane metal1 contact: ratio 1127.32 > limit 400*"} antenna_one antenna_contact
 } -result {1 1}
 
@@ -107,12 +115,12 @@ test antenna-unnamed {a violation whose net was not named still fails} -body {
 # REFUSED LOGS
 
 test antenna-garbled {a garbled line in a violation fails with its line number} -body {
-    antennatest::log {"*FAIL antenna_one: unreadable: line 30: cannot parse*in a violation*"} \
+    antennatest::log {"*FAIL antenna_one: unreadable: line 75: cannot parse*in a violation*"} \
         antenna_one antenna_garbled
 } -result {1 1}
 
 test antenna-unknown-line {a line of Magic the parser does not know fails} -body {
-    antennatest::log {"*FAIL antenna_clean: unreadable: line 24: cannot parse \"Warning:*"} \
+    antennatest::log {"*FAIL antenna_clean: unreadable: line 25: cannot parse \"Warning:*"} \
         antenna_clean antenna_unknown
 } -result {1 1}
 
@@ -130,15 +138,15 @@ test antenna-truncated {an output that stops inside the check fails} -body {
 } -result {1 1}
 
 test antenna-not-above {a violation whose ratio is under its limit is refused} -body {
-    antennatest::log {"*unreadable: line 30: ratio 399.9 is not above its limit 400*"} antenna_one antenna_not_above
+    antennatest::log {"*unreadable: line 75: ratio 399.9 is not above its limit 400*"} antenna_one antenna_not_above
 } -result {1 1}
 
 test antenna-equal {a violation whose ratio equals its limit is refused} -body {
-    antennatest::log {"*unreadable: line 30: ratio 400 is not above its limit 400*"} antenna_one antenna_equal
+    antennatest::log {"*unreadable: line 75: ratio 400 is not above its limit 400*"} antenna_one antenna_equal
 } -result {1 1}
 
 test antenna-nan {a ratio that is not a number is refused} -body {
-    antennatest::log {"*unreadable: line 30: ratio nan or limit 400 is not a number*"} antenna_one antenna_nan
+    antennatest::log {"*unreadable: line 75: ratio nan or limit 400 is not a number*"} antenna_one antenna_nan
 } -result {1 1}
 
 test antenna-no-device {a cell with no device extracted fails} -body {
@@ -148,6 +156,10 @@ test antenna-no-device {a cell with no device extracted fails} -body {
 test antenna-no-gate {a cell of capacitors alone has no gate to check and passes} -body {
     antennatest::log {"PASS dac5: 100 devices, none of them MOS, so no gate to check"} dac5 antenna_dac5
 } -result {0 1}
+
+test antenna-missing-plane {an output without the check of one plane fails} -body {
+    antennatest::log {"*FAIL antenna_clean: unreadable: plane locali was not checked*"} antenna_clean antenna_no_locali
+} -result {1 1}
 
 test antenna-other-cell {the log of another cell fails} -body {
     antennatest::log {"*FAIL antenna_two: unreadable: the log is of cell antenna_one*"} antenna_two antenna_one
@@ -168,6 +180,11 @@ test antenna-live-two {Magic names both nets of the two violations} -body {
     antennatest::live {"*net LONG, plane metal1: ratio 1127.32 > limit 400*"
         "*net SHORT, plane metal1: ratio 670.173 > limit 400*"} "" [antennatest::case antenna_two_swapped]
 } -result {1 1 1}
+
+test antenna-live-stacked {the check finds the metal2 violation behind a stacked via} -body {
+    antennatest::live {"*FAIL antenna_stacked: net TIED, plane metal2: ratio 1155 > limit 400*"} "" \
+        [antennatest::case antenna_stacked]
+} -result {1 1}
 
 test antenna-live-missing {a missing layout fails without running Magic} -body {
     antennatest::live {"*FAIL antenna_nowhere: unreadable: no such file*"} "" [antennatest::case antenna_nowhere]
