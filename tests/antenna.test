@@ -84,6 +84,16 @@ test antenna-close {of 670.173 on metal1 and 672.33 on locali, reported in that 
         antenna_layers antenna_layers
 } -result {1 1}
 
+test antenna-limits {of 1127.32 against 400 and 3413.03 against 2633.64, the first is worst} -body {
+    antennatest::log {"*2 violations, worst on net LONG at ratio 1127.32 (limit 400)*"
+        "*net TIED, plane metal1: ratio 3413.03 > limit 2633.64*"} antenna_limits antenna_limits
+} -result {1 1 1}
+
+test antenna-limits-swapped {the same two, reported the other way round} -body {
+    antennatest::log {"*2 violations, worst on net LONG at ratio 1127.32 (limit 400)*"} \
+        antenna_limits_swapped antenna_limits_swapped
+} -result {1 1}
+
 test antenna-worst-first {violations are listed worst first} -body {
     antennatest::nets antenna_two_swapped antenna_two_swapped
 } -result {LONG SHORT}
