@@ -369,6 +369,30 @@ Two planted faults guard the rings of the pair. tests/faults/ring_spacing_cut.pa
 
 The check reads tap shape only. It does not look at wells, contacts or ring width, and it decides `open ring` against `outside ring` for the whole cell, so a device whose own ring is open reads `outside ring` where another closed ring exists. A pnp whose base ring is open inside its closed collector ring reads `wrong ring kind`. Non-Manhattan shapes (`tri` lines) are refused as unreadable.
 
+## Antenna check
+
+signoff runs the kit's DRC without the antenna rules, so `make check` runs Magic's `antennacheck` on the seven block cells (cgm_bias, ota, ota2, dac5, integrator1, integrator2 and stage1) and fails on any violation. The rules are the `antenna` lines of the sky130A Magic technology: the partial model, sidewall area against gate area, with a ratio of 400 for met1 to met5 and 75 for li, raised by Magic when the net reaches diffusion. Magic scales each layer's area by its own ratio and reports the sum against the largest, so a li violation reads against 400 too.
+
+`tclsh check/antenna.tcl FILE.mag ...` copies each flat layout into build/antenna/CELL/ and runs Magic there with check/antenna_magic.tcl. The copy keeps Magic from reading a stale .ext file that lies next to the layout. The script extracts the cell (`extract no all`, `extract all`) and runs `antennacheck debug` and `antennacheck` once for each plane from metal5 down to li, erasing the next metal above before each pass. A single pass is not enough, because Magic's check of a plane follows a stacked via past that plane: tests/cases/antenna_stacked.mag holds a 100 um met2 wire on a 0.15 x 0.42 um gate that reaches diffusion only through met3 over a via1/via2 stack, and one pass of `antennacheck` finds nothing, while the met2 pass here finds a ratio of 1155 against 400. Erasing a metal turns the vias under it into the metal below, so no hole is cut in the plane. A violation of a plane counts from the pass with that plane on top, and a violation of its vias from the pass with the plane above on top.
+
+Magic prints the gate of each violation but not its net, so the script reads the gate rectangles back from its own log and names each net with `getnode` on the layout as read. The driver prints a line for each violation with its net, plane, ratio, limit and gate position, worst first by ratio over limit, and then the worst net. A crash, a time-out (30 minutes a cell), a cell that Magic did not read, a plane that was not checked, a cell with no device and any line of Magic's output that the parser does not know fail the cell. A cell whose devices are all capacitors (dac5) has no gate to check and passes. The last line counts the cells checked and failed.
+
+`make antenna` with the check of commit 66ad409, on the layouts built from commit 045b6fc, found no violation:
+
+| cell | MOS devices | violations | time (s) |
+|---|---|---|---|
+| cgm_bias | 96 | 0 | 11.5 |
+| ota | 429 | 0 | 18.1 |
+| ota2 | 283 | 0 | 14.1 |
+| dac5 | 0 of 100 devices | 0 | 0.7 |
+| integrator1 | 1501 | 0 | 45.5 |
+| integrator2 | 471 | 0 | 23.1 |
+| stage1 | 1972 | 0 | 77.7 |
+
+The run took 3 min 11 s in all on the shared 8-core machine (load average about 8). tests/antenna.test reads captured outputs of Magic in tests/cases/ (a clean cell, one violation, two in either order, a diffusion-tied net whose limit Magic raises to 2633.64, ratios just above and below 400, the stacked via, a missing cell and refused outputs) and runs Magic live on the small layouts there.
+
+The check follows the kit's Magic rules as they are. The via ratios come from the pass in which the metal above the vias is present, so a path to diffusion through that metal can hide a via violation. We have not built a case of it.
+
 ## Resistor temperature correction
 
 ngspice does not apply tc1 and tc2 to the body of the kit's res_xhigh_po, because the body is a resistor whose value is an expression of v(t1,t2). The two heads have constant values, and ngspice scales them itself. Left alone, a segment moves by about 0.2% between -40 and 125 C, where the kit's coefficients move it by +17% and -22%.
