@@ -183,11 +183,23 @@ proc nookcell::pair_rows {pattern multiplier} {
 # fingers with its drain inside and its sources outside. In two rows the
 # second row is mirrored and its device labels swapped, so that each
 # device has half its gates on the near bus of the channel and half on
-# the far one, and half its drains on the near top or bottom bus.
-proc nookcell::centroid_pair {cell type width length fingers multiplier dummies pattern {ring_width 0.5}} {
+# the far one, and half its drains on the near top or bottom bus. outer,
+# A or B, puts that gate's bus on the outer side of each row, away from
+# the other's (pair_apart).
+proc nookcell::centroid_pair {cell type width length fingers multiplier dummies pattern {ring_width 0.5} {outer ""}} {
     lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
         tall long ring
+    if {$outer ni {"" A B}} {
+        error "nookcell: outer must be A or B, got '$outer'"
+    }
+    # Three met2 buses with their via1 pads over each row
+    if {$outer ne "" && $tall < 248} {
+        error "nookcell: W = $width um is under the 1.24 um that the buses over a row need"
+    }
     set rows [pair_rows $pattern $multiplier]
+    if {$outer ne ""} {
+        return [pair_apart $cell $type $tall $long $ring $ring_width $fingers $dummies $rows $outer]
+    }
     set space [steps ring_space]
     set margin [steps ring_margin]
     open_cell $cell
@@ -365,6 +377,170 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
     return [ring_plan [device $type ring] [device $type bulk] $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
 }
 
+# Draws the pair with its gate buses apart, and returns the plan of its
+# guard ring. The outer gate's bus runs on the outer side of each row and
+# the other gate's in the channel, one bus for both rows. The drain and
+# source buses run in met2 over the rows: the outer gate's drain next to
+# its gate bus, S in the middle and the other drain next to the channel.
+# In two rows DA rises to the other row at the left end only and DB at
+# the right end only, S at both, and a met3 jumper at the left end joins
+# the outer gate buses.
+proc nookcell::pair_apart {cell type tall long ring ring_width fingers dummies rows outer} {
+    set inner [expr {$outer eq "A" ? "B" : "A"}]
+    set space [steps ring_space]
+    set margin [steps ring_margin]
+    open_cell $cell
+
+    # Rows, gate levels and bus levels; the second row's gate pads keep
+    # poly spacing from the first row's gates at the channel bus
+    set row_count [llength $rows]
+    set channel [expr {$row_count == 2 ? -125 : -90}]
+    set second_top -250
+    set layouts [list]
+    foreach row $rows index [lrange {0 1} 0 [expr {$row_count - 1}]] {
+        set units [list [list D $dummies]]
+        foreach label $row {
+            lappend units [list $label $fingers]
+        }
+        lappend units [list D $dummies]
+        lassign [row_plan [list $units] $space $long] gates regions x_end
+        if {$index == 0} {
+            set y0 0
+            set y1 $tall
+            set outer_level [expr {$tall + 90}]
+            set outer_bus [expr {$y1 - 32}]
+            set inner_bus [expr {$y0 + 32}]
+        } else {
+            set y0 [expr {$second_top - $tall}]
+            set y1 $second_top
+            set outer_level [expr {$y0 - 90}]
+            set outer_bus [expr {$y0 + 32}]
+            set inner_bus [expr {$y1 - 32}]
+        }
+        lappend layouts [dict create gates $gates regions $regions y0 $y0 y1 $y1 \
+                             levels [dict create $outer $outer_level $inner $channel D $channel] \
+                             buses [dict create D$outer $outer_bus S [expr {($y0 + $y1) / 2}] D$inner $inner_bus]]
+    }
+    set x_inner_right [expr {$x_end + $space}]
+    set top_level [dict get [lindex $layouts 0] levels $outer]
+    set bottom_level [dict get [lindex $layouts end] levels [expr {$row_count == 2 ? $outer : $inner}]]
+    set y_inner_top [expr {$top_level + 33 + $margin}]
+    set y_inner_bottom [expr {$bottom_level - 33 - $margin}]
+
+    # Risers of two rows, outside the ring
+    set risers [dict create]
+    if {$row_count == 2} {
+        set left [expr {-$ring - 50}]
+        set right [expr {$x_inner_right + $ring + 50}]
+        dict set risers DA [list [expr {$left - 140}]]
+        dict set risers S [list $left $right]
+        dict set risers DB [list [expr {$right + 140}]]
+    }
+
+    # Regions and gates
+    set vias [dict create]
+    set contacts [list]
+    set index 0
+    foreach layout $layouts {
+        set y0 [dict get $layout y0]
+        set y1 [dict get $layout y1]
+        shape [device $type diffusion] $space $y0 $x_end $y1
+        foreach region [dict get $layout regions] {
+            lassign $region x label role
+            set net [expr {$role eq "drain" && $label ne "D" ? "D$label" : "S"}]
+            set center [region_stack $type $x $y0 $y1 [region_width $long]]
+            via1_shape $center [dict get $layout buses $net]
+            dict lappend vias $index/$net $center
+        }
+        set row_contacts [dict create A {} B {} D {}]
+        foreach item [dict get $layout gates] {
+            lassign $item x label
+            set level [dict get $layout levels $label]
+            if {$level > $y1} {
+                set contact [gate $x $long $y0 $y1 $level [device $type channel]]
+            } else {
+                set contact [gate $x $long $y1 $y0 $level [device $type channel]]
+            }
+            dict lappend row_contacts $label {*}$contact
+        }
+        lappend contacts $row_contacts
+        incr index
+    }
+
+    # Gate buses, the outer ones of two rows joined at the left end
+    set jumper [expr {[lindex [dict get [lindex $layouts 0] gates] 0 0] + $long / 2}]
+    set boxes [dict create]
+    foreach layout $layouts row_contacts $contacts {
+        set level [dict get $layout levels $outer]
+        set xs [dict get $row_contacts $outer]
+        if {$row_count == 2} {
+            gate_bus $level $xs [expr {$jumper - 32}] ""
+        } else {
+            gate_bus $level $xs
+        }
+        dict set boxes G$outer [list [expr {[tcl::mathfunc::min {*}$xs] - 16}] [expr {$level - 23}] \
+                                    [expr {[tcl::mathfunc::max {*}$xs] + 16}] [expr {$level + 23}]]
+        dummy_stubs $channel [dict get $row_contacts D] $x_inner_right
+    }
+    set xs [concat {*}[lmap row_contacts $contacts {dict get $row_contacts $inner}]]
+    gate_bus $channel $xs
+    dict set boxes G$inner [list [expr {[tcl::mathfunc::min {*}$xs] - 16}] [expr {$channel - 23}] \
+                                [expr {[tcl::mathfunc::max {*}$xs] + 16}] [expr {$channel + 23}]]
+    if {$row_count == 2} {
+        set upper [dict get [lindex $layouts 0] levels $outer]
+        set lower [dict get [lindex $layouts 1] levels $outer]
+        foreach level [list $upper $lower] {
+            via1_shape $jumper $level
+            via2_shape $jumper $level
+        }
+        dict set boxes G$outer [list [expr {$jumper - 40}] [expr {$lower - 40}] \
+                                    [expr {$jumper + 40}] [expr {$upper + 40}]]
+        shape metal3 {*}[dict get $boxes G$outer]
+    }
+
+    # Drain and source buses over the rows, joined by met3 risers in two rows
+    set index 0
+    foreach layout $layouts {
+        dict for {net level} [dict get $layout buses] {
+            set centers [dict get $vias $index/$net]
+            set x0 [expr {[tcl::mathfunc::min {*}$centers] - 32}]
+            set x1 [expr {[tcl::mathfunc::max {*}$centers] + 32}]
+            if {$row_count == 2} {
+                foreach x [dict get $risers $net] {
+                    set x0 [expr {min($x0, $x - 37)}]
+                    set x1 [expr {max($x1, $x + 37)}]
+                    via2_shape $x $level
+                }
+                dict lappend riser_levels $net $level
+            }
+            shape metal2 $x0 [expr {$level - 30}] $x1 [expr {$level + 30}]
+            dict set boxes $net [list $x0 [expr {$level - 30}] $x1 [expr {$level + 30}]]
+        }
+        incr index
+    }
+    if {$row_count == 2} {
+        dict for {net xs} $risers {
+            set low [expr {[tcl::mathfunc::min {*}[dict get $riser_levels $net]] - 37}]
+            set high [expr {[tcl::mathfunc::max {*}[dict get $riser_levels $net]] + 37}]
+            foreach x $xs {
+                shape metal3 [expr {$x - 40}] $low [expr {$x + 40}] $high
+            }
+            dict set boxes $net [list [expr {[lindex $xs 0] - 40}] $low [expr {[lindex $xs 0] + 40}] $high]
+        }
+    }
+    paint_shapes
+
+    # Ports
+    set layers [dict create DA metal2 DB metal2 GA metal1 GB metal1 S metal2]
+    if {$row_count == 2} {
+        set layers [dict create DA metal3 DB metal3 G$outer metal3 G$inner metal1 S metal3]
+    }
+    foreach net {DA DB GA GB S} {
+        pin_steps $net [dict get $layers $net] {*}[dict get $boxes $net] signal
+    }
+    return [ring_plan [device $type ring] [device $type bulk] $ring_width 0 $y_inner_bottom $x_inner_right $y_inner_top]
+}
+
 # CASCODE MIRROR
 
 # Units of one row: the input (A) and one device for each output ratio
@@ -412,6 +588,30 @@ proc nookcell::mirror_pattern {ratios multiplier} {
     return $labels
 }
 
+# The labels of the two outputs that sides names, counted from 1, or two
+# empty labels without sides. The second side is drawn upside down.
+proc nookcell::side_labels {sides outputs split_labels} {
+    if {[llength $sides] == 0} {
+        return {{} {}}
+    }
+    set count [llength $outputs]
+    set valid [expr {[llength $sides] == 2}]
+    foreach index $sides {
+        if {![string is integer -strict $index] || $index < 1 || $index > $count} {
+            set valid 0
+        }
+    }
+    if {!$valid || [lindex $sides 0] == [lindex $sides 1]} {
+        error "nookcell: sides must name two different outputs of 1 to $count, got '$sides'"
+    }
+    set upper [lindex $outputs [expr {[lindex $sides 0] - 1}]]
+    set lower [lindex $outputs [expr {[lindex $sides 1] - 1}]]
+    if {$lower in $split_labels} {
+        error "nookcell: output [lindex $sides 1] has its cascodes in the bottom row and cannot have a split source"
+    }
+    return [list $upper $lower]
+}
+
 # Draws a cascoded mirror and returns the plan of its guard ring, which
 # enclose draws. The lower devices sit in the bottom row and their
 # cascodes in the top row right above them. Every unit is an island of
@@ -425,7 +625,17 @@ proc nookcell::mirror_pattern {ratios multiplier} {
 # port of their own (SOUT or SOUT1 and on) instead of the ring. With taps
 # set, each device's join bus is a port too (XIN, XOUT or XOUT1 and on),
 # for a folded cascode whose folding node is the join.
-proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5} {split {}} {taps 0}} {
+#
+# sides names the two outputs of a differential mirror, counted from 1.
+# The second side is drawn upside down, its lower devices in the top row
+# and its cascodes in the bottom row, with its output bus under the bottom
+# row, so that each side's drains face only the other side's supply
+# sources across the islands and no bus of one side runs beside one of
+# the other. The first side's join bus is then the top one in the channel
+# and the second side's the bottom one. Each row carries a cascode gate
+# bus at its own edge of the channel, and the lower gates of both rows
+# share one bus in the middle.
+proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5} {split {}} {taps 0} {sides {}}} {
     lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
         tall long ring
     set labels [mirror_pattern $ratio $multiplier]
@@ -444,6 +654,7 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
         }
         lappend split_labels [lindex $outputs $index-1]
     }
+    lassign [side_labels $sides $outputs $split_labels] upper_side lower_side
     set space [steps ring_space]
     set margin [steps ring_margin]
     open_cell $cell
@@ -456,24 +667,50 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     lassign [row_plan $islands $space $long] gates regions x_end extents
     set x_inner_right [expr {$x_end + $space}]
 
-    # Top row (cascodes) from 0 to W, the channel with one join level a
-    # device, bottom row below it and a split-source bus under that
+    # Top row from 0 to W, the channel with one join level a device, bottom
+    # row below it, and under that the second side's output bus and the
+    # split-source buses
     set cascode_level -90
+    set above [lsearch -all -inline -not -exact $devices $lower_side]
+    set order $devices
+    if {$lower_side ne ""} {
+        set order [concat $upper_side [lsearch -all -inline -not -regexp $devices "^($upper_side|$lower_side)\$"] \
+                       $lower_side]
+    }
     set buses [dict create]
     set joins [dict create]
     set index 0
-    foreach label $devices {
+    foreach label $above {
         dict set buses $label [expr {$tall + 90 + 120 * $index}]
+        incr index
+    }
+    set index 0
+    foreach label $order {
         dict set joins $label [expr {$cascode_level - 160 * $index}]
         incr index
     }
-    set lower_level [expr {min(-250, [dict get $joins [lindex $devices end]])}]
-    set lower_top [expr {$lower_level - 90}]
+    set last_join [dict get $joins [lindex $order end]]
+    if {$lower_side eq ""} {
+        set lower_level [expr {min(-250, $last_join)}]
+        set lower_top [expr {$lower_level - 90}]
+    } else {
+        # Both rows' lower gates reach the middle, clear of the other
+        # row's cascode gate pads by poly spacing
+        set lower_top [expr {min(-400, $last_join - 90)}]
+        set lower_level [expr {$lower_top / 2}]
+    }
+    set bottom_cascode_level [expr {$lower_top + 90}]
     set lower_bottom [expr {$lower_top - $tall}]
-    set source_level [expr {$lower_bottom - 90}]
-    set y_inner_top [expr {[dict get $buses [lindex $devices end]] + 32 + $margin}]
+    set below_level [expr {$lower_bottom - 90}]
+    set source_level [expr {$below_level - ($lower_side eq "" ? 0 : 120)}]
+    if {$lower_side ne ""} {
+        dict set buses $lower_side $below_level
+    }
+    set y_inner_top [expr {[dict get $buses [lindex $above end]] + 32 + $margin}]
     if {[llength $split_labels] > 0} {
         set y_inner_bottom [expr {$source_level - 120 * ([llength $split_labels] - 1) - 32 - $margin}]
+    } elseif {$lower_side ne ""} {
+        set y_inner_bottom [expr {$below_level - 32 - $margin}]
     } else {
         set y_inner_bottom [expr {$lower_bottom - $space}]
     }
@@ -486,7 +723,8 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
         shape [device $type diffusion] $x0 $lower_bottom $x1 $lower_top
     }
 
-    # Regions: drains up, lower sources down, joins across the channel
+    # Regions: drains out of the rows, supply sources to the ring, joins
+    # across the channel
     set vias [dict create]
     set jumpers [dict create]
     set sources [dict create]
@@ -497,6 +735,11 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
         if {$label eq "D"} {
             shape metal1 [expr {$center - 26}] $tall [expr {$center + 26}] $ring_top
             shape metal1 [expr {$center - 26}] $ring_bottom [expr {$center + 26}] $lower_bottom
+        } elseif {$role eq "source" && $label eq $lower_side} {
+            shape metal1 [expr {$center - 26}] $tall [expr {$center + 26}] $ring_top
+            shape metal1 [expr {$center - 26}] [expr {$below_level - 32}] [expr {$center + 26}] $lower_bottom
+            via1_shape $center $below_level
+            dict lappend vias $label $center
         } elseif {$role eq "source"} {
             set level [dict get $buses $label]
             shape metal1 [expr {$center - 26}] $tall [expr {$center + 26}] [expr {$level + 32}]
@@ -533,26 +776,45 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
         dict set join_boxes $label $box
     }
 
-    # Gates; the input strap runs from the IN bus down to the lower gate bus
-    set cascode_contacts [dict create active {} dummy {}]
-    set lower_contacts [dict create active {} dummy {}]
+    # Gates: cascodes on VC, lower devices on the gate bus that the input
+    # strap runs down to from the IN bus
+    set top_levels [dict create cascode $cascode_level lower $lower_level dummy $cascode_level]
+    set bottom_levels [dict create cascode $bottom_cascode_level lower $lower_level \
+                           dummy [expr {$lower_side eq "" ? $lower_level : $bottom_cascode_level}]]
+    set top_contacts [dict create cascode {} lower {} dummy {}]
+    set bottom_contacts [dict create cascode {} lower {} dummy {}]
     foreach item $gates {
         lassign $item x label
-        set kind [expr {$label eq "D" ? "dummy" : "active"}]
-        dict lappend cascode_contacts $kind {*}[gate $x $long $tall 0 $cascode_level [device $type channel]]
-        dict lappend lower_contacts $kind {*}[gate $x $long $lower_bottom $lower_top $lower_level \
-                                                    [device $type channel]]
+        if {$label eq "D"} {
+            lassign {dummy dummy} top bottom
+        } elseif {$label eq $lower_side} {
+            lassign {lower cascode} top bottom
+        } else {
+            lassign {cascode lower} top bottom
+        }
+        dict lappend top_contacts $top {*}[gate $x $long $tall 0 [dict get $top_levels $top] \
+                                              [device $type channel]]
+        dict lappend bottom_contacts $bottom {*}[gate $x $long $lower_bottom $lower_top \
+                                                    [dict get $bottom_levels $bottom] [device $type channel]]
     }
     set strap [expr {[lindex $gates 0 0] + $long / 2}]
     set pin_x [expr {[lindex $gates end 0] + $long / 2}]
-    gate_bus $cascode_level [dict get $cascode_contacts active] "" [expr {$pin_x + 32}]
-    gate_bus $lower_level [dict get $lower_contacts active] [expr {$strap - 32}] ""
-    dummy_stubs $cascode_level [dict get $cascode_contacts dummy] $x_inner_right
-    dummy_stubs $lower_level [dict get $lower_contacts dummy] $x_inner_right
+    gate_bus $cascode_level [dict get $top_contacts cascode] "" [expr {$pin_x + 32}]
+    gate_bus $lower_level [concat [dict get $top_contacts lower] [dict get $bottom_contacts lower]] \
+        [expr {$strap - 32}] ""
+    dummy_stubs $cascode_level [dict get $top_contacts dummy] $x_inner_right
+    dummy_stubs [dict get $bottom_levels dummy] [dict get $bottom_contacts dummy] $x_inner_right
     set input_level [dict get $buses A]
     via1_shape $strap $lower_level
     via1_shape $strap $input_level
     shape metal2 [expr {$strap - 30}] [expr {$lower_level - 32}] [expr {$strap + 30}] [expr {$input_level + 32}]
+    if {$lower_side ne ""} {
+        gate_bus $bottom_cascode_level [dict get $bottom_contacts cascode] "" [expr {$pin_x + 32}]
+        via1_shape $pin_x $cascode_level
+        via1_shape $pin_x $bottom_cascode_level
+        shape metal2 [expr {$pin_x - 30}] [expr {$bottom_cascode_level - 32}] \
+            [expr {$pin_x + 30}] [expr {$cascode_level + 32}]
+    }
 
     # Drain and split-source buses
     dict lappend vias A $strap
