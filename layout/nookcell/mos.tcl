@@ -183,22 +183,22 @@ proc nookcell::pair_rows {pattern multiplier} {
 # fingers with its drain inside and its sources outside. In two rows the
 # second row is mirrored and its device labels swapped, so that each
 # device has half its gates on the near bus of the channel and half on
-# the far one, and half its drains on the near top or bottom bus. outer,
-# A or B, puts that gate's bus on the outer side of each row, away from
-# the other's (pair_apart).
-proc nookcell::centroid_pair {cell type width length fingers multiplier dummies pattern {ring_width 0.5} {outer ""}} {
+# the far one, and half its drains on the near top or bottom bus. above,
+# A or B, puts that gate's bus above every row and the other's below it
+# (pair_apart).
+proc nookcell::centroid_pair {cell type width length fingers multiplier dummies pattern {ring_width 0.5} {above ""}} {
     lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
         tall long ring
-    if {$outer ni {"" A B}} {
-        error "nookcell: outer must be A or B, got '$outer'"
+    if {$above ni {"" A B}} {
+        error "nookcell: above must be A or B, got '$above'"
     }
     # Three met2 buses with their via1 pads over each row
-    if {$outer ne "" && $tall < 248} {
-        error "nookcell: W = $width um is under the 1.24 um that the buses over a row need"
+    if {$above ne "" && $tall < 268} {
+        error "nookcell: W = $width um is under the 1.34 um that the buses over a row need"
     }
     set rows [pair_rows $pattern $multiplier]
-    if {$outer ne ""} {
-        return [pair_apart $cell $type $tall $long $ring $ring_width $fingers $dummies $rows $outer]
+    if {$above ne ""} {
+        return [pair_apart $cell $type $tall $long $ring $ring_width $fingers $dummies $rows $above]
     }
     set space [steps ring_space]
     set margin [steps ring_margin]
@@ -378,24 +378,24 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
 }
 
 # Draws the pair with its gate buses apart, and returns the plan of its
-# guard ring. The outer gate's bus runs on the outer side of each row and
-# the other gate's in the channel, one bus for both rows. The drain and
-# source buses run in met2 over the rows: the outer gate's drain next to
-# its gate bus, S in the middle and the other drain next to the channel.
-# In two rows DA rises to the other row at the left end only and DB at
-# the right end only, S at both, and a met3 jumper at the left end joins
-# the outer gate buses.
-proc nookcell::pair_apart {cell type tall long ring ring_width fingers dummies rows outer} {
-    set inner [expr {$outer eq "A" ? "B" : "A"}]
+# guard ring. In every row the gate named by above has its bus above the
+# row and the other gate below it, and the drain and source buses run in
+# met2 over the row: the upper gate's drain at the top, S in the middle
+# and the other drain at the bottom. Two rows keep a bulk line between
+# their buses in the channel. A met3 jumper joins the upper gate's buses
+# at the left end and one the lower gate's at the right end, DA rises to
+# the other row at the left end only, DB at the right end only and S at
+# both.
+proc nookcell::pair_apart {cell type tall long ring ring_width fingers dummies rows above} {
+    set below [expr {$above eq "A" ? "B" : "A"}]
     set space [steps ring_space]
     set margin [steps ring_margin]
     open_cell $cell
 
-    # Rows, gate levels and bus levels; the second row's gate pads keep
-    # poly spacing from the first row's gates at the channel bus
+    # Rows with their gate and bus levels; dummies pad on the channel side
     set row_count [llength $rows]
-    set channel [expr {$row_count == 2 ? -125 : -90}]
-    set second_top -250
+    set shield -180
+    set second_top -360
     set layouts [list]
     foreach row $rows index [lrange {0 1} 0 [expr {$row_count - 1}]] {
         set units [list [list D $dummies]]
@@ -405,27 +405,20 @@ proc nookcell::pair_apart {cell type tall long ring ring_width fingers dummies r
         lappend units [list D $dummies]
         lassign [row_plan [list $units] $space $long] gates regions x_end
         if {$index == 0} {
-            set y0 0
             set y1 $tall
-            set outer_level [expr {$tall + 90}]
-            set outer_bus [expr {$y1 - 32}]
-            set inner_bus [expr {$y0 + 32}]
         } else {
-            set y0 [expr {$second_top - $tall}]
             set y1 $second_top
-            set outer_level [expr {$y0 - 90}]
-            set outer_bus [expr {$y0 + 32}]
-            set inner_bus [expr {$y1 - 32}]
         }
-        lappend layouts [dict create gates $gates regions $regions y0 $y0 y1 $y1 \
-                             levels [dict create $outer $outer_level $inner $channel D $channel] \
-                             buses [dict create D$outer $outer_bus S [expr {($y0 + $y1) / 2}] D$inner $inner_bus]]
+        set y0 [expr {$y1 - $tall}]
+        set levels [dict create $above [expr {$y1 + 90}] $below [expr {$y0 - 90}]]
+        dict set levels D [dict get $levels [expr {$index == 0 ? $below : $above}]]
+        lappend layouts [dict create gates $gates regions $regions y0 $y0 y1 $y1 levels $levels \
+                             buses [dict create D$above [expr {$y1 - 32}] S [expr {($y0 + $y1) / 2}] \
+                                        D$below [expr {$y0 + 32}]]]
     }
     set x_inner_right [expr {$x_end + $space}]
-    set top_level [dict get [lindex $layouts 0] levels $outer]
-    set bottom_level [dict get [lindex $layouts end] levels [expr {$row_count == 2 ? $outer : $inner}]]
-    set y_inner_top [expr {$top_level + 33 + $margin}]
-    set y_inner_bottom [expr {$bottom_level - 33 - $margin}]
+    set y_inner_top [expr {[dict get [lindex $layouts 0] levels $above] + 33 + $margin}]
+    set y_inner_bottom [expr {[dict get [lindex $layouts end] levels $below] - 33 - $margin}]
 
     # Risers of two rows, outside the ring
     set risers [dict create]
@@ -467,35 +460,41 @@ proc nookcell::pair_apart {cell type tall long ring ring_width fingers dummies r
         incr index
     }
 
-    # Gate buses, the outer ones of two rows joined at the left end
-    set jumper [expr {[lindex [dict get [lindex $layouts 0] gates] 0 0] + $long / 2}]
+    # Gate buses; in two rows the upper ones are joined at the left end,
+    # the lower ones at the right end, and a bulk line runs between the
+    # channel's two buses to the ring
+    set first [expr {[lindex [dict get [lindex $layouts 0] gates] 0 0] + $long / 2}]
+    set last [expr {[lindex [dict get [lindex $layouts 0] gates] end 0] + $long / 2}]
     set boxes [dict create]
     foreach layout $layouts row_contacts $contacts {
-        set level [dict get $layout levels $outer]
-        set xs [dict get $row_contacts $outer]
-        if {$row_count == 2} {
-            gate_bus $level $xs [expr {$jumper - 32}] ""
-        } else {
-            gate_bus $level $xs
+        foreach label [list $above $below] {
+            set level [dict get $layout levels $label]
+            set xs [dict get $row_contacts $label]
+            if {$row_count == 1} {
+                gate_bus $level $xs
+            } elseif {$label eq $above} {
+                gate_bus $level $xs [expr {$first - 32}] ""
+            } else {
+                gate_bus $level $xs "" [expr {$last + 32}]
+            }
+            dict set boxes G$label [list [expr {[tcl::mathfunc::min {*}$xs] - 16}] [expr {$level - 23}] \
+                                        [expr {[tcl::mathfunc::max {*}$xs] + 16}] [expr {$level + 23}]]
         }
-        dict set boxes G$outer [list [expr {[tcl::mathfunc::min {*}$xs] - 16}] [expr {$level - 23}] \
-                                    [expr {[tcl::mathfunc::max {*}$xs] + 16}] [expr {$level + 23}]]
-        dummy_stubs $channel [dict get $row_contacts D] $x_inner_right
+        dummy_stubs [dict get $layout levels D] [dict get $row_contacts D] $x_inner_right
     }
-    set xs [concat {*}[lmap row_contacts $contacts {dict get $row_contacts $inner}]]
-    gate_bus $channel $xs
-    dict set boxes G$inner [list [expr {[tcl::mathfunc::min {*}$xs] - 16}] [expr {$channel - 23}] \
-                                [expr {[tcl::mathfunc::max {*}$xs] + 16}] [expr {$channel + 23}]]
     if {$row_count == 2} {
-        set upper [dict get [lindex $layouts 0] levels $outer]
-        set lower [dict get [lindex $layouts 1] levels $outer]
-        foreach level [list $upper $lower] {
-            via1_shape $jumper $level
-            via2_shape $jumper $level
+        shape locali 0 [expr {$shield - 23}] $x_inner_right [expr {$shield + 23}]
+        shape metal1 0 [expr {$shield - 23}] $x_inner_right [expr {$shield + 23}]
+        foreach label [list $above $below] x [list $first $last] {
+            set upper [dict get [lindex $layouts 0] levels $label]
+            set lower [dict get [lindex $layouts 1] levels $label]
+            foreach level [list $upper $lower] {
+                via1_shape $x $level
+                via2_shape $x $level
+            }
+            dict set boxes G$label [list [expr {$x - 40}] [expr {$lower - 40}] [expr {$x + 40}] [expr {$upper + 40}]]
+            shape metal3 {*}[dict get $boxes G$label]
         }
-        dict set boxes G$outer [list [expr {$jumper - 40}] [expr {$lower - 40}] \
-                                    [expr {$jumper + 40}] [expr {$upper + 40}]]
-        shape metal3 {*}[dict get $boxes G$outer]
     }
 
     # Drain and source buses over the rows, joined by met3 risers in two rows
@@ -533,7 +532,7 @@ proc nookcell::pair_apart {cell type tall long ring ring_width fingers dummies r
     # Ports
     set layers [dict create DA metal2 DB metal2 GA metal1 GB metal1 S metal2]
     if {$row_count == 2} {
-        set layers [dict create DA metal3 DB metal3 G$outer metal3 G$inner metal1 S metal3]
+        set layers [dict create DA metal3 DB metal3 GA metal3 GB metal3 S metal3]
     }
     foreach net {DA DB GA GB S} {
         pin_steps $net [dict get $layers $net] {*}[dict get $boxes $net] signal
@@ -631,10 +630,11 @@ proc nookcell::side_labels {sides outputs split_labels} {
 # and its cascodes in the bottom row, with its output bus under the bottom
 # row, so that each side's drains face only the other side's supply
 # sources across the islands and no bus of one side runs beside one of
-# the other. The first side's join bus is then the top one in the channel
-# and the second side's the bottom one. Each row carries a cascode gate
-# bus at its own edge of the channel, and the lower gates of both rows
-# share one bus in the middle.
+# the other. The first side's join bus runs over the top row and the
+# second side's over the bottom row, so that neither crosses the other
+# side's jumpers. Each row carries a cascode gate bus at its own edge of
+# the channel, and the lower gates of both rows share one bus in the
+# middle.
 proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies ratio {ring_width 0.5} {split {}} {taps 0} {sides {}}} {
     lassign [mos_arguments $type $width $length $fingers $multiplier $dummies $ring_width] \
         tall long ring
@@ -674,8 +674,7 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     set above [lsearch -all -inline -not -exact $devices $lower_side]
     set order $devices
     if {$lower_side ne ""} {
-        set order [concat $upper_side [lsearch -all -inline -not -regexp $devices "^($upper_side|$lower_side)\$"] \
-                       $lower_side]
+        set order [lsearch -all -inline -not -regexp $devices "^($upper_side|$lower_side)\$"]
     }
     set buses [dict create]
     set joins [dict create]
@@ -701,6 +700,10 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
     }
     set bottom_cascode_level [expr {$lower_top + 90}]
     set lower_bottom [expr {$lower_top - $tall}]
+    if {$lower_side ne ""} {
+        dict set joins $upper_side [expr {$tall / 2}]
+        dict set joins $lower_side [expr {$lower_bottom + $tall / 2}]
+    }
     set below_level [expr {$lower_bottom - 90}]
     set source_level [expr {$below_level - ($lower_side eq "" ? 0 : 120)}]
     if {$lower_side ne ""} {
@@ -755,10 +758,18 @@ proc nookcell::cascode_mirror {cell type width length fingers multiplier dummies
                 dict lappend sources $label $center
             }
         } else {
+            set level [dict get $joins $label]
             via1_shape $center 26
             via1_shape $center [expr {$lower_top - 26}]
             shape metal2 [expr {$center - 30}] [expr {$lower_top - 58}] [expr {$center + 30}] 58
-            via2_shape $center [dict get $joins $label]
+            # A join over a row is reached at the via2 pad's width, which
+            # leaves no notch beside the via1 pad of a narrow row
+            if {$level > 0} {
+                shape metal2 [expr {$center - 37}] 26 [expr {$center + 37}] $level
+            } elseif {$level < $lower_top} {
+                shape metal2 [expr {$center - 37}] $level [expr {$center + 37}] [expr {$lower_top - 26}]
+            }
+            via2_shape $center $level
             dict lappend jumpers $label $center
         }
     }
