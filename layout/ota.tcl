@@ -9,15 +9,15 @@ proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tai
                 pair_width pair_multiplier source} {
     set plan [nookcell::centroid_pair ${cell}_boost pmos 0.42 1.0 2 4 1 ABBA]
     nookcell::enclose ${cell}_boost $plan
-    set plan [nookcell::cascode_mirror ${cell}_sink nmos 8.0 1.0 2 1 1 $sink 0.5 {} 1]
+    set plan [nookcell::cascode_mirror ${cell}_sink nmos 8.0 1.0 2 1 1 $sink 0.5 {} 1 {1 2}]
     nookcell::enclose ${cell}_sink $plan
     set plan [nookcell::centroid_pair ${cell}_cmfb nmos $cmfb_width 1.0 2 $cmfb_multiplier 1 $cmfb_pattern]
     nookcell::enclose ${cell}_cmfb $plan
     set plan [nookcell::centroid_pair ${cell}_tail nmos $tail_width 1.0 2 $tail_multiplier 1 ABBA/BAAB]
     nookcell::enclose ${cell}_tail $plan
-    set plan [nookcell::centroid_pair ${cell}_pair nmos $pair_width 0.15 2 $pair_multiplier 1 ABBA/BAAB]
+    set plan [nookcell::centroid_pair ${cell}_pair nmos $pair_width 0.15 2 $pair_multiplier 1 ABBA/BAAB 0.5 A]
     nookcell::enclose ${cell}_pair $plan
-    set plan [nookcell::cascode_mirror ${cell}_source pmos 12.0 0.5 2 1 1 $source 0.5 {} 1]
+    set plan [nookcell::cascode_mirror ${cell}_source pmos 12.0 0.5 2 1 1 $source 0.5 {} 1 {1 2}]
     nookcell::enclose ${cell}_source $plan
     nookcell::diode ${cell}_cascode pmos 1.3 0.5 1 1
     set parts [list cgm_bias ${cell}_boost ${cell}_sink ${cell}_cmfb ${cell}_tail ${cell}_pair ${cell}_source \
