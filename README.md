@@ -46,8 +46,8 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 | procedure | cells | parameters |
 |---|---|---|
 | `nookcell::guard_ring` | guard_ring_p, guard_ring_n (each also _wide and _narrow) | type (ptap or nwell), inner width and height, ring width, in um |
-| `nookcell::centroid_pair` | centroid_pair, centroid_pair_p | type (nmos or pmos), W, L, fingers, multiplier, dummies, pattern (ABBA or ABBA/BAAB) |
-| `nookcell::cascode_mirror` | cascode_mirror, cascode_mirror_p | type, W, L, fingers, multiplier, dummies, ratio |
+| `nookcell::centroid_pair` | centroid_pair, centroid_pair_p | type (nmos or pmos), W, L, fingers, multiplier, dummies, pattern (ABBA or ABBA/BAAB), ring width, the gate whose bus runs above every row |
+| `nookcell::cascode_mirror` | cascode_mirror, cascode_mirror_p | type, W, L, fingers, multiplier, dummies, ratio, ring width, split outputs, join ports, the two outputs drawn as sides |
 | `nookcell::xhigh_resistor` | xhigh_resistor, xhigh_resistor_narrow | W (a kit width), L, segments, dummies |
 | `nookcell::ringed_pnp` | ringed_pnp, ringed_pnp_small | emitter (3.40 or 0.68 um), ring width |
 | `nookcell::mim_array` | mim_array | group map, unit W and L, dummy rings, top plate of each row, buses clear for composition |

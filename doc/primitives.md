@@ -40,7 +40,7 @@ The areas are those that `signoff run signoff/primitives.toml` reports. In that 
 
 ## Centroid pair
 
-`nookcell::centroid_pair CELL TYPE W L FINGERS MULTIPLIER DUMMIES PATTERN ?RING_WIDTH?` draws two matched devices, A and B, and returns the plan of their guard ring. The build script then calls `nookcell::enclose CELL PLAN`, which draws the ring with `draw_ring` (ptap for nmos, n-well for pmos, 0.5 um wide unless given) and puts the bulk port on its met1. TYPE is `nmos` (nfet_01v8) or `pmos` (pfet_01v8).
+`nookcell::centroid_pair CELL TYPE W L FINGERS MULTIPLIER DUMMIES PATTERN ?RING_WIDTH? ?ABOVE?` draws two matched devices, A and B, and returns the plan of their guard ring. The build script then calls `nookcell::enclose CELL PLAN`, which draws the ring with `draw_ring` (ptap for nmos, n-well for pmos, 0.5 um wide unless given) and puts the bulk port on its met1. TYPE is `nmos` (nfet_01v8) or `pmos` (pfet_01v8).
 
 | parameter | meaning |
 |---|---|
@@ -65,6 +65,20 @@ Gates shorter than 0.28 um get wider diffusion between them (0.64 um of gate pit
 | VSS or VDD | met1 (ring) | bulk and dummy gates |
 
 One row (`ABBA`) has no risers, its ports are the met2 buses and the met1 gate buses, and every A gate and drain sits on the nearer bus. That row is not symmetric in its wiring (see below).
+
+### Gates apart
+
+With ABOVE set to A or B, that gate's bus runs above every row and the other gate's below it, so that the two gate buses never run side by side. The drain and source buses then run in met2 over each row, the upper gate's drain along the top, S along the middle and the other drain along the bottom, which needs W of 1.34 um or more. In two rows the channel holds the first row's lower gate bus, a bulk line in li and met1 tied to the ring at both ends, and the second row's upper gate bus. DA rises between the rows only at the left end and DB only at the right end, with S at both ends inside them. A value other than A or B and a W under 1.34 um are refused. ota and ota2 draw their input pairs with ABOVE = A.
+
+| port | two rows | one row |
+|---|---|---|
+| DA | met3 riser outside the ring, outermost at the left end | met2 bus over the row, at its top with A above |
+| DB | met3 riser outside the ring, outermost at the right end | met2 bus over the row, at its bottom with A above |
+| upper gate (GA with A above) | met3 jumper inside the ring over the first dummy gate, from the bus above the first row to the bus above the second | met1 bus above the row |
+| lower gate | met3 jumper inside the ring over the last dummy gate, from the bus below the first row to the bus below the second | met1 bus below the row |
+| S | met3 riser at the left end, inside DA's | met2 bus along the middle of the row |
+
+The signed cells keep the default, with both gate buses in the channel.
 
 ### Signed cells
 
@@ -93,7 +107,7 @@ signoff runs it as the command bench pair_ratio on centroid_pair, and as mirror_
 
 ## Cascode mirror
 
-`nookcell::cascode_mirror CELL TYPE W L FINGERS MULTIPLIER DUMMIES RATIO ?RING_WIDTH?` draws a cascoded mirror of ratio 1:RATIO and returns its ring plan for `enclose`. The lower devices M1 (input) and M2 (output) sit in the bottom row and their cascodes C1 and C2 right above them. IN drives the lower gates, so with VC biased about one saturation voltage above a gate-source voltage the mirror is the wide-swing kind that the OTA sinks use.
+`nookcell::cascode_mirror CELL TYPE W L FINGERS MULTIPLIER DUMMIES RATIO ?RING_WIDTH? ?SPLIT? ?TAPS? ?SIDES?` draws a cascoded mirror of ratio 1:RATIO and returns its ring plan for `enclose`. The lower devices M1 (input) and M2 (output) sit in the bottom row and their cascodes C1 and C2 right above them. IN drives the lower gates, so with VC biased about one saturation voltage above a gate-source voltage the mirror is the wide-swing kind that the OTA sinks use.
 
 A row holds MULTIPLIER input units and RATIO x MULTIPLIER output units, the input units spread evenly and symmetric about the middle where the counts allow (a 1:3 mirror with one input unit is half a unit off centre). Every unit is a diffusion island of its own, because neighbouring cascodes of M1 and M2 have different sources. The dummies are one island at each end of both rows, all terminals on the bulk. Each lower unit's drain joins its cascode's source through a met2 jumper across the channel, and a met3 bus in the channel joins the jumpers of one device. The lower sources run in met1 straight into the ring.
 
@@ -105,6 +119,20 @@ A row holds MULTIPLIER input units and RATIO x MULTIPLIER output units, the inpu
 | VSS or VDD | met1 (ring) | sources, bulk and dummies |
 
 ratio may also be a list, one ratio for each output, with ports OUT1, OUT2 and on; the outputs share the row after the input units, each taking the next free place while it is furthest behind its share. With the optional taps set, the join bus of each device (the lower drain and the cascode source) is a port too, XIN and XOUT1 and on, which makes a folded cascode's PMOS sources and folding cascodes one mirror whose joins are the folding nodes. The outputs named in the optional split list (counted from 1) have their lower sources on a met2 bus of their own under the bottom row, port SOUT (or SOUT1 and on), instead of the ring. The bias cell uses both: its core is a 1:4 mirror with the output's sources on the resistor, and its VBN branch a mirror with outputs of 1 and 4.
+
+### Sides apart
+
+The optional SIDES names two outputs, counted from 1, as the two sides of a differential mirror. The second side is drawn upside down, its lower devices in the top row and its cascodes in the bottom row, with its output bus under the bottom row, while the first side's bus stays above the top row. Where a unit of one side meets a unit of the other, a drain then faces the other unit's supply source, and no bus of one side runs beside a bus of the other. A join bus still crosses the other side's join strips, which lie two layers below it in met1. The first side's join bus runs in met3 over the top row and the second side's over the bottom row, and the other joins stay in the channel. Each row now holds cascodes and lower devices, so the channel carries a VC bus along each row, joined by a met2 jumper at the right end, and one bus in its middle for the lower gates of both rows, which the IN strap reaches. SIDES must name two different outputs, and the second side cannot have a split source.
+
+| port | with SIDES |
+|---|---|
+| first side's OUT | met2 bus above the top row, as without SIDES |
+| second side's OUT | met2 bus under the bottom row |
+| first side's XOUT | met3 bus over the middle of the top row |
+| second side's XOUT | met3 bus over the middle of the bottom row |
+| IN, VC, XIN, other outputs | as without SIDES |
+
+The lower devices of the two sides lie in different rows, W plus the channel apart (14 um in ota's source mirror), so a gradient across the rows enters the ratio of the two sides, which the order along the row does not cancel. ota and ota2 draw both mirrors with SIDES {1 2}. The signed cells keep the default.
 
 | cell | type | W x L (um) | fingers per unit | ratio | M1, M2 | area (um²) |
 |---|---|---|---|---|---|---|

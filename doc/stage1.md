@@ -152,13 +152,60 @@ The NMOS cascodes take VCN from the bias cell. Currents are in units of the NMOS
 | sink on SINKBIAS, a side | 14 fingers of 8 x 1 um, 7 units | 6 fingers, 3 units |
 | sink on CMFB, a side | 8 fingers of 6 x 1 um, 3 units | 4 fingers of 6 x 1 um, 1.5 units |
 | source over tail | 1.125 | 1.14 |
-| area | 23266 um² | 19674 um² |
+| area | 22949 um² | 19396 um² |
 
 A source carries half the tail plus both sinks (18 = 8 + 7 + 3 in ota, 8 = 3.5 + 3 + 1.5 in ota2), so the CMFB gate sits at SINKBIAS when every mirror is exact. The sources stay above the tail, so that the folding cascode on the side that the pair steers keeps 1/8 of the tail while the pair slews. The cascode over a split sink carries 10/7 of the diode's current density in ota and 3/2 in ota2.
 
 The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml` the gate stays between 5.6 mV under and 2.4 mV over SINKBIAS (-5.55 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
 
-The layouts place cgm_bias, the boost pair, the sink mirror, the CMFB pair, the tail, the input pair and the source mirror side by side with `nookcell::compose`. They pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds 439 devices of ota and 293 of ota2 inside their rings.
+The layouts place cgm_bias, the boost pair, the sink mirror, the CMFB pair, the tail, the input pair and the source mirror side by side with `nookcell::compose`. They pass drc, lvs, pex and lef in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef -j 2`, which also gives the areas above, and rebuilt with `--only rebuilt`. `make ringcheck` finds 439 devices of ota and 293 of ota2 inside their rings.
+
+### Sides apart
+
+In the first build the two sides of each OTA coupled mostly inside its own parts. The output buses of both mirrors ran side by side above the rows, the units of OUT1 and OUT2 alternated along the rows with their drain strips facing across every 0.3 um island gap, and the input pair's two gate buses ran next to each other in the channel. The sink and source mirrors are now drawn with sides {1 2} and the input pair with its gate A above every row (see the primitive notes). OUT2's units are upside down with their bus under the bottom row, each side's join bus runs over its own row, and GA and GB lie on opposite sides of each row, with a bulk line between the two buses in the channel. No device size changed.
+
+We summed the C lines of each net in the extraction (the wiring capacitance that Magic extracts, without the devices' own), in total and to the three nets of the other side. INP, FA and OUTN form one side and INN, FB and OUTP the other:
+
+```
+signoff extract signoff/stage1.toml ota
+awk 'BEGIN{n=split("INP fa OUTN INN fb OUTP",k);for(i=1;i<=n;i++)s[k[i]]=i<=3} /^C/{v=$4*1e15;t[$2]+=v;t[$3]+=v;if(($2 in s)&&($3 in s)&&s[$2]!=s[$3]){x[$2]+=v;x[$3]+=v}} END{for(i=1;i<=n;i++)printf "%s %.1f %.1f\n",k[i],t[k[i]],x[k[i]]}' build/extracted/ota.spice
+```
+
+The first build is the extraction of commit 045b6fc.
+
+| net | ota total, first build | ota total, sides apart | ota to the other side, first build | ota to the other side, sides apart |
+|---|---|---|---|---|
+| INP | 30.2 fF | 31.1 fF | 12.8 fF | 2.9 fF |
+| INN | 29.8 fF | 30.1 fF | 12.7 fF | 2.8 fF |
+| FA | 153.6 fF | 141.0 fF | 27.6 fF | 9.0 fF |
+| FB | 158.2 fF | 135.1 fF | 31.9 fF | 11.0 fF |
+| OUTN | 141.1 fF | 140.6 fF | 62.6 fF | 16.2 fF |
+| OUTP | 139.3 fF | 126.7 fF | 58.4 fF | 14.3 fF |
+
+| net | ota2 total, first build | ota2 total, sides apart | ota2 to the other side, first build | ota2 to the other side, sides apart |
+|---|---|---|---|---|
+| INP | 12.5 fF | 13.4 fF | 4.8 fF | 1.3 fF |
+| INN | 12.1 fF | 12.7 fF | 4.7 fF | 1.3 fF |
+| FA | 69.7 fF | 60.8 fF | 16.2 fF | 4.3 fF |
+| FB | 72.6 fF | 56.2 fF | 18.0 fF | 5.3 fF |
+| OUTN | 72.4 fF | 72.2 fF | 27.5 fF | 10.1 fF |
+| OUTP | 72.8 fF | 63.1 fF | 25.7 fF | 9.2 fF |
+
+The coupling between the sides falls by 63 to 78% on every net, while the totals change far less, because most of it now couples to a supply instead. The upside-down units put a supply source beside every drain of the other side, and the ring and the bulk line lie beside the gate buses. A differential step sees the coupling between the sides twice, so the load of a side, its total plus its coupling to the other side, falls from 203.7 to 156.8 fF on OUTN, from 197.7 to 141.0 fF on OUTP and from 43.0 to 34.0 fF on INP in ota. Between OUTN and OUTP 13.6 fF remain in ota, against 57.0 fF before. The outputs are no longer alike. OUTN couples 12.6 fF to BP, whose bus lies beside the sink's OUT1 bus, and OUTP couples 28.5 fF to VSS against 18.7 fF on OUTN.
+
+The step bench at its worst point, ss with res and cap high, -40 C, 1.62 V:
+
+```
+tclsh bench/point.tcl build/point/step_ss ss high -40 1.62 build/extracted/ota.spice tclsh bench/ota/ota.tcl step ota
+tclsh bench/point.tcl build/point/step_ss ss high -40 1.62 build/extracted/ota2.spice tclsh bench/ota/ota.tcl step ota2
+```
+
+| cell | step_ns, first build | step_ns, sides apart | tau_ns, first build | tau_ns, sides apart |
+|---|---|---|---|---|
+| ota | 14.883 | 14.388 | 1.660 | 1.609 |
+| ota2 | 14.876 | 14.365 | 1.604 | 1.582 |
+
+The first-build figures come from the same command on the first build's extraction. The results below are from the full signoff run before this change.
 
 ### Folding node
 
