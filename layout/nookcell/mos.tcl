@@ -192,7 +192,7 @@ proc nookcell::centroid_pair {cell type width length fingers multiplier dummies 
     if {$above ni {"" A B}} {
         error "nookcell: above must be A or B, got '$above'"
     }
-    # Three met2 buses with their via1 pads over each row
+    # Three met2 buses over each row, with the via2 pads of the risers
     if {$above ne "" && $tall < 268} {
         error "nookcell: W = $width um is under the 1.34 um that the buses over a row need"
     }
