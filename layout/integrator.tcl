@@ -1,7 +1,9 @@
+namespace eval integrator {}
+
 # Composes an integrator as its netlist reads, its parts placed in order
 # and the tracks asked for in channel laid first, nearest the parts. An
 # instance of order may be {name placing}, as compose takes it.
-proc build_integrator {cell order channel} {
+proc integrator::build {cell order channel} {
     lassign [nookcell::netlist_joins netlist $cell $channel] parts connections ports
     set masters [dict create {*}[concat {*}$parts]]
     if {[lsort [lmap item $order {lindex $item 0}]] ne [lsort [dict keys $masters]]} {
@@ -29,14 +31,14 @@ proc build_integrator {cell order channel} {
 # The clocked switches keep 8 um, Magic's coupling reach, from the arrays,
 # and the reset inverter, whose nets hold still after the reset, stands
 # beyond the last array.
-proc pairs {names} {
+proc integrator::pairs {names} {
     set order [list]
     foreach name $names {
         lappend order $name [list [string replace $name end end N] {mirror 1}]
     }
     return $order
 }
-proc middle {array} {
+proc integrator::middle {array} {
     return [list XOTA {*}[pairs XRXP] XCC {*}[pairs {XCM3P XCM4P}] XCR {*}[pairs {XCM1P XCM2P}] \
                 {*}[pairs XRSP] XCI {XSERP {space 8.0 mirror 1}} XTOPP \
                 [list XCS [concat space 8.0 $array]] {XTOPN {space 8.0 mirror 1}} XSERN]
@@ -53,7 +55,7 @@ proc middle {array} {
 # A top plate track under the DAC would be crossed by the drop of every bus
 # and so add the same 0.05 fF to every bit, whatever its size. The DAC's
 # spines are therefore reached from above, over links beside Cs.
-proc channel {output above rest} {
+proc integrator::channel {output above rest} {
     set quiet {clear 2.0 end lower}
     set xn ${output}N
     set xp ${output}P
@@ -78,7 +80,8 @@ proc channel {output above rest} {
 # FIRST INTEGRATOR
 # The DAC's switches follow the input switches bit by bit, each bit after
 # its inverter.
-set order [concat [middle {mirror 1}] {{XDAC {space 8.0}}} XINVR [pairs {XINP XCOMP}] XRFP XFFP XRFN XFFN]
+set order [concat [integrator::middle {mirror 1}] {{XDAC {space 8.0}}} XINVR \
+               [integrator::pairs {XINP XCOMP}] XRFP XFFP XRFN XFFN]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend order XINV$bit
     foreach side {P N} {
@@ -91,7 +94,9 @@ set rest {INP INN}
 foreach stem {B0 B1 B2 B3 B4 F M0 M1 M2 M3 M4} {
     lappend rest ${stem}P ${stem}N
 }
-build_integrator integrator1 $order [channel X1 XDAC [concat $rest REFP REFN D0 D0B D1 D1B D2 D2B D3 D3B D4 D4B]]
+integrator::build integrator1 $order \
+    [integrator::channel X1 XDAC [concat $rest REFP REFN D0 D0B D1 D1B D2 D2B D3 D3B D4 D4B]]
 
 # SECOND INTEGRATOR
-build_integrator integrator2 [concat [middle {}] XINVR [pairs {XINP XCOMP}]] [channel X2 {} {X1N X1P}]
+integrator::build integrator2 [concat [integrator::middle {}] XINVR [integrator::pairs {XINP XCOMP}]] \
+    [integrator::channel X2 {} {X1N X1P}]

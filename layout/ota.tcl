@@ -1,11 +1,12 @@
 nookcell::load_part cgm_bias
+namespace eval ota {}
 
 # One folded-cascode OTA: the sink mirror's output ratios, the CMFB sinks'
 # finger width, multiplier and pattern, the tail's finger width and
 # multiplier, the pair's finger width and multiplier, and the source
 # mirror's ratios. The sink mirror's last output feeds the PMOS cascodes'
 # bias diode.
-proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tail_multiplier
+proc ota::build {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tail_multiplier
                 pair_width pair_multiplier source} {
     set plan [nookcell::centroid_pair ${cell}_boost pmos 0.42 1.0 2 4 1 ABBA]
     nookcell::enclose ${cell}_boost $plan
@@ -55,5 +56,5 @@ proc build_ota {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width tai
     nookcell::write $cell
 }
 
-build_ota ota {7 7 2 1} 6.0 1 ABBA/BAAB 8.0 2 7.5 5 {9 9}
-build_ota ota2 {3 3 2 1} 6.0 1 ABBA 7.0 1 5.0 2 {4 4}
+ota::build ota {7 7 2 1} 6.0 1 ABBA/BAAB 8.0 2 7.5 5 {9 9}
+ota::build ota2 {3 3 2 1} 6.0 1 ABBA 7.0 1 5.0 2 {4 4}

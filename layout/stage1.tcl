@@ -1,18 +1,19 @@
 # PARTS
-proc extent {cell} {
-    snap internal
-    load $cell
-    select top cell
-    return [box values]
+namespace eval stage1 {
+    variable shift 0  ;# integrator2's left edge in stage1, grid steps
+    variable right 0  ;# integrator2's right edge as drawn
 }
 
-proc pin_middle {cell net} {
-    set pin [lsearch -inline -exact -index 0 [dict get $nookcell::pins $cell] $net]
-    if {$pin eq ""} {
-        error "$cell has no pin $net"
-    }
-    lassign $pin - - x0 - x1
+proc stage1::pin_middle {cell net} {
+    lassign [nookcell::pin_box $cell $net] x0 - x1
     return [expr {($x0 + $x1) / 2.0}]
+}
+
+# An x of integrator2 in um of stage1
+proc stage1::turned {x} {
+    variable shift
+    variable right
+    return [nookcell::to_um [expr {round($shift + $right - $x)}]]
 }
 
 set first integrator1
@@ -26,35 +27,29 @@ foreach master [list $first $second] {
 # 180 degrees, so that the two channels face each other and x1 runs only
 # from integrator1's output tracks straight down to integrator2's input
 # switches; in a row it would run about 500 um. Turned, an x of integrator2
-# lies at its left edge plus x1 - x. Its input switches come under
-# integrator1's output tracks 15 um from their end at the OTA, where no
-# drop of integrator1 runs below those tracks.
-lassign [extent $first] x0
-lassign [extent $second] - - x1
-set outputs [lindex [lsearch -inline -exact -index 0 [dict get $nookcell::pins $first] X1P] 2]
+# lies at its left edge plus its drawn right edge less x. Its input
+# switches come under integrator1's output tracks 15 um from their end at
+# the OTA, where no drop of integrator1 runs below those tracks.
+lassign [nookcell::cell_box $first] x0
+lassign [nookcell::cell_box $second] - - stage1::right
+set outputs [lindex [nookcell::pin_box $first X1P] 0]
 set outputs [expr {$outputs - $x0 + [nookcell::units 15.0 offset]}]
-set inputs [expr {([pin_middle $second X1P] + [pin_middle $second X1N]) / 2}]
-set shift [expr {round($outputs + $inputs - $x1)}]
-if {$shift < 0} {
+set inputs [expr {([stage1::pin_middle $second X1P] + [stage1::pin_middle $second X1N]) / 2}]
+set stage1::shift [expr {round($outputs + $inputs - $stage1::right)}]
+if {$stage1::shift < 0} {
     error "integrator2's input switches lie too far right to reach integrator1's outputs"
 }
-set space [format %.3f [expr {$shift * $nookcell::grid}]]
-
-# An x of integrator2 in um of stage1
-proc turned {x} {
-    global shift x1
-    return [format %.3f [expr {round($shift + $x1 - $x) * $nookcell::grid}]]
-}
+set space [nookcell::to_um $stage1::shift]
 
 # x2 leaves its tracks 15 and 25 um from their end at the second OTA. The
 # risers of P1D and P1DB stand a half pitch either side of the middle of
 # their tracks in integrator2, which is the middle between its two input
 # switches.
-set end [lindex [lsearch -inline -exact -index 0 [dict get $nookcell::pins $second] X2P] 2]
-set x2n [expr {[turned $end] - 15.0}]
-set x2p [expr {[turned $end] - 25.0}]
-set p1d [expr {[turned [pin_middle $second P1D]] + 0.35}]
-set p1db [expr {[turned [pin_middle $second P1DB]] - 0.35}]
+set end [lindex [nookcell::pin_box $second X2P] 0]
+set x2n [expr {[stage1::turned $end] - 15.0}]
+set x2p [expr {[stage1::turned $end] - 25.0}]
+set p1d [expr {[stage1::turned [stage1::pin_middle $second P1D]] + 0.35}]
+set p1db [expr {[stage1::turned [stage1::pin_middle $second P1DB]] - 0.35}]
 
 # TRACKS
 # From integrator1 down, x1 and x2 each between VSS tracks, then the phases

@@ -291,6 +291,39 @@ test lengthening-other-layer "shapes on other layers do not count" -body {
     nookcell::lengthening_clear {{metal1 150 0 400 60}} metal2 {0 0 100 60} 200
 } -result 1
 
+# BLOCK SCRIPTS
+test to_um-steps "grid steps in um to the nm, either sign" -body {
+    list [nookcell::to_um 3] [nookcell::to_um -200] [nookcell::to_um 0]
+} -result {0.015 -1.000 0.000}
+
+test pin_box-found "a recorded pin's box in steps" -setup {
+    dict set nookcell::pins compose_probe {{A metal3 0 0 80 400} {B metal2 100 0 200 60}}
+} -body {
+    nookcell::pin_box compose_probe B
+} -cleanup {
+    dict unset nookcell::pins compose_probe
+} -result {100 0 200 60}
+
+test pin_box-absent "a pin the cell lacks fails" -setup {
+    dict set nookcell::pins compose_probe {{A metal3 0 0 80 400}}
+} -body {
+    nookcell::pin_box compose_probe B
+} -cleanup {
+    dict unset nookcell::pins compose_probe
+} -returnCodes error -result "nookcell: compose_probe has 0 pins named B"
+
+test pin_box-twice "a name on two pins fails" -setup {
+    dict set nookcell::pins compose_probe {{A metal3 0 0 80 400} {A metal3 200 0 280 400}}
+} -body {
+    nookcell::pin_box compose_probe A
+} -cleanup {
+    dict unset nookcell::pins compose_probe
+} -returnCodes error -result "nookcell: compose_probe has 2 pins named A"
+
+test pin_box-no-cell "a cell with no recorded pins fails" -body {
+    nookcell::pin_box compose_none A
+} -returnCodes error -result "nookcell: no pins recorded for compose_none"
+
 # SAVED PARTS
 test transform_box-turn "a quarter turn and a shift" -body {
     nookcell::transform_box {0 -1 1000 1 0 0} {0 0 100 50}

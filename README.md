@@ -31,7 +31,7 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 
 | folder | contents |
 |---|---|
-| layout/ | `nookcell.tcl` (units, shapes, output and composition), nookcell/ (the procedures of each family of primitives), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, the two integrators with their channels facing) |
+| layout/ | `nookcell.tcl` (units, shapes, pins and output), nookcell/ (the procedures of each family of primitives and `compose.tcl`, the composition of finished cells), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, the two integrators with their channels facing) |
 | netlist/ | hand-written SPICE subcircuits |
 | bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/ and ota/ (the bias and OTA benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction) and point.tcl (a command bench at one point outside signoff's corners) |
 | check/ | the ring check and the port match |

@@ -2,7 +2,7 @@
 
 Every procedure lives in the namespace `nookcell`, runs inside Magic with the sky130A technology and takes its sizes in um on the 0.005 um grid. A size off the grid is refused, not rounded. `layout/build.tcl` sources `layout/nookcell.tcl`, runs one build script and exits non-zero on any Tcl error, and `nookcell::write` saves the cell, its GDS, its LEF and a flat copy for the ring check into build/.
 
-`layout/nookcell.tcl` holds what every family shares: units, shapes and vias, pins, the output and `nookcell::compose`. It sources one file for each family from `layout/nookcell/`: guard_ring.tcl, mos.tcl (the MOS rows, the centroid pair and the cascode mirror), resistor.tcl, pnp.tcl, mim.tcl, switch.tcl, inverter.tcl and diode.tcl.
+`layout/nookcell.tcl` holds what every family shares: units, shapes and vias, pins and the output. It sources one file for each family from `layout/nookcell/`: guard_ring.tcl, mos.tcl (the MOS rows, the centroid pair and the cascode mirror), resistor.tcl, pnp.tcl, mim.tcl, switch.tcl, inverter.tcl, diode.tcl and compose.tcl (the composition of finished cells).
 
 ## Guard rings
 
@@ -326,6 +326,8 @@ The sizes are those of the cells' LEF, and the areas those that `signoff run sig
 ## Composing cells
 
 `nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The bias cell and both OTAs are built this way.
+
+A block script reads its parts through procedures, never through the variables of the namespace: `nookcell::pin_box CELL PIN` gives a pin's box and `nookcell::cell_box CELL` a cell's box, both in grid steps, `nookcell::units` turns um into grid steps and `nookcell::to_um` turns them back. Each block script keeps its own procedures in a namespace named after it (`ota::build`, `integrator::build`, `stage1::turned`).
 
 A part built by an earlier script, such as cgm_bias inside the OTAs, is read with `nookcell::load_part`, which takes its ports from the .mag and its metal and MiM top plates from the .mag and those of its subcells. The joins on such a part keep clear of its shapes:
 
