@@ -416,3 +416,305 @@ test netlist_joins-no-cell "a file without the cell's subcircuit fails" -body {
 } -cleanup {
     file delete [file join [temporaryDirectory] other.spice]
 } -returnCodes error -match glob -result "nookcell: */other.spice has no subcircuit other"
+
+# CHANNELS
+test compose_channels-read "channels in steps with the way they stack, down by default" -body {
+    nookcell::compose_channels {channels {a {at 6.0} b {at -3.0 stack up}}}
+} -result {a {1200 down} b {-600 up}}
+
+test compose_channels-none "no settings declare no channel" -body {
+    nookcell::compose_channels {}
+} -result {}
+
+test compose_channels-no-height "a channel with no height fails" -body {
+    nookcell::compose_channels {channels {a {stack up}}}
+} -returnCodes error -result "nookcell: channel a has no height"
+
+test compose_channels-stack "a channel that stacks neither down nor up fails" -body {
+    nookcell::compose_channels {channels {a {at 6.0 stack sideways}}}
+} -returnCodes error -result "nookcell: channel a stacks down or up, not 'sideways'"
+
+test compose_channels-name "a channel named as a side fails" -body {
+    nookcell::compose_channels {channels {lower {at 6.0}}}
+} -returnCodes error -result "nookcell: a channel cannot be named lower"
+
+test compose_channels-unknown "an unknown channel setting or compose setting fails" -body {
+    list [catch {nookcell::compose_channels {channels {a {at 6.0 width 2}}}} message] $message \
+        [catch {nookcell::compose_channels {rows 2}} message] $message
+} -result {1 {nookcell: channel a has an unknown setting width} 1 {nookcell: compose has no setting rows}}
+
+test compose_channels-garbled "a height that is no number or off the grid fails" -body {
+    list [catch {nookcell::compose_channels {channels {a {at six}}}} message] $message \
+        [catch {nookcell::compose_channels {channels {a {at 6.0025}}}} message] $message
+} -result {1 {nookcell: height of channel a must be a number in um, got 'six'} 1 {nookcell: height of channel a = 6.0025 um is off the 0.005 um grid}}
+
+test track_levels-channels "a channel starts at its level and steps the pitch its own way" -body {
+    nookcell::track_levels {lower a a upper b a} 1000 {a {4000 down} b {-3000 up}}
+} -result {-200 4000 3840 1600 -3000 3680}
+
+test track_levels-unknown "a side that names no channel fails" -body {
+    nookcell::track_levels {lower c} 1000 {}
+} -returnCodes error -result "nookcell: no channel c"
+
+proc options_plan {connections} {
+    dict create settings {channels {a {at 6.0}}} connections $connections
+}
+
+test compose_options-channel "a track in a channel takes its name as its side" -body {
+    dict get [nookcell::compose_options [options_plan {{N {P A} {channel a}} {M {P B}}}]] sides
+} -result {a lower}
+
+test compose_options-no-channel "a channel the settings do not declare fails" -body {
+    nookcell::compose_options [options_plan {{N {P A} {channel b}}}]
+} -returnCodes error -result "nookcell: the track of N lies in no channel 'b' of the settings"
+
+test compose_options-side-and-channel "a side and a channel together fail" -body {
+    nookcell::compose_options [options_plan {{N {P A} {channel a side upper}}}]
+} -returnCodes error -result "nookcell: the track of N takes a side or a channel, not both"
+
+test compose_options-link-garbled "a link at no number fails" -body {
+    nookcell::compose_options [options_plan {{N {P A} {channel a link {at x}}}}]
+} -returnCodes error -result "nookcell: link of N must be a number in um, got 'x'"
+
+test compose_options-link-shield "a shield cannot link" -body {
+    nookcell::compose_options [options_plan {{N {} {channel a link auto}}}]
+} -returnCodes error -result "nookcell: a shield of N cannot link"
+
+test compose_options-row-link "a link beside a part only joins a track above the parts" -body {
+    nookcell::compose_options [options_plan {{N {P A} {channel a link {P before}}}}]
+} -returnCodes error -result "nookcell: only a track above the parts links to its net's track below them"
+
+test join_height-rising "a met5 pin is reached beyond the edge that faces its track, as rising says" -body {
+    list [nookcell::join_height metal5 0 1000 0 1 upper 0] [nookcell::join_height metal5 0 1000 0 0 upper 1] \
+        [nookcell::join_height metal5 0 1000 0 1 upper]
+} -result {-118 1118 1118}
+
+# CROSSING PARTS
+test crossing_bars-space "met4 the metal space away in y bars nothing" -body {
+    nookcell::crossing_bars {{metal4 0 0 100 100}} 33 160 400
+} -result {}
+
+test crossing_bars-just-near "met4 one step nearer bars the column" -body {
+    lmap interval [nookcell::crossing_bars {{metal4 0 0 100 100}} 33 159 400] {rounded $interval}
+} -result {{-43.9 143.9}}
+
+test crossing_bars-plate "a MiM plate under the column bars it, met3 does not" -body {
+    lmap interval [nookcell::crossing_bars {{mimcap 0 0 100 100} {metal3 1000 0 1100 100}} 33 -200 400] {
+        rounded $interval
+    }
+} -result {{-93.0 193.0}}
+
+test crossing_bars-pad "a pad keeps the metal space from met3 and plate_clear from plates" -body {
+    lmap interval [nookcell::crossing_bars {{metal3 0 0 100 100} {mimcap 1000 0 1100 100}} 33 -100 -20 {-100 -20}] {
+        rounded $interval
+    }
+} -result {{-94.6 194.6} {910.4 1189.6} {694.7 1405.3}}
+
+test free_column-heights-clear "a column the metal space below another in y shares its x" -body {
+    nookcell::free_column 0 400 {{200 33 A 500 900}} 33 {} 40 {} left {0 440}
+} -result 200
+
+test free_column-heights-near "one step nearer in y it keeps the pitch" -body {
+    nookcell::free_column 0 400 {{200 33 A 500 900}} 33 {} 40 {} left {0 441}
+} -result 60
+
+test free_column-heights-whole "a column without heights counts over its whole height, either way" -body {
+    list [nookcell::free_column 0 400 {{200 33 A}} 33 {} 40 {} left {0 100}] \
+        [nookcell::free_column 0 400 {{200 33 A 500 900}} 33 {} 40 {} left]
+} -result {60 60}
+
+test tie_column-heights "a tie counts other columns only where their heights meet" -body {
+    list [nookcell::tie_column 200 10 {{200 33 A 500 900}} 33 2000 {0 440}] \
+        [nookcell::tie_column 200 10 {{200 33 A 500 900}} 33 2000 {0 441}]
+} -result {200 340}
+
+# A join on P1's met3 pin A, 0 to 400 wide at 2000 to 2100 or 2800, to a
+# track at level, past part P2 from 1000 to 1500 with shapes
+proc column_plan {level shapes {used {}} {row 0} {top 2100}} {
+    dict create connections {{N {P1 A}}} sides {a} track_levels [list $level] depths {} \
+        offsets {P1 {0 2000} P2 {0 1000}} lowered {} ends {} twins {} ats {} straights {} clears {} \
+        columns {} row $row used $used part_shapes {P1 {}} \
+        joins [list [list N P1 A metal3 0 2000 400 $top 0]] \
+        outlines [list P1 {{0 2000 400 2800} {}} P2 [list {0 1000 400 1500} $shapes]]
+}
+
+test join_column-passing "a drop keeps clear of met4 of a part it passes over" -body {
+    list [lindex [nookcell::join_column [column_plan 0 {}] {N P1 A metal3 0 2000 400 2100 0}] 0] \
+        [lindex [nookcell::join_column [column_plan 0 {{metal4 0 1200 150 1300}}] {N P1 A metal3 0 2000 400 2100 0}] 0]
+} -result {200 250}
+
+test join_column-passing-plate "a drop keeps clear of a MiM plate it passes over" -body {
+    lindex [nookcell::join_column [column_plan 0 {{mimcap 250 1200 400 1300}}] {N P1 A metal3 0 2000 400 2100 0}] 0
+} -result 150
+
+test join_column-beside "a part beside the column's heights bars nothing" -body {
+    lindex [nookcell::join_column [column_plan 1800 {{metal4 0 1200 400 1300}}] {N P1 A metal3 0 2000 400 2100 0}] 0
+} -result 200
+
+test join_column-blocked "a column that finds no room names the net, the part and the pin" -body {
+    nookcell::join_column [column_plan 0 {{metal4 0 1200 400 1300}}] {N P1 A metal3 0 2000 400 2100 0}
+} -returnCodes error -result "nookcell: no free met4 column between 0 and 400, for N at P1/A"
+
+test join_column-heights "in two dimensions a column clear of another in y shares its x, in a row it does not" -body {
+    list [lindex [nookcell::join_column [column_plan 0 {} {{200 33 M 2300 2600}} 0] {N P1 A metal3 0 2000 400 2100 0}] 0] \
+        [lindex [nookcell::join_column [column_plan 0 {} {{200 33 M 2300 2600}} 1] {N P1 A metal3 0 2000 400 2100 0}] 0]
+} -result {200 60}
+
+test join_column-rising "a track above an upright part's tall pin is reached at its upper end" -body {
+    lrange [nookcell::join_column [column_plan 3000 {} {} 0 2800] {N P1 A metal3 0 2000 400 2800 0}] 0 6
+} -result {200 2760 2760 33 1 2695 3065}
+
+test join_column-falling "a track below it is reached at the upper end too, unless end lower asks" -body {
+    set plan [column_plan 0 {} {} 0 2800]
+    set upper [lrange [nookcell::join_column $plan {N P1 A metal3 0 2000 400 2800 0}] 1 4]
+    dict set plan ends N lower
+    list $upper [lrange [nookcell::join_column $plan {N P1 A metal3 0 2000 400 2800 0}] 1 4]
+} -result {{2760 2760 33 0} {2040 2040 33 0}}
+
+test shared_middle-overlap "the middle of what every pin of the track reaches over" -body {
+    set joins {{N P1 A metal2 0 0 800 60 0} {N P2 B metal2 300 0 1200 60 0} {M P3 C metal2 5000 0 6000 60 1}}
+    list [nookcell::shared_middle $joins 0] [nookcell::shared_middle $joins 1]
+} -result {550 5500}
+
+test shared_middle-disjoint "pins that share no x give nothing" -body {
+    nookcell::shared_middle {{N P1 A metal2 0 0 300 60 0} {N P2 B metal2 300 0 1200 60 0}} 0
+} -result {}
+
+# LINKS
+proc link_plan {link} {
+    dict create connections [list {N {P1 A} {channel a}} [list N {P2 B} [list channel b link $link]]] \
+        sides {a b} track_levels {1600 -200} columns {0/P1/A 400 1/P2/B 600} \
+        used {{400 33 N 1500 2200} {600 33 N -300 200}} row 0 outlines {} links {}
+}
+
+test free_link-auto "the engine's link takes the free column nearest the middle between the tracks" -body {
+    dict get [nookcell::free_link [link_plan auto] 1] links
+} -result {1 {260 0}}
+
+test free_link-at "a link at a free x stands there" -body {
+    dict get [nookcell::free_link [link_plan {at 5.0}] 1] links
+} -result {1 {1000 0}}
+
+test free_link-at-taken "a link at an x another column holds fails" -body {
+    nookcell::free_link [link_plan {at 2.5}] 1
+} -returnCodes error -result "nookcell: the link of N at 2.500 um comes too near another column or a part's met4 or MiM plate"
+
+test free_link-lone "a link with no other track of its net fails" -body {
+    set plan [link_plan auto]
+    dict set plan connections {{M {P1 A} {channel a}} {N {P2 B} {channel b link auto}}}
+    nookcell::free_link $plan 1
+} -returnCodes error -result "nookcell: the link of N finds no track of it on another side"
+
+# REFUSALS
+test part_overlap-touching "parts that touch do not overlap" -body {
+    list [nookcell::part_overlap {A {0 0 100 100} B {100 0 200 100}}] \
+        [nookcell::part_overlap {A {0 0 100 100} B {0 100 100 200}}]
+} -result {{} {}}
+
+test part_overlap-one-step "a step of overlap is found, in the order given" -body {
+    list [nookcell::part_overlap {A {0 0 100 100} B {99 0 200 100}}] \
+        [nookcell::part_overlap {B {99 0 200 100} A {0 0 100 100}}]
+} -result {{A B} {B A}}
+
+test track_clash-space "met3 the metal space from a track is clear, one step nearer is not" -body {
+    set outlines {P {{0 0 1000 1000} {{metal3 0 0 100 100}}}}
+    list [nookcell::track_clash {0 160 200 240} $outlines] [nookcell::track_clash {0 159 200 239} $outlines]
+} -result {{} {P metal3}}
+
+test track_clash-plate "a MiM plate keeps plate_clear from a track" -body {
+    set outlines {P {{0 0 1000 1000} {{mimcap 0 0 100 100}}}}
+    list [nookcell::track_clash {0 368 200 448} $outlines] [nookcell::track_clash {0 367 200 447} $outlines]
+} -result {{} {P mimcap}}
+
+test track_clash-corner "a corner is measured in a straight line" -body {
+    set outlines {P {{0 0 1000 1000} {{metal3 0 0 100 100}}}}
+    list [nookcell::track_clash {160 140 300 220} $outlines] [nookcell::track_clash {140 140 300 220} $outlines]
+} -result {{} {P metal3}}
+
+test track_clash-other-layers "met4 and met2 under a track are no clash" -body {
+    nookcell::track_clash {0 0 200 80} {P {{0 0 1000 1000} {{metal4 0 0 100 100} {metal2 0 0 100 100}}}}
+} -result {}
+
+test track_overlap-space "tracks of two nets the metal space apart are clear, one step nearer not" -body {
+    list [nookcell::track_overlap {{A 0 0 100 80} {B 0 140 100 220}}] \
+        [nookcell::track_overlap {{A 0 0 100 80} {B 0 139 100 219}}]
+} -result {{} {{A 0 0 100 80} {B 0 139 100 219}}}
+
+test track_overlap-one-net "tracks of one net may touch" -body {
+    nookcell::track_overlap {{A 0 0 100 80} {A 0 40 100 120}}
+} -result {}
+
+test mag_shapes-unscaled "a cell saved in 0.01 um units is read in 0.005 um units" -body {
+    nookcell::mag_shapes tests/cases/compose_unscaled.mag
+} -result {{metal3 0 0 160 800} {metal4 400 -200 520 600} {mimcap 1950 0 2000 100} {metal1 1990 0 2000 10}}
+
+test mag_shapes-scale-garbled "a magscale that is not 1 2 fails" -body {
+    nookcell::mag_shapes tests/cases/compose_scale_garbled.mag
+} -returnCodes error -result "nookcell: tests/cases/compose_scale_garbled.mag: cannot read 'magscale 1 4'"
+
+test part_outline-unsaved "a part with no saved .mag fails" -body {
+    nookcell::part_outline compose_nothing
+} -returnCodes error -result "nookcell: part compose_nothing is not saved in build/mag, so its joins cannot keep clear of it"
+
+# CELLS BUILT IN MAGIC
+# tests/cases/compose_cells.tcl composes its small cells in one run of
+# Magic, and each case below reads its line.
+proc composed {name} {
+    global composed_cells
+    if {![info exists composed_cells]} {
+        set folder [file normalize build/test/compose_cells]
+        file delete -force $folder
+        set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+        set output [exec env NOOKCELL_BUILD=$folder magic -dnull -noconsole -rcfile $rc tests/cases/compose_cells.tcl 2>@1]
+        set composed_cells [dict create]
+        foreach line [split $output \n] {
+            if {[string match "RESULT *" $line]} {
+                dict set composed_cells [lindex $line 1] [lrange $line 2 3]
+            }
+        }
+    }
+    if {![dict exists $composed_cells $name]} {
+        error "compose_cells.tcl gave no result for $name"
+    }
+    return [dict get $composed_cells $name]
+}
+
+test cells-points "parts at their points, one turned upside down, in their boxes" -body {
+    lassign [composed points] status plan
+    list $status [dict get $plan placed] [dict get $plan offsets]
+} -result {ok {P1 {0 2000 800 2800} P2 {0 0 800 800}} {P1 {0 2000} P2 {0 800 1 -1}}}
+
+test cells-straight "facing pins joined straight across the channel on a track of 0.8 um" -body {
+    lassign [composed points] status plan
+    list [dict get $plan track_levels] [dict get $plan columns] [lsearch -inline -index 0 [dict get $plan ports] N1]
+} -result {{1400 1240} {0/P1/B 400 0/P2/B 400 1/P1/A 260 1/P2/A 540} {N1 metal3 360 1360 520 1440}}
+
+test cells-mirrored "mirrored at a point, mirrored and turned, and one in the row" -body {
+    lassign [composed mirrored] status plan
+    list $status [dict get $plan offsets] [dict get $plan columns]
+} -result {ok {P1 {2800 2000 -1} P2 {2800 800 -1 -1} P3 {0 0}} {0/P1/B 2400 0/P2/B 2540 0/P3/A 400}}
+
+test cells-link "a net on two channels linked by the engine and at a chosen x" -body {
+    lassign [composed link] status plan
+    list $status [dict get $plan track_levels] [dict get $plan links] [dict get $plan ports]
+} -result {ok {1600 -200 1440 -40} {1 {540 0} 3 {100 2}} {{N1 metal3 360 1560 580 1640} {N2 metal3 60 1400 300 1480}}}
+
+test cells-overlap "a part placed one step over another fails, one that touches it does not" -body {
+    list [composed overlap] [lindex [composed touching] 0]
+} -result {{error {nookcell: part P2 is placed over part P1}} ok}
+
+test cells-track-met3 "a track over a part's met3 fails" -body {
+    composed track_met3
+} -result {error {nookcell: the track of N1 at 11.400 um comes within 0.300 um of met3 of P1}}
+
+test cells-track-plate "a track inside a MiM plate's keep-out fails" -body {
+    composed track_plate
+} -result {error {nookcell: the track of N1 at 9.500 um comes within 1.340 um of a MiM plate of P1}}
+
+test cells-tracks-overlap "two nets' tracks at one height fail" -body {
+    composed tracks_overlap
+} -result {error {nookcell: the tracks of N1 and N2 overlap at 7.400 um}}
+
+test cells-column-blocked "a drop over another part's met4 with no room fails" -body {
+    composed column_blocked
+} -result {error {nookcell: no free met4 column between 0 and 800, for N1 at P1/B}}

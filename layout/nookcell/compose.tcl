@@ -78,24 +78,55 @@ proc nookcell::barred {shapes half top {pad {}} {pitched 1}} {
     return [lsearch -all -inline -not -exact $intervals {}]
 }
 
+# The x intervals barred to a column of half width half from y0 to y1 by
+# the shapes of parts it passes over: met4 and MiM top plates that it
+# would come within the metal space of. A met3 pad from pad_y0 to pad_y1,
+# when the column has one, keeps the metal space from met3 and plate_clear
+# from MiM top plates, as in barred.
+proc nookcell::crossing_bars {shapes half y0 y1 {pad {}}} {
+    set space [steps metal_space]
+    set intervals [list]
+    foreach item $shapes {
+        lassign $item layer sx0 sy0 sx1 sy1
+        set rectangle [list $sx0 $sy0 $sx1 $sy1]
+        if {$layer in {metal4 mimcap}} {
+            lappend intervals [keepout $rectangle $half $y0 $y1 $space]
+        }
+        if {[llength $pad] > 0 && $layer eq "metal3"} {
+            lappend intervals [keepout $rectangle 38 {*}$pad $space]
+        }
+        if {[llength $pad] > 0 && $layer eq "mimcap"} {
+            lappend intervals [keepout $rectangle 38 {*}$pad [steps plate_clear]]
+        }
+    }
+    return [lsearch -all -inline -not -exact $intervals {}]
+}
+
 # A free met4 column inside x0..x1, at least inset from both ends and
 # nearest the middle, that keeps the pitch and the metal space from the
 # columns in used ({x half} each), lies in no barred interval and, when
 # accept is given, is one that the command prefix accept takes. Of two
 # columns as near the middle, the left one is taken, or the right one with
-# side set to right, as for a mirrored part.
-proc nookcell::free_column {x0 x1 used {half 33} {barred {}} {inset 40} {accept {}} {side left}} {
+# side set to right, as for a mirrored part. With heights, the new
+# column's {y0 y1}, a column of used that gives its own heights as
+# {x half net y0 y1} counts only where the two come within the metal space
+# in y.
+proc nookcell::free_column {x0 x1 used {half 33} {barred {}} {inset 40} {accept {}} {side left}
+                            {heights {}}} {
     set pitch [steps column_pitch]
     set space [steps metal_space]
     set middle [expr {($x0 + $x1) / 2}]
     set reach [expr {max(0, ($x1 - $x0) / 2 - $inset)}]
     set sign [expr {$side eq "right" ? -1 : 1}]
+    lassign $heights bottom top
     for {set offset 0} {$offset <= $reach} {incr offset 10} {
         foreach column [list [expr {$middle - $sign * $offset}] [expr {$middle + $sign * $offset}]] {
             set clear 1
             foreach other $used {
-                lassign $other x other_half
-                if {abs($column - $x) < max($pitch, $half + $other_half + $space)} {
+                lassign $other x other_half - other_bottom other_top
+                if {abs($column - $x) < max($pitch, $half + $other_half + $space)
+                    && ($bottom eq "" || $other_bottom eq ""
+                        || ($bottom < $other_top + $space && $other_bottom < $top + $space))} {
                     set clear 0
                     break
                 }
@@ -134,7 +165,7 @@ proc nookcell::widened {used half net clears {limit ""}} {
             }
             set other_half [expr {max($other_half, $clearance - $half - $space)}]
         }
-        lappend pool [list $x $other_half $other_net]
+        lappend pool [lreplace $other 1 1 $other_half]
     }
     return $pool
 }
@@ -204,7 +235,9 @@ proc nookcell::transform_box {transform box} {
 
 # The shapes of a saved cell on the layers in block_layers, with those of
 # its subcells, which are read from the same folder, in the cell's own
-# coordinates: a list of {layer x0 y0 x1 y1}.
+# coordinates and 0.005 um units: a list of {layer x0 y0 x1 y1}. Magic
+# saves a cell in 0.01 um units, without a magscale line, when all of it
+# lies on that grid.
 proc nookcell::mag_shapes {path} {
     variable block_layers
     if {![file isfile $path]} {
@@ -216,8 +249,15 @@ proc nookcell::mag_shapes {path} {
     set shapes [list]
     set layer ""
     set use ""
+    set scale 2
     foreach line $lines {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[string match "magscale *" $line]} {
+            if {![regexp {^magscale ([12]) 2$} $line -> scale]} {
+                error "nookcell: $path: cannot read '$line'"
+            }
             continue
         }
         if {[regexp {^use (\S+)} $line -> use]} {
@@ -229,6 +269,8 @@ proc nookcell::mag_shapes {path} {
                 || [lsearch -not -regexp $transform {^-?\d+$}] >= 0} {
                 error "nookcell: $path: cannot read '$line'"
             }
+            lset transform 2 [expr {[lindex $transform 2] * $scale}]
+            lset transform 5 [expr {[lindex $transform 5] * $scale}]
             foreach item [mag_shapes [file join [file dirname $path] $use.mag]] {
                 lassign $item name x0 y0 x1 y1
                 lappend shapes [list $name {*}[transform_box $transform [list $x0 $y0 $x1 $y1]]]
@@ -241,7 +283,7 @@ proc nookcell::mag_shapes {path} {
                 error "nookcell: $path: cannot read '$line'"
             }
             foreach name [dict get $block_layers $layer] {
-                lappend shapes [list $name $x0 $y0 $x1 $y1]
+                lappend shapes [list $name {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]]
             }
         }
     }
@@ -365,15 +407,19 @@ proc nookcell::track_spans {entries} {
 
 # The first column from start onwards in steps of step (negative to go
 # left) that keeps the pitch and the metal space from the columns in used,
-# for a met4 tie of half width half. Gives up after reach steps.
-proc nookcell::tie_column {start step used {half 33} {reach 2000}} {
+# for a met4 tie of half width half. Gives up after reach steps. heights
+# counts as in free_column.
+proc nookcell::tie_column {start step used {half 33} {reach 2000} {heights {}}} {
     set pitch [steps column_pitch]
     set space [steps metal_space]
+    lassign $heights bottom top
     for {set column $start} {abs($column - $start) <= $reach} {incr column $step} {
         set clear 1
         foreach other $used {
-            lassign $other x other_half
-            if {abs($column - $x) < max($pitch, $half + $other_half + $space)} {
+            lassign $other x other_half - other_bottom other_top
+            if {abs($column - $x) < max($pitch, $half + $other_half + $space)
+                && ($bottom eq "" || $other_bottom eq ""
+                    || ($bottom < $other_top + $space && $other_bottom < $top + $space))} {
                 set clear 0
                 break
             }
@@ -428,33 +474,43 @@ proc nookcell::placed_box {offset box} {
 
 # The level of each track from the sides of the tracks in order: below the
 # parts from 1 um under their lower edge down, above them from upper_gap
-# over top up, both at the track pitch.
-proc nookcell::track_levels {sides top} {
+# over top up, both at the track pitch. A side named in channels, a dict
+# from each channel to {level direction}, starts at its level in steps and
+# steps down the pitch from track to track, or up with direction up.
+proc nookcell::track_levels {sides top {channels {}}} {
     set pitch [steps track_pitch]
     set levels [list]
-    set below -200
-    set above [expr {$top + [steps upper_gap]}]
+    set next [dict create lower -200 upper [expr {$top + [steps upper_gap]}]]
+    set steps [dict create lower -$pitch upper $pitch]
+    dict for {name channel} $channels {
+        lassign $channel level direction
+        dict set next $name $level
+        dict set steps $name [expr {$direction eq "up" ? $pitch : -$pitch}]
+    }
     foreach side $sides {
-        if {$side eq "upper"} {
-            lappend levels $above
-            incr above $pitch
-        } else {
-            lappend levels $below
-            incr below -$pitch
+        if {![dict exists $next $side]} {
+            error "nookcell: no channel $side"
         }
+        lappend levels [dict get $next $side]
+        dict incr next $side [dict get $steps $side]
     }
     return $levels
 }
 
 # The height at which a join reaches a pin from y0 to y1 on layer. A met5
-# pin is reached beyond its edge that faces the track, the lower edge or,
-# for a track above the parts or a part turned upside down, the upper one.
+# pin is reached beyond its edge that faces the track, the upper one when
+# rising is 1 and the lower one when it is 0. Without rising, the track is
+# taken to lie above the pin for a track above the parts or a part turned
+# upside down.
 # A pin taller than 1 um is reached 0.2 um inside the end that was its
 # upper end as the part was drawn, or its lower end with end lower, which
 # does not apply to a track above the parts.
-proc nookcell::join_height {layer y0 y1 upper turned end} {
+proc nookcell::join_height {layer y0 y1 upper turned end {rising ""}} {
+    if {$rising eq ""} {
+        set rising [expr {$upper || $turned}]
+    }
     if {$layer eq "metal5"} {
-        return [expr {$upper || $turned ? $y1 + 118 : $y0 - 118}]
+        return [expr {$rising ? $y1 + 118 : $y0 - 118}]
     }
     # A pad no taller than a met2 bus leaves no notch beside the bus's own
     # via1 pads
@@ -468,10 +524,12 @@ proc nookcell::join_height {layer y0 y1 upper turned end} {
     return [expr {$lower ? $y0 + 40 : $y1 - 40}]
 }
 
-# Places one part of compose with its left edge at x, and its lower edge
-# on y, or its upper edge there for a part placed below. taken holds the
-# names placed so far. Returns the part's record, a dict of its name,
-# master, offset, box and the x at which the next part of its row starts.
+# Places one part of compose. A part in a row has its left edge at x and
+# its lower edge on y, or its upper edge there for a part placed below. A
+# part whose placing has a point stands with its box's lower-left corner
+# there. taken holds the names placed so far. Returns the part's record, a
+# dict of its name, master, offset and box, and the x at which the next
+# part of its row starts.
 proc nookcell::place_part {cell part x y {taken {}}} {
     lassign $part name master placing
     if {$master eq ""} {
@@ -482,9 +540,11 @@ proc nookcell::place_part {cell part x y {taken {}}} {
     }
     set mirror 0
     set below 0
+    set flip 0
+    set point {}
     dict for {key value} $placing {
         ::switch -- $key {
-            mirror - below {
+            mirror - below - flip {
                 if {$value ni {0 1}} {
                     error "nookcell: $key of part $name must be 0 or 1, got '$value'"
                 }
@@ -493,28 +553,43 @@ proc nookcell::place_part {cell part x y {taken {}}} {
             space {
                 set x [expr {$x + [units $value "space before $name"]}]
             }
+            at {
+                if {[llength $value] != 2} {
+                    error "nookcell: the point of part $name must be {x y} in um, got '$value'"
+                }
+                set point [list [units [lindex $value 0] "x of $name"] [units [lindex $value 1] "y of $name"]]
+            }
             default {error "nookcell: part $name has an unknown placing $key"}
         }
+    }
+    if {[llength $point] > 0 && ([dict exists $placing space] || $below)} {
+        error "nookcell: part $name stands at a point and takes neither space nor below"
+    }
+    if {$below && $flip} {
+        error "nookcell: part $name placed below is turned already and takes no flip"
     }
     load $master
     select top cell
     lassign [box values] bx0 by0 bx1 by1
     load $cell
-    set height [expr {$by1 - $by0}]
-    set low [expr {$below ? $y - $height : $y}]
+    set turn [expr {$below || $flip}]
+    set low [expr {$below ? $y - ($by1 - $by0) : $y}]
+    if {[llength $point] > 0} {
+        lassign $point x low
+    }
     box values $x $low $x $low
     set dx [expr {$mirror ? $x + $bx1 : $x - $bx0}]
-    if {$below} {
-        getcell $master [expr {$mirror ? "180" : "v"}]
-        set offset [list $dx [expr {$y + $by0}] [expr {$mirror ? -1 : 1}] -1]
+    set dy [expr {$turn ? $low + $by1 : $low - $by0}]
+    set orientation [lindex {{} h v 180} [expr {$mirror + 2 * $turn}]]
+    getcell $master {*}$orientation
+    if {$turn} {
+        set offset [list $dx $dy [expr {$mirror ? -1 : 1}] -1]
     } elseif {$mirror} {
-        getcell $master h
-        set offset [list $dx [expr {$y - $by0}] -1]
+        set offset [list $dx $dy -1]
     } else {
-        getcell $master
-        set offset [list $dx [expr {$y - $by0}]]
+        set offset [list $dx $dy]
     }
-    set box [list $x $low [expr {$x + $bx1 - $bx0}] [expr {$low + $height}]]
+    set box [list $x $low [expr {$x + $bx1 - $bx0}] [expr {$low + $by1 - $by0}]]
     return [dict create name $name master $master offset $offset box $box \
                 next [expr {$x + $bx1 - $bx0 + [steps part_gap]}]]
 }
@@ -528,20 +603,120 @@ proc nookcell::keep_part {plan record} {
     return $plan
 }
 
+# REFUSALS
+
+# The first two parts, in the order of placed (part to box), whose boxes
+# overlap, or nothing. Boxes that only touch do not overlap.
+proc nookcell::part_overlap {placed} {
+    set names [dict keys $placed]
+    foreach name $names {
+        lassign [dict get $placed $name] x0 y0 x1 y1
+        foreach other [lrange $names [lsearch -exact $names $name]+1 end] {
+            lassign [dict get $placed $other] ox0 oy0 ox1 oy1
+            if {$x0 < $ox1 && $ox0 < $x1 && $y0 < $oy1 && $oy0 < $y1} {
+                return [list $name $other]
+            }
+        }
+    }
+    return {}
+}
+
+# The first shape of a part, from outlines (part to {box shapes}), that a
+# met3 box comes too near: met3 within the metal space or a MiM top plate
+# within plate_clear. Returns {part layer}, or nothing.
+proc nookcell::track_clash {box outlines} {
+    lassign $box x0 y0 x1 y1
+    set distances [dict create metal3 [steps metal_space] mimcap [steps plate_clear]]
+    set most [steps plate_clear]
+    dict for {part outline} $outlines {
+        lassign $outline part_box shapes
+        lassign $part_box px0 py0 px1 py1
+        if {$px0 >= $x1 + $most || $x0 >= $px1 + $most || $py0 >= $y1 + $most || $y0 >= $py1 + $most} {
+            continue
+        }
+        foreach item $shapes {
+            lassign $item layer sx0 sy0 sx1 sy1
+            if {![dict exists $distances $layer]} {
+                continue
+            }
+            set gap_x [expr {max($sx0 - $x1, $x0 - $sx1, 0)}]
+            set gap_y [expr {max($sy0 - $y1, $y0 - $sy1, 0)}]
+            if {hypot($gap_x, $gap_y) < [dict get $distances $layer]} {
+                return [list $part $layer]
+            }
+        }
+    }
+    return {}
+}
+
+# The first two met3 lines of different nets, from lines ({net x0 y0 x1
+# y1} each), that come within the metal space of each other, or nothing.
+proc nookcell::track_overlap {lines} {
+    set space [steps metal_space]
+    set count [llength $lines]
+    for {set first 0} {$first < $count} {incr first} {
+        lassign [lindex $lines $first] net x0 y0 x1 y1
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            lassign [lindex $lines $second] other ox0 oy0 ox1 oy1
+            if {$other eq $net} {
+                continue
+            }
+            set gap_x [expr {max($ox0 - $x1, $x0 - $ox1, 0)}]
+            set gap_y [expr {max($oy0 - $y1, $y0 - $oy1, 0)}]
+            if {hypot($gap_x, $gap_y) < $space} {
+                return [list [lindex $lines $first] [lindex $lines $second]]
+            }
+        }
+    }
+    return {}
+}
+
+# Refuses a met3 line of net that comes too near a part, as track_clash
+# finds.
+proc nookcell::refuse_clash {plan net box} {
+    set clash [track_clash $box [dict get $plan outlines]]
+    if {[llength $clash] == 0} {
+        return
+    }
+    lassign $clash part layer
+    set level [to_um [expr {([lindex $box 1] + [lindex $box 3]) / 2}]]
+    if {$layer eq "mimcap"} {
+        error "nookcell: the track of $net at $level um comes within [to_um [steps plate_clear]] um\
+               of a MiM plate of $part"
+    }
+    error "nookcell: the track of $net at $level um comes within [to_um [steps metal_space]] um of met3 of $part"
+}
+
 # STAGES
 
-# Places parts left to right with their lower edges on one line and joins
-# their pins. A part is a cell, or {instance cell} where one cell is placed
-# more than once, or {instance cell placing}, where the dict placing may
-# set mirror to 1 for a part mirrored left to right, space to the um left
-# free before it over the part gap, and below to 1 for a part in a second
-# row under the tracks, turned upside down so that the edge it was drawn
-# with at the bottom faces them. Its pins rise to the tracks in met4, and
-# mirror and space count along its own row. Each net of connections,
-# {net {part pin ...}}, gets a met3 track under the parts, in the order
-# given, and each pin drops to it in met4 through a via stack at a column
-# of its own. A pin on met5 is joined by a via4 under its lower edge. ports
-# maps the nets to export to their use.
+# Places parts and joins their pins. A part is a cell, or {instance cell}
+# where one cell is placed more than once, or {instance cell placing},
+# where the dict placing may hold:
+#   at     {x y}, um from the cell's origin to the lower-left corner of the
+#          part's box, for a part placed at that point instead of in the row
+#   mirror 1 to mirror the part left to right
+#   flip   1 to turn the part upside down
+#   space  um left free before the part, over the part gap, in its row
+#   below  1 for a part in a second row under the tracks below the row,
+#          turned upside down so that the edge it was drawn with at the
+#          bottom faces them. mirror and space count along its own row.
+# Parts with no point stand left to right in one row, the part gap apart,
+# their lower edges on y = 0. Each net of connections, {net {part pin
+# ...}}, gets a met3 track, under the row unless its options say where,
+# the tracks of one channel in the order given, and each pin joins its
+# track in met4 through a via stack at a column of its own, dropping to a
+# track below the pin and rising to one above it. A pin on met5 is joined
+# by a via4 beyond its edge that faces the track. ports maps the nets to
+# export to their use, the port lying on the net's first track that is not
+# above the parts. settings may declare channels, a dict from each name to
+# a dict of at, the um of its first track, and stack, down (the default)
+# or up, the way its later tracks go.
+#
+# A column keeps clear of the met4 and MiM top plates of every part it
+# passes over, and of other columns. In a cell with no part at a point and
+# no channel, every column counts over its whole height, which keeps the
+# columns of the row cells as they were signed. Otherwise two columns
+# count only where their heights come within the metal space.
 #
 # A connection may carry a third element, a dict of options:
 #   span   nets whose tracks this one reaches over as well, so that the
@@ -557,7 +732,9 @@ proc nookcell::keep_part {plan record} {
 #   straight
 #          1 to take the columns of the net's wider pins at the column of
 #          its narrowest, or as near it as they can, so that a drop and a
-#          riser meet in one line over a track no longer than it must be
+#          riser meet in one line over a track no longer than it must be.
+#          The narrowest pin looks first about the middle of the x range
+#          that all the net's pins share.
 #   twin   a net, the other side of a pair, whose pins on each part this
 #          net's drops reach as far as its own where they lie farther
 #          from the track, so that the drops of the two sides are as long
@@ -567,28 +744,72 @@ proc nookcell::keep_part {plan record} {
 #          drops of two sides are as long
 #   side   upper to lay the track above the parts and join its pins from
 #          their upper ends
+#   channel
+#          a channel of settings to lay the track in
 #   link   {part before} or {part after}, for a track above the parts,
 #          where a met4 riser beside that part joins it to the net's track
-#          below the parts
+#          below the parts; or {at x}, um, or auto, for a met4 link at
+#          that column or at a free one that the engine finds, to the
+#          net's nearest track with pins on another side or channel
 #
-# The stages below pass one plan, a dict that starts with the arguments
-# and gains the results of each stage. Returns the offsets of the parts.
-proc nookcell::compose {cell parts connections ports} {
+# Refused: a part placed over another, a track within the metal space of
+# a part's met3 or within plate_clear of a MiM top plate, two nets' tracks
+# within the metal space of each other, and a join or a link that finds no
+# free column. The stages below pass one plan, a dict that starts with the
+# arguments and gains the results of each stage. Returns the offsets of
+# the parts.
+proc nookcell::compose {cell parts connections ports {settings {}}} {
     open_cell $cell
-    set plan [dict create cell $cell parts $parts connections $connections ports $ports]
+    set plan [dict create cell $cell parts $parts connections $connections ports $ports settings $settings]
     foreach stage {options placement joins columns links tracks shields} {
         set plan [compose_$stage $plan]
     }
     paint_shapes
 
     dict for {net use} $ports {
+        if {![dict exists $plan tracks $net]} {
+            error "nookcell: port $net has no track to lie on"
+        }
         pin_steps $net metal3 {*}[dict get $plan tracks $net] $use
     }
     return [dict get $plan offsets]
 }
 
+# Channels of the settings, as {level direction} in steps
+proc nookcell::compose_channels {settings} {
+    foreach key [dict keys $settings] {
+        if {$key ne "channels"} {
+            error "nookcell: compose has no setting $key"
+        }
+    }
+    set channels [dict create]
+    if {![dict exists $settings channels]} {
+        return $channels
+    }
+    dict for {name channel} [dict get $settings channels] {
+        if {$name in {lower upper}} {
+            error "nookcell: a channel cannot be named $name"
+        }
+        foreach key [dict keys $channel] {
+            if {$key ni {at stack}} {
+                error "nookcell: channel $name has an unknown setting $key"
+            }
+        }
+        if {![dict exists $channel at]} {
+            error "nookcell: channel $name has no height"
+        }
+        set direction [expr {[dict exists $channel stack] ? [dict get $channel stack] : "down"}]
+        if {$direction ni {down up}} {
+            error "nookcell: channel $name stacks down or up, not '$direction'"
+        }
+        dict set channels $name [list [units [dict get $channel at] "height of channel $name"] $direction]
+    }
+    return $channels
+}
+
 # Options of each connection
 proc nookcell::compose_options {plan} {
+    set channels [compose_channels [dict get $plan settings]]
     set sides [list]
     set clears [dict create]
     set ends [dict create]
@@ -598,7 +819,7 @@ proc nookcell::compose_options {plan} {
     foreach connection [dict get $plan connections] {
         lassign $connection net members options
         foreach key [dict keys $options] {
-            if {$key ni {span clear at straight twin end depth side link}} {
+            if {$key ni {span clear at straight twin end depth side channel link}} {
                 error "nookcell: the track of $net has an unknown option $key"
             }
         }
@@ -606,8 +827,27 @@ proc nookcell::compose_options {plan} {
         if {$side ni {lower upper}} {
             error "nookcell: the track of $net lies on the lower or upper side, not '$side'"
         }
-        if {[dict exists $options link] && $side ne "upper"} {
-            error "nookcell: only a track above the parts links to its net's track below them"
+        if {[dict exists $options channel]} {
+            if {[dict exists $options side]} {
+                error "nookcell: the track of $net takes a side or a channel, not both"
+            }
+            set side [dict get $options channel]
+            if {![dict exists $channels $side]} {
+                error "nookcell: the track of $net lies in no channel '$side' of the settings"
+            }
+        }
+        if {[dict exists $options link]} {
+            set link [dict get $options link]
+            if {[lindex $link 0] eq "at" || $link eq "auto"} {
+                if {[llength $members] == 0} {
+                    error "nookcell: a shield of $net cannot link"
+                }
+                if {[lindex $link 0] eq "at"} {
+                    units [lindex $link 1] "link of $net"
+                }
+            } elseif {$side ne "upper"} {
+                error "nookcell: only a track above the parts links to its net's track below them"
+            }
         }
         if {[llength $members] == 0 && $side eq "upper"} {
             error "nookcell: a shield of $net cannot lie above the parts"
@@ -638,11 +878,12 @@ proc nookcell::compose_options {plan} {
             dict set ends $net [dict get $options end]
         }
     }
-    return [dict merge $plan [dict create sides $sides clears $clears ends $ends straights $straights \
-                                  ats $ats twins $twins]]
+    return [dict merge $plan [dict create channels $channels sides $sides clears $clears ends $ends \
+                                  straights $straights ats $ats twins $twins]]
 }
 
-# Parts, the second row once the depth of the tracks is known
+# Parts in the row and at their points, then the second row once the
+# depth of the tracks is known
 proc nookcell::compose_placement {plan} {
     set cell [dict get $plan cell]
     foreach key {offsets cells placed before after} {
@@ -650,6 +891,7 @@ proc nookcell::compose_placement {plan} {
     }
     set top 0
     set lowered [list]
+    set row [expr {[dict size [dict get $plan channels]] == 0}]
     set x 0
     set previous ""
     foreach part [dict get $plan parts] {
@@ -660,15 +902,19 @@ proc nookcell::compose_placement {plan} {
         }
         set record [place_part $cell $part $x 0 [dict keys [dict get $plan offsets]]]
         set plan [keep_part $plan $record]
-        set x [dict get $record next]
         set top [expr {max($top, [lindex [dict get $record box] 3])}]
+        if {[dict exists $placing at]} {
+            set row 0
+            continue
+        }
+        set x [dict get $record next]
         dict set plan before $name $previous
         if {$previous ne ""} {
             dict set plan after $previous $name
         }
         set previous $name
     }
-    set track_levels [track_levels [dict get $plan sides] $top]
+    set track_levels [track_levels [dict get $plan sides] $top [dict get $plan channels]]
     set floor -40
     foreach level $track_levels side [dict get $plan sides] {
         if {$side eq "lower"} {
@@ -683,13 +929,49 @@ proc nookcell::compose_placement {plan} {
         set x [dict get $record next]
     }
     select clear
-    dict set plan top $top
-    dict set plan track_levels $track_levels
-    return $plan
+    set overlap [part_overlap [dict get $plan placed]]
+    if {[llength $overlap] > 0} {
+        error "nookcell: part [lindex $overlap 1] is placed over part [lindex $overlap 0]"
+    }
+
+    # The level of each net's track with pins on each side, which depth
+    # names
+    set depths [dict create]
+    foreach connection [dict get $plan connections] side [dict get $plan sides] level $track_levels {
+        if {[llength [lindex $connection 1]] > 0} {
+            dict set depths [list [lindex $connection 0] $side] $level
+        }
+    }
+    return [dict merge $plan [dict create top $top row $row track_levels $track_levels depths $depths \
+                                  lowered [lmap part $lowered {lindex $part 0}]]]
 }
 
-# Pins in the cell's coordinates, and the shapes of each part that its
-# joins keep clear of
+# The shapes of a saved part, read once from build/mag
+namespace eval nookcell {
+    variable outlines [dict create]
+}
+
+proc nookcell::part_outline {master} {
+    variable blocks
+    variable outlines
+    variable build
+    if {[dict exists $blocks $master]} {
+        return [dict get $blocks $master]
+    }
+    if {![dict exists $outlines $master]} {
+        set path [file join $build mag $master.mag]
+        if {![file isfile $path]} {
+            error "nookcell: part $master is not saved in [file join $build mag], so its joins cannot keep clear of it"
+        }
+        dict set outlines $master [mag_shapes $path]
+    }
+    return [dict get $outlines $master]
+}
+
+# Pins in the cell's coordinates, and the shapes of each part: those of
+# parts read by load_part, which a join on the part keeps clear of, and
+# those of every part, which columns passing over it and tracks keep
+# clear of
 proc nookcell::compose_joins {plan} {
     variable pins
     variable blocks
@@ -714,34 +996,70 @@ proc nookcell::compose_joins {plan} {
         incr index
     }
     set shapes [dict create]
+    set outlines [dict create]
     dict for {part master} $cells {
         set offset [dict get $offsets $part]
         set moved [list]
-        if {[dict exists $blocks $master]} {
-            foreach item [dict get $blocks $master] {
-                lappend moved [list [lindex $item 0] {*}[placed_box $offset [lrange $item 1 4]]]
+        foreach item [part_outline $master] {
+            lappend moved [list [lindex $item 0] {*}[placed_box $offset [lrange $item 1 4]]]
+        }
+        dict set shapes $part [expr {[dict exists $blocks $master] ? $moved : {}}]
+        dict set outlines $part [list [dict get $plan placed $part] $moved]
+    }
+    return [dict merge $plan [dict create joins $joins part_shapes $shapes outlines $outlines]]
+}
+
+# The shapes of the parts other than part that lie near a column from x0
+# to x1 and from y0 to y1
+proc nookcell::crossed_shapes {plan part x0 x1 y0 y1} {
+    set near 1000
+    set shapes [list]
+    dict for {other outline} [dict get $plan outlines] {
+        lassign $outline box items
+        lassign $box bx0 by0 bx1 by1
+        if {$other eq $part || $bx1 <= $x0 - $near || $bx0 >= $x1 + $near || $by1 <= $y0 - $near
+            || $by0 >= $y1 + $near} {
+            continue
+        }
+        foreach item $items {
+            lassign $item - sx0 sy0 sx1 sy1
+            if {$sx1 > $x0 - $near && $sx0 < $x1 + $near && $sy1 > $y0 - $near && $sy0 < $y1 + $near} {
+                lappend shapes $item
             }
         }
-        dict set shapes $part $moved
     }
-    dict set plan joins $joins
-    dict set plan part_shapes $shapes
-    return $plan
+    return $shapes
+}
+
+# The level a join's column reaches to: its track's, or with depth that of
+# another net's track on the same side
+proc nookcell::track_reach {plan index} {
+    lassign [lindex [dict get $plan connections] $index] net - options
+    set side [lindex [dict get $plan sides] $index]
+    if {![dict exists $options depth]} {
+        return [lindex [dict get $plan track_levels] $index]
+    }
+    set deep [dict get $options depth]
+    if {![dict exists $plan depths [list $deep $side]]} {
+        error "nookcell: the drops of $net reach to $deep, which has no track on the $side side"
+    }
+    return [dict get $plan depths [list $deep $side]]
 }
 
 # A column for every join, the narrowest pins first
 proc nookcell::compose_columns {plan} {
-    foreach key {columns heights fars} {
+    foreach key {columns pin_levels fars rises} {
         dict set plan $key [dict create]
     }
     dict set plan used [list]
     foreach join [lsort -command nookcell::narrower [dict get $plan joins]] {
         lassign $join net part name - - - - - index
-        lassign [join_column $plan $join] column y far half
+        lassign [join_column $plan $join] column y far half rising low high
         dict set plan columns $index/$part/$name $column
-        dict set plan heights $index/$part/$name $y
+        dict set plan pin_levels $index/$part/$name $y
         dict set plan fars $index/$part/$name $far
-        dict lappend plan used [list $column $half $net]
+        dict set plan rises $index/$part/$name $rising
+        dict lappend plan used [list $column $half $net $low $high]
     }
     return $plan
 }
@@ -749,12 +1067,11 @@ proc nookcell::compose_columns {plan} {
 # The height at which a join reaches its pin, and how far its column
 # reaches past it: as far as its twin's pin on the same part lies from the
 # track.
-proc nookcell::join_reach {plan join upper turned} {
+proc nookcell::join_reach {plan join upper turned rising} {
     lassign $join net part - layer - y0 - y1
     set ends [dict get $plan ends]
-    set rising [expr {$upper || $turned}]
     set end [expr {[dict exists $ends $net] ? [dict get $ends $net] : "upper"}]
-    set y [join_height $layer $y0 $y1 $upper $turned $end]
+    set y [join_height $layer $y0 $y1 $upper $turned $end $rising]
     set far $y
     if {[dict exists $plan twins $net]} {
         set twin [dict get $plan twins $net]
@@ -762,7 +1079,7 @@ proc nookcell::join_reach {plan join upper turned} {
         foreach other [dict get $plan joins] {
             lassign $other other_net other_part - other_layer - other_y0 - other_y1
             if {$other_net eq $twin && $other_part eq $part} {
-                set beyond [join_height $other_layer $other_y0 $other_y1 $upper $turned $twin_end]
+                set beyond [join_height $other_layer $other_y0 $other_y1 $upper $turned $twin_end $rising]
                 set far [expr {$rising ? min($y, $beyond) : max($y, $beyond)}]
                 break
             }
@@ -799,17 +1116,27 @@ proc nookcell::join_surroundings {shapes join rising upper} {
     return [list $nearby $own]
 }
 
-# The column of one join, from the pools of column_pools in turn
+# The column of one join, from the pools of column_pools in turn. A join
+# rises when its track lies above the middle of its pin, and is reached
+# as on an upright part under a track above the parts when it rises on a
+# part that is not turned. Returns {column y far half rising low high},
+# low and high being the heights of the column with its pads.
 proc nookcell::join_column {plan join} {
     lassign $join net part name layer x0 y0 x1 y1 index
-    set upper [expr {[lindex [dict get $plan sides] $index] eq "upper"}]
+    set level [lindex [dict get $plan track_levels] $index]
     lassign [dict get $plan offsets $part] - - flip turn
     set turned [expr {$turn eq "-1"}]
-    if {$upper && $turned} {
-        error "nookcell: $part lies below the tracks and cannot join the track of $net above the parts"
+    if {[lindex [dict get $plan sides] $index] eq "upper"} {
+        if {$part in [dict get $plan lowered]} {
+            error "nookcell: $part lies below the tracks and cannot join the track of $net above the parts"
+        }
+        set rising 1
+    } else {
+        set rising [expr {2 * $level > $y0 + $y1}]
     }
-    set rising [expr {$upper || $turned}]
-    lassign [join_reach $plan $join $upper $turned] y far
+    set upper [expr {$rising && !$turned}]
+    lassign [join_reach $plan $join $upper $turned $rising] y far
+    set reach [track_reach $plan $index]
     set half 33
     set inset 40
     set pad [list [expr {$y - 65}] [expr {$y + 65}]]
@@ -821,6 +1148,10 @@ proc nookcell::join_column {plan join} {
             set pad {}
         }
     }
+    set margin [expr {max($half, 65)}]
+    set low [expr {min($y, $far, $level, $reach) - $margin}]
+    set high [expr {max($y, $far, $level, $reach) + $margin}]
+    set crossed [crossing_bars [crossed_shapes $plan $part $x0 $x1 $low $high] $half $low $high $pad]
     set prefer [expr {$flip eq "-1" ? "right" : "left"}]
     lassign [join_surroundings [dict get $plan part_shapes $part] $join $rising $upper] nearby own
     set reach_y [expr {$rising ? -$y : $y}]
@@ -829,22 +1160,43 @@ proc nookcell::join_column {plan join} {
         set pad [list [expr {$reach_y - 65}] [expr {$reach_y + 65}]]
     }
     set search [dict create join $join half $half inset $inset prefer $prefer nearby $nearby own $own \
-                    barred [barred $nearby $half $reach_top $pad 0] \
-                    owned [barred [concat $nearby $own] $half $reach_top $pad] target ""]
+                    barred [concat [barred $nearby $half $reach_top $pad 0] $crossed] \
+                    owned [concat [barred [concat $nearby $own] $half $reach_top $pad] $crossed] target "" \
+                    heights [expr {[dict get $plan row] ? {} : [list $low $high]}]]
     if {[dict exists $plan ats $net]} {
         dict set search target [dict get $plan ats $net]
     } elseif {$net in [dict get $plan straights]} {
         set taken [dict keys [dict get $plan columns] $index/*]
         if {[llength $taken] > 0} {
             dict set search target [dict get $plan columns [lindex $taken 0]]
+        } else {
+            dict set search target [shared_middle [dict get $plan joins] $index]
         }
     }
     foreach pool [column_pools [dict get $plan used] $half $net [dict get $plan clears]] {
         if {![catch {pool_column $search $pool} column]} {
-            return [list $column $y $far $half]
+            return [list $column $y $far $half $rising $low $high]
         }
     }
     error $column
+}
+
+# The middle of the x range that every pin of the track index reaches
+# over, or nothing when they share none.
+proc nookcell::shared_middle {joins index} {
+    set low -1e9
+    set high 1e9
+    foreach join $joins {
+        lassign $join - - - - x0 - x1 - join_index
+        if {$join_index == $index} {
+            set low [expr {max($low, $x0)}]
+            set high [expr {min($high, $x1)}]
+        }
+    }
+    if {$low >= $high} {
+        return {}
+    }
+    return [expr {($low + $high) / 2}]
 }
 
 # A column in one pool of columns. It is looked for first about the net's
@@ -856,18 +1208,18 @@ proc nookcell::pool_column {search pool} {
     set around [centred $x0 $x1 $target]
     if {[llength $around] > 0} {
         set others [lsearch -all -inline -not -exact -index 2 $pool $net]
-        if {![catch {free_column {*}$around $others $half $owned $inset {} $prefer} column]} {
+        if {![catch {free_column {*}$around $others $half $owned $inset {} $prefer $heights} column]} {
             return $column
         }
     }
-    if {![catch {free_column $x0 $x1 $pool $half $owned $inset {} $prefer} column]} {
+    if {![catch {free_column $x0 $x1 $pool $half $owned $inset {} $prefer $heights} column]} {
         return $column
     }
     set message $column
     foreach item $own {
         lassign $item - sx0 - sx1
         if {$sx1 - $sx0 >= 60 && ![catch {
-            free_column $sx0 $sx1 $pool $half $barred [expr {($sx1 - $sx0) / 2}] {} $prefer
+            free_column $sx0 $sx1 $pool $half $barred [expr {($sx1 - $sx0) / 2}] {} $prefer $heights
         } column]} {
             return $column
         }
@@ -877,71 +1229,130 @@ proc nookcell::pool_column {search pool} {
     set reach [steps pin_reach]
     if {$layer ni {metal1 metal2} || [catch {
         free_column [expr {$x0 - $reach}] [expr {$x1 + $reach}] $pool $half $barred $inset \
-            [list nookcell::lengthening_clear $nearby $layer [list $x0 $y0 $x1 $y1]] $prefer
+            [list nookcell::lengthening_clear $nearby $layer [list $x0 $y0 $x1 $y1]] $prefer $heights
     } column]} {
-        error "$message, for $part/$name"
+        error "$message, for $net at $part/$name"
     }
     return $column
 }
 
-# Links between a net's tracks above and below the parts, each in the
-# space before or after its part, as near that part as the pitch allows
+# Links between tracks of one net. A link {part before} or {part after}
+# stands in the space beside its part, as near it as the pitch allows, and
+# joins a track above the parts to the net's track below them.
 proc nookcell::compose_links {plan} {
     set connections [dict get $plan connections]
     set sides [dict get $plan sides]
     set placed [dict get $plan placed]
-    set used [dict get $plan used]
-    set links [dict create]
+    dict set plan links [dict create]
     set index 0
     foreach connection $connections {
         lassign $connection net members options
-        if {[dict exists $options link]} {
-            lassign [dict get $options link] part where
-            if {$where eq ""} {
-                set where before
-            }
-            if {![dict exists $placed $part]} {
-                error "nookcell: the link of $net names $part, which is not placed"
-            }
-            if {![dict exists $plan before $part]} {
-                error "nookcell: the link of $net names $part, which lies below the tracks"
-            }
-            if {$where ni {before after}} {
-                error "nookcell: the link of $net stands before or after $part, not '$where'"
-            }
-            set lower ""
-            set other_index 0
-            foreach other $connections other_side $sides {
-                if {[lindex $other 0] eq $net && $other_side eq "lower" && [llength [lindex $other 1]] > 0} {
-                    set lower $other_index
-                }
-                incr other_index
-            }
-            if {$lower eq ""} {
-                error "nookcell: the link of $net finds no track of it below the parts"
-            }
-            lassign [dict get $placed $part] part_x0 - part_x1
-            if {$where eq "before"} {
-                set neighbour [dict get $plan before $part]
-                set limit [expr {$neighbour eq "" ? -1e9 : [lindex [dict get $placed $neighbour] 2] + 150}]
-                set column [tie_column [expr {$part_x0 - 150}] -10 $used]
-                set room [expr {$column >= $limit}]
-            } else {
-                set neighbour [expr {[dict exists $plan after $part] ? [dict get $plan after $part] : ""}]
-                set limit [expr {$neighbour eq "" ? 1e9 : [lindex [dict get $placed $neighbour] 0] - 150}]
-                set column [tie_column [expr {$part_x1 + 150}] 10 $used]
-                set room [expr {$column <= $limit}]
-            }
-            if {!$room} {
-                error "nookcell: no room for the link of $net $where $part"
-            }
-            dict set links $index [list $column $lower]
-            lappend used [list $column 33 $net]
+        if {![dict exists $options link]} {
+            incr index
+            continue
         }
+        set link [dict get $options link]
+        if {[lindex $link 0] eq "at" || $link eq "auto"} {
+            set plan [free_link $plan $index]
+            incr index
+            continue
+        }
+        lassign $link part where
+        if {$where eq ""} {
+            set where before
+        }
+        if {![dict exists $placed $part]} {
+            error "nookcell: the link of $net names $part, which is not placed"
+        }
+        if {![dict exists $plan before $part]} {
+            error "nookcell: the link of $net names $part, which stands in no row above the tracks"
+        }
+        if {$where ni {before after}} {
+            error "nookcell: the link of $net stands before or after $part, not '$where'"
+        }
+        set lower ""
+        set other_index 0
+        foreach other $connections other_side $sides {
+            if {[lindex $other 0] eq $net && $other_side eq "lower" && [llength [lindex $other 1]] > 0} {
+                set lower $other_index
+            }
+            incr other_index
+        }
+        if {$lower eq ""} {
+            error "nookcell: the link of $net finds no track of it below the parts"
+        }
+        set used [dict get $plan used]
+        lassign [dict get $placed $part] part_x0 - part_x1
+        if {$where eq "before"} {
+            set neighbour [dict get $plan before $part]
+            set limit [expr {$neighbour eq "" ? -1e9 : [lindex [dict get $placed $neighbour] 2] + 150}]
+            set column [tie_column [expr {$part_x0 - 150}] -10 $used]
+            set room [expr {$column >= $limit}]
+        } else {
+            set neighbour [expr {[dict exists $plan after $part] ? [dict get $plan after $part] : ""}]
+            set limit [expr {$neighbour eq "" ? 1e9 : [lindex [dict get $placed $neighbour] 0] - 150}]
+            set column [tie_column [expr {$part_x1 + 150}] 10 $used]
+            set room [expr {$column <= $limit}]
+        }
+        if {!$room} {
+            error "nookcell: no room for the link of $net $where $part"
+        }
+        dict set plan links $index [list $column $lower]
+        dict lappend plan used [list $column 33 $net]
         incr index
     }
-    dict set plan links $links
-    dict set plan used $used
+    return $plan
+}
+
+# A link {at x} or auto from the track of a connection to its net's
+# nearest track with pins on another side or channel. auto takes the free
+# column nearest the middle of the overlap of the two tracks' columns, or
+# of the gap between them, within 20 um.
+proc nookcell::free_link {plan index} {
+    lassign [lindex [dict get $plan connections] $index] net - options
+    set sides [dict get $plan sides]
+    set levels [dict get $plan track_levels]
+    set level [lindex $levels $index]
+    set other ""
+    set other_index 0
+    foreach connection [dict get $plan connections] side $sides other_level $levels {
+        if {[lindex $connection 0] eq $net && $side ne [lindex $sides $index] && [llength [lindex $connection 1]] > 0
+            && ($other eq "" || abs($other_level - $level) < abs([lindex $levels $other] - $level))} {
+            set other $other_index
+        }
+        incr other_index
+    }
+    if {$other eq ""} {
+        error "nookcell: the link of $net finds no track of it on another side"
+    }
+    set low [expr {min($level, [lindex $levels $other]) - 38}]
+    set high [expr {max($level, [lindex $levels $other]) + 38}]
+    set link [dict get $options link]
+    if {$link eq "auto"} {
+        set ranges [list]
+        foreach track [list $index $other] {
+            set xs [dict values [dict filter [dict get $plan columns] key $track/*]]
+            lappend ranges [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        lassign $ranges first second
+        set target [expr {(max([lindex $first 0], [lindex $second 0]) + min([lindex $first 1], [lindex $second 1])) / 2}]
+        set x0 [expr {$target - 4000}]
+        set x1 [expr {$target + 4000}]
+    } else {
+        set x0 [units [lindex $link 1] "link of $net"]
+        set x1 $x0
+    }
+    set barred [crossing_bars [crossed_shapes $plan "" $x0 $x1 $low $high] 33 $low $high]
+    set heights [expr {[dict get $plan row] ? {} : [list $low $high]}]
+    if {[catch {free_column $x0 $x1 [dict get $plan used] 33 $barred 0 {} left $heights} column]} {
+        if {$x0 == $x1} {
+            error "nookcell: the link of $net at [to_um $x0] um comes too near another column or a part's met4\
+                   or MiM plate"
+        }
+        error "nookcell: no free column for the link of $net within 20 um of [to_um $target] um"
+    }
+    dict set plan links $index [list $column $other]
+    dict lappend plan used [list $column 33 $net $low $high]
     return $plan
 }
 
@@ -961,8 +1372,8 @@ proc nookcell::compose_tracks {plan} {
             }
         }
         dict for {link link_plan} [dict get $plan links] {
-            lassign $link_plan column lower
-            if {$link == $index || $lower == $index} {
+            lassign $link_plan column other
+            if {$link == $index || $other == $index} {
                 lappend xs $column
             }
         }
@@ -972,37 +1383,23 @@ proc nookcell::compose_tracks {plan} {
     }
     set spans [track_spans $entries]
 
-    set depths [dict create]
-    foreach entry $entries level [dict get $plan track_levels] {
-        lassign $entry net xs - side
-        if {[llength $xs] > 0} {
-            dict set depths [list $net $side] $level
-        }
-    }
     set tracks [dict create]
     set laid [list]
+    set lines [list]
     set index 0
-    foreach entry $entries connection [dict get $plan connections] level [dict get $plan track_levels] {
+    foreach entry $entries level [dict get $plan track_levels] {
         lassign $entry net xs - side
-        set upper [expr {$side eq "upper"}]
-        set reach $level
-        set options [lindex $connection 2]
-        if {[dict exists $options depth]} {
-            set deep [dict get $options depth]
-            if {![dict exists $depths [list $deep $side]]} {
-                error "nookcell: the drops of $net reach to $deep, which has no track on the $side side"
-            }
-            set reach [dict get $depths [list $deep $side]]
-        }
+        set reach [track_reach $plan $index]
         foreach join [dict get $plan joins] {
             if {[lindex $join 8] == $index} {
-                draw_join $plan $join $level $reach $upper
+                draw_join $plan $join $level $reach
             }
         }
         if {[dict exists $plan links $index]} {
-            lassign [dict get $plan links $index] column lower
-            set other [lindex [dict get $plan track_levels] $lower]
-            shape metal4 [expr {$column - 30}] [expr {$other - 33}] [expr {$column + 30}] [expr {$level + 33}]
+            lassign [dict get $plan links $index] column other
+            set other [lindex [dict get $plan track_levels] $other]
+            shape metal4 [expr {$column - 30}] [expr {min($other, $level) - 33}] \
+                [expr {$column + 30}] [expr {max($other, $level) + 33}]
             via3_shape $column $level
             via3_shape $column $other
         }
@@ -1010,25 +1407,29 @@ proc nookcell::compose_tracks {plan} {
             # a track of one pin still keeps met3.6
             lassign [lindex $spans $index] x0 x1
             set box [list $x0 [expr {$level - 40}] $x1 [expr {$level + 40}]]
+            refuse_clash $plan $net $box
             shape metal3 {*}$box
-            if {!$upper} {
-                dict set tracks $net $box
+            lappend lines [list $net {*}$box]
+            if {$side ne "upper"} {
+                if {![dict exists $tracks $net]} {
+                    dict set tracks $net $box
+                }
                 lappend laid [list $net $level $x0 $x1]
             }
         }
         incr index
     }
-    return [dict merge $plan [dict create entries $entries spans $spans tracks $tracks laid $laid]]
+    return [dict merge $plan [dict create entries $entries spans $spans tracks $tracks laid $laid lines $lines]]
 }
 
 # The shapes of one join: its via stack on the pin, and its met4 column to
 # the track at level, reaching on to reach
-proc nookcell::draw_join {plan join level reach upper} {
+proc nookcell::draw_join {plan join level reach} {
     lassign $join net part name layer x0 y0 x1 y1 index
     set column [dict get $plan columns $index/$part/$name]
-    set y [dict get $plan heights $index/$part/$name]
+    set y [dict get $plan pin_levels $index/$part/$name]
     set far [dict get $plan fars $index/$part/$name]
-    set rising [expr {$upper || [lindex [dict get $plan offsets $part] 3] eq "-1"}]
+    set rising [dict get $plan rises $index/$part/$name]
     if {$layer in {metal1 metal2} && ($column - 23 < $x0 || $column + 23 > $x1)} {
         shape $layer [expr {min($x0, $column - 23)}] $y0 [expr {max($x1, $column + 23)}] $y1
     }
@@ -1066,11 +1467,13 @@ proc nookcell::draw_join {plan join level reach upper} {
     via3_shape $column $level
 }
 
-# Shields, each tied at both ends to the nearest track of its net
+# Shields, each tied at both ends to the nearest track of its net, then
+# the refusal of tracks of two nets that come too near each other
 proc nookcell::compose_shields {plan} {
     set spans [dict get $plan spans]
     set used [dict get $plan used]
     set laid [dict get $plan laid]
+    set lines [dict get $plan lines]
     set index 0
     foreach entry [dict get $plan entries] level [dict get $plan track_levels] {
         lassign $entry net xs
@@ -1085,13 +1488,19 @@ proc nookcell::compose_shields {plan} {
             set reach [steps shield_reach]
             set x0 [expr {min($x0 - $reach, $left - 40)}]
             set x1 [expr {max($x1 + $reach, $right + 40)}]
-            shape metal3 $x0 [expr {$level - 40}] $x1 [expr {$level + 40}]
+            set box [list $x0 [expr {$level - 40}] $x1 [expr {$level + 40}]]
+            refuse_clash $plan $net $box
+            shape metal3 {*}$box
+            lappend lines [list $net {*}$box]
             lappend laid [list $net $level $x0 $x1]
             foreach column [list $left $right] {
                 lassign [nearest_track $laid $net $level $column] other other0 other1
                 if {$column - 40 < $other0 || $column + 40 > $other1} {
-                    shape metal3 [expr {min($other0, $column - 40)}] [expr {$other - 40}] \
-                        [expr {max($other1, $column + 40)}] [expr {$other + 40}]
+                    set box [list [expr {min($other0, $column - 40)}] [expr {$other - 40}] \
+                                 [expr {max($other1, $column + 40)}] [expr {$other + 40}]]
+                    refuse_clash $plan $net $box
+                    shape metal3 {*}$box
+                    lappend lines [list $net {*}$box]
                 }
                 shape metal4 [expr {$column - 30}] [expr {min($level, $other) - 33}] \
                     [expr {$column + 30}] [expr {max($level, $other) + 33}]
@@ -1102,9 +1511,13 @@ proc nookcell::compose_shields {plan} {
         }
         incr index
     }
-    dict set plan used $used
-    dict set plan laid $laid
-    return $plan
+    set overlap [track_overlap $lines]
+    if {[llength $overlap] > 0} {
+        lassign $overlap first second
+        error "nookcell: the tracks of [lindex $first 0] and [lindex $second 0] overlap at\
+               [to_um [expr {([lindex $second 2] + [lindex $second 4]) / 2}]] um"
+    }
+    return [dict merge $plan [dict create used $used laid $laid lines $lines]]
 }
 
 # NETLISTS

@@ -325,7 +325,7 @@ The sizes are those of the cells' LEF, and the areas those that `signoff run sig
 
 ## Composing cells
 
-`nookcell::compose CELL PARTS CONNECTIONS PORTS` places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The bias cell and both OTAs are built this way.
+`nookcell::compose CELL PARTS CONNECTIONS PORTS ?SETTINGS?` (layout/nookcell/compose.tcl) places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The bias cell and both OTAs are built this way.
 
 A block script reads its parts through procedures, never through the variables of the namespace: `nookcell::pin_box CELL PIN` gives a pin's box and `nookcell::cell_box CELL` a cell's box, both in grid steps, `nookcell::units` turns um into grid steps and `nookcell::to_um` turns them back. Each block script keeps its own procedures in a namespace named after it (`ota::build`, `integrator::build`, `stage1::turned`).
 
@@ -346,16 +346,36 @@ A connection may carry a third element, a dict of options for its track:
 | span | the track also reaches over the tracks of the nets listed, on its own side, so that the two tracks of a differential pair are as long |
 | clear | um that the drops of other nets keep from this net's drops where their pins allow, cut by 0.1 um at a time down to the column pitch (two nets that both ask for one keep only the pitch) |
 | at | um from the cell's origin in x nearest which the net's columns are taken, on each pin that reaches over it, in place of the pin's middle |
-| straight | 1 takes the columns of the net's wider pins at the column of its narrowest pin, or as near it as they can, so that a drop and a riser of the net meet in one line over a track of the shortest length |
+| straight | 1 takes the columns of the net's wider pins at the column of its narrowest pin, or as near it as they can, so that a drop and a riser of the net meet in one line over a track of the shortest length. The narrowest pin looks first about the middle of the x range that all the net's pins share |
 | twin | the other side of a pair, whose pin on each part this net's drops reach past their own pin where the twin's lies farther from the tracks, so that the drops of the two sides are as long |
 | end | `lower` reaches the net's tall pins at their lower end, nearest the channel |
 | depth | a net whose track the drops reach, past their own, so that the drops of both sides are as long |
 | side | `upper` lays the track above the parts, 3 um over the tallest, and joins its pins from their upper ends, a met5 pin through a via4 above its upper edge |
-| link | for a track above the parts, {part before} or {part after}, the side of the part where a met4 riser joins the track to its net's track below the parts, as near the part as the pitch allows |
+| channel | a channel of SETTINGS to lay the track in |
+| link | for a track above the parts, {part before} or {part after}, the side of the part where a met4 riser joins the track to its net's track below the parts, as near the part as the pitch allows. For any track with pins, `auto` or {at X} joins it by a met4 column to the net's nearest other track with pins, at a free column the engine finds or at X um |
 
 A net listed again with no pins and a span is a shield, a track of that net over exactly the tracks it names and 1.5 um past their ends. A met4 column at each end ties it to the nearest other track of its net, which is lengthened where it falls short, and keeps the clearances that other nets' drops ask for, so that it screens no drop on one side of a pair only.
 
-`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. An item of FIRST may be {net options}, and the options go with the net's connection. A net listed again gets a second track: with `parts` in its options it takes the net's pins on those instances, and otherwise it is a shield. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the search about a target, the clearances, the extent and levels of tracks and shields, the shield ties, the placing of mirrored and turned parts, the height at which a join reaches a pin, the reading of saved parts and of netlists, and their refusals.
+### Parts at points and channels
+
+The blocks drawn as floorplans place their parts at chosen points. A placing may give `at {X Y}`, the um from the cell's origin to the lower-left corner of the part's box, and the part then stands there instead of in the row. `mirror 1` mirrors it left to right, `flip 1` turns it upside down, and both together turn it by 180 degrees, the box staying where the point puts it. Parts with no point keep the row, so one cell may hold both.
+
+Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. The channel under the row and the tracks above the parts stay as before. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. The port lies on the net's first track that is not above the parts.
+
+A pin joins its track downwards when the track lies below the middle of the pin, and upwards when it lies above. On an upright part a rising join is reached as under a track above the parts, near the pin's upper end, and on a part turned upside down a pin is reached where it would be reached upright. With `straight`, two facing pins of neighbouring parts are joined point to point, both columns at one x over a track 0.8 um long.
+
+Every part's shapes are read from its .mag in build/mag, so a script must save its parts before it composes them. A column keeps 0.3 um from the met4 and the MiM top plates of every part it passes over, and its met3 pad keeps 0.3 um from their met3 and 1.34 um from their plates, as on its own part. Two columns keep the column pitch only where their heights come within 0.3 um, and may otherwise share an x. A cell with no part at a point and no channel keeps every column over its whole height, so the row cells keep the columns they were signed with.
+
+compose refuses, with the names of what collided:
+
+- a part placed over another part (boxes that only touch are accepted),
+- a track within 0.3 um of a part's met3 or within 1.34 um of a MiM top plate, so a channel must be declared with room for its tracks,
+- tracks of two nets within 0.3 um of each other, such as two channels declared at one height,
+- a join or a link that finds no free column, naming the net, the part and the pin.
+
+### Joins from netlists
+
+`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. An item of FIRST may be {net options}, and the options go with the net's connection. A net listed again gets a second track: with `parts` in its options it takes the net's pins on those instances, and otherwise it is a shield. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the search about a target, the clearances, the extent and levels of tracks and shields, the shield ties, the placing of mirrored and turned parts, the height at which a join reaches a pin, the reading of saved parts and of netlists, the channels, links and columns over other parts of the floorplans, and the refusals of each. Small cells composed in one run of Magic (tests/cases/compose_cells.tcl) check parts at points, mirrored and turned, a straight join across a channel, a net linked between two channels, and each refusal.
 
 ## Port match for cells with no device
 
