@@ -489,6 +489,25 @@ test join_height-rising "a met5 pin is reached beyond the edge that faces its tr
         [nookcell::join_height metal5 0 1000 0 1 upper]
 } -result {-118 1118 1118}
 
+test place_part-point-garbled "a point that is not two numbers on the grid fails" -body {
+    list [catch {nookcell::place_part top {P probe {at {1.0}}} 0 0} message] $message \
+        [catch {nookcell::place_part top {P probe {at {1.0 2.0001}}} 0 0} message] $message
+} -result {1 {nookcell: the point of part P must be {x y} in um, got '1.0'} 1 {nookcell: y of P = 2.0001 um is off the 0.005 um grid}}
+
+test place_part-point-row "a part at a point takes neither space nor below" -body {
+    list [catch {nookcell::place_part top {P probe {at {1.0 2.0} space 1.0}} 0 0} message] $message \
+        [catch {nookcell::place_part top {P probe {at {1.0 2.0} below 1}} 0 0} message] $message
+} -result {1 {nookcell: part P stands at a point and takes neither space nor below} 1 {nookcell: part P stands at a point and takes neither space nor below}}
+
+test place_part-flip "flip is 0 or 1, and a part placed below takes none" -body {
+    list [catch {nookcell::place_part top {P probe {flip 2}} 0 0} message] $message \
+        [catch {nookcell::place_part top {P probe {below 1 flip 1}} 0 0} message] $message
+} -result {1 {nookcell: flip of part P must be 0 or 1, got '2'} 1 {nookcell: part P placed below is turned already and takes no flip}}
+
+test place_part-twice "a part placed twice fails" -body {
+    nookcell::place_part top {P probe {at {1.0 2.0}}} 0 0 {Q P}
+} -returnCodes error -result "nookcell: part P is placed twice"
+
 # CROSSING PARTS
 test crossing_bars-space "met4 the metal space away in y bars nothing" -body {
     nookcell::crossing_bars {{metal4 0 0 100 100}} 33 160 400

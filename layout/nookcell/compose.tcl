@@ -946,26 +946,19 @@ proc nookcell::compose_placement {plan} {
                                   lowered [lmap part $lowered {lindex $part 0}]]]
 }
 
-# The shapes of a saved part, read once from build/mag
-namespace eval nookcell {
-    variable outlines [dict create]
-}
-
+# The shapes of a part, as load_part read them or from its .mag in
+# build/mag
 proc nookcell::part_outline {master} {
     variable blocks
-    variable outlines
     variable build
     if {[dict exists $blocks $master]} {
         return [dict get $blocks $master]
     }
-    if {![dict exists $outlines $master]} {
-        set path [file join $build mag $master.mag]
-        if {![file isfile $path]} {
-            error "nookcell: part $master is not saved in [file join $build mag], so its joins cannot keep clear of it"
-        }
-        dict set outlines $master [mag_shapes $path]
+    set path [file join $build mag $master.mag]
+    if {![file isfile $path]} {
+        error "nookcell: part $master is not saved in [file join $build mag], so its joins cannot keep clear of it"
     }
-    return [dict get $outlines $master]
+    return [mag_shapes $path]
 }
 
 # Pins in the cell's coordinates, and the shapes of each part: those of
@@ -997,10 +990,14 @@ proc nookcell::compose_joins {plan} {
     }
     set shapes [dict create]
     set outlines [dict create]
+    set masters [dict create]
     dict for {part master} $cells {
+        if {![dict exists $masters $master]} {
+            dict set masters $master [part_outline $master]
+        }
         set offset [dict get $offsets $part]
         set moved [list]
-        foreach item [part_outline $master] {
+        foreach item [dict get $masters $master] {
             lappend moved [list [lindex $item 0] {*}[placed_box $offset [lrange $item 1 4]]]
         }
         dict set shapes $part [expr {[dict exists $blocks $master] ? $moved : {}}]
