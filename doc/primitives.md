@@ -358,9 +358,9 @@ A net listed again with no pins and a span is a shield, a track of that net over
 
 ### Parts at points and channels
 
-The blocks drawn as floorplans place their parts at chosen points. A placing may give `at {X Y}`, the um from the cell's origin to the lower-left corner of the part's box, and the part then stands there instead of in the row. `mirror 1` mirrors it left to right, `flip 1` turns it upside down, and both together turn it by 180 degrees, the box staying where the point puts it. Parts with no point keep the row, so one cell may hold both.
+For a floorplan, a block script places its parts at chosen points. A placing may give `at {X Y}`, the um from the cell's origin to the lower-left corner of the part's box, and the part then stands there instead of in the row. `mirror 1` mirrors it left to right, `flip 1` turns it upside down, and both together turn it by 180 degrees, the box staying where the point puts it. Parts with no point keep the row, so one cell may hold both.
 
-Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. The channel under the row and the tracks above the parts stay as before. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. The port lies on the net's first track that is not above the parts.
+Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. The port lies on the net's first track that is not above the parts.
 
 A pin joins its track downwards when the track lies below the middle of the pin, and upwards when it lies above. On an upright part a rising join is reached as under a track above the parts, near the pin's upper end, and on a part turned upside down a pin is reached where it would be reached upright. With `straight`, two facing pins of neighbouring parts are joined point to point, both columns at one x over a track 0.8 um long.
 
