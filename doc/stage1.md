@@ -601,6 +601,54 @@ Removing the three couplings of the first integrator from the extracted netlist 
 - Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.427 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt). ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 656 fF, 1.53 pF in all. C / (β1 gm1) = 2.09 ns, 14% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
 - Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
 
+### Net capacitance
+
+`tclsh bench/stage1/nets.tcl CELL [EXTRACTED]` reads a flat extraction (from SIGNOFF_NETLIST when it is not given) and prints two figures for each critical net of CELL and each side, in fF. NAME_ff is the sum of every C line on the net, to VSS or to another net, less the couplings to the nets on the other plates of the net's own MiMs (sky130_fd_pr__cap_mim_m3_1 with the net on one plate). NAME_cross_ff is the part of it between the net and its twin on the other side, so a coupling between the sides counts in both sides' figures. A comment line names each coupling left out. The net list of stage1, ota and ota2 is one table at the top of the bench:
+
+| cell | nets (figures) |
+|---|---|
+| stage1 | X1P, X1N (x1p, x1n), SUMP, SUMN and TOPP, TOPN of XINT1 (sum1p, sum1n, top1p, top1n) and of XINT2 (sum2p, ...), FA, FB of each integrator's OTA (fa1, fb1, fa2, fb2), X2P, X2N (x2p, x2n) |
+| ota, ota2 | INP, INN (inp, inn), FA, FB (fa, fb), OUTP, OUTN (outp, outn) |
+
+In stage1 the OTAs' outputs are x1 and x2. A net that is not in the netlist (missing or renamed), a net with no C line, an unreadable line, an empty or missing file, another cell's netlist, an RC extraction and a MiM without two plates fail the run. tests/nets.test holds a synthetic OTA and a synthetic stage whose sums are worked by hand in the file, with a coupling to the net's own MiM plate left out, a coupling to another net's MiM plate kept and a coupling between the sides counted in both figures, and the refusals. signoff/stage1.toml runs the bench on stage1, ota and ota2 as nets_stage1, nets_ota and nets_ota2, once and without corners because the extraction does not depend on them. The budget rows come with the floorplans.
+
+The first build (this one, commit 045b6fc) gives the figures below from `signoff sim signoff/stage1.toml nets_stage1 --corner tt`, and likewise nets_ota2. nets_ota ran at tt, ss and ff with the same figures. `tclsh bench/stage1/nets.tcl stage1 build/extracted/stage1.spice` after `signoff extract signoff/stage1.toml stage1` prints the same. FA stands in the P column.
+
+| net in stage1 | side P | side N | between the sides | left out, each side |
+|---|---|---|---|---|
+| x1 | 467.21 fF | 470.70 fF | 125.81 fF | 43.2 fF to the other side's SUMP or SUMN (Ci1), 6.6 fF to CMFB (cmfb_cc) |
+| summing node of integrator1 | 209.44 fF | 208.53 fF | 42.21 fF | 43.2 fF to x1 (Ci1) |
+| top plate of integrator1 | 187.19 fF | 186.70 fF | 72.85 fF | 65.3 fF to the bottom plates of dac5 and cs1 |
+| folding nodes of ota | 153.57 fF | 158.21 fF | 25.54 fF | |
+| x2 | 227.59 fF | 227.93 fF | 52.01 fF | 11.0 fF to SUMP or SUMN (Ci2), 6.2 and 6.6 fF to CMFB |
+| summing node of integrator2 | 124.77 fF | 123.94 fF | 16.36 fF | 11.0 fF to x2 (Ci2) |
+| top plate of integrator2 | 52.42 fF | 52.27 fF | 11.64 fF | 10.7 fF to the bottom plate of cs2 |
+| folding nodes of ota2 | 69.66 fF | 72.56 fF | 14.59 fF | |
+
+| net of the cell alone | ota, P | ota, N | ota, between | ota2, P | ota2, N | ota2, between |
+|---|---|---|---|---|---|---|
+| input (INP, INN) | 30.21 fF | 29.75 fF | 11.88 fF | 12.48 fF | 12.07 fF | 4.22 fF |
+| folding node (FA, FB) | 153.57 fF | 158.22 fF | 25.54 fF | 69.66 fF | 72.56 fF | 14.59 fF |
+| output (OUTP, OUTN) | 139.28 fF | 141.07 fF | 56.98 fF | 72.80 fF | 72.37 fF | 24.38 fF |
+
+The inputs are the figures that the OTA redraw will be compared with. The folding nodes read the same in stage1 as in the OTA alone, within 0.01 fF.
+
+We compared x1p with a sum of its C lines made with awk on the same extraction:
+
+```
+awk '/^C/ && ($2 == "X1P" || $3 == "X1P") && $2 $3 !~ /xint1_(sumn|cmfb)/ {s += $4}
+     END {printf "%.3f fF\n", s * 1e15}' build/extracted/stage1.spice
+```
+
+It prints 467.210 fF against x1p_ff = 467.21. Kept to the lines between X1P and X1N, the same sum gives 125.810 fF against x1p_cross_ff = 125.81.
+
+The plan quotes, for one side of the first build, x1 at 474 fF with 126 fF between the sides, the summing node of integrator1 at 209 fF with 42 fF and its top plate at 187 fF with 73 fF, and integrator2's summing node and top plate at 136 and 63 fF. The summing node, the top plate and every part between the sides agree with the bench to the femtofarad. The other three differ by what is left out:
+
+- x1. The plan's 474 fF is X1P less Ci1's coupling alone (467.21 + 6.62 = 473.83 fF). The bench also leaves out the 6.6 fF to CMFB, the top plate of cmfb_cc, whose bottom plates are X1P and X1N. X1N carries 3.5 fF more than X1P, as in integrator1 alone.
+- Integrator2. 136 and 63 fF are the totals with Ci2's 11.0 fF and Cs2's 10.7 fF still in (124.77 + 11.01 = 135.78 and 52.42 + 10.73 = 63.15 fF), so the plan did not take them out there as it did in integrator1.
+
+The plan's figures name no side. Both sides of the summing node and the top plate round to its figures, and the two sides of any net differ by at most 4.65 fF (the first OTA's folding nodes).
+
 ## Settling budget at the worst point
 
 The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 24.15 ns there (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 3.03 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stand for about 1.11 and 0.75 pF a side in the extracted stage, cross couplings counted twice (see the hand check of the settle bench).
