@@ -610,7 +610,7 @@ Removing the three couplings of the first integrator from the extracted netlist 
 | stage1 | X1P, X1N (x1p, x1n), SUMP, SUMN and TOPP, TOPN of XINT1 (sum1p, sum1n, top1p, top1n) and of XINT2 (sum2p, ...), FA, FB of each integrator's OTA (fa1, fb1, fa2, fb2), X2P, X2N (x2p, x2n) |
 | ota, ota2 | INP, INN (inp, inn), FA, FB (fa, fb), OUTP, OUTN (outp, outn) |
 
-In stage1 the OTAs' outputs are x1 and x2. A net that is not in the netlist (missing or renamed), a net with no C line, an unreadable line, an empty or missing file, another cell's netlist, an RC extraction and a MiM without two plates fail the run. tests/nets.test holds a synthetic OTA and a synthetic stage whose sums are worked by hand in the file, with a coupling to the net's own MiM plate left out, a coupling to another net's MiM plate kept and a coupling between the sides counted in both figures, and the refusals. signoff/stage1.toml runs the bench on stage1, ota and ota2 as nets_stage1, nets_ota and nets_ota2, once and without corners because the extraction does not depend on them. The budget rows come with the floorplans.
+In stage1 the OTAs' outputs are x1 and x2. A net that is not in the netlist (missing or renamed), a net with no C line, an unreadable line, an empty or missing file, another cell's netlist, an RC extraction and a MiM without two plates fail the run. tests/nets.test holds a synthetic OTA and a synthetic stage whose sums are worked by hand in the file, with a coupling to the net's own MiM plate left out, a coupling to another net's MiM plate kept and a coupling between the sides counted in both figures, and the refusals. signoff/stage1.toml holds the bench on stage1, ota and ota2 as nets_stage1, nets_ota and nets_ota2, without corners because the extraction does not depend on them. The budget rows come with the floorplans, and until then `signoff run` leaves the three benches out (its note reads "not run, as no row uses them"), so `signoff sim` runs them.
 
 The first build (this one, commit 045b6fc) gives the figures below from `signoff sim signoff/stage1.toml nets_stage1 --corner tt`, and likewise nets_ota2. nets_ota ran at tt, ss and ff with the same figures. `tclsh bench/stage1/nets.tcl stage1 build/extracted/stage1.spice` after `signoff extract signoff/stage1.toml stage1` prints the same. FA stands in the P column.
 
