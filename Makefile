@@ -117,6 +117,7 @@ include bench/pnp/pnp.mk
 include bench/resistor_tc/resistor_tc.mk
 include bench/switch/switch.mk
 include bench/ota/crossings.mk
+include views/views.mk
 
 # CHECKS
 ringcheck: $(foreach cell,$(RING_CHECK_CELLS),build/flat/$(cell).mag)
