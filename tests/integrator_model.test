@@ -101,7 +101,7 @@ test va-table-absent "a missing table fails the model's build step" -body {
 
 test va-table-garbled "a garbled table fails the model's build step" -body {
     va_table tests/cases/va_transfer_garbled.json
-} -match glob -result {1 {integrator_table: tests/cases/va_transfer_garbled.json is not JSON: *}}
+} -result {1 {integrator_table: tests/cases/va_transfer_garbled.json is not JSON}}
 
 test va-table-short "a gain list shorter than the levels fails" -body {
     va_table tests/cases/va_transfer_short.json
@@ -208,5 +208,3 @@ test va-model-settling "with a time constant of 2.427 ns each output ends short 
     }
     expr {[va_largest $outputs $expected] < 2e-5}
 } -result 1
-
-cleanupTests

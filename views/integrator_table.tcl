@@ -42,8 +42,8 @@ proc integratortable::read_table {path} {
     variable curve
     variable ranges
     set text [read_file $path]
-    if {[catch {json::json2dict $text} data]} {
-        fail "$path is not JSON: $data"
+    if {![json::validate $text] || [catch {json::json2dict $text} data]} {
+        fail "$path is not JSON"
     }
     if {[catch {dict get $data integrators $curve} table]} {
         fail "$path gives no integrators.$curve"

@@ -46,10 +46,10 @@ views-model: $(VIEWS)/model/integrator.osdi build/extracted/integrator1.spice be
 	  tclsh bench/integrator/model.tcl $(VIEWS)/model/integrator.osdi
 
 # DATASHEET
-# The spec tables of the last signoff run become the committed run, and the
-# datasheet is generated from the committed run.
+# The spec tables of the last signoff run are copied with signoff/pending
+# into doc/datasheet_run, and the datasheet is generated from that copy.
 datasheet:
-	tclsh views/datasheet.tcl copy $(SIGNOFF_SPEC) doc/run
-	tclsh views/datasheet.tcl write doc/run doc/datasheet.md
+	tclsh views/datasheet.tcl copy build/signoff/stage1 signoff/stage1.toml signoff/pending doc/datasheet_run
+	tclsh views/datasheet.tcl write doc/datasheet_run doc/datasheet.md
 
 .DEFAULT_GOAL := $(views_default_goal)
