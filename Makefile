@@ -44,7 +44,7 @@ RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh
   $(cells_ringed_pnp) $(cells_nd_resistor) $(cells_switch) $(cells_inverter) $(cells_diode) $(cells_cgm_bias) \
   $(cells_ota) $(cells_integrator) $(cells_stage1)
 
-LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl
+LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl bench/common.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
 .PHONY: all layouts test check signoff ringcheck lef pending clean model-analysis bias-spread gm-id ota-hand dac-hand

@@ -1249,65 +1249,30 @@ proc nookcell::compose {cell parts connections ports} {
     return $offsets
 }
 
+source [file join [file dirname [info script]] .. bench common.tcl]
+
 # The subcircuits of a SPICE file: a dict from each name to {ports {port
 # ...} instances {{name master {net ...}} ...}}, the parameters of an
 # instance left out. A line inside a subcircuit other than an X line is
 # refused.
 proc nookcell::read_subckts {path} {
-    if {![file isfile $path]} {
-        error "nookcell: no netlist $path"
+    try {
+        set subckts [bench::read_spice $path]
+    } trap {BENCH REFUSED} {message} {
+        error "nookcell: $message"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set statements [list]
-    set index 0
-    foreach line [split $text \n] {
-        incr index
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
+    set result [dict create]
+    dict for {name subckt} $subckts {
+        foreach parasitic [dict get $subckt parasitics] {
+            error "nookcell: [lindex $parasitic 4]: not an instance"
         }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $statements] == 0} {
-                error "nookcell: $path: line $index continues nothing"
-            }
-            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend statements [list $index $line]
+        set instances [lmap instance [dict get $subckt instances] {
+            lassign $instance instance_name nodes master
+            list $instance_name $master $nodes
+        }]
+        dict set result $name [dict create ports [dict get $subckt ports] instances $instances]
     }
-    set subckts [dict create]
-    set current ""
-    foreach statement $statements {
-        lassign $statement index line
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            if {$current ne "" || [llength $words] < 2} {
-                error "nookcell: $path: line $index: cannot read '$line'"
-            }
-            set current [lindex $words 1]
-            dict set subckts $current [dict create ports [lrange $words 2 end] instances {}]
-        } elseif {$head eq ".ends"} {
-            if {$current eq ""} {
-                error "nookcell: $path: line $index: .ends without .subckt"
-            }
-            set current ""
-        } elseif {$current ne ""} {
-            set words [lsearch -all -inline -not -glob $words *=*]
-            if {[string index $head 0] ne "x" || [llength $words] < 3} {
-                error "nookcell: $path: line $index: not an instance: '$line'"
-            }
-            dict with subckts $current {
-                lappend instances [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
-            }
-        }
-    }
-    if {$current ne ""} {
-        error "nookcell: $path: $current has no .ends"
-    }
-    return $subckts
+    return $result
 }
 
 # Joins for compose of a cell as its netlist in folder reads, each part

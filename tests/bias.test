@@ -22,7 +22,7 @@ proc bias_wave {excursion at {samples 400}} {
 proc bias_refusal {body} {
     try {
         uplevel 1 $body
-    } trap {NETLIST REFUSED} {message} {
+    } trap {BENCH REFUSED} {message} {
         return $message
     }
     return "no refusal"
@@ -31,39 +31,39 @@ proc bias_refusal {body} {
 # SETTLING
 test bias-settled "the last sample outside the band sets the time" -body {
     lassign [bias_wave 0.0 0] times values
-    format %.3f [biasbench::settled $times $values]
+    format %.3f [bench::settled $times $values]
 } -result 0.175
 
 test bias-settled-just-past "a sample 1.01% off at 3 us counts as outside" -body {
     lassign [bias_wave 0.0101 3e-6] times values
-    format %.3f [biasbench::settled $times $values]
+    format %.3f [bench::settled $times $values]
 } -result 2.000
 
 test bias-settled-just-inside "a sample 0.99% off at 3 us counts as settled" -body {
     lassign [bias_wave 0.0099 3e-6] times values
-    format %.3f [biasbench::settled $times $values]
+    format %.3f [bench::settled $times $values]
 } -result 0.175
 
 test bias-never-settles "a current still moving near the end fails" -body {
     lassign [bias_wave 0.05 9.5e-6] times values
-    bias_refusal {biasbench::settled $times $values}
+    bias_refusal {bench::settled $times $values}
 } -match glob -result "the current never settles*"
 
 test bias-zero-state "a run that ends with no current fails" -body {
-    bias_refusal {biasbench::settled {0 1e-6 2e-6 3e-6} {0 0 0 0}}
+    bias_refusal {bench::settled {0 1e-6 2e-6 3e-6} {0 0 0 0}}
 } -match glob -result "*the zero-current state"
 
 # SIMULATOR OUTPUT
 test bias-no-output "a missing simulator output fails" -body {
-    bias_refusal {biasbench::read_wrdata tests/cases/bias_absent.txt}
+    bias_refusal {bench::read_wrdata tests/cases/bias_absent.txt}
 } -match glob -result "no simulation output*"
 
 test bias-garbled-output "a garbled simulator output fails" -body {
-    bias_refusal {biasbench::read_wrdata tests/cases/bias_garbled.txt}
+    bias_refusal {bench::read_wrdata tests/cases/bias_garbled.txt}
 } -match glob -result "*:3: cannot read '2.0e-08 nan?'"
 
 test bias-short-output "a run of a few samples fails" -body {
-    bias_refusal {biasbench::read_wrdata tests/cases/bias_short.txt}
+    bias_refusal {bench::read_wrdata tests/cases/bias_short.txt}
 } -match glob -result "*holds 2 samples"
 
 # EXTREMES
@@ -81,19 +81,19 @@ test bias-extremes-none "no point fails" -body {
 
 # CORNERS AND DEVICES
 test bias-sheet "the res corners map to the kit's sheet resistance" -body {
-    lmap res {high low typ} {biasbench::sheet_resistance $res}
+    lmap res {high low typ} {bench::sheet_resistance $res}
 } -result {2300 1700 2000}
 
 test bias-sheet-unknown "an unknown res corner fails" -body {
-    bias_refusal {biasbench::sheet_resistance nokit}
+    bias_refusal {bench::sheet_resistance nokit}
 } -result "no res_xhigh_po sheet resistance for the res corner 'nokit'"
 
 test bias-core-devices "core devices are found with drain and source either way" -body {
-    biasbench::core_devices tests/cases/bias_core.spice vgn {x1 VSS}
+    bench::core_devices tests/cases/bias_core.spice vgn {x1 VSS}
 } -result {x0 x2}
 
 test bias-core-missing "a netlist without the core fails" -body {
-    bias_refusal {biasbench::core_devices tests/cases/bias_core.spice vgx {x1 VSS}}
+    bias_refusal {bench::core_devices tests/cases/bias_core.spice vgx {x1 VSS}}
 } -match glob -result "*holds no device with gate vgx*"
 
 # PARALLEL FINGERS
@@ -101,7 +101,7 @@ proc merge_case {{edit {}}} {
     set channel [open tests/cases/merge_fingers.spice]
     set text [string map $edit [read $channel]]
     close $channel
-    return [biasbench::merge_parallel $text]
+    return [bench::merge_parallel $text]
 }
 
 test bias-merge-fingers "fingers of one size merge, in either order of drain and source" -body {

@@ -327,15 +327,15 @@ test read_subckts-devices "devices are read without their parameters" -body {
 
 test read_subckts-garbled "a line other than an instance fails" -body {
     nookcell::read_subckts tests/cases/joins/garbled.spice
-} -returnCodes error -result "nookcell: tests/cases/joins/garbled.spice: line 4: not an instance: 'R1 IN OUT 10k'"
+} -returnCodes error -result "nookcell: tests/cases/joins/garbled.spice:4: not an instance"
 
 test read_subckts-open "a subcircuit with no .ends fails" -body {
     nookcell::read_subckts tests/cases/joins/open.spice
-} -returnCodes error -result "nookcell: tests/cases/joins/open.spice: open has no .ends"
+} -returnCodes error -result "nookcell: tests/cases/joins/open.spice: subcircuit open has no .ends"
 
 test read_subckts-missing "a missing netlist fails" -body {
     nookcell::read_subckts tests/cases/joins/none.spice
-} -returnCodes error -result "nookcell: no netlist tests/cases/joins/none.spice"
+} -returnCodes error -result "nookcell: cannot read tests/cases/joins/none.spice: no such file"
 
 test netlist_joins-top "parts, the nets asked for first, then the rest in order, and the ports' use" -body {
     nookcell::netlist_joins tests/cases/joins top {VSS OUT}

@@ -6,7 +6,7 @@ source bench/ota/crossings.tcl
 proc crossings_refusal {body} {
     try {
         uplevel 1 $body
-    } trap {NETLIST REFUSED} {message} {
+    } trap {BENCH REFUSED} {message} {
         return $message
     }
     return "no refusal"

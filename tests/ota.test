@@ -6,7 +6,7 @@ source bench/ota/ota.tcl
 proc ota_refusal {body} {
     try {
         uplevel 1 $body
-    } trap {NETLIST REFUSED} {message} {
+    } trap {BENCH REFUSED} {message} {
         return $message
     }
     return "no refusal"
@@ -178,15 +178,15 @@ test ota-resample-short "a level the drive never reaches fails" -body {
 } -result "the drive never reaches 1.05 V"
 
 test ota-swing-garbled "a garbled swing record fails" -body {
-    ota_refusal {biasbench::read_columns tests/cases/swing_garbled.txt 3}
+    ota_refusal {bench::read_columns tests/cases/swing_garbled.txt 3}
 } -match glob -result "tests/cases/swing_garbled.txt:3: cannot read*"
 
 test ota-swing-missing "a missing swing record fails" -body {
-    ota_refusal {biasbench::read_columns tests/cases/swing_absent.txt 3}
+    ota_refusal {bench::read_columns tests/cases/swing_absent.txt 3}
 } -result "no simulation output tests/cases/swing_absent.txt"
 
 test ota-swing-columns "a record with a vector missing fails" -body {
-    ota_refusal {biasbench::read_columns tests/cases/step_garbled.txt 3}
+    ota_refusal {bench::read_columns tests/cases/step_garbled.txt 3}
 } -match glob -result "tests/cases/step_garbled.txt:1: cannot read*"
 
 # STEP FIGURES
@@ -231,7 +231,7 @@ proc ota_step_wave {start stop size {deviations {}}} {
 
 proc ota_settle {deviations} {
     lassign [ota_step_wave 1e-9 61e-9 0.5 $deviations] times values
-    format %.3f [expr {[otabench::settle_time $times $values 1e-9 61e-9 0.5] * 1e9}]
+    format %.3f [expr {[bench::settle_time $times $values 1e-9 61e-9 0.5] * 1e9}]
 }
 
 test ota-step-band-outside "a sample 0.101% of the step off is outside the band" -body {
@@ -309,25 +309,25 @@ test ota-step-never "an output still outside the band near the end of its hold f
 
 test ota-step-flat "a flat output fails" -body {
     lassign [ota_step_wave 1e-9 61e-9 0.0] times values
-    ota_refusal {otabench::settle_time $times $values 1e-9 61e-9 0.5}
+    ota_refusal {bench::settle_time $times $values 1e-9 61e-9 0.5}
 } -result "the output moves by 0.0000 V where a step of 0.5 V was driven"
 
 test ota-step-wrong-sense "a step against the drive fails" -body {
     lassign [ota_step_wave 1e-9 61e-9 -0.5] times values
-    ota_refusal {otabench::settle_time $times $values 1e-9 61e-9 0.5}
+    ota_refusal {bench::settle_time $times $values 1e-9 61e-9 0.5}
 } -result "the output moves by -0.5000 V where a step of 0.5 V was driven"
 
 test ota-step-short "a record that ends before the hold does fails" -body {
     lassign [ota_step_wave 1e-9 30e-9 0.5] times values
-    ota_refusal {otabench::settle_time $times $values 1e-9 61e-9 0.5}
+    ota_refusal {bench::settle_time $times $values 1e-9 61e-9 0.5}
 } -result "the output record does not cover 1.0 to 61.0 ns"
 
 test ota-step-garbled "a garbled simulator output fails" -body {
-    ota_refusal {biasbench::read_wrdata tests/cases/step_garbled.txt}
+    ota_refusal {bench::read_wrdata tests/cases/step_garbled.txt}
 } -match glob -result "tests/cases/step_garbled.txt:4: cannot read*"
 
 test ota-step-missing "a missing simulator output fails" -body {
-    ota_refusal {biasbench::read_wrdata tests/cases/step_absent.txt}
+    ota_refusal {bench::read_wrdata tests/cases/step_absent.txt}
 } -result "no simulation output tests/cases/step_absent.txt"
 
 test ota-step-unknown-cell "a cell with no integrator fails" -body {

@@ -16,7 +16,7 @@ proc tc_case {name} {
 }
 
 proc tc_scale {name args} {
-    resistortc::scale [tc_case $name] {*}$args
+    bench::scale_resistors [tc_case $name] {*}$args
 }
 
 # Lines that differ, each {number line}
@@ -44,7 +44,7 @@ proc tc_lengths {text} {
 proc tc_refusal {name args} {
     try {
         tc_scale $name {*}$args
-    } trap {RESISTORTC REFUSED} {message} {
+    } trap {BENCH REFUSED} {message} {
         return $message
     }
     return "not refused"
@@ -61,7 +61,7 @@ proc tc_unchanged {names args} {
 
 proc tc_line_ends {name args} {
     set text [string map [list \n \r\n] [tc_case $name]]
-    tc_changes $text [resistortc::scale $text {*}$args]
+    tc_changes $text [bench::scale_resistors $text {*}$args]
 }
 
 proc tc_command {args} {
@@ -129,7 +129,7 @@ test resistor_tc-none "a netlist with no res_xhigh_po comes back as it was" -bod
 } -result {1 1}
 
 test resistor_tc-empty "an empty netlist comes back empty" -body {
-    resistortc::scale "" -40
+    bench::scale_resistors "" -40
 } -result ""
 
 # REFUSED INSTANCES

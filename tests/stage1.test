@@ -7,7 +7,7 @@ source bench/stage1/supply.tcl
 proc stage1_refusal {body} {
     try {
         uplevel 1 $body
-    } trap {NETLIST REFUSED} {message} {
+    } trap {BENCH REFUSED} {message} {
         return $message
     }
     return "no refusal"
@@ -54,7 +54,7 @@ proc stage1_exponential {rise size settle nanoseconds} {
 proc stage1_figures {settles {keep *}} {
     lassign [settle::expand $settle::sequence] periods inputs codes windows
     set windows [lsearch -all -inline -glob $windows $keep]
-    set edges [stage1bench::plan $periods]
+    set edges [bench::plan $periods]
     set stop [dict get [lindex $edges end] end]
     set records [dict create]
     foreach signal [dict keys $settles] {
@@ -87,7 +87,7 @@ proc stage1_pieces {pieces nanoseconds} {
 
 # PHASE PLAN
 test stage1-plan-normal "a normal period keeps the phase plan's edges" -body {
-    set edges [stage1bench::plan [list $stage1bench::normal $stage1bench::normal]]
+    set edges [bench::plan [list [bench::normal] [bench::normal]]]
     set period [lindex $edges 1]
     lmap name {P1 P1D P2 P2D} {
         lmap at [dict get $period $name] {format %.1f [expr {($at - [dict get $period start]) * 1e9}]}
@@ -95,12 +95,12 @@ test stage1-plan-normal "a normal period keeps the phase plan's edges" -body {
 } -result {{0.0 19.5} {0.0 20.0} {29.0 49.0} {29.0 49.5}}
 
 test stage1-plan-period "two normal periods start 50 ns apart" -body {
-    set edges [stage1bench::plan [list $stage1bench::normal $stage1bench::normal]]
+    set edges [bench::plan [list [bench::normal] [bench::normal]]]
     format %.1f [expr {([dict get [lindex $edges 1] start] - [dict get [lindex $edges 0] start]) * 1e9}]
 } -result 50.0
 
 test stage1-plan-hold "a held phase keeps the gaps of the plan" -body {
-    set edges [stage1bench::plan {{60e-9 60e-9}}]
+    set edges [bench::plan {{60e-9 60e-9}}]
     set period [lindex $edges 0]
     lmap name {P1 P2D} {
         lmap at [dict get $period $name] {format %.1f [expr {($at - [dict get $period start]) * 1e9}]}
@@ -108,11 +108,11 @@ test stage1-plan-hold "a held phase keeps the gaps of the plan" -body {
 } -result {{0.0 60.0} {69.5 130.0}}
 
 test stage1-plan-empty "an empty plan fails" -body {
-    stage1_refusal {stage1bench::plan {}}
+    stage1_refusal {bench::plan {}}
 } -result "no period in the plan"
 
 test stage1-plan-garbled "a phase length that is not a time fails" -body {
-    stage1_refusal {stage1bench::plan {{19.5e-9 long}}}
+    stage1_refusal {bench::plan {{19.5e-9 long}}}
 } -result "phase length 'long' is not a time of 1 ns or more"
 
 test stage1-sequence "each signal is measured in both directions in held phases" -body {
@@ -167,7 +167,7 @@ test stage1-settle-cs2-limit "Cs2 settling 19.51 ns misses x1_cs2 and 19.49 ns m
 
 test stage1-settle-tail "the tail's time constant of an exponential up step" -body {
     lassign [settle::expand $settle::sequence] periods inputs codes windows
-    set edges [stage1bench::plan $periods]
+    set edges [bench::plan $periods]
     set rise [expr {[lindex [dict get [lindex $edges 1] P2] 0] * 1e9}]
     set record [stage1_record 700e-9 [list stage1_pieces [list [list $rise 0.5 [expr {2.0 * log(1000.0)}]]]]]
     format %.3f [expr {[settle::tail_constant $edges $windows [dict create x1 $record] x1] * 1e9}]
@@ -189,12 +189,12 @@ proc stage1_bump {nanoseconds} {
 
 test stage1-settle-leaves-again "a waveform in the band at 12 ns that leaves it at 18 ns reports the later time" -body {
     lassign [stage1_record 70e-9 stage1_bump] times values
-    format %.2f [expr {[otabench::settle_time $times $values 2e-9 62e-9 0.5] * 1e9}]
+    format %.2f [expr {[bench::settle_time $times $values 2e-9 62e-9 0.5] * 1e9}]
 } -result 16.53
 
 test stage1-settle-short-hold "a measured phase shorter than the hold fails" -body {
     lassign [settle::expand $settle::sequence] periods inputs codes windows
-    set edges [stage1bench::plan [lrepeat [llength $periods] $stage1bench::normal]]
+    set edges [bench::plan [lrepeat [llength $periods] [bench::normal]]]
     set record [stage1_record 400e-9 {stage1_exponential 1.0 0.5 5.0}]
     stage1_refusal {settle::figures $edges $windows [dict create x1 $record x2 $record cs2 $record]}
 } -result "the P2 of period 1 is held 20.0 ns, less than the 60 ns a measured phase needs"
@@ -209,7 +209,7 @@ test stage1-settle-one-direction "a signal measured in one direction only fails"
 
 test stage1-settle-flat "an output that does not step fails" -body {
     lassign [settle::expand $settle::sequence] periods inputs codes windows
-    set edges [stage1bench::plan $periods]
+    set edges [bench::plan $periods]
     set record [stage1_record 700e-9 {stage1_exponential 1.0 0.0 5.0}]
     stage1_refusal {settle::figures $edges $windows [dict create x1 $record x2 $record cs2 $record]}
 } -match glob -result "the output moves by 0.0000 V where a step of 0.5 V was driven"

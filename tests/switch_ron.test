@@ -5,7 +5,7 @@ source bench/switch/ron.tcl
 
 namespace eval switchrontest {
     proc points {name} {
-        switchron::parse [switchron::read_file tests/cases/switch_ron_$name.txt] $name
+        switchron::parse [bench::read_text tests/cases/switch_ron_$name.txt] $name
     }
 
     # Resistance and capacitance points at the given levels, ron values in
@@ -46,8 +46,8 @@ foreach {name message} {
 }
 
 test switch_ron-no-file "a missing log fails" -body {
-    switchron::read_file tests/cases/switch_ron_none.txt
-} -returnCodes error -result "no file tests/cases/switch_ron_none.txt"
+    bench::read_text tests/cases/switch_ron_none.txt
+} -returnCodes error -result "cannot read tests/cases/switch_ron_none.txt: no such file"
 
 test switch_ron-empty "a log with no point fails" -body {
     switchron::parse "switch_ron done\n" empty
@@ -128,7 +128,7 @@ test switch_ron-hand-off "a finger that is not on fails" -body {
 
 # NETLIST
 test switch_ron-fingers "active NMOS fingers are counted, pieces of nets too" -body {
-    switchron::fingers [switchron::read_file tests/cases/switch_ron_netlist.spice]
+    switchron::fingers [bench::read_text tests/cases/switch_ron_netlist.spice]
 } -result 2
 
 test switch_ron-no-fingers "a netlist with no finger on CK fails" -body {
@@ -136,7 +136,7 @@ test switch_ron-no-fingers "a netlist with no finger on CK fails" -body {
 } -returnCodes error -result "no NMOS finger with its gate on CK in the netlist"
 
 test switch_ron-size "the size sums the active fingers only" -body {
-    switchron::size [switchron::read_file tests/cases/switch_ron_netlist.spice]
+    switchron::size [bench::read_text tests/cases/switch_ron_netlist.spice]
 } -result {10/20 um, 2 fingers}
 
 # WHOLE RUN
@@ -153,7 +153,7 @@ test switch_ron-main "a run over one switch writes its table" -setup {
     file copy tests/cases/switch_ron_netlist.spice $folder/extracted/switch_input.spice
 } -body {
     set status [switchron::main $folder $folder/extracted]
-    set table [switchron::read_file $folder/table.md]
+    set table [bench::read_text $folder/table.md]
     list $status [llength [regexp -all -inline {\| switch_input \|} $table]] \
         [string match "*1317 ohm at 0.86 V*0.843 ns | 1.00 ns | meets*" $table]
 } -cleanup {
@@ -169,4 +169,4 @@ test switch_ron-main-missing "a run with a log missing fails" -setup {
     switchron::main $folder $folder/extracted
 } -cleanup {
     set switchron::paths $saved
-} -returnCodes error -result "no file build/test/switch_ron/ff_low/switch_input/ron.log"
+} -returnCodes error -result "cannot read build/test/switch_ron/ff_low/switch_input/ron.log: no such file"

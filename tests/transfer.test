@@ -6,7 +6,7 @@ source bench/integrator/transfer.tcl
 proc transfer_refusal {body} {
     try {
         uplevel 1 $body
-    } trap {NETLIST REFUSED} {message} {
+    } trap {BENCH REFUSED} {message} {
         return $message
     }
     return "no refusal"
@@ -123,7 +123,7 @@ test transfer-short-record "a record that ends before the last sample fails" -bo
 } -match glob -result "the record does not reach*"
 
 test transfer-garbled-record "a garbled simulator record fails" -body {
-    transfer_refusal {biasbench::read_columns tests/cases/transfer_garbled.txt 2}
+    transfer_refusal {bench::read_columns tests/cases/transfer_garbled.txt 2}
 } -match glob -result "tests/cases/transfer_garbled.txt:2: cannot read*"
 
 test transfer-unknown "an unknown integrator fails" -body {
@@ -136,7 +136,7 @@ test transfer-sample-between "a sample between two rows is interpolated" -body {
 
 # INITIAL STATE
 test transfer-power-up "the power-up ramps VDD and holds every other source at its value at time 0" -body {
-    transfer::power_up "vsupply vdd 0 1.62
+    bench::power_up "vsupply vdd 0 1.62
 vp1 p1 0 pulse(0 1.62 1e-09 1e-10 1e-10 1.94e-08 5e-08)
 vp1b p1b 0 pulse(1.62 0 1e-09 1e-10 1e-10 1.94e-08 5e-08)
 vrst rst 0 pwl(0 1.62 1.1e-08 1.62 1.11e-08 0)
@@ -160,37 +160,37 @@ proc transfer_state {text} {
 }
 
 test transfer-final-state "the last row gives the cell's node voltages, without sources' nodes, branches and device internals" -body {
-    transfer::final_state [transfer_state " time d0 einp#branch m.xdut.xmerged2.msky130_fd_pr__pfet_01v8#body xdut.sinkbias xdut.xota_vbp
+    bench::final_state [transfer_state " time d0 einp#branch m.xdut.xmerged2.msky130_fd_pr__pfet_01v8#body xdut.sinkbias xdut.xota_vbp
  0.0 0.0 0.0 0.0 0.0 0.0
  4.0e-06 1.62 -2.4e-10 3.5e-10 6.04e-01 7.08e-01
 "]
 } -result {xdut.sinkbias 6.04e-01 xdut.xota_vbp 7.08e-01}
 
 test transfer-final-state-missing "a missing power-up record fails" -body {
-    transfer_refusal {transfer::final_state [file join [temporaryDirectory] no_power_up.txt]}
+    transfer_refusal {bench::final_state [file join [temporaryDirectory] no_power_up.txt]}
 } -match glob -result "no simulation output *"
 
 test transfer-final-state-short "a row shorter than the names fails" -body {
-    transfer_refusal {transfer::final_state [transfer_state " time xdut.sinkbias xdut.cmfb
+    transfer_refusal {bench::final_state [transfer_state " time xdut.sinkbias xdut.cmfb
  4.0e-06 6.04e-01
 "]}
 } -match glob -result "cannot read the last row of *"
 
 test transfer-final-state-garbled "a value that is not a number fails" -body {
-    transfer_refusal {transfer::final_state [transfer_state " time xdut.sinkbias
+    transfer_refusal {bench::final_state [transfer_state " time xdut.sinkbias
  4.0e-06 nan-ish
 "]}
 } -match glob -result "cannot read xdut.sinkbias = 'nan-ish' in *"
 
 test transfer-rails "a power-up state inside the supply passes" -body {
-    transfer::within_rails {xdut.sinkbias 0.606 xdut.xota_vbp 1.067 xdut.nwell 1.98} 1.98
+    bench::within_rails {xdut.sinkbias 0.606 xdut.xota_vbp 1.067 xdut.nwell 1.98} 1.98
 } -result {}
 
 test transfer-rails-over "a node 0.31 V over VDD fails" -body {
-    transfer_refusal {transfer::within_rails {xdut.sinkbias 0.606 xdut.xota_vbp 2.29} 1.98}
+    transfer_refusal {bench::within_rails {xdut.sinkbias 0.606 xdut.xota_vbp 2.29} 1.98}
 } -result "the power-up left xdut.xota_vbp at 2.290 V, outside the supply of 1.98 V"
 
 test transfer-rails-under "a node 0.31 V under VSS fails" -body {
-    transfer_refusal {transfer::within_rails {xdut.xota_vbp -0.31 xdut.sinkbias 0.606} 1.62}
+    transfer_refusal {bench::within_rails {xdut.xota_vbp -0.31 xdut.sinkbias 0.606} 1.62}
 } -result "the power-up left xdut.xota_vbp at -0.310 V, outside the supply of 1.62 V"
 

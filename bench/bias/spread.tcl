@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/bias/spread.tcl EXTRACTED FOLDER [JOBS]
 
-source [file join [file dirname [info script]] bias.tcl]
+source [file join [file dirname [info script]] .. common.tcl]
 
 namespace eval biasbench {
     variable corners {
-        tt {process tt res nom cap nom rescap typical res_corner typ}
-        ss {process ss res high cap high rescap high res_corner high}
-        ff {process ff res low cap low rescap low res_corner low}
+        tt {process tt res nom res_corner typ}
+        ss {process ss res high res_corner high}
+        ff {process ff res low res_corner low}
     }
     variable temperatures {-40 27 125}
     variable supplies {1.62 1.98}
@@ -18,30 +18,17 @@ namespace eval biasbench {
     variable xhigh_for_nd "sky130_fd_pr__res_xhigh_po_0p69 l=1.196"
 }
 
+# The model lines of a corner of the table at one temperature and supply.
 proc biasbench::header {corner temperature vdd} {
     variable corners
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set spec [dict get $corners $corner]
-    dict with spec {}
-    set text "* $corner temp=$temperature vdd=$vdd
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-"
-    set rescap [expr {$rescap eq "typical" ? "res_typical__cap_typical" : "res_${rescap}__cap_${rescap}"}]
-    foreach file [list continuous/parameters_fet_$process continuous/parameters_res_$res \
-                      continuous/parameters_cap_$cap continuous/models_global continuous/models_fet \
-                      continuous/models_bjt continuous/models_diodes continuous/models_resistors \
-                      continuous/models_capacitors corners/$process corners/$process/specialized_cells \
-                      rescap/$rescap rescap/${rescap}__lin] {
-        append text ".include [file join $library $file].spice\n"
-    }
-    append text ".temp $temperature\n"
-    return $text
+    return [bench::models [dict get $spec process] [dict get $spec res] $temperature $vdd]
 }
 
 # The lowest and the highest of {point current} pairs.
 proc biasbench::extremes {results} {
     if {[llength $results] == 0} {
-        fail "no operating point to compare"
+        bench::fail "no operating point to compare"
     }
     set lowest [lindex $results 0]
     set highest [lindex $results 0]
@@ -61,17 +48,15 @@ proc biasbench::spread_decks {extracted folder variant} {
     variable temperatures
     variable supplies
     variable xhigh_for_nd
-    set channel [open $extracted]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_text $extracted]
     if {$variant eq "xhigh"} {
         set count [regsub -all -nocase {sky130_fd_pr__res_generic_nd\s+w=0\.42\s+l=13\.7} $text \
                        $xhigh_for_nd text]
         if {$count == 0} {
-            fail "$extracted holds no 0.42 x 13.7 um n-diffusion segment to replace"
+            bench::fail "$extracted holds no 0.42 x 13.7 um n-diffusion segment to replace"
         }
     }
-    set devices [core_devices $extracted vgn {x1 VSS}]
+    set devices [bench::core_devices $extracted vgn {x1 VSS}]
     set saves [lmap device $devices {format "@m.xdut.%s.msky130_fd_pr__nfet_01v8" $device}]
     set points [list]
     foreach corner [dict keys $corners] {
@@ -79,16 +64,16 @@ proc biasbench::spread_decks {extracted folder variant} {
             foreach vdd $supplies {
                 set point [file join $folder $variant ${corner}_${temperature}_$vdd]
                 file mkdir $point
-                set rs [sheet_resistance [dict get $corners $corner res_corner]]
-                if {[catch {resistortc::scale $text $temperature $rs} scaled]} {
-                    fail "$extracted: $scaled"
+                set rs [bench::sheet_resistance [dict get $corners $corner res_corner]]
+                if {[catch {bench::scale_resistors $text $temperature $rs} scaled]} {
+                    bench::fail "$extracted: $scaled"
                 }
-                write [file join $point cell.spice] $scaled
-                write [file join $point header.spice] [header $corner $temperature $vdd]
-                write [file join $point .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
+                bench::write [file join $point cell.spice] $scaled
+                bench::write [file join $point header.spice] [header $corner $temperature $vdd]
+                bench::write [file join $point .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
                 # A ramped start stands in for the operating point, because
                 # the DC solver overflows in the res_xhigh_po body at some points.
-                write [file join $point op.spice] "* cgm_bias operating point
+                bench::write [file join $point op.spice] "* cgm_bias operating point
 .include header.spice
 .include cell.spice
 vsupply vdd 0 pwl(0 0 1u $vdd)
@@ -119,12 +104,12 @@ meas tran vcp find v(vcp) at=6u
 }
 
 proc biasbench::read_point {point} {
-    set text [ngspice [file join $point op.spice]]
+    set text [bench::ngspice [file join $point op.spice]]
     set values [dict create]
     foreach name {core_current core_gm resistance supply_current vbn vcn vbp vcp} {
         set pattern "\n$name\\s+=\\s+(\\S+)"
         if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
-            fail "$point: no $name in the output"
+            bench::fail "$point: no $name in the output"
         }
         dict set values $name $value
     }
@@ -143,7 +128,7 @@ proc biasbench::spread {arguments} {
         set jobs 2
     }
     if {![info exists ::env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
+        bench::fail "PDK_ROOT is not set"
     }
     file delete -force $folder
     set figures [dict create]
@@ -204,11 +189,11 @@ proc biasbench::spread {arguments} {
         puts "core_tt_${vdd}_ua = [format %.4f [expr {$current * 1e6}]]"
         puts "core_tt_${vdd}_by_hand_ua = [format %.4f [expr {$by_hand * 1e6}]]"
     }
-    write [file join $folder report.md] "[join $lines \n]\n"
+    bench::write [file join $folder report.md] "[join $lines \n]\n"
     puts "* table in [file join $folder report.md]"
     return 0
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run spread {biasbench::spread $::argv}
+    bench::run spread {biasbench::spread $::argv}
 }

@@ -17,7 +17,8 @@ build/extracted/ota.spice build/extracted/ota2.spice &: build/mag/ota.mag netlis
 
 # CELL/BENCH/POINT; a failed bench leaves its log for the report, which refuses it
 crossing_part = $(word $(1),$(subst /, ,$(2)))
-build/crossings/%/command.log: build/extracted/ota.spice build/extracted/ota2.spice bench/ota/ota.tcl bench/point.tcl
+build/crossings/%/command.log: build/extracted/ota.spice build/extracted/ota2.spice bench/ota/ota.tcl bench/point.tcl \
+  bench/common.tcl
 	@rm -rf $(@D)
 	tclsh bench/point.tcl $(@D) $(subst _, ,$(call crossing_part,3,$*)) \
 	  build/extracted/$(call crossing_part,1,$*).spice \

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/ota/crossings.tcl FOLDER POINT...
-# A point is PROCESS_RES_TEMP_VDD; FOLDER holds CELL/BENCH/POINT/command.log.
+
+source [file join [file dirname [info script]] .. common.tcl]
 
 namespace eval crossings {
     variable figures {
@@ -9,18 +10,9 @@ namespace eval crossings {
     }
 }
 
-proc crossings::fail {message} {
-    throw {NETLIST REFUSED} $message
-}
-
 # The figures of one bench's log, every one of them present.
 proc crossings::read_log {path names} {
-    if {![file isfile $path]} {
-        fail "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_text $path "no log $path"]
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
@@ -30,7 +22,7 @@ proc crossings::read_log {path names} {
     set values [dict create]
     foreach name $names {
         if {![dict exists $found $name]} {
-            fail "$path holds no $name: [string trim [lindex [split [string trim $text] \n] end]]"
+            bench::fail "$path holds no $name: [string trim [lindex [split [string trim $text] \n] end]]"
         }
         dict set values $name [dict get $found $name]
     }
@@ -49,6 +41,8 @@ proc crossings::greatest {totals} {
     return $best
 }
 
+# A point is PROCESS_RES_TEMP_VDD, and folder holds
+# CELL/BENCH/POINT/command.log.
 proc crossings::main {arguments} {
     variable figures
     if {[llength $arguments] < 2} {
@@ -94,6 +88,5 @@ proc crossings::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    source [file join [file dirname [info script]] .. ratio netlist.tcl]
-    netlist::run crossings {crossings::main $::argv}
+    bench::run crossings {crossings::main $::argv}
 }

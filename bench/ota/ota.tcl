@@ -1,15 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/ota/ota.tcl ac|swing|startup|step CELL [RANGES]
-# The extracted OTA runs at VCMI. A testbench source closes the
-# common-mode loop as the integrator's switched-capacitor CMFB will: it
-# holds CMFB at the sink bias plus the output common mode's distance from
-# VCM, so the common mode settles where the integrator's will.
 
-source [file join [file dirname [info script]] .. bias bias.tcl]
+source [file join [file dirname [info script]] .. common.tcl]
 
 namespace eval otabench {
-    variable vcmi 1.1
-    variable vcm 0.8
     variable load 1.4e-12
     variable limit_gain 37.0     ;# dB, the swing rows
     variable lost_common 0.2     ;# V, a common mode this far from VCM is a loop that never settled
@@ -26,20 +20,23 @@ namespace eval otabench {
     variable step 0.5            ;# V, differential output step
     variable hold 60e-9          ;# s, each level is held this long
     variable edge 0.1e-9         ;# s, rise of the stepping source
-    variable band 0.001          ;# settled within 0.1% of the step
     variable bias_resistor 1e9   ;# ohm, sets the DC point without loading the step
     variable swing_ramp 1e-3     ;# s, each half of the swing's drive
     variable swing_hold 28e-6    ;# s, start-up, and the drive's rest between the halves
 }
 
+# A testbench source closes the common-mode loop as the integrator's
+# switched-capacitor CMFB will: it holds CMFB at the sink bias plus the
+# output common mode's distance from VCM, so the common mode settles where
+# the integrator's will.
 proc otabench::cmfb_source {} {
-    variable vcm
-    return "bcmfb cmfb 0 v = max(0, min($::env(SIGNOFF_VDD), v(sinkbias) + (v(outp) + v(outn)) / 2 - $vcm))"
+    return "bcmfb cmfb 0 v = max(0, min($::env(SIGNOFF_VDD), v(sinkbias) + (v(outp) + v(outn)) / 2 - $bench::vcm))"
 }
 
+# The extracted OTA at VCMI with its outputs loaded.
 proc otabench::testbench {cell {ramp 0}} {
-    variable vcmi
     variable load
+    set vcmi $bench::vcmi
     if {$ramp > 0} {
         set supply "pwl(0 0 $ramp $::env(SIGNOFF_VDD))"
         set common "pwl(0 0 $ramp $vcmi)"
@@ -47,8 +44,7 @@ proc otabench::testbench {cell {ramp 0}} {
         set supply $::env(SIGNOFF_VDD)
         set common $vcmi
     }
-    return ".include $::env(SIGNOFF_HEADER)
-.include scaled.spice
+    return "[bench::head]
 vsupply vdd 0 $supply
 vid vid 0 dc 0 ac 1
 einp inp vcmi vid 0 0.5
@@ -75,7 +71,7 @@ proc otabench::printed {text names} {
     set values [list]
     foreach name $names {
         if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
-            biasbench::fail "no $name in the ngspice output"
+            bench::fail "no $name in the ngspice output"
         }
         lappend values [dict get $found $name]
     }
@@ -83,16 +79,16 @@ proc otabench::printed {text names} {
 }
 
 proc otabench::ac {cell} {
-    set folder [biasbench::prepare]
+    set folder [bench::prepare]
     set scaled [file join $folder scaled.spice]
-    set pair [biasbench::core_devices $scaled inp {fa tail}]
-    set tails [biasbench::core_devices $scaled sinkbias {tail VSS}]
+    set pair [bench::core_devices $scaled inp {fa tail}]
+    set tails [bench::core_devices $scaled sinkbias {tail VSS}]
     set parameter {@m.xdut.%s.msky130_fd_pr__nfet_01v8[%s]}
     set gms [lmap device $pair {format $parameter $device gm}]
     set drains [lmap device $tails {format $parameter $device vds}]
     set saturations [lmap device $tails {format $parameter $device vdsat}]
     set lines [lmap name [concat $gms $drains $saturations] {string cat "print " $name}]
-    biasbench::write [file join $folder ac.spice] "* $cell open-loop gain
+    bench::write [file join $folder ac.spice] "* $cell open-loop gain
 [testbench $cell]
 .control
 op
@@ -114,7 +110,7 @@ meas ac pole2_hz when phase=-135
 "
     # As in the swing, an abandoned trial step may overflow in the bias
     # resistor; every printed value must still be there.
-    set text [biasbench::ngspice [file join $folder ac.spice] {{Error: * out of range for ^}}]
+    set text [bench::ngspice [file join $folder ac.spice] {{Error: * out of range for ^}}]
     set figures [ac_figures $text $gms $drains $saturations]
     puts [format "gain_db = %.3f" [dict get $figures gain_db]]
     puts [format "ugf_mhz = %.2f" [dict get $figures ugf_mhz]]
@@ -135,8 +131,8 @@ meas ac pole2_hz when phase=-135
 # distance from VCM. pole2_mhz is where the phase reaches -135 degrees,
 # the second pole when the first lies far below it.
 proc otabench::ac_figures {text gms drains saturations} {
-    variable vcm
     variable lost_common
+    set vcm $bench::vcm
     set gm [tcl::mathop::+ {*}[printed $text $gms]]
     set margin ""
     foreach drain [printed $text $drains] saturation [printed $text $saturations] {
@@ -147,12 +143,12 @@ proc otabench::ac_figures {text gms drains saturations} {
         }
     }
     if {$margin eq ""} {
-        biasbench::fail "no tail device"
+        bench::fail "no tail device"
     }
     lassign [printed $text {supply common cmfb_gate sink_bias gain_db ugf_hz phase_ugf pole2_hz}] \
         supply common gate bias gain ugf phase pole2
     if {abs($common - $vcm) > $lost_common} {
-        biasbench::fail "the common-mode loop did not settle, the outputs sit at $common V"
+        bench::fail "the common-mode loop did not settle, the outputs sit at $common V"
     }
     return [dict create gain_db $gain ugf_mhz [expr {$ugf / 1e6}] \
                 phase_margin_deg [expr {180 + $phase}] gm_ms [expr {$gm * 1e3}] \
@@ -167,20 +163,20 @@ proc otabench::ac_figures {text gms drains saturations} {
 proc otabench::swing_figures {inputs outputs {ranges {0.4 0.6}}} {
     variable limit_gain
     if {[llength $inputs] < 10 || [llength $inputs] != [llength $outputs]} {
-        biasbench::fail "a swing needs at least 10 points of input and output"
+        bench::fail "a swing needs at least 10 points of input and output"
     }
     set points [list]
     foreach in0 [lrange $inputs 0 end-1] in1 [lrange $inputs 1 end] \
         out0 [lrange $outputs 0 end-1] out1 [lrange $outputs 1 end] {
         if {$in1 <= $in0} {
-            biasbench::fail "the input sweep does not rise"
+            bench::fail "the input sweep does not rise"
         }
         set slope [expr {($out1 - $out0) / ($in1 - $in0)}]
         set gain [expr {$slope > 0 ? 20 * log10($slope) : -1e9}]
         lappend points [list [expr {($out0 + $out1) / 2}] $gain $out0 $out1]
     }
     if {[lindex $points 0 0] > 0 || [lindex $points end 0] < 0} {
-        biasbench::fail "the output does not cross zero in the sweep"
+        bench::fail "the output does not cross zero in the sweep"
     }
     set low -1e9
     set high 1e9
@@ -196,7 +192,7 @@ proc otabench::swing_figures {inputs outputs {ranges {0.4 0.6}}} {
         }
     }
     if {$low == -1e9 || $high == 1e9} {
-        biasbench::fail "the sweep does not reach the ends of the output range"
+        bench::fail "the sweep does not reach the ends of the output range"
     }
     set figures [list [expr {2 * min(-$low, $high)}]]
     foreach range $ranges {
@@ -208,7 +204,7 @@ proc otabench::swing_figures {inputs outputs {ranges {0.4 0.6}}} {
             }
         }
         if {$least == 1e9} {
-            biasbench::fail "no point inside $range Vpp"
+            bench::fail "no point inside $range Vpp"
         }
         lappend figures $least
     }
@@ -241,7 +237,7 @@ proc otabench::resample {rows start stop levels} {
             }
         }
         if {!$found} {
-            biasbench::fail "the drive never reaches $level V"
+            bench::fail "the drive never reaches $level V"
         }
     }
     return [list $outputs $errors]
@@ -260,7 +256,7 @@ proc otabench::resample {rows start stop levels} {
 proc otabench::swing {cell {ranges {0.4 0.6}}} {
     variable swing_ramp
     variable swing_hold
-    set folder [biasbench::prepare]
+    set folder [bench::prepare]
     set vdd $::env(SIGNOFF_VDD)
     set hold $swing_hold
     set up $hold
@@ -269,10 +265,8 @@ proc otabench::swing {cell {ranges {0.4 0.6}}} {
     set stop [expr {$down + $swing_ramp}]
     set drive [format "pwl(0 0 %.6g 0 %.6g 1.8 %.6g 0 %.6g 0 %.6g -1.8)" \
                    $up $back [expr {$back + $hold}] $down $stop]
-    biasbench::write [file join $folder swing.spice] "* $cell swing
-.include $::env(SIGNOFF_HEADER)
-.include scaled.spice
-.option reltol=1e-5 vntol=1e-8
+    bench::write [file join $folder swing.spice] "* $cell swing
+[bench::head {reltol=1e-5 vntol=1e-8}]
 vsupply vdd 0 pwl(0 0 1u $vdd)
 vdrive drive 0 $drive
 esourcep sourcep center drive 0 0.5
@@ -292,8 +286,8 @@ wrdata swing.txt v(drive) output error
 .endc
 .end
 "
-    biasbench::ngspice [file join $folder swing.spice] {{Error: * out of range for ^}}
-    set rows [biasbench::read_columns [file join $folder swing.txt] 3]
+    bench::ngspice [file join $folder swing.spice] {{Error: * out of range for ^}}
+    set rows [bench::read_columns [file join $folder swing.txt] 3]
     set levels [list]
     for {set step 0} {$step <= 36} {incr step} {
         lappend levels [expr {$step * 0.05}]
@@ -324,90 +318,40 @@ wrdata swing.txt v(drive) output error
 # node starts at 0 V, and the core current of the bias must settle. The
 # common-mode loop of the testbench is closed, as in the other benches.
 proc otabench::startup {cell} {
-    set folder [biasbench::prepare]
+    set folder [bench::prepare]
     set scaled [file join $folder scaled.spice]
-    set devices [biasbench::core_devices $scaled xbias_vgn {xbias_x1 VSS}]
+    set devices [bench::core_devices $scaled xbias_vgn {xbias_x1 VSS}]
     set saves [lmap device $devices {format "@m.xdut.%s.msky130_fd_pr__nfet_01v8\[id\]" $device}]
-    biasbench::write [file join $folder startup.spice] "* $cell start-up
-[testbench $cell $biasbench::ramp]
+    bench::write [file join $folder startup.spice] "* $cell start-up
+[testbench $cell $bench::ramp]
 .control
 save [join $saves]
-tran 2n $biasbench::stop uic
+tran 2n $bench::stop uic
 let core = [join $saves { + }]
 wrdata startup.txt core
 .endc
 .end
 "
-    biasbench::ngspice [file join $folder startup.spice]
-    lassign [biasbench::read_wrdata [file join $folder startup.txt]] times values
+    bench::ngspice [file join $folder startup.spice]
+    lassign [bench::read_wrdata [file join $folder startup.txt]] times values
     puts "* bias core current at the end: [format %.4g [expr {[lindex $values end] * 1e6}]] uA"
-    puts [format "settled_us = %.4f" [biasbench::settled $times $values]]
+    puts [format "settled_us = %.4f" [bench::settled $times $values]]
     return 0
 }
 
 # STEP
-
-# Time from start until the output stays within the band of its final
-# value, the value at stop, with the band a fraction of the step taken
-# from start. The crossing out of the band is interpolated between
-# samples. An output whose step is under half of the expected one, or
-# that still leaves the band within quiet of stop, fails.
-proc otabench::settle_time {times values start stop expected {quiet 10e-9} {band ""}} {
-    if {$band eq ""} {
-        set band $otabench::band
-    }
-    set initial ""
-    set final ""
-    set window [list]
-    foreach time $times value $values {
-        if {$time <= $start} {
-            set initial $value
-        }
-        if {$time >= $start && $time <= $stop} {
-            lappend window $time $value
-            set final $value
-        }
-    }
-    if {$initial eq "" || [llength $window] < 20 || [lindex $times end] < $stop - 1e-12} {
-        biasbench::fail "the output record does not cover [format %.1f [expr {$start * 1e9}]] to [format %.1f [expr {$stop * 1e9}]] ns"
-    }
-    set step [expr {$final - $initial}]
-    if {abs($step) < 0.5 * abs($expected) || $step * $expected < 0} {
-        biasbench::fail "the output moves by [format %.4f $step] V where a step of $expected V was driven"
-    }
-    set width [expr {$band * abs($step)}]
-    set left $start
-    set previous ""
-    foreach {time value} $window {
-        set error [expr {abs($value - $final)}]
-        if {$previous ne ""} {
-            lassign $previous time0 error0
-            if {$error0 > $width && $error <= $width} {
-                set left [expr {$time0 + ($time - $time0) * ($error0 - $width) / ($error0 - $error)}]
-            } elseif {$error > $width} {
-                set left $time
-            }
-        }
-        set previous [list $time $error]
-    }
-    if {$left > $stop - $quiet} {
-        biasbench::fail "the output never settles: it leaves the band at [format %.2f [expr {($left - $start) * 1e9}]] ns of a [format %.1f [expr {($stop - $start) * 1e9}]] ns hold"
-    }
-    return [expr {$left - $start}]
-}
 
 # The later of the up and down settling times, in ns, with both, and the
 # time constant of the up step's linear tail, taken between its last exits
 # from bands of 2% and 0.2% of the step.
 proc otabench::step_figures {times values edges expected} {
     lassign $edges up down stop
-    set rise [settle_time $times $values $up $down $expected]
-    set fall [settle_time $times $values $down $stop [expr {-$expected}]]
-    set wide [settle_time $times $values $up $down $expected 10e-9 0.02]
-    set narrow [settle_time $times $values $up $down $expected 10e-9 0.002]
+    set rise [bench::settle_time $times $values $up $down $expected]
+    set fall [bench::settle_time $times $values $down $stop [expr {-$expected}]]
+    set tail [bench::tail_constant $times $values $up $down $expected]
     return [dict create step_ns [expr {max($rise, $fall) * 1e9}] \
                 up_ns [expr {$rise * 1e9}] down_ns [expr {$fall * 1e9}] \
-                tau_ns [expr {($narrow - $wide) / log(10) * 1e9}]]
+                tau_ns [expr {$tail * 1e9}]]
 }
 
 # The OTA in its integrator's integrating phase: the input capacitor,
@@ -419,17 +363,17 @@ proc otabench::step_figures {times values edges expected} {
 proc otabench::step {cell} {
     variable integrators
     variable unit
-    variable vcmi
-    variable vcm
     variable step
     variable hold
     variable edge
     variable bias_resistor
     if {![dict exists $integrators $cell]} {
-        biasbench::fail "no integrator is known for $cell"
+        bench::fail "no integrator is known for $cell"
     }
-    set folder [biasbench::prepare]
+    set folder [bench::prepare]
     dict with integrators $cell {}
+    set vcmi $bench::vcmi
+    set vcm $bench::vcm
 
     # each side takes half of the differential drive
     set drive [expr {$step * double($feedback) / $input / 2}]
@@ -441,10 +385,8 @@ proc otabench::step {cell} {
     set negative [join [lmap {at level} $points {format "%.4g %.6f" $at [expr {$vcm - $level}]}]]
     set offset [expr {$step / 4}]
     set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit"
-    biasbench::write [file join $folder step.spice] "* $cell step in the integrating phase
-.include $::env(SIGNOFF_HEADER)
-.include scaled.spice
-.option reltol=1e-4 vntol=1e-7
+    bench::write [file join $folder step.spice] "* $cell step in the integrating phase
+[bench::head {reltol=1e-4 vntol=1e-7}]
 vsupply vdd 0 $::env(SIGNOFF_VDD)
 vcmi vcmi 0 $vcmi
 vbiasp biasp 0 [expr {2 * $vcmi - $vcm - $offset}]
@@ -474,9 +416,9 @@ wrdata step_common.txt common
 .endc
 .end
 "
-    biasbench::ngspice [file join $folder step.spice] {{Error: * out of range for ^}}
-    lassign [biasbench::read_wrdata [file join $folder step_output.txt]] times values
-    lassign [biasbench::read_wrdata [file join $folder step_common.txt]] times commons
+    bench::ngspice [file join $folder step.spice] {{Error: * out of range for ^}}
+    lassign [bench::read_wrdata [file join $folder step_output.txt]] times values
+    lassign [bench::read_wrdata [file join $folder step_common.txt]] times commons
     set figures [step_figures $times $values [list $up $down [expr {$stop - $edge}]] $step]
     puts "* common mode at the end: [format %.4f [lindex $commons end]] V"
     puts [format "up_ns = %.3f" [dict get $figures up_ns]]
@@ -496,5 +438,5 @@ proc otabench::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run ota {otabench::main $::argv}
+    bench::run ota {otabench::main $::argv}
 }

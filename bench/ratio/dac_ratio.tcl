@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/ratio/dac_ratio.tcl SCHEMATIC [EXTRACTED]
 
+source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] mim_ratio.tcl]
 
 namespace eval dacratio {}
@@ -11,17 +12,17 @@ proc dacratio::share_error {built built_total drawn drawn_total} {
 }
 
 proc dacratio::main {arguments} {
-    lassign [netlist::both dac_ratio $arguments] schematic_netlist extracted_netlist
+    lassign [ratio::both dac_ratio $arguments] schematic_netlist extracted_netlist
     lassign [mimratio::kit_values] area_capacitance width_offset
     lassign [mimratio::groups $schematic_netlist $area_capacitance $width_offset 0] plates schematic counts
     lassign [mimratio::groups $extracted_netlist $area_capacitance $width_offset 0] \
         extracted_plates mim extracted_counts
     dict for {group top} $extracted_plates {
         if {![dict exists $plates $group]} {
-            netlist::refuse "the extracted netlist has group $group that the schematic lacks"
+            bench::fail "the extracted netlist has group $group that the schematic lacks"
         }
         if {[dict get $plates $group] ne $top} {
-            netlist::refuse "group $group has its top plate on [dict get $plates $group] in the schematic and on $top in the extracted netlist"
+            bench::fail "group $group has its top plate on [dict get $plates $group] in the schematic and on $top in the extracted netlist"
         }
     }
     lassign [mimratio::wiring $extracted_netlist $extracted_plates] wiring cross
@@ -40,15 +41,15 @@ proc dacratio::main {arguments} {
         set built [dict filter $extracted script {group value} {expr {[dict get $plates $group] eq $top}}]
         set sizes [lsort -real -decreasing [dict values $drawn]]
         if {[llength $sizes] < 2 || [lindex $sizes 0] == [lindex $sizes 1]} {
-            netlist::refuse "top plate $top has no single largest group, so no MSB"
+            bench::fail "top plate $top has no single largest group, so no MSB"
         }
         set side_wiring [dict filter $wiring script {group value} {
             expr {[dict get $extracted_plates $group] eq $top}
         }]
         if {[tcl::mathop::+ 0.0 {*}[dict values $side_wiring]] == 0.0} {
-            netlist::refuse "the extracted netlist holds no wiring capacitance to $top"
+            bench::fail "the extracted netlist holds no wiring capacitance to $top"
         }
-        lassign [netlist::largest_ratio_error $drawn $built] error pair
+        lassign [ratio::largest_error $drawn $built] error pair
         if {$worst_pair eq "" || $error > $worst} {
             set worst $error
             set worst_pair $pair
@@ -96,5 +97,5 @@ proc dacratio::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run dac_ratio {dacratio::main $::argv}
+    bench::run dac_ratio {dacratio::main $::argv}
 }

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/ratio/mim_ratio.tcl SCHEMATIC [EXTRACTED]
 
-source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] .. common.tcl]
+source [file join [file dirname [info script]] ratio.tcl]
 
 namespace eval mimratio {
     variable model sky130_fd_pr__cap_mim_m3_1
@@ -13,20 +14,15 @@ namespace eval mimratio {
 proc mimratio::kit_values {} {
     variable parameters
     if {![info exists ::env(PDK_ROOT)]} {
-        netlist::refuse "PDK_ROOT is not set"
+        bench::fail "PDK_ROOT is not set"
     }
     set path [file join $::env(PDK_ROOT) sky130A libs.tech combined $parameters]
-    if {![file isfile $path]} {
-        netlist::refuse "cannot read $path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_text $path]
     set values [list]
     foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
         set pattern [format {\.param %s = \{([-+0-9.eE]+)\+corner_factor} $name]
         if {![regexp $pattern $text -> value]} {
-            netlist::refuse "$path: no nominal value of $name"
+            bench::fail "$path: no nominal value of $name"
         }
         lappend values $value
     }
@@ -44,10 +40,10 @@ proc mimratio::groups {netlist area_capacitance width_offset {single 1}} {
     foreach instance [dict get $netlist instances] {
         lassign $instance name nodes device parameters where
         if {$device ne $model} {
-            netlist::refuse "$where: $device is not $model"
+            bench::fail "$where: $device is not $model"
         }
         if {[llength $nodes] != 2} {
-            netlist::refuse "$where: a MiM needs its top and bottom plate"
+            bench::fail "$where: a MiM needs its top and bottom plate"
         }
         lassign $nodes plate bottom
         if {$plate eq $bottom} {
@@ -55,15 +51,15 @@ proc mimratio::groups {netlist area_capacitance width_offset {single 1}} {
         }
         set others [lsort -unique [dict values $plates]]
         if {$single && [llength $others] > 0 && $plate ni $others} {
-            netlist::refuse "$where: top plate on $plate, where the others are on [lindex $others 0]"
+            bench::fail "$where: top plate on $plate, where the others are on [lindex $others 0]"
         }
         if {[dict exists $plates $bottom] && [dict get $plates $bottom] ne $plate} {
-            netlist::refuse "$where: group $bottom has top plates [dict get $plates $bottom] and $plate"
+            bench::fail "$where: group $bottom has top plates [dict get $plates $bottom] and $plate"
         }
         dict set plates $bottom $plate
-        set width [netlist::parameter $instance w]
-        set length [netlist::parameter $instance l]
-        set multiplier [netlist::parameter $instance m 1.0]
+        set width [bench::parameter $instance w]
+        set length [bench::parameter $instance l]
+        set multiplier [bench::parameter $instance m 1.0]
         set capacitance [expr {$area_capacitance * ($width + $width_offset * 1e6)
                                * ($length + $width_offset * 1e6) * $multiplier}]
         if {![dict exists $sums $bottom]} {
@@ -74,7 +70,7 @@ proc mimratio::groups {netlist area_capacitance width_offset {single 1}} {
         dict set counts $bottom [expr {[dict get $counts $bottom] + $multiplier}]
     }
     if {[dict size $plates] == 0} {
-        netlist::refuse "[dict get $netlist name] holds no MiM outside its dummies"
+        bench::fail "[dict get $netlist name] holds no MiM outside its dummies"
     }
     return [list $plates $sums $counts]
 }
@@ -106,21 +102,21 @@ proc mimratio::wiring {netlist plates} {
 }
 
 proc mimratio::main {arguments} {
-    lassign [netlist::both mim_ratio $arguments] schematic_netlist extracted_netlist
+    lassign [ratio::both mim_ratio $arguments] schematic_netlist extracted_netlist
     lassign [kit_values] area_capacitance width_offset
     lassign [groups $schematic_netlist $area_capacitance $width_offset] plates schematic counts
     lassign [groups $extracted_netlist $area_capacitance $width_offset] extracted_plates mim extracted_counts
     set top [lindex [dict values $plates] 0]
     set extracted_top [lindex [dict values $extracted_plates] 0]
     if {$extracted_top ne $top} {
-        netlist::refuse "the top plate is $top in the schematic and $extracted_top in the extracted netlist"
+        bench::fail "the top plate is $top in the schematic and $extracted_top in the extracted netlist"
     }
     set wiring [lindex [wiring $extracted_netlist $extracted_plates] 0]
     set extracted [dict create]
     dict for {group capacitance} $mim {
         dict set extracted $group [expr {$capacitance + [dict get $wiring $group]}]
     }
-    lassign [netlist::largest_ratio_error $schematic $extracted] worst pair
+    lassign [ratio::largest_error $schematic $extracted] worst pair
 
     # Wiring per unit in fF
     set per_unit [dict create]
@@ -130,7 +126,7 @@ proc mimratio::main {arguments} {
     set values [dict values $per_unit]
     set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     if {$mean == 0.0} {
-        netlist::refuse "the extracted netlist holds no wiring capacitance to $top"
+        bench::fail "the extracted netlist holds no wiring capacitance to $top"
     }
     set spread [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $mean * 100.0}]
 
@@ -149,5 +145,5 @@ proc mimratio::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run mim_ratio {mimratio::main $::argv}
+    bench::run mim_ratio {mimratio::main $::argv}
 }

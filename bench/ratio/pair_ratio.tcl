@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/ratio/pair_ratio.tcl SCHEMATIC [EXTRACTED]
 
-source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] .. common.tcl]
+source [file join [file dirname [info script]] ratio.tcl]
 
 namespace eval pairratio {
     variable mos_model {^sky130_fd_pr__[np]fet_}
@@ -15,14 +16,14 @@ proc pairratio::groups {netlist} {
     foreach instance [dict get $netlist instances] {
         lassign $instance name nodes model parameters where
         if {![regexp $mos_model $model]} {
-            netlist::refuse "$where: $model is not a MOS model of the kit"
+            bench::fail "$where: $model is not a MOS model of the kit"
         }
         if {[llength $nodes] != 4} {
-            netlist::refuse "$where: a MOS device needs drain, gate, source, bulk and model"
+            bench::fail "$where: a MOS device needs drain, gate, source, bulk and model"
         }
         lassign $nodes drain gate source bulk
-        set size [expr {[netlist::parameter $instance w] * [netlist::parameter $instance nf 1.0]
-                        * [netlist::parameter $instance m 1.0] / [netlist::parameter $instance l]}]
+        set size [expr {[bench::parameter $instance w] * [bench::parameter $instance nf 1.0]
+                        * [bench::parameter $instance m 1.0] / [bench::parameter $instance l]}]
         set key [list $model $gate {*}[lsort [list $drain $source]] $bulk]
         if {![dict exists $sums $key]} {
             dict set sums $key 0.0
@@ -30,16 +31,16 @@ proc pairratio::groups {netlist} {
         dict set sums $key [expr {[dict get $sums $key] + $size}]
     }
     if {[dict size $sums] == 0} {
-        netlist::refuse "[dict get $netlist name] holds no MOS device"
+        bench::fail "[dict get $netlist name] holds no MOS device"
     }
     return $sums
 }
 
 proc pairratio::main {arguments} {
-    lassign [netlist::both pair_ratio $arguments] schematic_netlist extracted_netlist
+    lassign [ratio::both pair_ratio $arguments] schematic_netlist extracted_netlist
     set schematic [groups $schematic_netlist]
     set extracted [groups $extracted_netlist]
-    lassign [netlist::largest_ratio_error $schematic $extracted] worst pair
+    lassign [ratio::largest_error $schematic $extracted] worst pair
 
     dict for {key size} $schematic {
         puts [format "* %-60s schematic %.6g, extracted %.6g" $key $size [dict get $extracted $key]]
@@ -50,5 +51,5 @@ proc pairratio::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run pair_ratio {pairratio::main $::argv}
+    bench::run pair_ratio {pairratio::main $::argv}
 }

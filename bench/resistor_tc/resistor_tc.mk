@@ -12,7 +12,8 @@ resistor-tc: build/resistor_tc/figures build/resistor_tc/cell_figures
 
 # Each run sets its temperature with -D, because the scaled deck holds
 # lengths for one temperature only.
-build/resistor_tc/figures: bench/resistor_tc/segment.spice bench/resistor_tc.tcl bench/resistor_tc/resistor_tc.mk
+build/resistor_tc/figures: bench/resistor_tc/segment.spice bench/resistor_tc.tcl bench/common.tcl \
+  bench/resistor_tc/resistor_tc.mk
 	@mkdir -p $(@D)
 	@rm -f $@ $@.part
 	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > $(@D)/header.spice
@@ -38,7 +39,7 @@ build/resistor_tc/figures: bench/resistor_tc/segment.spice bench/resistor_tc.tcl
 
 # The extracted xhigh_resistor cell, unscaled and scaled
 build/resistor_tc/cell_figures: bench/resistor_tc/cell.spice build/extracted/xhigh_resistor.spice \
-  bench/resistor_tc.tcl build/resistor_tc/figures
+  bench/resistor_tc.tcl bench/common.tcl build/resistor_tc/figures
 	@rm -f $@ $@.part
 	cp $< $(@D)/cell.spice
 	@echo "temperature_c cell_unscaled_ohm cell_scaled_ohm" > $@.part

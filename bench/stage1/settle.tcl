@@ -1,9 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/stage1/settle.tcl
-# The extracted stage runs a reset and then steps x1 up and down by 0.5 V,
-# samples each level on Cs2 and steps x2 by it, every measured phase held
-# 60 ns.
 
+source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] stage1.tcl]
 
 namespace eval settle {
@@ -34,7 +32,7 @@ proc settle::expand {sequence} {
     set index 0
     foreach line $sequence {
         lassign $line first second input code sampled integrated
-        lappend periods [lmap kind [list $first $second] length $stage1bench::normal {
+        lappend periods [lmap kind [list $first $second] length [bench::normal] {
             expr {$kind eq "hold" ? $hold : $length}
         }]
         lappend inputs $input
@@ -60,22 +58,22 @@ proc settle::figures {edges windows records} {
     foreach window $windows {
         lassign $window signal direction index phase
         if {![dict exists $records $signal]} {
-            biasbench::fail "no record of $signal"
+            bench::fail "no record of $signal"
         }
         lassign [dict get [lindex $edges $index] $phase] rise fall
         if {$fall - $rise < $hold - 1e-12} {
-            biasbench::fail "the $phase of period $index is held [format %.1f [expr {($fall - $rise) * 1e9}]] ns, less than the [format %.0f [expr {$hold * 1e9}]] ns a measured phase needs"
+            bench::fail "the $phase of period $index is held [format %.1f [expr {($fall - $rise) * 1e9}]] ns, less than the [format %.0f [expr {$hold * 1e9}]] ns a measured phase needs"
         }
         lassign [dict get $records $signal] record values
         set expected [expr {$direction eq "up" ? $step : -$step}]
-        set time [otabench::settle_time $record $values $rise $fall $expected]
+        set time [bench::settle_time $record $values $rise $fall $expected]
         dict lappend times $signal $direction [expr {$time * 1e9}]
     }
     set result [dict create]
     dict for {signal pairs} $times {
         set directions [dict keys $pairs]
         if {[lsort $directions] ne {down up}} {
-            biasbench::fail "$signal is measured in [join $directions { and }], both directions are needed"
+            bench::fail "$signal is measured in [join $directions { and }], both directions are needed"
         }
         dict set result $signal [tcl::mathfunc::max {*}[dict values $pairs]]
         dict set result ${signal}_up [dict get $pairs up]
@@ -90,23 +88,23 @@ proc settle::tail_constant {edges windows records signal} {
     variable step
     set index [lsearch -exact -index 0 [lsearch -all -inline -exact -index 1 $windows up] $signal]
     if {$index < 0} {
-        biasbench::fail "no up step of $signal"
+        bench::fail "no up step of $signal"
     }
     set window [lindex [lsearch -all -inline -exact -index 1 $windows up] $index]
     lassign $window - - period phase
     lassign [dict get [lindex $edges $period] $phase] rise fall
     lassign [dict get $records $signal] record values
-    set wide [otabench::settle_time $record $values $rise $fall $step 10e-9 0.02]
-    set narrow [otabench::settle_time $record $values $rise $fall $step 10e-9 0.002]
-    return [expr {($narrow - $wide) / log(10)}]
+    return [bench::tail_constant $record $values $rise $fall $step]
 }
 
+# A reset, then x1 steps up and down by 0.5 V, Cs2 samples each level and
+# x2 steps by it, every measured phase held 60 ns.
 proc settle::run {} {
     variable sequence
     variable capacitor
-    set folder [biasbench::prepare 1]
+    set folder [bench::prepare 1]
     lassign [expand $sequence] periods inputs codes windows
-    set edges [stage1bench::plan $periods]
+    set edges [bench::plan $periods]
     set initial [stage1bench::initial $folder $edges $inputs $codes]
     lassign $capacitor bottom_p top_p bottom_n top_n
     set stop [dict get [lindex $edges end] end]
@@ -117,10 +115,10 @@ let cs2 = v($bottom_p) - v($top_p) - v($bottom_n) + v($top_n)
 let x1_common = (v(x1p) + v(x1n)) / 2
 let x2_common = (v(x2p) + v(x2n)) / 2
 wrdata settle.txt x1 x2 cs2 x1_common x2_common"
-    biasbench::write [file join $folder settle.spice] \
+    bench::write [file join $folder settle.spice] \
         [string map [list ".control" "$initial\n.control"] [stage1bench::deck $edges $inputs $codes $control]]
-    biasbench::ngspice [file join $folder settle.spice] {{Error: * out of range for ^}}
-    set rows [biasbench::read_columns [file join $folder settle.txt] 5]
+    bench::ngspice [file join $folder settle.spice] {{Error: * out of range for ^}}
+    set rows [bench::read_columns [file join $folder settle.txt] 5]
     set records [dict create]
     foreach name {x1 x2 cs2 x1_common x2_common} column {1 2 3 4 5} {
         dict set records $name [list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row $column}]]
@@ -136,7 +134,7 @@ wrdata settle.txt x1 x2 cs2 x1_common x2_common"
     puts [format "x1_tau_ns = %.3f" [expr {$tau * 1e9}]]
     foreach name {x1 x2} {
         set common [lindex [dict get $records ${name}_common] 1 end]
-        puts [format "%s_cm_mv = %.2f" $name [expr {($common - $transfer::vcm) * 1e3}]]
+        puts [format "%s_cm_mv = %.2f" $name [expr {($common - $bench::vcm) * 1e3}]]
     }
     return 0
 }
@@ -150,5 +148,5 @@ proc settle::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run settle {settle::main $::argv}
+    bench::run settle {settle::main $::argv}
 }

@@ -1,10 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/stage1/supply.tcl
-# The extracted stage is clocked at fs = 20 MHz after a reset, with the
-# inputs and codes of the model's -6 dBFS run, and the currents drawn from
-# VDD and from the references and common modes are averaged over whole
-# periods.
 
+source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] stage1.tcl]
 
 namespace eval supply {
@@ -18,7 +15,7 @@ proc supply::model_samples {count} {
     variable root
     set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     if {[catch {exec $python -c "import sys; sys.path.insert(0, '$root'); from model import codes; codes.main()" $count} text]} {
-        biasbench::fail "the model gave no codes: $text"
+        bench::fail "the model gave no codes: $text"
     }
     return [parse_samples $text $count]
 }
@@ -29,13 +26,13 @@ proc supply::parse_samples {text count} {
     foreach line [split [string trim $text] \n] {
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
             || ![string is integer -strict [lindex $line 1]]} {
-            biasbench::fail "cannot read the model's line '$line'"
+            bench::fail "cannot read the model's line '$line'"
         }
         lappend inputs [lindex $line 0]
         lappend codes [lindex $line 1]
     }
     if {[llength $inputs] != $count} {
-        biasbench::fail "the model gave [llength $inputs] samples, $count were asked for"
+        bench::fail "the model gave [llength $inputs] samples, $count were asked for"
     }
     return [list $inputs $codes]
 }
@@ -45,16 +42,16 @@ proc supply::parse_samples {text count} {
 proc supply::mean {times values start stop period} {
     set count [expr {($stop - $start) / $period}]
     if {$count < 1 || abs($count - round($count)) > 1e-6} {
-        biasbench::fail "[format %.3f [expr {($stop - $start) * 1e9}]] ns is not a whole number of periods"
+        bench::fail "[format %.3f [expr {($stop - $start) * 1e9}]] ns is not a whole number of periods"
     }
     if {[llength $times] < 2 || [lindex $times 0] > $start || [lindex $times end] < $stop - 1e-15} {
-        biasbench::fail "the record does not cover [format %.2f [expr {$start * 1e9}]] to [format %.2f [expr {$stop * 1e9}]] ns"
+        bench::fail "the record does not cover [format %.2f [expr {$start * 1e9}]] to [format %.2f [expr {$stop * 1e9}]] ns"
     }
     set sum 0.0
     set previous ""
     foreach time $times value $values {
         if {![string is double -strict $time] || ![string is double -strict $value]} {
-            biasbench::fail "cannot read the record at '$time $value'"
+            bench::fail "cannot read the record at '$time $value'"
         }
         if {$previous ne ""} {
             lassign $previous time0 value0
@@ -72,14 +69,17 @@ proc supply::mean {times values start stop period} {
     return [expr {$sum / ($stop - $start)}]
 }
 
+# The stage clocked at fs = 20 MHz after a reset with the inputs and codes
+# of the model's -6 dBFS run. The currents drawn from VDD, the references
+# and the common levels are averaged over whole periods.
 proc supply::run {} {
     variable periods
     variable sources
-    set folder [biasbench::prepare 1]
+    set folder [bench::prepare 1]
     lassign [model_samples $periods] inputs codes
     set inputs [concat 0.0 $inputs]
     set codes [concat 15 $codes]
-    set edges [stage1bench::plan [lrepeat [llength $inputs] $stage1bench::normal]]
+    set edges [bench::plan [lrepeat [llength $inputs] [bench::normal]]]
     set initial [stage1bench::initial $folder $edges $inputs $codes]
     set start [dict get [lindex $edges 1] start]
     set stop [dict get [lindex $edges end] end]
@@ -88,10 +88,10 @@ proc supply::run {} {
     set control "tran 0.5n [format %.6g $stop]
 [join [lmap {name source} $sources {string cat "let $name = -i($source)"}] \n]
 wrdata supply.txt [join $names]"
-    biasbench::write [file join $folder supply.spice] \
+    bench::write [file join $folder supply.spice] \
         [string map [list ".control" "$initial\n.control"] [stage1bench::deck $edges $inputs $codes $control]]
-    biasbench::ngspice [file join $folder supply.spice] {{Error: * out of range for ^}}
-    set rows [biasbench::read_columns [file join $folder supply.txt] [llength $names]]
+    bench::ngspice [file join $folder supply.spice] {{Error: * out of range for ^}}
+    set rows [bench::read_columns [file join $folder supply.txt] [llength $names]]
     set times [lmap row $rows {lindex $row 0}]
     set column 0
     foreach name $names {
@@ -115,5 +115,5 @@ proc supply::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run supply {supply::main $::argv}
+    bench::run supply {supply::main $::argv}
 }

@@ -1,3 +1,8 @@
+#!/usr/bin/env tclsh
+# usage: tclsh bench/switch/ron.tcl FOLDER EXTRACTED
+
+source [file join [file dirname [info script]] .. common.tcl]
+
 namespace eval switchron {
     # Each switch's path in the integrators: what it passes (a range of
     # the resistance sweep, or exact levels), the capacitance it charges at
@@ -52,16 +57,6 @@ namespace eval switchron {
     }
 }
 
-proc switchron::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Points of one ngspice log: a dict from kind (resistance, capacitance,
 # device) to a list of dicts, one a point, in the order printed.
 proc switchron::parse {text {source log}} {
@@ -74,7 +69,7 @@ proc switchron::parse {text {source log}} {
         incr index
         set line [string trim $line]
         if {[regexp -nocase {(^|\W)error\M} $line]} {
-            error "$source: line $index: ngspice reports: $line"
+            bench::fail "$source: line $index: ngspice reports: $line"
         }
         if {$line eq "switch_ron done"} {
             set done 1
@@ -87,26 +82,26 @@ proc switchron::parse {text {source log}} {
         set point [dict create]
         foreach field [lrange [split $line] 1 end] {
             if {![regexp {^([a-z_]+)=(.*)$} $field -> key value] || ![regexp $number $value]} {
-                error "$source: line $index: cannot read '$field' in: $line"
+                bench::fail "$source: line $index: cannot read '$field' in: $line"
             }
             dict set point $key [expr {double($value)}]
         }
         if {[lsort [dict keys $point]] ne [lsort [dict get $keys $kind]]} {
-            error "$source: line $index: a $kind line needs [dict get $keys $kind], got: $line"
+            bench::fail "$source: line $index: a $kind line needs [dict get $keys $kind], got: $line"
         }
         foreach key [lrange [dict get $keys $kind] 1 end] {
             if {$kind ne "device" && [dict get $point $key] <= 0} {
-                error "$source: line $index: $key must be positive, got: $line"
+                bench::fail "$source: line $index: $key must be positive, got: $line"
             }
         }
         dict lappend points $kind $point
     }
     if {!$done} {
-        error "$source: the run did not finish (no 'switch_ron done')"
+        bench::fail "$source: the run did not finish (no 'switch_ron done')"
     }
     foreach kind {resistance capacitance} {
         if {[llength [dict get $points $kind]] == 0} {
-            error "$source: no $kind point"
+            bench::fail "$source: no $kind point"
         }
     }
     return $points
@@ -126,7 +121,7 @@ proc switchron::select {points spec} {
                 }
             }
             if {$match eq ""} {
-                error "no point at $level V"
+                bench::fail "no point at $level V"
             }
             lappend taken $match
         }
@@ -139,7 +134,7 @@ proc switchron::select {points spec} {
             }
         }
         if {[llength $taken] == 0} {
-            error "no point from $low to $high V"
+            bench::fail "no point from $low to $high V"
         }
     }
     return $taken
@@ -181,7 +176,7 @@ proc switchron::fingers {netlist} {
         }
     }
     if {$count == 0} {
-        error "no NMOS finger with its gate on CK in the netlist"
+        bench::fail "no NMOS finger with its gate on CK in the netlist"
     }
     return $count
 }
@@ -196,7 +191,7 @@ proc switchron::hand_check {device fingers ron tolerance} {
         set $key [dict get $device $key]
     }
     if {$vds <= 0 || $gm <= 0 || $vgs <= $vth} {
-        error "the finger is not in triode with a positive VDS: vgs $vgs, vth $vth, vds $vds, gm $gm"
+        bench::fail "the finger is not in triode with a positive VDS: vgs $vgs, vth $vth, vds $vds, gm $gm"
     }
     set ratio_wl [expr {$weff / $leff}]
     set mucox [expr {$gm / ($ratio_wl * $vds)}]
@@ -280,12 +275,12 @@ proc switchron::main {folder extracted} {
     set results [dict create]
     set status 0
     foreach cell [dict keys $paths] {
-        set netlist [read_file [file join $extracted $cell.spice]]
+        set netlist [bench::read_text [file join $extracted $cell.spice]]
         foreach corner [dict keys $corners] {
             set log [file join $folder $corner $cell ron.log]
-            set points [parse [read_file $log] $log]
+            set points [parse [bench::read_text $log] $log]
             if {[catch {judge $points [dict get $paths $cell]} result]} {
-                error "$log: $result"
+                bench::fail "$log: $result"
             }
             dict set result size [size $netlist]
             dict set results $cell $corner $result
@@ -313,14 +308,11 @@ proc switchron::main {folder extracted} {
     return $status
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh bench/switch/ron.tcl FOLDER EXTRACTED"
-        exit 2
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    bench::run switch_ron {
+        if {[llength $::argv] != 2} {
+            bench::usage "usage: tclsh bench/switch/ron.tcl FOLDER EXTRACTED"
+        }
+        switchron::main {*}$::argv
     }
-    if {[catch {switchron::main {*}$argv} status]} {
-        puts stderr "switch_ron: $status"
-        exit 1
-    }
-    exit $status
 }

@@ -1,0 +1,4 @@
++ w=1 l=0.15
+.subckt part A B
+XN A B VSS VSS sky130_fd_pr__nfet_01v8
+.ends

@@ -1,0 +1,2 @@
+* .ends with no subcircuit open
+.ends

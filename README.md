@@ -33,7 +33,7 @@ make check    # tcltest and pytest suites, ring check, signoff run on both confi
 |---|---|
 | layout/ | `nookcell.tcl` (units, shapes, output and composition), nookcell/ (the procedures of each family of primitives), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, the two integrators with their channels facing) |
 | netlist/ | hand-written SPICE subcircuits |
-| bench/ | ngspice decks and command benches: probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/ and ota/ (the bias and OTA benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction) and point.tcl (a command bench at one point outside signoff's corners) |
+| bench/ | ngspice decks and command benches: common.tcl (the bench library, which every Tcl bench sources: running ngspice, the fixed levels, the phase plan, the SPICE reader, the resistor temperature correction and the settling procedures), probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/, ota/, integrator/ and stage1/ (the bias, OTA, integrator and first-stage benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction as a command) and point.tcl (a command bench at one point outside signoff's corners) |
 | check/ | the ring check and the port match |
 | signoff/ | configurations, the locked limits and pending |
 | tests/ | tcltest suites, pytest suites (model/), cases/, faults/ and misses, the list of cases known to fail with the reason for each (empty when none fails), which `make check` prints |

@@ -373,7 +373,7 @@ The check reads tap shape only. It does not look at wells, contacts or ring widt
 
 ngspice does not apply tc1 and tc2 to the body of the kit's res_xhigh_po, because the body is a resistor whose value is an expression of v(t1,t2). The two heads have constant values, and ngspice scales them itself. Left alone, a segment moves by about 0.2% between -40 and 125 C, where the kit's coefficients move it by +17% and -22%.
 
-`resistortc::scale TEXT TEMPERATURE ?RS?` in bench/resistor_tc.tcl puts the body coefficients back before ngspice runs. The body resistance is proportional to leff = l - 0.0592 um, so the procedure rewrites the l of every res_xhigh_po instance as
+`bench::scale_resistors TEXT TEMPERATURE ?RS?` in bench/common.tcl puts the body coefficients back before ngspice runs. The body resistance is proportional to leff = l - 0.0592 um, so the procedure rewrites the l of every res_xhigh_po instance as
 
     l' = 0.0592 + f (l - 0.0592)
     f  = 1 + tc1 (T - 25) + tc2 (T - 25)²
@@ -386,7 +386,7 @@ with the kit's body coefficients, tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6. rs 
 | parameters_res_high | 2300 | -2.62e-3 |
 | parameters_res_low | 1700 | -2.32e-3 |
 
-The command line writes the scaled copy of a file:
+The command line, bench/resistor_tc.tcl, writes the scaled copy of a file:
 
 ```
 tclsh bench/resistor_tc.tcl IN.spice OUT.spice TEMPERATURE [RS]

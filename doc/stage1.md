@@ -601,6 +601,33 @@ Removing the three couplings of the first integrator from the extracted netlist 
 - Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.427 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt). ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 656 fF, 1.53 pF in all. C / (β1 gm1) = 2.09 ns, 14% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
 - Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
 
+## Bench library
+
+Every Tcl bench sources bench/common.tcl (namespace `bench`) and nothing from another block's bench folder. The library holds the refusal and the exit codes, the ngspice run and its records, the model lines of a point, the deck's includes, the fixed levels (VCM, VCMI, REFP, REFN and the 1 V full scale), the phase plan, the SPICE reader, the resistor temperature correction, the power-up seed and the settling procedures. The phase plan is one table of the rise and fall of P1, P1D, P2 and P2D in a period. The transfer bench makes pulse sources from it, and the stage benches make piecewise sources of periods whose phases may be held longer, with the table's delays and gaps kept around each held phase. The reader gives every subcircuit of a file with its ports, its instances with their parameters and its C and R lines, in the file's case or in lower case. The ratio benches read one subcircuit in lower case, and the layout reads the integrators' and the first stage's netlists through it (`nookcell::read_subckts`).
+
+We ran every bench of signoff/stage1.toml that simulates at tt, 27 C, 1.8 V before and after the move, with `tclsh bench/point.tcl FOLDER tt nom 27 1.8 build/extracted/CELL.spice COMMAND` on the cells of `signoff extract`, and the ratio benches with the schematic and the extracted netlist as arguments. Both runs used the same extracted netlists. After the move, the layouts rebuilt through the new reader gave extracted netlists of integrator1, integrator2 and stage1 identical to the byte.
+
+| bench | figures | before | after |
+|---|---|---|---|
+| bias_startup | settled_us | 0.0444 | 0.0444 |
+| ota_ac | gain_db, ugf_mhz, phase_margin_deg, gm_ms, supply_ma, cm_offset_mv | 63.608, 208.67, 58.47, 2.7283, 0.5515, -2.71 | 63.608, 208.67, 58.47, 2.7283, 0.5515, -2.71 |
+| ota_swing | range_vpp, min_gain_db, min_gain_loop_db | 2.4896, 59.163, 59.163 | 2.4896, 59.163, 59.163 |
+| startup | settled_us | 0.1243 | 0.1243 |
+| ota_step | up_ns, down_ns, step_ns, tau_ns | 11.447, 11.491, 11.491, 1.329 | 11.447, 11.491, 11.491, 1.329 |
+| ota2_ac | gain_db, ugf_mhz, phase_margin_deg, gm_ms, supply_ma, cm_offset_mv | 63.141, 101.83, 75.49, 1.0998, 0.2804, -0.48 | 63.141, 101.83, 75.49, 1.0998, 0.2804, -0.48 |
+| ota2_swing | range_vpp, min_gain_db | 2.3890, 55.203 | 2.3890, 55.203 |
+| ota2_step | up_ns, down_ns, step_ns, tau_ns | 12.405, 12.785, 12.785, 1.473 | 12.405, 12.785, 12.785, 1.473 |
+| integrator1_transfer | gain_error_pct, pole_error_ppm, cm_mv | -0.3474, 2128.9, -18.86 | -0.3474, 2128.9, -18.86 |
+| integrator2_transfer | gain_error_pct, pole_error_ppm, cm_mv | -0.3311, 1043.3, -14.63 | -0.3311, 1043.4, -14.63 |
+| settle | x1_ns, x2_ns, x1_cs2_ns, x1_tau_ns, x1_cm_mv, x2_cm_mv | 18.954, 18.883, 7.442, 2.427, 14.54, 3.46 | 18.954, 18.883, 7.442, 2.427, 14.54, 3.46 |
+| supply | idd_ma, refp_ua, refn_ua, vcm_ua, vcmi_ua | 0.8386, 34.050, -33.527, -0.784, 0.129 | 0.8386, 34.050, -33.527, -0.784, 0.129 |
+| pair_ratio | error_pct | 0 | 0 |
+| mirror_ratio | error_pct | 0 | 0 |
+| mim_ratio | error_pct, wiring_spread_pct | 0.000551851, 0.0111313 | 0.000551851, 0.0111313 |
+| dac_ratio | msb_error_pct, error_pct | 0.00397787, 0.0448896 | 0.00397787, 0.0448896 |
+
+Every figure agrees exactly but integrator2's pole error, 1043.3 ppm before and 1043.4 ppm after. The decks of the two runs hold the same numbers, but the transfer bench wrote its input to six decimals (0.050000) and now writes six significant digits (0.05), as the stage benches do. ngspice reads those two spellings one unit in the last place apart (a one-off deck gave 2.7e-20 V between two sources of -0.600000 and -0.6 V). At reltol 1e-4 that moves the run's time steps, and the output levels moved by at most 1 uV and the gains by at most 1.7e-5 (0.997185 and 0.997202 at -0.095 V). In integrator1 an input of -1.1e-16 V, written as zero before, is now written as it is, and its figures agree exactly. The bias spread run (`tclsh bench/bias/spread.tcl build/extracted/cgm_bias.spice FOLDER 2`), whose model lines now come from the library, gave the same report before and after.
+
 ## Settling budget at the worst point
 
 The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 24.15 ns there (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 3.03 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stand for about 1.11 and 0.75 pF a side in the extracted stage, cross couplings counted twice (see the hand check of the settle bench).
