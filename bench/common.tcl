@@ -9,6 +9,12 @@ namespace eval bench {
     variable refn 0.3
     variable full_scale 1.0      ;# V, differential, the most an input may take
 
+    # SUMMER LOAD
+    # Input capacitors of the quantizer's summer, each side, which scale
+    # with b1 : b2 = 4 : 2. They are ideal and stand in for a block that
+    # is not built yet.
+    variable summer {x1 0.15e-12 x2 0.075e-12}
+
     # PHASE PLAN
     variable period 50e-9
     variable edge 0.1e-9
@@ -236,6 +242,23 @@ vcm vcm 0 $vcm
 vcmi vcmi 0 $vcmi
 vrefp refp 0 $refp
 vrefn refn 0 $refn"
+}
+
+# The summer's capacitors on both sides of x1 or x2, nodes given as
+# {signal positive negative ...}.
+proc bench::summer_loads {nodes} {
+    variable summer
+    set lines [list]
+    foreach {signal positive negative} $nodes {
+        if {![dict exists $summer $signal]} {
+            fail "no summer load for $signal"
+        }
+        set value [dict get $summer $signal]
+        foreach node [list $positive $negative] {
+            lappend lines [format "csummer_%s %s 0 %g" $node $node $value]
+        }
+    }
+    return [join $lines \n]
 }
 
 # PREPARATION

@@ -114,3 +114,12 @@ test common-models-corner "a corner's lines name its files" -body {
     set lines [split [bench::models ss high -40 1.62] \n]
     list [lindex $lines 0] [llength [lsearch -all $lines *_high*]] [lrange $lines end-3 end-1]
 } -result {{* ss res=high temp=-40 vdd=1.62} 4 {{.option seed=1} {.temp -40} {.param vdd=1.62}}}
+
+# SUMMER LOAD
+test common-summer "both sides of x1 and x2 take the summer's capacitors" -body {
+    split [bench::summer_loads {x1 x1p x1n x2 x2p x2n}] \n
+} -result {{csummer_x1p x1p 0 1.5e-13} {csummer_x1n x1n 0 1.5e-13} {csummer_x2p x2p 0 7.5e-14} {csummer_x2n x2n 0 7.5e-14}}
+
+test common-summer-unknown "a signal without a summer load fails" -body {
+    common_refusal {bench::summer_loads {x3 x3p x3n}}
+} -result "no summer load for x3"

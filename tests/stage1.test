@@ -256,3 +256,30 @@ test stage1-model-codes "the model's codes of the -6 dBFS run from reset" -body 
     lassign [supply::model_samples 4] inputs codes
     set codes
 } -result {18 17 20 16}
+
+# SUMMER LOAD
+# The capacitor lines of the settle bench's deck, with the environment of
+# a bench and the summer's table as given
+proc stage1_loads {summer} {
+    set saved [array get ::env SIGNOFF_*]
+    set table $bench::summer
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_VDD) 1.8
+    set bench::summer $summer
+    try {
+        lassign [settle::expand $settle::sequence] periods inputs codes windows
+        return [lsearch -all -inline [split [stage1bench::deck [bench::plan $periods] $inputs $codes tran] \n] {c*}]
+    } finally {
+        set bench::summer $table
+        unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_VDD)
+        array set ::env $saved
+    }
+}
+
+test stage1-summer "the stage's deck loads X1P, X1N, X2P and X2N with the summer" -body {
+    stage1_loads $bench::summer
+} -result {{csummer_x1p x1p 0 1.5e-13} {csummer_x1n x1n 0 1.5e-13} {csummer_x2p x2p 0 7.5e-14} {csummer_x2n x2n 0 7.5e-14}}
+
+test stage1-summer-table "the loads follow the library's table" -body {
+    stage1_loads {x1 1e-12 x2 2e-12}
+} -result {{csummer_x1p x1p 0 1e-12} {csummer_x1n x1n 0 1e-12} {csummer_x2p x2p 0 2e-12} {csummer_x2n x2n 0 2e-12}}

@@ -194,3 +194,34 @@ test transfer-rails-under "a node 0.31 V under VSS fails" -body {
     transfer_refusal {bench::within_rails {xdut.xota_vbp -0.31 xdut.sinkbias 0.606} 1.62}
 } -result "the power-up left xdut.xota_vbp at -0.310 V, outside the supply of 1.62 V"
 
+
+# SUMMER LOAD
+# The capacitor lines of an integrator's deck, with the environment of a
+# bench and the summer's table as given
+proc transfer_loads {cell summer} {
+    set saved [array get ::env SIGNOFF_*]
+    set table $bench::summer
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_VDD) 1.8
+    set bench::summer $summer
+    try {
+        lassign [transfer::sequence 0.5 $transfer::levels 1] inputs codes kinds
+        return [lsearch -all -inline [split [transfer::deck $cell $inputs $codes] \n] {c*}]
+    } finally {
+        set bench::summer $table
+        unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_VDD)
+        array set ::env $saved
+    }
+}
+
+test transfer-summer-x1 "integrator1's outputs carry the summer's load of x1" -body {
+    transfer_loads integrator1 $bench::summer
+} -result {{csummer_outp outp 0 1.5e-13} {csummer_outn outn 0 1.5e-13}}
+
+test transfer-summer-x2 "integrator2's outputs carry the summer's load of x2" -body {
+    transfer_loads integrator2 $bench::summer
+} -result {{csummer_outp outp 0 7.5e-14} {csummer_outn outn 0 7.5e-14}}
+
+test transfer-summer-table "the loads follow the library's table" -body {
+    list [transfer_loads integrator1 {x1 1e-12 x2 2e-12}] [transfer_loads integrator2 {x1 1e-12 x2 2e-12}]
+} -result {{{csummer_outp outp 0 1e-12} {csummer_outn outn 0 1e-12}} {{csummer_outp outp 0 2e-12} {csummer_outn outn 0 2e-12}}}

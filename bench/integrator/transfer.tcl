@@ -133,8 +133,9 @@ proc transfer::json {name levels gains poles} {
 # DECK
 
 # The extracted integrator over whole periods of the plan with ideal
-# phase, code and input sources.
+# phase, code and input sources, its outputs loaded by the summer.
 proc transfer::deck {cell inputs codes {control ""}} {
+    variable integrators
     variable input_change
     variable code_change
     set period $bench::period
@@ -149,6 +150,7 @@ wrdata transfer.txt output common"
     }
     set edges [bench::plan [lrepeat [llength $inputs] [bench::normal]]]
     set sources [bench::sources $edges $inputs $codes [list start $input_change] [list start $code_change] 1]
+    set load [bench::summer_loads [list [dict get $integrators $cell name] outp outn]]
     if {$cell eq "integrator1"} {
         set dut "xdut inp inn outp outn refp refn vcm vcmi d0 d1 d2 d3 d4 p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 $cell"
     } else {
@@ -158,6 +160,7 @@ wrdata transfer.txt output common"
 [bench::head {reltol=1e-4 vntol=1e-6 klu}]
 [bench::levels $vdd]
 $sources
+$load
 $dut
 .control
 $control

@@ -18,6 +18,7 @@ proc stage1bench::deck {edges inputs codes control} {
 [bench::head {reltol=1e-4 vntol=1e-6 klu}]
 [bench::levels $::env(SIGNOFF_VDD)]
 $sources
+[bench::summer_loads {x1 x1p x1n x2 x2p x2n}]
 xdut inp inn x1p x1n x2p x2n refp refn vcm vcmi d0 d1 d2 d3 d4 p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 stage1
 .control
 $control

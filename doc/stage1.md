@@ -467,7 +467,7 @@ The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF t
 
 ### Transfer test
 
-`tclsh bench/integrator/transfer.tcl CELL` runs the extracted integrator over whole periods of the phase plan above, with ideal phase, code and input sources whose edges take 0.1 ns. A power-up with RST high comes first: VDD ramps from 0 V in 1 us with every other source held at its value at time 0, and after 4 us every node voltage of the cell seeds the transient's operating point (.nodeset), and the CMFB gate starts at SINKBIAS, because from anywhere else the refresh capacitor, a fifth of the loop, would take about twenty periods to bring it there. A plain operating point settled the extracted integrator1 at ff, 125 C, 1.98 V in a state with VBP at -0.6 V, and a power-up that began with every node at 0 V (uic) left it with VBP at 2.75 V. The bench fails if the power-up leaves any node more than 0.3 V outside the supply. After one period of reset the bench visits ten output levels from -0.6 to +0.6 V differential (-0.6, -0.45, -0.3, -0.2, -0.1 and their mirror images), three periods a level:
+`tclsh bench/integrator/transfer.tcl CELL` runs the extracted integrator over whole periods of the phase plan above, with ideal phase, code and input sources whose edges take 0.1 ns. A power-up with RST high comes first: VDD ramps from 0 V in 1 us with every other source held at its value at time 0, and after 4 us every node voltage of the cell seeds the transient's operating point (.nodeset), and the CMFB gate starts at SINKBIAS, because from anywhere else the refresh capacitor, a fifth of the loop, would take about twenty periods to bring it there. A plain operating point settled the extracted integrator1 at ff, 125 C, 1.98 V in a state with VBP at -0.6 V, and a power-up that began with every node at 0 V (uic) left it with VBP at 2.75 V. The bench fails if the power-up leaves any node more than 0.3 V outside the supply. The outputs carry the input capacitors of the quantizer's summer, which scale with b1 : b2 = 4 : 2: 0.15 pF a side on integrator1's and 0.075 pF a side on integrator2's, ideal capacitors to ground from the one table in bench/common.tcl. After one period of reset the bench visits ten output levels from -0.6 to +0.6 V differential (-0.6, -0.45, -0.3, -0.2, -0.1 and their mirror images), three periods a level:
 
 1. a move to the level, with the input and, in integrator1, the code chosen so that the DAC carries most of the charge and the input stays within 0.05 V of zero;
 2. a hold with no input (code 15 in integrator1, whose DAC level is zero);
@@ -481,24 +481,24 @@ tests/transfer.test holds the derivation on outputs from a model of known gain a
 
 ### Results
 
-`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1511 devices of integrator1 and 481 of integrator2 inside their rings. The table is from the run on the OTAs with their own cascode bias (see Cascode bias).
+`signoff run signoff/stage1.toml --only spec -j 3` runs the transfer test of both extracted integrators, with the summer's capacitors on their outputs, at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). The table is from that run. Both cells pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt -j 2` on the same build, and `make ringcheck` finds 1511 devices of integrator1 and 481 of integrator2 inside their rings.
 
 | point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
 |---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | -0.36% | 2334 ppm | -20.0 mV | -0.34% | 1037 ppm | -15.8 mV |
-| tt, -40 C, 1.98 V | -0.31% | 1867 ppm | -18.8 mV | -0.28% | 929 ppm | -13.9 mV |
-| tt, 125 C, 1.62 V | -0.65% | 3189 ppm | -17.6 mV | -0.71% | 1640 ppm | -17.3 mV |
-| tt, 125 C, 1.98 V | -0.37% | 2287 ppm | -15.7 mV | -0.37% | 1184 ppm | -13.1 mV |
-| ss, -40 C, 1.62 V | -0.30% | 1753 ppm | -14.0 mV | -0.30% | 898 ppm | -10.4 mV |
-| ss, -40 C, 1.98 V | -0.30% | 1436 ppm | -13.2 mV | -0.29% | 857 ppm | -9.0 mV |
-| ss, 125 C, 1.62 V | -0.58% | 2424 ppm | -12.2 mV | -0.62% | 1336 ppm | -10.1 mV |
-| ss, 125 C, 1.98 V | -0.33% | 1765 ppm | -11.0 mV | -0.35% | 936 ppm | -7.1 mV |
-| ff, -40 C, 1.62 V | -0.46% | 3406 ppm | -27.7 mV | -0.39% | 1294 ppm | -24.5 mV |
-| ff, -40 C, 1.98 V | -0.43% | 2552 ppm | -25.0 mV | -0.35% | 1088 ppm | -19.3 mV |
-| ff, 125 C, 1.62 V | -0.74% | 4388 ppm | -23.6 mV | -0.85% | 2050 ppm | -26.5 mV |
-| ff, 125 C, 1.98 V | -0.38% | 2945 ppm | -20.9 mV | -0.46% | 1478 ppm | -21.1 mV |
+| tt, -40 C, 1.62 V | -0.36% | 2366 ppm | -20.0 mV | -0.35% | 1045 ppm | -15.7 mV |
+| tt, -40 C, 1.98 V | -0.35% | 1870 ppm | -18.7 mV | -0.27% | 894 ppm | -13.9 mV |
+| tt, 125 C, 1.62 V | -0.66% | 3174 ppm | -17.7 mV | -0.73% | 1658 ppm | -17.0 mV |
+| tt, 125 C, 1.98 V | -0.34% | 2270 ppm | -15.8 mV | -0.40% | 1182 ppm | -12.9 mV |
+| ss, -40 C, 1.62 V | -0.34% | 1806 ppm | -14.0 mV | -0.33% | 931 ppm | -10.3 mV |
+| ss, -40 C, 1.98 V | -0.30% | 1424 ppm | -13.1 mV | -0.32% | 856 ppm | -9.0 mV |
+| ss, 125 C, 1.62 V | -0.59% | 2469 ppm | -12.3 mV | -0.65% | 1363 ppm | -10.0 mV |
+| ss, 125 C, 1.98 V | -0.34% | 1758 ppm | -11.0 mV | -0.39% | 952 ppm | -7.0 mV |
+| ff, -40 C, 1.62 V | -0.44% | 3399 ppm | -27.8 mV | -0.39% | 1289 ppm | -24.3 mV |
+| ff, -40 C, 1.98 V | -0.43% | 2541 ppm | -25.5 mV | -0.34% | 1107 ppm | -19.3 mV |
+| ff, 125 C, 1.62 V | -0.72% | 4356 ppm | -23.8 mV | -0.85% | 2056 ppm | -26.1 mV |
+| ff, 125 C, 1.98 V | -0.39% | 2942 ppm | -21.2 mV | -0.47% | 1489 ppm | -20.9 mV |
 
-The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.85% in integrator2 and -0.74% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9953 at +0.11 V, 0.9947 at +0.46 V, 0.9926 at +0.61 V and 0.9928 at -0.60 V). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -27.7 mV.
+The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.85% in integrator2 and -0.72% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9954 at +0.11 V, 0.9944 at +0.46 V, 0.9928 at +0.61 V and 0.9928 at -0.60 V). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -27.8 mV. Against the table of the run without the summer load, no gain error moved by more than 0.04% and no common mode by more than 0.5 mV.
 
 The pole error follows the OTA's gain. Its side-to-side difference in integrator1, larger at negative levels, is the offset drift of about +90 uV a period that the Layout section describes.
 
@@ -506,8 +506,8 @@ The pole error follows the OTA's gain. Its side-to-side difference in integrator
 
 At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.61 dB (A = 1516) for the extracted ota and 63.14 dB (1437) for ota2, in the build with the OTAs' own cascode bias (`tclsh bench/point.tcl` with the ac bench and with the transfer bench at that point, build/hand/). From the extracted capacitances, Cs1 with its wiring to the top plate is 447.9 fF against Ci1's 895.8 fF, a ratio of 0.49994, and Cs2 is 223.9 fF against Ci2's 224.2 fF, 0.99876.
 
-- Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node (394 fF in integrator1, 176 fF in integrator2). That is -0.19% for integrator1 and -0.32% for integrator2 against the test's -0.26 to -0.35% and -0.28 to -0.33% over the levels at the same point.
-- Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 989 ppm for integrator1 and 695 ppm for integrator2. The test gives 1121 to 1413 ppm at ±0.6 V for integrator1 (the spread is its offset drift) and 944 to 989 ppm for integrator2, within a factor of 1.5 of the hand figures.
+- Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node (394 fF in integrator1, 176 fF in integrator2). That is -0.19% for integrator1 and -0.32% for integrator2 against the test's -0.26 to -0.34% and -0.29 to -0.33% over the levels at the same point, with the summer load.
+- Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 989 ppm for integrator1 and 695 ppm for integrator2. The test gives 1128 to 1424 ppm at ±0.6 V for integrator1 (the spread is its offset drift) and 956 to 1000 ppm for integrator2, within a factor of 1.5 of the hand figures.
 
 ## First stage
 
@@ -543,7 +543,7 @@ stage1 is 1537.51 x 224.32 um (0.345 mm²): integrator1's width, and the heights
 
 ### Settle bench
 
-`tclsh bench/stage1/settle.tcl` runs the extracted stage1 with ideal phase, code, reference and input sources on the timing of the phase plan, with REFP at 1.3 V, REFN at 0.3 V, VCM at 0.8 V and VCMI at 1.1 V. A power-up with the reset asserted seeds the transient's operating point, as in the transfer bench, and each CMFB gate starts at its sink bias. Six periods follow:
+`tclsh bench/stage1/settle.tcl` runs the extracted stage1 with ideal phase, code, reference and input sources on the timing of the phase plan, with REFP at 1.3 V, REFN at 0.3 V, VCM at 0.8 V and VCMI at 1.1 V. X1P and X1N carry the summer's 0.15 pF a side and X2P and X2N its 0.075 pF a side, from the same table as the transfer bench. A power-up with the reset asserted seeds the transient's operating point, as in the transfer bench, and each CMFB gate starts at its sink bias. Six periods follow:
 
 | period | P1 | P2 | input, code | measured |
 |---|---|---|---|---|
@@ -558,30 +558,30 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 
 ### Supply bench
 
-`tclsh bench/stage1/supply.tcl` clocks the extracted stage1 at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
+`tclsh bench/stage1/supply.tcl` clocks the extracted stage1, with the summer's capacitors of the settle bench, at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
 
 ### Results
 
-`signoff run signoff/stage1.toml` gives:
+`signoff run signoff/stage1.toml --only spec -j 3`, with the summer load, gives:
 
 | point | settle_x1 | settle_x2 | x1_cs2 | x1 tail τ | x1 common mode | x2 common mode | supply current | REFP | REFN |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | 21.49 ns | 19.10 ns | 8.10 ns | 2.73 ns | 8.8 mV | 0.2 mV | 0.669 mA | 32.9 uA | -32.4 uA |
-| tt, -40 C, 1.98 V | 19.91 ns | 17.89 ns | 6.07 ns | 2.50 ns | 9.5 mV | 1.4 mV | 0.685 mA | 34.0 uA | -33.6 uA |
-| tt, 125 C, 1.62 V | 18.48 ns | 19.81 ns | 8.18 ns | 2.42 ns | 19.0 mV | 2.7 mV | 1.101 mA | 34.3 uA | -33.8 uA |
-| tt, 125 C, 1.98 V | 17.36 ns | 18.56 ns | 6.06 ns | 2.27 ns | 17.2 mV | 2.0 mV | 1.126 mA | 35.3 uA | -35.0 uA |
-| ss, -40 C, 1.62 V | 24.15 ns | 22.80 ns | 10.76 ns | 3.03 ns | 9.4 mV | 3.6 mV | 0.610 mA | 34.2 uA | -34.0 uA |
-| ss, -40 C, 1.98 V | 22.65 ns | 21.20 ns | 8.85 ns | 2.82 ns | 9.8 mV | 4.0 mV | 0.624 mA | 35.2 uA | -35.1 uA |
-| ss, 125 C, 1.62 V | 21.31 ns | 21.79 ns | 10.55 ns | 2.80 ns | 19.6 mV | 5.3 mV | 1.042 mA | 35.7 uA | -35.3 uA |
-| ss, 125 C, 1.98 V | 20.30 ns | 20.48 ns | 8.31 ns | 2.66 ns | 17.4 mV | 4.0 mV | 1.065 mA | 36.7 uA | -36.5 uA |
-| ff, -40 C, 1.62 V | 19.36 ns | 15.92 ns | 6.62 ns | 2.49 ns | 6.0 mV | -4.4 mV | 0.738 mA | 31.8 uA | -31.2 uA |
-| ff, -40 C, 1.98 V | 17.98 ns | 14.94 ns | 5.02 ns | 2.30 ns | 8.0 mV | -2.0 mV | 0.758 mA | 33.1 uA | -32.4 uA |
-| ff, 125 C, 1.62 V | 16.48 ns | 17.99 ns | 6.61 ns | 2.17 ns | 18.4 mV | 0.2 mV | 1.172 mA | 33.3 uA | -32.7 uA |
-| ff, 125 C, 1.98 V | 15.14 ns | 16.70 ns | 4.78 ns | 1.98 ns | 17.0 mV | -0.1 mV | 1.205 mA | 34.3 uA | -33.8 uA |
+| tt, -40 C, 1.62 V | 23.37 ns | 21.03 ns | 8.45 ns | 2.99 ns | 7.0 mV | -0.3 mV | 0.669 mA | 32.9 uA | -32.4 uA |
+| tt, -40 C, 1.98 V | 21.69 ns | 19.78 ns | 6.51 ns | 2.75 ns | 8.1 mV | 1.0 mV | 0.685 mA | 34.0 uA | -33.6 uA |
+| tt, 125 C, 1.62 V | 20.04 ns | 21.73 ns | 8.40 ns | 2.64 ns | 16.4 mV | 2.0 mV | 1.101 mA | 34.3 uA | -33.8 uA |
+| tt, 125 C, 1.98 V | 18.88 ns | 20.47 ns | 6.38 ns | 2.48 ns | 14.9 mV | 1.3 mV | 1.126 mA | 35.3 uA | -35.0 uA |
+| ss, -40 C, 1.62 V | 26.03 ns | 24.82 ns | 10.98 ns | 3.28 ns | 8.2 mV | 3.3 mV | 0.610 mA | 34.2 uA | -34.0 uA |
+| ss, -40 C, 1.98 V | 24.46 ns | 23.20 ns | 9.09 ns | 3.06 ns | 8.8 mV | 3.7 mV | 0.624 mA | 35.2 uA | -35.0 uA |
+| ss, 125 C, 1.62 V | 22.93 ns | 23.69 ns | 10.71 ns | 3.03 ns | 17.5 mV | 4.7 mV | 1.042 mA | 35.7 uA | -35.3 uA |
+| ss, 125 C, 1.98 V | 21.89 ns | 22.38 ns | 8.53 ns | 2.88 ns | 15.5 mV | 3.6 mV | 1.065 mA | 36.7 uA | -36.5 uA |
+| ff, -40 C, 1.62 V | 21.24 ns | 17.72 ns | 7.09 ns | 2.75 ns | 3.6 mV | -5.2 mV | 0.738 mA | 31.8 uA | -31.2 uA |
+| ff, -40 C, 1.98 V | 19.77 ns | 16.70 ns | 5.60 ns | 2.54 ns | 6.0 mV | -2.5 mV | 0.758 mA | 33.1 uA | -32.4 uA |
+| ff, 125 C, 1.62 V | 18.03 ns | 19.89 ns | 6.92 ns | 2.38 ns | 15.2 mV | -0.7 mV | 1.172 mA | 33.3 uA | -32.7 uA |
+| ff, 125 C, 1.98 V | 16.61 ns | 18.54 ns | 5.21 ns | 2.18 ns | 14.0 mV | -0.9 mV | 1.205 mA | 34.3 uA | -33.8 uA |
 
-REFP delivers 31.8 to 36.7 uA and REFN takes back as much, VCM takes up 0.4 to 0.9 uA and VCMI delivers about 0.1 uA. The row x1_cs2 holds at every point, and supply_current holds with 1.205 mA at ff, 125 C, 1.98 V against 1.5 mA. The highest-current point of the specification's ranges is the crossing of slow transistors with low passives at 125 C and 1.98 V, where `make crossings` reads 0.889 mA for ota and 0.452 mA for ota2 with their bias, 1.341 mA together, 9 uA under the plan's line of 1.35 mA.
+REFP delivers 31.8 to 36.7 uA and REFN takes back as much, VCM takes up 0.4 to 0.9 uA and VCMI delivers about 0.1 uA. The row x1_cs2 holds at every point, with 10.98 ns at ss, -40 C, 1.62 V against 19.5 ns, and supply_current holds with 1.205 mA at ff, 125 C, 1.98 V against 1.5 mA. The summer load left every supply current of the table as it was, because the OTAs are class A. The highest-current point of the specification's ranges is the crossing of slow transistors with low passives at 125 C and 1.98 V, where `make crossings` reads 0.889 mA for ota and 0.452 mA for ota2 with their bias, 1.341 mA together, 9 uA under the plan's line of 1.35 mA.
 
-settle_x1 and settle_x2 miss the 20 ns at the slow points, by the most at ss, -40 C, 1.62 V (x1 in 24.15 ns and x2 in 22.81 ns; x1 misses at five points and x2 at four). At that point the OTA alone (ota_step) takes 14.88 ns, while x1's tail has a time constant of 3.03 ns against 1.76 ns in the step bench. The difference is the capacitance that the step bench leaves out, and most of it is coupling between the two sides of a differential node, which counts twice in its differential load:
+settle_x1 and settle_x2 miss the 20 ns at eight and seven of the twelve points, by the most at ss, -40 C, 1.62 V, where x1 settles in 26.03 ns and x2 in 24.82 ns. The summer load added 1.5 to 1.9 ns to x1 and 1.8 to 2.0 ns to x2 over the run without it (24.15 and 22.81 ns at that point, when x1 missed at five points and x2 at four). At ss, -40 C, 1.62 V the OTA alone (ota_step) takes 14.88 ns, while x1's tail has a time constant of 3.28 ns against 1.66 ns in the step bench. The difference is the capacitance that the step bench leaves out, and most of it is coupling between the two sides of a differential node, which counts twice in its differential load:
 
 | coupling in the extracted stage1 | as built | each side's rows together (trial) | where |
 |---|---|---|---|
@@ -590,7 +590,7 @@ settle_x1 and settle_x2 miss the 20 ns at the slow points, by the most at ss, -4
 | SUMP to SUMN | 42.2 fF | 18.1 fF | 30 fF in ci1's rows, and the OTA's input |
 | X2P to X2N | 52.0 fF | 50.5 fF | 24 fF in ota2 |
 
-Removing the three couplings of the first integrator from the extracted netlist took x1 at ss, -40 C, 1.62 V from 24.16 to 19.70 ns (a one-off run outside the project's benches), and X1P to X1N alone to 21.02 ns. As a first attempt we kept each side's rows together in cs1, ci1, cs2 and ci2 (P P P P N N N N), which the second column gives. In `signoff run signoff/stage1.toml` x1 then settled in 23.61 ns and x2 in 21.73 ns at ss, -40 C, 1.62 V, but the first integrator's offset drift rose from about +90 to about +250 uV a period, which doubled the pole error that the transfer test prints (up to 9740 ppm), and TOPP held 8.8 fF more than TOPN, because dac5's edge rows were no longer offset by cs1's. The same change in the CMFB capacitors took another 12 fF off X1P to X1N but broke met4.5b where the integrators' drops meet them. For 0.5 ns of settling we did not keep it, and the arrays stay interleaved. The next attempts, in order:
+Without the summer load, removing the three couplings of the first integrator from the extracted netlist took x1 at ss, -40 C, 1.62 V from 24.16 to 19.70 ns (a one-off run outside the project's benches), and X1P to X1N alone to 21.02 ns. As a first attempt we kept each side's rows together in cs1, ci1, cs2 and ci2 (P P P P N N N N), which the second column gives. In `signoff run signoff/stage1.toml`, still without the summer load, x1 then settled in 23.61 ns and x2 in 21.73 ns at ss, -40 C, 1.62 V, but the first integrator's offset drift rose from about +90 to about +250 uV a period, which doubled the pole error that the transfer test prints (up to 9740 ppm), and TOPP held 8.8 fF more than TOPN, because dac5's edge rows were no longer offset by cs1's. The same change in the CMFB capacitors took another 12 fF off X1P to X1N but broke met4.5b where the integrators' drops meet them. For 0.5 ns of settling we did not keep it, and the arrays stay interleaved. The next attempts, in order:
 
 1. Run each array's group lines of the two sides in channels of their own, or with a VSS line between them, and end each line at its group's last unit instead of the array's top (ci1, cs1, and the DAC's bits).
 2. Lay ota's and ota2's output buses so that OUTP and OUTN do not run side by side in the mirrors.
@@ -598,14 +598,14 @@ Removing the three couplings of the first integrator from the extracted netlist 
 
 ### Hand checks
 
-- Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.427 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt). ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 656 fF, 1.53 pF in all. C / (β1 gm1) = 2.09 ns, 14% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
-- Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
+- Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.656 ns with the summer load (`tclsh bench/point.tcl` at that point, tt with nominal passives), 2.427 ns without it. ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, Ci1 (1 - β1) = 656 fF and the summer's 0.15 pF, 1.68 pF in all. C / (β1 gm1) = 2.31 ns, 13% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
+- Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA with and without the summer load, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
 
 ## Bench library
 
-Every Tcl bench sources bench/common.tcl (namespace `bench`) and nothing from another block's bench folder. The library holds the refusal and the exit codes, the ngspice run and its records, the model lines of a point, the deck's includes, the fixed levels (VCM, VCMI, REFP, REFN and the 1 V full scale), the phase plan, the SPICE reader, the resistor temperature correction, the power-up seed and the settling procedures. The phase plan is one table of the rise and fall of P1, P1D, P2 and P2D in a period. The transfer bench makes pulse sources from it, and the stage benches make piecewise sources of periods whose phases may be held longer, with the table's delays and gaps kept around each held phase. The reader gives every subcircuit of a file with its ports, its instances with their parameters and its C and R lines, in the file's case or in lower case. The ratio benches read one subcircuit in lower case, and the layout reads the integrators' and the first stage's netlists through it (`nookcell::read_subckts`).
+Every Tcl bench sources bench/common.tcl (namespace `bench`) and nothing from another block's bench folder. The library holds the refusal and the exit codes, the ngspice run and its records, the model lines of a point, the deck's includes, the fixed levels (VCM, VCMI, REFP, REFN and the 1 V full scale), the quantizer summer's capacitors on x1 and x2, the phase plan, the SPICE reader, the resistor temperature correction, the power-up seed and the settling procedures. The phase plan is one table of the rise and fall of P1, P1D, P2 and P2D in a period. The transfer bench makes pulse sources from it, and the stage benches make piecewise sources of periods whose phases may be held longer, with the table's delays and gaps kept around each held phase. The reader gives every subcircuit of a file with its ports, its instances with their parameters and its C and R lines, in the file's case or in lower case. The ratio benches read one subcircuit in lower case, and the layout reads the integrators' and the first stage's netlists through it (`nookcell::read_subckts`).
 
-We ran every bench of signoff/stage1.toml that simulates at tt, 27 C, 1.8 V before and after the move, with `tclsh bench/point.tcl FOLDER tt nom 27 1.8 build/extracted/CELL.spice COMMAND` on the cells of `signoff extract`, and the ratio benches with the schematic and the extracted netlist as arguments. Both runs used the same extracted netlists. After the move, the layouts rebuilt through the new reader gave extracted netlists of integrator1, integrator2 and stage1 identical to the byte.
+We ran every bench of signoff/stage1.toml that simulates at tt, 27 C, 1.8 V before and after the move, with `tclsh bench/point.tcl FOLDER tt nom 27 1.8 build/extracted/CELL.spice COMMAND` on the cells of `signoff extract`, and the ratio benches with the schematic and the extracted netlist as arguments. Both runs used the same extracted netlists and came before the summer load. After the move, the layouts rebuilt through the new reader gave extracted netlists of integrator1, integrator2 and stage1 identical to the byte.
 
 | bench | figures | before | after |
 |---|---|---|---|
@@ -630,7 +630,7 @@ Every figure agrees exactly but integrator2's pole error, 1043.3 ppm before and 
 
 ## Settling budget at the worst point
 
-The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 24.15 ns there (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 3.03 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stand for about 1.11 and 0.75 pF a side in the extracted stage, cross couplings counted twice (see the hand check of the settle bench).
+The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 26.03 ns there with the summer load (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.66 ns of the step bench to 3.28 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output with the summer) stand for about 1.11 and 0.90 pF a side in the extracted stage, cross couplings counted twice and the summer's 0.15 pF included (see the hand check of the settle bench).
 
 The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.697 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 48 + (0.40 + 0.148) pF / 26.645 fF) = 0.318 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.99 pF. τ = C / (β gm1) = 1.155 ns against 1.371 ns from the step bench's tail on the extracted ota at the same point, 16% low. The hand figure leaves out the extracted cell's own capacitance at its output and input, which the bench holds.
 
