@@ -47,7 +47,7 @@ RING_CHECK_CELLS := $(cells_centroid_pair) $(cells_cascode_mirror) $(cells_xhigh
 # Block cells for Magic's antenna check
 ANTENNA_CELLS := $(cells_cgm_bias) $(cells_ota) $(cells_dac5) $(cells_integrator) $(cells_stage1)
 
-LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl
+LAYOUT := layout/nookcell.tcl $(wildcard layout/nookcell/*.tcl) layout/build.tcl bench/common.tcl
 views = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef build/flat/$(1).mag
 
 .PHONY: all layouts test check signoff ringcheck antenna lef pending clean model-analysis bias-spread gm-id ota-hand dac-hand

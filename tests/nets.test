@@ -73,7 +73,7 @@ foreach {name pattern} {
     missing   "*net fb of ota is not in tests/cases/nets_missing.spice"
     renamed   "*net fa of ota is not in tests/cases/nets_renamed.spice"
     bare      "*net fb of ota has no C line in tests/cases/nets_bare.spice"
-    garbled   "*nets_garbled.spice:15: a parasitic needs two nets and a value: C3 INP INN"
+    garbled   "*nets_garbled.spice:15: a parasitic needs two nets and a value: c3 inp inn"
     bad_value "*nets_bad_value.spice:15 value: '1.5q' is not a number"
     empty     "*tests/cases/nets_empty.spice: no subcircuit"
     absent    "*cannot read tests/cases/nets_absent.spice*"

@@ -2,11 +2,11 @@
 # usage: tclsh bench/stage1/nets.tcl CELL [EXTRACTED]
 
 # READER
-source [file join [file dirname [info script]] .. ratio netlist.tcl]
+source [file join [file dirname [info script]] .. common.tcl]
 namespace eval nets {}
-interp alias {} nets::read {} netlist::read
-interp alias {} nets::refuse {} netlist::refuse
-interp alias {} nets::run {} netlist::run
+interp alias {} nets::read {} bench::subcircuit
+interp alias {} nets::refuse {} bench::fail
+interp alias {} nets::run {} bench::run
 
 namespace eval nets {
     # CRITICAL NETS
@@ -120,7 +120,7 @@ proc nets::main {arguments} {
         lappend arguments $::env(SIGNOFF_NETLIST)
     }
     if {[llength $arguments] != 2 || ![dict exists $cells [lindex $arguments 0]]} {
-        throw {NETLIST USAGE} "usage: tclsh bench/stage1/nets.tcl CELL \[EXTRACTED\] (or SIGNOFF_NETLIST set),\
+        bench::usage "usage: tclsh bench/stage1/nets.tcl CELL \[EXTRACTED\] (or SIGNOFF_NETLIST set),\
             CELL one of [join [dict keys $cells] {, }]"
     }
     lassign $arguments cell path
