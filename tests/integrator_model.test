@@ -13,7 +13,7 @@ proc va_table {json {settle tests/cases/va_settle.txt}} {
 proc va_refusal {body} {
     try {
         uplevel 1 $body
-    } trap {NETLIST REFUSED} {message} {
+    } trap {BENCH REFUSED} {message} {
         return $message
     }
     return "no refusal"

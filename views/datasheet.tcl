@@ -6,7 +6,7 @@ package require csv
 package require json
 
 source [file join [file dirname [info script]] symbol.tcl]
-source [file join [file dirname [info script]] .. bench integrator transfer.tcl]
+source [file join [file dirname [info script]] .. bench common.tcl]
 
 namespace eval datasheet {
     variable table_header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -477,16 +477,16 @@ proc datasheet::design {rows} {
     if {[llength $temperatures] > 0} {
         lappend lines "| temperature | [tcl::mathfunc::min {*}$temperatures] to [tcl::mathfunc::max {*}$temperatures] C (the run's points) |"
     }
-    lappend lines "| REFP, REFN | $transfer::refp V, $transfer::refn V |" \
-        "| VCM | $transfer::vcm V, output and sampling common mode |" \
-        "| VCMI | $transfer::vcmi V, OTA input common mode |" \
-        "| full scale | $transfer::full_scale V differential peak |"
+    lappend lines "| REFP, REFN | $bench::refp V, $bench::refn V |" \
+        "| VCM | $bench::vcm V, output and sampling common mode |" \
+        "| VCMI | $bench::vcmi V, OTA input common mode |" \
+        "| full scale | $bench::full_scale V differential peak |"
 
-    set period [expr {$transfer::period * 1e9}]
+    set period [expr {$bench::period * 1e9}]
     lappend lines "" "### Timing" "" \
-        "The period is [format %g $period] ns. Each phase and its complement switch together, and the testbenches drive them with edges of [format %g [expr {$transfer::edge * 1e9}]] ns." \
+        "The period is [format %g $period] ns. Each phase and its complement switch together, and the testbenches drive them with edges of [format %g [expr {$bench::edge * 1e9}]] ns." \
         "" "| phase | rises | falls |" "|---|---|---|"
-    foreach {name edges} $transfer::phases {
+    foreach {name edges} $bench::phases {
         lassign $edges rise fall
         lappend lines [format "| %s, %sB | %g ns | %g ns |" $name $name [expr {$rise * 1e9}] [expr {$fall * 1e9}]]
     }
@@ -496,7 +496,7 @@ proc datasheet::design {rows} {
 
 proc datasheet::specification {rows} {
     set lines [list "## Specification" "" \
-                   "Each row holds at every point of the run on the extracted netlists. The margin is the distance of the worst figure from its limit, negative where it is missed." \
+                   "Each row holds at every point of the run on the extracted netlists. The first stage's testbenches load each side of x1 with [format %g [expr {[dict get $bench::summer x1] * 1e12}]] pF and each side of x2 with [format %g [expr {[dict get $bench::summer x2] * 1e12}]] pF, the input capacitors of the quantizer summer. The margin is the distance of the worst figure from its limit, negative where it is missed." \
                    "" "| row | limit | worst | at | margin | status |" "|---|---|---|---|---|---|"]
     set distributions [list]
     foreach row $rows {

@@ -33,7 +33,7 @@ proc modelcheck::ends {rows count} {
     variable end_of_phi2
     set values [list]
     for {set number 1} {$number <= $count} {incr number} {
-        set at [expr {$transfer::start + $number * $transfer::period + $end_of_phi2}]
+        set at [expr {$bench::start + $number * $bench::period + $end_of_phi2}]
         lappend values [lindex [transfer::value_at $rows $at] 0]
     }
     return $values
@@ -43,7 +43,7 @@ proc modelcheck::ends {rows count} {
 # the largest of them with its sign and period.
 proc modelcheck::compare {model circuit} {
     if {[llength $model] != [llength $circuit] || [llength $model] == 0} {
-        biasbench::fail "[llength $model] model outputs against [llength $circuit] of the circuit"
+        bench::fail "[llength $model] model outputs against [llength $circuit] of the circuit"
     }
     set differences [list]
     set worst 0.0
@@ -53,7 +53,7 @@ proc modelcheck::compare {model circuit} {
         incr number
         foreach item [list $value $reference] {
             if {![string is double -strict $item] || [string match -nocase *n* $item]} {
-                biasbench::fail "output '$item' of period $number is not a number"
+                bench::fail "output '$item' of period $number is not a number"
             }
         }
         set difference [expr {($value - $reference) * 1e3}]
@@ -95,44 +95,44 @@ wrdata record.txt output"
 }
 
 proc modelcheck::stop {count} {
-    expr {$transfer::start + ($count + 2) * $transfer::period}
+    expr {$bench::start + ($count + 2) * $bench::period}
 }
 
 # The extracted integrator's output at the end of each phi2 after the
 # reset, run from the operating point that a power-up gives.
 proc modelcheck::circuit_ends {folder inputs codes} {
     set count [expr {[llength $inputs] - 1}]
-    set seed [transfer::initial $folder [transfer::deck integrator1 $inputs $codes " "] {xdut.cmfb xdut.sinkbias}]
-    biasbench::write [file join $folder circuit.spice] \
+    set seed [bench::initial $folder [transfer::deck integrator1 $inputs $codes " "] {xdut.cmfb xdut.sinkbias}]
+    bench::write [file join $folder circuit.spice] \
         [string map [list ".control" "$seed\n.control"] \
              [transfer::deck integrator1 $inputs $codes [record_control [stop $count]]]]
-    biasbench::ngspice [file join $folder circuit.spice] {{Error: * out of range for ^}}
-    return [ends [biasbench::read_columns [file join $folder record.txt] 1] $count]
+    bench::ngspice [file join $folder circuit.spice] {{Error: * out of range for ^}}
+    return [ends [bench::read_columns [file join $folder record.txt] 1] $count]
 }
 
 # The same for the compiled model, in a folder of its own.
 proc modelcheck::model_ends {folder osdi inputs codes} {
     variable model_step
     if {![file isfile $osdi]} {
-        biasbench::fail "no compiled model $osdi"
+        bench::fail "no compiled model $osdi"
     }
     set count [expr {[llength $inputs] - 1}]
     file mkdir $folder
-    biasbench::write [file join $folder .spiceinit] \
+    bench::write [file join $folder .spiceinit] \
         "set ngbehavior=hsa\nset num_threads=1\nosdi [file normalize $osdi]\n"
-    biasbench::write [file join $folder wrapper.spice] [wrapper]
-    biasbench::write [file join $folder model.spice] \
+    bench::write [file join $folder wrapper.spice] [wrapper]
+    bench::write [file join $folder model.spice] \
         [string map [list ".include scaled.spice" ".include wrapper.spice"] \
              [transfer::deck integrator1 $inputs $codes [record_control [stop $count] $model_step]]]
-    biasbench::ngspice [file join $folder model.spice]
-    return [ends [biasbench::read_columns [file join $folder record.txt] 1] $count]
+    bench::ngspice [file join $folder model.spice]
+    return [ends [bench::read_columns [file join $folder record.txt] 1] $count]
 }
 
 # Fails when the largest difference is over the tolerance.
 proc modelcheck::judge {worst where} {
     variable tolerance_mv
     if {abs($worst) > $tolerance_mv} {
-        biasbench::fail [format "the model is %+.3f mV from the circuit at the end of phi2 of period %d, past %.1f mV" \
+        bench::fail [format "the model is %+.3f mV from the circuit at the end of phi2 of period %d, past %.1f mV" \
                              $worst $where $tolerance_mv]
     }
 }
@@ -140,9 +140,9 @@ proc modelcheck::judge {worst where} {
 proc modelcheck::run {osdi} {
     variable sequence
     if {![file isfile $osdi]} {
-        biasbench::fail "no compiled model $osdi"
+        bench::fail "no compiled model $osdi"
     }
-    set folder [biasbench::prepare 1]
+    set folder [bench::prepare 1]
     set inputs [concat 0.0 [lmap {input code} $sequence {set input}]]
     set codes [concat 15 [lmap {input code} $sequence {set code}]]
     set circuit [circuit_ends $folder $inputs $codes]
@@ -172,5 +172,5 @@ proc modelcheck::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    netlist::run model {modelcheck::main $::argv}
+    bench::run model {modelcheck::main $::argv}
 }
