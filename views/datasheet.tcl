@@ -88,6 +88,7 @@ proc datasheet::parse_table {path} {
         }
         lassign [lmap cell $cells {string trim $cell}] about limit worst unit where least greatest status
         set stretch [regsub { \(stretch\)$} $status {} status]
+        set schematic [regsub { on the schematic$} $status {} status]
         if {$status ni $statuses} {
             fail "$path:$number: unknown status '$status'"
         }
@@ -95,7 +96,8 @@ proc datasheet::parse_table {path} {
             number $worst "$path:$number"
         }
         lappend rows [dict create about [string map {\\| |} $about] limit [parse_limit $limit "$path:$number"] \
-                          limit_text $limit worst $worst unit $unit where $where status $status stretch $stretch]
+                          limit_text $limit worst $worst unit $unit where $where status $status stretch $stretch \
+                          schematic $schematic]
     }
     if {[llength $rows] == 0} {
         fail "$path holds no row"
@@ -424,6 +426,9 @@ proc datasheet::signed {value} {
 
 proc datasheet::status_text {row} {
     set status [dict get $row status]
+    if {[dict get $row schematic]} {
+        append status " on the schematic"
+    }
     set reason [dict get $row reason]
     if {[dict get $row stretch]} {
         return "stretch, $status"
@@ -496,7 +501,7 @@ proc datasheet::design {rows} {
 
 proc datasheet::specification {rows} {
     set lines [list "## Specification" "" \
-                   "Each row holds at every point of the run on the extracted netlists. The first stage's testbenches load each side of x1 with [format %g [expr {[dict get $bench::summer x1] * 1e12}]] pF and each side of x2 with [format %g [expr {[dict get $bench::summer x2] * 1e12}]] pF, the input capacitors of the quantizer summer. The margin is the distance of the worst figure from its limit, negative where it is missed." \
+                   "Each row is judged at every point of the run, on the extracted netlists unless its status names the schematic. The first stage's testbenches load each side of x1 with [format %g [expr {[dict get $bench::summer x1] * 1e12}]] pF and each side of x2 with [format %g [expr {[dict get $bench::summer x2] * 1e12}]] pF, the input capacitors of the quantizer summer. The margin is the distance of the worst figure from its limit, negative where it is missed." \
                    "" "| row | limit | worst | at | margin | status |" "|---|---|---|---|---|---|"]
     set distributions [list]
     foreach row $rows {

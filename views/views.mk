@@ -26,11 +26,11 @@ build/extracted/integrator1.spice: build/mag/integrator1.mag netlist/integrator1
 build/extracted/stage1.spice: build/mag/stage1.mag netlist/stage1.spice
 	$(SIGNOFF) extract signoff/stage1.toml stage1
 
-$(VIEWS)/transfer/transfer.json: build/extracted/integrator1.spice bench/integrator/transfer.tcl
+$(VIEWS)/transfer/transfer.json: build/extracted/integrator1.spice bench/integrator/transfer.tcl bench/common.tcl
 	@rm -rf $(@D)
 	tclsh bench/point.tcl $(@D) $(VIEWS_POINT) $< tclsh bench/integrator/transfer.tcl integrator1
 
-$(VIEWS)/settle/command.log: build/extracted/stage1.spice bench/stage1/settle.tcl
+$(VIEWS)/settle/command.log: build/extracted/stage1.spice bench/stage1/settle.tcl bench/stage1/stage1.tcl bench/common.tcl
 	@rm -rf $(@D)
 	tclsh bench/point.tcl $(@D) $(VIEWS_POINT) $< tclsh bench/stage1/settle.tcl
 

@@ -21,8 +21,9 @@ namespace eval modelcheck {
         0.25 12
         -0.45 19
     }
-    # The model's exponential settling is integrated within 1e-4 of the
-    # step at 0.05 ns, and ngspice's own step control lands about 2e-4 short.
+    # ngspice's own step control ends the model's exponential settling
+    # about 2e-4 of the step short, and a largest step of 0.05 ns brings
+    # that under 3e-5.
     variable model_step 0.05n
     variable ports {INP INN X1P X1N REFP REFN VCM VCMI D0 D1 D2 D3 D4 P1 P1B P1D P1DB P2 P2B P2D P2DB RST VDD VSS}
 }

@@ -11,7 +11,18 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # tcltest and pytest suites, ring check, antenna check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, `make ringcheck` runs the ring check on the cells that hold devices, and `make antenna` runs Magic's antenna check on the seven block cells, plane by plane (about 3 minutes). `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the integrators at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V, and `make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges (bench/point.tcl runs a command bench at a point outside signoff's corners). `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eleven runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/.
+`make lef` copies the LEF just built over the committed views, `make ringcheck` runs the ring check on the cells that hold devices, and `make antenna` runs Magic's antenna check on the seven block cells, plane by plane (about 3 minutes). `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the integrators at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V, and `make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges (bench/point.tcl runs a command bench at a point outside signoff's corners). `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eleven runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/. xschem and OpenVAF come with the project's machines and are not installed by `.ci/run`, which stops with a message when either is not on PATH.
+
+## Hand-over views
+
+| view | file | rebuilt by |
+|---|---|---|
+| xschem symbol | views/stage1.sym | `tclsh views/symbol.tcl netlist/stage1.spice views/stage1.sym` |
+| LEF | lef/stage1.lef | `make lef` |
+| Verilog-A integrator | views/integrator.va, compiled into build/views/model/integrator.osdi | `make views-model` |
+| datasheet | doc/datasheet.md | `make datasheet`, after `signoff run signoff/stage1.toml` |
+
+`make views` checks the symbol with xschem against the netlist and the LEF, runs the transfer and settle benches at tt, 27 C, 1.8 V for the model's tables, compiles the model with OpenVAF and holds it within 1 mV of the extracted integrator1, and regenerates the datasheet from the last signoff run. It takes about 2.5 minutes, and a minute more when integrator1 and stage1 must be extracted again. It is not part of `make check`, because its datasheet step needs a finished signoff run, but the tcltest suites of `make check` read the committed symbol with xschem, compile the model and check the committed datasheet against its run. doc/views.md gives the checks and their figures.
 
 ## Tools
 
@@ -21,6 +32,8 @@ make check    # tcltest and pytest suites, ring check, antenna check, signoff ru
 | netgen | the port match of cells that hold no device |
 | ngspice | benches and probes |
 | KLayout | DRC through `signoff` |
+| xschem | reading the symbol in batch mode for the symbol check |
+| OpenVAF | compiling the Verilog-A integrator for ngspice's OSDI interface |
 | tclsh 8.6 with tcllib | the ring check, the antenna check, the ratio benches, the resistor temperature correction and the tcltest suites |
 | python3 with numpy and pytest | the behavioural model of the loop and its tests |
 | `signoff` | the project's sign-off |
@@ -34,12 +47,13 @@ make check    # tcltest and pytest suites, ring check, antenna check, signoff ru
 | layout/ | `nookcell.tcl` (units, shapes, pins and output), nookcell/ (the procedures of each family of primitives and `compose.tcl`, the composition of finished cells), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, the two integrators with their channels facing) |
 | netlist/ | hand-written SPICE subcircuits |
 | bench/ | ngspice decks and command benches: common.tcl (the bench library, which every Tcl bench sources: running ngspice, the fixed levels, the phase plan, the SPICE reader, the resistor temperature correction and the settling procedures), probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/, ota/, integrator/ and stage1/ (the bias, OTA, integrator and first-stage benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction as a command) and point.tcl (a command bench at one point outside signoff's corners) |
-| check/ | the ring check and the port match |
+| check/ | the ring check, the port match and the symbol check |
 | signoff/ | configurations, the locked limits and pending |
 | tests/ | tcltest suites, pytest suites (model/), cases/, faults/ and misses, the list of cases known to fail with the reason for each (empty when none fails), which `make check` prints |
 | lef/ | committed LEF |
+| views/ | the xschem symbol of stage1 and the Verilog-A integrator, with the generators of the symbol, the model's tables and the datasheet, and the make rules of the views |
 | model/ | the numpy model of the Proposed I loop, its FFT bench and analyses |
-| doc/ | primitive, model and first-stage notes, the design review |
+| doc/ | primitive, model, first-stage and hand-over notes, the design review, the generated datasheet and datasheet_run/, the signoff run it came from |
 
 ## Primitives
 
