@@ -57,6 +57,59 @@ test mim_line-dummy "a line left of the array keeps its own place" -body {
     nookcell::mim_line 1000 3 -1 3
 } -result 470
 
+# MIM OPTIONS
+foreach {name arguments message} {
+    options-odd     {{{A B}} 3.5 3.5 1 {} 1 {sides}} "options must be a dict, got 'sides'"
+    options-unknown {{{A B}} 3.5 3.5 1 {} 1 {shield 1}} "unknown option 'shield'"
+    sides-missing   {{{A B}} 3.5 3.5 1 {} 1 {sides {A C}}} "sides must split the groups 'A B' in two, got 'A C'"
+    sides-one       {{{A B}} 3.5 3.5 1 {} 1 {sides {{A B} {}}}} "sides must split the groups 'A B' in two, got '{A B} {}'"
+    sides-twice     {{{A B}} 3.5 3.5 1 {} 1 {sides {{A B} B}}} "sides must split the groups 'A B' in two, got '{A B} B'"
+    ends-word       {{{A B}} 3.5 3.5 1 {} 1 {ends yes}} "ends must be 0 or 1, got 'yes'"
+    open-two        {{{A B}} 3.5 3.5 1 {} 1 {open 2}} "open must be 0 or 1, got '2'"
+    right-count     {{{A B}} 3.5 3.5 1 {} 1 {right {A}}} "right must name the groups of each of the 2 columns, got 'A'"
+    right-group     {{{A B}} 3.5 3.5 1 {} 1 {right {{} C}}} "right names 'C', which is not a group"
+    right-no-ring   {{{A B}} 3.5 3.5 0 {} 1 {right {{} A}}} "right needs a ring of dummies for the channel right of the array"
+    stripe-one-top  {{{A B}} 3.5 3.5 1 {} 1 {stripe 1.6}} "stripe needs two top plates"
+    stripe-narrow   {{{A} {B}} 3.5 3.5 1 {TP TN} 1 {stripe 1.595}} "stripe = 1.595 um must lie between 1.60 um (met5.1) and 3.4 um (met5.2)"
+    stripe-wide     {{{A} {B}} 3.5 3.5 1 {TP TN} 1 {stripe 3.405}} "stripe = 3.405 um must lie between 1.60 um (met5.1) and 3.4 um (met5.2)"
+    stripe-word     {{{A} {B}} 3.5 3.5 1 {TP TN} 1 {stripe wide}} "stripe must be a number in um, got 'wide'"
+} {
+    test mim_array-$name "the array refuses $name" -body [list \
+        nookcell::mim_array array {*}$arguments] -returnCodes error -result "nookcell: $message"
+}
+
+test mim_options-default "no option leaves the signed drawing" -body {
+    nookcell::mim_options {} {A B}
+} -result {sides {} right {} ends 0 open 0 stripe {}}
+
+test mim_options-edges "the stripe's limits are accepted" -body {
+    list [nookcell::mim_options {stripe 1.6} {A B}] [nookcell::mim_options {stripe 3.4} {A B}]
+} -result {{sides {} right {} ends 0 open 0 stripe 1.6} {sides {} right {} ends 0 open 0 stripe 3.4}}
+
+test mim_columns-uniform "without right every column stands one gap from the next" -body {
+    nookcell::mim_columns {{A} {B} {}} {} 1 700 460
+} -result {0 1160 2320 3480}
+
+test mim_columns-right "each channel is as wide as its lines and holes need" -body {
+    nookcell::mim_columns {{A VSS B} {A} {B C}} {{} {B C}} 1 700 600
+} -result {0 1300 2460 3720}
+
+test mim_channel-turn "without sides the lines turn from column to column" -body {
+    list [nookcell::mim_channel {A B C} 0 {}] [nookcell::mim_channel {A B C} 1 {}]
+} -result {{A B C} {C A B}}
+
+test mim_channel-sides "a VSS line parts the sides, the near side taking turns" -body {
+    list [nookcell::mim_channel {A B} 0 {A B}] [nookcell::mim_channel {A B} 1 {A B}]
+} -result {{A VSS B} {B VSS A}}
+
+test mim_channel-side-turn "each side turns its own lines" -body {
+    nookcell::mim_channel {A B C} 1 {{A C} B}
+} -result {B VSS C A}
+
+test mim_channel-one-side "a channel of one side carries no VSS line" -body {
+    list [nookcell::mim_channel {B} 0 {A B}] [nookcell::mim_channel {A C} 1 {{A C} B}]
+} -result {B {C A}}
+
 # N-DIFFUSION RESISTOR ARGUMENTS
 test nd_resistor-narrow "a width under the end contact is refused" -body {
     nookcell::nd_resistor resistor 0.35 13.7 4 1
