@@ -110,6 +110,10 @@ test mim_channel-one-side "a channel of one side carries no VSS line" -body {
     list [nookcell::mim_channel {B} 0 {A B}] [nookcell::mim_channel {A C} 1 {{A C} B}]
 } -result {B {C A}}
 
+test mim_channel-empty "a channel that serves no group carries no line" -body {
+    list [nookcell::mim_channel {} 0 {A B}] [nookcell::mim_channel {} 1 {}]
+} -result {{} {}}
+
 # N-DIFFUSION RESISTOR ARGUMENTS
 test nd_resistor-narrow "a width under the end contact is refused" -body {
     nookcell::nd_resistor resistor 0.35 13.7 4 1

@@ -397,7 +397,7 @@ proc nookcell::mim_channel {present column sides} {
             lappend parts [mim_channel $own $column {}]
         }
     }
-    if {[llength $parts] == 1} {
+    if {[llength $parts] < 2} {
         return [lindex $parts 0]
     }
     if {$column % 2} {
