@@ -61,8 +61,7 @@ foreach {cell sides columns prefix apart} {
 }
 
 # CMFB
-nookcell::mim_array cmfb_cc {{CC_P CC_N CC_N CC_P} {CC_N CC_P CC_P CC_N}} 3.5 3.5 1 {} 1 \
-    [apart CC_P CC_N 4 1]
+nookcell::mim_array cmfb_cc {{CC_P CC_N} {CC_N CC_P}} 3.5 3.5 1 {} 1 [apart CC_P CC_N 2 1]
 nookcell::write cmfb_cc mag
 nookcell::mim_array cmfb_cr {{CR_P} {CR_N}} 3.5 3.5 1 {TOP_P TOP_N} 1 [apart CR_P CR_N 1]
 nookcell::write cmfb_cr mag
