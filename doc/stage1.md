@@ -1,6 +1,6 @@
 # First stage design notes
 
-The first stage is laid out and characterised (First stage below), and its settle rows are not met yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
+The first stage is laid out and characterised (First stage below), and its settle_x1 row is not met yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
 
 ## Timing
 
@@ -421,7 +421,7 @@ integrator1 and integrator2 are the delaying, fully differential switched-capaci
 
 A set code bit puts its capacitors on REFN on side P and on REFP on side N, and the fixed unit sits there in every φ2, so code k gives a DAC level of (k - 15) / 8 of the reference and x1 moves by a1 (U - DAC level) with a1 = Cs1 / Ci1 = 0.5. A bit reaches its reference through two switches in series: a phase switch on P2D from the bottom plate to a node of its own, and on that node a code switch to each reference, one on the bit and one on its complement. An inverter a bit makes the complements of D0 to D4 inside the cell, and a sixth makes RSTB, because the port table carries no complements of the code or of the reset. The code is stable from 28 ns until P2D falls, so the code switches never switch while the phase switch conducts.
 
-RST takes each feedback capacitor's input plate to VCMI and its output plate to VCM (rule S1 of the Reset section). Each cell holds its own switched-capacitor CMFB: a capacitor of 4 units from each output to CMFB (Cc), and a refresh capacitor of 1 unit a side (Cr) that sits between VCM and SINKBIAS in φ1 and between its output and CMFB in φ2. The loop holds the voltage across Cc at VCM - SINKBIAS, so the output common mode settles where the CMFB gate needs it, within the offset that the ota_cm row bounds. No testbench source stands in for it.
+RST takes each feedback capacitor's input plate to VCMI and its output plate to VCM (rule S1 of the Reset section). Each cell holds its own switched-capacitor CMFB: a capacitor of 2 units from each output to CMFB (Cc), and a refresh capacitor of 1 unit a side (Cr) that sits between VCM and SINKBIAS in φ1 and between its output and CMFB in φ2. The loop holds the voltage across Cc at VCM - SINKBIAS, so the output common mode settles where the CMFB gate needs it, within the offset that the ota_cm row bounds. No testbench source stands in for it.
 
 | port | integrator1 | integrator2 |
 |---|---|---|
@@ -435,7 +435,7 @@ RST takes each feedback capacitor's input plate to VCMI and its output plate to 
 | RST | reset while high | the same |
 | VDD, VSS | supply | the same |
 
-Every switch is an instance of a cell of the switch table above, and every capacitor array is a `nookcell::mim_array` of 3.5 x 3.5 um units with its own ring of dummies: cs1 (4 rows of 8, rows N P P N), ci1 (8 rows of 8, side P in rows 0, 3, 5 and 6), cs2 and ci2 (8 rows of 2, rows as ci1), cmfb_cc (2 rows of 4, checkered) and cmfb_cr (2 rows of 1). The row maps are explained under Layout.
+Every switch is an instance of a cell of the switch table above, and every capacitor array is a `nookcell::mim_array` of 3.5 x 3.5 um units with its own ring of dummies: cs1 (4 rows of 8, rows N P P N), ci1 (8 rows of 8, side P in rows 0, 3, 5 and 6), cs2 and ci2 (8 rows of 2, rows as ci1), cmfb_cc (2 rows of 2, checkered) and cmfb_cr (2 rows of 1). The row maps and the wiring of the arrays on the differential nodes are explained under Layout.
 
 ### Layout
 
@@ -465,6 +465,86 @@ The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF t
 
 `tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells, with the bench then at reltol 1e-5, gives the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% before. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 still shows an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stays at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and falls to +9 uV when the couplings among the DAC's own nets are removed, so it does not come from a difference between the sides of the layout. The schematic shows -23 uV.
 
+#### Arrays drawn for low coupling
+
+In the first build most of the coupling between the two sides of x1 and of the first summing node sat inside ci1 and cmfb_cc. Each of their channels carried the lines of both sides side by side over the array's height, and each coupling counts twice in the differential load. ci1, ci2, cmfb_cc and cmfb_cr are now drawn with the options of `nookcell::mim_array` for differential arrays (see the primitive notes). Their row maps stay as they were, and cs1, cs2 and dac5 keep their drawing.
+
+- In every other column the units of one side turn their tab to the right, and in the columns between those of the other side, so each channel serves one side from the columns on both sides of it. ci1, ci2 and cmfb_cc have an even number of columns, so their first column turns none and its channel carries both sides with a VSS line between them, which gives each side as many lines (five in ci1, two in ci2). cmfb_cr has one column, whose side N turns right.
+- A VSS bus lies between the buses of the two sides.
+- Each line ends at the last unit it serves.
+- The met2 shield is open under the active bottom plates.
+- The top-plate stripes of ci1, ci2 and cmfb_cr are 1.6 um tall (met5.1) instead of 3.4 um.
+
+Each part's figures below come from a Magic extraction of its flattened .mag with the commands that `signoff extract` uses, a one-off run outside the project's benches. A net's total is the sum of its C lines less the coupling to the other plate of its own capacitors, for side P and side N.
+
+| part | nets | as built, total | as built, between the sides | redrawn, total | redrawn, between the sides |
+|---|---|---|---|---|---|
+| ci1 | bottom plates (x1) | 194.0 and 192.7 fF | 54.3 fF | 122.3 and 120.7 fF | 12.4 fF |
+| ci1 | top plates (first summing node) | 63.2 and 63.4 fF | 29.8 fF | 49.4 and 49.5 fF | 19.7 fF |
+| ci2 | bottom plates (x2) | 49.4 and 48.2 fF | 13.1 fF | 38.4 and 39.5 fF | 3.1 fF |
+| ci2 | top plates (second summing node) | 32.2 and 32.4 fF | 11.6 fF | 25.2 and 25.3 fF | 7.2 fF |
+| cmfb_cc, 4 units a side | bottom plates (x1, x2) | 34.8 and 34.2 fF | 11.3 fF | 20.1 and 20.5 fF | 1.8 fF |
+| cmfb_cc, 2 units a side | bottom plates | | | 10.9 and 12.3 fF | 0.9 fF |
+| cmfb_cr | bottom plates | 8.3 and 8.2 fF | 2.3 fF | 5.5 and 4.6 fF | 0.3 fF |
+| cmfb_cr | top plates | 6.5 and 6.5 fF | 1.4 fF | 4.9 and 4.9 fF | 0.9 fF |
+
+What ci1 keeps between its sides is the bottom plates of neighbouring rows of opposite sides, 1.35 um apart, where capm.11 leaves no room for a VSS line. It is 9.7 fF with the shield closed under the plates and 12.4 fF with it open. cmfb_cr's side P holds 0.9 fF more than side N, because its line and its bus are the longer ones.
+
+The narrower stripes also take wiring from each unit of Ci to its own top plate (ci1 from 42.9 to 41.1 fF a side, ci2 from 10.7 to 10.3 fF), while Cs1 and Cs2 keep theirs. That raises a1 and a2 by about 0.2%, which moves the transfer test's gain errors up by as much.
+
+We tried the variants below in order, each extracted on its own and in both integrators (`signoff extract signoff/stage1.toml integrator1 integrator2`), and ran the transfer test on the integrators with `tclsh bench/point.tcl` at tt, 27 C, 1.8 V and at ff with res and cap low, 125 C, 1.62 V. ci1's own figures, side P and side N:
+
+| variant | ci1 x1 total | between | ci1 summing node total | between | kept |
+|---|---|---|---|---|---|
+| as built | 194.0 and 192.7 fF | 54.3 fF | 63.2 and 63.4 fF | 29.8 fF | |
+| 1: a VSS line between the sides in each channel, lines ending at their last unit | 180.6 and 173.0 fF | 9.7 fF | 66.7 and 67.0 fF | 31.5 fF | no |
+| 1 with lines to the array's top | 193.5 and 195.8 fF | 10.0 fF | | | no |
+| 2: 1 with the shield open under the bottom plates | 163.7 and 156.8 fF | 12.3 fF | 66.7 and 67.0 fF | 31.5 fF | no |
+| 2 with the lines at a 0.8 um pitch | 159.1 and 152.9 fF | 12.2 fF | 72.8 and 73.0 fF | 34.5 fF | no |
+| 2 with 1.8 um stripes | 163.6 and 156.8 fF | 12.3 fF | 54.1 and 54.2 fF | 21.3 fF | no |
+| 3: tabs turned in alternate columns from the first, lines ending at their last unit | 139.4 and 123.9 fF | 9.7 fF | 61.8 and 62.1 fF | 29.2 fF | no |
+| 4: 3 with the first channel shared by both sides | 139.0 and 136.6 fF | 9.7 fF | 62.3 and 62.5 fF | 29.4 fF | no |
+| 5: 4 with 1.8 um stripes | 139.0 and 136.5 fF | 9.7 fF | 50.6 and 50.8 fF | 20.4 fF | no |
+| 5 with 1.6 um stripes | 139.0 and 136.5 fF | 9.7 fF | 49.4 and 49.6 fF | 19.7 fF | no |
+| 6: 5 with 1.6 um stripes and the shield open | 122.3 and 120.7 fF | 12.4 fF | 49.4 and 49.5 fF | 19.7 fF | yes |
+| 5 (1.8 um) with the shield open 0.3 um inside the plates' edges | 133.6 and 131.5 fF | 11.1 fF | | | no |
+| 5 (1.8 um) with the shield open 0.6 um inside the plates' edges | 137.6 and 135.3 fF | 10.5 fF | | | no |
+
+- Variant 1 widened every channel to three lines, so the array grew and its summing node gained 3.5 fF. Side P's lines run a row higher than side N's (row 0 is side P), which with the VSS bus gave side P 7.6 fF more.
+- The wider pitch took 4.6 fF off x1 and put 6 fF on the summing node, whose femtofarad costs about as much.
+- Variant 3 gave side P five lines against four for side N, 15.5 fF more on x1. Variant 4 shares the first channel to even the count.
+- Variant 4 failed met4.5b in both integrators, where a via4 that the composition joins under cmfb_cc's top plane stood 0.35 um under a dummy's met4 plate, which is wide metal. The composition keeps 0.3 um from a part's met4. A single top plane of a composed array now reaches 0.4 um below the plates' met4, and the later variants pass.
+- Opening the shield under the plates takes 16.7 fF off each side of x1 and puts 2.7 fF more between the sides, so the differential load of a side (its total and the coupling once more) falls by 14 fF. Openings that keep the shield under the plates' edges save a third of it or less.
+
+In the extracted integrators (the same runs):
+
+| figure | as built | variant 4 | variant 5 (1.8 um) | variant 6 | variant 6, Cc of 2 units |
+|---|---|---|---|---|---|
+| X1P and X1N total | 494.9 and 498.4 fF | 425.9 and 430.9 fF | 424.3 and 429.3 fF | 406.3 and 410.5 fF | 391.9 and 397.1 fF |
+| X1P to X1N | 125.7 fF | 69.7 fF | 69.7 fF | 72.6 fF | 71.7 fF |
+| SUMP and SUMN total, integrator1 | 252.6 and 251.7 fF | 251.3 and 250.5 fF | 238.2 and 237.3 fF | 236.8 and 235.8 fF | 234.5 and 233.6 fF |
+| SUMP to SUMN, integrator1 | 42.2 fF | 41.8 fF | 32.8 fF | 32.1 fF | 32.1 fF |
+| X2P and X2N total | 240.5 and 241.1 fF | 222.7 and 222.7 fF | 222.2 and 222.3 fF | 216.4 and 215.9 fF | 202.0 and 202.4 fF |
+| X2P to X2N | 51.9 fF | 29.8 fF | 29.8 fF | 30.7 fF | 29.8 fF |
+| SUMP and SUMN total, integrator2 | 135.7 and 134.9 fF | 135.7 and 135.0 fF | 129.1 and 128.3 fF | 128.3 and 127.4 fF | 126.0 and 125.2 fF |
+| SUMP to SUMN, integrator2 | 16.4 fF | 16.4 fF | 12.2 fF | 11.9 fF | 11.9 fF |
+
+The top plates of Cs1, the DAC and Cs2 keep their figures (TOPP and TOPN 252.5 and 252.0 fF with 72.9 fF between them in integrator1, 63.2 and 63.0 fF with 11.6 fF in integrator2). integrator1 is 13.4 um narrower with variant 6 and Cc of 2 units.
+
+| variant | integrator1, tt: gain error, pole error | integrator1, ff, 125 C, 1.62 V | integrator2, tt | integrator2, ff, 125 C, 1.62 V |
+|---|---|---|---|---|
+| as built | -0.347%, 2129 ppm | -0.742%, 4388 ppm | -0.331%, 1043 ppm | -0.848%, 2050 ppm |
+| 4 | -0.305%, 2175 ppm | -0.760%, 4458 ppm | -0.314%, 1039 ppm | -0.838%, 2033 ppm |
+| 5 (1.8 um) | -0.153%, 2163 ppm | -0.504%, 4474 ppm | -0.132%, 1036 ppm | -0.631%, 2043 ppm |
+| 6 | -0.138%, 2145 ppm | -0.475%, 4443 ppm | -0.127%, 1028 ppm | -0.608%, 2038 ppm |
+| 6, Cc of 2 units | -0.202%, 2153 ppm | -0.555%, 4480 ppm | -0.141%, 1063 ppm | -0.564%, 2047 ppm |
+
+The pole error of integrator1 moves by 2.2% at most. Its offset drift, taken from the poles at the two levels nearest zero, is 86 uV a period at tt and 197 uV at ff, 125 C as built, and 91 and 202 uV with variant 6, so the interleaved rows keep it (the trial with each side's rows together raised it to about 250 uV). The output common modes move by about 1 mV with variant 6 and by up to 7.6 mV more with Cc of 2 units (integrator2 at ff, 125 C, 1.62 V: -33.1 mV against -25.5 mV).
+
+#### CMFB capacitor of 2 units
+
+With the arrays redrawn, Cc went from 4 to 2 units a side, cmfb_cc 2 rows of 2 in a checkered map with the same options. A single row P N N P, its two right-hand columns turning their tabs right as the mirror image of the two on the left, read 11.9 and 10.3 fF with 0.6 fF between the sides in its own extraction, against 10.9 and 12.3 fF with 0.9 fF for the checkered map, which we kept for its shorter row. The 2-unit Cc takes another 14 fF off each side of x1 in integrator1 and of x2 in integrator2 (table above). In `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt,spec -j 2` the rows integrator1_cm and integrator2_cm hold at all twelve points, at worst -28.9 mV in integrator1 (ff, -40 C, 1.62 V) and -33.1 mV in integrator2 (ff, 125 C, 1.62 V), against -27.7 and -26.5 mV in the first build's run with 4 units, and the gain rows hold too (Results of the Transfer test), so we kept it.
+
 ### Transfer test
 
 `tclsh bench/integrator/transfer.tcl CELL` runs the extracted integrator over whole periods of the phase plan above, with ideal phase, code and input sources whose edges take 0.1 ns. A power-up with RST high comes first: VDD ramps from 0 V in 1 us with every other source held at its value at time 0, and after 4 us every node voltage of the cell seeds the transient's operating point (.nodeset), and the CMFB gate starts at SINKBIAS, because from anywhere else the refresh capacitor, a fifth of the loop, would take about twenty periods to bring it there. A plain operating point settled the extracted integrator1 at ff, 125 C, 1.98 V in a state with VBP at -0.6 V, and a power-up that began with every node at 0 V (uic) left it with VBP at 2.75 V. The bench fails if the power-up leaves any node more than 0.3 V outside the supply. After one period of reset the bench visits ten output levels from -0.6 to +0.6 V differential (-0.6, -0.45, -0.3, -0.2, -0.1 and their mirror images), three periods a level:
@@ -481,24 +561,24 @@ tests/transfer.test holds the derivation on outputs from a model of known gain a
 
 ### Results
 
-`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1511 devices of integrator1 and 481 of integrator2 inside their rings. The table is from the run on the OTAs with their own cascode bias (see Cascode bias).
+`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1511 devices of integrator1 and 481 of integrator2 inside their rings. The table is from `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt,spec -j 2` on the arrays drawn for low coupling with Cc of 2 units (see Layout).
 
 | point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
 |---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | -0.36% | 2334 ppm | -20.0 mV | -0.34% | 1037 ppm | -15.8 mV |
-| tt, -40 C, 1.98 V | -0.31% | 1867 ppm | -18.8 mV | -0.28% | 929 ppm | -13.9 mV |
-| tt, 125 C, 1.62 V | -0.65% | 3189 ppm | -17.6 mV | -0.71% | 1640 ppm | -17.3 mV |
-| tt, 125 C, 1.98 V | -0.37% | 2287 ppm | -15.7 mV | -0.37% | 1184 ppm | -13.1 mV |
-| ss, -40 C, 1.62 V | -0.30% | 1753 ppm | -14.0 mV | -0.30% | 898 ppm | -10.4 mV |
-| ss, -40 C, 1.98 V | -0.30% | 1436 ppm | -13.2 mV | -0.29% | 857 ppm | -9.0 mV |
-| ss, 125 C, 1.62 V | -0.58% | 2424 ppm | -12.2 mV | -0.62% | 1336 ppm | -10.1 mV |
-| ss, 125 C, 1.98 V | -0.33% | 1765 ppm | -11.0 mV | -0.35% | 936 ppm | -7.1 mV |
-| ff, -40 C, 1.62 V | -0.46% | 3406 ppm | -27.7 mV | -0.39% | 1294 ppm | -24.5 mV |
-| ff, -40 C, 1.98 V | -0.43% | 2552 ppm | -25.0 mV | -0.35% | 1088 ppm | -19.3 mV |
-| ff, 125 C, 1.62 V | -0.74% | 4388 ppm | -23.6 mV | -0.85% | 2050 ppm | -26.5 mV |
-| ff, 125 C, 1.98 V | -0.38% | 2945 ppm | -20.9 mV | -0.46% | 1478 ppm | -21.1 mV |
+| tt, -40 C, 1.62 V | -0.14% | 2327 ppm | -20.9 mV | -0.13% | 1039 ppm | -16.9 mV |
+| tt, -40 C, 1.98 V | -0.20% | 1863 ppm | -20.1 mV | -0.09% | 978 ppm | -15.2 mV |
+| tt, 125 C, 1.62 V | -0.44% | 3239 ppm | -19.0 mV | -0.48% | 1632 ppm | -21.4 mV |
+| tt, 125 C, 1.98 V | -0.16% | 2299 ppm | -17.3 mV | -0.16% | 1167 ppm | -15.6 mV |
+| ss, -40 C, 1.62 V | -0.11% | 1706 ppm | -14.8 mV | -0.10% | 877 ppm | -11.4 mV |
+| ss, -40 C, 1.98 V | -0.17% | 1405 ppm | -14.3 mV | -0.10% | 843 ppm | -10.3 mV |
+| ss, 125 C, 1.62 V | -0.36% | 2436 ppm | -13.3 mV | -0.41% | 1323 ppm | -12.8 mV |
+| ss, 125 C, 1.98 V | -0.19% | 1816 ppm | -12.2 mV | -0.17% | 948 ppm | -8.4 mV |
+| ff, -40 C, 1.62 V | -0.20% | 3419 ppm | -28.9 mV | -0.19% | 1276 ppm | -26.5 mV |
+| ff, -40 C, 1.98 V | -0.25% | 2608 ppm | -26.6 mV | -0.13% | 1006 ppm | -20.7 mV |
+| ff, 125 C, 1.62 V | -0.55% | 4480 ppm | -25.4 mV | -0.56% | 2047 ppm | -33.1 mV |
+| ff, 125 C, 1.98 V | -0.16% | 2994 ppm | -23.0 mV | -0.20% | 1469 ppm | -25.8 mV |
 
-The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.85% in integrator2 and -0.74% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9953 at +0.11 V, 0.9947 at +0.46 V, 0.9926 at +0.61 V and 0.9928 at -0.60 V). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -27.7 mV.
+The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.56% in integrator2 and -0.55% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9979 at +0.11 V, 0.9969 at +0.46 V, 0.9945 at +0.61 V and 0.9955 at -0.60 V). In the first build's run they were -0.85% and -0.74%. About 0.2% of the difference comes from the narrower top-plate stripes, which take wiring off Ci but not off Cs (see Layout). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -33.1 mV.
 
 The pole error follows the OTA's gain. Its side-to-side difference in integrator1, larger at negative levels, is the offset drift of about +90 uV a period that the Layout section describes.
 
@@ -539,7 +619,7 @@ We extracted stage1, integrator1 and integrator2 with `signoff extract` and summ
 
 Of what x1 gains, 5.84 and 5.93 fF go to VSS, 0.29 and 0.28 fF to P1D and P1DB together, 0.14 fF between the two sides, and 0.07 to 0.09 fF each to P2D, P2DB, VDD and integrator1's SINKBIAS and CMFB, whose tracks it crosses. The two sides differ by 0.10 fF, nearly all of it to VSS. X1N's pin in integrator2 lies 0.8 um deeper than X1P's, where X1P's twin reach only lies over integrator2's own drop, so X1N's line is that much longer; we have not traced the difference further. The totals of X1P and X1N still differ by 3.5 fF, as they do in integrator1 alone.
 
-stage1 is 1537.51 x 224.32 um (0.345 mm²): integrator1's width, and the heights of the two integrators with 25.2 um of tracks between them. The ring check finds 1992 devices inside their rings, 1511 of integrator1 and 481 of integrator2. `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt` passes for stage1: drc finds no violation, lvs matches 525 devices and 26 ports, pex gives 11.37 pF of wiring, lef holds the size above with 26 pins, and the built LEF equals the committed one.
+stage1 is 1484.11 x 224.92 um (0.334 mm²): integrator1's width, and the heights of the two integrators with 25.2 um of tracks between them. The ring check finds 1992 devices inside their rings, 1511 of integrator1 and 481 of integrator2. `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt,spec -j 2` on the arrays drawn for low coupling passes drc, lvs, pex, lef and rebuilt for stage1: drc finds no violation, lvs matches 382 devices after merging and 26 ports, pex gives 11.14 pF of wiring, lef holds the size above with 26 pins, and the built LEF equals the committed one.
 
 ### Settle bench
 
@@ -562,33 +642,33 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 
 ### Results
 
-`signoff run signoff/stage1.toml` gives:
+`signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt,spec -j 2` on the arrays drawn for low coupling with Cc of 2 units (see the integrators' Layout section) gives:
 
 | point | settle_x1 | settle_x2 | x1_cs2 | x1 tail τ | x1 common mode | x2 common mode | supply current | REFP | REFN |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | 21.49 ns | 19.10 ns | 8.10 ns | 2.73 ns | 8.8 mV | 0.2 mV | 0.669 mA | 32.9 uA | -32.4 uA |
-| tt, -40 C, 1.98 V | 19.91 ns | 17.89 ns | 6.07 ns | 2.50 ns | 9.5 mV | 1.4 mV | 0.685 mA | 34.0 uA | -33.6 uA |
-| tt, 125 C, 1.62 V | 18.48 ns | 19.81 ns | 8.18 ns | 2.42 ns | 19.0 mV | 2.7 mV | 1.101 mA | 34.3 uA | -33.8 uA |
-| tt, 125 C, 1.98 V | 17.36 ns | 18.56 ns | 6.06 ns | 2.27 ns | 17.2 mV | 2.0 mV | 1.126 mA | 35.3 uA | -35.0 uA |
-| ss, -40 C, 1.62 V | 24.15 ns | 22.80 ns | 10.76 ns | 3.03 ns | 9.4 mV | 3.6 mV | 0.610 mA | 34.2 uA | -34.0 uA |
-| ss, -40 C, 1.98 V | 22.65 ns | 21.20 ns | 8.85 ns | 2.82 ns | 9.8 mV | 4.0 mV | 0.624 mA | 35.2 uA | -35.1 uA |
-| ss, 125 C, 1.62 V | 21.31 ns | 21.79 ns | 10.55 ns | 2.80 ns | 19.6 mV | 5.3 mV | 1.042 mA | 35.7 uA | -35.3 uA |
-| ss, 125 C, 1.98 V | 20.30 ns | 20.48 ns | 8.31 ns | 2.66 ns | 17.4 mV | 4.0 mV | 1.065 mA | 36.7 uA | -36.5 uA |
-| ff, -40 C, 1.62 V | 19.36 ns | 15.92 ns | 6.62 ns | 2.49 ns | 6.0 mV | -4.4 mV | 0.738 mA | 31.8 uA | -31.2 uA |
-| ff, -40 C, 1.98 V | 17.98 ns | 14.94 ns | 5.02 ns | 2.30 ns | 8.0 mV | -2.0 mV | 0.758 mA | 33.1 uA | -32.4 uA |
-| ff, 125 C, 1.62 V | 16.48 ns | 17.99 ns | 6.61 ns | 2.17 ns | 18.4 mV | 0.2 mV | 1.172 mA | 33.3 uA | -32.7 uA |
-| ff, 125 C, 1.98 V | 15.14 ns | 16.70 ns | 4.78 ns | 1.98 ns | 17.0 mV | -0.1 mV | 1.205 mA | 34.3 uA | -33.8 uA |
+| tt, -40 C, 1.62 V | 18.66 ns | 15.70 ns | 7.57 ns | 2.34 ns | 10.2 mV | 0.1 mV | 0.669 mA | 32.9 uA | -32.4 uA |
+| tt, -40 C, 1.98 V | 17.26 ns | 14.64 ns | 5.34 ns | 2.14 ns | 9.9 mV | 0.7 mV | 0.685 mA | 34.0 uA | -33.6 uA |
+| tt, 125 C, 1.62 V | 16.09 ns | 16.38 ns | 7.88 ns | 2.09 ns | 21.4 mV | 4.1 mV | 1.101 mA | 34.3 uA | -33.8 uA |
+| tt, 125 C, 1.98 V | 15.07 ns | 15.19 ns | 5.59 ns | 1.95 ns | 19.5 mV | 3.6 mV | 1.126 mA | 35.3 uA | -35.0 uA |
+| ss, -40 C, 1.62 V | 21.24 ns | 19.12 ns | 10.41 ns | 2.63 ns | 10.6 mV | 3.2 mV | 0.610 mA | 34.2 uA | -34.0 uA |
+| ss, -40 C, 1.98 V | 19.87 ns | 17.49 ns | 8.49 ns | 2.44 ns | 9.8 mV | 3.3 mV | 0.624 mA | 35.2 uA | -35.0 uA |
+| ss, 125 C, 1.62 V | 18.76 ns | 18.16 ns | 10.31 ns | 2.44 ns | 22.0 mV | 6.7 mV | 1.042 mA | 35.7 uA | -35.3 uA |
+| ss, 125 C, 1.98 V | 17.82 ns | 16.91 ns | 7.97 ns | 2.31 ns | 19.8 mV | 5.8 mV | 1.065 mA | 36.7 uA | -36.5 uA |
+| ff, -40 C, 1.62 V | 16.64 ns | 12.96 ns | 5.93 ns | 2.11 ns | 7.3 mV | -4.8 mV | 0.739 mA | 31.8 uA | -31.2 uA |
+| ff, -40 C, 1.98 V | 15.41 ns | 12.05 ns | 4.01 ns | 1.94 ns | 8.3 mV | -2.8 mV | 0.758 mA | 33.1 uA | -32.4 uA |
+| ff, 125 C, 1.62 V | 14.21 ns | 14.70 ns | 6.20 ns | 1.84 ns | 20.2 mV | 1.1 mV | 1.173 mA | 33.3 uA | -32.7 uA |
+| ff, 125 C, 1.98 V | 12.99 ns | 13.55 ns | 4.09 ns | 1.67 ns | 18.7 mV | 1.2 mV | 1.205 mA | 34.3 uA | -33.8 uA |
 
 REFP delivers 31.8 to 36.7 uA and REFN takes back as much, VCM takes up 0.4 to 0.9 uA and VCMI delivers about 0.1 uA. The row x1_cs2 holds at every point, and supply_current holds with 1.205 mA at ff, 125 C, 1.98 V against 1.5 mA. The highest-current point of the specification's ranges is the crossing of slow transistors with low passives at 125 C and 1.98 V, where `make crossings` reads 0.889 mA for ota and 0.452 mA for ota2 with their bias, 1.341 mA together, 9 uA under the plan's line of 1.35 mA.
 
-settle_x1 and settle_x2 miss the 20 ns at the slow points, by the most at ss, -40 C, 1.62 V (x1 in 24.15 ns and x2 in 22.81 ns; x1 misses at five points and x2 at four). At that point the OTA alone (ota_step) takes 14.88 ns, while x1's tail has a time constant of 3.03 ns against 1.76 ns in the step bench. The difference is the capacitance that the step bench leaves out, and most of it is coupling between the two sides of a differential node, which counts twice in its differential load:
+settle_x2 now holds at every point, at worst 19.13 ns at ss, -40 C, 1.62 V, and settle_x1 misses only there, with 21.24 ns. In the first build's run x1 took 24.15 ns and x2 22.81 ns at that point, and x1 missed at five points and x2 at four. At that point the OTA alone (ota_step) takes 14.88 ns, while x1's tail has a time constant of 2.63 ns (3.03 ns in the first build) against 1.76 ns in the step bench. The difference is the capacitance that the step bench leaves out, and in the first build most of it was coupling between the two sides of a differential node, which counts twice in its differential load:
 
-| coupling in the extracted stage1 | as built | each side's rows together (trial) | where |
-|---|---|---|---|
-| X1P to X1N | 125.7 fF | 119.7 fF | 57 fF in ota's interleaved output buses, 54 fF in ci1, most of it between the group lines of the two sides, which share each channel of the array over its height, and 11 fF in the CMFB capacitors |
-| TOPP to TOPN | 72.9 fF | 66.7 fF | 43 fF in dac5, 12 fF in cs1 |
-| SUMP to SUMN | 42.2 fF | 18.1 fF | 30 fF in ci1's rows, and the OTA's input |
-| X2P to X2N | 52.0 fF | 50.5 fF | 24 fF in ota2 |
+| coupling in the extracted stage1 | first build | each side's rows together (trial) | arrays apart, Cc of 2 units | where, in the first build |
+|---|---|---|---|---|
+| X1P to X1N | 125.7 fF | 119.7 fF | 71.8 fF | 57 fF in ota's interleaved output buses, 54 fF in ci1, most of it between the group lines of the two sides, which share each channel of the array over its height, and 11 fF in the CMFB capacitors |
+| TOPP to TOPN | 72.9 fF | 66.7 fF | 72.9 fF | 43 fF in dac5, 12 fF in cs1 |
+| SUMP to SUMN | 42.2 fF | 18.1 fF | 32.1 fF | 30 fF in ci1's rows, and the OTA's input |
+| X2P to X2N | 52.0 fF | 50.5 fF | 29.9 fF | 24 fF in ota2 |
 
 Removing the three couplings of the first integrator from the extracted netlist took x1 at ss, -40 C, 1.62 V from 24.16 to 19.70 ns (a one-off run outside the project's benches), and X1P to X1N alone to 21.02 ns. As a first attempt we kept each side's rows together in cs1, ci1, cs2 and ci2 (P P P P N N N N), which the second column gives. In `signoff run signoff/stage1.toml` x1 then settled in 23.61 ns and x2 in 21.73 ns at ss, -40 C, 1.62 V, but the first integrator's offset drift rose from about +90 to about +250 uV a period, which doubled the pole error that the transfer test prints (up to 9740 ppm), and TOPP held 8.8 fF more than TOPN, because dac5's edge rows were no longer offset by cs1's. The same change in the CMFB capacitors took another 12 fF off X1P to X1N but broke met4.5b where the integrators' drops meet them. For 0.5 ns of settling we did not keep it, and the arrays stay interleaved. The next attempts, in order:
 
@@ -596,14 +676,16 @@ Removing the three couplings of the first integrator from the extracted netlist 
 2. Lay ota's and ota2's output buses so that OUTP and OUTN do not run side by side in the mirrors.
 3. With both, add up to 10% to gm1, which the 1.5 mA row allows (0.09 mA at the highest point) but the plan's 1.35 mA line does not.
 
+Attempt 1 is done for ci1, ci2 and the CMFB capacitors, and Cc is halved (see the integrators' Layout section). cs1 is left as it was, because it merges into the DAC, and dac5 keeps its drawing. The last column of the table above and the results come from `signoff extract signoff/stage1.toml stage1` and the run above: X1P and X1N total 414.1 and 419.2 fF in stage1 (517.0 and 520.5 fF in the first build), and x1 at ss, -40 C, 1.62 V took 21.24 ns against 24.15 ns.
+
 ### Hand checks
 
-- Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.427 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt). ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 656 fF, 1.53 pF in all. C / (β1 gm1) = 2.09 ns, 14% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
+- Settling, in the first build. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.427 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt). ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 656 fF, 1.53 pF in all. C / (β1 gm1) = 2.09 ns, 14% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
 - Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
 
 ## Settling budget at the worst point
 
-The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 24.15 ns there (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 3.03 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stand for about 1.11 and 0.75 pF a side in the extracted stage, cross couplings counted twice (see the hand check of the settle bench).
+The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settled in 24.15 ns there in the first build and settles in 21.24 ns with the arrays drawn for low coupling (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 3.03 ns, and 2.63 ns now. In the first build the step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stood for about 1.11 and 0.75 pF a side in the extracted stage, cross couplings counted twice (see the hand check of the settle bench).
 
 The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.697 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 48 + (0.40 + 0.148) pF / 26.645 fF) = 0.318 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.99 pF. τ = C / (β gm1) = 1.155 ns against 1.371 ns from the step bench's tail on the extracted ota at the same point, 16% low. The hand figure leaves out the extracted cell's own capacitance at its output and input, which the bench holds.
 
