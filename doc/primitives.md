@@ -213,9 +213,11 @@ The pitch follows capm.11, which keeps a top plate 1.34 um from any other met3. 
 
 A via stack up to met3 on a bus right under the array would come within the 1.2 um that capm.2b_a asks between a bottom plate and other met3, and a cell that composes the array can reach the VSS strip along its top only through a gap between unit columns. With CLEAR set to 1 the buses lie 1 um lower, so that a via stack anywhere along them keeps that distance, and the VSS port is the foot of a 0.6 um met2 leg that runs down from the shield left of the array. A single TOP plane then also reaches 0.4 um below the plates' met4, because a composing cell joins it with a via4 under its lower edge, and the plates are wide met4 (met4.5b asks 0.4 um, and the composition keeps 0.3 um). The capacitor arrays of the integrators are built this way by `layout/capacitors.tcl`, as parts that are not signed on their own. mim_array and dac5 keep the default.
 
+The signed cell mim_array holds 4 x 4 active units in two groups of 8, ABBA over BAAB over BAAB over ABBA, so that both groups have their centroid at the middle, with one ring of dummies (6 x 6 units, 1271.5 um²). It passes drc, lvs and pex, and its LEF is committed.
+
 ### Differential arrays
 
-An array whose groups form the two sides of a differential node would couple the sides wherever their lines share a channel. OPTIONS, a dict that is empty for mim_array and dac5, redraws the wiring for that case and leaves the units, their map and the top plates' surroundings as they are:
+An array whose groups form the two sides of a differential node would couple the sides wherever their lines share a channel. OPTIONS, a dict that is empty for mim_array and dac5, redraws the wiring for that case and keeps the units and their map:
 
 | option | effect |
 |---|---|
@@ -225,11 +227,9 @@ An array whose groups form the two sides of a differential node would couple the
 | open | 1 opens the shield under the active bottom plates, whose underside then sees the substrate |
 | stripe | the height of each row's met5 stripe with two top plates, from 1.6 um (met5.1, with met5.3's 0.12 um around the via4) up to the 3.4 um that met5.2 leaves at a 3.5 um unit |
 
-With sides and right together, every channel can serve one side. The integrators' arrays turn each side's tabs right in every other column, so channel k serves one side from column k - 1 and column k. With an even number of columns that gives one side a line more, so there the first column turns none, and its channel carries both sides with a VSS line between them. The first-stage notes give the coupling that this saves and the trials behind it.
+With sides and right together, every channel can serve one side. The integrators' arrays turn each side's tabs right in every other column, so channel k serves one side from column k - 1 and column k. With an even number of columns that gives one side a line more, so there the first column turns none, and its channel carries both sides with a VSS line between them. The First stage design notes (Integrators, Layout) give the coupling that this saves and the trials behind it.
 
 The procedure refuses options that are not a dict, an unknown option, sides that do not split the groups in two, ends or open other than 0 and 1, a right list of the wrong length or with an unknown group, right without a ring of dummies, because the channel right of the array lies inside the ring, and a stripe off the grid, out of its range or on an array with one top plate (tests/passive.test). The same suite holds the channels' line order with and without sides, a channel that serves no group and the column spacing.
-
-The signed cell mim_array holds 4 x 4 active units in two groups of 8, ABBA over BAAB over BAAB over ABBA, so that both groups have their centroid at the middle, with one ring of dummies (6 x 6 units, 1271.5 um²). It passes drc, lvs and pex, and its LEF is committed.
 
 ### Ratio bench
 

@@ -467,7 +467,7 @@ The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF t
 
 #### Arrays drawn for low coupling
 
-In the first build most of the coupling between the two sides of x1 and of the first summing node sat inside ci1 and cmfb_cc. Each of their channels carried the lines of both sides side by side over the array's height, and each coupling counts twice in the differential load. ci1, ci2, cmfb_cc and cmfb_cr are now drawn with the options of `nookcell::mim_array` for differential arrays (see the primitive notes). Their row maps stay as they were, and cs1, cs2 and dac5 keep their drawing.
+In the first build most of the coupling between the two sides of x1 and of the first summing node sat inside ci1 and cmfb_cc. Each of their channels carried the lines of both sides side by side over the array's height, and each coupling counts twice in the differential load. ci1, ci2, cmfb_cc and cmfb_cr are now drawn with the options of `nookcell::mim_array` for differential arrays (see Layout primitives, MiM unit array). Their row maps stay as they were, and cs1, cs2 and dac5 keep their drawing.
 
 - In every other column the units of one side turn their tab to the right, and in the columns between those of the other side, so each channel serves one side from the columns on both sides of it. ci1, ci2 and cmfb_cc have an even number of columns, so their first column turns none and its channel carries both sides with a VSS line between them, which gives each side as many lines (five in ci1, two in ci2). cmfb_cr has one column, whose side N turns right.
 - A VSS bus lies between the buses of the two sides.
