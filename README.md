@@ -22,7 +22,7 @@ make check    # tcltest and pytest suites, ring check, antenna check, signoff ru
 | Verilog-A integrator | views/integrator.va, compiled into build/views/model/integrator.osdi | `make views-model` |
 | datasheet | doc/datasheet.md | `make datasheet`, after `signoff run signoff/stage1.toml` |
 
-`make views` checks the symbol with xschem against the netlist and the LEF, runs the transfer and settle benches at tt, 27 C, 1.8 V for the model's tables, compiles the model with OpenVAF and holds it within 1 mV of the extracted integrator1, and regenerates the datasheet from the last signoff run. It takes about 2.5 minutes, and a minute more when integrator1 and stage1 must be extracted again. It is not part of `make check`, because its datasheet step needs a finished signoff run, but the tcltest suites of `make check` read the committed symbol with xschem, compile the model and check the committed datasheet against its run. doc/views.md gives the checks and their figures.
+`make views` checks the symbol with xschem against the netlist and the LEF, runs the transfer and settle benches at tt, 27 C, 1.8 V for the model's tables, compiles the model with OpenVAF and holds it within 1 mV of the extracted integrator1, and regenerates the datasheet from the last signoff run. It takes about 2.5 minutes, or 3 minutes when integrator1 and stage1 must be extracted again. It is not part of `make check`, because its datasheet step needs a finished signoff run, but the tcltest suites of `make check` read the committed symbol with xschem, compile the model and check the committed datasheet against its run. doc/views.md gives the checks and their figures.
 
 ## Tools
 

@@ -9,7 +9,7 @@ A user who places the first stage in a modulator gets four views beside its layo
 | behavioural model | views/integrator.va | views/integrator_table.tcl writes its tables, OpenVAF compiles it | bench/integrator/model.tcl, against the extracted integrator1 |
 | datasheet | doc/datasheet.md | views/datasheet.tcl, from the run in doc/datasheet_run | tests/datasheet.test |
 
-`make views` runs `views-symbol`, `views-model` and `datasheet` in turn. It took 2 min 26 s with integrator1 and stage1 already extracted, and `make views-model` took 3 min 15 s when both had to be extracted again after a layout build. It is not part of `make check`, because the datasheet step needs a finished signoff run. The tcltest suites of `make check` do cover the views: tests/symbol.test reads the committed symbol with xschem, tests/integrator_model.test compiles the model and simulates it against an ideal integrator, and tests/datasheet.test checks that doc/datasheet.md is the generator's output for doc/datasheet_run.
+`make views` runs `views-symbol`, `views-model` and `datasheet` in turn. It took 2 min 26 s with integrator1 and stage1 already extracted and every table made again, and `make views-model views-symbol` took 2 min 59 s when both cells had to be extracted again after a layout build. It is not part of `make check`, because the datasheet step needs a finished signoff run. The tcltest suites of `make check` do cover the views: tests/symbol.test reads the committed symbol with xschem, tests/integrator_model.test compiles the model and simulates it against an ideal integrator, and tests/datasheet.test checks that doc/datasheet.md is the generator's output for doc/datasheet_run.
 
 ## Symbol
 
@@ -68,22 +68,22 @@ N1 INP INN X1P X1N REFP REFN VCM VCMI D0 D1 D2 D3 D4 P1 P1B P1D P1DB P2 P2B P2D 
 
 bench/integrator/model.tcl runs the transfer test's deck twice with one sequence: a reset period, then ten periods whose input and code move x1 by up to 0.475 V a period to ±0.46 V, with the DAC carrying most of the charge in some periods and the input in others. The first run is the extracted integrator1 with the transfer test's power-up seed, and the second is the compiled model in its place, with a largest time step of 0.05 ns, because ngspice's own step control ended the model's exponential settling about 2e-4 of the step short (under 3e-5 with the cap). The bench compares the differential output 0.1 ns before P2 falls in each of the ten periods, prints the largest difference as model_error_mv and fails past 1 mV. It also prints the same figure for an ideal integrator, x + a1 (u - dac), to show what the tables add.
 
-`make views-model` at tt, 27 C, 1.8 V (bench/point.tcl with the typical resistors and capacitors) on the build of commit a3abb7b, with the summer load on x1 in both the transfer test and the check:
+`make views-model` at tt, 27 C, 1.8 V (bench/point.tcl with the typical resistors and capacitors) on the build of commit 91b2f96, with the summer load on x1 in both the transfer test and the check:
 
 | period | extracted integrator1 | model | difference |
 |---|---|---|---|
-| 1 | +0.3991 V | +0.3986 V | -0.455 mV |
-| 2 | +0.4487 V | +0.4481 V | -0.603 mV |
-| 3 | +0.3609 V | +0.3605 V | -0.428 mV |
-| 4 | -0.0137 V | -0.0136 V | +0.066 mV |
-| 5 | -0.3628 V | -0.3624 V | +0.420 mV |
-| 6 | -0.4621 V | -0.4615 V | +0.600 mV |
-| 7 | -0.3742 V | -0.3737 V | +0.544 mV |
-| 8 | +0.0875 V | +0.0879 V | +0.384 mV |
-| 9 | +0.3993 V | +0.3993 V | -0.028 mV |
-| 10 | -0.0746 V | -0.0744 V | +0.173 mV |
+| 1 | +0.4000 V | +0.3996 V | -0.438 mV |
+| 2 | +0.4497 V | +0.4492 V | -0.470 mV |
+| 3 | +0.3617 V | +0.3613 V | -0.426 mV |
+| 4 | -0.0138 V | -0.0140 V | -0.261 mV |
+| 5 | -0.3637 V | -0.3637 V | -0.006 mV |
+| 6 | -0.4631 V | -0.4630 V | +0.129 mV |
+| 7 | -0.3750 V | -0.3749 V | +0.073 mV |
+| 8 | +0.0879 V | +0.0877 V | -0.216 mV |
+| 9 | +0.4003 V | +0.3998 V | -0.496 mV |
+| 10 | -0.0748 V | -0.0755 V | -0.663 mV |
 
-The model stays within 0.603 mV (period 2), and an ideal integrator would miss by 1.618 mV (period 3). The tables came from the transfer test at the same point (gain error -0.3453%, pole error 2267.7 ppm, common mode -18.87 mV) and tau from the settle bench on stage1 (x1_tau_ns = 2.608 ns). The model's output is smaller than the circuit's at every large level. With tau of the whole stage, where integrator2's input also loads x1, the model leaves exp(-19.85/2.608), about 5e-4, of each step unsettled at the end of φ2 (0.22 mV on 0.45 V), while integrator1 alone settles further. The tables are also read in the middle of the next φ1 and not at the end of φ2. We have not separated the two.
+The model stays within 0.663 mV (period 10), and an ideal integrator would miss by 1.253 mV (period 4). The tables came from the transfer test at the same point (gain error -0.1059%, pole error 2296.2 ppm, common mode -20.04 mV) and tau from the settle bench on stage1 (x1_tau_ns = 2.259 ns, x1_ns = 17.670 ns). The model lies under the circuit in eight of the ten periods. Settling with the stage's tau leaves exp(-19.85/2.259), about 1.5e-4, of each step at the end of φ2 (0.07 mV on 0.475 V), so most of the difference lies elsewhere. The transfer test reads the first integrator's offset drift as part of the pole (its pole is 0.99770 at -0.093 V and 0.99978 at +0.107 V), and the model applies the pole in proportion to x, so near zero output it loses the drift, where the largest difference falls. Its tables are also read in the middle of the next φ1, not at the end of φ2. We have not separated these causes.
 
 tests/integrator_model.test compiles the model with small tables from tests/cases and simulates it on the same sequence without the transistor level: with gain and pole of 1 it follows x + a1 (u - dac) within 1 uV, with a four-level table it follows the interpolated recursion within 1 uV, and with tau = 2.427 ns each output falls short of its target by exp(-19.8/2.427) of the step within 20 uV. The comparison fails at 1.001 mV and passes at 0.999 mV, keeps the largest difference whether it comes first or last, and refuses outputs missing for a period, an output that is not a number, a record that ends before the last φ2 and a missing compiled model. The generator's refusals above each have a case.
 
@@ -100,14 +100,14 @@ tests/datasheet.test holds a small run in tests/cases/datasheet: the worst point
 
 ### Run of this datasheet
 
-doc/datasheet_run holds `signoff run signoff/stage1.toml --only spec -j 2` on the build of commit a3abb7b, which took 35 minutes (spec 2097 s) and ended SIGNOFF PARTIAL with spec open: settle_x1 (25.508 ns), settle_x2 (24.327 ns), sndr and sndr_mc fail and are pending, and the other 23 rows hold. The copy ran at the same commit.
+doc/datasheet_run holds `signoff run signoff/stage1.toml --only spec -j 2` on the build of commit 91b2f96, which took 35 minutes (spec 2076 s) and ended SIGNOFF PARTIAL with spec open: settle_x1 (22.577 ns), settle_x2 (20.554 ns), sndr and sndr_mc fail and are pending, and the other 23 rows hold. The copy ran at the same commit.
 
 We read three figures of the datasheet against the run's own report (build/signoff/stage1/report.json and its console lines):
 
 | row | datasheet | signoff | margin by hand |
 |---|---|---|---|
-| settle_x1 | 25.508 ns at ss temp=-40 vdd=1.62, -5.508 ns, pending | 25.508 ns (at most 20) at ss temp=-40 vdd=1.62, fail, on the pending list | 20 - 25.508 = -5.508 ns |
-| supply_current | 1.205 mA at ff temp=125 vdd=1.98, +0.295 mA, met | 1.205 mA (at most 1.5) at ff temp=125 vdd=1.98, pass | 1.5 - 1.205 = 0.295 mA |
-| integrator1_cm | -27.72 mV at ff temp=-40 vdd=1.62, +22.28 mV, met | -27.72 mV (at least -50, at most 50) at ff temp=-40 vdd=1.62, pass | -27.72 - (-50) = 22.28 mV |
+| settle_x1 | 22.577 ns at ss temp=-40 vdd=1.62, -2.577 ns, pending | 22.577 ns (at most 20) at ss temp=-40 vdd=1.62, fail, on the pending list | 20 - 22.577 = -2.577 ns |
+| supply_current | 1.2051 mA at ff temp=125 vdd=1.98, +0.2949 mA, met | 1.2051 mA (at most 1.5) at ff temp=125 vdd=1.98, pass | 1.5 - 1.2051 = 0.2949 mA |
+| integrator1_cm | -28.9 mV at ff temp=-40 vdd=1.62, +21.1 mV, met | -28.9 mV (at least -50, at most 50) at ff temp=-40 vdd=1.62, pass | -28.9 - (-50) = 21.1 mV |
 
-The reason that signoff/pending gives for settle_x1 quotes 26.03 ns at the same point, which is not this run's figure, and the one for sndr says that the first stage is not built, while what is missing is the sndr bench. The datasheet prints both reasons as the pending list gives them.
+The reason that signoff/pending gives for sndr says that the first stage is not built, while what is missing is the sndr bench. The datasheet prints the reason as the pending list gives it.
