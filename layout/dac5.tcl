@@ -1,10 +1,13 @@
-# The two sides take alternate row pairs, P in rows 0, 2, 5 and 7 and N in
-# rows 1, 3, 4 and 6, so that each side is symmetric about the array
-# centre. Each side holds the same map turned by 180 degrees about the
-# centre: bits 4 to 0 of 16, 8, 4, 2 and 1 units and the fixed unit F.
-# Edge columns hold a quarter of B4 and B3 and half of B2, and the rows
-# next to a row of their own side (3 and 4) half of B4, B3 and B2 and the
-# LSB and fixed unit.
+# Side P takes rows 0, 3, 5 and 6 and side N rows 1, 2, 4 and 7, one edge
+# row each, as in ci1, and side N mirrors side P about the middle of the
+# array. A side's rows are then an edge row, a row between two of the other
+# side and two rows next to each other. Bits 4 to 0 of 16, 8, 4, 2 and 1
+# units and the fixed unit F follow the map below, whose first and last
+# rows, and second and third, are each other turned by 180 degrees. Edge
+# columns hold a quarter of B4 and B3 and half of B2. The two rows next to
+# each other, whose units see more of their own top plate, hold half of B4,
+# B3, B2 and B1 and the LSB. The LSB and the fixed unit lie in the two rows
+# nearest the middle.
 set map {
     {B4 B3 B4 B1 B4 B2 B3 B4}
     {B3 B4 B4 B0 B4 B3 B4 B2}
@@ -13,7 +16,7 @@ set map {
 }
 set groups [list]
 set tops [list]
-foreach {side row} {P 0 N 0 P 1 N 1 N 2 P 2 N 3 P 3} {
+foreach {side row} {P 0 N 3 N 1 P 2 N 2 P 1 P 3 N 0} {
     set names [list]
     foreach bit [lindex $map $row] {
         lappend names ${bit}_$side
