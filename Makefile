@@ -17,12 +17,12 @@ cells_cascode_mirror := cascode_mirror cascode_mirror_p
 cells_xhigh_resistor := xhigh_resistor xhigh_resistor_narrow
 cells_ringed_pnp := ringed_pnp ringed_pnp_small
 cells_mim_array := mim_array
-cells_switch := switch switch_top switch_series switch_input switch_common switch_dac switch_reset \
+cells_switch := switch switch_top switch_series switch_input switch_dac switch_reset \
   switch_cmfb switch_dac2 switch_dac4 switch_dac8 switch_dac16 switch_dac32 switch_top2 switch_series2 \
   switch_input2 switch_common2
 cells_inverter := inverter
 cells_diode := diode_p diode_n
-parts_capacitors := cs1 ci1 cs2 ci2 cmfb_cc cmfb_cr
+parts_capacitors := ci1 cs2 ci2 cmfb_cc cmfb_cr
 cells_dac5 := dac5
 cells_nd_resistor := nd_resistor nd_resistor_wide
 cells_cgm_bias := cgm_bias

@@ -14,10 +14,8 @@ proc side_rows {sides columns groups} {
 # part only, with its buses clear for the integrator's via stacks. A top
 # plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring, so
 # the arrays of eight rows give side P rows 0 3 5 6 and side N rows 1 2 4
-# 7, one edge row each with the same centroid and spread. cs1 gives its
-# edge rows to side N, which makes up for those of side P in dac5.
+# 7, one edge row each with the same centroid and spread.
 foreach {cell sides columns prefix} {
-    cs1 {N P P N}         8 CS
     ci1 {P N N P N P P N} 8 CI
     cs2 {P N N P N P P N} 2 CS
     ci2 {P N N P N P P N} 2 CI

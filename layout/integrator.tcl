@@ -20,12 +20,14 @@ proc build_integrator {cell order channel} {
 
 # The OTA's input pair and outputs lie near its right end. Right of it
 # come the CMFB and the output resets, which keep the outputs short, then
-# the input resets and Ci. Cs follows, between the series and top-plate
-# switches of side P on its left and those of side N on its right, each
-# switch the mirror image of its twin about Cs, so that each top plate sees
-# the clocks of its own switches as the other does and no top plate track
-# runs under the other side's switches. Cs stands with its side P spine on
-# the left.
+# the input resets and Ci. The series and top-plate switches of side P
+# follow, then Cs where the integrator has one, then those of side N, each
+# switch the mirror image of its twin, so that each top plate sees the
+# clocks of its own switches as the other does and no top plate track runs
+# under the other side's switches. Cs stands with its side P spine on the
+# left. In integrator1 the DAC is the input capacitor, reached from above,
+# and the gap between the two top-plate switches holds the links of the
+# upper top plate tracks, 13 um apart.
 # The clocked switches keep 8 um, Magic's coupling reach, from the arrays,
 # and the reset inverter, whose nets hold still after the reset, stands
 # beyond the last array.
@@ -36,10 +38,15 @@ proc pairs {names} {
     }
     return $order
 }
-proc middle {array} {
-    return [list XOTA {*}[pairs XRXP] XCC {*}[pairs {XCM3P XCM4P}] XCR {*}[pairs {XCM1P XCM2P}] \
-                {*}[pairs XRSP] XCI {XSERP {space 8.0 mirror 1}} XTOPP \
-                [list XCS [concat space 8.0 $array]] {XTOPN {space 8.0 mirror 1}} XSERN]
+proc middle {{sampling {}}} {
+    set order [list XOTA {*}[pairs XRXP] XCC {*}[pairs {XCM3P XCM4P}] XCR {*}[pairs {XCM1P XCM2P}] \
+                   {*}[pairs XRSP] XCI {XSERP {space 8.0 mirror 1}} XTOPP]
+    if {$sampling eq ""} {
+        lappend order {XTOPN {space 16.0 mirror 1}}
+    } else {
+        lappend order $sampling {XTOPN {space 8.0 mirror 1}}
+    }
+    return [lappend order XSERN]
 }
 
 # Tracks from the parts down. The top plates, the virtual grounds and the
@@ -48,11 +55,12 @@ proc middle {array} {
 # two tracks of each are as long, their drops too, and other nets' met4
 # drops keep 2 um from those of the top plates and virtual grounds where
 # their pins allow. The rest follow with the two sides of a net next to
-# each other, the bottom plates of Cs between VDD tracks.
+# each other.
 #
 # A top plate track under the DAC would be crossed by the drop of every bus
 # and so add the same 0.05 fF to every bit, whatever its size. The DAC's
-# spines are therefore reached from above, over links beside Cs.
+# spines are therefore reached from above, over links between the
+# top-plate switches.
 proc channel {output above rest} {
     set quiet {clear 2.0 end lower}
     set xn ${output}N
@@ -65,25 +73,28 @@ proc channel {output above rest} {
         [list VSS [list span [list SUMP SUMN $xn $xp]]] \
         [list $xn [list span $xp depth $xp]] [list VSS [list span [list $xn $xp]]] [list $xp [list span $xn]] \
         [list VSS [list span [list $xn $xp]]] \
-        CMFB SINKBIAS CRTP CRTN CRBP CRBN RST RSTB P1 P1B P2 P2B P1D P1DB P2D P2DB VCMI VCM VDD \
-        BSP BSN {VDD {span {BSP BSN}}} {*}$rest]
+        CMFB SINKBIAS CRTP CRTN CRBP CRBN RST RSTB P1 P1B P2 P2B P1D P1DB P2D P2DB VCMI VCM VDD {*}$rest]
     if {[llength $above] > 0} {
         set upper [list parts $above side upper]
-        lappend plan [list TOPP [list {*}$upper link {XCS before} span TOPN depth TOPN]] \
-            [list TOPN [list {*}$upper link {XCS after} span TOPP]]
+        lappend plan [list TOPP [list {*}$upper link {XTOPP after} span TOPN depth TOPN]] \
+            [list TOPN [list {*}$upper link {XTOPN before} span TOPP]]
     }
     return $plan
 }
 
 # FIRST INTEGRATOR
-# The DAC's switches follow the input switches bit by bit, each bit after
-# its inverter.
-set order [concat [middle {mirror 1}] {{XDAC {space 8.0}}} XINVR [pairs {XINP XCOMP}] XRFP XFFP XRFN XFFN]
+# The DAC's switches follow the fixed unit's bit by bit, each bit after its
+# inverter. The MSB group's input switch stands in place of a reset switch.
+set order [concat [middle] {{XDAC {space 8.0}}} XINVR XRFP XFFP XRFN XFFN]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend order XINV$bit
     foreach side {P N} {
         foreach switch {R F H L} {
-            lappend order X$switch$bit$side
+            if {$bit == 4 && $switch eq "R"} {
+                lappend order XIN$side
+            } else {
+                lappend order X$switch$bit$side
+            }
         }
     }
 }
@@ -94,4 +105,6 @@ foreach stem {B0 B1 B2 B3 B4 F M0 M1 M2 M3 M4} {
 build_integrator integrator1 $order [channel X1 XDAC [concat $rest REFP REFN D0 D0B D1 D1B D2 D2B D3 D3B D4 D4B]]
 
 # SECOND INTEGRATOR
-build_integrator integrator2 [concat [middle {}] XINVR [pairs {XINP XCOMP}]] [channel X2 {} {X1N X1P}]
+# The bottom plates of Cs lie between VDD tracks
+build_integrator integrator2 [concat [middle {XCS {space 8.0}}] XINVR [pairs {XINP XCOMP}]] \
+    [channel X2 {} {BSP BSN {VDD {span {BSP BSN}}} X1N X1P}]

@@ -7,7 +7,6 @@ foreach {cell width fingers ratio} {
     switch_top      0.5  4 12
     switch_series   0.6  8 16
     switch_input    5.0  2 2
-    switch_common   5.0  6 0.25
     switch_dac      1.5  2 0.75
     switch_reset    1.5  2 0.75
     switch_cmfb     0.5  2 2.4

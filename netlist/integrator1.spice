@@ -3,7 +3,6 @@
 XOTA SUMP SUMN X1P X1N CMFB SINKBIAS VDD VSS ota
 * CAPACITORS: SIDE P INTEGRATES INTO X1N, SIDE N INTO X1P
 XDAC TOPP TOPN B0P B1P B2P B3P B4P FP B0N B1N B2N B3N B4N FN VSS dac5
-XCS TOPP TOPN BSP BSN VSS cs1
 XCI SUMP SUMN X1N X1P VSS ci1
 XCC CMFB X1P X1N VSS cmfb_cc
 XCR CRTP CRTN CRBP CRBN VSS cmfb_cr
@@ -19,12 +18,8 @@ XTOPP VCMI TOPP P1 P1B VDD VSS switch_top
 XTOPN VCMI TOPN P1 P1B VDD VSS switch_top
 XSERP TOPP SUMP P2 P2B VDD VSS switch_series
 XSERN TOPN SUMN P2 P2B VDD VSS switch_series
-* INPUT SAMPLING, INP ON SIDE N
-XINP INN BSP P1D P1DB VDD VSS switch_input
-XINN INP BSN P1D P1DB VDD VSS switch_input
-XCOMP VCM BSP P2D P2DB VDD VSS switch_common
-XCOMN VCM BSN P2D P2DB VDD VSS switch_common
 * DAC: A SET BIT TAKES REFN ON SIDE P AND REFP ON SIDE N, THE FIXED UNIT LIKEWISE
+* THE MSB GROUP SAMPLES THE INPUT IN PHI1, INP ON SIDE N, AND THE OTHER BITS TAKE VCM
 XR0P VCM B0P P1D P1DB VDD VSS switch_dac
 XF0P M0P B0P P2D P2DB VDD VSS switch_dac2
 XH0P REFN M0P D0 D0B VDD VSS switch_dac2
@@ -57,11 +52,11 @@ XR3N VCM B3N P1D P1DB VDD VSS switch_dac8
 XF3N M3N B3N P2D P2DB VDD VSS switch_dac16
 XH3N REFP M3N D3 D3B VDD VSS switch_dac16
 XL3N REFN M3N D3B D3 VDD VSS switch_dac16
-XR4P VCM B4P P1D P1DB VDD VSS switch_dac16
+XINP INN B4P P1D P1DB VDD VSS switch_input
 XF4P M4P B4P P2D P2DB VDD VSS switch_dac32
 XH4P REFN M4P D4 D4B VDD VSS switch_dac32
 XL4P REFP M4P D4B D4 VDD VSS switch_dac32
-XR4N VCM B4N P1D P1DB VDD VSS switch_dac16
+XINN INP B4N P1D P1DB VDD VSS switch_input
 XF4N M4N B4N P2D P2DB VDD VSS switch_dac32
 XH4N REFP M4N D4 D4B VDD VSS switch_dac32
 XL4N REFN M4N D4B D4 VDD VSS switch_dac32

@@ -6,10 +6,10 @@ namespace eval switchron {
     # units has two switch_dacN in series, the P2D switch and the code
     # switch, each held to half of the 0.3 ns of a DAC path.
     variable paths {
-        switch_top    {path "Cs1 and DAC top plate to VCMI, P1" range {1.1 1.1} cap 1.501e-12 budget 1.0e-9}
-        switch_series {path "top plate to the OTA input, P2" range {1.1 1.1} cap 1.501e-12 budget 0.3e-9}
-        switch_input  {path "INP or INN onto Cs1, P1D" range {0.3 1.3} cap 0.500e-12 budget 1.0e-9}
-        switch_common {path "Cs1 bottom plate to VCM, P2D" range {0.8 0.8} cap 0.500e-12 budget 0.3e-9}
+        switch_top    {path "DAC top plate to VCMI, P1" range {1.1 1.1} cap 1.001e-12 budget 1.0e-9}
+        switch_series {path "top plate to the OTA input, P2" range {1.1 1.1} cap 1.001e-12 budget 0.3e-9}
+        switch_input  {path "INP or INN onto the DAC's MSB group, P1D" range {0.3 1.3} cap 0.500e-12
+                       budget 1.0e-9}
         switch_dac    {path "DAC unit to REFP, REFN or VCM, P2D and P1D" levels {0.3 0.8 1.3} cap 31.28e-15
                        budget 0.3e-9}
         switch_reset  {path "Ci1 plates to VCMI and VCM, RST" levels {0.8 1.1} cap 1.001e-12 budget 10e-9}

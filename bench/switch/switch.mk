@@ -1,7 +1,7 @@
 # On-resistance and capacitance of the extracted switches at the sizing
 # point and the fast point (outside CI)
 switch_default_goal := $(.DEFAULT_GOAL)
-SWITCH_CELLS := switch_top switch_series switch_input switch_common switch_dac switch_reset switch_cmfb \
+SWITCH_CELLS := switch_top switch_series switch_input switch_dac switch_reset switch_cmfb \
   switch_dac2 switch_dac4 switch_dac8 switch_dac16 switch_dac32 switch_top2 switch_series2 switch_input2 \
   switch_common2
 SWITCH_CORNERS := ss_high ff_low

@@ -1,7 +1,0 @@
-* switch_common
-.subckt switch_common A B CK CKB VDD VSS
-XN A CK B VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=6
-XP A CKB B VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 m=6
-XDUMMYN A VSS A VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=2
-XDUMMYP A VDD A VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 m=2
-.ends
