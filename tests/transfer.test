@@ -194,3 +194,64 @@ test transfer-rails-under "a node 0.31 V under VSS fails" -body {
     transfer_refusal {transfer::within_rails {xdut.xota_vbp -0.31 xdut.sinkbias 0.606} 1.62}
 } -result "the power-up left xdut.xota_vbp at -0.310 V, outside the supply of 1.62 V"
 
+
+# IDEAL INTEGRATOR
+# The merged integrator1 with ideal capacitors, switches and amplifier runs
+# through the bench's own decks and derivation, and its gain must be a1
+# within 1e-5. These runs take Gear integration at the bench's tolerances,
+# because the bench's trapezoidal integration rings after the switch edges
+# and reads this netlist up to 1.4e-5 off.
+proc transfer_ideal {name {scale 1.0}} {
+    set folder [makeDirectory transfer_$name]
+    set channel [open tests/cases/integrator1_ideal.spice]
+    set text [read $channel]
+    close $channel
+    set capacitance [format %.8gf [expr {852.64 * $scale}]]
+    set netlist [file join $folder integrator1.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [string map [list "X1N 852.64f" "X1N $capacitance" "X1P 852.64f" "X1P $capacitance"] $text]
+    close $channel
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel "* ideal parts need no models"
+    close $channel
+    set saved [array get ::env SIGNOFF_*]
+    set options $transfer::options
+    array set ::env [list SIGNOFF_HEADER [file normalize $header] SIGNOFF_NETLIST [file normalize $netlist] \
+                         SIGNOFF_DIR [file normalize $folder] SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_RES nom]
+    set transfer::options "$options method=gear"
+    try {
+        transfer::run integrator1
+    } finally {
+        set transfer::options $options
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+    }
+    set channel [open [file join $folder transfer.json]]
+    set table [read $channel]
+    close $channel
+    if {![regexp {"gain": \[([^\]]*)\]} $table -> gains]} {
+        error "no gains in [file join $folder transfer.json]"
+    }
+    set worst 0.0
+    foreach gain [split $gains ,] {
+        if {abs($gain - 1.0) > abs($worst)} {
+            set worst [expr {$gain - 1.0}]
+        }
+    }
+    return $worst
+}
+
+test transfer-ideal "the ideal merged integrator gives a1 within 1e-5" -body {
+    expr {abs([transfer_ideal ideal]) < 1e-5}
+} -output "*gain_error_pct*" -match glob -result 1
+
+test transfer-ideal-past "Ci 1.2e-5 high reads past 1e-5" -body {
+    expr {[transfer_ideal ideal_past 1.000012] < -1e-5}
+} -output "*gain_error_pct*" -match glob -result 1
+
+test transfer-ideal-inside "Ci 0.8e-5 high reads inside 1e-5" -body {
+    expr {[transfer_ideal ideal_inside 1.000008] > -1e-5}
+} -output "*gain_error_pct*" -match glob -result 1

@@ -29,6 +29,7 @@ namespace eval transfer {
     variable levels {-0.6 -0.45 -0.3 -0.2 -0.1 0.1 0.2 0.3 0.45 0.6}
     variable step 0.05           ;# V of input in the gain period
     variable full_scale 1.0      ;# V, differential, the most an input may take
+    variable options "reltol=1e-4 vntol=1e-6 klu"
     variable integrators {
         integrator1 {coefficient 0.5 name x1 dac 1}
         integrator2 {coefficient 1.0 name x2 dac 0}
@@ -193,9 +194,10 @@ proc transfer::levels {vdd} {
     variable vcmi
     variable refp
     variable refn
+    variable options
     return ".include $::env(SIGNOFF_HEADER)
 .include scaled.spice
-.option reltol=1e-4 vntol=1e-6 klu
+.option $options
 vsupply vdd 0 $vdd
 vcm vcm 0 $vcm
 vcmi vcmi 0 $vcmi
