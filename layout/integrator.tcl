@@ -21,13 +21,10 @@ proc build_integrator {cell order channel} {
 # The OTA's input pair and outputs lie near its right end. Right of it
 # come the CMFB and the output resets, which keep the outputs short, then
 # the input resets and Ci. The series and top-plate switches of side P
-# follow, then Cs where the integrator has one, then those of side N, each
-# switch the mirror image of its twin, so that each top plate sees the
-# clocks of its own switches as the other does and no top plate track runs
-# under the other side's switches. Cs stands with its side P spine on the
-# left. In integrator1 the DAC is the input capacitor, reached from above,
-# and the gap between the two top-plate switches holds the links of the
-# upper top plate tracks, 13 um apart.
+# follow, then Cs in integrator2, then those of side N, each switch the
+# mirror image of its twin, so that each top plate sees the clocks of its
+# own switches as the other does and no top plate track runs under the
+# other side's switches. Cs stands with its side P spine on the left.
 # The clocked switches keep 8 um, Magic's coupling reach, from the arrays,
 # and the reset inverter, whose nets hold still after the reset, stands
 # beyond the last array.
@@ -39,45 +36,43 @@ proc pairs {names} {
     return $order
 }
 proc middle {{sampling {}}} {
-    set order [list XOTA {*}[pairs XRXP] XCC {*}[pairs {XCM3P XCM4P}] XCR {*}[pairs {XCM1P XCM2P}] \
-                   {*}[pairs XRSP] XCI {XSERP {space 8.0 mirror 1}} XTOPP]
-    if {$sampling eq ""} {
-        lappend order {XTOPN {space 16.0 mirror 1}}
-    } else {
-        lappend order $sampling {XTOPN {space 8.0 mirror 1}}
-    }
-    return [lappend order XSERN]
+    return [list XOTA {*}[pairs XRXP] XCC {*}[pairs {XCM3P XCM4P}] XCR {*}[pairs {XCM1P XCM2P}] \
+                {*}[pairs XRSP] XCI {XSERP {space 8.0 mirror 1}} XTOPP {*}$sampling \
+                {XTOPN {space 8.0 mirror 1}} XSERN]
 }
 
-# Tracks from the parts down. The top plates, the virtual grounds and the
-# outputs each lie between VSS tracks, because a coupling between the two
-# sides of a differential node weighs twice in its differential load. The
-# two tracks of each are as long, their drops too, and other nets' met4
-# drops keep 2 um from those of the top plates and virtual grounds where
-# their pins allow. The rest follow with the two sides of a net next to
-# each other.
+# Tracks from the parts down. The top plates below the parts, the virtual
+# grounds and the outputs each lie between VSS tracks, because a coupling
+# between the two sides of a differential node weighs twice in its
+# differential load. The two tracks of each are as long, their drops too,
+# and other nets' met4 drops keep 2 um from those of the top plates and
+# virtual grounds where their pins allow. The rest follow with the two
+# sides of a net next to each other.
 #
-# A top plate track under the DAC would be crossed by the drop of every bus
-# and so add the same 0.05 fF to every bit, whatever its size. The DAC's
-# spines are therefore reached from above, over links between the
-# top-plate switches.
+# In integrator1 the top plates run above the parts instead, from the
+# top-plate and series switches to the DAC's spines. A top plate track
+# under the DAC would be crossed by the drop of every bus and so add the
+# same 0.05 fF to every bit, whatever its size. A link from the upper
+# tracks down to tracks in the channel is avoided too, because the longer
+# riser of TOPN ran beside a P1B drop of its switch and took 0.06 fF more
+# of P1B than TOPP did.
 proc channel {output above rest} {
     set quiet {clear 2.0 end lower}
     set xn ${output}N
     set xp ${output}P
-    set plan [list VSS \
-        [list TOPP [list depth TOPN {*}$quiet]] {VSS {span {TOPP TOPN}}} [list TOPN $quiet] \
-        {VSS {span {TOPP TOPN SUMP SUMN}}} \
-        [list SUMP [list span SUMN depth SUMN {*}$quiet]] {VSS {span {SUMP SUMN}}} \
+    set plan [list VSS]
+    if {!$above} {
+        lappend plan [list TOPP [list depth TOPN {*}$quiet]] {VSS {span {TOPP TOPN}}} [list TOPN $quiet] \
+            {VSS {span {TOPP TOPN SUMP SUMN}}}
+    }
+    lappend plan [list SUMP [list span SUMN depth SUMN {*}$quiet]] {VSS {span {SUMP SUMN}}} \
         [list SUMN [list span SUMP {*}$quiet]] \
         [list VSS [list span [list SUMP SUMN $xn $xp]]] \
         [list $xn [list span $xp depth $xp]] [list VSS [list span [list $xn $xp]]] [list $xp [list span $xn]] \
         [list VSS [list span [list $xn $xp]]] \
-        CMFB SINKBIAS CRTP CRTN CRBP CRBN RST RSTB P1 P1B P2 P2B P1D P1DB P2D P2DB VCMI VCM VDD {*}$rest]
-    if {[llength $above] > 0} {
-        set upper [list parts $above side upper]
-        lappend plan [list TOPP [list {*}$upper link {XTOPP after} span TOPN depth TOPN]] \
-            [list TOPN [list {*}$upper link {XTOPN before} span TOPP]]
+        CMFB SINKBIAS CRTP CRTN CRBP CRBN RST RSTB P1 P1B P2 P2B P1D P1DB P2D P2DB VCMI VCM VDD {*}$rest
+    if {$above} {
+        lappend plan {TOPP {side upper clear 2.0 span TOPN depth TOPN}} {TOPN {side upper clear 2.0 span TOPP}}
     }
     return $plan
 }
@@ -102,9 +97,9 @@ set rest {INP INN}
 foreach stem {B0 B1 B2 B3 B4 F M0 M1 M2 M3 M4} {
     lappend rest ${stem}P ${stem}N
 }
-build_integrator integrator1 $order [channel X1 XDAC [concat $rest REFP REFN D0 D0B D1 D1B D2 D2B D3 D3B D4 D4B]]
+build_integrator integrator1 $order [channel X1 1 [concat $rest REFP REFN D0 D0B D1 D1B D2 D2B D3 D3B D4 D4B]]
 
 # SECOND INTEGRATOR
 # The bottom plates of Cs lie between VDD tracks
-build_integrator integrator2 [concat [middle {XCS {space 8.0}}] XINVR [pairs {XINP XCOMP}]] \
-    [channel X2 {} {BSP BSN {VDD {span {BSP BSN}}} X1N X1P}]
+build_integrator integrator2 [concat [middle {{XCS {space 8.0}}}] XINVR [pairs {XINP XCOMP}]] \
+    [channel X2 0 {BSP BSN {VDD {span {BSP BSN}}} X1N X1P}]
