@@ -264,7 +264,6 @@ A W, L or PMOS width under the kit minimum, a PMOS length under 0.35 um, a ratio
 | switch_top | 4 of 0.5 x 0.15 | 4 of 6 x 0.35 | 6.78 x 14.73 | 100.72 |
 | switch_series | 8 of 0.6 x 0.15 | 8 of 9.6 x 0.35 | 9.62 x 18.43 | 178.50 |
 | switch_input | 2 of 5 x 0.15 | 2 of 10 x 0.35 | 5.36 x 23.23 | 125.18 |
-| switch_common | 6 of 5 x 0.15 | 6 of 1.25 x 0.35 | 8.20 x 14.48 | 119.76 |
 | switch_dac | 2 of 1.5 x 0.15 | 2 of 1.125 x 0.35 | 5.36 x 10.855 | 58.85 |
 | switch_reset | 2 of 1.5 x 0.15 | 2 of 1.125 x 0.35 | 5.36 x 10.855 | 58.85 |
 | switch_cmfb | 2 of 2 x 0.15 | 2 of 2.5 x 0.35 | 5.36 x 12.73 | 68.90 |
@@ -278,7 +277,7 @@ A W, L or PMOS width under the kit minimum, a PMOS length under 0.35 um, a ratio
 | switch_input2 | 2 of 2.5 x 0.15 | 2 of 5 x 0.35 | 5.36 x 15.73 | 84.98 |
 | switch_common2 | 2 of 7.5 x 0.15 | 2 of 1.875 x 0.35 | 5.36 x 17.605 | 95.03 |
 
-Every row has one dummy at each end. switch is the primitive at one representative size, and the others are the switches of the integrators, sized in the first-stage design notes (Switches). switch_dac2 to switch_dac32 are the two switches in series on each bit of the DAC, the P2D switch and the code switch, for bits of 1 to 16 units, and the cells ending in 2 are those of the second integrator. All seventeen pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml`, which reports the areas, and the ring check finds their devices enclosed.
+Every row has one dummy at each end. switch is the primitive at one representative size, and the others are the switches of the integrators, sized in the first-stage design notes (Switches). switch_dac2 to switch_dac32 are the two switches in series on each bit of the DAC, the P2D switch and the code switch, for bits of 1 to 16 units, and the cells ending in 2 are those of the second integrator. All sixteen pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml`, which reports the areas, and the ring check finds their devices enclosed.
 
 A switch's on-resistance is some tens to thousands of ohms, so signoff extracts these cells with wire resistance (`parasitics = "rc"`). Two things in that extraction were seen in `signoff extract` and are not mended:
 

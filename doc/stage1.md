@@ -239,7 +239,7 @@ Beside the gain, the ac bench of ota gives a unity-gain frequency of 177 to 248 
 | fixed capacitance at the input | 0.40 pF | 0.10 pF |
 | fixed capacitance at the output | 0.41 pF | 0.37 pF |
 
-The capacitors are sky130_fd_pr__cap_mim_m3_1 of 3.5 x 3.5 um, so the corner's capacitance applies (26.6 fF a unit at tt, 31.3 fF at cap high). At ota's input the fixed part is the conducting series switch (0.323 pF), the open top-plate and reset switches (0.016 and 0.006 pF, their B side facing the input) from the switch table below and 0.05 pF of wiring. At its output it is the summer's 0.15 pF, the CMFB's 0.15 pF, the open CMFB switches (0.035 pF), the open reset switch (0.006 pF), the open switch of Cs2 (0.020 pF) and 0.05 pF of wiring. Cs2 itself is not on x1 in φ2, because it samples x1 in φ1 while the first integrator holds. ota2's switches are not sized yet, so its input carries a sixth of ota's switch capacitance and 0.03 pF of wiring.
+The capacitors are sky130_fd_pr__cap_mim_m3_1 of 3.5 x 3.5 um, so the corner's capacitance applies (26.6 fF a unit at tt, 31.3 fF at cap high). At ota's input the fixed part is the conducting series switch (0.323 pF), the open top-plate and reset switches (0.016 and 0.006 pF, their B side facing the input) from the switch table below and 0.05 pF of wiring. At its output it is the summer's 0.15 pF, the CMFB's 0.15 pF, the open CMFB switches (0.035 pF), the open reset switch (0.006 pF), the open switch of Cs2 (0.020 pF) and 0.05 pF of wiring. Cs2 itself is not on x1 in φ2, because it samples x1 in φ1 while the first integrator holds. ota2's switches are not sized yet, so its input carries a sixth of ota's switch capacitance and 0.03 pF of wiring. The bench still steps 48 units on ota's input, Cs1 and the DAC as they were before the merge (see First stage). integrator1 now holds 32, so ota_step judges the OTA with more input capacitance, and a lower feedback factor, than integrator1 gives it.
 
 Large resistors (1 GΩ) set the DC point with the output at -0.25 V differential and leak less than 1e-4 of the step over a hold. The bottom plates then step so that the output moves by +0.5 V and, 60 ns later, by -0.5 V, with 0.1 ns edges, each level held 60 ns. The figure is the later of the two times from the edge after which the output stays within 0.1% of the step of its value at the end of the hold, with the crossing of the band interpolated between samples. The bench also prints tau_ns, the time constant of the up step's tail between its last exits from 2% and 0.2% bands. An output whose step is under half the driven one or against it, one still outside the band in the last 10 ns of its hold, and a record that does not cover the hold fail.
 
@@ -249,7 +249,7 @@ The rows ota_step and ota2_step hold the OTAs' share of settle_x1 and settle_x2,
 
 ### Planted fault
 
-tests/faults/ota_tail_halved.patch halves W of every tail finger of ota in its netlist and in its layout generator (8 to 4 um), so lvs still matches. signoff plants it in a copy, and the row ota_step must fail, which it does in `signoff run signoff/stage1.toml`. The entry against settle_x1 that the specification asks for waits for the first stage.
+tests/faults/ota_tail_halved.patch halves W of every tail finger of ota in its netlist and in its layout generator (8 to 4 um), so lvs still matches. signoff plants it in a copy, and the row ota_step must fail, which it does in `signoff run signoff/stage1.toml`. Since settle_x1 holds on the merged first stage, a second entry (ota_tail_halved_settle) plants the same patch against settle_x1. In `signoff run signoff/stage1.toml --only faults -j 2` the planted copy took 24.34 to 42.48 ns for x1 where it settled, 42.48 ns at ss, -40 C, 1.62 V, and never settled at the three points at 125 C and 1.62 V. The check itself ended in an error for both OTA entries, because the clean run of the whole specification that signoff makes for them, at one core, had not finished after 60 minutes. The lvs entry of the DAC passed in the same run.
 
 ### Current
 
@@ -295,7 +295,7 @@ ota misses its 15 ns step at four cold points with high passives: 16.85 ns at ff
 
 ## DAC array
 
-dac5 is the feedback DAC of the first integrator: one `nookcell::mim_array` of 8 x 8 active units of 3.5 x 3.5 um, 32 a side, in a ring of dummy units, 10 x 10 units and 84.2 x 56.46 um in all (4753.9 um²). The unit went from 4 x 4 to 3.5 x 3.5 um in the second attempt at the current line (see Current). layout/dac5.tcl builds it and netlist/dac5.spice is its netlist.
+dac5 is the feedback DAC of the first integrator, and its MSB group is the integrator's input capacitor Cs1 (see Integrators): one `nookcell::mim_array` of 8 x 8 active units of 3.5 x 3.5 um, 32 a side, in a ring of dummy units, 10 x 10 units and 84.2 x 56.46 um in all (4753.9 um²). The unit went from 4 x 4 to 3.5 x 3.5 um in the second attempt at the current line (see Current). layout/dac5.tcl builds it and netlist/dac5.spice is its netlist.
 
 | port | what |
 |---|---|
@@ -306,18 +306,18 @@ dac5 is the feedback DAC of the first integrator: one `nookcell::mim_array` of 8
 
 ### Placement
 
-Side P takes rows 0, 2, 5 and 7 of the array and side N rows 1, 3, 4 and 6, counted from the top, so each side is symmetric about the array's middle row. Both sides hold the same map, one row of it in each of their rows, top first:
+Side P takes rows 0, 3, 5 and 6 of the array and side N rows 1, 2, 4 and 7, counted from the top, so each side has one edge row, as in ci1, and side N is the mirror image of side P about the array's middle. Both sides hold the same map, one row of it in each of their rows:
 
-| side row | columns 0 to 7 |
-|---|---|
-| 1 | B4 B3 B4 B1 B4 B2 B3 B4 |
-| 2 | B3 B4 B4 B0 B4 B3 B4 B2 |
-| 3 | B2 B4 B3 B4 FIXED B4 B4 B3 |
-| 4 | B4 B3 B2 B4 B1 B4 B3 B4 |
+| row of P | row of N | columns 0 to 7 |
+|---|---|---|
+| 0 | 7 | B4 B3 B4 B1 B4 B2 B3 B4 |
+| 3 | 4 | B2 B4 B3 B4 FIXED B4 B4 B3 |
+| 5 | 2 | B3 B4 B4 B0 B4 B3 B4 B2 |
+| 6 | 1 | B4 B3 B2 B4 B1 B4 B3 B4 |
 
-The map is the same after a turn of 180 degrees about the centre, with B0 and FIXED swapped, so every bit of two or more units has its centroid at the array centre on each side, and B0 and FIXED sit as a pair beside it.
+The first and last rows of the map are each other turned by 180 degrees, and so are the middle two with B0 and FIXED swapped, so every bit of two or more units has its column centroid at the array's centre. B4, B3 and B2 have as many units in each row of a side, so their row centroid is there too. B1 lies half a row above the centre on side P and half a row below it on side N, so only the two sides together centre it. A side of four rows with one edge row cannot be symmetric about the middle row, as each side was before the merge, when side P took rows 0, 2, 5 and 7 and cs1 made up for its two edge rows (finding D9 of the design review).
 
-Two things in a unit's surroundings change its wiring to its own top plate. A unit in an edge column has a dummy on one side, and a unit of N in rows 3 and 4 has a row of its own side next to it, whose stripe and top plates it sees. Each bit takes its share of both where its size allows: B4 and B3 have a quarter of their units in the edge columns and B2 half of them (2 of 4, because its units come in turned pairs); in the map's rows 2 and 3, which are rows 3 and 4 for N, B4, B3 and B2 have half their units, B1 none, and B0 and FIXED their one unit each. A channel carries the lines of the groups in the column beside it, at most three a side and six in all, so units stand 4.5 um apart in a row at 4 um and 4.0 um apart at 3.5 um.
+Two things in a unit's surroundings change its wiring to its own top plate. A unit in an edge column has a dummy on one side, and a unit in a row next to a row of its own side (rows 5 and 6 of P, rows 1 and 2 of N) sees that row's stripe and top plates. Each bit takes its share of both where its size allows: B4 and B3 have a quarter of their units in the edge columns and B2 half of them (2 of 4, because its units come in turned pairs), and in the two neighbouring rows B4, B3, B2 and B1 have half their units and B0 its one unit, while FIXED has none. Which row of each kind holds a unit made no difference: two trials, one with B0 in row 3 and FIXED in row 5 of P, and one with B0 in row 0, FIXED in row 6 and B1 in rows 3 and 5, read the same errors to six digits. A channel carries the lines of the groups in the column beside it, at most three a side and six in all, so units stand 4.5 um apart in a row at 4 um and 4.0 um apart at 3.5 um.
 
 ### Ratio bench
 
@@ -336,26 +336,26 @@ In `signoff run signoff/stage1.toml` (bench dac_ratio, build/signoff/stage1/spec
 
 | bit | units | wiring per unit, P | error, P | wiring per unit, N | error, N |
 |---|---|---|---|---|---|
-| B0 | 1 | 1.36833 fF | -0.00569% | 1.38075 fF | 0.02253% |
-| B1 | 2 | 1.37233 fF | 0.00859% | 1.36817 fF | -0.02235% |
-| B2 | 4 | 1.36941 fF | -0.00183% | 1.37478 fF | 0.00124% |
-| B3 | 8 | 1.36878 fF | -0.00410% | 1.37387 fF | -0.00201% |
-| B4 | 16 | 1.37048 fF | 0.00199% | 1.37462 fF | 0.00067% |
-| FIXED | 1 | 1.36903 fF | -0.00319% | 1.38075 fF | 0.02253% |
+| B0 | 1 | 1.38075 fF | 0.01920% | 1.38124 fF | 0.02013% |
+| B1 | 2 | 1.37637 fF | 0.00355% | 1.37828 fF | 0.00955% |
+| B2 | 4 | 1.37449 fF | -0.00316% | 1.37636 fF | 0.00271% |
+| B3 | 8 | 1.37424 fF | -0.00405% | 1.37506 fF | -0.00191% |
+| B4 | 16 | 1.37619 fF | 0.00294% | 1.37540 fF | -0.00071% |
+| FIXED | 1 | 1.36746 fF | -0.02823% | 1.36903 fF | -0.02344% |
 
-Each error is the bit against its share of its side. The largest ratio error is 0.0449%, B0_N over B1_N, against the 0.1% row. The MSB against the rest of its side is 0.00398% on P and 0.00134% on N, 4.0e-5, inside the 1e-4 that the sndr row needs. The spread on N is the row effect above, and B0 and B1, which cannot split, carry it. The smaller unit raised every error by about a quarter against the 4 x 4 um array (0.0394% and 2.5e-5 there), because the wiring per unit fell only from 1.73 to 1.37 fF while the MiM fell from 34.4 to 26.6 fF.
+Each error is the bit against its share of its side. The largest ratio error is 0.0474%, B0_P over FIXED_P, against the 0.1% row. The MSB against the rest of its side is 0.00587% on P and -0.00142% on N, 5.9e-5, inside the 1e-4 that the sndr row needs. The spread is the row effect above: B0 and FIXED cannot split, and B0 lies in a neighbouring row and FIXED does not. In those trials, with the two swapped, the largest error was 0.0513%, and we kept the LSB in the neighbouring row, where its error is the smaller. Before the merge, with side P in both edge rows, the largest error was 0.0449% and the MSB against the rest 4.0e-5. The smaller unit raised every error by about a quarter against the 4 x 4 um array (0.0394% and 2.5e-5 there), because the wiring per unit fell only from 1.73 to 1.37 fF while the MiM fell from 34.4 to 26.6 fF.
 
-The coupling from a group to the other side's top plate is 0.014 to 0.34 fF. Taking it into the differential weight of each bit (both sides' own capacitance less both cross terms, from the `make dac-hand` figures below), the largest bit error against its share is 0.0143% (B1) and the MSB against the rest 0.0038%. The lines between bottom plates load the DAC drivers and do not move charge onto a top plate while the drivers hold their levels.
+With one edge row a side the top plates are balanced in dac5 alone: the C lines on TOP_P sum to 120.69 fF and those on TOP_N to 120.95 fF, of which 36.46 fF lie between them, against 132.65, 122.93 and 43.45 fF before (`signoff extract` on the cell, C lines summed). The coupling from a group to the other side's top plate is 0.013 to 0.28 fF. Taking it into the differential weight of each bit (both sides' own capacitance less both cross terms, from the bench's comment lines), the largest error of a bit against its share is 0.034% (B0), and the MSB against the rest is 0.0033%. The fixed unit reads 0.060% low, which moves only the offset. The lines between bottom plates load the DAC drivers and do not move charge onto a top plate while the drivers hold their levels.
 
 ### Hand checks
 
 The kit's MiM is 2 fF/um² at tt over the drawn sides each grown by 0.15 um, so a 3.5 x 3.5 um unit is 2 x 3.65 x 3.65 = 26.645 fF: 24.5 fF of area, 2.1 fF along its 14 um of edge and 0.045 fF at the corners. The bench reads 26.645 fF for every extracted unit, and B4_P sums to 16 x 26.645 = 426.32 fF.
 
-`make dac-hand` extracts dac5 with `signoff extract`, drives one bottom plate at a time with 1 V at 1 MHz in ngspice at tt, holds both top plates at 0 V and takes each capacitance from the top plate's current. B0_P reads 28.0133 fF to TOP_P against 26.645 + 1.36833 = 28.01333 fF from the bench, and B4_P 448.248 fF against 426.32 + 21.9277 = 448.2477 fF. B4_N reads 448.314 fF to TOP_N and 0.34342 fF to TOP_P, as the bench's comment lines give.
+`make dac-hand` extracts dac5 with `signoff extract`, drives one bottom plate at a time with 1 V at 1 MHz in ngspice at tt, holds both top plates at 0 V and takes each capacitance from the top plate's current. B0_P reads 28.0258 fF to TOP_P against 26.645 + 1.38075 = 28.02575 fF from the bench, and B4_P 448.339 fF against 426.32 + 22.0191 = 448.3391 fF. B4_N reads 448.326 fF to TOP_N and 0.27776 fF to TOP_P, as the bench's comment lines give.
 
 ### Planted fault
 
-tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. The second fault on this array, which must fail the sndr row, waits for the sndr bench.
+tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. With the map of one edge row a side the first unit drawn is still one of B4_P, and in `signoff run signoff/stage1.toml --only faults -j 2` after the merge lvs found 13 MiM devices in the layout against 12 in the schematic, the opened unit's bottom plate on a net of its own. The second fault on this array, which must fail the sndr row, waits for the sndr bench.
 
 ## Switches
 
@@ -365,10 +365,9 @@ Every switch of the first integrator is an LVT transmission gate drawn by `nookc
 
 | switch | NMOS / PMOS | passes | worst on-resistance | added τ | budget | τ at ff, 125 C, 1.98 V |
 |---|---|---|---|---|---|---|
-| switch_top | 2 / 24 um | 1.1 V onto 1.50 pF | 460 Ω at 1.10 V | 0.691 ns | 1 ns | 0.489 ns |
-| switch_series | 4.8 / 76.8 um | 1.1 V onto 1.50 pF | 146 Ω at 1.10 V | 0.220 ns | 0.3 ns | 0.165 ns |
-| switch_input | 10 / 20 um | 0.3 to 1.3 V onto 0.50 pF | 1317 Ω at 0.86 V | 0.658 ns | 1 ns | 0.147 ns |
-| switch_common | 30 / 7.5 um | 0.8 V onto 0.50 pF | 407 Ω at 0.80 V | 0.204 ns | 0.3 ns | 0.033 ns |
+| switch_top | 2 / 24 um | 1.1 V onto 1.00 pF | 460 Ω at 1.10 V | 0.461 ns | 1 ns | 0.326 ns |
+| switch_series | 4.8 / 76.8 um | 1.1 V onto 1.00 pF | 146 Ω at 1.10 V | 0.147 ns | 0.3 ns | 0.110 ns |
+| switch_input | 10 / 20 um | 0.3 to 1.3 V onto the MSB group, 0.50 pF | 1317 Ω at 0.86 V | 0.658 ns | 1 ns | 0.147 ns |
 | switch_dac | 3 / 2.25 um | 0.3, 0.8 and 1.3 V onto 31.3 fF a unit | 5966 Ω at 0.80 V | 0.187 ns | 0.3 ns | 0.060 ns |
 | switch_reset | 3 / 2.25 um | 0.8 and 1.1 V onto 1.00 pF | 5966 Ω at 0.80 V | 5.97 ns | 10 ns | 0.917 ns |
 | switch_cmfb | 1 / 2.4 um | 0.45 to 1.1 V onto 31.3 fF | 16501 Ω at 0.81 V | 0.516 ns | 1 ns | 0.060 ns |
@@ -382,7 +381,7 @@ Every switch of the first integrator is an LVT transmission gate drawn by `nookc
 | switch_input2 | 5 / 10 um | 0.55 to 1.05 V onto 0.250 pF | 3100 Ω at 0.85 V | 0.775 ns | 1 ns | 0.095 ns |
 | switch_common2 | 15 / 3.75 um | 0.8 V onto 0.250 pF | 731 Ω at 0.80 V | 0.183 ns | 0.3 ns | 0.033 ns |
 
-The φ2 path adds 0.220 + 0.204 = 0.424 ns through the series and common switches. A bit of the DAC reaches its reference through two switches in series, the phase switch on P2D and the code switch on D or its complement, each of twice the bit's units, so the pair adds the time constant of one switch_dac to each unit (0.079 + 0.079 = 0.158 ns for B0), and the path adds at most 0.220 + 0.160 = 0.380 ns. Both are under the 0.6 ns of the plan. The second integrator's switches are sized the same way for Cs2 of 8 units, and its reset and CMFB switches are the first integrator's.
+Since the merge the input's charge takes the path of the MSB: in φ1 the MSB group samples the input through switch_input, which Cs1 had, onto the same 16 units, and in φ2 it reaches its reference through its phase and code switches. A bit of the DAC reaches its reference through two switches in series, the phase switch on P2D and the code switch on D or its complement, each of twice the bit's units, so the pair adds the time constant of one switch_dac to each unit (0.079 + 0.079 = 0.158 ns for B0, 0.057 + 0.057 = 0.114 ns for the MSB). With the series switch, which now carries 32 units instead of 48, a φ2 path adds at most 0.147 + 0.160 = 0.307 ns, against 0.424 ns through Cs1's series and common switches before the merge, and under the 0.6 ns of the plan. The top-plate and series switches keep their size, so each now uses about half of its budget. The table is from `make switch-ron` after the merge. The second integrator's switches are sized the same way for Cs2 of 8 units, and its reset and CMFB switches are the first integrator's.
 
 switch_cmfb moves only the refresh capacitor of the CMFB (one unit), so we made it small: at 4 / 5 um it injected enough charge when it opened to hold the output common mode 26 mV above VCM in the schematic integrator at tt, and at 1 / 2.4 um the offset is under 6 mV. At 1.1 V the NMOS of a gate barely conducts at the sizing point, so the top and series switches are almost all PMOS, while at 0.8 V the NMOS carries most of the common switch.
 
@@ -393,7 +392,6 @@ Capacitance at ss, -40 C, 1.62 V, the largest over what each switch passes:
 | switch_top | 0.0523 pF | 0.0390 pF | 0.1091 pF | 0.0281 pF | 0.0159 pF |
 | switch_series | 0.1382 pF | 0.1186 pF | 0.3230 pF | 0.0642 pF | 0.0461 pF |
 | switch_input | 0.0700 pF | 0.0391 pF | 0.1246 pF | 0.0488 pF | 0.0194 pF |
-| switch_common | 0.0574 pF | 0.0422 pF | 0.0944 pF | 0.0459 pF | 0.0306 pF |
 | switch_dac | 0.0145 pF | 0.0081 pF | 0.0208 pF | 0.0124 pF | 0.0061 pF |
 | switch_reset | 0.0146 pF | 0.0084 pF | 0.0208 pF | 0.0120 pF | 0.0059 pF |
 | switch_cmfb | 0.0110 pF | 0.0070 pF | 0.0165 pF | 0.0084 pF | 0.0045 pF |
@@ -404,7 +402,7 @@ Capacitance at ss, -40 C, 1.62 V, the largest over what each switch passes:
 - The conducting series switch adds 0.323 pF to the node, more than C_A on and C_B on together (0.257 pF), because with both terminals driven all of the channel charge moves.
 - The built cells put 0.323 + 0.016 + 0.006 = 0.345 pF at one input of ota in φ2, against the 0.48 pF that the probe's 80 and 72 um gate gave in the section below.
 
-The sizing point is not the worst one for the switches that the PMOS carries. A one-off run of the same deck at ss with res and cap high, 125 C, 1.62 V (not part of `make switch-ron`) read the series switch at 154 Ω and the top switch at 484 Ω, 0.231 and 0.727 ns with the 3.5 um unit. The sizing is also steep near the fixed levels: the common switch reads 206 Ω at 0.75 V and 1005 Ω at 0.85 V, and the series switch 169 Ω at 1.05 V. The budgets hold with VCM at 0.8 V and the OTA's input within a few mV of 1.1 V in the last part of the settling.
+The sizing point is not the worst one for the switches that the PMOS carries. A one-off run of the same deck at ss with res and cap high, 125 C, 1.62 V (not part of `make switch-ron`) read the series switch at 154 Ω and the top switch at 484 Ω, 0.231 and 0.727 ns with the 3.5 um unit. The sizing is also steep near the fixed levels: the series switch reads 169 Ω at 1.05 V, and Cs1's common switch, which the merge removed, read 206 Ω at 0.75 V and 1005 Ω at 0.85 V. The budgets hold with the OTA's input within a few mV of 1.1 V in the last part of the settling.
 
 The extraction with wire resistance adds Magic's contact resistance to the source and drain resistance that the kit's model holds, which may count part of it twice. Without wire resistance the series switch reads 128 Ω and the input switch 1288 Ω. That extraction also misplaces the junction of terminal A across the shorted dummies and counts 1.5 A regions too few (about 8 fF on the series switch), so the C_A figures read a little low. B is extracted exactly.
 
@@ -412,14 +410,25 @@ The run compares one point with 1/(µCox (W/L)(VGS - VTH)): the input switch at 
 
 ## Integrators
 
-integrator1 and integrator2 are the delaying, fully differential switched-capacitor integrators of the first stage. Each samples in φ1 and integrates in φ2 on its OTA, with bottom-plate sampling: the top plates leave on P1 and P2, the bottom plates on the delayed P1D and P2D. The first integrator's input capacitor on side N samples INP and integrates into X1P, and side P samples INN into X1N, so x1 = X1P - X1N grows with INP - INN. The second integrator samples x1 the same way while the first holds.
+integrator1 and integrator2 are the delaying, fully differential switched-capacitor integrators of the first stage. Each samples in φ1 and integrates in φ2 on its OTA, with bottom-plate sampling: the top plates leave on P1 and P2, the bottom plates on the delayed P1D and P2D. In the first integrator the DAC's MSB group is also the input capacitor Cs1. Its side N samples INP and integrates into X1P, and side P samples INN into X1N, so x1 = X1P - X1N grows with INP - INN. The second integrator samples x1 the same way while the first holds.
 
 | cell | holds | φ1 | φ2 |
 |---|---|---|---|
-| integrator1 | ota, dac5, Cs1 (16 units a side), Ci1 (32 units a side) | Cs1's bottom plates take INN and INP (P1D), the shared top plates of Cs1 and the DAC go to VCMI (P1), the DAC's bottom plates go to VCM (P1D) | the top plates join the OTA's inputs through one series switch a side (P2), Cs1's bottom plates go to VCM (P2D), each bit's bottom plates take REFP or REFN by its code bit (P2D) |
+| integrator1 | ota, dac5 (32 units a side, the MSB group of 16 being Cs1), Ci1 (32 units a side) | the MSB group's bottom plates take INN and INP, the other bits' and the fixed unit's go to VCM (P1D), the DAC's top plates go to VCMI (P1) | the top plates join the OTA's inputs through one series switch a side (P2), every bit's bottom plates, the MSB's among them, take REFP or REFN by its code bit, and the fixed unit's its own reference (P2D) |
 | integrator2 | ota2, Cs2 (8 units a side), Ci2 (8 units a side) | Cs2's bottom plates take X1N and X1P (P1D), its top plates go to VCMI (P1) | the top plates join the OTA's inputs (P2), the bottom plates go to VCM (P2D) |
 
-A set code bit puts its capacitors on REFN on side P and on REFP on side N, and the fixed unit sits there in every φ2, so code k gives a DAC level of (k - 15) / 8 of the reference and x1 moves by a1 (U - DAC level) with a1 = Cs1 / Ci1 = 0.5. A bit reaches its reference through two switches in series: a phase switch on P2D from the bottom plate to a node of its own, and on that node a code switch to each reference, one on the bit and one on its complement. An inverter a bit makes the complements of D0 to D4 inside the cell, and a sixth makes RSTB, because the port table carries no complements of the code or of the reset. The code is stable from 28 ns until P2D falls, so the code switches never switch while the phase switch conducts.
+A set code bit puts its capacitors on REFN on side P and on REFP on side N, and the fixed unit sits there in every φ2, so code k gives a DAC level of (k - 15) / 8 of the reference and x1 moves by a1 (U - DAC level) with a1 = Cs1 / Ci1 = 0.5. The table gives the charge that each side moves onto its Ci1 in φ2, the fall of its bottom plates summed over its units, in units of one unit's capacitance times a volt, with U = INP - INN. In φ1 every code has the MSB group of side P at INN and that of side N at INP, and the other 16 units of each side at VCM. In φ2 the units of side P take REFN where side N takes REFP.
+
+| code | D4 to D0 | φ2, side P | side P | side N | change of x1 |
+|---|---|---|---|---|---|
+| 0 | 00000 | fixed unit on REFN, B4 to B0 on REFP | -8 U - 15 | 8 U + 15 | 0.5 (U + 15/8 V) |
+| 15 | 01111 | B3 to B0 and the fixed unit on REFN, B4 on REFP | -8 U | 8 U | 0.5 U |
+| 16 | 10000 | B4 and the fixed unit on REFN, B3 to B0 on REFP | -8 U + 1 | 8 U - 1 | 0.5 (U - 1/8 V) |
+| 30 | 11110 | B4 to B1 and the fixed unit on REFN, B0 on REFP | -8 U + 15 | 8 U - 15 | 0.5 (U - 15/8 V) |
+
+The difference of the two sides is 16 units times U less 2 (k - 15) units times the 1 V reference for every code, as with a separate Cs1 of 16 units, and over Ci1 of 32 units it gives the last column. So a1 and the double full scale are those of the plan, while the input side of integrator1 holds 32 units instead of 48. Note that the MSB group now moves from the input to a reference in φ2, so REFP and REFN deliver a charge that depends on the input (16 units times the difference). The benches drive REFP and REFN from ideal sources, which do not show it, and a reference with a source impedance will see that load.
+
+A bit reaches its reference through two switches in series: a phase switch on P2D from the bottom plate to a node of its own, and on that node a code switch to each reference, one on the bit and one on its complement. An inverter a bit makes the complements of D0 to D4 inside the cell, and a sixth makes RSTB, because the port table carries no complements of the code or of the reset. The code is stable from 28 ns until P2D falls, so the code switches never switch while the phase switch conducts.
 
 RST takes each feedback capacitor's input plate to VCMI and its output plate to VCM (rule S1 of the Reset section). Each cell holds its own switched-capacitor CMFB: a capacitor of 4 units from each output to CMFB (Cc), and a refresh capacitor of 1 unit a side (Cr) that sits between VCM and SINKBIAS in φ1 and between its output and CMFB in φ2. The loop holds the voltage across Cc at VCM - SINKBIAS, so the output common mode settles where the CMFB gate needs it, within the offset that the ota_cm row bounds. No testbench source stands in for it.
 
@@ -435,35 +444,35 @@ RST takes each feedback capacitor's input plate to VCMI and its output plate to 
 | RST | reset while high | the same |
 | VDD, VSS | supply | the same |
 
-Every switch is an instance of a cell of the switch table above, and every capacitor array is a `nookcell::mim_array` of 3.5 x 3.5 um units with its own ring of dummies: cs1 (4 rows of 8, rows N P P N), ci1 (8 rows of 8, side P in rows 0, 3, 5 and 6), cs2 and ci2 (8 rows of 2, rows as ci1), cmfb_cc (2 rows of 4, checkered) and cmfb_cr (2 rows of 1). The row maps are explained under Layout.
+Every switch is an instance of a cell of the switch table above, and every capacitor array is a `nookcell::mim_array` of 3.5 x 3.5 um units with its own ring of dummies: ci1 (8 rows of 8, side P in rows 0, 3, 5 and 6), cs2 and ci2 (8 rows of 2, rows as ci1), cmfb_cc (2 rows of 4, checkered) and cmfb_cr (2 rows of 1). The row maps are explained under Layout.
 
 ### Layout
 
-integrator1 and integrator2 are composed in one row by `layout/integrator.tcl` from their netlists, with every net on a met3 track in the channel under the parts. Left to right, the row holds the OTA, the CMFB and the output resets, the input resets and Ci. Cs follows between the series and top-plate switches of side P on its left and those of side N on its right. Each switch of side N is the mirror image of its side P twin about Cs, so each top plate sees the clocks of its own switches as the other does and no top plate track runs under the other side's switches. In integrator1 the DAC comes next. The reset inverter, whose nets hold still after the reset, stands after the last array and keeps the input and DAC switches beyond it away from the spines. Every clocked switch keeps 8 um, Magic's coupling reach, from the arrays.
+integrator1 and integrator2 are composed in one row by `layout/integrator.tcl` from their netlists, with every net but integrator1's top plates on a met3 track in the channel under the parts. Left to right, the row holds the OTA, the CMFB and the output resets, the input resets and Ci. The series and top-plate switches of side P follow, then in integrator2 Cs, then those of side N. Each switch of side N is the mirror image of its side P twin, so each top plate sees the clocks of its own switches as the other does and no top plate track runs under the other side's switches. In integrator1 the DAC comes next. The reset inverter, whose nets hold still after the reset, stands after the last array and keeps the input and DAC switches beyond it away from the spines. Every clocked switch keeps 8 um, Magic's coupling reach, from the arrays.
 
-From the parts down, the channel holds VSS, the two top plates, the two virtual grounds and the two outputs, each track between VSS tracks, then the other nets with the two sides of a net side by side. A coupling between the two sides of a differential node counts twice in its differential load, so those sides do not run next to each other. The two tracks of a pair are laid over the same length, and the drops of both sides reach the same depth. Other nets' drops keep 2 um from those of the top plates and virtual grounds where the pins leave room. The DAC's spines are reached from above, over a track above the parts and links beside Cs, because a top plate track under the DAC is crossed by the drop of every bus, and each crossing adds about 0.05 fF to its bit whatever the bit's size.
+From the parts down, the channel holds VSS, the two top plates (in integrator2), the two virtual grounds and the two outputs, each track between VSS tracks, then the other nets with the two sides of a net side by side. A coupling between the two sides of a differential node counts twice in its differential load, so those sides do not run next to each other. The two tracks of a pair are laid over the same length, and the drops of both sides reach the same depth. Other nets' drops keep 2 um from those of the top plates and virtual grounds where the pins leave room. integrator1's top plates run on two tracks above the parts instead, from the upper ends of the top-plate and series switches' pins to the DAC's spines, because a top plate track under the DAC is crossed by the drop of every bus, and each crossing adds about 0.05 fF to its bit whatever the bit's size. In the first layout of the merge the upper tracks were linked down to top plate tracks in the channel, by risers beside the two top-plate switches. TOPN's riser was longer, because its track lay deeper, and it ran beside a P1B drop of its switch, so TOPN took 1.419 fF of P1B against 1.361 fF for TOPP. P1B rises as the top plates are let go, so that difference would have put an offset on x1. Without the links both take 1.070 fF.
 
-A top plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring. The arrays of eight rows (ci1, cs2 and ci2) give side P rows 0, 3, 5 and 6 and side N rows 1, 2, 4 and 7, one edge row each at the same centroid and spread. cs1 keeps four rows with side N at the edges, which offsets the edge rows of side P in dac5. The First stage section gives a trial with each side's rows together, which we did not keep.
+A top plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring. The arrays of eight rows (ci1, dac5, cs2 and ci2) give side P rows 0, 3, 5 and 6 and side N rows 1, 2, 4 and 7, one edge row each at the same centroid and spread. Before the merge dac5 had side P in both edge rows, which cs1's four rows, side N at the edges, made up for. The First stage section gives a trial with each side's rows together, which we did not keep.
 
 We extracted both cells with `signoff extract` and summed the coupling capacitors between nets. The figures below are the total between the nets, including what the parts hold by themselves.
 
 | coupling | integrator1 | integrator2 |
 |---|---|---|
 | top plate to output, either side | 0.00 fF | 0.00 fF |
-| virtual ground to the other side's output | 0.91 fF | 0.49 fF |
-| virtual ground to its own output, beyond Ci's array | 0.22 fF | 0.21 fF |
-| virtual ground to CMFB, P and N | 0.18 and 0.16 fF | 0.18 and 0.16 fF |
-| top plate to P2B, each side | 2.72 fF | 1.12 fF |
-| virtual ground to P2B, each side | 2.77 fF | 1.04 fF |
-| virtual ground to RSTB, P and N | 1.41 and 1.37 fF | 1.41 and 1.37 fF |
-| top plate to any other phase, each side | 0.86 fF at most | 0.90 fF at most |
-| total of TOPP and TOPN | 252.5 and 252.0 fF | 63.2 and 63.0 fF |
-| total of SUMP and SUMN | 252.6 and 251.7 fF | 135.7 and 134.9 fF |
-| total of the outputs, P and N | 494.9 and 498.4 fF | 240.5 and 241.1 fF |
+| virtual ground to the other side's output, P and N | 0.94 and 0.88 fF | 0.49 fF |
+| virtual ground to its own output, beyond Ci's array | 0.29 and 0.23 fF | 0.21 fF |
+| virtual ground to CMFB, P and N | 0.21 and 0.19 fF | 0.18 and 0.16 fF |
+| top plate to P2B, each side | 3.14 fF | 1.12 fF |
+| virtual ground to P2B, each side | 2.79 fF | 1.04 fF |
+| virtual ground to RSTB, P and N | 1.13 and 1.10 fF | 1.41 and 1.37 fF |
+| top plate to any other phase, each side | 1.07 fF at most | 0.90 fF at most |
+| total of TOPP and TOPN | 181.3 and 182.4 fF | 63.2 and 63.0 fF |
+| total of SUMP and SUMN | 236.3 and 235.1 fF | 135.7 and 134.9 fF |
+| total of the outputs, P and N | 492.4 and 495.8 fF | 240.5 and 241.1 fF |
 
-The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own, and in integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds 1.3 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.02 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The wider PMOS fingers of the cascode bias change (see Cascode bias) added another 22 fF to each output of integrator1 and 12 fF to those of integrator2. The totals above are from the extraction after that change. The couplings are from the extraction before it, which did not move the parts' order or the channel.
+The integrator1 column is from the extraction after the merge. The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own. In integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch, and in integrator1 the top plates leave the switches upwards and take 3.14 fF of P2B, against 2.72 fF when they ran in the channel. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds about 1 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, but for 0.011 fF from TOPN to RST, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.022 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The wider PMOS fingers of the cascode bias change (see Cascode bias) added another 22 fF to each output of integrator1 and 12 fF to those of integrator2. The integrator2 column is from the extraction after that change for its totals and from the one before it, which did not move the parts' order or the channel, for its couplings.
 
-`tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells, with the bench then at reltol 1e-5, gives the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% before. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 still shows an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stays at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and falls to +9 uV when the couplings among the DAC's own nets are removed, so it does not come from a difference between the sides of the layout. The schematic shows -23 uV.
+Before the merge, `tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells, with the bench then at reltol 1e-5, gave the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% in the first composition. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 showed an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stayed at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and fell to +9 uV when the couplings among the DAC's own nets were removed, so it did not come from a difference between the sides of the layout. The schematic showed -23 uV.
 
 ### Transfer test
 
@@ -479,35 +488,37 @@ The extracted cells have each MOS finger and each MiM unit as a device of their 
 
 tests/transfer.test holds the derivation on outputs from a model of known gain and pole: a change of exactly a1 times the input reads as no error, gains 1.01% low and 0.99% high against the 1% row, a pole of 1 - 1e-3, the worse gain and pole of two kept in either order, and levels that do not rise, eight levels, a level that is not a number, an output missing for a period, a garbled output, a short or garbled record and an unknown cell fail. It also holds the power-up deck made from a bench's deck, the reading of its last row (a missing record, a short row and a garbled value fail) and the rails check 0.31 V either side of the supply. tests/bias.test holds the merging.
 
+The charge arithmetic of the merged integrator1 is checked on tests/cases/integrator1_ideal.spice, the same circuit with ideal capacitors, switches of 100 Ω and 1e12 Ω that turn smoothly at 0.9 V, and an amplifier of gain 1e7. tests/transfer.test runs it through the bench's own decks and derivation at 1.8 V, and its gain must be a1 within 1e-5 at every level. These runs take Gear integration at the bench's tolerances. With the bench's trapezoidal integration the same netlist reads gains up to 1.4e-5 off, and at tighter tolerances ngspice stopped on a time step too small, while with Gear the gains lie within 2e-7 of a1. Ci1 made 1.2e-5 larger must read past 1e-5 and 0.8e-5 larger inside it, and both do. In an early version of the netlist an off switch leaked 1.5e-10 S, which put 4e-6 on the gain.
+
 ### Results
 
-`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1511 devices of integrator1 and 481 of integrator2 inside their rings. The table is from the run on the OTAs with their own cascode bias (see Cascode bias).
+`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1439 devices of integrator1 and 481 of integrator2 inside their rings. The table is from the run after the merge of the input and DAC capacitors (see First stage), in which integrator2 reads as before to the last digit, or 1 ppm of pole error.
 
 | point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
 |---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | -0.36% | 2334 ppm | -20.0 mV | -0.34% | 1037 ppm | -15.8 mV |
-| tt, -40 C, 1.98 V | -0.31% | 1867 ppm | -18.8 mV | -0.28% | 929 ppm | -13.9 mV |
-| tt, 125 C, 1.62 V | -0.65% | 3189 ppm | -17.6 mV | -0.71% | 1640 ppm | -17.3 mV |
-| tt, 125 C, 1.98 V | -0.37% | 2287 ppm | -15.7 mV | -0.37% | 1184 ppm | -13.1 mV |
-| ss, -40 C, 1.62 V | -0.30% | 1753 ppm | -14.0 mV | -0.30% | 898 ppm | -10.4 mV |
-| ss, -40 C, 1.98 V | -0.30% | 1436 ppm | -13.2 mV | -0.29% | 857 ppm | -9.0 mV |
-| ss, 125 C, 1.62 V | -0.58% | 2424 ppm | -12.2 mV | -0.62% | 1336 ppm | -10.1 mV |
-| ss, 125 C, 1.98 V | -0.33% | 1765 ppm | -11.0 mV | -0.35% | 936 ppm | -7.1 mV |
-| ff, -40 C, 1.62 V | -0.46% | 3406 ppm | -27.7 mV | -0.39% | 1294 ppm | -24.5 mV |
-| ff, -40 C, 1.98 V | -0.43% | 2552 ppm | -25.0 mV | -0.35% | 1088 ppm | -19.3 mV |
-| ff, 125 C, 1.62 V | -0.74% | 4388 ppm | -23.6 mV | -0.85% | 2050 ppm | -26.5 mV |
-| ff, 125 C, 1.98 V | -0.38% | 2945 ppm | -20.9 mV | -0.46% | 1478 ppm | -21.1 mV |
+| tt, -40 C, 1.62 V | -0.20% | 1757 ppm | -19.4 mV | -0.34% | 1037 ppm | -15.8 mV |
+| tt, -40 C, 1.98 V | -0.15% | 1392 ppm | -18.2 mV | -0.28% | 929 ppm | -13.9 mV |
+| tt, 125 C, 1.62 V | -0.45% | 2537 ppm | -16.9 mV | -0.71% | 1640 ppm | -17.3 mV |
+| tt, 125 C, 1.98 V | -0.17% | 1646 ppm | -15.2 mV | -0.37% | 1185 ppm | -13.1 mV |
+| ss, -40 C, 1.62 V | -0.17% | 1202 ppm | -13.6 mV | -0.30% | 898 ppm | -10.4 mV |
+| ss, -40 C, 1.98 V | -0.16% | 1041 ppm | -12.9 mV | -0.29% | 857 ppm | -9.0 mV |
+| ss, 125 C, 1.62 V | -0.39% | 1715 ppm | -11.7 mV | -0.62% | 1336 ppm | -10.1 mV |
+| ss, 125 C, 1.98 V | -0.16% | 1200 ppm | -10.5 mV | -0.35% | 936 ppm | -7.1 mV |
+| ff, -40 C, 1.62 V | -0.23% | 2789 ppm | -26.8 mV | -0.39% | 1294 ppm | -24.5 mV |
+| ff, -40 C, 1.98 V | -0.24% | 1934 ppm | -24.0 mV | -0.35% | 1089 ppm | -19.3 mV |
+| ff, 125 C, 1.62 V | -0.50% | 3593 ppm | -22.6 mV | -0.85% | 2050 ppm | -26.5 mV |
+| ff, 125 C, 1.98 V | -0.20% | 2154 ppm | -20.0 mV | -0.46% | 1478 ppm | -21.1 mV |
 
-The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.85% in integrator2 and -0.74% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9953 at +0.11 V, 0.9947 at +0.46 V, 0.9926 at +0.61 V and 0.9928 at -0.60 V). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -27.7 mV.
+The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.85% in integrator2 and -0.50% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.2 to 0.3% against the middle of the range (integrator1 there: 0.9973 at +0.11 V, 0.9967 at +0.46 V, 0.9950 at +0.61 V and 0.9951 at -0.60 V). Before the merge integrator1 read -0.74% there and its pole error reached 4388 ppm. The merge takes 16 units and their wiring off the OTA's input, which lowers both the gain error and the pole error (see Hand checks). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -26.8 mV.
 
-The pole error follows the OTA's gain. Its side-to-side difference in integrator1, larger at negative levels, is the offset drift of about +90 uV a period that the Layout section describes.
+The pole error follows the OTA's gain. Its side-to-side difference in integrator1, larger at negative levels, is the offset drift that the Layout section describes.
 
 ### Hand checks
 
-At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.61 dB (A = 1516) for the extracted ota and 63.14 dB (1437) for ota2, in the build with the OTAs' own cascode bias (`tclsh bench/point.tcl` with the ac bench and with the transfer bench at that point, build/hand/). From the extracted capacitances, Cs1 with its wiring to the top plate is 447.9 fF against Ci1's 895.8 fF, a ratio of 0.49994, and Cs2 is 223.9 fF against Ci2's 224.2 fF, 0.99876.
+At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.61 dB (A = 1516) for the extracted ota and 63.14 dB (1437) for ota2, in the build with the OTAs' own cascode bias (`tclsh bench/point.tcl` with the ac bench and with the transfer bench at that point, build/hand/; for integrator1 after the merge, build/hand/transfer1_tt). From the extracted capacitances, Cs1, now the MSB group, with its wiring to the top plate is 448.3 fF against Ci1's 895.9 fF, a ratio of 0.50042 (447.9 fF against 895.8 fF, 0.49994, before the merge), and Cs2 is 223.9 fF against Ci2's 224.2 fF, 0.99876.
 
-- Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node (394 fF in integrator1, 176 fF in integrator2). That is -0.19% for integrator1 and -0.32% for integrator2 against the test's -0.26 to -0.35% and -0.28 to -0.33% over the levels at the same point.
-- Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 989 ppm for integrator1 and 695 ppm for integrator2. The test gives 1121 to 1413 ppm at ±0.6 V for integrator1 (the spread is its offset drift) and 944 to 989 ppm for integrator2, within a factor of 1.5 of the hand figures.
+- Gain. A delaying integrator with finite gain gives Cs/Ci over 1 + (1 + (Cs + Cdac + Cp)/Ci)/A, with Cp the other capacitance of the joined input node. In integrator1 after the merge, Cs + Cdac is the DAC's 32 units with their wiring (896.6 fF), and Cp is the node's other wiring with the couplings to the other side counted twice (393.5 fF, see First stage) with the series, top-plate and reset switches and the input pair's gate (0.493 pF), 886 fF in all. That is -0.113% against the test's -0.113 to -0.140% over the levels at the same point. For integrator2, with Cp of 176 fF, it is -0.32% against the test's -0.28 to -0.33%. Before the merge the hand figure for integrator1, with Cp of 394 fF, was -0.19% against the test's -0.26 to -0.35%.
+- Pole. The sampling capacitors' top plates meet the virtual ground, which sits at -x/A, so each period takes (Cs + Cdac)/(A Ci) of the output: 660 ppm for integrator1 (989 ppm before the merge) and 695 ppm for integrator2. The test gives 758 to 1003 ppm at ±0.6 V for integrator1 (1121 to 1413 ppm before, the spread being its offset drift, now about +77 uV a period) and 944 to 989 ppm for integrator2, within a factor of 1.5 of the hand figures.
 
 ## First stage
 
@@ -532,14 +543,14 @@ We extracted stage1, integrator1 and integrator2 with `signoff extract` and summ
 
 | net | stage1 | integrator1 alone | integrator2 alone | added by stage1 |
 |---|---|---|---|---|
-| X1P | 517.04 fF | 494.88 fF | 15.51 fF | 6.65 fF |
-| X1N | 520.52 fF | 498.37 fF | 15.40 fF | 6.75 fF |
-| X2P | 244.85 fF | | 240.51 fF | 4.34 fF |
+| X1P | 514.38 fF | 492.40 fF | 15.51 fF | 6.47 fF |
+| X1N | 517.76 fF | 495.80 fF | 15.40 fF | 6.56 fF |
+| X2P | 244.72 fF | | 240.51 fF | 4.21 fF |
 | X2N | 245.53 fF | | 241.13 fF | 4.40 fF |
 
-Of what x1 gains, 5.84 and 5.93 fF go to VSS, 0.29 and 0.28 fF to P1D and P1DB together, 0.14 fF between the two sides, and 0.07 to 0.09 fF each to P2D, P2DB, VDD and integrator1's SINKBIAS and CMFB, whose tracks it crosses. The two sides differ by 0.10 fF, nearly all of it to VSS. X1N's pin in integrator2 lies 0.8 um deeper than X1P's, where X1P's twin reach only lies over integrator2's own drop, so X1N's line is that much longer; we have not traced the difference further. The totals of X1P and X1N still differ by 3.5 fF, as they do in integrator1 alone.
+The table is from the extractions after the merge. Of what x1 gains, 5.65 and 5.74 fF go to VSS, 0.29 and 0.28 fF to P1D and P1DB together, 0.14 fF between the two sides, and 0.07 to 0.09 fF each to P2D, P2DB, VDD and integrator1's SINKBIAS and CMFB, whose tracks it crosses. The two sides differ by 0.09 fF, nearly all of it to VSS. X1N's pin in integrator2 lies 0.8 um deeper than X1P's, where X1P's twin reach only lies over integrator2's own drop, so X1N's line is that much longer; we have not traced the difference further. The totals of X1P and X1N still differ by 3.4 fF, as they do in integrator1 alone.
 
-stage1 is 1537.51 x 224.32 um (0.345 mm²): integrator1's width, and the heights of the two integrators with 25.2 um of tracks between them. The ring check finds 1992 devices inside their rings, 1511 of integrator1 and 481 of integrator2. `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt` passes for stage1: drc finds no violation, lvs matches 525 devices and 26 ports, pex gives 11.37 pF of wiring, lef holds the size above with 26 pins, and the built LEF equals the committed one.
+stage1 is 1380.17 x 218.72 um (0.302 mm², 1497.51 x 224.32 um before the merge): integrator1's width, and the heights of the two integrators with 25.2 um of tracks between them. The ring check finds 1920 devices inside their rings, 1439 of integrator1 and 481 of integrator2. `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt` passes for stage1 after the merge: drc finds no violation, lvs matches 506 devices and 26 ports (525 before), pex gives 10.5 pF of wiring (11.37 pF before), lef holds the size above with 26 pins, and the built LEF equals the committed one. integrator1 passes the same checks, with 348 devices and 24 ports in lvs and 7.32 pF of wiring.
 
 ### Settle bench
 
@@ -566,44 +577,72 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 
 | point | settle_x1 | settle_x2 | x1_cs2 | x1 tail τ | x1 common mode | x2 common mode | supply current | REFP | REFN |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | 21.49 ns | 19.10 ns | 8.10 ns | 2.73 ns | 8.8 mV | 0.2 mV | 0.669 mA | 32.9 uA | -32.4 uA |
-| tt, -40 C, 1.98 V | 19.91 ns | 17.89 ns | 6.07 ns | 2.50 ns | 9.5 mV | 1.4 mV | 0.685 mA | 34.0 uA | -33.6 uA |
-| tt, 125 C, 1.62 V | 18.48 ns | 19.81 ns | 8.18 ns | 2.42 ns | 19.0 mV | 2.7 mV | 1.101 mA | 34.3 uA | -33.8 uA |
-| tt, 125 C, 1.98 V | 17.36 ns | 18.56 ns | 6.06 ns | 2.27 ns | 17.2 mV | 2.0 mV | 1.126 mA | 35.3 uA | -35.0 uA |
-| ss, -40 C, 1.62 V | 24.15 ns | 22.80 ns | 10.76 ns | 3.03 ns | 9.4 mV | 3.6 mV | 0.610 mA | 34.2 uA | -34.0 uA |
-| ss, -40 C, 1.98 V | 22.65 ns | 21.20 ns | 8.85 ns | 2.82 ns | 9.8 mV | 4.0 mV | 0.624 mA | 35.2 uA | -35.1 uA |
-| ss, 125 C, 1.62 V | 21.31 ns | 21.79 ns | 10.55 ns | 2.80 ns | 19.6 mV | 5.3 mV | 1.042 mA | 35.7 uA | -35.3 uA |
-| ss, 125 C, 1.98 V | 20.30 ns | 20.48 ns | 8.31 ns | 2.66 ns | 17.4 mV | 4.0 mV | 1.065 mA | 36.7 uA | -36.5 uA |
-| ff, -40 C, 1.62 V | 19.36 ns | 15.92 ns | 6.62 ns | 2.49 ns | 6.0 mV | -4.4 mV | 0.738 mA | 31.8 uA | -31.2 uA |
-| ff, -40 C, 1.98 V | 17.98 ns | 14.94 ns | 5.02 ns | 2.30 ns | 8.0 mV | -2.0 mV | 0.758 mA | 33.1 uA | -32.4 uA |
-| ff, 125 C, 1.62 V | 16.48 ns | 17.99 ns | 6.61 ns | 2.17 ns | 18.4 mV | 0.2 mV | 1.172 mA | 33.3 uA | -32.7 uA |
-| ff, 125 C, 1.98 V | 15.14 ns | 16.70 ns | 4.78 ns | 1.98 ns | 17.0 mV | -0.1 mV | 1.205 mA | 34.3 uA | -33.8 uA |
+| tt, -40 C, 1.62 V | 17.59 ns | 19.12 ns | 8.03 ns | 2.11 ns | 9.4 mV | 0.2 mV | 0.669 mA | 27.5 uA | -27.9 uA |
+| tt, -40 C, 1.98 V | 16.55 ns | 17.89 ns | 6.01 ns | 1.97 ns | 10.0 mV | 1.4 mV | 0.685 mA | 28.5 uA | -29.2 uA |
+| tt, 125 C, 1.62 V | 14.91 ns | 19.83 ns | 8.15 ns | 1.88 ns | 20.3 mV | 2.8 mV | 1.101 mA | 28.9 uA | -29.1 uA |
+| tt, 125 C, 1.98 V | 14.02 ns | 18.53 ns | 6.03 ns | 1.75 ns | 18.5 mV | 2.0 mV | 1.126 mA | 29.7 uA | -30.5 uA |
+| ss, -40 C, 1.62 V | 19.98 ns | 22.83 ns | 10.70 ns | 2.37 ns | 9.8 mV | 3.7 mV | 0.609 mA | 28.5 uA | -29.1 uA |
+| ss, -40 C, 1.98 V | 18.53 ns | 21.20 ns | 8.83 ns | 2.15 ns | 9.9 mV | 4.0 mV | 0.624 mA | 29.4 uA | -30.3 uA |
+| ss, 125 C, 1.62 V | 17.05 ns | 21.81 ns | 10.51 ns | 2.15 ns | 20.5 mV | 5.3 mV | 1.042 mA | 30.0 uA | -30.3 uA |
+| ss, 125 C, 1.98 V | 16.28 ns | 20.48 ns | 8.29 ns | 2.05 ns | 18.2 mV | 4.1 mV | 1.065 mA | 30.8 uA | -31.7 uA |
+| ff, -40 C, 1.62 V | 15.95 ns | 15.97 ns | 6.54 ns | 1.96 ns | 7.2 mV | -4.4 mV | 0.738 mA | 26.7 uA | -26.9 uA |
+| ff, -40 C, 1.98 V | 14.82 ns | 14.94 ns | 4.93 ns | 1.80 ns | 9.0 mV | -2.0 mV | 0.758 mA | 27.8 uA | -28.3 uA |
+| ff, 125 C, 1.62 V | 13.39 ns | 17.95 ns | 6.56 ns | 1.70 ns | 20.3 mV | 0.2 mV | 1.172 mA | 28.2 uA | -28.2 uA |
+| ff, 125 C, 1.98 V | 12.29 ns | 16.66 ns | 4.74 ns | 1.54 ns | 18.8 mV | -0.1 mV | 1.205 mA | 29.0 uA | -29.6 uA |
 
-REFP delivers 31.8 to 36.7 uA and REFN takes back as much, VCM takes up 0.4 to 0.9 uA and VCMI delivers about 0.1 uA. The row x1_cs2 holds at every point, and supply_current holds with 1.205 mA at ff, 125 C, 1.98 V against 1.5 mA. The highest-current point of the specification's ranges is the crossing of slow transistors with low passives at 125 C and 1.98 V, where `make crossings` reads 0.889 mA for ota and 0.452 mA for ota2 with their bias, 1.341 mA together, 9 uA under the plan's line of 1.35 mA.
+The table is from the run after the merge of the input and DAC capacitors (see below). REFP delivers 26.7 to 30.8 uA and REFN takes back as much within 1 uA, against 31.8 to 36.7 uA before the merge, VCM takes between -0.3 and 0.8 uA and VCMI delivers under 0.1 uA. The row x1_cs2 holds at every point, and supply_current holds with 1.205 mA at ff, 125 C, 1.98 V against 1.5 mA. The highest-current point of the specification's ranges is the crossing of slow transistors with low passives at 125 C and 1.98 V, where `make crossings` reads 0.889 mA for ota and 0.452 mA for ota2 with their bias, 1.341 mA together, 9 uA under the plan's line of 1.35 mA.
 
-settle_x1 and settle_x2 miss the 20 ns at the slow points, by the most at ss, -40 C, 1.62 V (x1 in 24.15 ns and x2 in 22.81 ns; x1 misses at five points and x2 at four). At that point the OTA alone (ota_step) takes 14.88 ns, while x1's tail has a time constant of 3.03 ns against 1.76 ns in the step bench. The difference is the capacitance that the step bench leaves out, and most of it is coupling between the two sides of a differential node, which counts twice in its differential load:
+settle_x1 holds at every point, by the least at ss, -40 C, 1.62 V (19.98 ns), and settle_x2 misses the 20 ns at the four ss points, by the most at ss, -40 C, 1.62 V (22.83 ns). Before the merge x1 took 24.15 ns there and missed at five points. At that point the OTA alone (ota_step) takes 14.88 ns, while x1's tail has a time constant of 2.37 ns (3.03 ns before the merge) against 1.76 ns in the step bench. The difference is the capacitance that the step bench leaves out, and much of it is coupling between the two sides of a differential node, which counts twice in its differential load:
 
-| coupling in the extracted stage1 | as built | each side's rows together (trial) | where |
-|---|---|---|---|
-| X1P to X1N | 125.7 fF | 119.7 fF | 57 fF in ota's interleaved output buses, 54 fF in ci1, most of it between the group lines of the two sides, which share each channel of the array over its height, and 11 fF in the CMFB capacitors |
-| TOPP to TOPN | 72.9 fF | 66.7 fF | 43 fF in dac5, 12 fF in cs1 |
-| SUMP to SUMN | 42.2 fF | 18.1 fF | 30 fF in ci1's rows, and the OTA's input |
-| X2P to X2N | 52.0 fF | 50.5 fF | 24 fF in ota2 |
+| coupling in the extracted stage1 | before the merge | each side's rows together (trial before the merge) | after the merge | where |
+|---|---|---|---|---|
+| X1P to X1N | 125.7 fF | 119.7 fF | 125.1 fF | 57 fF in ota's interleaved output buses, 54 fF in ci1, most of it between the group lines of the two sides, which share each channel of the array over its height, and 11 fF in the CMFB capacitors |
+| TOPP to TOPN | 72.9 fF | 66.7 fF | 49.2 fF | before the merge 43 fF in dac5 and 12 fF in cs1, after it 36 fF in dac5 |
+| SUMP to SUMN | 42.2 fF | 18.1 fF | 42.2 fF | 30 fF in ci1's rows, and the OTA's input |
+| X2P to X2N | 52.0 fF | 50.5 fF | 52.0 fF | 24 fF in ota2 |
 
-Removing the three couplings of the first integrator from the extracted netlist took x1 at ss, -40 C, 1.62 V from 24.16 to 19.70 ns (a one-off run outside the project's benches), and X1P to X1N alone to 21.02 ns. As a first attempt we kept each side's rows together in cs1, ci1, cs2 and ci2 (P P P P N N N N), which the second column gives. In `signoff run signoff/stage1.toml` x1 then settled in 23.61 ns and x2 in 21.73 ns at ss, -40 C, 1.62 V, but the first integrator's offset drift rose from about +90 to about +250 uV a period, which doubled the pole error that the transfer test prints (up to 9740 ppm), and TOPP held 8.8 fF more than TOPN, because dac5's edge rows were no longer offset by cs1's. The same change in the CMFB capacitors took another 12 fF off X1P to X1N but broke met4.5b where the integrators' drops meet them. For 0.5 ns of settling we did not keep it, and the arrays stay interleaved. The next attempts, in order:
+Before the merge, removing the three couplings of the first integrator from the extracted netlist took x1 at ss, -40 C, 1.62 V from 24.16 to 19.70 ns (a one-off run outside the project's benches), and X1P to X1N alone to 21.02 ns. As a first attempt we kept each side's rows together in cs1, ci1, cs2 and ci2 (P P P P N N N N), which the second column gives. In `signoff run signoff/stage1.toml` x1 then settled in 23.61 ns and x2 in 21.73 ns at ss, -40 C, 1.62 V, but the first integrator's offset drift rose from about +90 to about +250 uV a period, which doubled the pole error that the transfer test prints (up to 9740 ppm), and TOPP held 8.8 fF more than TOPN, because dac5's edge rows were no longer offset by cs1's. The same change in the CMFB capacitors took another 12 fF off X1P to X1N but broke met4.5b where the integrators' drops meet them. For 0.5 ns of settling we did not keep it, and the arrays stay interleaved. The merge (below) was the next step, and the attempts that follow it are, in order:
 
-1. Run each array's group lines of the two sides in channels of their own, or with a VSS line between them, and end each line at its group's last unit instead of the array's top (ci1, cs1, and the DAC's bits).
+1. Run each array's group lines of the two sides in channels of their own, or with a VSS line between them, and end each line at its group's last unit instead of the array's top (ci1, cs2, ci2 and the DAC's bits).
 2. Lay ota's and ota2's output buses so that OUTP and OUTN do not run side by side in the mirrors.
-3. With both, add up to 10% to gm1, which the 1.5 mA row allows (0.09 mA at the highest point) but the plan's 1.35 mA line does not.
+3. With both, add up to 10% to gm1 and gm2, which the 1.5 mA row allows (0.09 mA for gm1 at the highest point) but the plan's 1.35 mA line does not.
+
+### Merged input and DAC capacitors
+
+The first measure in the plan's section Floorplan and settling merges the input capacitor into the DAC: Cs1 became the DAC's MSB group (see Integrators), and cs1 with its input and common switches left integrator1. The table gives the step at ss with res and cap high, -40 C, 1.62 V. The settle figures before it are from `tclsh bench/point.tcl` with bench/stage1/settle.tcl at that point on the extracted stage1 of the build just before the merge, and those after it from `signoff run signoff/stage1.toml --only spec`.
+
+| at ss, -40 C, 1.62 V | before the merge | after the merge |
+|---|---|---|
+| settle_x1 | 24.15 ns | 19.98 ns |
+| settle_x2 | 22.81 ns | 22.83 ns |
+| x1_cs2 | 10.76 ns | 10.70 ns |
+| x1 tail τ | 3.03 ns | 2.37 ns |
+| units on the input of a side | 48 | 32 |
+| β1 by hand | 0.289 | 0.348 |
+| area of integrator1 and stage1 (LEF) | 0.176 and 0.336 mm² | 0.155 and 0.302 mm² |
+
+β1 by hand is Ci1 / (Ci1 + Cin + Cp) at cap high, with the unit at 31.28 fF, on `signoff extract` of integrator1. We summed the C lines of a side's top plate and virtual ground, which the series switch joins in φ2. A coupling between the two drops out, couplings to the DAC's and Cs1's bottom plates count in Cin, those to the side's own output count in Ci1, and those to the other side's top plate and virtual ground count once more, because a coupling between the sides counts twice in the differential load. Cp adds the conducting series switch (0.323 pF) and the open top-plate and reset switches (0.016 and 0.006 pF) from the switch table, and the input pair's gate at ss, -40 C (0.17 pF, see Input device).
+
+| a side, cap high | before the merge | after the merge |
+|---|---|---|
+| Ci1, 32 units and 43.2 fF to the output | 1044.1 fF | 1044.2 fF |
+| Cin, the units and their bottom plates' wiring to the top plate | 1566.8 fF (48 units, 65.4 fF) | 1044.9 fF (32 units, 44.0 fF) |
+| other wiring of the joined node | 367.3 fF | 302.1 fF |
+| couplings to the other side, counted once more | 115.1 fF | 91.4 fF |
+| switches and gate | 515 fF | 515 fF |
+| Cp | 997 fF | 908 fF |
+| β1 | 0.289 | 0.348 |
+
+The plan expected β1 to rise from 0.289 to 0.340 and settle_x1 to fall by about 3.6 ns. The wiring fell with Cs1's array and its part of the channel, so β1 rose further and x1 gained 4.17 ns. The top plates' coupling fell from 72.9 to 49.2 fF: 36.5 fF in dac5, against 43.5 fF when side P had both edge rows, and the rest in the two top plate tracks above the parts and their risers. settle_x1 now holds at every point, though with 0.02 ns to spare at ss, -40 C, 1.62 V, so signoff/pending lost its row. integrator2 is unchanged, and x2 stays within 0.03 ns of its figure before.
 
 ### Hand checks
 
-- Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.427 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt). ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 656 fF, 1.53 pF in all. C / (β1 gm1) = 2.09 ns, 14% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
+- Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 1.872 ns after the merge (`tclsh bench/point.tcl` at that point, build/hand/settle_tt), and gave 2.427 ns before it. ota's ac bench gives gm1 = 2.728 mS there. From the extraction after the merge, with the unit at 26.645 fF, a side's joined top plate and virtual ground carry Ci1 (895.9 fF), the DAC (896.6 fF) and Cp of 886 fF, counted as for β1 in the First stage section but with the gate at 0.148 pF, so β1 = 0.334. The output carries its wiring less its coupling to Ci1's plate (471.2 fF in stage1), the X1P to X1N coupling once more (125.1 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 597 fF, 1.42 pF in all. C / (β1 gm1) = 1.56 ns, 17% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole. Before the merge the same check, with the top plate's and virtual ground's totals taken whole, gave 2.09 ns, 14% under the bench.
 - Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
 
 ## Settling budget at the worst point
 
-The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 24.15 ns there (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 3.03 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stand for about 1.11 and 0.75 pF a side in the extracted stage, cross couplings counted twice (see the hand check of the settle bench).
+The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path added 0.424 ns of time constant there before the merge (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1, and they add at most 0.307 ns since. The settle bench on the extracted stage1 measures the whole path: x1 settles in 19.98 ns there (24.15 ns before the merge, see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.76 ns of the step bench to 2.37 ns (3.03 ns before). The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output) stood for about 1.11 and 0.75 pF a side in the extracted stage before the merge, cross couplings counted twice (see the hand check of the settle bench).
 
 The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.697 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 48 + (0.40 + 0.148) pF / 26.645 fF) = 0.318 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.99 pF. τ = C / (β gm1) = 1.155 ns against 1.371 ns from the step bench's tail on the extracted ota at the same point, 16% low. The hand figure leaves out the extracted cell's own capacitance at its output and input, which the bench holds.
 
