@@ -417,16 +417,16 @@ integrator1 and integrator2 are the delaying, fully differential switched-capaci
 | integrator1 | ota, dac5 (32 units a side, the MSB group of 16 being Cs1), Ci1 (32 units a side) | the MSB group's bottom plates take INN and INP, the other bits' and the fixed unit's go to VCM (P1D), the DAC's top plates go to VCMI (P1) | the top plates join the OTA's inputs through one series switch a side (P2), every bit's bottom plates, the MSB's among them, take REFP or REFN by its code bit, and the fixed unit's its own reference (P2D) |
 | integrator2 | ota2, Cs2 (8 units a side), Ci2 (8 units a side) | Cs2's bottom plates take X1N and X1P (P1D), its top plates go to VCMI (P1) | the top plates join the OTA's inputs (P2), the bottom plates go to VCM (P2D) |
 
-A set code bit puts its capacitors on REFN on side P and on REFP on side N, and the fixed unit sits there in every φ2, so code k gives a DAC level of (k - 15) / 8 of the reference and x1 moves by a1 (U - DAC level) with a1 = Cs1 / Ci1 = 0.5. The table gives the charge that each side moves onto its Ci1 in φ2, the fall of its bottom plates summed over its units, in units of one unit's capacitance times a volt, with U = INP - INN. In φ1 every code has the MSB group of side P at INN and that of side N at INP, and the other 16 units of each side at VCM. In φ2 the units of side P take REFN where side N takes REFP.
+A set code bit puts its capacitors on REFN on side P and on REFP on side N, and the fixed unit sits there in every φ2, so code k gives a DAC level of (k - 15) / 8 of the reference and x1 moves by a1 (U - DAC level) with a1 = Cs1 / Ci1 = 0.5. The table gives the charge that each side moves onto its Ci1 in φ2, the fall of its bottom plates summed over its units, in units of one unit's capacitance times a volt, with U = INP - INN. Side N mirrors side P, with INP in φ1 and REFP where side P takes REFN in φ2.
 
-| code | D4 to D0 | φ2, side P | side P | side N | change of x1 |
-|---|---|---|---|---|---|
-| 0 | 00000 | fixed unit on REFN, B4 to B0 on REFP | -8 U - 15 | 8 U + 15 | 0.5 (U + 15/8 V) |
-| 15 | 01111 | B3 to B0 and the fixed unit on REFN, B4 on REFP | -8 U | 8 U | 0.5 U |
-| 16 | 10000 | B4 and the fixed unit on REFN, B3 to B0 on REFP | -8 U + 1 | 8 U - 1 | 0.5 (U - 1/8 V) |
-| 30 | 11110 | B4 to B1 and the fixed unit on REFN, B0 on REFP | -8 U + 15 | 8 U - 15 | 0.5 (U - 15/8 V) |
+| code | D4 to D0 | φ1, side P | φ2, side P | side P | side N | change of x1 |
+|---|---|---|---|---|---|---|
+| 0 | 00000 | B4 at INN, B3 to B0 and the fixed unit at VCM | fixed unit on REFN, B4 to B0 on REFP | -8 U - 15 | 8 U + 15 | 0.5 (U + 15/8 V) |
+| 15 | 01111 | the same | B3 to B0 and the fixed unit on REFN, B4 on REFP | -8 U | 8 U | 0.5 U |
+| 16 | 10000 | the same | B4 and the fixed unit on REFN, B3 to B0 on REFP | -8 U + 1 | 8 U - 1 | 0.5 (U - 1/8 V) |
+| 30 | 11110 | the same | B4 to B1 and the fixed unit on REFN, B0 on REFP | -8 U + 15 | 8 U - 15 | 0.5 (U - 15/8 V) |
 
-The difference of the two sides is 16 units times U less 2 (k - 15) units times the 1 V reference for every code, as with a separate Cs1 of 16 units, and over Ci1 of 32 units it gives the last column. So a1 and the double full scale are those of the plan, while the input side of integrator1 holds 32 units instead of 48. Note that the MSB group now moves from the input to a reference in φ2, so REFP and REFN deliver a charge that depends on the input (16 units times the difference). The benches drive REFP and REFN from ideal sources, which do not show it, and a reference with a source impedance will see that load.
+The difference of the two sides is 16 units times U less 2 (k - 15) units times the 1 V reference for every code, as with a separate Cs1 of 16 units, and over Ci1 of 32 units it gives the last column. So a1 and the double full scale are those of the plan, while the input side of integrator1 holds 32 units instead of 48. Note that the MSB group now moves from the input to a reference in φ2, so REFP and REFN deliver a charge that depends on the input, 16 units times the difference between the reference and the input that the group sampled. The benches drive REFP and REFN from ideal sources, which do not show it, and a reference with a source impedance will see that load.
 
 A bit reaches its reference through two switches in series: a phase switch on P2D from the bottom plate to a node of its own, and on that node a code switch to each reference, one on the bit and one on its complement. An inverter a bit makes the complements of D0 to D4 inside the cell, and a sixth makes RSTB, because the port table carries no complements of the code or of the reset. The code is stable from 28 ns until P2D falls, so the code switches never switch while the phase switch conducts.
 
