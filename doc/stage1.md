@@ -609,7 +609,7 @@ Before the merge, removing the three couplings of the first integrator from the 
 
 ### Merged input and DAC capacitors
 
-The first measure in the plan's section Floorplan and settling merges the input capacitor into the DAC: Cs1 became the DAC's MSB group (see Integrators), and cs1 with its input and common switches left integrator1. The table gives the step at ss with res and cap high, -40 C, 1.62 V. The settle figures before it are from `tclsh bench/point.tcl` with bench/stage1/settle.tcl at that point on the extracted stage1 of the build just before the merge, and those after it from `signoff run signoff/stage1.toml --only spec`.
+The first measure in the plan's section Floorplan and settling merges the input capacitor into the DAC: Cs1 became the DAC's MSB group (see Integrators). cs1, its two common switches and the MSB's two reset switches left integrator1, and Cs1's input switches now drive the MSB group. The table gives the step at ss with res and cap high, -40 C, 1.62 V. The settle figures before it are from `tclsh bench/point.tcl` with bench/stage1/settle.tcl at that point on the extracted stage1 of the build just before the merge, and those after it from `signoff run signoff/stage1.toml --only spec`.
 
 | at ss, -40 C, 1.62 V | before the merge | after the merge |
 |---|---|---|
