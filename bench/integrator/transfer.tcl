@@ -9,6 +9,7 @@ namespace eval transfer {
     variable sample 15e-9        ;# into the next period, while the integrator holds
     variable levels {-0.6 -0.45 -0.3 -0.2 -0.1 0.1 0.2 0.3 0.45 0.6}
     variable step 0.05           ;# V of input in the gain period
+    variable options "reltol=1e-4 vntol=1e-6 klu"
     variable integrators {
         integrator1 {coefficient 0.5 name x1 dac 1}
         integrator2 {coefficient 1.0 name x2 dac 0}
@@ -136,6 +137,7 @@ proc transfer::json {name levels gains poles} {
 # phase, code and input sources, its outputs loaded by the summer.
 proc transfer::deck {cell inputs codes {control ""}} {
     variable integrators
+    variable options
     variable input_change
     variable code_change
     set period $bench::period
@@ -157,7 +159,7 @@ wrdata transfer.txt output common"
         set dut "xdut inp inn outp outn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 $cell"
     }
     return "* $cell transfer over [llength $inputs] periods
-[bench::head {reltol=1e-4 vntol=1e-6 klu}]
+[bench::head $options]
 [bench::levels $vdd]
 $sources
 $load
