@@ -119,9 +119,13 @@ test va-table-falling "levels that do not rise fail" -body {
     va_table tests/cases/va_transfer_falling.json
 } -result {1 {integrator_table: tests/cases/va_transfer_falling.json: integrators.x1.level must rise, -0.1 follows 0.1}}
 
-test va-table-pole "a pole over 1 fails, as in the model's bench" -body {
-    va_table tests/cases/va_transfer_pole.json
-} -result {1 {integrator_table: tests/cases/va_transfer_pole.json: integrators.x1.pole holds 1.0002, outside 0.5 to 1.0}}
+test va-table-pole-past "a pole of 1.0101 fails" -body {
+    va_table tests/cases/va_transfer_pole_past.json
+} -result {1 {integrator_table: tests/cases/va_transfer_pole_past.json: integrators.x1.pole holds 1.0101, outside 0.5 to 1.01}}
+
+test va-table-pole-inside "a pole of 1.0099, offset drift read at a small level, passes" -body {
+    va_table tests/cases/va_transfer_pole_inside.json
+} -result {0 {}}
 
 test va-tau-absent "a settle output without x1_tau_ns fails" -body {
     va_table tests/cases/va_transfer.json tests/cases/va_settle_no_tau.txt
