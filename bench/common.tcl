@@ -873,10 +873,11 @@ proc bench::pwl {name node points} {
 
 # The ideal sources of a run of the plan: the phases and their
 # complements, pulsed for a run of normal periods or else piecewise, the
-# reset in period 0, one differential input and one code a period. input
-# and code give where each changes, {reference offset} from an edge of its
-# period.
-proc bench::sources {edges inputs codes input code {pulsed 0}} {
+# reset in period 0 and in each {rise fall} of resets, one differential
+# input and one code a period. input and code give where each changes,
+# {reference offset} from an edge of its period.
+proc bench::sources {edges inputs codes input code {pulsed 0} {resets {}}} {
+    variable edge
     variable start
     variable reset_release
     variable full_scale
@@ -902,7 +903,16 @@ proc bench::sources {edges inputs codes input code {pulsed 0}} {
         }
     }
     set release [expr {$start + $reset_release}]
-    lappend lines [pwl vrst rst [list 0 $vdd $release $vdd [expr {$release + 1e-10}] 0]]
+    set points [list 0 $vdd $release $vdd [expr {$release + $edge}] 0]
+    foreach window $resets {
+        lassign $window rise fall
+        if {[llength $window] != 2 || ![string is double -strict $rise] || ![string is double -strict $fall]
+            || $rise <= [lindex $points end-1] + $edge || $fall <= $rise + $edge} {
+            fail "reset '$window' does not follow the one before it"
+        }
+        lappend points $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0
+    }
+    lappend lines [pwl vrst rst $points]
     lappend lines [pwl vin in [stepped $edges $inputs {*}$input]]
     foreach bit {0 1 2 3 4} {
         set levels [lmap value $codes {expr {($value >> $bit) & 1 ? $vdd : 0}}]
