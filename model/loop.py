@@ -7,6 +7,7 @@ B1, B2 = 4.0, 2.0                 # a1 b1 = 2, a1 a2 b2 = 1
 STEP = 1 / 8                      # quantizer step, in units of the reference
 THRESHOLDS = STEP * np.arange(-7, 8)
 BOLTZMANN = 1.380649e-23
+GAMMA = 1.9                       # excess noise factor of the first OTA
 
 
 def quantize(value, thresholds=THRESHOLDS):
@@ -47,17 +48,28 @@ class Integrator:
 
 
 def thermal_sigma(capacitors, temperature):
-    """Input-referred kT/C noise per sample of the two first-stage
+    """Input-referred noise per sample of the two first-stage
     integrators, in units of the reference (1 V differential).
 
-    Each side samples and transfers once a period, so every capacitor
-    adds 2 kT C of charge noise on each of two sides.
+    Each side samples and transfers once a period, so every capacitor on
+    the first integrator's top plates (the DAC, whose MSB group Cs1 takes
+    the input) adds 2 kT C of charge on each of two sides. The first OTA's
+    own noise, held on Ci1 at the end of phi2, is 2 gamma kT / (beta1
+    Ceff) at x1, which a1 refers back to the input.
     """
     energy = BOLTZMANN * (temperature + 273.15)
-    sampling = capacitors["cs1"]
-    first = np.sqrt(4 * energy * (capacitors["cs1"] + capacitors["cdac"])) / sampling
+    sampling = 4 * energy * capacitors["cdac"] / capacitors["cs1"] ** 2
+    beta, load = feedback(capacitors)
+    amplifier = 2 * GAMMA * energy / (beta * load) / A1 ** 2
     second = np.sqrt(4 * energy / capacitors["cs2"])
-    return first, second
+    return np.sqrt(sampling + amplifier), second
+
+
+def feedback(capacitors):
+    """Feedback factor of the first OTA in phi2 and its effective load."""
+    feedback_capacitor = capacitors["ci1"]
+    beta = feedback_capacitor / (feedback_capacitor + capacitors["cdac"] + capacitors["cp1"])
+    return beta, capacitors["cl1"] + feedback_capacitor * (1 - beta)
 
 
 def run(signal, interstage=1, dac=None, integrators=(None, None), thresholds=THRESHOLDS,

@@ -8,7 +8,9 @@ import numpy as np
 from model import loop, spectrum
 from model.dac import FIXED, FRACTIONAL, WEIGHTS, Dac
 
-CAPACITORS = {"cs1": 0.4263e-12, "cdac": 0.8526e-12, "cs2": 0.2132e-12}   # F, 3.5 um units at tt
+# F, 3.5 um units at tt; cp1 and cl1 as the first stage's hand check gives them
+CAPACITORS = {"cs1": 0.4263e-12, "cdac": 0.8526e-12, "cs2": 0.2132e-12, "ci1": 0.8526e-12,
+              "cp1": 1.113e-12, "cl1": 1.02e-12}
 TEMPERATURE = 27.0
 WEIGHT_TOLERANCE = 0.05        # of the binary value
 GAIN_RANGE = (0.5, 1.5)

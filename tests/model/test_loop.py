@@ -122,16 +122,41 @@ def test_falling_levels_are_refused():
 
 
 # THERMAL NOISE
+MERGED = {"cs1": 0.58e-12, "cdac": 1.15e-12, "cs2": 0.29e-12, "ci1": 1.15e-12, "cp1": 0.6e-12,
+          "cl1": 0.8e-12}
+
+
 def test_thermal_sigma_by_hand():
-    # 4 kT (Cs1 + Cdac) / Cs1^2 at 300.15 K with 0.58 and 1.15 pF
-    first, second = loop.thermal_sigma({"cs1": 0.58e-12, "cdac": 1.15e-12, "cs2": 0.29e-12}, 27.0)
-    assert first ** 2 == pytest.approx(4 * 1.380649e-23 * 300.15 * 1.73e-12 / 0.58e-12 ** 2, rel=1e-9)
+    # 4 kT Cdac / Cs1^2 at 300.15 K with the MSB group of 0.58 pF in a DAC of
+    # 1.15 pF, and the OTA's 2 gamma kT / (beta1 Ceff) over a1^2 with
+    # beta1 = 1.15 / (1.15 + 1.15 + 0.6) = 0.39655 and Ceff = 0.8 + 1.15 x
+    # 0.60345 = 1.49397 pF
+    first, second = loop.thermal_sigma(MERGED, 27.0)
+    energy = 1.380649e-23 * 300.15
+    sampling = 4 * energy * 1.15e-12 / 0.58e-12 ** 2
+    amplifier = 2 * 1.9 * energy / (0.396552 * 1.493966e-12) / 0.25
+    assert first ** 2 == pytest.approx(sampling + amplifier, rel=1e-5)
     assert second ** 2 == pytest.approx(4 * 1.380649e-23 * 300.15 / 0.29e-12, rel=1e-9)
 
 
+def test_merged_kt_c_is_eight_kt_over_cs1():
+    # with a DAC of twice the MSB group the sampling term is 8 kT / Cs1
+    quiet = dict(MERGED, cdac=2 * MERGED["cs1"], cl1=1.0)
+    first, _ = loop.thermal_sigma(quiet, 27.0)
+    beta, load = loop.feedback(quiet)
+    amplifier = 2 * 1.9 * 1.380649e-23 * 300.15 / (beta * load) / 0.25
+    assert first ** 2 - amplifier == pytest.approx(8 * 1.380649e-23 * 300.15 / 0.58e-12, rel=1e-9)
+
+
+def test_amplifier_noise_falls_with_load():
+    light, _ = loop.thermal_sigma(MERGED, 27.0)
+    heavy, _ = loop.thermal_sigma(dict(MERGED, cl1=2 * MERGED["cl1"]), 27.0)
+    assert heavy < light
+
+
 def test_thermal_sndr_by_hand(signal):
-    # in-band white noise sigma^2 / OSR against 0.125 of signal: 73.7 dB
-    noise = loop.thermal_sigma({"cs1": 0.58e-12, "cdac": 1.15e-12, "cs2": 0.29e-12}, 27.0)
+    # in-band white noise sigma^2 / OSR against 0.125 of signal
+    noise = loop.thermal_sigma(MERGED, 27.0)
     out = loop.run(signal, 1, noise=noise, seed=1)
     expected = 10 * np.log10(0.125 / (noise[0] ** 2 / spectrum.OSR))
     assert abs(spectrum.sndr(out["y"]) - expected) < 0.5
