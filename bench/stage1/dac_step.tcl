@@ -282,9 +282,11 @@ $control
 # The deck of a run seeded by a power-up with the reset asserted, with
 # each CMFB gate at its sink bias. The power-up runs at the coarser
 # tolerance, because it only seeds the operating point.
-proc dacstep::seeded {folder edges inputs codes control resets} {
-    variable options
+proc dacstep::seeded {folder edges inputs codes control resets {options ""}} {
     variable seed_options
+    if {$options eq ""} {
+        set options $dacstep::options
+    }
     set initial [bench::initial $folder [deck $edges $inputs $codes " " $resets $seed_options] \
                      $stage1bench::gates]
     string map [list ".control" "$initial\n.control"] [deck $edges $inputs $codes $control $resets $options]
@@ -315,7 +317,8 @@ proc dacstep::simulate {folder name deck count} {
     bench::read_columns [file join $folder $name.txt] $count
 }
 
-proc dacstep::run {} {
+# The levels, the gain, the weights and the fixed unit of one run.
+proc dacstep::measure {} {
     variable read_at
     set folder [bench::prepare 1]
     set steps [steps]
@@ -334,6 +337,12 @@ wrdata dac_step.txt x1"
     set gain [gain $moves]
     set levels [levels $moves $gain]
     lassign [weights $levels] weights fixed
+    return [dict create levels $levels gain $gain weights $weights fixed $fixed]
+}
+
+proc dacstep::run {} {
+    set result [measure]
+    dict with result {}
     puts [report $levels $gain $weights $fixed]
     return 0
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/stage1/sndr.tcl
+# usage: tclsh bench/stage1/sndr.tcl [full]
 
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] dac_step.tcl]
@@ -10,6 +10,15 @@ namespace eval sndr {
     # level and leaves it, and x2, which integrates x1, visits two levels
     # with two different inputs each.
     variable targets {0.15 0.15 0 -0.15 -0.15 0}
+    # The full form, outside CI: x1 at 0.1, 0.2 and 0.3 V of either sign,
+    # x2 at five levels of either sign, and the default time step control.
+    variable full_targets {
+        0.1 0.1 0 -0.1 -0.1 0 -0.1 -0.1 0 0.1 0.1 0
+        0.2 0.2 0 -0.2 -0.2 0 -0.2 -0.2 0 0.2 0.2 0
+        0.3 0.3 0 -0.3 -0.3 0 -0.3 -0.3 0 0.3 0.3 0
+    }
+    variable full_options "reltol=1e-5 vntol=1e-6 klu"
+    variable full_step 0.5e-9     ;# s, the largest time step of the full form
     variable coefficients {x1 0.5 x2 1.0}
     variable nearest 0.03         ;# V, equations that start this close share a level
     variable least_level 0.02     ;# V, a level nearer zero gives no pole
@@ -63,9 +72,11 @@ proc sndr::transfer_plan {targets codes} {
 
 # Gain and pole at each level from equations {start input end}: end =
 # pole x start + gain x coefficient x input. Equations whose starts lie
-# within nearest of the first of a group share a level, and each level
-# needs two inputs that differ by least_spread; levels nearer zero than
-# least_level are left out. Returns {levels gains poles}, rising.
+# within nearest of the first of a group share a level. A level needs two
+# inputs that differ by least_spread and must lie least_level from zero,
+# and a level that falls short is left out, because a stray start (x1
+# missing zero by a DAC error, say) is no level. Returns {levels gains
+# poles}, rising, and fails with fewer than two levels.
 proc sndr::solve {equations coefficient} {
     variable nearest
     variable least_level
@@ -82,17 +93,11 @@ proc sndr::solve {equations coefficient} {
     }
     set groups [list]
     foreach equation [lsort -real -index 0 $equations] {
-        if {abs([lindex $equation 0]) < $least_level} {
-            continue
-        }
         if {[llength $groups] > 0 && abs([lindex $equation 0] - [lindex $groups end 0 0]) <= $nearest} {
             lset groups end [concat [lindex $groups end] [list $equation]]
         } else {
             lappend groups [list $equation]
         }
-    }
-    if {[llength $groups] < 2} {
-        bench::fail "the transfer part gives [llength $groups] levels, at least 2 are needed"
     }
     set levels [list]
     set gains [list]
@@ -101,9 +106,8 @@ proc sndr::solve {equations coefficient} {
         set inputs [lmap equation $group {lindex $equation 1}]
         set spread [expr {([tcl::mathfunc::max {*}$inputs] - [tcl::mathfunc::min {*}$inputs]) * $coefficient}]
         set level [expr {[tcl::mathop::+ {*}[lmap equation $group {lindex $equation 0}]] / [llength $group]}]
-        if {[llength $group] < 2 || $spread < $least_spread} {
-            bench::fail "the level [format %.3f $level] V has [llength $group] equations whose inputs spread\
-                [format %.4f $spread] V, two that spread $least_spread V are needed"
+        if {abs($level) < $least_level || $spread < $least_spread} {
+            continue
         }
 
         # Least squares of end on start and coefficient x input
@@ -128,6 +132,10 @@ proc sndr::solve {equations coefficient} {
         lappend levels $level
         lappend poles [expr {($sxy * $suu - $suy * $sxu) / $determinant}]
         lappend gains [expr {($suy * $sxx - $sxy * $sxu) / $determinant}]
+    }
+    if {[llength $levels] < 2} {
+        bench::fail "the transfer part gives [llength $levels] levels with two inputs $least_spread V apart,\
+            at least 2 are needed"
     }
     return [list $levels $gains $poles]
 }
@@ -370,39 +378,59 @@ proc sndr::model {path} {
 
 # RUN
 
-# One run of the extracted stage: a reset period, the transfer part, the
-# DAC steps each with its reset, and one period to read the last step in.
-proc sndr::run {} {
-    variable targets
-    variable coefficients
-    set folder [bench::prepare 1]
-    set steps [dacstep::steps 0]
+# The periods of one run: a reset period, the transfer part and the DAC
+# steps, each step with its reset, and one period to read the last step
+# in. Returns the inputs, the codes, the count of transfer periods and the
+# periods of the steps.
+proc sndr::plan {targets steps} {
     lassign [transfer_plan $targets [dacstep::codes]] transfer_inputs transfer_codes
     set inputs [concat 0.0 $transfer_inputs]
     set codes [concat 15 $transfer_codes]
     set periods [list]
-    foreach step $steps {
-        lassign $step code input
+    foreach item $steps {
+        lassign $item code input
         lappend periods [llength $inputs]
         lappend inputs $input
         lappend codes $code
     }
     lappend inputs 0.0
     lappend codes 15
+    return [list $inputs $codes [llength $transfer_inputs] $periods]
+}
+
+# Weights, curves, capacitors and the model's figures of one run of the
+# extracted stage, in the short form or the full one.
+proc sndr::measure {form} {
+    variable coefficients
+    if {$form eq "full"} {
+        variable full_targets
+        variable full_options
+        variable full_step
+        set targets $full_targets
+        set options $full_options
+        set largest [format %.6g $full_step]
+    } else {
+        variable targets
+        set options $dacstep::options
+        set largest 5n
+    }
+    set folder [bench::prepare 1]
+    set steps [dacstep::steps 0]
+    lassign [plan $targets $steps] inputs codes count periods
     set edges [bench::plan [lrepeat [llength $inputs] [bench::normal]]]
     set resets [dacstep::resets $edges $periods]
     set stop [expr {[dict get [lindex $edges end] start] + $dacstep::read_at + 1e-9}]
-    set control "tran 5n [format %.6g $stop]
+    set control "tran $largest [format %.6g $stop] 0 $largest
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
 wrdata sndr.txt x1 x2"
-    set rows [dacstep::simulate $folder sndr [dacstep::seeded $folder $edges $inputs $codes $control $resets] 2]
+    set rows [dacstep::simulate $folder sndr \
+                  [dacstep::seeded $folder $edges $inputs $codes $control $resets $options] 2]
 
     # Readings after the reset period and each transfer period
     set outputs [list]
-    for {set index 1} {$index <= [llength $transfer_inputs] + 1} {incr index} {
-        set at [expr {[dict get [lindex $edges $index] start] + $dacstep::read_at}]
-        lappend outputs [dacstep::value_at $rows $at]
+    for {set index 1} {$index <= $count + 1} {incr index} {
+        lappend outputs [dacstep::value_at $rows [expr {[dict get [lindex $edges $index] start] + $dacstep::read_at}]]
     }
     set changes [dacstep::changes $rows $edges $periods]
     set moves [dacstep::moves $steps [lmap change $changes {lmap reading $change {lindex $reading 0}}]]
@@ -410,6 +438,8 @@ wrdata sndr.txt x1 x2"
 
     # The levels take x1's gain at zero, which the curve gives once the
     # levels are known; a second pass closes the loop.
+    set transfer_inputs [lrange $inputs 1 $count]
+    set transfer_codes [lrange $codes 1 $count]
     set gain 1.0
     foreach pass {1 2} {
         set levels [dacstep::levels $moves $gain]
@@ -421,11 +451,17 @@ wrdata sndr.txt x1 x2"
     }
     lassign [dacstep::weights $levels] weights fixed
     lassign [dacstep::in_lsb $weights $fixed] scaled scaled_fixed
-    set capacitors [capacitors $::env(SIGNOFF_NETLIST) [expr {[info exists ::env(SIGNOFF_CAP)] ? $::env(SIGNOFF_CAP) : ""}]]
+    set corner [expr {[info exists ::env(SIGNOFF_CAP)] ? $::env(SIGNOFF_CAP) : ""}]
+    set capacitors [capacitors $::env(SIGNOFF_NETLIST) $corner]
     set path [file join $folder sndr.json]
     bench::write $path [json $scaled $scaled_fixed $curves $capacitors $::env(SIGNOFF_TEMP)]
-    set figures [model $path]
+    return [dict create levels $levels gain $gain weights $weights fixed $fixed curves $curves \
+                offset $offset capacitors $capacitors figures [model $path]]
+}
 
+proc sndr::run {form} {
+    set result [measure $form]
+    dict with result {}
     puts [dacstep::report $levels $gain $weights $fixed]
     foreach name {x1 x2} {
         lassign [dict get $curves $name] curve_levels curve_gains curve_poles
@@ -444,11 +480,11 @@ wrdata sndr.txt x1 x2"
 }
 
 proc sndr::main {arguments} {
-    if {[llength $arguments] != 0} {
-        puts stderr "usage: tclsh bench/stage1/sndr.tcl"
+    if {[llength $arguments] > 1 || ([llength $arguments] == 1 && [lindex $arguments 0] ne "full")} {
+        puts stderr "usage: tclsh bench/stage1/sndr.tcl \[full\]"
         return 2
     }
-    return [run]
+    return [run [expr {[llength $arguments] == 1 ? "full" : "short"}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
