@@ -301,7 +301,9 @@ proc bench::prepare {{merge 0}} {
 # with m units. The junction areas and perimeters of a group are averaged
 # over its fingers, so their totals stay. Magic writes each finger as a
 # device of its own, which made a period of the first integrator take
-# about 20 s.
+# about 20 s. A merged instance draws its mismatch once, so it also takes
+# mult, which the kit's models divide that draw's sigma by the root of;
+# with m alone a group of n fingers would mismatch as one finger does.
 proc bench::merge_parallel {text} {
     set kept [list]
     set groups [dict create]
@@ -357,7 +359,7 @@ proc bench::merge_parallel {text} {
         set count [llength $members]
         if {[lindex $key 0] eq "mim"} {
             lassign $key - top bottom wide long
-            lappend merged "xmerged[incr index] $top $bottom sky130_fd_pr__cap_mim_m3_1 l=$long w=$wide m=$count"
+            lappend merged "xmerged[incr index] $top $bottom sky130_fd_pr__cap_mim_m3_1 l=$long w=$wide mult=$count m=$count"
             continue
         }
         lassign $key - drain gate source bulk model wide long
@@ -368,7 +370,7 @@ proc bench::merge_parallel {text} {
             }
         }
         set averages [lmap name {ad pd as ps} {format "%s=%.6g" $name [expr {[dict get $sums $name] / $count}]}]
-        lappend merged "xmerged[incr index] $drain $gate $source $bulk $model [join $averages] w=$wide l=$long m=$count"
+        lappend merged "xmerged[incr index] $drain $gate $source $bulk $model [join $averages] w=$wide l=$long mult=$count m=$count"
     }
 
     # the merged devices go in before the end of the subcircuit

@@ -106,7 +106,7 @@ proc merge_case {{edit {}}} {
 
 test bias-merge-fingers "fingers of one size merge, in either order of drain and source" -body {
     lsearch -inline -all [split [merge_case] \n] xmerged*
-} -result {{xmerged1 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2.5 ps=7 w=2 l=0.15 m=2} {xmerged2 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=3 l=0.15 m=1} {xmerged3 A B sky130_fd_pr__cap_mim_m3_1 l=3.5 w=3.5 m=2}}
+} -result {{xmerged1 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2.5 ps=7 w=2 l=0.15 mult=2 m=2} {xmerged2 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=3 l=0.15 mult=1 m=1} {xmerged3 A B sky130_fd_pr__cap_mim_m3_1 l=3.5 w=3.5 mult=2 m=2}}
 
 test bias-merge-keeps "other lines stay, the merged devices before .ends" -body {
     set lines [lsearch -all -inline -not -exact [split [merge_case] \n] {}]
