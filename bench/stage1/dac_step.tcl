@@ -19,9 +19,11 @@ namespace eval dacstep {
     # it depend on the code before.
     variable change 10.2e-9
     # trtol 100 moved msb_error by 3e-7 against the default at tt and took
-    # 40% less time; reltol 1e-5 is the resolution the rows need.
-    variable options "reltol=1e-5 vntol=1e-6 klu trtol=100"
-    variable seed_options "reltol=1e-4 vntol=1e-6 klu"
+    # 40% less time; reltol 1e-5 is the resolution the rows need. rshunt
+    # gives a floating node, such as the plate of an opened unit, a path
+    # for the operating point, where ngspice's gmin stepping failed.
+    variable options "reltol=1e-5 vntol=1e-6 klu trtol=100 rshunt=1e12"
+    variable seed_options "reltol=1e-4 vntol=1e-6 klu rshunt=1e12"
     variable bits 5
     variable lsb_count 31         ;# LSB in the five bits together
 }

@@ -17,10 +17,12 @@ namespace eval sndr {
         0.2 0.2 0 -0.2 -0.2 0 -0.2 -0.2 0 0.2 0.2 0
         0.3 0.3 0 -0.3 -0.3 0 -0.3 -0.3 0 0.3 0.3 0
     }
-    variable full_options "reltol=1e-5 vntol=1e-6 klu"
+    variable full_options "reltol=1e-5 vntol=1e-6 klu rshunt=1e12"
     variable full_step 0.5e-9     ;# s, the largest time step of the full form
     variable coefficients {x1 0.5 x2 1.0}
-    variable nearest 0.03         ;# V, equations that start this close share a level
+    # Equations that start this close share a level, in V. It leaves room
+    # for x1 and x2 to miss their targets when the DAC's levels are off.
+    variable nearest 0.06
     variable least_level 0.02     ;# V, a level nearer zero gives no pole
     variable least_spread 0.02    ;# V, the two inputs of a level must differ by this much
     variable figures {sndr_db sndr_d4_db sndr_thermal_db sndr_corrected_db}
