@@ -14,7 +14,7 @@ CAPACITORS = {"cs1": 0.4263e-12, "cdac": 0.8526e-12, "cs2": 0.2132e-12, "ci1": 0
 TEMPERATURE = 27.0
 WEIGHT_TOLERANCE = 0.05        # of the binary value
 GAIN_RANGE = (0.5, 1.5)
-POLE_RANGE = (0.5, 1.0)
+POLE_RANGE = (0.5, 1.01)   # a measured pole can read a little above 1
 LEVEL_RANGE = (-2.0, 2.0)      # units of the reference
 TEMPERATURE_RANGE = (-40.0, 125.0)
 CAPACITOR_RANGE = (1e-15, 1e-10)
@@ -67,8 +67,9 @@ def measurements(data):
         "fractional": _near_binary(
             _numbers(data.get("fractional_weights", list(FRACTIONAL)), "fractional_weights", 2),
             FRACTIONAL, "fractional_weights"),
-        "fixed": _near_binary([_number(data.get("fixed_weight", FIXED), "fixed_weight", 0, 2)],
-                              [FIXED], "fixed_weight")[0],
+        # The measured fixed unit also carries the stage's offset, a DC
+        # shift of every level, so it is held to its range alone.
+        "fixed": _number(data.get("fixed_weight", FIXED), "fixed_weight", 0, 2),
         "temperature": _number(data.get("temperature_c", TEMPERATURE), "temperature_c",
                                *TEMPERATURE_RANGE),
     }

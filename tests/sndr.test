@@ -224,41 +224,42 @@ test sndr-plan-far "a target past the full scale is refused" -body {
 } -result "no code takes x1 from 0.0 to 1.2 within the full scale"
 
 # Equations of an integrator of the given gain and pole at the levels
-# {level input ...}
-proc sndr_equations {gain pole coefficient cases} {
+# {level input ...}, each planned at plan or else at its level
+proc sndr_equations {gain pole coefficient cases {plan ""}} {
     lmap {level input} $cases {
-        list $level $input [expr {$pole * $level + $gain * $coefficient * $input}]
+        list $level $input [expr {$pole * $level + $gain * $coefficient * $input}] \
+            [expr {$plan eq "" ? $level : $plan}]
     }
 }
 
 test sndr-solve "two inputs at each of two levels give gain and pole" -body {
-    set equations [concat [sndr_equations 0.997 0.9988 0.5 {0.15 0.0 0.151 -0.3}] \
-                       [sndr_equations 0.995 0.9991 0.5 {-0.149 0.0 -0.15 0.3}]]
+    set equations [concat [sndr_equations 0.997 0.9988 0.5 {0.15 0.0 0.151 -0.3} 0.15] \
+                       [sndr_equations 0.995 0.9991 0.5 {-0.149 0.0 -0.15 0.3} -0.15]]
     lassign [sndr::solve $equations 0.5] levels gains poles
     list [sndr_round $levels 4] [sndr_round $gains 6] [sndr_round $poles 6]
 } -result {{-0.1495 0.1505} {0.995000 0.997000} {0.999100 0.998800}}
 
-test sndr-solve-zero "a level nearer zero than 0.02 V is left out" -body {
+test sndr-solve-zero "a level planned nearer zero than 0.02 V is left out" -body {
     set equations [concat [sndr_equations 1 1 1 {0.019 0.1 0.019 -0.1}] \
                        [sndr_equations 1 1 1 {0.15 0.0 0.15 -0.3}]]
     sndr_refusal {sndr::solve $equations 1.0}
 } -result "the transfer part gives 1 levels with two inputs 0.02 V apart, at least 2 are needed"
 
-test sndr-solve-zero-inside "a level 0.021 V from zero is taken" -body {
+test sndr-solve-zero-inside "a level planned 0.021 V from zero is taken" -body {
     set equations [concat [sndr_equations 1 1 1 {0.021 0.1 0.021 -0.1}] \
                        [sndr_equations 1 1 1 {0.15 0.0 0.15 -0.3}]]
     lindex [sndr::solve $equations 1.0] 0
 } -result {0.021 0.15}
 
-test sndr-solve-stray "a stray start is left out and the two levels stay" -body {
-    set equations [concat [sndr_equations 0.99 0.998 1 {0.15 0.0 0.15 -0.3}] {{-0.049 0.2 0.15}} \
+test sndr-solve-stray "a plan of one equation is left out and the two levels stay" -body {
+    set equations [concat [sndr_equations 0.99 0.998 1 {0.15 0.0 0.15 -0.3}] {{-0.049 0.2 0.15 0.0}} \
                        [sndr_equations 1 1 1 {-0.15 0.0 -0.15 0.3}]]
     lassign [sndr::solve $equations 1.0] levels gains poles
     list $levels [sndr_round $gains 6] [sndr_round $poles 6]
 } -result {{-0.15 0.15} {1.000000 0.990000} {1.000000 0.998000}}
 
 test sndr-solve-one "a second level with one equation leaves too few levels" -body {
-    set equations [concat [sndr_equations 1 1 1 {0.15 0.0 0.15 -0.3}] {{-0.15 0.2 0.05}}]
+    set equations [concat [sndr_equations 1 1 1 {0.15 0.0 0.15 -0.3}] {{-0.15 0.2 0.05 -0.15}}]
     sndr_refusal {sndr::solve $equations 1.0}
 } -result "the transfer part gives 1 levels with two inputs 0.02 V apart, at least 2 are needed"
 
@@ -276,8 +277,26 @@ test sndr-solve-spread-inside "inputs 0.0201 V apart are taken" -body {
 } -result {{1.000000 0.990000} {1.000000 0.998000}}
 
 test sndr-solve-garbled "a garbled equation is refused" -body {
-    sndr_refusal {sndr::solve {{0.15 0.0 0.1x} {0.15 0.1 0.2}} 1.0}
-} -result "equation '0.15 0.0 0.1x' holds '0.1x', not a number"
+    sndr_refusal {sndr::solve {{0.15 0.0 0.1x 0.15} {0.15 0.1 0.2 0.15}} 1.0}
+} -result "equation '0.15 0.0 0.1x 0.15' holds '0.1x', not a number"
+
+test sndr-solve-short "an equation without its plan is refused" -body {
+    sndr_refusal {sndr::solve {{0.15 0.0 0.15}} 1.0}
+} -result "equation '0.15 0.0 0.15' is not a start, an input, an end and a plan"
+
+test sndr-solve-offset "starts 80 mV off their plan keep their levels" -body {
+    set equations [concat [sndr_equations 0.99 0.998 1 {0.07 0.0 0.08 -0.3} 0.15] \
+                       [sndr_equations 1 1 1 {-0.23 0.0 -0.22 0.3} -0.15]]
+    lassign [sndr::solve $equations 1.0] levels gains poles
+    list [sndr_round $levels 4] [sndr_round $gains 6] [sndr_round $poles 6]
+} -result {{-0.2250 0.0750} {1.000000 0.990000} {1.000000 0.998000}}
+
+test sndr-solve-crossed "levels whose means cross their plans' order are refused" -body {
+    set equations [concat [sndr_equations 1 1 1 {0.1 0.0 0.1 -0.3} 0.15] [sndr_equations 1 1 1 {0.2 0.0 0.2 0.3} 0.3]]
+    lset equations 0 0 0.35
+    lset equations 1 0 0.35
+    sndr_refusal {sndr::solve $equations 1.0}
+} -result "the levels 0.3500, 0.2000 do not rise"
 
 # x1 and x2 after each period of the short form from an integrator pair
 # of known gain, pole and offsets, with the DAC of known levels
@@ -301,7 +320,7 @@ test sndr-equations "the short form gives back both integrators and leaves the o
         dict set levels $code [sndr_level {1 2 4 8 16} 1 $code]
     }
     lassign [sndr_outputs $levels 0.997 0.9988 0.996 0.9992 0.0 20e-6] inputs codes outputs
-    lassign [sndr::equations $outputs $inputs $codes $levels 20e-6] first second
+    lassign [sndr::equations $outputs $inputs $codes $sndr::targets $levels 20e-6] first second
     set result [list]
     foreach equations [list $first $second] coefficient {0.5 1.0} {
         lassign [sndr::solve $equations $coefficient] curve_levels gains poles
@@ -311,7 +330,7 @@ test sndr-equations "the short form gives back both integrators and leaves the o
 } -result {2 {0.997000 0.997000} {0.998800 0.998800} 2 {0.996000 0.996000} {0.999200 0.999200}}
 
 test sndr-equations-code "a transfer code without a measured level is refused" -body {
-    sndr_refusal {sndr::equations {{0 0} {0.1 0} {0.1 0.1}} {0.2 0.0} {9 15} {15 0.0} 0.0}
+    sndr_refusal {sndr::equations {{0 0} {0.1 0} {0.1 0.1}} {0.2 0.0} {9 15} {0.1 0.1} {15 0.0} 0.0}
 } -result "code 9 of the transfer part has no measured level"
 
 test sndr-x2-offset "x2's offset is its change less x1 before the step, averaged" -body {

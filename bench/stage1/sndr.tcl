@@ -20,10 +20,7 @@ namespace eval sndr {
     variable full_options "reltol=1e-5 vntol=1e-6 klu rshunt=1e12"
     variable full_step 0.5e-9     ;# s, the largest time step of the full form
     variable coefficients {x1 0.5 x2 1.0}
-    # Equations that start this close share a level, in V. It leaves room
-    # for x1 and x2 to miss their targets when the DAC's levels are off.
-    variable nearest 0.06
-    variable least_level 0.02     ;# V, a level nearer zero gives no pole
+    variable least_level 0.02     ;# V, a planned level nearer zero gives no pole
     variable least_spread 0.02    ;# V, the two inputs of a level must differ by this much
     variable figures {sndr_db sndr_d4_db sndr_thermal_db sndr_corrected_db}
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -72,20 +69,21 @@ proc sndr::transfer_plan {targets codes} {
     return [list $inputs $chosen]
 }
 
-# Gain and pole at each level from equations {start input end}: end =
-# pole x start + gain x coefficient x input. Equations whose starts lie
-# within nearest of the first of a group share a level. A level needs two
-# inputs that differ by least_spread and must lie least_level from zero,
-# and a level that falls short is left out, because a stray start (x1
-# missing zero by a DAC error, say) is no level. Returns {levels gains
-# poles}, rising, and fails with fewer than two levels.
+# Gain and pole at each level from equations {start input end plan}: end
+# = pole x start + gain x coefficient x input, where plan is the start
+# that the nominal loop gives. Equations of one plan share a level, the
+# mean of their starts, so that a stage whose offset or DAC takes x1 and x2
+# off their targets keeps its levels. A level needs two inputs that
+# differ by least_spread and a plan least_level from zero, and a level
+# that falls short is left out. Returns {levels gains poles}, and fails
+# with fewer than two levels or with levels that do not rise with their
+# plans.
 proc sndr::solve {equations coefficient} {
-    variable nearest
     variable least_level
     variable least_spread
     foreach equation $equations {
-        if {[llength $equation] != 3} {
-            bench::fail "equation '$equation' is not a start, an input and an end"
+        if {[llength $equation] != 4} {
+            bench::fail "equation '$equation' is not a start, an input, an end and a plan"
         }
         foreach value $equation {
             if {![bench::decimal $value]} {
@@ -93,22 +91,16 @@ proc sndr::solve {equations coefficient} {
             }
         }
     }
-    set groups [list]
-    foreach equation [lsort -real -index 0 $equations] {
-        if {[llength $groups] > 0 && abs([lindex $equation 0] - [lindex $groups end 0 0]) <= $nearest} {
-            lset groups end [concat [lindex $groups end] [list $equation]]
-        } else {
-            lappend groups [list $equation]
-        }
+    set groups [dict create]
+    foreach equation $equations {
+        dict lappend groups [format %.3f [lindex $equation 3]] [lrange $equation 0 2]
     }
-    set levels [list]
-    set gains [list]
-    set poles [list]
-    foreach group $groups {
+    set results [list]
+    dict for {plan group} $groups {
         set inputs [lmap equation $group {lindex $equation 1}]
         set spread [expr {([tcl::mathfunc::max {*}$inputs] - [tcl::mathfunc::min {*}$inputs]) * $coefficient}]
         set level [expr {[tcl::mathop::+ {*}[lmap equation $group {lindex $equation 0}]] / [llength $group]}]
-        if {abs($level) < $least_level || $spread < $least_spread} {
+        if {abs($plan) < $least_level || $spread < $least_spread} {
             continue
         }
 
@@ -131,15 +123,25 @@ proc sndr::solve {equations coefficient} {
         if {abs($determinant) <= 1e-12 * $sxx * $suu} {
             bench::fail "the equations at [format %.3f $level] V do not separate gain and pole"
         }
-        lappend levels $level
-        lappend poles [expr {($sxy * $suu - $suy * $sxu) / $determinant}]
-        lappend gains [expr {($suy * $sxx - $sxy * $sxu) / $determinant}]
+        lappend results [list $level [expr {($suy * $sxx - $sxy * $sxu) / $determinant}] \
+                             [expr {($sxy * $suu - $suy * $sxu) / $determinant}] $plan]
     }
-    if {[llength $levels] < 2} {
-        bench::fail "the transfer part gives [llength $levels] levels with two inputs $least_spread V apart,\
+    if {[llength $results] < 2} {
+        bench::fail "the transfer part gives [llength $results] levels with two inputs $least_spread V apart,\
             at least 2 are needed"
     }
-    return [list $levels $gains $poles]
+    set results [lsort -real -index 3 $results]
+    set levels [lmap result $results {lindex $result 0}]
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        if {[lindex $levels $index] <= [lindex $levels $index-1]} {
+            bench::fail "the levels [format_levels $levels] do not rise"
+        }
+    }
+    return [list $levels [lmap result $results {lindex $result 1}] [lmap result $results {lindex $result 2}]]
+}
+
+proc sndr::format_levels {levels} {
+    join [lmap level $levels {format %.4f $level}] {, }
 }
 
 # Gain at a level, by the model's rule: linear between levels and held
@@ -158,20 +160,26 @@ proc sndr::interpolate {levels values at} {
 }
 
 # Equations of x1 and x2 over the transfer periods, from x1 and x2 after
-# each period (outputs, one {x1 x2} a period from period 0). x1 takes U
-# less the DAC's measured level of its code, and x2 takes x1 as it holds,
-# less x2's own offset a period.
-proc sndr::equations {outputs inputs codes levels offset} {
+# each period (outputs, one {x1 x2} a period from period 0), with the
+# starts that the nominal loop plans for x1's targets. x1 takes U less the
+# DAC's measured level of its code, and x2 takes x1 as it holds, less x2's
+# own offset a period.
+proc sndr::equations {outputs inputs codes targets levels offset} {
+    variable coefficients
     set first [list]
     set second [list]
-    foreach index [lsearch -all $inputs *] input $inputs code $codes {
+    set plan1 0.0
+    set plan2 0.0
+    foreach index [lsearch -all $inputs *] input $inputs code $codes target $targets {
         if {![dict exists $levels $code]} {
             bench::fail "code $code of the transfer part has no measured level"
         }
         lassign [lindex $outputs $index] x1 x2
         lassign [lindex $outputs $index+1] next1 next2
-        lappend first [list $x1 [expr {$input - [dict get $levels $code]}] $next1]
-        lappend second [list $x2 $x1 [expr {$next2 - $offset}]]
+        lappend first [list $x1 [expr {$input - [dict get $levels $code]}] $next1 $plan1]
+        lappend second [list $x2 $x1 [expr {$next2 - $offset}] $plan2]
+        set plan2 [expr {$plan2 + [dict get $coefficients x2] * $plan1}]
+        set plan1 $target
     }
     return [list $first $second]
 }
@@ -445,7 +453,7 @@ wrdata sndr.txt x1 x2"
     set gain 1.0
     foreach pass {1 2} {
         set levels [dacstep::levels $moves $gain]
-        lassign [equations $outputs $transfer_inputs $transfer_codes $levels $offset] first second
+        lassign [equations $outputs $transfer_inputs $transfer_codes $targets $levels $offset] first second
         set curves [dict create x1 [solve $first [dict get $coefficients x1]] \
                         x2 [solve $second [dict get $coefficients x2]]]
         lassign [dict get $curves x1] curve_levels curve_gains

@@ -76,6 +76,27 @@ def test_bad_measurements_fail(case, message):
     assert message in result.stderr
 
 
+@pytest.mark.parametrize("fixed, accepted", [(0.56, True), (1.99, True), (2.01, False), (-0.01, False)])
+def test_fixed_unit_carries_the_offset(fixed, accepted):
+    data = {"weights": [1, 2, 4, 8, 16], "fixed_weight": fixed}
+    if accepted:
+        assert sndr.measurements(data)["fixed"] == fixed
+    else:
+        with pytest.raises(sndr.InputError, match="fixed_weight"):
+            sndr.measurements(data)
+
+
+@pytest.mark.parametrize("pole, accepted", [(1.0099, True), (1.0101, False), (0.4999, False)])
+def test_pole_range(pole, accepted):
+    data = {"weights": [1, 2, 4, 8, 16],
+            "integrators": {"x2": {"level": [0.1, 0.3], "gain": [1, 1], "pole": [pole, 0.999]}}}
+    if accepted:
+        sndr.measurements(data)
+    else:
+        with pytest.raises(sndr.InputError, match="integrators.x2.pole"):
+            sndr.measurements(data)
+
+
 def test_nan_in_json_text():
     with pytest.raises(sndr.InputError, match="finite"):
         sndr.measurements(json.loads('{"weights": [1, 2, NaN, 8, 16]}'))

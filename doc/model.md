@@ -13,7 +13,13 @@ Each stage is the low-distortion second-order loop with H(z) = z^-1/(1 - z^-1), 
 
 Both quantizers are mid-rise with 16 levels at odd sixteenths of the reference and thresholds at multiples of 1/8. With d = 1, Y takes the 31 levels from -15/8 to 15/8 in steps of 1/8, the DAC code is k = 8Y + 15, and level(k) = (Σ w_i s_i + w_fixed)/16, where bit i puts its weight w_i on REFP (s_i = +1) or REFN (s_i = -1). With binary weights (1, 2, 4, 8 and 16 units, and the fixed unit on REFP) the level is exactly (k - 15)/8. With d = 4, Y falls on odd multiples of 1/64, and two fractional bits of 1/4 and 1/2 unit extend the code to m = (64Y + 123)/2, which has no counterpart in layout.
 
-The first-stage integrators take their gain and pole as functions of their own output, x[n+1] = pole(x) x + gain(x) a input, interpolated from tables. kT/C noise can be added at each first-stage integrator input. For the first it is 4kT(Cs1 + Cdac)/Cs1² per sample (two sides, sampling and transfer), and for the second 4kT/Cs2. Every random draw takes a seed.
+The first-stage integrators take their gain and pole as functions of their own output, x[n+1] = pole(x) x + gain(x) a input, interpolated from tables. Thermal noise can be added at each first-stage integrator input, as a variance per sample referred to the input:
+
+- first integrator, sampling: 4kT Cdac/Cs1², where Cdac is every capacitor on the integrator's top plates and Cs1 the part of it that samples the input. Each side samples and transfers once a period. After the merge of Cs1 into the DAC, Cdac is the DAC's 32 units and Cs1 its MSB group of 16, which gives the plan's 8kT/(Cs1 OSR) in band. Before the merge Cdac also holds Cs1, and the same formula gives 12kT/(Cs1 OSR).
+- first integrator, its OTA: 2γkT/(β1 Ceff)/a1², the OTA's own noise held on Ci1 at the end of φ2 (finding C4 of the design review), with γ = 1.9, β1 = Ci1/(Ci1 + Cdac + Cp1) and Ceff = Cl1 + Ci1(1 - β1). Cp1 is the rest of the capacitance at the OTA's input in φ2 and Cl1 the load at x1 besides Ci1.
+- second integrator: 4kT/Cs2.
+
+Every random draw takes a seed.
 
 The output can be read two ways: the nominal code Y, which the binding rows use, and the DAC level that was fed back, which is what a foreground calibration of the DAC levels would give (sndr_corrected).
 
@@ -31,19 +37,21 @@ tests/model/test_loop.py holds the loop to eq. (2) on its own outputs. Y - U equ
 |---|---|
 | sndr_db | d = 1, nominal output code |
 | sndr_d4_db | d = 4, nominal output code |
-| sndr_thermal_db | d = 1 with kT/C noise of the drawn capacitors at the given temperature |
+| sndr_thermal_db | d = 1 with the thermal noise above at the given temperature |
 | sndr_corrected_db | d = 1, output read through the DAC levels |
 
-With no file the weights are binary, the integrators ideal and the capacitors those of the first stage at tt with 3.5 x 3.5 um units (Cs1 = 0.4263 pF, Cdac = 0.8526 pF, Cs2 = 0.2132 pF) at 27 C. `make model-analysis` runs it and writes build/model/figures.txt:
+With no file the weights are binary, the integrators ideal and the capacitors those of the merged first stage at tt with 3.5 x 3.5 um units (Cs1 = 0.4263 pF, Cdac = Ci1 = 0.8526 pF, Cs2 = 0.2132 pF), with Cp1 = 1.113 pF and Cl1 = 1.02 pF as the hand check of the settle bench gives them at tt (in the first-stage notes), at 27 C. `make model-analysis` runs it and writes build/model/figures.txt:
 
 | figure | value | by hand |
 |---|---|---|
 | sndr_db | 98.07 dB | 97.96 dB, (1/8)²/12 x π^8/(9 x 16^9) of noise against 0.125 |
 | sndr_d4_db | 109.89 dB | 110.0 dB, the same with a quarter of the step |
-| sndr_thermal_db | 72.54 dB | 72.3 dB, 12kT/Cs1 over OSR against 0.125 |
+| sndr_thermal_db | 70.14 dB | 69.86 dB, 8kT/Cs1 and the OTA's 2γkT/(β1 Ceff a1²) (β1 = 0.3025, Ceff = 1.615 pF) over OSR against 0.125 |
 | sndr_corrected_db | 98.07 dB | equal to sndr_db with binary weights |
 
-The ideal figure moves by about ±1 dB with the signal bin, from 96.88 to 99.98 dB over 18 prime bins from 31 to 191 (`python3 -m model.analysis bins`, build/model/bins.txt), because one FFT of a noise shaped this steeply is a coarse estimate. Bin 103 reads 98.07 dB. The kT/C figure is the noise limit that the plan expects, and it is a stretch row.
+The ideal figure moves by about ±1 dB with the signal bin, from 96.88 to 99.98 dB over 18 prime bins from 31 to 191 (`python3 -m model.analysis bins`, build/model/bins.txt), because one FFT of a noise shaped this steeply is a coarse estimate. Bin 103 reads 98.07 dB. The thermal figure is the noise limit that the plan expects, and it is a stretch row.
+
+The first stage's sndr bench (first-stage notes, DAC steps and SNDR) gives sndr_thermal_db = 68.92 dB at tt, 27 C, 1.8 V (`tclsh bench/point.tcl` with bench/stage1/sndr.tcl on the build of commit 1548458), on capacitors that it reads from the extraction: Cs1 = 447.8 fF, Cdac = 1344.3 fF (Cs1 is still apart from the DAC there, so the sampling term is 12kT/Cs1), Ci1 = 894.0 fF, Cp1 = 967.6 fF and Cl1 = 720.3 fF, so β1 = 0.279 and Ceff = 1.365 pF. The plan's hand figure of about 68.5 dB at 125 C, for 4 x 4 um units with β1 about 0.34 and Ceff about 1.4 pF, scales to 69.73 dB at 27 C, because both terms are proportional to T. The bench reads 0.8 dB less, because the built stage's 3.5 x 3.5 um units make Cs1 smaller (1.1 dB more kT/C noise than 0.58 pF) and β1 Ceff is 0.381 pF against 0.476 pF (1 dB more of the OTA's noise). The same formulas by hand on the bench's capacitors give 6.95e-9 and 1.03e-8 V² in band, 68.59 dB, and the model's FFT of one run reads 0.33 dB above that. We have not made a transient noise run of the integrator.
 
 The file is a JSON object:
 
@@ -51,9 +59,9 @@ The file is a JSON object:
 |---|---|---|
 | weights | the five bit weights in units, LSB first | required, finite, within 5% of binary |
 | fractional_weights | the 1/4 and 1/2 unit bits for d = 4 | within 5% |
-| fixed_weight | the fixed unit | within 5% of 1 |
-| integrators | x1 and x2, each with level, gain and pole lists | levels rising within ±2, gain 0.5 to 1.5, pole 0.5 to 1.0 |
-| capacitors_f | cs1, cdac and cs2 in F | all three, 1 fF to 100 pF |
+| fixed_weight | the fixed unit, which in a measurement also carries the stage's offset | 0 to 2 |
+| integrators | x1 and x2, each with level, gain and pole lists | levels rising within ±2, gain 0.5 to 1.5, pole 0.5 to 1.01 (a measured pole can read a little above 1, by the error of the offset taken out of it) |
+| capacitors_f | cs1, cdac, cs2, ci1, cp1 and cl1 in F | all six, 1 fF to 100 pF |
 | temperature_c | run temperature | -40 to 125 C |
 
 A missing file, a file that is not JSON, an unknown key, a wrong count, a NaN and any value out of its range end the command with status 1 and a message on stderr (tests/model/test_bench.py).
