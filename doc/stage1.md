@@ -402,7 +402,7 @@ The kit's MiM is 2 fF/um² at tt over the drawn sides each grown by 0.15 um, so 
 
 ### Planted fault
 
-tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. The second fault on this array, which must fail the sndr row, waits for the sndr bench.
+tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. The second fault on this array, msb_unit_open_sndr, must fail the sndr row (see DAC steps and SNDR).
 
 ## Switches
 
@@ -602,7 +602,7 @@ With the arrays redrawn, Cc went from 4 to 2 units a side, cmfb_cc 2 rows of 2 i
 
 The output is read in the middle of the next φ1, while the integrator holds. The pole at a level is the share of the output that survives the hold, and the gain is the step's change, less the pole's share of the held output, against a1 or a2 times the input. The bench writes transfer.json in the table format of the model's bench (integrators, then x1 or x2 with its level, gain and pole lists) and prints it as a comment line, with gain_error_pct and pole_error_ppm, the largest error of each over the levels, and cm_mv, the settled output common mode less VCM, the larger of the values at the end of the last φ1 and the last φ2.
 
-The extracted cells have each MOS finger and each MiM unit as a device of their own, which made a period of integrator1 take about 20 s. The bench merges every group of parallel fingers of one model, W and L (drain and source in either order) into one instance with m fingers and their junction areas averaged, and every group of MiM units between the same two nets likewise. That takes integrator1 from 1494 MOS devices and 296 MiM units to 251 and 21. Over six periods at tt the merged and the unmerged netlists gave the same output within 1.7 uV, and the run took 19 s instead of 115 s. ngspice runs with KLU at reltol 1e-4, which on the whole run at tt, 27 C, 1.8 V moved the gain error by 0.002% and the common mode by 0.08 mV against reltol 1e-5 and took 48 s instead of 88 s.
+The extracted cells have each MOS finger and each MiM unit as a device of their own, which made a period of integrator1 take about 20 s. The bench merges every group of parallel fingers of one model, W and L (drain and source in either order) into one instance with m fingers and their junction areas averaged, and every group of MiM units between the same two nets likewise. That takes integrator1 from 1494 MOS devices and 296 MiM units to 251 and 21. A merged instance draws its mismatch once, so it carries mult as well as m: the kit's models divide the sigma of that draw by the root of mult, which gives the group the spread of its n fingers. With m alone, as at first, a group of n fingers mismatched as one finger does, which made the sndr bench's first Monte Carlo samples read offsets of several millivolts at the first OTA's input. At the corners mult changes nothing, because the mismatch terms are off there. Over six periods at tt the merged and the unmerged netlists gave the same output within 1.7 uV, and the run took 19 s instead of 115 s. ngspice runs with KLU at reltol 1e-4, which on the whole run at tt, 27 C, 1.8 V moved the gain error by 0.002% and the common mode by 0.08 mV against reltol 1e-5 and took 48 s instead of 88 s.
 
 tests/transfer.test holds the derivation on outputs from a model of known gain and pole: a change of exactly a1 times the input reads as no error, gains 1.01% low and 0.99% high against the 1% row, a pole of 1 - 1e-3, the worse gain and pole of two kept in either order, and levels that do not rise, eight levels, a level that is not a number, an output missing for a period, a garbled output, a short or garbled record and an unknown cell fail. It also holds the power-up deck made from a bench's deck, the reading of its last row (a missing record, a short row and a garbled value fail) and the rails check 0.31 V either side of the supply. tests/bias.test holds the merging.
 
@@ -657,7 +657,7 @@ At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.61 dB (A = 1516) for the e
 
 ## First stage
 
-stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) with every net they share joined, and the first stage's ports as its own. Each OTA keeps its own bias inside it. Its benches are bench/stage1/settle.tcl and bench/stage1/supply.tcl, and they hold the rows settle_x1, settle_x2, x1_cs2 and supply_current at the twelve points of the first stage (tt, ss with res and cap high and ff with res and cap low, at -40 and 125 C and 1.62 and 1.98 V).
+stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) with every net they share joined, and the first stage's ports as its own. Each OTA keeps its own bias inside it. Its benches are bench/stage1/settle.tcl and bench/stage1/supply.tcl, which hold the rows settle_x1, settle_x2, x1_cs2 and supply_current, and bench/stage1/sndr.tcl, which holds the sndr rows (DAC steps and SNDR below), at the twelve points of the first stage (tt, ss with res and cap high and ff with res and cap low, at -40 and 125 C and 1.62 and 1.98 V).
 
 ### Layout
 
@@ -767,6 +767,155 @@ Attempt 1 is done for ci1, ci2 and the CMFB capacitors, and Cc is halved (see th
 
 - Settling. At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 2.656 ns with the summer load (`tclsh bench/point.tcl` at that point, tt with nominal passives), 2.427 ns without it. ota's ac bench gives gm1 = 2.728 mS there. From the extraction, the virtual ground of a side carries its own wiring (252.6 fF), the top plate's wiring joined through the series switch (252.5 fF), the cross couplings counted once more (42.2 and 72.9 fF), the conducting series switch (0.323 pF from the switch table), the input pair's gate (0.148 pF) and the open top-plate and reset switches (0.022 pF), so Cp = 1.113 pF and β1 = 895.8 / (895.8 + 1343.7 + 1113) = 0.267. The output carries its wiring (517.0 fF in stage1), the X1P to X1N coupling once more (125.7 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, Ci1 (1 - β1) = 656 fF and the summer's 0.15 pF, 1.68 pF in all. C / (β1 gm1) = 2.31 ns, 13% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole.
 - Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA with and without the summer load, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
+
+## DAC steps and SNDR
+
+The sndr rows take the behavioural loop of the model (the model notes) and feed it, at each point, with what the extracted stage1 measures there: the DAC's levels at the major carries and the transfer curves of both integrators. Both come from one transient run of the stage, which `tclsh bench/stage1/sndr.tcl` makes and then hands to `python3 -m model.sndr`. `tclsh bench/stage1/dac_step.tcl` makes the DAC steps on their own. Both read the extraction with its parallel devices merged, as the transfer bench does, and run ngspice with KLU at reltol 1e-5 and trtol 100. rshunt (1e12 Ω from every node to ground) gives a floating node a path for the operating point. Without it the plate of an opened unit (see Planted fault) made ngspice's gmin stepping fail, and the operating point it then found left the integrator with about 70% of its gain.
+
+### DAC step bench
+
+Every step is taken from reset at the input that cancels the code's nominal level, U = (k - 15)/8, so x1 moves by less than a millivolt and every step starts and ends at the same x1 (finding R2 of the design review). The codes are 7, 8 and 11 to 17, which give the carries 7 to 8, 11 to 12, 13 to 14, 15 to 16 and 16 to 17, and a last step of code 15 at 0.05 V gives the integrator's own gain. The run is a reset period, one period a step and one period to read the last step in, eleven periods in all.
+
+| time in a step's period | event |
+|---|---|
+| 10.0 ns | x1 of the step before is read, while it holds |
+| 10.2 ns | the input and the code of this step change |
+| 10.5 to 14.0 ns | RST asserted, which resets both integrators |
+| 19.5 and 20.0 ns | P1 and P1D fall, 9.3 ns after the input changed |
+| 28.5 ns | x1 is read before the step |
+| 29.0 to 49.5 ns | P2 and P2D, the step |
+
+The code changes in φ1, earlier than the stage benches change it (5 ns before P2), and still within the timing of the plan, which lets D change once P2D has fallen. With the code changed 5 ns before P2, the code lines coupled into the floating top plates and each step carried part of the code before it. At tt, 27 C, 1.8 V (a one-off run on the build of commit 7ed5759, `tclsh bench/point.tcl`) w2 read 4.0012 against 3.9997 with the code changed in φ1, and the weights moved by at most 4e-5 LSB when the steps were taken in reverse order or each after a period of its own code. With the input changed at 15.2 ns, 4.3 ns before P1 falls, the top plates did not settle through switch_top (460 Ω onto 1.5 pF) and the gain step read 0.4% high.
+
+Each level, in units of the reference, is the input less the x1 change over a1 times the integrator's gain, and the gain is the gain step less the code-15 step. A set bit adds its weight and a clear one takes it off, so 8 (L(k + 1) - L(k)), the carry's step in sixteenths, is twice its bit less twice every bit below it. The carry 16 to 17 gives the LSB, 13 to 14 w1 - w0, 11 to 12 w2 - w1 - w0, 7 to 8 w3 less the three below and 15 to 16 w4 less the four below, and the fixed unit is 16 L(15) plus the step of the carry 15 to 16. An offset common to every step moves only the fixed unit, and a DAC larger than the input by a common factor only scales the weights. The bench prints:
+
+| figure | what |
+|---|---|
+| weight_0 to weight_4 | the bit weights, scaled so that the five bits hold 31 LSB |
+| fixed_unit | the fixed unit in the same LSB |
+| msb_error | the MSB against the four bits below it and one LSB more, as the major carry sees it, a fraction |
+| worst_error_pct | the largest such error of bits 1 to 4 with its sign, in % |
+
+In comment lines it gives the gain, the size of one LSB against a sixteenth of the input capacitor and every level.
+
+tests/sndr.test holds the derivation on known levels: binary weights read binary, an MSB 1e-4 heavy reads msb_error 1e-4, a common scale and an offset move only what they must, the larger of two unequal errors is found first and last and on a lower bit and on the MSB, gains of 0.499 and 1.501 of a1 fail while 0.501 is taken, and a missing code, a garbled x1, a missing step, a code stepped twice, a run without the gain step and carries that give a negative weight fail. It also holds a garbled, a missing and a short record.
+
+#### Ideal capacitors
+
+tests/cases/stage1_ideal.spice is stage1 with ideal capacitors of 26.645 fF units, switches of 100 Ω on and 1e12 Ω off that turn smoothly around 0.9 V, and amplifiers of gain 1e7, with Cs1 apart from the DAC, and tests/cases/stage1_ideal_merged.spice has the MSB group sampling the input in φ1 as the merged integrator1 does, so the bench serves both. Its nets carry the names of the flat extraction, so the power-up seed finds the CMFB nodes. At tt, 27 C, 1.8 V both give the binary weights within 1e-7 (msb_error 1.2e-8 and -6.1e-8). The tests hold both within 1e-5, an MSB 1.2e-5 heavy past 1e-5 and one 0.8e-5 heavy inside it.
+
+#### Resolution and time step
+
+At tt, 27 C, 1.8 V on the build of commit 7ed5759, with the code changed in φ1 (one-off runs with the bench's procedures and other options):
+
+| ngspice options | msb_error | run |
+|---|---|---|
+| reltol 1e-5, trtol 7 (default) | 1.474e-4 | 87 s |
+| reltol 1e-5, trtol 100 | 1.471e-4 | 52 s |
+| reltol 1e-5, trtol 300 | 1.579e-4 | 45 s |
+| reltol 1e-5, trtol 1000 | 1.719e-4 | 33 s |
+| reltol 1e-5, vntol 1e-5, trtol 40 | 1.503e-4 | 66 s |
+| reltol 1e-5, trtol 7, every φ2 held 60 ns | 1.443e-4 | |
+
+With the code changed before P2 (the first version), reltol 1e-6 gave the weights of reltol 1e-5 within 3e-5 LSB, and Gear integration at 1e-5 msb_error 1.35e-4 against 1.50e-4. We keep trtol 100, which moves msb_error by 3e-7, or 0.3 uV of x1, well inside the 0.1 mV of x1 (1e-4 of the MSB) that the steps must resolve.
+
+### SNDR bench
+
+One run at each point carries both measurements, seventeen periods in all: a reset period, six transfer periods and the nine DAC steps of the codes of the carries (without the gain step), and a period to read the last step in.
+
+| transfer period | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| x1 after it | +0.15 V | +0.15 V (hold) | 0 | -0.15 V | -0.15 V (hold) | 0 |
+| code, input | 13, 0.05 V | 15, 0 | 17, -0.05 V | 17, -0.05 V | 15, 0 | 13, 0.05 V |
+| x2 after it, about | 0 | 0.15 V | 0.30 V | 0.30 V | 0.15 V | 0 |
+
+Each move takes the code whose nominal level leaves the smallest input. Every transfer period is an equation of x1 at its start, x1' = p(x1) x1 + g(x1) a1 (U - L(k)), with L(k) the level that the DAC steps measured for its code, so x1's offset sits in L(15) and with it in the fixed unit. Every period is also an equation of x2, x2' - δ2 = p2(x2) x2 + g2(x2) x1, with x1 as it holds in φ1 and δ2 x2's own change a period with x1 near zero, which the DAC steps give, because the reset clears both integrators. The equations that the nominal loop plans at one start form a level, the mean of their measured starts, so that a stage whose offset or DAC error takes x1 and x2 off their targets keeps its levels. A level planned at least 20 mV from zero whose inputs (times a1 or a2) spread at least 20 mV gives its gain and pole by least squares. A level that falls short is left out, and fewer than two levels, or levels that do not rise with their plans, fail the run. We first grouped the equations by their measured starts, and in the Monte Carlo samples, whose offsets moved x2 by tens of millivolts, x2's equations fell apart into levels of one equation each. The short form gives x1 at ±0.15 V (a hold and a move each) and x2 at 0.15 and 0.30 V (two inputs each). The levels take x1's gain at zero, which the x1 curve gives, so the bench derives them twice.
+
+We take the offset out of the pole because the model applies pole(x) x between the levels. The transfer bench's pole, the share of the output that survives a hold, holds an offset of about 90 uV a period as a pole that differs by about 1e-3 between -0.1 and +0.1 V, and the model turns that into a nonlinearity: poles of 0.9975, 0.9965, 0.9985 and 0.9982 at -0.3, -0.1, 0.1 and 0.3 V gave 80.8 dB against 98.0 dB with a flat pole (a one-off model run).
+
+The noise terms take their capacitors from the extraction at the point's cap corner (the kit's area term and width offset with corner_factor 1), each the mean of the two sides:
+
+| key | what |
+|---|---|
+| cs1 | the capacitor that samples the input with its wiring to the top plate: cs1's units before the merge, the MSB group after it |
+| cdac | every group on integrator1's top plate with its wiring |
+| cs2 | integrator2's sampling capacitor with its wiring |
+| ci1 | Ci1 with the C lines between its plates |
+| cp1 | the summing node's and the top plate's C lines less their own MiMs' plates, each coupling between the sides once more, and 0.493 pF of switch and gate capacitance |
+| cl1 | x1's C lines on the same rule, Cc, the summer's 0.15 pF and 0.12 pF of drains and open switches |
+
+The switch, gate and drain capacitance is not in the extraction, and the bench takes it from the hand check of the settle bench at tt (First stage, Hand checks).
+
+The bench writes sndr.json (the weights in LSB, the fixed unit, both curves, the six capacitors and the point's temperature), runs the model with $PYTHON or python3 and prints sndr_db, sndr_d4_db, sndr_thermal_db and sndr_corrected_db, with the DAC step figures and the curves in comment lines. A level missing for a code, a curve of fewer than two levels, a capacitor that the extraction does not hold, a weight missing from the file, a model that ends with an error and a model run that does not print all four figures once each fail the run. tests/sndr.test holds the transfer plan, the least squares on an integrator pair of known gains, poles and offsets, levels planned 0.019 and 0.021 V from zero, inputs that spread 0.0199 and 0.0201 V, a plan of one equation, starts 80 mV off their plan, levels that cross their plans' order, an equation without its plan, the capacitors of a synthetic stage worked by hand with Cs1 apart and merged and at the cap-high corner, the kit nokit, a missing net, the model's file with four weights and with a NaN, the parsing of three, repeated, unknown and garbled figures, a stand-in model that prints three figures, a file without a weight that the model refuses, and one model run.
+
+#### Short and full form
+
+`tclsh bench/stage1/sndr.tcl full` takes x1 to ±0.1, ±0.2 and ±0.3 V with a hold and a move at each, 36 transfer periods that take x2 to ten levels from -0.57 to +0.62 V, and runs at trtol 7 with a largest time step of 0.5 ns. At tt, 27 C, 1.8 V, on the build of commit 1548458 (`tclsh bench/point.tcl` with each form, the short one beside other runs):
+
+| form | run | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db | msb_error |
+|---|---|---|---|---|---|---|
+| short | 74 s | 85.42 dB | 81.35 dB | 68.92 dB | 94.16 dB | 1.398e-4 |
+| full | 353 s | 85.24 dB | 80.54 dB | 68.86 dB | 96.40 dB | 1.465e-4 |
+
+The short form's sndr_db is 0.18 dB from the full form's. The full form adds the curves over the whole swing of both integrators and both signs of x2, where the short form holds x1's curve beyond ±0.15 V and x2's below 0.15 V at their end values, and the finer time step, which moves msb_error by 7e-6. sndr_corrected, which reads the output through the measured levels and so leaves the integrators' curves as the largest error, moves by 2.2 dB between the forms, and sndr_d4 by 0.8 dB.
+
+A short run took 65.8 s at tt on the build of commit 7ed5759: about 4.5 s of power-up, 3 s of the model and the rest the transient.
+
+### Results
+
+`signoff run signoff/stage1.toml --only spec -j 3` runs the sndr bench at the twelve points of the first stage's rows. The corner figures below are from that run on the build of commit 1548458 (the bench of commit 761d4ab). The bench of commit 7fbd2bc, which groups the transfer equations by their planned level, gives the same figures from the same records to the last digit printed.
+
+| point | msb_error | worst_error_pct | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 1.38e-4 | 0.0212% | 85.13 dB | 81.30 dB | 69.95 dB | 97.89 dB |
+| tt, -40 C, 1.98 V | 1.10e-4 | 0.0174% | 87.56 dB | 83.37 dB | 69.95 dB | 95.79 dB |
+| tt, 125 C, 1.62 V | 1.93e-4 | 0.0261% | 82.38 dB | 77.62 dB | 67.52 dB | 95.61 dB |
+| tt, 125 C, 1.98 V | 1.43e-4 | 0.0218% | 85.43 dB | 80.98 dB | 67.65 dB | 96.78 dB |
+| ss, -40 C, 1.62 V | 1.41e-4 | 0.0309% | 86.34 dB | 82.82 dB | 70.47 dB | 93.68 dB |
+| ss, -40 C, 1.98 V | 0.79e-4 | 0.0102% | 87.32 dB | 85.93 dB | 70.49 dB | 90.13 dB |
+| ss, 125 C, 1.62 V | 1.47e-4 | 0.0215% | 84.87 dB | 80.43 dB | 68.16 dB | 97.69 dB |
+| ss, 125 C, 1.98 V | 1.02e-4 | 0.0184% | 87.82 dB | 84.25 dB | 68.24 dB | 96.56 dB |
+| ff, -40 C, 1.62 V | 2.33e-4 | 0.0331% | 80.91 dB | 76.90 dB | 69.06 dB | 97.24 dB |
+| ff, -40 C, 1.98 V | 1.63e-4 | 0.0236% | 84.07 dB | 79.70 dB | 69.44 dB | 95.58 dB |
+| ff, 125 C, 1.62 V | 3.03e-4 | 0.0333% | 78.71 dB | 73.67 dB | 66.84 dB | 96.23 dB |
+| ff, 125 C, 1.98 V | 2.04e-4 | 0.0285% | 82.35 dB | 77.43 dB | 66.98 dB | 91.59 dB |
+
+The sndr row misses 85 dB at six of the twelve points, by the most at ff, 125 C, 1.62 V with 78.71 dB, and stays in signoff/pending. Its figure follows msb_error: the points where the MSB is more than about 1.45e-4 heavy against the rest miss, as the model's sensitivity table puts it (1e-4 on the MSB alone gives about 86 dB). The error is largest at ff and at 125 C with 1.62 V. The static weights of the extraction do not depend on the corner, so what moves is the dynamic part that the Against the ratio bench section describes. sndr_corrected, which reads the output through the measured levels as a foreground calibration would, is 90.1 to 97.9 dB. sndr_thermal is 66.8 to 70.5 dB, about the noise limit that the plan expects, and sndr_d4 is 73.7 to 85.9 dB.
+
+### Against the ratio bench
+
+At tt, 27 C, 1.8 V on the build of commit 1548458, the DAC step bench (`tclsh bench/point.tcl` with bench/stage1/dac_step.tcl) and dac_ratio (`tclsh bench/ratio/dac_ratio.tcl netlist/dac5.spice build/extracted/dac5.spice`) give the weights below. dac_ratio's column is each bit's MiM and wiring on both sides less its coupling to the other side's top plate, scaled to 31 LSB as the step bench scales its own, and the errors are the carry errors of the step bench taken on those weights.
+
+| bit | steps | dac_ratio | difference | carry error, steps | carry error, dac_ratio |
+|---|---|---|---|---|---|
+| B0 | 0.999768 | 1.000119 | -0.0351% | | |
+| B1 | 1.999365 | 1.999720 | -0.0177% | -8.55e-5 | -2.59e-4 |
+| B2 | 3.999806 | 3.999913 | -0.0027% | 2.26e-4 | -1.13e-5 |
+| B3 | 8.000042 | 7.999887 | 0.0019% | 1.67e-4 | 2.1e-6 |
+| B4 | 16.001020 | 16.000362 | 0.0041% | 1.42e-4 | 3.78e-5 |
+| fixed unit | 0.998793 | 1.000112 | -0.1319% | | |
+
+Every bit weight agrees within 0.05%, the largest difference being 0.035% on B0. The fixed unit differs by 0.13% because it also carries the offset of every step, here 0.0013 LSB, which the loop sees as a DC shift of every level. The carry errors, which the sndr row depends on, do not agree: the steps give the MSB 1.42e-4 heavy against the rest and dac_ratio 3.8e-5. We ran the steps, one-off, on the build of commit 7ed5759 with parts of the extraction's C lines taken out (`tclsh bench/point.tcl` on edited copies of the extraction):
+
+| C lines kept | msb_error |
+|---|---|
+| all | 1.474e-4 |
+| none | -9.8e-6 |
+| only those between the DAC's bottom plates and top plates | 4.43e-5 |
+| only those among the DAC's bottom plates, fixed units and top plates | 2.23e-4 |
+| all but those among the DAC's bottom plates and fixed units | 1.08e-4 |
+| only the one between the two top plates | -1.3e-5 |
+
+With the bottom-to-top couplings alone the steps give what dac_ratio gives, so both read the same static weights. The rest comes in as the period ends. Reading x1 at 48.9 ns, before P2 falls, and at 10 ns into the next period, x1 moved by +43 uV after a step of code 15 and by -53 uV after one of code 16 (the same build, one-off probe). Most of the 96 uV between them appears at the fall of P2D, when the F switches open and the bottom plates, the top plates and the summing node all float for 0.5 ns: the top plates jump by +10 and -13 mV between the sides for the two codes, and x1 by 118 uV more for code 16 than for code 15. The couplings between the bottom plates of different bits and of the two sides (87 fF from B4_P to B4_N, 55 fF from B3_N to B4_P in the extraction) make that jump differ from the binary share, and part of it reaches the floating summing node, where it stays into the next φ2. The loop sees that charge with every code, so it is part of the level that the sndr row must take, and the steps take it. We have not traced the path into the summing node further. The dac_ratio row, which the ratio bench holds at 0.045% against 0.1%, does not see this.
+
+### Hand checks
+
+- Unit charge. At tt, 27 C, 1.8 V the step bench gives one LSB as 1.000640 of a sixteenth of the input capacitor, which the sndr bench reads from the extraction as 447.76 fF (Cs1 with its wiring to the top plate). One unit therefore holds 28.003 fF, and a unit step from REFN to REFP, 1.0 V, moves 28.003 fC on a side. The extracted unit, 26.645 fF of MiM and the mean wiring of the DAC's 31 units less their coupling across, is 27.996 fF, 27.996 fC at 1.0 V, 0.025% less.
+- Levels. The same run gives code 15 at -2.0e-4 of the reference and code 16 at 0.125132, and the largest move of x1 over a step is 0.45 mV (code 7), as the cancellation intends.
+
+### Planted fault
+
+tests/faults/msb_unit_open_sndr.patch opens the first B4_P unit in the layout generator as msb_unit_open_lvs does and leaves that unit on a plate of its own in dac5's netlist, so that lvs still matches, as ota_tail_halved keeps lvs with its netlist. Without the netlist change lvs fails, and the extraction that signoff then writes carries no schematic net names (xint1_topp becomes net_731_67_64_335), so the stage benches cannot find their nodes. Because the sndr row already misses without the fault, and signoff refuses a fault whose row fails, the fault's entry against spec:sndr waits in signoff/pending, as ota_tail_halved's against settle_x1 does. msb_unit_open_lvs's patch is redrawn on the MiM array as it is drawn now, where the old one no longer applied.
 
 ## Bench library
 
