@@ -51,7 +51,7 @@ With no file the weights are binary, the integrators ideal and the capacitors th
 
 The ideal figure moves by about ±1 dB with the signal bin, from 96.88 to 99.98 dB over 18 prime bins from 31 to 191 (`python3 -m model.analysis bins`, build/model/bins.txt), because one FFT of a noise shaped this steeply is a coarse estimate. Bin 103 reads 98.07 dB. The thermal figure is the noise limit that the plan expects, and it is a stretch row.
 
-The first stage's sndr bench (first-stage notes, DAC steps and SNDR) gives sndr_thermal_db = 68.92 dB at tt, 27 C, 1.8 V (`tclsh bench/point.tcl` with bench/stage1/sndr.tcl on the build of commit 1548458), on capacitors that it reads from the extraction: Cs1 = 447.8 fF, Cdac = 1344.3 fF (Cs1 is still apart from the DAC there, so the sampling term is 12kT/Cs1), Ci1 = 894.0 fF, Cp1 = 967.6 fF and Cl1 = 720.3 fF, so β1 = 0.279 and Ceff = 1.365 pF. The plan's hand figure of about 68.5 dB at 125 C, for 4 x 4 um units with β1 about 0.34 and Ceff about 1.4 pF, scales to 69.73 dB at 27 C, because both terms are proportional to T. The bench reads 0.8 dB less, because the built stage's 3.5 x 3.5 um units make Cs1 smaller (1.1 dB more kT/C noise than 0.58 pF) and β1 Ceff is 0.381 pF against 0.476 pF (1 dB more of the OTA's noise). The same formulas by hand on the bench's capacitors give 6.95e-9 and 1.03e-8 V² in band, 68.59 dB, and the model's FFT of one run reads 0.33 dB above that. We have not made a transient noise run of the integrator.
+The first stage's sndr bench (first-stage notes, DAC steps and SNDR) gives sndr_thermal_db = 69.48 dB at tt, 27 C, 1.8 V (`tclsh bench/point.tcl` with bench/stage1/sndr.tcl on the build of commit a98fa3a, with the input and DAC capacitors merged), on capacitors that it reads from the extraction: Cs1 = 448.3 fF (the MSB group), Cdac = 896.6 fF, Ci1 = 894.1 fF, Cp1 = 878.3 fF and Cl1 = 717.6 fF, so β1 = 0.335 and Ceff = 1.312 pF. The same formulas by hand on those capacitors give 4.62e-9 V² of sampling noise and 8.96e-9 V² of the OTA's in band, 69.64 dB, and the model's FFT of one run reads 0.16 dB under that. The plan's hand figure of about 68.5 dB at 125 C scales to 69.73 dB at 27 C, because both terms are proportional to T. It was worked for 4 x 4 um units (Cs1 = 0.58 pF), β1 about 0.34 and Ceff about 1.4 pF, and with 12kT/Cs1 of sampling, before the merge. The bench reads 0.25 dB less: the 3.5 x 3.5 um units give 1.1 dB more kT/C noise and the smaller β1 Ceff (0.440 against 0.476 pF) 0.3 dB more of the OTA's, while the merge takes the sampling term from 12 to 8kT/Cs1. Before the merge the bench gave 68.92 dB at the same point (build of commit 1548458, Cdac = 1344.3 fF, β1 = 0.279). We have not made a transient noise run of the integrator.
 
 The file is a JSON object:
 

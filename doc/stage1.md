@@ -971,18 +971,18 @@ The sndr row misses 85 dB at six of the twelve points, by the most at ff, 125 C,
 
 ### Against the ratio bench
 
-At tt, 27 C, 1.8 V on the build of commit 1548458, the DAC step bench (`tclsh bench/point.tcl` with bench/stage1/dac_step.tcl) and dac_ratio (`tclsh bench/ratio/dac_ratio.tcl netlist/dac5.spice build/extracted/dac5.spice`) give the weights below. dac_ratio's column is each bit's MiM and wiring on both sides less its coupling to the other side's top plate, scaled to 31 LSB as the step bench scales its own, and the errors are the carry errors of the step bench taken on those weights.
+At tt, 27 C, 1.8 V on the build of commit a98fa3a, with the input and DAC capacitors merged, the DAC step bench (`tclsh bench/point.tcl` with bench/stage1/dac_step.tcl) and dac_ratio (`tclsh bench/ratio/dac_ratio.tcl netlist/dac5.spice build/extracted/dac5.spice`) give the weights below. dac_ratio's column is each bit's MiM and wiring on both sides less its coupling to the other side's top plate, scaled to 31 LSB as the step bench scales its own, and the errors are the carry errors of the step bench taken on those weights.
 
 | bit | steps | dac_ratio | difference | carry error, steps | carry error, dac_ratio |
 |---|---|---|---|---|---|
-| B0 | 0.999768 | 1.000119 | -0.0351% | | |
-| B1 | 1.999365 | 1.999720 | -0.0177% | -8.55e-5 | -2.59e-4 |
-| B2 | 3.999806 | 3.999913 | -0.0027% | 2.26e-4 | -1.13e-5 |
-| B3 | 8.000042 | 7.999887 | 0.0019% | 1.67e-4 | 2.1e-6 |
-| B4 | 16.001020 | 16.000362 | 0.0041% | 1.42e-4 | 3.78e-5 |
-| fixed unit | 0.998793 | 1.000112 | -0.1319% | | |
+| B0 | 0.999867 | 1.000320 | -0.0452% | | |
+| B1 | 1.999835 | 2.000208 | -0.0187% | 5.05e-5 | -2.15e-4 |
+| B2 | 3.999388 | 3.999820 | -0.0108% | -4.53e-5 | -2.57e-4 |
+| B3 | 7.999608 | 7.999703 | -0.0012% | 8.14e-5 | -1.21e-4 |
+| B4 | 16.001301 | 15.999949 | 0.0085% | 1.71e-4 | -2.64e-5 |
+| fixed unit | 0.999340 | 0.999377 | -0.0037% | | |
 
-Every bit weight agrees within 0.05%, the largest difference being 0.035% on B0. The fixed unit differs by 0.13% because it also carries the offset of every step, here 0.0013 LSB, which the loop sees as a DC shift of every level. The carry errors, which the sndr row depends on, do not agree: the steps give the MSB 1.42e-4 heavy against the rest and dac_ratio 3.8e-5. We ran the steps, one-off, on the build of commit 7ed5759 with parts of the extraction's C lines taken out (`tclsh bench/point.tcl` on edited copies of the extraction):
+Every weight agrees within 0.05%, the largest difference being 0.045% on B0, and the fixed unit, which also carries the offset of every step, within 0.004%. The carry errors, which the sndr row depends on, do not agree: the steps give the MSB 1.71e-4 heavy against the rest and dac_ratio 2.6e-5 light. The same held before the merge (MSB 1.42e-4 against 3.8e-5 at the same point on the build of commit 1548458). We ran the steps, one-off, on the build of commit 7ed5759, before the merge, with parts of the extraction's C lines taken out (`tclsh bench/point.tcl` on edited copies of the extraction):
 
 | C lines kept | msb_error |
 |---|---|
@@ -993,12 +993,12 @@ Every bit weight agrees within 0.05%, the largest difference being 0.035% on B0.
 | all but those among the DAC's bottom plates and fixed units | 1.08e-4 |
 | only the one between the two top plates | -1.3e-5 |
 
-With the bottom-to-top couplings alone the steps give what dac_ratio gives, so both read the same static weights. The rest comes in as the period ends. Reading x1 at 48.9 ns, before P2 falls, and at 10 ns into the next period, x1 moved by +43 uV after a step of code 15 and by -53 uV after one of code 16 (the same build, one-off probe). Most of the 96 uV between them appears at the fall of P2D, when the F switches open and the bottom plates, the top plates and the summing node all float for 0.5 ns: the top plates jump by +10 and -13 mV between the sides for the two codes, and x1 by 118 uV more for code 16 than for code 15. The couplings between the bottom plates of different bits and of the two sides (87 fF from B4_P to B4_N, 55 fF from B3_N to B4_P in the extraction) make that jump differ from the binary share, and part of it reaches the floating summing node, where it stays into the next φ2. The loop sees that charge with every code, so it is part of the level that the sndr row must take, and the steps take it. We have not traced the path into the summing node further. The dac_ratio row, which the ratio bench holds at 0.045% against 0.1%, does not see this.
+With the bottom-to-top couplings alone the steps give what dac_ratio gives, so both read the same static weights. The rest comes in as the period ends. Reading x1 at 48.9 ns, before P2 falls, and at 10 ns into the next period, x1 moved by +43 uV after a step of code 15 and by -53 uV after one of code 16 (the same build, one-off probe). Most of the 96 uV between them appears at the fall of P2D, when the F switches open and the bottom plates, the top plates and the summing node all float for 0.5 ns: the top plates jump by +10 and -13 mV between the sides for the two codes, and x1 by 118 uV more for code 16 than for code 15. The couplings between the bottom plates of different bits and of the two sides (87 fF from B4_P to B4_N, 55 fF from B3_N to B4_P in that extraction) make that jump differ from the binary share, and part of it reaches the floating summing node, where it stays into the next φ2. The loop sees that charge with every code, so it is part of the level that the sndr row must take, and the steps take it. We have not traced the path into the summing node further. The dac_ratio row does not see it.
 
 ### Hand checks
 
-- Unit charge. At tt, 27 C, 1.8 V the step bench gives one LSB as 1.000640 of a sixteenth of the input capacitor, which the sndr bench reads from the extraction as 447.76 fF (Cs1 with its wiring to the top plate). One unit therefore holds 28.003 fF, and a unit step from REFN to REFP, 1.0 V, moves 28.003 fC on a side. The extracted unit, 26.645 fF of MiM and the mean wiring of the DAC's 31 units less their coupling across, is 27.996 fF, 27.996 fC at 1.0 V, 0.025% less.
-- Levels. The same run gives code 15 at -2.0e-4 of the reference and code 16 at 0.125132, and the largest move of x1 over a step is 0.45 mV (code 7), as the cancellation intends.
+- Unit charge. At tt, 27 C, 1.8 V on the merged build the step bench gives one LSB as 0.999875 of a sixteenth of the input capacitor, which the sndr bench reads from the extraction as 448.31 fF (the MSB group with its wiring to the top plate). One unit therefore holds 28.016 fF, and a unit step from REFN to REFP, 1.0 V, moves 28.016 fC on a side. The extracted unit, 26.645 fF of MiM and the mean wiring of the DAC's 31 units less their coupling across, is 28.003 fF, 28.003 fC at 1.0 V, 0.045% less.
+- Levels. The same run gives every level within 2.1e-4 of the reference of its nominal value, so x1 moves by 0.11 mV or less over a step, as the cancellation intends.
 
 ### Planted fault
 
