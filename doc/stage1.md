@@ -1002,7 +1002,7 @@ With the bottom-to-top couplings alone the steps give what dac_ratio gives, so b
 
 ### Planted fault
 
-tests/faults/msb_unit_open_sndr.patch opens the first B4_P unit in the layout generator as msb_unit_open_lvs does and leaves that unit on a plate of its own in dac5's netlist, so that lvs still matches, as ota_tail_halved keeps lvs with its netlist. Without the netlist change lvs fails, and the extraction that signoff then writes carries no schematic net names (xint1_topp becomes net_731_67_64_335), so the stage benches cannot find their nodes. Because the sndr row already misses without the fault, and signoff refuses a fault whose row fails, the fault's entry against spec:sndr waits in signoff/pending, as ota_tail_halved's against settle_x1 does. msb_unit_open_lvs's patch is redrawn on the MiM array as it is drawn now, where the old one no longer applied.
+tests/faults/msb_unit_open_sndr.patch opens the first B4_P unit in the layout generator as msb_unit_open_lvs does and leaves that unit on a plate of its own in dac5's netlist, so that lvs still matches, as ota_tail_halved keeps lvs with its netlist. Without the netlist change lvs fails, and the extraction that signoff then writes carries no schematic net names (xint1_topp becomes net_731_67_64_335), so the stage benches cannot find their nodes. On a copy with the patch, lvs matches and the sndr bench at tt, 27 C, 1.8 V (`tclsh bench/point.tcl` on the copy's `signoff extract`, build of commit a98fa3a with the patch) gives msb_error -3.16e-2, the differential MSB being 15.5 units of 16, a gain of 0.970 of a1, because the opened unit no longer samples the input either, and sndr_db 36.13 dB. Because the sndr row already misses without the fault, and signoff refuses a fault whose row fails, the fault's entry against spec:sndr waits in signoff/pending, as ota_tail_halved's against settle_x1 does. msb_unit_open_lvs's patch is redrawn on the MiM array as it is drawn now, where the old one no longer applied.
 
 ## Bench library
 
