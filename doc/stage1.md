@@ -861,7 +861,7 @@ The sndr rows take the behavioural loop of the model (the model notes) and feed 
 
 ### DAC step bench
 
-Every step is taken from reset at the input that cancels the code's nominal level, U = (k - 15)/8, so x1 moves by less than a millivolt and every step starts and ends at the same x1 (finding R2 of the design review). The codes are 7, 8 and 11 to 17, which give the carries 7 to 8, 11 to 12, 13 to 14, 15 to 16 and 16 to 17, and a last step of code 15 at 0.05 V gives the integrator's own gain. The run is a reset period, one period a step and one period to read the last step in, eleven periods in all.
+Every step is taken from reset at the input that cancels the code's nominal level, U = (k - 15)/8, so x1 moves by less than a millivolt and every step starts and ends at the same x1 (finding R2 of the design review). The codes are 7, 8 and 11 to 17, which give the carries 7 to 8, 11 to 12, 13 to 14, 15 to 16 and 16 to 17, and a last step of code 15 at 0.05 V gives the integrator's own gain. The run is a reset period, one period a step and one period to read the last step in, twelve periods in all.
 
 | time in a step's period | event |
 |---|---|
@@ -950,24 +950,26 @@ A short run took 65.8 s at tt on the build of commit 7ed5759: about 4.5 s of pow
 
 ### Results
 
-`signoff run signoff/stage1.toml --only spec -j 3` runs the sndr bench at the twelve points of the first stage's rows. The corner figures below are from that run on the build of commit 1548458 (the bench of commit 761d4ab). The bench of commit 7fbd2bc, which groups the transfer equations by their planned level, gives the same figures from the same records to the last digit printed.
+`signoff run signoff/stage1.toml --only spec -j 3` runs the sndr bench at the twelve points of the first stage's rows. The table is from that run on the build of commit a98fa3a, with the input and DAC capacitors merged.
 
 | point | msb_error | worst_error_pct | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db |
 |---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | 1.38e-4 | 0.0212% | 85.13 dB | 81.30 dB | 69.95 dB | 97.89 dB |
-| tt, -40 C, 1.98 V | 1.10e-4 | 0.0174% | 87.56 dB | 83.37 dB | 69.95 dB | 95.79 dB |
-| tt, 125 C, 1.62 V | 1.93e-4 | 0.0261% | 82.38 dB | 77.62 dB | 67.52 dB | 95.61 dB |
-| tt, 125 C, 1.98 V | 1.43e-4 | 0.0218% | 85.43 dB | 80.98 dB | 67.65 dB | 96.78 dB |
-| ss, -40 C, 1.62 V | 1.41e-4 | 0.0309% | 86.34 dB | 82.82 dB | 70.47 dB | 93.68 dB |
-| ss, -40 C, 1.98 V | 0.79e-4 | 0.0102% | 87.32 dB | 85.93 dB | 70.49 dB | 90.13 dB |
-| ss, 125 C, 1.62 V | 1.47e-4 | 0.0215% | 84.87 dB | 80.43 dB | 68.16 dB | 97.69 dB |
-| ss, 125 C, 1.98 V | 1.02e-4 | 0.0184% | 87.82 dB | 84.25 dB | 68.24 dB | 96.56 dB |
-| ff, -40 C, 1.62 V | 2.33e-4 | 0.0331% | 80.91 dB | 76.90 dB | 69.06 dB | 97.24 dB |
-| ff, -40 C, 1.98 V | 1.63e-4 | 0.0236% | 84.07 dB | 79.70 dB | 69.44 dB | 95.58 dB |
-| ff, 125 C, 1.62 V | 3.03e-4 | 0.0333% | 78.71 dB | 73.67 dB | 66.84 dB | 96.23 dB |
-| ff, 125 C, 1.98 V | 2.04e-4 | 0.0285% | 82.35 dB | 77.43 dB | 66.98 dB | 91.59 dB |
+| tt, -40 C, 1.62 V | 1.36e-4 | 0.0136% | 83.95 dB | 78.43 dB | 70.84 dB | 92.47 dB |
+| tt, -40 C, 1.98 V | 8.87e-5 | -0.0176% | 85.96 dB | 79.13 dB | 70.89 dB | 96.55 dB |
+| tt, 125 C, 1.62 V | 2.60e-4 | 0.0260% | 79.66 dB | 73.72 dB | 68.49 dB | 94.69 dB |
+| tt, 125 C, 1.98 V | 1.62e-4 | 0.0163% | 82.76 dB | 77.13 dB | 68.60 dB | 93.98 dB |
+| ss, -40 C, 1.62 V | 7.71e-5 | 0.0410% | 87.75 dB | 81.56 dB | 71.76 dB | 96.33 dB |
+| ss, -40 C, 1.98 V | 6.83e-5 | 0.0081% | 88.47 dB | 83.64 dB | 71.57 dB | 93.34 dB |
+| ss, 125 C, 1.62 V | 1.33e-4 | -0.0135% | 83.84 dB | 78.03 dB | 69.19 dB | 97.79 dB |
+| ss, 125 C, 1.98 V | 8.62e-5 | -0.0113% | 87.21 dB | 80.34 dB | 69.23 dB | 94.97 dB |
+| ff, -40 C, 1.62 V | 2.79e-4 | 0.0279% | 78.88 dB | 72.73 dB | 70.11 dB | 98.47 dB |
+| ff, -40 C, 1.98 V | 1.76e-4 | 0.0176% | 81.72 dB | 75.50 dB | 70.36 dB | 96.06 dB |
+| ff, 125 C, 1.62 V | 4.04e-4 | 0.0404% | 75.96 dB | 69.98 dB | 67.46 dB | 96.54 dB |
+| ff, 125 C, 1.98 V | 2.66e-4 | 0.0266% | 78.57 dB | 72.51 dB | 67.59 dB | 93.65 dB |
 
-The sndr row misses 85 dB at six of the twelve points, by the most at ff, 125 C, 1.62 V with 78.71 dB, and stays in signoff/pending. Its figure follows msb_error: the points where the MSB is more than about 1.45e-4 heavy against the rest miss, as the model's sensitivity table puts it (1e-4 on the MSB alone gives about 86 dB). The error is largest at ff and at 125 C with 1.62 V. The static weights of the extraction do not depend on the corner, so what moves is the dynamic part that the Against the ratio bench section describes. sndr_corrected, which reads the output through the measured levels as a foreground calibration would, is 90.1 to 97.9 dB. sndr_thermal is 66.8 to 70.5 dB, about the noise limit that the plan expects, and sndr_d4 is 73.7 to 85.9 dB.
+The sndr row misses 85 dB at eight of the twelve points, by the most at ff, 125 C, 1.62 V with 75.96 dB, and stays in signoff/pending. Its figure follows msb_error: the points where the MSB is 1.33e-4 or more heavy against the rest miss and those at 8.9e-5 or less hold, as the model's sensitivity table puts it (1e-4 on the MSB alone gives about 86 dB). The error is largest at ff and at 125 C with 1.62 V. The static weights of the extraction do not depend on the corner, so what moves is the dynamic part that the Against the ratio bench section describes. sndr_corrected, which reads the output through the measured levels as a foreground calibration would, is 92.5 to 98.5 dB. sndr_thermal is 67.5 to 71.8 dB, about the noise limit that the plan expects, and sndr_d4 is 70.0 to 83.6 dB.
+
+Before the merge (build of commit 1548458, the bench of commit 761d4ab, in the same kind of run) sndr_db was 78.71 to 87.82 dB and missed at six points, at worst 78.71 dB at ff, 125 C, 1.62 V with msb_error 3.03e-4, and sndr_thermal was 66.8 to 70.5 dB.
 
 ### Against the ratio bench
 
