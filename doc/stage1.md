@@ -971,6 +971,14 @@ The sndr row misses 85 dB at eight of the twelve points, by the most at ff, 125 
 
 Before the merge (build of commit 1548458, the bench of commit 761d4ab, in the same kind of run) sndr_db was 78.71 to 87.82 dB and missed at six points, at worst 78.71 dB at ff, 125 C, 1.62 V with msb_error 3.03e-4, and sndr_thermal was 66.8 to 70.5 dB.
 
+### Monte Carlo
+
+sndr_mc runs the same bench in 40 samples at tt with the kit's mismatch on, each with signoff's fixed seed. In the run of the table above all 40 ran and gave sndr_db from 64.34 to 88.95 dB, 76.47 dB in the median, and 2 of 40 at 85 dB or more. The model's own Monte Carlo of the MiM mismatch (the model notes) gives 67.7, 77.0 and 85.6 dB. The MSB's error against the rest is 3.0e-4 in the median and 1.25e-3 at most, and sndr_corrected is 88.86 to 98.74 dB. The row stays in signoff/pending, expected short by analysis.
+
+The first samples of an earlier run drew each merged group's mismatch as one finger's (see the Transfer test on mult), read offsets of several millivolts at the first OTA's input, moved x2 off its planned levels and gave fixed units down to 0.56 LSB. The bench now groups the transfer equations by their planned level, and the model holds the fixed unit, which carries the offset, to 0 to 2 and not to 5% of 1.
+
+A run of the bench took 65 to 104 s in those samples, 81 s in the mean, and 108 to 118 s at the points at tt, all beside other runs on a machine loaded to about 1.5 times its cores. The twelve points and the 40 samples are 52 runs, about 70 minutes of one core there and about 52 at the 60 s that a quiet core gives, so on CI's two cores the spec rows take about 26 to 35 minutes more than without the sndr bench.
+
 ### Against the ratio bench
 
 At tt, 27 C, 1.8 V on the build of commit a98fa3a, with the input and DAC capacitors merged, the DAC step bench (`tclsh bench/point.tcl` with bench/stage1/dac_step.tcl) and dac_ratio (`tclsh bench/ratio/dac_ratio.tcl netlist/dac5.spice build/extracted/dac5.spice`) give the weights below. dac_ratio's column is each bit's MiM and wiring on both sides less its coupling to the other side's top plate, scaled to 31 LSB as the step bench scales its own, and the errors are the carry errors of the step bench taken on those weights.
