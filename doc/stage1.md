@@ -977,7 +977,7 @@ sndr_mc runs the same bench in 40 samples at tt with the kit's mismatch on, each
 
 The first samples of an earlier run drew each merged group's mismatch as one finger's (see the Transfer test on mult), read offsets of several millivolts at the first OTA's input, moved x2 off its planned levels and gave fixed units down to 0.56 LSB. The bench now groups the transfer equations by their planned level, and the model holds the fixed unit, which carries the offset, to 0 to 2 and not to 5% of 1.
 
-A run of the bench took 65 to 104 s in those samples, 81 s in the mean, and 108 to 118 s at the points at tt, all beside other runs on a machine loaded to about 1.5 times its cores. The twelve points and the 40 samples are 52 runs, about 70 minutes of one core there and about 52 at the 60 s that a quiet core gives, so on CI's two cores the spec rows take about 26 to 35 minutes more than without the sndr bench.
+A run of the bench took 65 to 104 s in those samples, 81 s in the mean, and 108 to 118 s at the points at tt, all beside other runs on a machine loaded to about 1.5 times its cores. signoff also runs the bench once at each of the three corners as their own (tt at 27 C and 1.8 V, ss at 125 C and 1.62 V, ff at -40 C and 1.98 V) for the three stretch rows, which name no points, so a spec run holds 55 runs of the bench: about 74 minutes of one core there and about 55 at the 60 s that a quiet core gives. On CI's two cores the spec rows take about 28 to 37 minutes more than without the sndr bench. At tt, 27 C, 1.8 V that run gave sndr_db 83.20, sndr_d4_db 76.39, sndr_thermal_db 69.48 and sndr_corrected_db 92.85 dB, as the one-off run of the bench at that point did.
 
 ### Against the ratio bench
 
