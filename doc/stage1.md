@@ -937,14 +937,16 @@ The bench writes sndr.json (the weights in LSB, the fixed unit, both curves, the
 
 #### Short and full form
 
-`tclsh bench/stage1/sndr.tcl full` takes x1 to ±0.1, ±0.2 and ±0.3 V with a hold and a move at each, 36 transfer periods that take x2 to ten levels from -0.57 to +0.62 V, and runs at trtol 7 with a largest time step of 0.5 ns. At tt, 27 C, 1.8 V, on the build of commit 1548458 (`tclsh bench/point.tcl` with each form, the short one beside other runs):
+`tclsh bench/stage1/sndr.tcl full` takes x1 to ±0.1, ±0.2 and ±0.3 V with a hold and a move at each, 36 transfer periods that take x2 to ten levels from -0.58 to +0.62 V, and runs at trtol 7 with a largest time step of 0.5 ns. At tt, 27 C, 1.8 V (`tclsh bench/point.tcl` with each form, beside other runs):
 
-| form | run | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db | msb_error |
-|---|---|---|---|---|---|---|
-| short | 74 s | 85.42 dB | 81.35 dB | 68.92 dB | 94.16 dB | 1.398e-4 |
-| full | 353 s | 85.24 dB | 80.54 dB | 68.86 dB | 96.40 dB | 1.465e-4 |
+| build | form | run | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db | msb_error |
+|---|---|---|---|---|---|---|---|
+| commit 1548458, Cs1 apart | short | 74 s | 85.42 dB | 81.35 dB | 68.92 dB | 94.16 dB | 1.398e-4 |
+| commit 1548458, Cs1 apart | full | 353 s | 85.24 dB | 80.54 dB | 68.86 dB | 96.40 dB | 1.465e-4 |
+| commit a98fa3a, merged | short | 80 s | 83.20 dB | 76.39 dB | 69.48 dB | 92.85 dB | 1.615e-4 |
+| commit a98fa3a, merged | full | 457 s | 82.78 dB | 77.21 dB | 69.97 dB | 94.84 dB | 1.538e-4 |
 
-The short form's sndr_db is 0.18 dB from the full form's. The full form adds the curves over the whole swing of both integrators and both signs of x2, where the short form holds x1's curve beyond ±0.15 V and x2's below 0.15 V at their end values, and the finer time step, which moves msb_error by 7e-6. sndr_corrected, which reads the output through the measured levels and so leaves the integrators' curves as the largest error, moves by 2.2 dB between the forms, and sndr_d4 by 0.8 dB.
+Before the merge the short form's sndr_db is 0.18 dB from the full form's. On the merged build it is 0.42 dB from it, more than the 0.2 dB we set out to hold. Taking the full form's weights with the short form's curves gives 82.83 dB, and the short form's weights with the full form's curves 82.47 dB (model runs on the two files), so the curves and the weights each move the figure by a few tenths of a dB where the MSB error sets it. The full form adds the curves over the whole swing of both integrators and both signs of x2, where the short form holds x1's curve beyond ±0.15 V and x2's below 0.15 V at their end values, and the finer time step, which moves the weights by up to 1e-4 LSB. sndr_corrected, which reads the output through the measured levels and so leaves the integrators' curves as the largest error, moves by 2.0 to 2.2 dB between the forms, and sndr_d4 by 0.8 dB.
 
 A short run took 65.8 s at tt on the build of commit 7ed5759: about 4.5 s of power-up, 3 s of the model and the rest the transient.
 
