@@ -301,7 +301,9 @@ proc bench::prepare {{merge 0}} {
 # with m units. The junction areas and perimeters of a group are averaged
 # over its fingers, so their totals stay. Magic writes each finger as a
 # device of its own, which made a period of the first integrator take
-# about 20 s.
+# about 20 s. A merged instance draws its mismatch once, so it also takes
+# mult, which the kit's models divide that draw's sigma by the root of;
+# with m alone a group of n fingers would mismatch as one finger does.
 proc bench::merge_parallel {text} {
     set kept [list]
     set groups [dict create]
@@ -357,7 +359,7 @@ proc bench::merge_parallel {text} {
         set count [llength $members]
         if {[lindex $key 0] eq "mim"} {
             lassign $key - top bottom wide long
-            lappend merged "xmerged[incr index] $top $bottom sky130_fd_pr__cap_mim_m3_1 l=$long w=$wide m=$count"
+            lappend merged "xmerged[incr index] $top $bottom sky130_fd_pr__cap_mim_m3_1 l=$long w=$wide mult=$count m=$count"
             continue
         }
         lassign $key - drain gate source bulk model wide long
@@ -368,7 +370,7 @@ proc bench::merge_parallel {text} {
             }
         }
         set averages [lmap name {ad pd as ps} {format "%s=%.6g" $name [expr {[dict get $sums $name] / $count}]}]
-        lappend merged "xmerged[incr index] $drain $gate $source $bulk $model [join $averages] w=$wide l=$long m=$count"
+        lappend merged "xmerged[incr index] $drain $gate $source $bulk $model [join $averages] w=$wide l=$long mult=$count m=$count"
     }
 
     # the merged devices go in before the end of the subcircuit
@@ -873,10 +875,11 @@ proc bench::pwl {name node points} {
 
 # The ideal sources of a run of the plan: the phases and their
 # complements, pulsed for a run of normal periods or else piecewise, the
-# reset in period 0, one differential input and one code a period. input
-# and code give where each changes, {reference offset} from an edge of its
-# period.
-proc bench::sources {edges inputs codes input code {pulsed 0}} {
+# reset in period 0 and in each {rise fall} of resets, one differential
+# input and one code a period. input and code give where each changes,
+# {reference offset} from an edge of its period.
+proc bench::sources {edges inputs codes input code {pulsed 0} {resets {}}} {
+    variable edge
     variable start
     variable reset_release
     variable full_scale
@@ -902,7 +905,16 @@ proc bench::sources {edges inputs codes input code {pulsed 0}} {
         }
     }
     set release [expr {$start + $reset_release}]
-    lappend lines [pwl vrst rst [list 0 $vdd $release $vdd [expr {$release + 1e-10}] 0]]
+    set points [list 0 $vdd $release $vdd [expr {$release + $edge}] 0]
+    foreach window $resets {
+        lassign $window rise fall
+        if {[llength $window] != 2 || ![string is double -strict $rise] || ![string is double -strict $fall]
+            || $rise <= [lindex $points end-1] + $edge || $fall <= $rise + $edge} {
+            fail "reset '$window' does not follow the one before it"
+        }
+        lappend points $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0
+    }
+    lappend lines [pwl vrst rst $points]
     lappend lines [pwl vin in [stepped $edges $inputs {*}$input]]
     foreach bit {0 1 2 3 4} {
         set levels [lmap value $codes {expr {($value >> $bit) & 1 ? $vdd : 0}}]
