@@ -4,7 +4,6 @@
 views_default_goal := $(.DEFAULT_GOAL)
 VIEWS := build/views
 VIEWS_POINT := tt nom 27 1.8
-SIGNOFF_SPEC := build/signoff/stage1/spec
 
 .PHONY: views views-symbol views-model datasheet
 .NOTPARALLEL: views

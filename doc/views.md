@@ -9,7 +9,7 @@ A user who places the first stage in a modulator gets four views beside its layo
 | behavioural model | views/integrator.va | views/integrator_table.tcl writes its tables, OpenVAF compiles it | bench/integrator/model.tcl, against the extracted integrator1 |
 | datasheet | doc/datasheet.md | views/datasheet.tcl, from the run in doc/datasheet_run | tests/datasheet.test |
 
-`make views` runs `views-symbol`, `views-model` and `datasheet` in turn. It took 2 min 26 s with integrator1 and stage1 already extracted and every table made again, and `make views-model views-symbol` took 2 min 59 s when both cells had to be extracted again after a layout build. It is not part of `make check`, because the datasheet step needs a finished signoff run. The tcltest suites of `make check` do cover the views: tests/symbol.test reads the committed symbol with xschem, tests/integrator_model.test compiles the model and simulates it against an ideal integrator, and tests/datasheet.test checks that doc/datasheet.md is the generator's output for doc/datasheet_run.
+`make views` runs `views-symbol`, `views-model` and `datasheet` in turn. It took 2 min 26 s with integrator1 and stage1 already extracted and every table made again, and `make views-model views-symbol` took 2 min 59 s on the build of commit 91b2f96, when both cells had to be extracted again after a layout build. It is not part of `make check`, because the datasheet step needs a finished signoff run. The tcltest suites of `make check` do cover the views: tests/symbol.test reads the committed symbol with xschem, tests/integrator_model.test compiles the model and simulates it against an ideal integrator, and tests/datasheet.test checks that doc/datasheet.md is the generator's output for doc/datasheet_run.
 
 ## Symbol
 
@@ -57,7 +57,7 @@ A logic input counts as high by tanh of its distance from half of V(VDD, VSS) ov
 | node_capacitance | 1 pF | |
 | leakage | 1e-18 S | on each internal node |
 
-views/integrator_table.tcl writes build/views/model/integrator_table.vams: `tau` from the settle bench's x1_tau_ns, and the analog functions gain_at(x) and pole_at(x), which interpolate the x1 curves of the transfer test's transfer.json linearly and hold the end values outside them, as the numpy model does. It refuses a missing file, text that is not JSON, a table without x1, lists of unequal length or shorter than 2, a value that is not a number or lies outside the ranges the model's bench accepts (levels within ±2, gain 0.5 to 1.5, pole 0.5 to 1.0), levels that do not rise, and a settle output without exactly one x1_tau_ns. `openvaf -I build/views/model views/integrator.va` then compiles it into build/views/model/integrator.osdi. ngspice 45 here loads it with `osdi FILE` in .spiceinit (`pre_osdi` is not a command of this build), and an instance reads
+views/integrator_table.tcl writes build/views/model/integrator_table.vams: `tau` from the settle bench's x1_tau_ns, and the analog functions gain_at(x) and pole_at(x), which interpolate the x1 curves of the transfer test's transfer.json linearly and hold the end values outside them, as the numpy model does. It refuses a missing file, text that is not JSON, a table without x1, lists of unequal length or shorter than 2, a value that is not a number or lies outside its range (levels within ±2 and gain 0.5 to 1.5, as the model's bench takes them, and pole 0.5 to 1.01), levels that do not rise, and a settle output without exactly one x1_tau_ns. The model's bench (model/sndr.py) takes poles up to 1.0 only, but with the merged capacitors the transfer test gives integrator1 a pole of 1.00002 at +0.106 V, its offset drift read as a pole, and the model's bench refuses that table. `openvaf -I build/views/model views/integrator.va` then compiles it into build/views/model/integrator.osdi. ngspice 45 here loads it with `osdi FILE` in .spiceinit (`pre_osdi` is not a command of this build), and an instance reads
 
 ```
 N1 INP INN X1P X1N REFP REFN VCM VCMI D0 D1 D2 D3 D4 P1 P1B P1D P1DB P2 P2B P2D P2DB RST VDD VSS integrator_model
@@ -68,22 +68,24 @@ N1 INP INN X1P X1N REFP REFN VCM VCMI D0 D1 D2 D3 D4 P1 P1B P1D P1DB P2 P2B P2D 
 
 bench/integrator/model.tcl runs the transfer test's deck twice with one sequence: a reset period, then ten periods whose input and code move x1 by up to 0.475 V a period to ±0.46 V, with the DAC carrying most of the charge in some periods and the input in others. The first run is the extracted integrator1 with the transfer test's power-up seed, and the second is the compiled model in its place, with a largest time step of 0.05 ns, because ngspice's own step control ended the model's exponential settling about 2e-4 of the step short (under 3e-5 with the cap). The bench compares the differential output 0.1 ns before P2 falls in each of the ten periods, prints the largest difference as model_error_mv and fails past 1 mV. It also prints the same figure for an ideal integrator, x + a1 (u - dac), to show what the tables add.
 
-`make views-model` at tt, 27 C, 1.8 V (bench/point.tcl with the typical resistors and capacitors) on the build of commit 91b2f96, with the summer load on x1 in both the transfer test and the check:
+`make views-model` at tt, 27 C, 1.8 V (bench/point.tcl with the typical resistors and capacitors) on the build of commit 4d91dbc, with the merged input and DAC capacitors and the summer load on x1 in both the transfer test and the check:
 
 | period | extracted integrator1 | model | difference |
 |---|---|---|---|
-| 1 | +0.4000 V | +0.3996 V | -0.438 mV |
-| 2 | +0.4497 V | +0.4492 V | -0.470 mV |
-| 3 | +0.3617 V | +0.3613 V | -0.426 mV |
-| 4 | -0.0138 V | -0.0140 V | -0.261 mV |
-| 5 | -0.3637 V | -0.3637 V | -0.006 mV |
-| 6 | -0.4631 V | -0.4630 V | +0.129 mV |
-| 7 | -0.3750 V | -0.3749 V | +0.073 mV |
-| 8 | +0.0879 V | +0.0877 V | -0.216 mV |
-| 9 | +0.4003 V | +0.3998 V | -0.496 mV |
-| 10 | -0.0748 V | -0.0755 V | -0.663 mV |
+| 1 | +0.4004 V | +0.4003 V | -0.079 mV |
+| 2 | +0.4503 V | +0.4501 V | -0.140 mV |
+| 3 | +0.3624 V | +0.3623 V | -0.165 mV |
+| 4 | -0.0132 V | -0.0133 V | -0.060 mV |
+| 5 | -0.3637 V | -0.3636 V | +0.098 mV |
+| 6 | -0.4635 V | -0.4632 V | +0.311 mV |
+| 7 | -0.3755 V | -0.3752 V | +0.300 mV |
+| 8 | +0.0878 V | +0.0880 V | +0.245 mV |
+| 9 | +0.4006 V | +0.4008 V | +0.183 mV |
+| 10 | -0.0749 V | -0.0749 V | +0.033 mV |
 
-The model stays within 0.663 mV (period 10), and an ideal integrator would miss by 1.253 mV (period 4). The tables came from the transfer test at the same point (gain error -0.1059%, pole error 2296.2 ppm, common mode -20.04 mV) and tau from the settle bench on stage1 (x1_tau_ns = 2.259 ns, x1_ns = 17.670 ns). The model lies under the circuit in eight of the ten periods. Settling with the stage's tau leaves exp(-19.85/2.259), about 1.5e-4, of each step at the end of φ2 (0.07 mV on 0.475 V), so most of the difference lies elsewhere. The transfer test reads the first integrator's offset drift as part of the pole (its pole is 0.99770 at -0.093 V and 0.99978 at +0.107 V), and the model applies the pole in proportion to x, so near zero output it loses the drift, where the largest difference falls. Its tables are also read in the middle of the next φ1, not at the end of φ2. We have not separated these causes.
+The model stays within 0.311 mV (period 6), and an ideal integrator would miss by 1.167 mV (period 5). The tables came from the transfer test at the same point (gain error +0.1052%, pole error 1756.8 ppm, common mode -19.73 mV) and tau from the settle bench on stage1 (x1_tau_ns = 1.725 ns, x1_ns = 14.302 ns). Settling with that tau leaves exp(-19.85/1.725), about 1e-5, of each step at the end of φ2, so the differences come from the tables. The transfer test reads the first integrator's offset drift as part of the pole (0.99824 at -0.095 V and 1.00002 at +0.106 V), and the model applies the pole in proportion to x, so it spreads the drift over the output range. Its tables are also read in the middle of the next φ1, not at the end of φ2. We have not separated these causes.
+
+On the build before the capacitors were merged (commit 91b2f96) the same check gave 0.663 mV against 1.253 mV for the ideal integrator, with x1_tau_ns = 2.259 ns.
 
 tests/integrator_model.test compiles the model with small tables from tests/cases and simulates it on the same sequence without the transistor level: with gain and pole of 1 it follows x + a1 (u - dac) within 1 uV, with a four-level table it follows the interpolated recursion within 1 uV, and with tau = 2.427 ns each output falls short of its target by exp(-19.8/2.427) of the step within 20 uV. The comparison fails at 1.001 mV and passes at 0.999 mV, keeps the largest difference whether it comes first or last, and refuses outputs missing for a period, an output that is not a number, a record that ends before the last φ2 and a missing compiled model. The generator's refusals above each have a case.
 
@@ -100,14 +102,14 @@ tests/datasheet.test holds a small run in tests/cases/datasheet: the worst point
 
 ### Run of this datasheet
 
-doc/datasheet_run holds `signoff run signoff/stage1.toml --only spec -j 2` on the build of commit 91b2f96, which took 35 minutes (spec 2076 s) and ended SIGNOFF PARTIAL with spec open: settle_x1 (22.577 ns), settle_x2 (20.554 ns), sndr and sndr_mc fail and are pending, and the other 23 rows hold. The copy ran at the same commit.
+doc/datasheet_run holds `signoff run signoff/stage1.toml --only spec -j 2` on the build of commit 78d53ae (the build of the model check above), which took 41 minutes (spec 2451 s) and ended SIGNOFF PARTIAL with spec open: settle_x2 (20.585 ns at ss, -40 C, 1.62 V, the one point of twelve that misses), sndr and sndr_mc fail and are pending, and the other 24 rows hold. The run before it, on commit 4d91dbc, gave the same figures and ended SIGNOFF FAIL only because the pending row of settle_x1 covered no failure, so that row left the pending list. The sndr bench landed after this run, so the datasheet gives sndr as not measured. The copy ran at commit 6b07004, whose netlists are those of the run, with the pending list of commit 78d53ae that the run judged by (`tclsh views/datasheet.tcl copy build/signoff/stage1 signoff/stage1.toml PENDING doc/datasheet_run` with that list as PENDING).
 
 We read three figures of the datasheet against the run's own report (build/signoff/stage1/report.json and its console lines):
 
 | row | datasheet | signoff | margin by hand |
 |---|---|---|---|
-| settle_x1 | 22.577 ns at ss temp=-40 vdd=1.62, -2.577 ns, pending | 22.577 ns (at most 20) at ss temp=-40 vdd=1.62, fail, on the pending list | 20 - 22.577 = -2.577 ns |
-| supply_current | 1.2051 mA at ff temp=125 vdd=1.98, +0.2949 mA, met | 1.2051 mA (at most 1.5) at ff temp=125 vdd=1.98, pass | 1.5 - 1.2051 = 0.2949 mA |
-| integrator1_cm | -28.9 mV at ff temp=-40 vdd=1.62, +21.1 mV, met | -28.9 mV (at least -50, at most 50) at ff temp=-40 vdd=1.62, pass | -28.9 - (-50) = 21.1 mV |
+| settle_x2 | 20.585 ns at ss temp=-40 vdd=1.62, -0.585 ns, pending | 20.585 ns (at most 20) at ss temp=-40 vdd=1.62, fail, on the pending list | 20 - 20.585 = -0.585 ns |
+| supply_current | 1.2048 mA at ff temp=125 vdd=1.98, +0.2952 mA, met | 1.2048 mA (at most 1.5) at ff temp=125 vdd=1.98, pass | 1.5 - 1.2048 = 0.2952 mA |
+| integrator1_cm | -28.44 mV at ff temp=-40 vdd=1.62, +21.56 mV, met | -28.44 mV (at least -50, at most 50) at ff temp=-40 vdd=1.62, pass | -28.44 - (-50) = 21.56 mV |
 
 The reason that signoff/pending gives for sndr says that the first stage is not built, while what is missing is the sndr bench. The datasheet prints the reason as the pending list gives it.
