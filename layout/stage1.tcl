@@ -36,10 +36,16 @@ set outputs [lindex [nookcell::pin_box $first X1P] 0]
 set outputs [expr {$outputs - $x0 + [nookcell::units 15.0 offset]}]
 set inputs [expr {([stage1::pin_middle $second X1P] + [stage1::pin_middle $second X1N]) / 2}]
 set stage1::shift [expr {round($outputs + $inputs - $stage1::right)}]
+
+# Where integrator2 would reach past integrator1's left edge, integrator1
+# moves right instead.
+set lead 0
 if {$stage1::shift < 0} {
-    error "integrator2's input switches lie too far right to reach integrator1's outputs"
+    set lead [expr {-$stage1::shift}]
+    set stage1::shift 0
 }
 set space [nookcell::to_um $stage1::shift]
+set lead [nookcell::to_um $lead]
 
 # x2 leaves its tracks 15 and 25 um from their end at the second OTA. The
 # risers of P1D and P1DB stand a half pitch either side of the middle of
@@ -76,6 +82,7 @@ if {[lsort $parts] ne [list [list XINT1 $first] [list XINT2 $second]]} {
     error "stage1 must hold $first as XINT1 and $second as XINT2 alone"
 }
 
-nookcell::compose stage1 [list [list XINT1 $first] [list XINT2 $second [list below 1 mirror 1 space $space]]] \
+nookcell::compose stage1 [list [list XINT1 $first [list space $lead]] \
+                                [list XINT2 $second [list below 1 mirror 1 space $space]]] \
     $connections $ports
 nookcell::write stage1

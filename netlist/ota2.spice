@@ -3,7 +3,7 @@
 XBIAS VDD VSS VBN VCN VBP VCP cgm_bias
 * LOCAL BIAS: PMOS BOOST OFF VBP INTO THE NMOS MIRROR
 XBA SINKBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32
-XDBOOST VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2
+XDBOOST VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4
 * NMOS MIRROR: LOCAL DIODE, SINKS, THE FEEDS OF THE PMOS DIODE AND THE CASCODE BIAS
 XN0 XN0 SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=2
 XNA NA SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=6
