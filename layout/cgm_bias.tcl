@@ -29,29 +29,29 @@ foreach name $names {
 }
 
 # PLACEMENT
-# Three rows over the ports' channel: the resistor, the core, the PMOS
-# branches and the VBN mirror at the bottom, the PMOS mirror and the
-# pull-up above them, and the kick on top.
+# The PMOS branches, the VBN mirror, the core and the xhigh_po segment
+# stand over the ports' channel, the pull-up and the PMOS mirror right over
+# them and the kick on top, with one channel under the kick for both upper
+# rows. The n-diffusion resistor, the tallest part, stands at the right end
+# beside the middle row.
 set gap 1.5
 set y(bottom) 0.0
-set y(middle) [expr {$height(rn) + 4.4}]
-set y(top) [expr {$y(middle) + $height(pull) + 4.0}]
-set rows {bottom {rn rx core branch vbn} middle {mirror pull} top {kick}}
+set y(middle) [expr {$height(core) + $gap}]
+set y(top) [expr {$y(middle) + $height(pull) + 2.0 + 6 * 0.8}]
 set parts [list]
-foreach {row members} $rows {
+foreach {row members} {bottom {branch vbn core rx} middle {pull mirror}} {
     set x 0.0
     foreach name $members {
         lappend parts [list cgm_bias_$name cgm_bias_$name [list at [list $x $y($row)]]]
         set x [expr {$x + $width($name) + $gap}]
     }
 }
+lappend parts [list cgm_bias_rn cgm_bias_rn [list at [list $x $y(bottom)]]]
+lappend parts [list cgm_bias_kick cgm_bias_kick [list at [list 0.0 $y(top)]]]
 
 # NETS
-# The ports' channel under the bottom row, channel a between the bottom and
-# the middle rows and channel b under the kick
-set ports [expr {-1.2}]
-set a [expr {$y(middle) - 1.2}]
-set b [expr {$y(top) - 1.2}]
+# The ports' channel under the bottom row, channel a under the kick. The
+# bottom row's upper pins rise to channel a across the middle row.
 nookcell::compose cgm_bias $parts {
     {VSS {cgm_bias_rn VSS cgm_bias_rn B cgm_bias_rx VSS cgm_bias_core VSS cgm_bias_vbn VSS} {channel ports}}
     {VDD {cgm_bias_branch VDD cgm_bias_branch S} {channel ports}}
@@ -61,16 +61,14 @@ nookcell::compose cgm_bias $parts {
     {VCP {cgm_bias_vbn OUT1} {channel ports}}
     {RMIDDLE {cgm_bias_rn A cgm_bias_rx B} {channel ports}}
     {SR {cgm_bias_rx A cgm_bias_core SOUT} {channel ports}}
-    {VBP {cgm_bias_core OUT cgm_bias_mirror DA cgm_bias_mirror GA cgm_bias_mirror GB} {channel a link auto to ports}}
+    {VSS {cgm_bias_kick VSS cgm_bias_kick S} {channel a link auto to ports}}
+    {VBP {cgm_bias_core OUT cgm_bias_mirror DA cgm_bias_mirror GA cgm_bias_mirror GB cgm_bias_kick DB}
+        {channel a link auto to ports}}
     {VGN {cgm_bias_core IN cgm_bias_mirror DB} {channel a}}
     {VCP {cgm_bias_pull DA cgm_bias_pull GA} {channel a link auto to ports}}
-    {SENSE {cgm_bias_vbn OUT2 cgm_bias_pull DB} {channel a}}
-    {VCN {cgm_bias_pull GB} {channel a link auto to ports}}
+    {SENSE {cgm_bias_vbn OUT2 cgm_bias_pull DB cgm_bias_kick GB} {channel a}}
+    {VCN {cgm_bias_pull GB cgm_bias_kick DA cgm_bias_kick GA} {channel a link auto to ports}}
     {VDD {cgm_bias_mirror VDD cgm_bias_mirror S cgm_bias_pull VDD cgm_bias_pull S} {channel a link auto to ports}}
-    {VSS {cgm_bias_kick VSS cgm_bias_kick S} {channel b link auto to ports}}
-    {VCN {cgm_bias_kick DA cgm_bias_kick GA} {channel b link auto to a}}
-    {VBP {cgm_bias_kick DB} {channel b link auto to a}}
-    {SENSE {cgm_bias_kick GB} {channel b link auto}}
 } {VDD power VSS ground VBN signal VCN signal VBP signal VCP signal} \
-    [list channels [list ports [list at $ports] a [list at $a] b [list at $b]]]
+    [list channels [list ports {at -1.0} a [list at [expr {$y(top) - 1.0}]]]]
 nookcell::write cgm_bias
