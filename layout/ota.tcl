@@ -6,9 +6,46 @@ proc ota::size {cell} {
     return [list [nookcell::to_um [expr {$x1 - $x0}]] [nookcell::to_um [expr {$y1 - $y0}]]]
 }
 
-# Room for a channel of count tracks between two rows, 1 um clear of each
+# Room for a channel of count levels between two rows, 1 um clear of each
 proc ota::channel {count} {
     expr {2.0 + ($count - 1) * $nookcell::track_pitch}
+}
+
+# Channels name1, name2 and on, one for each level from top down, every
+# track of a level at its height
+proc ota::levels {name top count} {
+    set channels [list]
+    for {set level 1} {$level <= $count} {incr level} {
+        set y [expr {$top - ($level - 1) * $nookcell::track_pitch}]
+        lappend channels $name$level [list at [format %.3f $y] stack none]
+    }
+    return $channels
+}
+
+# The x range in um of a pin of the bias cell placed mirrored with its
+# box's left edge at left
+proc ota::bias_pin {name left} {
+    lassign [nookcell::cell_box cgm_bias] x0 - x1
+    lassign [nookcell::pin_box cgm_bias $name] px0 - px1
+    list [expr {$left + [nookcell::to_um [expr {$x1 - $px1}]]}] [expr {$left + [nookcell::to_um [expr {$x1 - $px0}]]}]
+}
+
+# The middle of a pin in um from its cell's left edge
+proc ota::pin_x {cell pin} {
+    lassign [nookcell::cell_box $cell] x0
+    lassign [nookcell::pin_box $cell $pin] px0 - px1
+    nookcell::to_um [expr {($px0 + $px1) / 2 - $x0}]
+}
+
+# The left end of a pin in um from its cell's left edge
+proc ota::pin_left {cell pin} {
+    lassign [nookcell::cell_box $cell] x0
+    nookcell::to_um [expr {[lindex [nookcell::pin_box $cell $pin] 0] - $x0}]
+}
+
+# um on the grid
+proc ota::grid {value} {
+    format %.3f [expr {round($value / 0.005) * 0.005}]
 }
 
 # One folded-cascode OTA: the sink mirror's output ratios, the CMFB sinks'
@@ -45,51 +82,73 @@ proc ota::build {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width ta
     # sink, so that the sink's OUT1 bus faces the source's and the folding
     # nodes leave the pair upwards into the source. OUTP leaves the top of
     # the source and runs round the right end. The CMFB sinks stand left of
-    # the source and the cascode bias right of it, and the bias cell tops
-    # the block.
+    # the source and the cascode bias right of it, and the bias cell, turned
+    # left to right so that its VDD, VBP and VCN ports come to the right,
+    # tops the block.
     set half(1) [expr {$width(pair) / 2 + $gap + max($width(tail), $width(boost))}]
     set half(2) [expr {$width(sink) / 2}]
     set half(3) [expr {$width(source) / 2 + $gap + max($width(cmfb), $width(cascode))}]
     set half(4) [expr {$width(bias) / 2}]
-    set axis [expr {max($half(1), $half(2), $half(3), $half(4)) + 3.0}]
+    set axis [expr {max($half(1), $half(2), $half(3), $half(4))}]
     set first [expr {$axis - $width(pair) / 2}]
     set y(1) 0.0
-    set y(2) [expr {max($height(tail), $height(pair), $height(boost)) + [ota::channel 5]}]
-    set y(3) [expr {$y(2) + $height(sink) + [ota::channel 8]}]
-    set y(4) [expr {$y(3) + max($height(source), $height(cmfb)) + [ota::channel 5]}]
+    set y(2) [expr {max($height(tail), $height(pair), $height(boost)) + [ota::channel 2]}]
+    set y(3) [expr {$y(2) + $height(sink) + [ota::channel 4]}]
+    set y(4) [expr {$y(3) + max($height(source), $height(cmfb)) + [ota::channel 3]}]
     set at(pair) [list $first $y(1)]
     set at(tail) [list [expr {$first - $gap - $width(tail)}] $y(1)]
     set at(boost) [list [expr {$first + $width(pair) + $gap}] $y(1)]
     set at(sink) [list [expr {$axis - $width(sink) / 2}] $y(2)]
     set at(source) [list [expr {$axis - $width(source) / 2}] $y(3)]
     set at(cmfb) [list [expr {$axis - $width(source) / 2 - $gap - $width(cmfb)}] $y(3)]
-    set at(cascode) [list [expr {$axis + $width(source) / 2 + $gap}] $y(3)]
+    # The cascode bias's drain drops to channel b, where the sink's VC
+    # rises, so the two keep 1.5 um apart.
+    set column(VC) [expr {$axis - $width(sink) / 2 + [ota::pin_x ${cell}_sink VC]}]
+    set offset(D) [ota::pin_x ${cell}_cascode D]
+    set x(cascode) [expr {$axis + $width(source) / 2 + $gap}]
+    if {abs($x(cascode) + $offset(D) - $column(VC)) < 1.5} {
+        set x(cascode) [expr {$column(VC) + 1.5 - $offset(D)}]
+    }
+    set at(cascode) [list $x(cascode) $y(3)]
     set at(bias) [list [expr {$axis - $width(bias) / 2}] $y(4)]
     foreach name [array names at] {
-        set at($name) [lmap value $at($name) {format %.3f [expr {round($value / 0.005) * 0.005}]}]
+        set at($name) [lmap value $at($name) {ota::grid $value}]
     }
-    set right(boost) [expr {$first + $width(pair) + $gap + $width(boost)}]
-    set right(upper) [expr {$axis + max($half(2), $width(source) / 2 + $gap + $width(cascode))}]
-    set left(upper) [expr {$axis - max($half(2), $width(source) / 2 + $gap + $width(cmfb))}]
     set left(tail) [lindex $at(tail) 0]
+    set right(boost) [expr {[lindex $at(boost) 0] + $width(boost)}]
+    set right(upper) [expr {max($axis + $half(2), [lindex $at(cascode) 0] + $width(cascode))}]
+    set left(sink) [lindex $at(sink) 0]
+    set right(sink) [expr {$left(sink) + $width(sink)}]
+    set right(source) [expr {$axis + $width(source) / 2}]
 
-    # Links between channels. The outputs' run past the ends of the bottom
-    # row, the supplies' and the bias lines' over their own parts.
-    set link(OUTN) [expr {min($left(tail), $left(upper)) - 1.5}]
-    set link(OUTP) [expr {max($right(boost), $right(upper)) + 1.5}]
-    set link(OUTP_a) [expr {$link(OUTP) + 0.7}]
-    set link(CMFB) [expr {[lindex $at(sink) 0] - 2.0}]
-    set link(VSS_b) [expr {[lindex $at(sink) 0] - 4.0}]
-    set link(VSS_c) [expr {$left(tail) + 2.0}]
-    set link(VSS_a) [expr {[lindex $at(cmfb) 0] + 1.0}]
-    set link(VDD) [expr {$right(boost) - 3.0}]
-    set link(VBP) [expr {$right(boost) - 5.0}]
-    set link(VCN) [expr {$right(upper) + 1.5}]
-    foreach name [array names link] {
-        set link($name) [format %.3f [expr {round($link($name) / 0.005) * 0.005}]]
+    # Links between channels and the columns that keep the tracks of one
+    # level apart. The outputs' links run over the outer rings of the
+    # bottom row, the supplies' and the bias lines' over their own parts or
+    # beside the upper rows.
+    set x(OUTN) [expr {$left(tail) + 0.25}]
+    set x(OUTP) [expr {$right(boost) - 0.25}]
+    set x(OUTP_a) [expr {max($right(sink), $right(upper)) + 3.0}]
+    set x(OUTP_c) [expr {$right(sink) - 4.0}]
+    set x(OUTP_top) [expr {$right(source) - 4.0}]
+    set x(OUTN_b) [expr {[lindex $at(source) 0] + [ota::pin_left ${cell}_source OUT1] + 1.5}]
+    set x(CMFB) [expr {$left(sink) - 2.0}]
+    set x(VSS_c) [expr {$left(tail) + 3.5}]
+    set x(VSS_sink) [expr {$left(sink) + 3.0}]
+    set x(VSS_a) [expr {[lindex $at(cmfb) 0] + 2.0}]
+    set x(VSS_bias) [expr {[lindex $at(cmfb) 0] + 6.0}]
+    set x(NA) [expr {$left(sink) + [ota::pin_left ${cell}_sink XOUT1] + 1.0}]
+    set x(NB) [expr {$left(sink) + [ota::pin_left ${cell}_sink XOUT2] + 1.0}]
+    set x(BP) [expr {$left(sink) + [ota::pin_left ${cell}_sink OUT3] + 1.0}]
+    set x(VDD) [expr {$right(boost) - 3.0}]
+    set x(VDD_a) [expr {$right(source) - 2.0}]
+    set x(VBP) [expr {$right(boost) - 5.0}]
+    set x(VBP_bias) [expr {[lindex [ota::bias_pin VBP [lindex $at(bias) 0]] 1] - 3.0}]
+    set x(VCN) [expr {max($right(sink), $right(upper)) + 1.0}]
+    foreach name [array names x] {
+        set x($name) [ota::grid $x($name)]
     }
 
-    set parts [list [list cgm_bias cgm_bias [list at $at(bias)]]]
+    set parts [list [list cgm_bias cgm_bias [list at $at(bias) mirror 1]]]
     foreach {name placing} {pair {} tail {mirror 1} boost {} sink {} source {flip 1} cmfb {mirror 1}
                             cascode {flip 1}} {
         lappend parts [list ${cell}_$name ${cell}_$name [concat [list at $at($name)] $placing]]
@@ -103,40 +162,38 @@ proc ota::build {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width ta
     set cascode ${cell}_cascode
 
     # CHANNELS
-    # ports under the bottom row, c over it, b between the sink and the
-    # source, a under the bias cell
-    set channels [list ports {at -1.0} \
-                      c [list at [expr {$y(2) - 1.0}]] \
-                      b [list at [expr {$y(3) - 1.0}]] \
-                      a [list at [expr {$y(4) - 1.0}]]]
+    # p under the bottom row, c over it, b between the sink and the source
+    # and a under the bias cell, each in levels from the top down. The
+    # ports lie in p, where the integrators reach them from below.
+    set channels [concat [ota::levels p -1.0 4] [ota::levels c [expr {$y(2) - 1.0}] 2] \
+                      [ota::levels b [expr {$y(3) - 1.0}] 4] [ota::levels a [expr {$y(4) - 1.0}] 3]]
     nookcell::compose $cell $parts [list \
-        [list VSS [list $tail S $tail VSS $pair VSS] {channel ports}] \
-        [list INP [list $pair GA] {channel ports}] \
-        [list INN [list $pair GB] {channel ports}] \
-        [list OUTN {} [list channel ports link [list at $link(OUTN)]]] \
-        [list OUTP {} [list channel ports link [list at $link(OUTP)] to c]] \
-        [list CMFB {} [list channel ports link [list near $link(CMFB)]]] \
-        [list SINKBIAS [list $tail GA $tail GB $boost DA $boost DB $sink IN] {channel ports}] \
-        [list VBP [list $boost GA $boost GB] {channel ports}] \
-        [list VDD [list $boost S $boost VDD] {channel ports}] \
-        [list FA [list $pair DA $source XOUT1] {channel c straight 1}] \
-        [list FB [list $pair DB $source XOUT2] {channel c straight 1}] \
-        [list TAIL [list $tail DA $tail DB $pair S] {channel c}] \
-        [list OUTP [list $sink OUT2] {channel c}] \
-        [list VSS [list $sink VSS] [list channel c link [list near $link(VSS_c)] to ports]] \
-        [list OUTN [list $sink OUT1 $source OUT1] {channel b straight 1}] \
-        [list BP [list $sink OUT3 $source IN] {channel b}] \
-        [list PCASCODE [list $sink OUT4 $cascode D $source VC] {channel b}] \
-        [list NA [list $sink XOUT1 $cmfb DA] {channel b}] \
-        [list NB [list $sink XOUT2 $cmfb DB] {channel b}] \
-        [list CMFB [list $cmfb GA $cmfb GB] {channel b}] \
-        [list VSS [list $cmfb S $cmfb VSS] [list channel b link [list near $link(VSS_b)] to c]] \
-        [list VCN [list $sink VC] {channel b}] \
-        [list OUTP [list $source OUT2] [list channel a link [list at $link(OUTP_a)] to c]] \
-        [list VDD [list cgm_bias VDD $source VDD $cascode VDD] [list channel a link [list near $link(VDD)] to ports]] \
-        [list VBP [list cgm_bias VBP] [list channel a link [list near $link(VBP)] to ports]] \
-        [list VCN [list cgm_bias VCN] [list channel a link [list near $link(VCN)] to b]] \
-        [list VSS [list cgm_bias VSS] [list channel a link [list near $link(VSS_a)] to b]] \
+        [list INP [list $pair GA] {channel p1}] \
+        [list INN [list $pair GB] {channel p1}] \
+        [list OUTN {} [list channel p1 link [list near $x(OUTN)]]] \
+        [list OUTP {} [list channel p1 link [list near $x(OUTP)] to c1]] \
+        [list CMFB {} [list channel p1 link [list near $x(CMFB)]]] \
+        [list SINKBIAS [list $tail GA $tail GB $boost DA $boost DB $sink IN] {channel p2}] \
+        [list VSS [list $tail S $tail VSS $pair VSS] {channel p3}] \
+        [list VBP [list $boost GA $boost GB] {channel p3}] \
+        [list VDD [list $boost S $boost VDD] {channel p4}] \
+        [list FA [list $pair DA $source XOUT1] {channel c1 straight 1}] \
+        [list FB [list $pair DB $source XOUT2] {channel c1 straight 1}] \
+        [list OUTP [list $sink OUT2] [list channel c1 at $x(OUTP_c)]] \
+        [list VSS [list $sink VSS] [list channel c1 at $x(VSS_sink) link [list near $x(VSS_c)] to p3]] \
+        [list TAIL [list $tail DA $tail DB $pair S] {channel c2}] \
+        [list OUTN [list $sink OUT1 $source OUT1] [list channel b1 at $x(OUTN_b)]] \
+        [list PCASCODE [list $sink OUT4 $cascode D $source VC] {channel b1}] \
+        [list VCN [list $sink VC] {channel b2}] \
+        [list NA [list $sink XOUT1 $cmfb DA] [list channel b2 at $x(NA)]] \
+        [list BP [list $sink OUT3 $source IN] [list channel b2 at $x(BP)]] \
+        [list NB [list $sink XOUT2 $cmfb DB] [list channel b3 at $x(NB)]] \
+        [list CMFB [list $cmfb GA $cmfb GB] {channel b4}] \
+        [list VSS [list cgm_bias VSS $cmfb S $cmfb VSS] [list channel a1 at $x(VSS_bias) link [list near $x(VSS_a)] to c1]] \
+        [list VCN [list cgm_bias VCN] [list channel a1 at $x(VCN) link [list near $x(VCN)] to b2]] \
+        [list VBP [list cgm_bias VBP] [list channel a1 at $x(VBP_bias) link [list near $x(VBP)] to p3]] \
+        [list VDD [list cgm_bias VDD $source VDD $cascode VDD] [list channel a2 at $x(VDD_a) link [list near $x(VDD)] to p4]] \
+        [list OUTP [list $source OUT2] [list channel a3 at $x(OUTP_top) link [list near $x(OUTP_a)] to c1]] \
     ] {INP signal INN signal OUTP signal OUTN signal CMFB signal SINKBIAS signal VDD power VSS ground} \
         [list channels $channels]
     nookcell::write $cell
