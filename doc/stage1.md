@@ -205,7 +205,53 @@ tclsh bench/point.tcl build/point/step_ss ss high -40 1.62 build/extracted/ota2.
 | ota | 14.883 | 14.388 | 1.660 | 1.609 |
 | ota2 | 14.876 | 14.365 | 1.604 | 1.582 |
 
-The first-build figures come from the same command on the first build's extraction. The results below are from the full signoff run before this change.
+The first-build figures come from the same command on the first build's extraction.
+
+### Floorplan
+
+Both OTAs are drawn as floorplans about a vertical axis, and every differential part, each one common-centroid part holding both sides, stands centred on it. From the ports up:
+
+| row | parts, left to right | channel above it, by level from the top |
+|---|---|---|
+| ports' channel | | INP, INN and the feeds of OUTN, OUTP and CMFB; SINKBIAS; VSS and VBP; VDD |
+| bottom | tail (mirrored), input pair, boost pair (two rows, 32 fingers as before) | FA, FB, OUTP and VSS; TAIL |
+| middle | sink mirror, with the CMFB sinks left of it where they fit | OUTN and PCASCODE; NA, BP and VCN; NB; CMFB |
+| upper | CMFB sinks (mirrored, where they do not fit beside the sink), source mirror turned upside down, cascode bias diode turned | VCN; VSS and VBP; VDD |
+| top | cgm_bias, turned left to right so that its VDD, VBP and VCN ports come to the right | |
+
+The signal path runs up the axis. INP and INN drop from the pair's gate jumpers straight into the ports' channel. The folding nodes rise from the pair's drain risers, DA at the left end and DB at the right, in one met4 line each to the source mirror's join buses, over a track of 0.8 um (`straight`), and cross the sink mirror on the way. The source mirror is turned so that its OUT1 bus lies under it, facing the sink mirror's OUT1 bus, and OUTN joins them point to point in the channel between. Its upper pins, BP from the sink's OUT3 to the source's IN and PCASCODE from the sink's OUT4 to the source's VC and the cascode diode, join in the same channel. OUTP leaves the source mirror's OUT2 bus over its top and runs round the right end of the stack to the sink mirror's OUT2 bus, under the sink. No output or folding node shares a track with another net or runs beside the other side's buses.
+
+The other way round, with the source mirror upright on top and the sink mirror turned under it, OUTP would join straight across and OUTN run round. The sink mirror's upper buses would then face down, away from the source mirror's IN and VC, and BP and PCASCODE would run round the stack with OUTN, so the source mirror is the one turned.
+
+The integrators reach every port of the OTA from below, so the ports lie in the channel under the bottom row. OUTN, OUTP and CMFB hold no pin there, and each reaches the ports' channel through a feed, a track that carries only a link (see the composing notes of the layout primitives). The links of OUTN and OUTP run over the outer rings of the tail and the boost pair, and those of the supplies and the bias lines over their own parts. Each channel is declared level by level, with the tracks of a level side by side at one height, which the composition refuses where two nets' tracks would meet. The tracks of one level were chosen from the pins' places, so that the channels take 4, 2, 4 and 3 levels. `at` places the columns of a net's pins where its tracks of one level stay short.
+
+cgm_bias was one row of 260 x 25 um and set the OTA's width. It now stands in three rows over its ports' channel: the PMOS branches, the VBN mirror, the core and the xhigh_po segment at the bottom, the pull-up and the PMOS mirror over them with the n-diffusion resistor at the right end, and the kick on top. The bottom row's upper pins rise across the middle row to the one channel under the kick. The long-L kick pair, one row of 86 um, sets its width. The netlist and the ports did not change.
+
+| cell | row | floorplan |
+|---|---|---|
+| cgm_bias | 259.5 x 24.6 um (6425 um²) | 92.1 x 39.1 um (3618 um²) |
+| ota | 521.7 x 44.0 um (22949 um²) | 95.5 x 130.7 um (12493 um²) |
+| ota2 | 440.9 x 44.0 um (19396 um²) | 92.1 x 128.7 um (11891 um²) |
+
+The sizes are from the LEF and the areas from `signoff run signoff/stage1.toml --only drc,lvs -j 3`. ota comes to 0.0125 mm² against the 0.012 mm² that the issue expected. Its parts alone hold 8710 um², 70% of the box, so the rest is the channels and the room beside the narrower rows. The bottom row (95 um, the tail and the boost pair each 30.3 um beside the pair) and the bias cell's kick row set the width.
+
+The net-capacitance bench gives, for the extraction of the row with the sides apart (commit 0e4b9f9) and of the floorplan (`signoff extract signoff/stage1.toml ota ota2`, then `tclsh bench/stage1/nets.tcl CELL build/extracted/CELL.spice`):
+
+| net | ota, row | ota, floorplan | ota, row, between the sides | ota, floorplan, between the sides |
+|---|---|---|---|---|
+| input, INP and INN | 31.06 and 30.10 fF | 29.41 and 28.65 fF | 1.42 fF | 1.42 fF |
+| folding node, FA and FB | 141.02 and 135.08 fF | 129.92 and 130.93 fF | 7.13 fF | 4.55 fF |
+| output, OUTP and OUTN | 126.66 and 140.61 fF | 113.25 and 117.11 fF | 13.56 fF | 0 |
+
+| net | ota2, row | ota2, floorplan | ota2, row, between the sides | ota2, floorplan, between the sides |
+|---|---|---|---|---|
+| input, INP and INN | 13.41 and 12.69 fF | 11.81 and 11.27 fF | 0.68 fF | 0.69 fF |
+| folding node, FA and FB | 60.79 and 56.23 fF | 54.18 and 54.59 fF | 3.27 fF | 1.70 fF |
+| output, OUTP and OUTN | 63.08 and 72.16 fF | 57.48 and 59.66 fF | 8.49 fF | 0 |
+
+The outputs no longer couple to each other at all: the extraction holds no C line between OUTP and OUTN, against 57 fF in the first build and 13.6 fF in the row with the sides apart. To all three nets of the other side, by the sum of the section above, OUTN couples 0.3 fF and OUTP 0.2 fF in ota (16.2 and 14.3 fF in the row). The two outputs now carry nearly the same total, and each couples most to VDD (33.8 and 37.0 fF), VSS and its own folding node (21.5 fF, the cascode's own overlap). What remains between the folding nodes is inside the source mirror, where each side's join bus crosses the other side's join strips, and inside the pair. Between the input gates the pair's own 1.42 fF remains, as in the row.
+
+The step bench at the worst point, ss with res and cap high, -40 C, 1.62 V, with the commands of the section above, gives 14.054 ns for ota (tau_ns 1.569) and 13.980 ns for ota2 (1.533), against 14.388 and 14.365 ns in the row. ota misses the 14 ns that the issue expected by 0.05 ns. The output's total falls by 10 to 17% and its coupling to the other side vanishes, but the load of the step bench (Ci1, the DAC and 0.41 pF of fixed capacitance a side) is ten times the OTA's own wiring, so the step moves by 2%.
 
 ### Folding node
 
