@@ -225,3 +225,64 @@ test transfer-summer-x2 "integrator2's outputs carry the summer's load of x2" -b
 test transfer-summer-table "the loads follow the library's table" -body {
     list [transfer_loads integrator1 {x1 1e-12 x2 2e-12}] [transfer_loads integrator2 {x1 1e-12 x2 2e-12}]
 } -result {{{csummer_outp outp 0 1e-12} {csummer_outn outn 0 1e-12}} {{csummer_outp outp 0 2e-12} {csummer_outn outn 0 2e-12}}}
+
+# IDEAL INTEGRATOR
+# The merged integrator1 with ideal capacitors, switches and amplifier runs
+# through the bench's own decks and derivation, and its gain must be a1
+# within 1e-5. These runs take Gear integration at the bench's tolerances,
+# because the bench's trapezoidal integration rings after the switch edges
+# and reads this netlist up to 1.4e-5 off.
+proc transfer_ideal {name {scale 1.0}} {
+    set folder [makeDirectory transfer_$name]
+    set channel [open tests/cases/integrator1_ideal.spice]
+    set text [read $channel]
+    close $channel
+    set capacitance [format %.8gf [expr {852.64 * $scale}]]
+    set netlist [file join $folder integrator1.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [string map [list "X1N 852.64f" "X1N $capacitance" "X1P 852.64f" "X1P $capacitance"] $text]
+    close $channel
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel "* ideal parts need no models"
+    close $channel
+    set saved [array get ::env SIGNOFF_*]
+    set options $transfer::options
+    array set ::env [list SIGNOFF_HEADER [file normalize $header] SIGNOFF_NETLIST [file normalize $netlist] \
+                         SIGNOFF_DIR [file normalize $folder] SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_RES nom]
+    set transfer::options "$options method=gear"
+    try {
+        transfer::run integrator1
+    } finally {
+        set transfer::options $options
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+    }
+    set channel [open [file join $folder transfer.json]]
+    set table [read $channel]
+    close $channel
+    if {![regexp {"gain": \[([^\]]*)\]} $table -> gains]} {
+        error "no gains in [file join $folder transfer.json]"
+    }
+    set worst 0.0
+    foreach gain [split $gains ,] {
+        if {abs($gain - 1.0) > abs($worst)} {
+            set worst [expr {$gain - 1.0}]
+        }
+    }
+    return $worst
+}
+
+test transfer-ideal "the ideal merged integrator gives a1 within 1e-5" -body {
+    expr {abs([transfer_ideal ideal]) < 1e-5}
+} -output "*gain_error_pct*" -match glob -result 1
+
+test transfer-ideal-past "Ci 1.2e-5 high reads past 1e-5" -body {
+    expr {[transfer_ideal ideal_past 1.000012] < -1e-5}
+} -output "*gain_error_pct*" -match glob -result 1
+
+test transfer-ideal-inside "Ci 0.8e-5 high reads inside 1e-5" -body {
+    expr {[transfer_ideal ideal_inside 1.000008] > -1e-5}
+} -output "*gain_error_pct*" -match glob -result 1
