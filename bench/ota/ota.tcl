@@ -14,7 +14,7 @@ namespace eval otabench {
     # output in this phase, only its open switch.
     variable unit 3.5
     variable integrators {
-        ota  {input 48 feedback 32 input_fixed 0.40e-12 output_fixed 0.41e-12}
+        ota  {input 32 feedback 32 input_fixed 0.40e-12 output_fixed 0.41e-12}
         ota2 {input 8 feedback 8 input_fixed 0.10e-12 output_fixed 0.37e-12}
     }
     variable step 0.5            ;# V, differential output step

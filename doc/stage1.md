@@ -327,12 +327,14 @@ Beside the gain, the ac bench of ota gives a unity-gain frequency of 177 to 248 
 
 | | ota (integrator1) | ota2 (integrator2) |
 |---|---|---|
-| input capacitor, stepped from its bottom plate | Cs1 and the DAC, 48 units | Cs2, 8 units |
+| input capacitor, stepped from its bottom plate | the DAC, 32 units | Cs2, 8 units |
 | feedback capacitor | Ci1, 32 units | Ci2, 8 units |
 | fixed capacitance at the input | 0.40 pF | 0.10 pF |
 | fixed capacitance at the output | 0.41 pF | 0.37 pF |
 
-The capacitors are sky130_fd_pr__cap_mim_m3_1 of 3.5 x 3.5 um, so the corner's capacitance applies (26.6 fF a unit at tt, 31.3 fF at cap high). At ota's input the fixed part is the conducting series switch (0.323 pF), the open top-plate and reset switches (0.016 and 0.006 pF, their B side facing the input) from the switch table below and 0.05 pF of wiring. At its output it is the summer's 0.15 pF, the CMFB's 0.15 pF, the open CMFB switches (0.035 pF), the open reset switch (0.006 pF), the open switch of Cs2 (0.020 pF) and 0.05 pF of wiring. Cs2 itself is not on x1 in φ2, because it samples x1 in φ1 while the first integrator holds. ota2's switches are not sized yet, so its input carries a sixth of ota's switch capacitance and 0.03 pF of wiring. The bench still steps 48 units on ota's input, Cs1 and the DAC as they were before the merge (see First stage). integrator1 now holds 32, so ota_step judges the OTA with more input capacitance, and a lower feedback factor, than integrator1 gives it.
+The capacitors are sky130_fd_pr__cap_mim_m3_1 of 3.5 x 3.5 um, so the corner's capacitance applies (26.6 fF a unit at tt, 31.3 fF at cap high). At ota's input the fixed part is the conducting series switch (0.323 pF), the open top-plate and reset switches (0.016 and 0.006 pF, their B side facing the input) from the switch table below and 0.05 pF of wiring. At its output it is the summer's 0.15 pF, the CMFB's 0.15 pF, the open CMFB switches (0.035 pF), the open reset switch (0.006 pF), the open switch of Cs2 (0.020 pF) and 0.05 pF of wiring. Cs2 itself is not on x1 in φ2, because it samples x1 in φ1 while the first integrator holds. ota2's switches are not sized yet, so its input carries a sixth of ota's switch capacitance and 0.03 pF of wiring.
+
+The bench stepped Cs1 and the DAC, 48 units, until the merge of the input and DAC capacitors (see First stage), and now steps the DAC's 32 units, the MSB group among them. The merge kept the top-plate, series and reset switches that load the OTA's input, so the fixed capacitance there stays 0.40 pF. The output's 0.41 pF still holds the CMFB's Cc at 4 units, which integrator1 now draws at 2, about 0.06 pF less. At ss with res and cap high, -40 C, 1.62 V, with the OTAs' floorplans (`tclsh bench/point.tcl build/point/step_ss ss high -40 1.62 build/extracted/ota.spice tclsh bench/ota/ota.tcl step ota`), ota_step falls from 14.054 to 11.384 ns and tau_ns from 1.569 to 1.094 ns, because β rises with 16 fewer units on the input.
 
 Large resistors (1 GΩ) set the DC point with the output at -0.25 V differential and leak less than 1e-4 of the step over a hold. The bottom plates then step so that the output moves by +0.5 V and, 60 ns later, by -0.5 V, with 0.1 ns edges, each level held 60 ns. The figure is the later of the two times from the edge after which the output stays within 0.1% of the step of its value at the end of the hold, with the crossing of the band interpolated between samples. The bench also prints tau_ns, the time constant of the up step's tail between its last exits from 2% and 0.2% bands. An output whose step is under half the driven one or against it, one still outside the band in the last 10 ns of its hold, and a record that does not cover the hold fail.
 
