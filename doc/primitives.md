@@ -388,7 +388,7 @@ A connection may carry a third element, a dict of options for its track:
 |---|---|
 | span | the track also reaches over the tracks of the nets listed, on its own side, so that the two tracks of a differential pair are as long |
 | clear | um that the drops of other nets keep from this net's drops where their pins allow, cut by 0.1 um at a time down to the column pitch (two nets that both ask for one keep only the pitch) |
-| at | um from the cell's origin in x nearest which the net's columns are taken, on each pin that reaches over it, in place of the pin's middle |
+| at | um from the cell's origin in x nearest which the columns of the track's pins are taken, on each pin that reaches over it, in place of the pin's middle; each track of a net keeps its own |
 | straight | 1 takes the columns of the net's wider pins at the column of its narrowest pin, or as near it as they can, so that a drop and a riser of the net meet in one line over a track of the shortest length. The narrowest pin looks first about the middle of the x range that all the net's pins share |
 | twin | the other side of a pair, whose pin on each part this net's drops reach past their own pin where the twin's lies farther from the tracks, so that the drops of the two sides are as long |
 | end | `lower` reaches the net's tall pins at their lower end, nearest the channel |
@@ -404,7 +404,7 @@ A net listed again with no pins and a span is a shield, a track of that net over
 
 For a floorplan, a block script places its parts at chosen points. A placing may give `at {X Y}`, the um from the cell's origin to the lower-left corner of the part's box, and the part then stands there instead of in the row. `mirror 1` mirrors it left to right, `flip 1` turns it upside down, and both together turn it by 180 degrees, the box staying where the point puts it. Parts with no point keep the row, so one cell may hold both.
 
-Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. `link {near X}` takes the free column nearest X within 20 um. Where a net has tracks in three channels or more, `to NAME` names the track that a link joins, because the nearest may be the one that links back. The port lies on the net's first track that is not above the parts.
+Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. With `stack none` every track of the channel lies at Y, so that the tracks of several nets can share one level side by side, and compose refuses them where two would meet. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. `link {near X}` takes the free column nearest X within 20 um. Where a net has tracks in three channels or more, `to NAME` names the track that a link joins, because the nearest may be the one that links back. The port lies on the net's first track that is not above the parts.
 
 A connection with no pins and a link at or near X is a feed: a track that carries only its link, so that a port can lie in a channel that holds no pin of its net. ota and ota2 bring their outputs and CMFB to the ports' channel under their parts this way, because the integrators reach every port of the OTA from below.
 
@@ -421,7 +421,7 @@ compose refuses, with the names of what collided:
 
 ### Joins from netlists
 
-`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. An item of FIRST may be {net options}, and the options go with the net's connection. A net listed again gets a second track: with `parts` in its options it takes the net's pins on those instances, and otherwise it is a shield. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the search about a target, the clearances, the extent and levels of tracks and shields, the shield ties, the placing of mirrored and turned parts, the height at which a join reaches a pin, the reading of saved parts and of netlists, the channels, links and columns over other parts of the floorplans, and the refusals of each. Small cells composed in one run of Magic (tests/cases/compose_cells.tcl) check parts at points, mirrored and turned, a straight join across a channel, a net linked between two channels, and each refusal.
+`nookcell::netlist_joins FOLDER CELL FIRST` reads the subcircuit CELL from FOLDER/CELL.spice and the ports of each instance's cell from that cell's own netlist, and returns the parts, the connections and the ports with their use, as compose takes them. The nets in FIRST get the tracks nearest the parts. An item of FIRST may be {net options}, and the options go with the net's connection. A net listed again gets a second track: with `parts` in its options it takes the net's pins on those instances, and otherwise it is a shield. `layout/integrator.tcl` builds integrator1 and integrator2 this way from netlist/, so their wiring is the reference netlists' own. tests/compose.test holds the keepouts and the column choice, the search about a target, the clearances, the extent and levels of tracks and shields, the shield ties, the placing of mirrored and turned parts, the height at which a join reaches a pin, the reading of saved parts and of netlists, the channels, the levels, the links, the feeds and the columns over other parts of the floorplans, and the refusals of each. Small cells composed in one run of Magic (tests/cases/compose_cells.tcl) check parts at points, mirrored and turned, a straight join across a channel, a net linked between two channels, a feed holding a port, two nets' tracks on one level, and each refusal.
 
 ## Port match for cells with no device
 
