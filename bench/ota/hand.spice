@@ -34,7 +34,7 @@ let ugf_hand_mhz = gm1 / (2 * pi * (1.4e-12 + cout)) / 1e6
 * step bench's integrating phase at tt: 3.5 um MiM units of 2 fF/um2 over
 * sides grown by 0.15 um, the bench's fixed capacitances and the pair's gate
 let unit = 2e-15 * 3.65 * 3.65
-let c_input = 48 * unit + 0.40e-12 + @m.xota.xma.msky130_fd_pr__nfet_01v8[cgg]
+let c_input = 32 * unit + 0.40e-12 + @m.xota.xma.msky130_fd_pr__nfet_01v8[cgg]
 let c_feedback = 32 * unit
 let beta = c_feedback / (c_feedback + c_input)
 let c_effective = 0.41e-12 + cout + c_feedback * (1 - beta)
