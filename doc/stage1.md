@@ -77,7 +77,7 @@ Three PMOS outputs of the mirror feed the VBN diode, the VCN diode and the core'
 | VCP and pull-up | centroid_pair, W 0.42, L 6, ABBA | VCP diode, start-up pull-up |
 | resistor | xhigh_resistor and nd_resistor | 2 segments and 4 segments, dummies at both sides |
 
-Each group is a cell of its own in its own ring, and `nookcell::compose` places them side by side and joins their pins with met4 drops to met3 tracks underneath. The cell is 6425 um², most of it in the two long-L pairs. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds its 102 devices enclosed.
+Each group is a cell of its own in its own ring. `nookcell::compose` places them in three rows over the ports' channel (see the OTAs' Floorplan section) and joins their pins with met4 drops to met3 tracks. The cell is 92.1 x 39.1 um (3618 um²), as wide as the kick pair's row. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt -j 3`, and `make ringcheck` finds its 106 devices enclosed.
 
 ### Spread
 
@@ -98,7 +98,7 @@ With the composite resistor the current budget becomes 1.5 mA / 1.96 = 0.77 mA a
 
 The row bias_startup of stage1.toml runs bench/bias/startup.tcl on the extracted cell at the three corners, -40, 27 and 125 C, and 1.62 and 1.98 V. Every node starts at 0 V, VDD ramps in 1 us, and the bench reports the time from the end of the ramp until the core current (the sum over the extracted fingers of M1) stays within 1% of its value at 10 us. A run that ends at zero current or still leaves the band in its last microsecond fails. The locked startup row of the OTA will run the same script.
 
-In `signoff run signoff/stage1.toml` the 18 points settle between 0.028 and 0.196 us after the ramp, the slowest at ss, -40 C, 1.62 V, against the 5 us row. tests/bias.test checks the settling arithmetic on waveforms whose answer is known: a sample 1.01% off at 3 us sets 2.000 us and one 0.99% off does not, a run still moving in its last microsecond and one that ends at zero current fail, and a missing, garbled or short simulator output fails.
+In `signoff run signoff/stage1.toml --only spec -j 3` on the cell in three rows the 18 points settle between 0.026 and 0.162 us after the ramp, the slowest at ss, -40 C, 1.62 V, against the 5 us row (0.028 to 0.196 us in one row). tests/bias.test checks the settling arithmetic on waveforms whose answer is known: a sample 1.01% off at 3 us sets 2.000 us and one 0.99% off does not, a run still moving in its last microsecond and one that ends at zero current fail, and a missing, garbled or short simulator output fails.
 
 ## OTAs
 
@@ -136,9 +136,9 @@ For a given gm/ID, L = 0.15 um has about half the gate capacitance of L = 0.25 u
 Each OTA makes its own bias in its own geometry, because the bias cell's 0.42 um pfet_01v8 fingers mirror poorly into wide ones:
 
 - a boost pair of 32 pfet_01v8 fingers, 0.42 x 1 um like the bias cell's mirror, on VBP, which gives 8 times the core current (one unit),
-- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks, a feed of two units into the PMOS diode and a feed of one unit into the cascode bias diode as outputs,
+- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks, a feed into the PMOS diode (two units in ota, one in ota2) and a feed of one unit into the cascode bias diode as outputs,
 - the split sinks, a centroid pair on CMFB whose drains join the sinks' cascode sources,
-- a PMOS cascode mirror in 12 x 0.5 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
+- a PMOS cascode mirror in 12 x 0.5 um fingers in ota and 6 x 0.5 um in ota2, at one unit a 12 um of width in both, whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
 - the cascode bias, a `nookcell::diode` part of one pfet_01v8 finger of 1.3 x 0.5 um that drives PCASCODE, the gate of the PMOS cascodes,
 - the tail, a centroid pair of 1 um long fingers with both halves on SINKBIAS.
 
@@ -147,18 +147,18 @@ The NMOS cascodes take VCN from the bias cell. Currents are in units of the NMOS
 | | ota | ota2 |
 |---|---|---|
 | input pair, a side | 40 fingers of 7.5 x 0.15 um | 16 fingers of 5 x 0.15 um |
-| tail | 32 fingers of 8 x 1 um, 16 units | 16 fingers of 7 x 1 um, 7 units |
-| PMOS source, a side (input 2 fingers of 12 x 0.5 um at 2 units) | 18 fingers, 18 units | 8 fingers, 8 units |
-| sink on SINKBIAS, a side | 14 fingers of 8 x 1 um, 7 units | 6 fingers, 3 units |
-| sink on CMFB, a side | 8 fingers of 6 x 1 um, 3 units | 4 fingers of 6 x 1 um, 1.5 units |
-| source over tail | 1.125 | 1.14 |
-| area | 22949 um² | 19396 um² |
+| tail | 32 fingers of 8.8 x 1 um, 17.6 units | 16 fingers of 7.7 x 1 um, 7.7 units |
+| PMOS source, a side | 20 fingers of 12 x 0.5 um, 20 units, input 2 fingers at 2 units | 18 fingers of 6 x 0.5 um, 9 units, input 2 fingers at 1 unit |
+| sink on SINKBIAS, a side | 16 fingers of 8 x 1 um, 8 units | 6 fingers, 3 units |
+| sink on CMFB, a side | 8 fingers of 6.4 x 1 um, 3.2 units | 4 fingers of 8.6 x 1 um, 2.15 units |
+| source over tail | 1.136 | 1.169 |
+| area | 12832 um² | 10986 um² |
 
-A source carries half the tail plus both sinks (18 = 8 + 7 + 3 in ota, 8 = 3.5 + 3 + 1.5 in ota2), so the CMFB gate sits at SINKBIAS when every mirror is exact. The sources stay above the tail, so that the folding cascode on the side that the pair steers keeps 1/8 of the tail while the pair slews. The cascode over a split sink carries 10/7 of the diode's current density in ota and 3/2 in ota2.
+These are the sizes after the transconductance step (see Transconductance). A source carries half the tail plus both sinks (20 = 8.8 + 8 + 3.2 in ota, 9 = 3.85 + 3 + 2.15 in ota2), so the CMFB gate sits at SINKBIAS when every mirror is exact. The sources stay above the tail, so that the folding cascode on the side that the pair steers keeps about 1/8 of the tail while the pair slews. The cascode over a split sink carries 1.4 times the diode's current density in ota and 1.72 times in ota2.
 
-The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml` the gate stays between 5.6 mV under and 2.4 mV over SINKBIAS (-5.55 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
+The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml --only spec -j 3` the gate stays between 6.7 mV under and 0.8 mV over SINKBIAS (-6.7 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
 
-The layouts place cgm_bias, the boost pair, the sink mirror, the CMFB pair, the tail, the input pair and the source mirror side by side with `nookcell::compose`. They pass drc, lvs, pex and lef in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef -j 2`, which also gives the areas above, and rebuilt with `--only rebuilt`. `make ringcheck` finds 439 devices of ota and 293 of ota2 inside their rings.
+The layouts are floorplans (see Floorplan). Both pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt -j 3`, and `make ringcheck` finds 457 devices of ota and 331 of ota2 inside their rings, and `make antenna` no violation on either.
 
 ### Sides apart
 
@@ -214,44 +214,44 @@ Both OTAs are drawn as floorplans about a vertical axis, and every differential 
 | row | parts, left to right | channel above it, by level from the top |
 |---|---|---|
 | ports' channel | | INP, INN and the feeds of OUTN, OUTP and CMFB; SINKBIAS; VSS and VBP; VDD |
-| bottom | tail (mirrored), input pair, boost pair (two rows, 32 fingers as before) | FA, FB, OUTP and VSS; TAIL |
-| middle | sink mirror, with the CMFB sinks left of it where they fit | OUTN and PCASCODE; NA, BP and VCN; NB; CMFB |
-| upper | CMFB sinks (mirrored, where they do not fit beside the sink), source mirror turned upside down, cascode bias diode turned | VCN; VSS and VBP; VDD |
+| bottom | tail (mirrored), input pair, boost pair (two rows, 32 fingers as before) | FA, FB, OUTP and VSS; TAIL and, in ota2, CMFB |
+| middle | sink mirror, in ota2 with the CMFB sinks left of it | OUTN and PCASCODE; NA and VCN, with BP in ota; NB; CMFB in ota, BP in ota2 |
+| upper | in ota the CMFB sinks (mirrored), source mirror turned upside down, cascode bias diode turned | VCN; VSS and VBP; VDD; OUTP |
 | top | cgm_bias, turned left to right so that its VDD, VBP and VCN ports come to the right | |
 
 The signal path runs up the axis. INP and INN drop from the pair's gate jumpers straight into the ports' channel. The folding nodes rise from the pair's drain risers, DA at the left end and DB at the right, in one met4 line each to the source mirror's join buses, over a track of 0.8 um (`straight`), and cross the sink mirror on the way. The source mirror is turned so that its OUT1 bus lies under it, facing the sink mirror's OUT1 bus, and OUTN joins them point to point in the channel between. Its upper pins, BP from the sink's OUT3 to the source's IN and PCASCODE from the sink's OUT4 to the source's VC and the cascode diode, join in the same channel. OUTP leaves the source mirror's OUT2 bus over its top and runs round the right end of the stack to the sink mirror's OUT2 bus, under the sink. No output or folding node shares a track with another net or runs beside the other side's buses.
 
 The other way round, with the source mirror upright on top and the sink mirror turned under it, OUTP would join straight across and OUTN run round. The sink mirror's upper buses would then face down, away from the source mirror's IN and VC, and BP and PCASCODE would run round the stack with OUTN, so the source mirror is the one turned.
 
-The integrators reach every port of the OTA from below, so the ports lie in the channel under the bottom row. OUTN, OUTP and CMFB hold no pin there, and each reaches the ports' channel through a feed, a track that carries only a link (see the composing notes of the layout primitives). The links of OUTN and OUTP run over the outer rings of the tail and the boost pair, and those of the supplies and the bias lines over their own parts. Each channel is declared level by level, with the tracks of a level side by side at one height, which the composition refuses where two nets' tracks would meet. The tracks of one level were chosen from the pins' places, so that the channels take 4, 2, 4 and 3 levels. `at` places the columns of a net's pins where its tracks of one level stay short.
+The integrators reach every port of the OTA from below, so the ports lie in the channel under the bottom row. OUTN, OUTP and CMFB hold no pin there, and each reaches the ports' channel through a feed, a track that carries only a link (see the composing notes of the layout primitives). The links of OUTN and OUTP run over the outer rings of the tail and the boost pair, and those of the supplies and the bias lines over their own parts. Each channel is declared level by level, with the tracks of a level side by side at one height, which the composition refuses where two nets' tracks would meet. The tracks of one level were chosen from the pins' places, so that the channels take 4, 2, 4 and 4 levels. `at` places the columns of a net's pins where its tracks of one level stay short. The CMFB sinks stand beside the sink mirror where the width of the bottom row or the bias cell leaves room, which is the case in ota2 after the transconductance step, whose source mirror in 6 um fingers is wider than its sink mirror.
 
 cgm_bias was one row of 260 x 25 um and set the OTA's width. It now stands in three rows over its ports' channel: the PMOS branches, the VBN mirror, the core and the xhigh_po segment at the bottom, the pull-up and the PMOS mirror over them with the n-diffusion resistor at the right end, and the kick on top. The bottom row's upper pins rise across the middle row to the one channel under the kick. The long-L kick pair, one row of 86 um, sets its width. The netlist and the ports did not change.
 
-| cell | row | floorplan |
-|---|---|---|
-| cgm_bias | 259.5 x 24.6 um (6425 um²) | 92.1 x 39.1 um (3618 um²) |
-| ota | 521.7 x 44.0 um (22949 um²) | 95.5 x 130.7 um (12493 um²) |
-| ota2 | 440.9 x 44.0 um (19396 um²) | 92.1 x 128.7 um (11891 um²) |
+| cell | row | floorplan | floorplan, transconductance step |
+|---|---|---|---|
+| cgm_bias | 259.5 x 24.6 um (6425 um²) | 92.1 x 39.1 um (3618 um²) | as before |
+| ota | 521.7 x 44.0 um (22949 um²) | 95.5 x 130.7 um (12493 um²) | 96.3 x 133.1 um (12832 um²) |
+| ota2 | 440.9 x 44.0 um (19396 um²) | 92.1 x 128.7 um (11891 um²) | 92.1 x 118.9 um (10986 um²) |
 
-The sizes are from the LEF and the areas from `signoff run signoff/stage1.toml --only drc,lvs -j 3`. ota comes to 0.0125 mm² against the 0.012 mm² that the issue expected. Its parts alone hold 8710 um², 70% of the box, so the rest is the channels and the room beside the narrower rows. The bottom row (95 um, the tail and the boost pair each 30.3 um beside the pair) and the bias cell's kick row set the width.
+The sizes are from the LEF and the areas from `signoff run signoff/stage1.toml --only drc,lvs -j 3`. ota comes to 0.0125 mm², and 0.0128 mm² with the larger sink and source mirrors of the transconductance step, against the 0.012 mm² that the issue expected. Its parts alone hold 8710 um², 70% of the box, so the rest is the channels and the room beside the narrower rows. The bottom row (95 um, the tail and the boost pair each 30.3 um beside the pair) and the bias cell's kick row set the width.
 
-The net-capacitance bench gives, for the extraction of the row with the sides apart (commit 0e4b9f9) and of the floorplan (`signoff extract signoff/stage1.toml ota ota2`, then `tclsh bench/stage1/nets.tcl CELL build/extracted/CELL.spice`):
+The net-capacitance bench gives, for the extraction of the row with the sides apart (commit 0e4b9f9), of the floorplan and of the floorplan with the transconductance step (`signoff extract signoff/stage1.toml ota ota2`, then `tclsh bench/stage1/nets.tcl CELL build/extracted/CELL.spice`), each side's total and, after it, the part between the sides:
 
-| net | ota, row | ota, floorplan | ota, row, between the sides | ota, floorplan, between the sides |
-|---|---|---|---|---|
-| input, INP and INN | 31.06 and 30.10 fF | 29.41 and 28.65 fF | 1.42 fF | 1.42 fF |
-| folding node, FA and FB | 141.02 and 135.08 fF | 129.92 and 130.93 fF | 7.13 fF | 4.55 fF |
-| output, OUTP and OUTN | 126.66 and 140.61 fF | 113.25 and 117.11 fF | 13.56 fF | 0 |
+| net | ota, row | ota, floorplan | ota, transconductance step |
+|---|---|---|---|
+| input, INP and INN | 31.06 and 30.10 fF, 1.42 fF | 29.41 and 28.65 fF, 1.42 fF | 29.41 and 28.65 fF, 1.42 fF |
+| folding node, FA and FB | 141.02 and 135.08 fF, 7.13 fF | 129.92 and 130.93 fF, 4.55 fF | 137.92 and 138.95 fF, 4.78 fF |
+| output, OUTP and OUTN | 126.66 and 140.61 fF, 13.56 fF | 113.25 and 117.11 fF, 0 | 125.29 and 131.05 fF, 0 |
 
-| net | ota2, row | ota2, floorplan | ota2, row, between the sides | ota2, floorplan, between the sides |
-|---|---|---|---|---|
-| input, INP and INN | 13.41 and 12.69 fF | 11.81 and 11.27 fF | 0.68 fF | 0.69 fF |
-| folding node, FA and FB | 60.79 and 56.23 fF | 54.18 and 54.59 fF | 3.27 fF | 1.70 fF |
-| output, OUTP and OUTN | 63.08 and 72.16 fF | 57.48 and 59.66 fF | 8.49 fF | 0 |
+| net | ota2, row | ota2, floorplan | ota2, transconductance step |
+|---|---|---|---|
+| input, INP and INN | 13.41 and 12.69 fF, 0.68 fF | 11.81 and 11.27 fF, 0.69 fF | 11.81 and 11.27 fF, 0.69 fF |
+| folding node, FA and FB | 60.79 and 56.23 fF, 3.27 fF | 54.18 and 54.59 fF, 1.70 fF | 63.11 and 62.73 fF, 2.99 fF |
+| output, OUTP and OUTN | 63.08 and 72.16 fF, 8.49 fF | 57.48 and 59.66 fF, 0 | 65.75 and 66.74 fF, 0 |
 
-The outputs no longer couple to each other at all: the extraction holds no C line between OUTP and OUTN, against 57 fF in the first build and 13.6 fF in the row with the sides apart. To all three nets of the other side, by the sum of the section above, OUTN couples 0.3 fF and OUTP 0.2 fF in ota (16.2 and 14.3 fF in the row). The two outputs now carry nearly the same total, and each couples most to VDD (33.8 and 37.0 fF), VSS and its own folding node (21.5 fF, the cascode's own overlap). What remains between the folding nodes is inside the source mirror, where each side's join bus crosses the other side's join strips, and inside the pair. Between the input gates the pair's own 1.42 fF remains, as in the row.
+The outputs no longer couple to each other at all: the extraction holds no C line between OUTP and OUTN, against 57 fF in the first build and 13.6 fF in the row with the sides apart. To all three nets of the other side, by the sum of the section above, OUTN couples 0.3 fF and OUTP 0.2 fF in ota on the floorplan (16.2 and 14.3 fF in the row). The two outputs now carry nearly the same total, and each couples most to VDD (33.8 and 37.0 fF), VSS and its own folding node (21.5 fF, the cascode's own overlap). What remains between the folding nodes is inside the source mirror, where each side's join bus crosses the other side's join strips, and inside the pair. Between the input gates the pair's own 1.42 fF remains, as in the row. The transconductance step adds fingers to both mirrors of ota and gives ota2's source mirror 18 fingers of 6 um for 8 of 12 um, so its folding nodes and outputs carry more of the devices' own wiring.
 
-The step bench at the worst point, ss with res and cap high, -40 C, 1.62 V, with the commands of the section above, gives 14.054 ns for ota (tau_ns 1.569) and 13.980 ns for ota2 (1.533), against 14.388 and 14.365 ns in the row. ota misses the 14 ns that the issue expected by 0.05 ns. The output's total falls by 10 to 17% and its coupling to the other side vanishes, but the load of the step bench (Ci1, the DAC and 0.41 pF of fixed capacitance a side) is ten times the OTA's own wiring, so the step moves by 2%.
+The step bench at the worst point, ss with res and cap high, -40 C, 1.62 V, with the commands of the section above and the bench's load before the merge of the input and DAC capacitors (48 units on ota's input), gives 14.054 ns for ota (tau_ns 1.569) and 13.980 ns for ota2 (1.533) on the floorplan, against 14.388 and 14.365 ns in the row. ota misses the 14 ns that the issue expected by 0.05 ns there. The output's total falls by 10 to 17% and its coupling to the other side vanishes, but the load of the step bench (Ci1, the DAC and 0.41 pF of fixed capacitance a side) is ten times the OTA's own wiring, so the step moves by 2%. With the merged integrator's 32 units (see Step bench) ota takes 11.384 ns there, and with the transconductance step 10.498 ns.
 
 ### Folding node
 
@@ -300,26 +300,26 @@ The benches are bench/ota/ota.tcl. Each scales the res_xhigh_po bodies of the ex
 
 The swing was a DC sweep until this change. With the new common-mode source, gmin stepping, which ngspice needed at every point of the sweep, settled ota2 at tt, 125 C, 1.98 V on a false solution (VBP at -0.59 V, every gain near 8 dB), and in other runs jumped to a wrong branch in the middle of a sweep. The transient follows one branch from the start-up. Over the 36 points it gives the same range as the DC sweep within 0.1 mV and a least gain 0 to 0.5 dB lower, because the numerical noise on the input difference is larger, and it takes 17 s a point instead of 50 s.
 
-The figures are from `signoff run signoff/stage1.toml`, the worst of each row over its 18 points and the range of the others.
+The figures are from two runs of `signoff run signoff/stage1.toml --only spec -j 3`: on the floorplans with the sizes of the row (step bench with 48 units on ota's input), and on the floorplans with the transconductance step, after the merge of the input and DAC capacitors (32 units). Each row holds at its 18 points in both. The range is that of the second run.
 
-| row | cell | bound | worst | at | range over the 18 points |
-|---|---|---|---|---|---|
-| ota_gain | ota | 40 dB or more | 59.20 dB | ff, 125 C, 1.62 V | 59.20 to 65.64 dB |
-| ota_swing_range | ota | 0.4 Vpp or more | 1.691 Vpp | ff, 125 C, 1.62 V | 1.691 to 2.592 Vpp |
-| ota_swing_gain | ota | 37 dB or more | 56.54 dB | ff, 125 C, 1.62 V | 56.54 to 60.29 dB |
-| ota_swing_loop | ota | 37 dB or more | 56.36 dB | ff, 125 C, 1.62 V | 56.36 to 60.22 dB |
-| startup | ota | 5 us or less | 0.281 us | ss, -40 C, 1.62 V | 0.049 to 0.281 us |
-| ota_step | ota | 15 ns or less | 14.88 ns | ss, -40 C, 1.62 V | 9.12 to 14.88 ns |
-| ota_cm | ota | within 50 mV | -5.55 mV | ff, -40 C, 1.62 V | -5.55 to 0.28 mV |
-| gm1 | ota | 2.2 mS or more | 2.317 mS | ss, -40 C, 1.62 V | 2.317 to 3.248 mS |
-| ota2_gain | ota2 | 40 dB or more | 58.27 dB | ff, 125 C, 1.62 V | 58.27 to 64.98 dB |
-| ota2_swing_range | ota2 | 0.244 Vpp or more | 1.688 Vpp | ff, 125 C, 1.62 V | 1.688 to 2.589 Vpp |
-| ota2_swing_gain | ota2 | 37 dB or more | 53.09 dB | ff, 125 C, 1.62 V | 53.09 to 56.15 dB |
-| ota2_step | ota2 | 15 ns or less | 14.88 ns | ss, -40 C, 1.62 V | 10.86 to 14.88 ns |
-| ota2_cm | ota2 | within 50 mV | -3.30 mV | ff, -40 C, 1.62 V | -3.30 to 2.37 mV |
-| gm2 | ota2 | 0.75 mS or more | 0.982 mS | ss, 27 C, 1.62 V | 0.982 to 1.347 mS |
+| row | cell | bound | worst, floorplan | worst, transconductance step | at | range |
+|---|---|---|---|---|---|---|
+| ota_gain | ota | 40 dB or more | 59.20 dB | 59.13 dB | ff, 125 C, 1.62 V | 59.13 to 65.58 dB |
+| ota_swing_range | ota | 0.4 Vpp or more | 1.691 Vpp | 1.691 Vpp | ff, 125 C, 1.62 V | 1.691 to 2.592 Vpp |
+| ota_swing_gain | ota | 37 dB or more | 56.40 dB | 56.62 dB | ff, 125 C, 1.62 V | 56.62 to 60.40 dB |
+| ota_swing_loop | ota | 37 dB or more | 56.36 dB | 56.48 dB | ff, 125 C, 1.62 V | 56.48 to 60.40 dB |
+| startup | ota | 5 us or less | 0.455 us | 0.484 us | ss, -40 C, 1.62 V | 0.181 to 0.484 us |
+| ota_step | ota | 15 ns or less | 14.05 ns | 10.50 ns | ss, -40 C, 1.62 V | 6.19 to 10.50 ns |
+| ota_cm | ota | within 50 mV | -5.55 mV | -6.64 mV | ff, -40 C, 1.62 V | -6.64 to -0.92 mV |
+| gm1 | ota | 2.2 mS or more | 2.317 mS | 2.528 mS | ss, -40 C, 1.62 V | 2.528 to 3.533 mS |
+| ota2_gain | ota2 | 40 dB or more | 58.27 dB | 57.24 dB | ff, 125 C, 1.62 V | 57.24 to 64.46 dB |
+| ota2_swing_range | ota2 | 0.244 Vpp or more | 1.688 Vpp | 1.688 Vpp | ff, 125 C, 1.62 V | 1.688 to 2.589 Vpp |
+| ota2_swing_gain | ota2 | 37 dB or more | 53.26 dB | 52.95 dB | ff, 125 C, 1.62 V | 52.95 to 56.16 dB |
+| ota2_step | ota2 | 15 ns or less | 13.98 ns | 12.66 ns | ss, -40 C, 1.62 V | 9.04 to 12.66 ns |
+| ota2_cm | ota2 | within 50 mV | -3.30 mV | -2.04 mV | ff, -40 C, 1.62 V | -2.04 to 0.80 mV |
+| gm2 | ota2 | 0.75 mS or more | 0.982 mS | 1.075 mS | ss, 27 C, 1.62 V | 1.075 to 1.474 mS |
 
-Beside the gain, the ac bench of ota gives a unity-gain frequency of 177 to 248 MHz with 1.4 pF a side, an open-loop phase margin of 58.1 to 60.5 degrees and a second pole of 268 to 371 MHz, and the least VDS - VDSAT of its tail is 0.33 V at ss, -40 C, 1.62 V. ota2 gives 91 to 125 MHz and 73.5 to 76.9 degrees.
+Beside the gain, the ac bench of ota gives a unity-gain frequency of 198 to 277 MHz with 1.4 pF a side, an open-loop phase margin of 56.9 to 59.3 degrees and a second pole of 287 to 399 MHz, and the least VDS - VDSAT of its tail is 0.33 V at ss, -40 C, 1.62 V. ota2 gives 101 to 139 MHz and 73.0 to 76.6 degrees. The OTA's startup row rose from 0.049 to 0.281 us in the row to 0.153 to 0.455 us on the floorplan, most likely because VBP now runs from the bias cell on top to the boost pair in the bottom row, a line of about 90 um; we did not trace it further, and the row's bound is 5 us.
 
 ### Step bench
 
@@ -350,14 +350,16 @@ tests/faults/ota_tail_halved.patch halves W of every tail finger of ota in its n
 
 Each ac run prints the supply current of the OTA with its own bias (command.log of each point under build/signoff/stage1/spec/ota_ac and ota2_ac, and under build/crossings for the crossings). The first stage draws nothing else from VDD, because the clock drivers and references are outside it and the CMFB is switched-capacitor.
 
-The constant-gm core's current rises as R falls and as the NMOS slows, so the highest-current point is a crossing, slow transistors with low passives at 125 C and 1.98 V, and not ff with low passives. The plan's line of 1.35 mA, 10% under the 1.5 mA row, is judged there.
+The constant-gm core's current rises as R falls and as the NMOS slows, so the highest-current point is a crossing, slow transistors with low passives at 125 C and 1.98 V, and not ff with low passives. The current row is judged at every signoff point and there.
 
-| point | ota | ota2 | total |
-|---|---|---|---|
-| ss, res and cap high, -40 C, 1.62 V | 0.388 mA | 0.193 mA | 0.580 mA |
-| tt, 27 C, 1.62 V | 0.529 mA | 0.263 mA | 0.792 mA |
-| ff, res and cap low, 125 C, 1.98 V | 0.763 mA | 0.379 mA | 1.142 mA |
-| ss, res and cap low, 125 C, 1.98 V (highest) | 0.864 mA | 0.429 mA | 1.293 mA |
+| point | ota, floorplan | ota, transconductance step | ota2, floorplan | ota2, transconductance step | total, floorplan | total, transconductance step |
+|---|---|---|---|---|---|---|
+| ss, res and cap high, -40 C, 1.62 V | 0.400 mA | 0.440 mA | 0.203 mA | 0.213 mA | 0.604 mA | 0.653 mA |
+| tt, 27 C, 1.62 V | 0.546 mA | 0.599 mA | 0.277 mA | 0.291 mA | 0.823 mA | 0.890 mA |
+| ff, res and cap low, 125 C, 1.98 V | 0.786 mA | 0.863 mA | 0.400 mA | 0.419 mA | 1.186 mA | 1.282 mA |
+| ss, res and cap low, 125 C, 1.98 V (highest) | 0.889 mA | 0.976 mA | 0.452 mA | 0.474 mA | 1.341 mA | 1.450 mA |
+
+The figures are the ac bench's supply_ma at each point (`tclsh bench/point.tcl FOLDER PROCESS RES TEMP VDD build/extracted/CELL.spice tclsh bench/ota/ota.tcl ac CELL`, on each build's extraction), and `make crossings` prints the same at the highest point. The floorplan draws what the row drew, within 1 uA at the highest point. The table that stood here before the cascode bias change read 0.864 and 0.429 mA there.
 
 The as-built OTAs drew 0.948 and 0.515 mA at the highest point, 1.463 mA together. We trimmed them in two attempts, each recorded with the step that ota must still meet:
 
@@ -366,27 +368,64 @@ The as-built OTAs drew 0.948 and 0.515 mA at the highest point, 1.463 mA togethe
 
 The 3.5 um unit costs about 1.1 dB of kT/C noise in sndr_thermal and about 1.2 dB of Monte Carlo spread in sndr_mc, rows that this release already expects short. dac5 and the capacitor plan of the integrators move to it.
 
+### Transconductance
+
+gm1 and gm2 each rise by about 10% (findings D6 and D7 of the fifth review). The whole tail mirrors the local NMOS bias, so gm follows the tail's share of units, and each source must keep carrying half the tail plus both sinks, with the CMFB's share of the sinks about as it was:
+
+| | ota, before | ota, after | ota2, before | ota2, after |
+|---|---|---|---|---|
+| tail | 16 units (8 um fingers) | 17.6 units (8.8 um) | 7 units (7 um) | 7.7 units (7.7 um) |
+| source, a side | 18 units | 20 units | 8 units | 9 units |
+| sink on SINKBIAS, a side | 7 units | 8 units | 3 units | 3 units |
+| sink on CMFB, a side | 3 units | 3.2 units | 1.5 units | 2.15 units |
+| CMFB's share of the sinks | 30% | 29% | 33% | 42% |
+| source over tail | 1.125 | 1.136 | 1.143 | 1.169 |
+| feed into the PMOS diode | 2 units | 2 units | 2 units | 1 unit |
+| supply, in units | 40 | 44 | 20 | 21 |
+
+The sink mirror's outputs and the source mirror's ratio come in whole units, so a source of ota2 can carry only an even number of units from a feed of two. Its feed is therefore one unit, and its source mirror takes 18 fingers of 6 x 0.5 um a side for 8 of 12 x 0.5 um, at the same current a unit of width, so that PCASCODE's diode and the sources keep their VSG. A source of 9 units leaves 5.15 units to the two sinks of ota2, which whole units of the SINKBIAS sink split 3 and 2.15 (42% on CMFB) or 4 and 1.15 (22%); we took the first, which is nearer the 33% of before. ota2's supply rises by 5% for 10% of gm, because its feed halves.
+
+| gm | before | after |
+|---|---|---|
+| gm1 at ss, res and cap high, -40 C, 1.62 V | 2.317 mS | 2.528 mS (+9.1%) |
+| gm1 at ff, res and cap high, -40 C, 1.62 V (the lowest) | 2.040 mS | 2.224 mS (+9.1%) |
+| gm1 at ss, res and cap low, 125 C, 1.98 V | 3.266 mS | 3.572 mS (+9.4%) |
+| gm2 at ss, res and cap high, -40 C, 1.62 V | 0.987 mS | 1.081 mS (+9.5%) |
+| gm2 at ss, res and cap low, 125 C, 1.98 V | 1.254 mS | 1.373 mS (+9.5%) |
+
+The figures are the ac bench's gm_ms on the extractions of the floorplan before and after the step, from `make crossings` and the runs of the table above. At the highest-current crossing the two OTAs with their bias draw 1.450 mA together, against the 1.475 mA that the plan expected and the 1.5 mA row, so no current was taken back. In the schematic at that point (a one-off run of the ac bench on each netlist with its bias cell flattened into it, outside the project's benches) gm1 rose by 9.4% for 9.8% more current and gm2 by 9.5% for 4.8%.
+
 ### Crossings
 
-`make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges, outside CI, and writes build/crossings/report.md. The points are ss with res and cap low at 125 C and 1.98 V, ff with res and cap high at -40 and 125 C and 1.62 V, and sf and fs with res and cap high at -40 C and low at 125 C, each at 1.62 and 1.98 V.
+`make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges, outside CI, and writes build/crossings/report.md. The points are ss with res and cap low at 125 C and 1.98 V, ff with res and cap high at -40 and 125 C and 1.62 V, and sf and fs with res and cap high at -40 C and low at 125 C, each at 1.62 and 1.98 V. The table is from `make crossings` on the floorplans with the transconductance step, with the step bench of the merged first integrator.
 
 | point | ota step | ota gm | ota current | ota2 step | ota2 gm | ota2 current | total |
 |---|---|---|---|---|---|---|---|
-| ss, res and cap low, 125 C, 1.98 V | 9.05 ns | 3.266 mS | 0.889 mA | 11.17 ns | 1.254 mS | 0.452 mA | 1.341 mA |
-| ff, res and cap high, -40 C, 1.62 V | 16.85 ns | 2.039 mS | 0.368 mA | 14.37 ns | 1.033 mS | 0.187 mA | 0.555 mA |
-| ff, res and cap high, 125 C, 1.62 V | 12.98 ns | 2.551 mS | 0.610 mA | 14.49 ns | 0.963 mS | 0.310 mA | 0.920 mA |
-| sf, res and cap high, -40 C, 1.62 V | 15.32 ns | 2.212 mS | 0.383 mA | 14.18 ns | 1.024 mS | 0.195 mA | 0.578 mA |
-| sf, res and cap high, -40 C, 1.98 V | 14.31 ns | 2.328 mS | 0.393 mA | 13.67 ns | 1.046 mS | 0.200 mA | 0.593 mA |
-| sf, res and cap low, 125 C, 1.62 V | 9.43 ns | 3.217 mS | 0.819 mA | 11.73 ns | 1.221 mS | 0.416 mA | 1.235 mA |
-| sf, res and cap low, 125 C, 1.98 V | 8.89 ns | no figure | no figure | 11.32 ns | 1.236 mS | 0.426 mA | no figure |
-| fs, res and cap high, -40 C, 1.62 V | 16.12 ns | 2.171 mS | 0.387 mA | 15.27 ns | 0.984 mS | 0.196 mA | 0.583 mA |
-| fs, res and cap high, -40 C, 1.98 V | 15.12 ns | 2.283 mS | 0.396 mA | 14.74 ns | 1.004 mS | 0.201 mA | 0.597 mA |
-| fs, res and cap low, 125 C, 1.62 V | 9.56 ns | 3.188 mS | 0.825 mA | 12.07 ns | 1.195 mS | 0.419 mA | 1.244 mA |
-| fs, res and cap low, 125 C, 1.98 V | 9.07 ns | 3.281 mS | 0.842 mA | 11.68 ns | 1.212 mS | 0.429 mA | 1.271 mA |
+| ss, res and cap low, 125 C, 1.98 V | 6.14 ns | 3.572 mS | 0.976 mA | 9.58 ns | 1.373 mS | 0.474 mA | 1.450 mA |
+| ff, res and cap high, -40 C, 1.62 V | 11.92 ns | 2.224 mS | 0.404 mA | 12.05 ns | 1.130 mS | 0.196 mA | 0.600 mA |
+| ff, res and cap high, 125 C, 1.62 V | 8.93 ns | 2.775 mS | 0.670 mA | 12.43 ns | 1.053 mS | 0.325 mA | 0.995 mA |
+| sf, res and cap high, -40 C, 1.62 V | 10.80 ns | 2.403 mS | 0.421 mA | 12.02 ns | 1.118 mS | 0.204 mA | 0.625 mA |
+| sf, res and cap high, -40 C, 1.98 V | 10.02 ns | 2.528 mS | 0.431 mA | 11.55 ns | 1.142 mS | 0.209 mA | 0.641 mA |
+| sf, res and cap low, 125 C, 1.62 V | 6.45 ns | 3.505 mS | 0.900 mA | 10.09 ns | 1.333 mS | 0.436 mA | 1.336 mA |
+| sf, res and cap low, 125 C, 1.98 V | 5.99 ns | 3.609 mS | 0.919 mA | 9.71 ns | 1.349 mS | 0.446 mA | 1.365 mA |
+| fs, res and cap high, -40 C, 1.62 V | 11.46 ns | 2.367 mS | 0.425 mA | 12.85 ns | 1.079 mS | 0.206 mA | 0.630 mA |
+| fs, res and cap high, -40 C, 1.98 V | 10.70 ns | 2.489 mS | 0.435 mA | 12.38 ns | 1.102 mS | 0.211 mA | 0.645 mA |
+| fs, res and cap low, 125 C, 1.62 V | 6.56 ns | 3.482 mS | 0.906 mA | 10.35 ns | 1.308 mS | 0.439 mA | 1.345 mA |
+| fs, res and cap low, 125 C, 1.98 V | 6.17 ns | 3.585 mS | 0.925 mA | 10.00 ns | 1.326 mS | 0.449 mA | 1.374 mA |
 
-The table is from `make crossings` on the OTAs with their own cascode bias. Every other gain is 58 dB or more, every phase margin 58.6 degrees or more and every common mode within 7.5 mV of VCM. The highest total current is the first row's, 1.341 mA, 9 uA under the 1.35 mA line. The ac bench of ota at sf, res and cap low, 125 C, 1.98 V gives no figure: its operating point left the outputs at 0.29 V, and the bench refused it because the common mode never settled. A power-up before the operating point, as the transfer bench does, left VBP at -0.58 V and the bias core's resistor nodes below VSS there, a state that no circuit holds, so the gap is listed in signoff/pending (the crossings row). ota2 draws 0.426 mA at that point, and ota drew 0.813 mA there in the build before the cascode bias change.
+Every gain is 56.8 dB or more, every phase margin 57.2 degrees or more and every common mode within 8.5 mV of VCM. The highest total current is the first row's, 1.450 mA. gm1 is lowest at ff with high passives, -40 C, 1.62 V, as before, where it now reaches 2.224 mS.
 
-ota misses its 15 ns step at four cold points with high passives: 16.85 ns at ff, 16.12 ns at fs and 15.32 ns at sf at 1.62 V, and 15.12 ns at fs at 1.98 V, and ota2 at one, 15.27 ns at fs, 1.62 V. gm1 falls to 2.04 mS at ff against the 2.2 mS of its row. The lowest-gm point is therefore fast transistors with high resistors and not ss, although the core holds its own gm at 1/R. We have not separated how much of the 12% comes from the pair's gm/ID against the core's and how much from the mirrors. In the build before the cascode bias change ota missed at three of these points (16.44, 15.70 and 15.20 ns). These points stay as misses in signoff/pending (the crossings row); the settle rows of the first stage, which already miss at ss, -40 C, 1.62 V, carry the same cause.
+The row of the OTAs had missed its 15 ns step at five cold points with high passives: ota with 16.85 ns at ff, 16.12 ns at fs and 15.32 ns at sf at 1.62 V and 15.12 ns at fs at 1.98 V, and ota2 with 15.27 ns at fs at 1.62 V. Every one of them closes:
+
+| point | row | floorplan, merged integrator's bench | transconductance step |
+|---|---|---|---|
+| ota, ff, res and cap high, -40 C, 1.62 V | 16.85 ns | 12.89 ns | 11.92 ns |
+| ota, fs, res and cap high, -40 C, 1.62 V | 16.12 ns | 12.40 ns | 11.46 ns |
+| ota, sf, res and cap high, -40 C, 1.62 V | 15.32 ns | 11.66 ns | 10.80 ns |
+| ota, fs, res and cap high, -40 C, 1.98 V | 15.12 ns | 11.61 ns | 10.70 ns |
+| ota2, fs, res and cap high, -40 C, 1.62 V | 15.27 ns | 14.31 ns | 12.85 ns |
+
+The middle column is `make crossings` on the floorplans with the sizes of the row, after the step bench took the merged integrator's 32 units, so for ota most of the gain there is the bench's smaller input (at ss, -40 C, 1.62 V the floorplan alone took ota from 14.39 to 14.05 ns and the 32 units to 11.38 ns). ota2's bench did not change, and its 0.96 ns is the floorplan's. The ac bench of ota at sf, res and cap low, 125 C, 1.98 V, which had landed in a false operating point, now settles there in both builds (0.837 mA on the floorplan, 0.919 mA with the transconductance step), so signoff/pending keeps only the crossings of the integrators and the first stage, which are not run yet.
 
 ## DAC array
 
@@ -667,6 +706,25 @@ The charge arithmetic of the merged integrator1 is checked on tests/cases/integr
 
 ### Results
 
+On the OTAs' floorplans with the transconductance step (see OTAs), after the merge of the input and DAC capacitors, with the arrays apart, Cc of 2 units and the summer load, `signoff run signoff/stage1.toml --only spec -j 3` gives:
+
+| point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | +0.09% | 1919 ppm | -22.5 mV | -0.17% | 1142 ppm | -17.7 mV |
+| tt, -40 C, 1.98 V | +0.18% | 1516 ppm | -21.8 mV | -0.12% | 995 ppm | -16.2 mV |
+| tt, 125 C, 1.62 V | -0.23% | 2773 ppm | -19.8 mV | -0.56% | 1772 ppm | -21.3 mV |
+| tt, 125 C, 1.98 V | +0.10% | 1869 ppm | -18.2 mV | -0.22% | 1296 ppm | -15.9 mV |
+| ss, -40 C, 1.62 V | +0.07% | 1257 ppm | -16.9 mV | -0.12% | 930 ppm | -14.7 mV |
+| ss, -40 C, 1.98 V | +0.16% | 1004 ppm | -16.4 mV | -0.12% | 882 ppm | -13.4 mV |
+| ss, 125 C, 1.62 V | -0.21% | 1959 ppm | -14.8 mV | -0.45% | 1386 ppm | -15.3 mV |
+| ss, 125 C, 1.98 V | +0.09% | 1334 ppm | -13.8 mV | -0.20% | 998 ppm | -11.3 mV |
+| ff, -40 C, 1.62 V | +0.06% | 2935 ppm | -29.9 mV | -0.24% | 1476 ppm | -23.3 mV |
+| ff, -40 C, 1.98 V | +0.26% | 2097 ppm | -27.4 mV | -0.19% | 1265 ppm | -18.8 mV |
+| ff, 125 C, 1.62 V | -0.29% | 3995 ppm | -25.6 mV | -0.70% | 2295 ppm | -28.8 mV |
+| ff, 125 C, 1.98 V | +0.12% | 2529 ppm | -23.2 mV | -0.32% | 1692 ppm | -22.5 mV |
+
+The four integrator rows hold at every point. The worst gain error is -0.70% in integrator2 and -0.29% in integrator1, both at ff, 125 C, 1.62 V, and the worst common mode -29.9 mV. integrator1's gain error now runs from -0.29 to +0.26%, positive at most points, against -0.11 to -0.55% before; we have not separated the merge's part from the OTA's. The tables below are from the runs before these changes.
+
 `signoff run signoff/stage1.toml --only spec -j 3` runs the transfer test of both extracted integrators, with the summer's capacitors on their outputs, at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). The table is from that run. Both cells pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt -j 2` on the same build, and `make ringcheck` finds 1511 devices of integrator1 and 481 of integrator2 inside their rings.
 
 | point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
@@ -785,6 +843,25 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 `tclsh bench/stage1/supply.tcl` clocks the extracted stage1, with the summer's capacitors of the settle bench, at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
 
 ### Results
+
+On the OTAs' floorplans with the transconductance step (see OTAs), after the merge of the input and DAC capacitors, with the arrays apart, Cc of 2 units and the summer load, `signoff run signoff/stage1.toml --only spec -j 3` gives:
+
+| point | settle_x1 | settle_x2 | x1_cs2 | x1 tail τ | x1 common mode | x2 common mode | supply current | REFP | REFN |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 15.14 ns | 15.75 ns | 7.61 ns | 1.82 ns | 4.8 mV | -2.3 mV | 0.723 mA | 27.5 uA | -27.9 uA |
+| tt, -40 C, 1.98 V | 14.02 ns | 14.64 ns | 5.30 ns | 1.65 ns | 5.2 mV | -1.8 mV | 0.740 mA | 28.5 uA | -29.2 uA |
+| tt, 125 C, 1.62 V | 12.91 ns | 16.43 ns | 7.88 ns | 1.63 ns | 15.6 mV | 2.0 mV | 1.190 mA | 28.9 uA | -29.1 uA |
+| tt, 125 C, 1.98 V | 12.03 ns | 15.25 ns | 5.52 ns | 1.50 ns | 14.4 mV | 1.5 mV | 1.217 mA | 29.7 uA | -30.5 uA |
+| ss, -40 C, 1.62 V | 16.93 ns | 18.85 ns | 10.87 ns | 1.99 ns | 5.1 mV | -1.6 mV | 0.659 mA | 28.5 uA | -29.1 uA |
+| ss, -40 C, 1.98 V | 15.92 ns | 17.35 ns | 8.43 ns | 1.84 ns | 5.2 mV | -1.2 mV | 0.674 mA | 29.4 uA | -30.3 uA |
+| ss, 125 C, 1.62 V | 14.79 ns | 18.04 ns | 10.48 ns | 1.87 ns | 16.2 mV | 2.1 mV | 1.126 mA | 30.0 uA | -30.3 uA |
+| ss, 125 C, 1.98 V | 14.00 ns | 16.81 ns | 7.88 ns | 1.75 ns | 14.6 mV | 1.4 mV | 1.151 mA | 30.8 uA | -31.7 uA |
+| ff, -40 C, 1.62 V | 13.62 ns | 13.16 ns | 5.83 ns | 1.67 ns | 1.6 mV | -3.6 mV | 0.798 mA | 26.7 uA | -26.9 uA |
+| ff, -40 C, 1.98 V | 12.61 ns | 12.26 ns | 3.96 ns | 1.52 ns | 3.6 mV | -2.0 mV | 0.819 mA | 27.8 uA | -28.3 uA |
+| ff, 125 C, 1.62 V | 11.57 ns | 14.93 ns | 6.12 ns | 1.47 ns | 14.5 mV | 2.5 mV | 1.267 mA | 28.2 uA | -28.2 uA |
+| ff, 125 C, 1.98 V | 10.47 ns | 13.70 ns | 4.09 ns | 1.30 ns | 13.7 mV | 2.3 mV | 1.301 mA | 29.0 uA | -29.6 uA |
+
+settle_x1 and settle_x2 hold at every point, by the least at ss, -40 C, 1.62 V, where x1 settles in 16.93 ns and x2 in 18.85 ns, and signoff/pending lost both rows. x1_cs2 holds with 10.87 ns against 19.5 ns, and supply_current with 1.301 mA at ff, 125 C, 1.98 V against 1.5 mA. On the floorplans alone, before the merge and the arrays apart came to this branch and with the sizes of the row, the same run gave 25.18 ns for x1 and 23.92 ns for x2 at ss, -40 C, 1.62 V, against 26.03 and 24.82 ns in the first build with the summer load, and x1 missed at seven points and x2 at six. The tables below are from the runs before these changes.
 
 `signoff run signoff/stage1.toml --only spec -j 3`, with the summer load, gives:
 
@@ -980,9 +1057,11 @@ The plan's figures name no side. Both sides of the summing node and the top plat
 
 ## Settling budget at the worst point
 
-The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 26.03 ns there with the summer load (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.66 ns of the step bench to 3.28 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output with the summer) stand for about 1.11 and 0.90 pF a side in the extracted stage, cross couplings counted twice and the summer's 0.15 pF included (see the hand check of the settle bench).
+On the OTAs' floorplans with the transconductance step, and with the step bench of the merged first integrator, the worst point of ota_step over the 18 points is still ss, -40 C, 1.62 V, where the OTA takes 10.50 ns with a tail of 0.99 ns (`signoff run signoff/stage1.toml --only spec -j 3`). The φ2 path's switches add at most 0.307 ns of time constant after the merge (see Switches). x1 settles in 16.93 ns there on the extracted stage1, with a tail of 1.99 ns, so the stage still doubles the OTA's time constant.
 
-The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.697 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 48 + (0.40 + 0.148) pF / 26.645 fF) = 0.318 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.99 pF. τ = C / (β gm1) = 1.155 ns against 1.371 ns from the step bench's tail on the extracted ota at the same point, 16% low. The hand figure leaves out the extracted cell's own capacitance at its output and input, which the bench holds.
+Before these changes the worst point of ota_step over the 18 points was ss, -40 C, 1.62 V, where the OTA took 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 26.03 ns there with the summer load (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.66 ns of the step bench to 3.28 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output with the summer) stand for about 1.11 and 0.90 pF a side in the extracted stage, cross couplings counted twice and the summer's 0.15 pF included (see the hand check of the settle bench).
+
+The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.966 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 32 + (0.40 + 0.148) pF / 26.645 fF) = 0.378 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.94 pF. τ = C / (β gm1) = 0.838 ns against 0.788 ns from the step bench's tail on the extracted ota at the same point (`tclsh bench/point.tcl build/hand/step_tt tt nom 27 1.8 build/extracted/ota.spice tclsh bench/ota/ota.tcl step ota`), 6% high. The hand figure leaves out the extracted cell's own capacitance and the second pole, which the loop's unity-gain frequency of β gm1 / C = 190 MHz now comes within a factor of two of. With 48 units on the input and the sizes of the row it was 1.155 ns against 1.371 ns, 16% low.
 
 ## Probe of the switch capacitance
 
