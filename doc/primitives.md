@@ -368,7 +368,7 @@ The sizes are those of the cells' LEF, and the areas those that `signoff run sig
 
 ## Composing cells
 
-`nookcell::compose CELL PARTS CONNECTIONS PORTS ?SETTINGS?` (layout/nookcell/compose.tcl) places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The bias cell and both OTAs are built this way.
+`nookcell::compose CELL PARTS CONNECTIONS PORTS ?SETTINGS?` (layout/nookcell/compose.tcl) places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The integrators are built this way, and the bias cell and both OTAs place their parts at points (see Parts at points and channels).
 
 A block script reads its parts through procedures, never through the variables of the namespace: `nookcell::pin_box CELL PIN` gives a pin's box and `nookcell::cell_box CELL` a cell's box, both in grid steps, `nookcell::units` turns um into grid steps and `nookcell::to_um` turns them back. Each block script keeps its own procedures in a namespace named after it (`ota::build`, `integrator::build`, `stage1::turned`).
 
