@@ -476,7 +476,9 @@ proc nookcell::placed_box {offset box} {
 # parts from 1 um under their lower edge down, above them from upper_gap
 # over top up, both at the track pitch. A side named in channels, a dict
 # from each channel to {level direction}, starts at its level in steps and
-# steps down the pitch from track to track, or up with direction up.
+# steps down the pitch from track to track, or up with direction up. With
+# direction none every track of the channel lies at its level, and tracks
+# of two nets that meet there are refused later as any two are.
 proc nookcell::track_levels {sides top {channels {}}} {
     set pitch [steps track_pitch]
     set levels [list]
@@ -485,7 +487,7 @@ proc nookcell::track_levels {sides top {channels {}}} {
     dict for {name channel} $channels {
         lassign $channel level direction
         dict set next $name $level
-        dict set steps $name [expr {$direction eq "up" ? $pitch : -$pitch}]
+        dict set steps $name [dict get [dict create up $pitch down -$pitch none 0] $direction]
     }
     foreach side $sides {
         if {![dict exists $next $side]} {
@@ -710,7 +712,8 @@ proc nookcell::refuse_clash {plan net box} {
 # export to their use, the port lying on the net's first track that is not
 # above the parts. settings may declare channels, a dict from each name to
 # a dict of at, the um of its first track, and stack, down (the default)
-# or up, the way its later tracks go.
+# or up, the way its later tracks go, or none to lay every track at that
+# height.
 #
 # A column keeps clear of the met4 and MiM top plates of every part it
 # passes over, and of other columns. In a cell with no part at a point and
@@ -748,9 +751,14 @@ proc nookcell::refuse_clash {plan net box} {
 #          a channel of settings to lay the track in
 #   link   {part before} or {part after}, for a track above the parts,
 #          where a met4 riser beside that part joins it to the net's track
-#          below the parts; or {at x}, um, or auto, for a met4 link at
-#          that column or at a free one that the engine finds, to the
-#          net's nearest track with pins on another side or channel
+#          below the parts; or {at x}, um, {near x} or auto, for a met4
+#          link at that column, at the free one nearest it or at a free
+#          one that the engine finds, to the net's nearest track with pins
+#          on another side or channel. A connection with no pins and a
+#          link at or near x is a feed, a track that carries only its link
+#          and can hold the net's port where no pin of the net lies.
+#   to     the side or channel whose track of the net the link joins,
+#          in place of the nearest
 #
 # Refused: a part placed over another, a track within the metal space of
 # a part's met3 or within plate_clear of a MiM top plate, two nets' tracks
@@ -799,8 +807,8 @@ proc nookcell::compose_channels {settings} {
             error "nookcell: channel $name has no height"
         }
         set direction [expr {[dict exists $channel stack] ? [dict get $channel stack] : "down"}]
-        if {$direction ni {down up}} {
-            error "nookcell: channel $name stacks down or up, not '$direction'"
+        if {$direction ni {down up none}} {
+            error "nookcell: channel $name stacks down, up or none, not '$direction'"
         }
         dict set channels $name [list [units [dict get $channel at] "height of channel $name"] $direction]
     }
@@ -816,10 +824,11 @@ proc nookcell::compose_options {plan} {
     set straights [list]
     set ats [dict create]
     set twins [dict create]
+    set index 0
     foreach connection [dict get $plan connections] {
         lassign $connection net members options
         foreach key [dict keys $options] {
-            if {$key ni {span clear at straight twin end depth side channel link}} {
+            if {$key ni {span clear at straight twin end depth side channel link to}} {
                 error "nookcell: the track of $net has an unknown option $key"
             }
         }
@@ -838,16 +847,19 @@ proc nookcell::compose_options {plan} {
         }
         if {[dict exists $options link]} {
             set link [dict get $options link]
-            if {[lindex $link 0] eq "at" || $link eq "auto"} {
-                if {[llength $members] == 0} {
-                    error "nookcell: a shield of $net cannot link"
+            if {[lindex $link 0] in {at near} || $link eq "auto"} {
+                if {[llength $members] == 0 && $link eq "auto"} {
+                    error "nookcell: a feed of $net links at a chosen x, not auto"
                 }
-                if {[lindex $link 0] eq "at"} {
+                if {[lindex $link 0] in {at near}} {
                     units [lindex $link 1] "link of $net"
                 }
             } elseif {$side ne "upper"} {
                 error "nookcell: only a track above the parts links to its net's track below them"
             }
+        }
+        if {[dict exists $options to] && ([dict exists $options link] ? [lindex [dict get $options link] 0] ni {at near auto} : 1)} {
+            error "nookcell: the track of $net names a track to link to but has no link at, near or auto"
         }
         if {[llength $members] == 0 && $side eq "upper"} {
             error "nookcell: a shield of $net cannot lie above the parts"
@@ -857,7 +869,7 @@ proc nookcell::compose_options {plan} {
             dict set clears $net [units [dict get $options clear] "clear of $net"]
         }
         if {[dict exists $options at]} {
-            dict set ats $net [units [dict get $options at] "x of $net"]
+            dict set ats $index [units [dict get $options at] "x of $net"]
         }
         if {[dict exists $options twin]} {
             dict set twins $net [dict get $options twin]
@@ -877,6 +889,7 @@ proc nookcell::compose_options {plan} {
             }
             dict set ends $net [dict get $options end]
         }
+        incr index
     }
     return [dict merge $plan [dict create channels $channels sides $sides clears $clears ends $ends \
                                   straights $straights ats $ats twins $twins]]
@@ -1160,8 +1173,8 @@ proc nookcell::join_column {plan join} {
                     barred [concat [barred $nearby $half $reach_top $pad 0] $crossed] \
                     owned [concat [barred [concat $nearby $own] $half $reach_top $pad] $crossed] target "" \
                     heights [expr {[dict get $plan row] ? {} : [list $low $high]}]]
-    if {[dict exists $plan ats $net]} {
-        dict set search target [dict get $plan ats $net]
+    if {[dict exists $plan ats $index]} {
+        dict set search target [dict get $plan ats $index]
     } elseif {$net in [dict get $plan straights]} {
         set taken [dict keys [dict get $plan columns] $index/*]
         if {[llength $taken] > 0} {
@@ -1249,7 +1262,7 @@ proc nookcell::compose_links {plan} {
             continue
         }
         set link [dict get $options link]
-        if {[lindex $link 0] eq "at" || $link eq "auto"} {
+        if {[lindex $link 0] in {at near} || $link eq "auto"} {
             set plan [free_link $plan $index]
             incr index
             continue
@@ -1301,23 +1314,30 @@ proc nookcell::compose_links {plan} {
     return $plan
 }
 
-# A link {at x} or auto from the track of a connection to its net's
-# nearest track with pins on another side or channel. auto takes the free
-# column nearest the middle of the overlap of the two tracks' columns, or
-# of the gap between them, within 20 um.
+# A link {at x}, {near x} or auto from the track of a connection to its
+# net's nearest track with pins on another side or channel, or to its
+# track in the channel that the option to names. near takes the
+# free column nearest x, and auto the one nearest the middle of the overlap
+# of the two tracks' columns, or of the gap between them, both within
+# 20 um.
 proc nookcell::free_link {plan index} {
     lassign [lindex [dict get $plan connections] $index] net - options
     set sides [dict get $plan sides]
     set levels [dict get $plan track_levels]
     set level [lindex $levels $index]
+    set to [expr {[dict exists $options to] ? [dict get $options to] : ""}]
     set other ""
     set other_index 0
     foreach connection [dict get $plan connections] side $sides other_level $levels {
         if {[lindex $connection 0] eq $net && $side ne [lindex $sides $index] && [llength [lindex $connection 1]] > 0
+            && ($to eq "" || $side eq $to)
             && ($other eq "" || abs($other_level - $level) < abs([lindex $levels $other] - $level))} {
             set other $other_index
         }
         incr other_index
+    }
+    if {$other eq "" && $to ne ""} {
+        error "nookcell: the link of $net finds no track of it with pins in $to"
     }
     if {$other eq ""} {
         error "nookcell: the link of $net finds no track of it on another side"
@@ -1333,6 +1353,10 @@ proc nookcell::free_link {plan index} {
         }
         lassign $ranges first second
         set target [expr {(max([lindex $first 0], [lindex $second 0]) + min([lindex $first 1], [lindex $second 1])) / 2}]
+        set x0 [expr {$target - 4000}]
+        set x1 [expr {$target + 4000}]
+    } elseif {[lindex $link 0] eq "near"} {
+        set target [units [lindex $link 1] "link of $net"]
         set x0 [expr {$target - 4000}]
         set x1 [expr {$target + 4000}]
     } else {
