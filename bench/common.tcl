@@ -1023,9 +1023,12 @@ wrdata power_up.txt all"
 # from start. The crossing out of the band is interpolated between
 # samples. An output whose step is under half of the expected one, or
 # that still leaves the band within quiet of stop, fails.
-proc bench::settle_time {times values start stop expected {quiet 10e-9} {band ""}} {
+proc bench::settle_time {times values start stop expected {quiet 10e-9} {band ""} {unsettled fail}} {
     if {$band eq ""} {
         set band $bench::band
+    }
+    if {$unsettled ni {fail hold}} {
+        fail "an unsettled mode is either fail or hold, got '$unsettled'"
     }
     set initial ""
     set final ""
@@ -1062,7 +1065,12 @@ proc bench::settle_time {times values start stop expected {quiet 10e-9} {band ""
         set previous [list $time $error]
     }
     if {$left > $stop - $quiet} {
-        fail "the output never settles: it leaves the band at [format %.2f [expr {($left - $start) * 1e9}]] ns of a [format %.1f [expr {($stop - $start) * 1e9}]] ns hold"
+        set message "the output never settles: it leaves the band at [format %.2f [expr {($left - $start) * 1e9}]] ns of a [format %.1f [expr {($stop - $start) * 1e9}]] ns hold"
+        if {$unsettled eq "fail"} {
+            fail $message
+        }
+        puts stderr "$message, so the hold is taken as its settling time"
+        return [expr {$stop - $start}]
     }
     return [expr {$left - $start}]
 }

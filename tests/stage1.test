@@ -207,6 +207,26 @@ test stage1-settle-one-direction "a signal measured in one direction only fails"
     stage1_refusal {stage1_figures {x1 {up 12.0 down 11.0}} {x1 up *}}
 } -result "x1 is measured in up, both directions are needed"
 
+test stage1-settle-unsettled "a window still outside the band 10 ns before its end reports the whole hold" -body {
+    set figures [stage1_figures {x1 {up 52.5 down 11.0} x2 {up 10.0 down 10.0} cs2 {up 8.0 down 8.0}}]
+    lmap name {x1 x1_up x1_down} {format %.2f [dict get $figures $name]}
+} -result {60.00 60.00 11.00}
+
+test stage1-settle-just-settled "a window that settles just inside its last 10 ns reports its time" -body {
+    set figures [stage1_figures {x1 {up 52.0 down 11.0} x2 {up 10.0 down 10.0} cs2 {up 8.0 down 8.0}}]
+    format %.2f [dict get $figures x1_up]
+} -result 49.76
+
+test stage1-settle-unsettled-default "the step bench's default still fails an output that never settles" -body {
+    lassign [stage1_record 70e-9 {stage1_exponential 2.0 0.5 58.0}] times values
+    stage1_refusal {bench::settle_time $times $values 2e-9 62e-9 0.5}
+} -match glob -result "the output never settles*"
+
+test stage1-settle-unsettled-garbled "an unsettled mode that is neither fail nor hold fails" -body {
+    lassign [stage1_record 70e-9 {stage1_exponential 2.0 0.5 10.0}] times values
+    stage1_refusal {bench::settle_time $times $values 2e-9 62e-9 0.5 10e-9 "" ignore}
+} -result "an unsettled mode is either fail or hold, got 'ignore'"
+
 test stage1-settle-flat "an output that does not step fails" -body {
     lassign [settle::expand $settle::sequence] periods inputs codes windows
     set edges [bench::plan $periods]

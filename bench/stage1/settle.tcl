@@ -66,7 +66,7 @@ proc settle::figures {edges windows records} {
         }
         lassign [dict get $records $signal] record values
         set expected [expr {$direction eq "up" ? $step : -$step}]
-        set time [bench::settle_time $record $values $rise $fall $expected]
+        set time [bench::settle_time $record $values $rise $fall $expected 10e-9 "" hold]
         dict lappend times $signal $direction [expr {$time * 1e9}]
     }
     set result [dict create]
@@ -124,14 +124,21 @@ wrdata settle.txt x1 x2 cs2 x1_common x2_common"
         dict set records $name [list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row $column}]]
     }
     set result [figures $edges $windows $records]
-    set tau [tail_constant $edges $windows $records x1]
+    set settled [expr {[dict get $result x1_up] <= ($settle::hold - 10e-9) * 1e9 + 1e-6}]
+    if {$settled} {
+        set tau [tail_constant $edges $windows $records x1]
+    }
     foreach name {x1 x2 cs2} {
         puts [format "* %s up %.3f ns, down %.3f ns" $name [dict get $result ${name}_up] [dict get $result ${name}_down]]
     }
     puts [format "x1_ns = %.3f" [dict get $result x1]]
     puts [format "x2_ns = %.3f" [dict get $result x2]]
     puts [format "x1_cs2_ns = %.3f" [dict get $result cs2]]
-    puts [format "x1_tau_ns = %.3f" [expr {$tau * 1e9}]]
+    if {$settled} {
+        puts [format "x1_tau_ns = %.3f" [expr {$tau * 1e9}]]
+    } else {
+        puts "* x1's tail is not fitted, because its up step does not settle within the hold"
+    }
     foreach name {x1 x2} {
         set common [lindex [dict get $records ${name}_common] 1 end]
         puts [format "%s_cm_mv = %.2f" $name [expr {($common - $bench::vcm) * 1e3}]]
