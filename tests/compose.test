@@ -476,9 +476,17 @@ test compose_options-link-garbled "a link at no number fails" -body {
     nookcell::compose_options [options_plan {{N {P A} {channel a link {at x}}}}]
 } -returnCodes error -result "nookcell: link of N must be a number in um, got 'x'"
 
-test compose_options-link-shield "a shield cannot link" -body {
+test compose_options-near-garbled "a link near no number fails" -body {
+    nookcell::compose_options [options_plan {{N {P A} {channel a link {near 1.0025}}}}]
+} -returnCodes error -result "nookcell: link of N = 1.0025 um is off the 0.005 um grid"
+
+test compose_options-feed-auto "a track with no pins links at a chosen x, not auto" -body {
     nookcell::compose_options [options_plan {{N {} {channel a link auto}}}]
-} -returnCodes error -result "nookcell: a shield of N cannot link"
+} -returnCodes error -result "nookcell: a feed of N links at a chosen x, not auto"
+
+test compose_options-feed "a track with no pins that links at a chosen x is a feed in its channel" -body {
+    dict get [nookcell::compose_options [options_plan {{N {P A} {channel a}} {N {} {channel a link {at 2.0}}}}]] sides
+} -result {a a}
 
 test compose_options-row-link "a link beside a part only joins a track above the parts" -body {
     nookcell::compose_options [options_plan {{N {P A} {channel a link {P before}}}}]
@@ -614,9 +622,51 @@ test free_link-at "a link at a free x stands there" -body {
     dict get [nookcell::free_link [link_plan {at 5.0}] 1] links
 } -result {1 {1000 0}}
 
+test free_link-near "a link near an x that other columns hold takes the free column nearest it, the left one of two" -body {
+    list [dict get [nookcell::free_link [link_plan {near 3.5}] 1] links] \
+        [dict get [nookcell::free_link [link_plan {near 2.5}] 1] links]
+} -result {{1 {740 0}} {1 {260 0}}}
+
 test free_link-at-taken "a link at an x another column holds fails" -body {
     nookcell::free_link [link_plan {at 2.5}] 1
 } -returnCodes error -result "nookcell: the link of N at 2.500 um comes too near another column or a part's met4 or MiM plate"
+
+test free_link-feed "a feed links at its x to its net's track with pins" -body {
+    set plan [link_plan {at 5.0}]
+    dict set plan connections [list {N {P1 A} {channel a}} {N {} {channel b link {at 5.0}}}]
+    dict get [nookcell::free_link $plan 1] links
+} -result {1 {1000 0}}
+
+test free_link-feed-alone "a feed whose net has no track with pins fails" -body {
+    set plan [link_plan {at 5.0}]
+    dict set plan connections [list {M {P1 A} {channel a}} {N {} {channel b link {at 5.0}}}]
+    nookcell::free_link $plan 1
+} -returnCodes error -result "nookcell: the link of N finds no track of it on another side"
+
+proc link_three {to} {
+    set plan [link_plan {at 5.0}]
+    dict set plan connections [list {N {P1 A} {channel a}} [list N {P2 B} [list channel b link {at 5.0} {*}$to]] \
+                                   {N {P3 A} {channel c}}]
+    dict set plan sides {a b c}
+    dict set plan track_levels {1600 -200 -1000}
+    return $plan
+}
+
+test free_link-to "a link joins the track that to names, or else the nearest, in either order of levels" -body {
+    set near [dict get [nookcell::free_link [link_three {}] 1] links]
+    set named [dict get [nookcell::free_link [link_three {to a}] 1] links]
+    set plan [link_three {}]
+    dict set plan track_levels {1600 1000 -1000}
+    list $near $named [dict get [nookcell::free_link $plan 1] links]
+} -result {{1 {1000 2}} {1 {1000 0}} {1 {1000 0}}}
+
+test free_link-to-missing "a link to a channel where its net has no track with pins fails" -body {
+    nookcell::free_link [link_three {to d}] 1
+} -returnCodes error -result "nookcell: the link of N finds no track of it with pins in d"
+
+test compose_options-to-alone "a track that names a track to link to without a link fails" -body {
+    nookcell::compose_options [options_plan {{N {P A} {channel a to b}}}]
+} -returnCodes error -result "nookcell: the track of N names a track to link to but has no link at, near or auto"
 
 test free_link-lone "a link with no other track of its net fails" -body {
     set plan [link_plan auto]
@@ -717,6 +767,11 @@ test cells-link "a net on two channels linked by the engine and at a chosen x" -
     lassign [composed link] status plan
     list $status [dict get $plan track_levels] [dict get $plan links] [dict get $plan ports]
 } -result {ok {1600 -200 1440 -40} {1 {540 0} 3 {100 2}} {{N1 metal3 360 1560 580 1640} {N2 metal3 60 1400 300 1480}}}
+
+test cells-feed "a feed under the parts holds the port of a net whose pins lie above it" -body {
+    lassign [composed feed] status plan
+    list $status [dict get $plan track_levels] [dict get $plan links] [dict get $plan ports]
+} -result {ok {-200 1600} {0 {1000 1}} {{N1 metal3 960 -240 1120 -160}}}
 
 test cells-overlap "a part placed one step over another fails, one that touches it does not" -body {
     list [composed overlap] [lindex [composed touching] 0]

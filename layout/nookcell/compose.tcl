@@ -748,9 +748,14 @@ proc nookcell::refuse_clash {plan net box} {
 #          a channel of settings to lay the track in
 #   link   {part before} or {part after}, for a track above the parts,
 #          where a met4 riser beside that part joins it to the net's track
-#          below the parts; or {at x}, um, or auto, for a met4 link at
-#          that column or at a free one that the engine finds, to the
-#          net's nearest track with pins on another side or channel
+#          below the parts; or {at x}, um, {near x} or auto, for a met4
+#          link at that column, at the free one nearest it or at a free
+#          one that the engine finds, to the net's nearest track with pins
+#          on another side or channel. A connection with no pins and a
+#          link at or near x is a feed, a track that carries only its link
+#          and can hold the net's port where no pin of the net lies.
+#   to     the side or channel whose track of the net the link joins,
+#          in place of the nearest
 #
 # Refused: a part placed over another, a track within the metal space of
 # a part's met3 or within plate_clear of a MiM top plate, two nets' tracks
@@ -819,7 +824,7 @@ proc nookcell::compose_options {plan} {
     foreach connection [dict get $plan connections] {
         lassign $connection net members options
         foreach key [dict keys $options] {
-            if {$key ni {span clear at straight twin end depth side channel link}} {
+            if {$key ni {span clear at straight twin end depth side channel link to}} {
                 error "nookcell: the track of $net has an unknown option $key"
             }
         }
@@ -838,16 +843,19 @@ proc nookcell::compose_options {plan} {
         }
         if {[dict exists $options link]} {
             set link [dict get $options link]
-            if {[lindex $link 0] eq "at" || $link eq "auto"} {
-                if {[llength $members] == 0} {
-                    error "nookcell: a shield of $net cannot link"
+            if {[lindex $link 0] in {at near} || $link eq "auto"} {
+                if {[llength $members] == 0 && $link eq "auto"} {
+                    error "nookcell: a feed of $net links at a chosen x, not auto"
                 }
-                if {[lindex $link 0] eq "at"} {
+                if {[lindex $link 0] in {at near}} {
                     units [lindex $link 1] "link of $net"
                 }
             } elseif {$side ne "upper"} {
                 error "nookcell: only a track above the parts links to its net's track below them"
             }
+        }
+        if {[dict exists $options to] && ([dict exists $options link] ? [lindex [dict get $options link] 0] ni {at near auto} : 1)} {
+            error "nookcell: the track of $net names a track to link to but has no link at, near or auto"
         }
         if {[llength $members] == 0 && $side eq "upper"} {
             error "nookcell: a shield of $net cannot lie above the parts"
@@ -1249,7 +1257,7 @@ proc nookcell::compose_links {plan} {
             continue
         }
         set link [dict get $options link]
-        if {[lindex $link 0] eq "at" || $link eq "auto"} {
+        if {[lindex $link 0] in {at near} || $link eq "auto"} {
             set plan [free_link $plan $index]
             incr index
             continue
@@ -1301,23 +1309,30 @@ proc nookcell::compose_links {plan} {
     return $plan
 }
 
-# A link {at x} or auto from the track of a connection to its net's
-# nearest track with pins on another side or channel. auto takes the free
-# column nearest the middle of the overlap of the two tracks' columns, or
-# of the gap between them, within 20 um.
+# A link {at x}, {near x} or auto from the track of a connection to its
+# net's nearest track with pins on another side or channel, or to its
+# track in the channel that the option to names. near takes the
+# free column nearest x, and auto the one nearest the middle of the overlap
+# of the two tracks' columns, or of the gap between them, both within
+# 20 um.
 proc nookcell::free_link {plan index} {
     lassign [lindex [dict get $plan connections] $index] net - options
     set sides [dict get $plan sides]
     set levels [dict get $plan track_levels]
     set level [lindex $levels $index]
+    set to [expr {[dict exists $options to] ? [dict get $options to] : ""}]
     set other ""
     set other_index 0
     foreach connection [dict get $plan connections] side $sides other_level $levels {
         if {[lindex $connection 0] eq $net && $side ne [lindex $sides $index] && [llength [lindex $connection 1]] > 0
+            && ($to eq "" || $side eq $to)
             && ($other eq "" || abs($other_level - $level) < abs([lindex $levels $other] - $level))} {
             set other $other_index
         }
         incr other_index
+    }
+    if {$other eq "" && $to ne ""} {
+        error "nookcell: the link of $net finds no track of it with pins in $to"
     }
     if {$other eq ""} {
         error "nookcell: the link of $net finds no track of it on another side"
@@ -1333,6 +1348,10 @@ proc nookcell::free_link {plan index} {
         }
         lassign $ranges first second
         set target [expr {(max([lindex $first 0], [lindex $second 0]) + min([lindex $first 1], [lindex $second 1])) / 2}]
+        set x0 [expr {$target - 4000}]
+        set x1 [expr {$target + 4000}]
+    } elseif {[lindex $link 0] eq "near"} {
+        set target [units [lindex $link 1] "link of $net"]
         set x0 [expr {$target - 4000}]
         set x1 [expr {$target + 4000}]
     } else {

@@ -61,6 +61,13 @@ case link link_top {{P1 probe {at {0 10}}} {P2 probe {at {0 0}}}} {
     {N2 {P2 A} {channel b link {at 0.5}}}
 } {N1 signal N2 signal} {channels {a {at 8.0} b {at -1.0 stack up}}}
 
+# A feed in the lower channel that holds the port of N1, whose one pin
+# joins the upper channel
+case feed feed_top {{P1 probe {at {0 10}}}} {
+    {N1 {} {channel b link {at 5.0}}}
+    {N1 {P1 B} {channel a}}
+} {N1 signal} {channels {a {at 8.0} b {at -1.0}}}
+
 # REFUSALS
 case overlap overlap_top {{P1 probe {at {0 0}}} {P2 probe {at {3.995 0}}}} {
     {N1 {P1 B P2 B}}

@@ -395,7 +395,8 @@ A connection may carry a third element, a dict of options for its track:
 | depth | a net whose track the drops reach, past their own, so that the drops of both sides are as long |
 | side | `upper` lays the track above the parts, 3 um over the tallest, and joins its pins from their upper ends, a met5 pin through a via4 above its upper edge |
 | channel | a channel of SETTINGS to lay the track in |
-| link | for a track above the parts, {part before} or {part after}, the side of the part where a met4 riser joins the track to its net's track below the parts, as near the part as the pitch allows. For any track with pins, `auto` or {at X} joins it by a met4 column to the net's nearest other track with pins, at a free column the engine finds or at X um |
+| link | for a track above the parts, {part before} or {part after}, the side of the part where a met4 riser joins the track to its net's track below the parts, as near the part as the pitch allows. For any track, `auto`, {at X} or {near X} joins it by a met4 column to the net's nearest other track with pins, at a free column the engine finds, at X um or at the free column nearest X |
+| to | the side or channel whose track of the net a link joins, in place of the nearest |
 
 A net listed again with no pins and a span is a shield, a track of that net over exactly the tracks it names and 1.5 um past their ends. A met4 column at each end ties it to the nearest other track of its net, which is lengthened where it falls short, and keeps the clearances that other nets' drops ask for, so that it screens no drop on one side of a pair only.
 
@@ -403,7 +404,9 @@ A net listed again with no pins and a span is a shield, a track of that net over
 
 For a floorplan, a block script places its parts at chosen points. A placing may give `at {X Y}`, the um from the cell's origin to the lower-left corner of the part's box, and the part then stands there instead of in the row. `mirror 1` mirrors it left to right, `flip 1` turns it upside down, and both together turn it by 180 degrees, the box staying where the point puts it. Parts with no point keep the row, so one cell may hold both.
 
-Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. The port lies on the net's first track that is not above the parts.
+Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. `link {near X}` takes the free column nearest X within 20 um. Where a net has tracks in three channels or more, `to NAME` names the track that a link joins, because the nearest may be the one that links back. The port lies on the net's first track that is not above the parts.
+
+A connection with no pins and a link at or near X is a feed: a track that carries only its link, so that a port can lie in a channel that holds no pin of its net. ota and ota2 bring their outputs and CMFB to the ports' channel under their parts this way, because the integrators reach every port of the OTA from below.
 
 A pin joins its track downwards when the track lies below the middle of the pin, and upwards when it lies above. On an upright part a rising join is reached as under a track above the parts, near the pin's upper end, and on a part turned upside down a pin is reached where it would be reached upright. With `straight`, two facing pins of neighbouring parts are joined point to point, both columns at one x over a track 0.8 um long.
 
