@@ -432,7 +432,7 @@ test compose_channels-no-height "a channel with no height fails" -body {
 
 test compose_channels-stack "a channel that stacks neither down nor up fails" -body {
     nookcell::compose_channels {channels {a {at 6.0 stack sideways}}}
-} -returnCodes error -result "nookcell: channel a stacks down or up, not 'sideways'"
+} -returnCodes error -result "nookcell: channel a stacks down, up or none, not 'sideways'"
 
 test compose_channels-name "a channel named as a side fails" -body {
     nookcell::compose_channels {channels {lower {at 6.0}}}
@@ -451,6 +451,10 @@ test compose_channels-garbled "a height that is no number or off the grid fails"
 test track_levels-channels "a channel starts at its level and steps the pitch its own way" -body {
     nookcell::track_levels {lower a a upper b a} 1000 {a {4000 down} b {-3000 up}}
 } -result {-200 4000 3840 1600 -3000 3680}
+
+test track_levels-none "a channel that stacks none lays every track at its level" -body {
+    nookcell::track_levels {a b a b} 1000 {a {4000 none} b {3000 down}}
+} -result {4000 3000 4000 2840}
 
 test track_levels-unknown "a side that names no channel fails" -body {
     nookcell::track_levels {lower c} 1000 {}
@@ -479,6 +483,10 @@ test compose_options-link-garbled "a link at no number fails" -body {
 test compose_options-near-garbled "a link near no number fails" -body {
     nookcell::compose_options [options_plan {{N {P A} {channel a link {near 1.0025}}}}]
 } -returnCodes error -result "nookcell: link of N = 1.0025 um is off the 0.005 um grid"
+
+test compose_options-at-each-track "each track of a net keeps its own at" -body {
+    dict get [nookcell::compose_options [options_plan {{N {P A} {channel a at 2.0}} {M {P B}} {N {P C} {at 4.0}}}]] ats
+} -result {0 400 2 800}
 
 test compose_options-feed-auto "a track with no pins links at a chosen x, not auto" -body {
     nookcell::compose_options [options_plan {{N {} {channel a link auto}}}]
@@ -772,6 +780,11 @@ test cells-feed "a feed under the parts holds the port of a net whose pins lie a
     lassign [composed feed] status plan
     list $status [dict get $plan track_levels] [dict get $plan links] [dict get $plan ports]
 } -result {ok {-200 1600} {0 {1000 1}} {{N1 metal3 960 -240 1120 -160}}}
+
+test cells-level "two nets' tracks at one height side by side, and refused where they meet" -body {
+    lassign [composed level] status plan
+    list $status [dict get $plan track_levels] [composed level_meet]
+} -result {ok {1600 1600} {error {nookcell: the tracks of N1 and N2 overlap at 8.000 um}}}
 
 test cells-overlap "a part placed one step over another fails, one that touches it does not" -body {
     list [composed overlap] [lindex [composed touching] 0]

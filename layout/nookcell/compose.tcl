@@ -476,7 +476,9 @@ proc nookcell::placed_box {offset box} {
 # parts from 1 um under their lower edge down, above them from upper_gap
 # over top up, both at the track pitch. A side named in channels, a dict
 # from each channel to {level direction}, starts at its level in steps and
-# steps down the pitch from track to track, or up with direction up.
+# steps down the pitch from track to track, or up with direction up. With
+# direction none every track of the channel lies at its level, and tracks
+# of two nets that meet there are refused later as any two are.
 proc nookcell::track_levels {sides top {channels {}}} {
     set pitch [steps track_pitch]
     set levels [list]
@@ -485,7 +487,7 @@ proc nookcell::track_levels {sides top {channels {}}} {
     dict for {name channel} $channels {
         lassign $channel level direction
         dict set next $name $level
-        dict set steps $name [expr {$direction eq "up" ? $pitch : -$pitch}]
+        dict set steps $name [dict get [dict create up $pitch down -$pitch none 0] $direction]
     }
     foreach side $sides {
         if {![dict exists $next $side]} {
@@ -710,7 +712,8 @@ proc nookcell::refuse_clash {plan net box} {
 # export to their use, the port lying on the net's first track that is not
 # above the parts. settings may declare channels, a dict from each name to
 # a dict of at, the um of its first track, and stack, down (the default)
-# or up, the way its later tracks go.
+# or up, the way its later tracks go, or none to lay every track at that
+# height.
 #
 # A column keeps clear of the met4 and MiM top plates of every part it
 # passes over, and of other columns. In a cell with no part at a point and
@@ -804,8 +807,8 @@ proc nookcell::compose_channels {settings} {
             error "nookcell: channel $name has no height"
         }
         set direction [expr {[dict exists $channel stack] ? [dict get $channel stack] : "down"}]
-        if {$direction ni {down up}} {
-            error "nookcell: channel $name stacks down or up, not '$direction'"
+        if {$direction ni {down up none}} {
+            error "nookcell: channel $name stacks down, up or none, not '$direction'"
         }
         dict set channels $name [list [units [dict get $channel at] "height of channel $name"] $direction]
     }
@@ -821,6 +824,7 @@ proc nookcell::compose_options {plan} {
     set straights [list]
     set ats [dict create]
     set twins [dict create]
+    set index 0
     foreach connection [dict get $plan connections] {
         lassign $connection net members options
         foreach key [dict keys $options] {
@@ -865,7 +869,7 @@ proc nookcell::compose_options {plan} {
             dict set clears $net [units [dict get $options clear] "clear of $net"]
         }
         if {[dict exists $options at]} {
-            dict set ats $net [units [dict get $options at] "x of $net"]
+            dict set ats $index [units [dict get $options at] "x of $net"]
         }
         if {[dict exists $options twin]} {
             dict set twins $net [dict get $options twin]
@@ -885,6 +889,7 @@ proc nookcell::compose_options {plan} {
             }
             dict set ends $net [dict get $options end]
         }
+        incr index
     }
     return [dict merge $plan [dict create channels $channels sides $sides clears $clears ends $ends \
                                   straights $straights ats $ats twins $twins]]
@@ -1168,8 +1173,8 @@ proc nookcell::join_column {plan join} {
                     barred [concat [barred $nearby $half $reach_top $pad 0] $crossed] \
                     owned [concat [barred [concat $nearby $own] $half $reach_top $pad] $crossed] target "" \
                     heights [expr {[dict get $plan row] ? {} : [list $low $high]}]]
-    if {[dict exists $plan ats $net]} {
-        dict set search target [dict get $plan ats $net]
+    if {[dict exists $plan ats $index]} {
+        dict set search target [dict get $plan ats $index]
     } elseif {$net in [dict get $plan straights]} {
         set taken [dict keys [dict get $plan columns] $index/*]
         if {[llength $taken] > 0} {

@@ -68,6 +68,17 @@ case feed feed_top {{P1 probe {at {0 10}}}} {
     {N1 {P1 B} {channel a}}
 } {N1 signal} {channels {a {at 8.0} b {at -1.0}}}
 
+# Two nets side by side in one channel at one height, and two that meet
+case level level_top {{P1 probe {at {0 10}}} {P2 probe {at {10 10}}}} {
+    {N1 {P1 B} {channel a}}
+    {N2 {P2 B} {channel a}}
+} {} {channels {a {at 8.0 stack none}}}
+
+case level_meet level_meet_top {{P1 probe {at {0 10}}} {P2 probe {at {10 10}}}} {
+    {N1 {P1 B P2 A} {channel a}}
+    {N2 {P2 B} {channel a}}
+} {} {channels {a {at 8.0 stack none}}}
+
 # REFUSALS
 case overlap overlap_top {{P1 probe {at {0 0}}} {P2 probe {at {3.995 0}}}} {
     {N1 {P1 B P2 B}}
