@@ -786,6 +786,15 @@ test cells-level "two nets' tracks at one height side by side, and refused where
     list $status [dict get $plan track_levels] [composed level_meet]
 } -result {ok {1600 1600} {error {nookcell: the tracks of N1 and N2 overlap at 8.000 um}}}
 
+test cells-reach "a track reaches past its column to the x asked for, and its port with it" -body {
+    lassign [composed reach] status plan
+    list $status [dict get $plan columns] [dict get $plan ports]
+} -result {ok {0/P1/B 400} {{N1 metal3 -640 1560 440 1640}}}
+
+test cells-reach-garbled "a reach that is not a number fails" -body {
+    composed reach_garbled
+} -result {error {nookcell: reach of N1 must be a number in um, got 'far'}}
+
 test cells-overlap "a part placed one step over another fails, one that touches it does not" -body {
     list [composed overlap] [lindex [composed touching] 0]
 } -result {{error {nookcell: part P2 is placed over part P1}} ok}

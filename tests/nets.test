@@ -58,6 +58,14 @@ test nets-stage1 "the stage's nets under their flat names" -body {
     nets_figures stage1 stage1 {x1p_ff x1p_cross_ff sum1n_ff top1p_ff top1n_ff fa1_ff sum2p_ff top2n_ff fb2_ff}
 } -result {122 20 59 72.5 73 78 33 43 17}
 
+# nets_integrator2: X2P has 40 fF to VSS, 3 fF to X2N and 0.25 fF to TOPP,
+# and 6 fF to SUMN, its Ci's other plate. SUMP keeps 12 + 0.5, its 5 fF to
+# X2N left out.
+# TOPP keeps 9 + 2 + 0.25, its 4 fF to BSP left out, and TOPN 8 + 2.
+test nets-integrator2 "an integrator alone, its OTA's nets under the OTA's instance" -body {
+    nets_figures integrator2 integrator2 {x2p_ff x2p_cross_ff x2n_ff sump_ff sumn_cross_ff topp_ff topn_ff fa_ff fb_cross_ff}
+} -result {43.25 3 45 12.5 0.5 11.25 10 21 1}
+
 test nets-environment "the netlist comes from SIGNOFF_NETLIST" -setup {
     set saved [array get ::env SIGNOFF_NETLIST]
     set ::env(SIGNOFF_NETLIST) tests/cases/nets_ota.spice
@@ -92,7 +100,7 @@ test nets-renamed-prints-nothing "a missing net stops the bench before any figur
 
 test nets-unknown-cell "a cell without a net list is a usage error" -body {
     nets dac5 tests/cases/nets_ota.spice
-} -match glob -result "1 {usage: *CELL one of stage1, ota, ota2}"
+} -match glob -result "1 {usage: *CELL one of stage1, integrator1, integrator2, ota, ota2}"
 
 test nets-usage "no argument is a usage error" -body {
     lindex [nets] 0

@@ -23,6 +23,18 @@ namespace eval nets {
             top2p xint2_topp     top2n xint2_topn
             fa2   xint2_xota_fa  fb2   xint2_xota_fb
         }
+        integrator1 {
+            x1p  X1P      x1n  X1N
+            sump SUMP     sumn SUMN
+            topp TOPP     topn TOPN
+            fa   XOTA_FA  fb   XOTA_FB
+        }
+        integrator2 {
+            x2p  X2P      x2n  X2N
+            sump SUMP     sumn SUMN
+            topp TOPP     topn TOPN
+            fa   XOTA_FA  fb   XOTA_FB
+        }
         ota {
             inp  INP  inn  INN
             fa   FA   fb   FB

@@ -759,6 +759,8 @@ proc nookcell::refuse_clash {plan net box} {
 #          and can hold the net's port where no pin of the net lies.
 #   to     the side or channel whose track of the net the link joins,
 #          in place of the nearest
+#   reach  um from the cell's origin in x that the track reaches to, past
+#          its columns, so that a port on it can be joined beyond them
 #
 # Refused: a part placed over another, a track within the metal space of
 # a part's met3 or within plate_clear of a MiM top plate, two nets' tracks
@@ -828,7 +830,7 @@ proc nookcell::compose_options {plan} {
     foreach connection [dict get $plan connections] {
         lassign $connection net members options
         foreach key [dict keys $options] {
-            if {$key ni {span clear at straight twin end depth side channel link to}} {
+            if {$key ni {span clear at straight twin end depth side channel link to reach}} {
                 error "nookcell: the track of $net has an unknown option $key"
             }
         }
@@ -870,6 +872,9 @@ proc nookcell::compose_options {plan} {
         }
         if {[dict exists $options at]} {
             dict set ats $index [units [dict get $options at] "x of $net"]
+        }
+        if {[dict exists $options reach]} {
+            units [dict get $options reach] "reach of $net"
         }
         if {[dict exists $options twin]} {
             dict set twins $net [dict get $options twin]
@@ -1397,6 +1402,9 @@ proc nookcell::compose_tracks {plan} {
             if {$link == $index || $other == $index} {
                 lappend xs $column
             }
+        }
+        if {[llength $xs] > 0 && [dict exists $options reach]} {
+            lappend xs [units [dict get $options reach] "reach of $net"]
         }
         set span [expr {[dict exists $options span] ? [dict get $options span] : {}}]
         lappend entries [list $net $xs $span $side]

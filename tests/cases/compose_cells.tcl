@@ -79,7 +79,16 @@ case level_meet level_meet_top {{P1 probe {at {0 10}}} {P2 probe {at {10 10}}}} 
     {N2 {P2 B} {channel a}}
 } {} {channels {a {at 8.0 stack none}}}
 
+# A port whose track reaches past its one column to a chosen x
+case reach reach_top {{P1 probe {at {0 10}}}} {
+    {N1 {P1 B} {channel a reach -3.0}}
+} {N1 signal} {channels {a {at 8.0}}}
+
 # REFUSALS
+case reach_garbled reach_garbled_top {{P1 probe {at {0 10}}}} {
+    {N1 {P1 B} {channel a reach far}}
+} {N1 signal} {channels {a {at 8.0}}}
+
 case overlap overlap_top {{P1 probe {at {0 0}}} {P2 probe {at {3.995 0}}}} {
     {N1 {P1 B P2 B}}
 } {} {}
