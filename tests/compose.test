@@ -795,6 +795,37 @@ test cells-reach-garbled "a reach that is not a number fails" -body {
     composed reach_garbled
 } -result {error {nookcell: reach of N1 must be a number in um, got 'far'}}
 
+test cells-share "facing straps of one net share one column across the channel" -body {
+    lassign [composed share] status plan
+    list $status [dict get $plan columns]
+} -result {ok {0/P1/S 400 0/P2/S 400 1/P1/T 100}}
+
+test cells-share-own "a shared column continues the part's own drop to the pin" -body {
+    lassign [composed share_own] status plan
+    list $status [dict get $plan columns]
+} -result {ok {0/P1/S 400 0/P2/S 400}}
+
+test cells-share-off "without share the second strap finds no column" -body {
+    composed share_off
+} -result {error {nookcell: no free met4 column between 360 and 440, for N1 at P2/S}}
+
+test cells-share-garbled "a share that is neither 0 nor 1 fails" -body {
+    composed share_garbled
+} -result {error {nookcell: share of N1 must be 0 or 1, got 'yes'}}
+
+test cells-exact "a drop and a riser to neighbouring tracks share an x with heights from the vias' met4" -body {
+    lassign [composed exact] status plan
+    list $status [dict get $plan track_levels] [dict get $plan columns]
+} -result {ok {1400 1240} {0/P1/S 400 1/P2/S 400}}
+
+test cells-exact-off "with the met3 pads' heights the riser finds no column" -body {
+    composed exact_off
+} -result {error {nookcell: no free met4 column between 360 and 440, for N2 at P2/S}}
+
+test cells-exact-garbled "an exact that is neither 0 nor 1 fails" -body {
+    composed exact_garbled
+} -result {error {nookcell: exact must be 0 or 1, got 'yes'}}
+
 test cells-overlap "a part placed one step over another fails, one that touches it does not" -body {
     list [composed overlap] [lindex [composed touching] 0]
 } -result {{error {nookcell: part P2 is placed over part P1}} ok}

@@ -713,7 +713,10 @@ proc nookcell::refuse_clash {plan net box} {
 # above the parts. settings may declare channels, a dict from each name to
 # a dict of at, the um of its first track, and stack, down (the default)
 # or up, the way its later tracks go, or none to lay every track at that
-# height.
+# height. With exact 1 in settings a column's height is counted from the
+# met4 of its vias, 0.165 um past a track or a pin below met5, instead of
+# the 0.325 um of a met3 pad, so that a join from above and a join from
+# below of two nets on neighbouring tracks may share an x.
 #
 # A column keeps clear of the met4 and MiM top plates of every part it
 # passes over, and of other columns. In a cell with no part at a point and
@@ -738,6 +741,9 @@ proc nookcell::refuse_clash {plan net box} {
 #          riser meet in one line over a track no longer than it must be.
 #          The narrowest pin looks first about the middle of the x range
 #          that all the net's pins share.
+#   share  1 to let a join take the column of another join of its net
+#          that lies along its pin, so that two facing pins of the net meet
+#          in one line
 #   twin   a net, the other side of a pair, whose pins on each part this
 #          net's drops reach as far as its own where they lie farther
 #          from the track, so that the drops of the two sides are as long
@@ -788,9 +794,12 @@ proc nookcell::compose {cell parts connections ports {settings {}}} {
 # Channels of the settings, as {level direction} in steps
 proc nookcell::compose_channels {settings} {
     foreach key [dict keys $settings] {
-        if {$key ne "channels"} {
+        if {$key ni {channels exact}} {
             error "nookcell: compose has no setting $key"
         }
+    }
+    if {[dict exists $settings exact] && [dict get $settings exact] ni {0 1}} {
+        error "nookcell: exact must be 0 or 1, got '[dict get $settings exact]'"
     }
     set channels [dict create]
     if {![dict exists $settings channels]} {
@@ -824,13 +833,14 @@ proc nookcell::compose_options {plan} {
     set clears [dict create]
     set ends [dict create]
     set straights [list]
+    set shares [list]
     set ats [dict create]
     set twins [dict create]
     set index 0
     foreach connection [dict get $plan connections] {
         lassign $connection net members options
         foreach key [dict keys $options] {
-            if {$key ni {span clear at straight twin end depth side channel link to reach}} {
+            if {$key ni {span clear at straight share twin end depth side channel link to reach}} {
                 error "nookcell: the track of $net has an unknown option $key"
             }
         }
@@ -888,6 +898,14 @@ proc nookcell::compose_options {plan} {
                 lappend straights $net
             }
         }
+        if {[dict exists $options share]} {
+            if {[dict get $options share] ni {0 1}} {
+                error "nookcell: share of $net must be 0 or 1, got '[dict get $options share]'"
+            }
+            if {[dict get $options share]} {
+                lappend shares $net
+            }
+        }
         if {[dict exists $options end]} {
             if {[dict get $options end] ni {lower upper}} {
                 error "nookcell: the end of $net's pins must be lower or upper, got '[dict get $options end]'"
@@ -897,7 +915,7 @@ proc nookcell::compose_options {plan} {
         incr index
     }
     return [dict merge $plan [dict create channels $channels sides $sides clears $clears ends $ends \
-                                  straights $straights ats $ats twins $twins]]
+                                  straights $straights shares $shares ats $ats twins $twins]]
 }
 
 # Parts in the row and at their points, then the second row once the
@@ -1163,7 +1181,7 @@ proc nookcell::join_column {plan join} {
             set pad {}
         }
     }
-    set margin [expr {max($half, 65)}]
+    set margin [expr {max($half, [dict exists $plan settings exact] && [dict get $plan settings exact] ? 33 : 65)}]
     set low [expr {min($y, $far, $level, $reach) - $margin}]
     set high [expr {max($y, $far, $level, $reach) + $margin}]
     set crossed [crossing_bars [crossed_shapes $plan $part $x0 $x1 $low $high] $half $low $high $pad]
@@ -1177,7 +1195,8 @@ proc nookcell::join_column {plan join} {
     set search [dict create join $join half $half inset $inset prefer $prefer nearby $nearby own $own \
                     barred [concat [barred $nearby $half $reach_top $pad 0] $crossed] \
                     owned [concat [barred [concat $nearby $own] $half $reach_top $pad] $crossed] target "" \
-                    heights [expr {[dict get $plan row] ? {} : [list $low $high]}]]
+                    heights [expr {[dict get $plan row] ? {} : [list $low $high]}] \
+                    shared [expr {[dict exists $plan shares] && $net in [dict get $plan shares]}]]
     if {[dict exists $plan ats $index]} {
         dict set search target [dict get $plan ats $index]
     } elseif {$net in [dict get $plan straights]} {
@@ -1216,7 +1235,8 @@ proc nookcell::shared_middle {joins index} {
 
 # A column in one pool of columns. It is looked for first about the net's
 # x, or about the column of a straight net's narrowest pin, which the
-# net's other columns may share.
+# net's other columns may share. A net that shares takes next the column
+# of another join of its own where that lies along the pin.
 proc nookcell::pool_column {search pool} {
     dict with search {}
     lassign $join net part name layer x0 y0 x1 y1
@@ -1225,6 +1245,26 @@ proc nookcell::pool_column {search pool} {
         set others [lsearch -all -inline -not -exact -index 2 $pool $net]
         if {![catch {free_column {*}$around $others $half $owned $inset {} $prefer $heights} column]} {
             return $column
+        }
+    }
+    if {$shared} {
+        set others [lsearch -all -inline -not -exact -index 2 $pool $net]
+        foreach item $pool {
+            lassign $item x - other
+            if {$other ne $net || $x < $x0 + $inset || $x > $x1 - $inset} {
+                continue
+            }
+            # On the part's own drop the column continues it
+            set bars $owned
+            foreach shape $own {
+                lassign $shape - sx0 - sx1
+                if {2 * $x == $sx0 + $sx1} {
+                    set bars $barred
+                }
+            }
+            if {![catch {free_column $x $x $others $half $bars 0 {} $prefer $heights} column]} {
+                return $column
+            }
         }
     }
     if {![catch {free_column $x0 $x1 $pool $half $owned $inset {} $prefer $heights} column]} {

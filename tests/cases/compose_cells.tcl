@@ -39,6 +39,17 @@ proc case {name cell parts connections ports settings} {
 }
 
 probe_part probe
+nookcell::open_cell probe_strap
+nookcell::rect metal1 0 0 4 4
+nookcell::pin S metal3 1.8 0.5 2.2 3.5 signal
+nookcell::pin T metal3 0.3 0.5 0.7 3.5 signal
+nookcell::write probe_strap mag
+nookcell::open_cell probe_own
+nookcell::rect metal1 0 0 4 4
+nookcell::pin S metal3 1.8 0.5 2.2 1.0 signal
+nookcell::rect metal4 1.855 0.7 2.145 3.5
+nookcell::write probe_own mag
+nookcell::load_part probe_own
 probe_part probe_plate {{mimcap 1 1 3 3}}
 probe_part probe_wide {{metal4 -1.5 1 5.5 3}}
 
@@ -84,7 +95,45 @@ case reach reach_top {{P1 probe {at {0 10}}}} {
     {N1 {P1 B} {channel a reach -3.0}}
 } {N1 signal} {channels {a {at 8.0}}}
 
+# Facing straps of one net at one x, which only a shared column can join,
+# and a second net whose track lies under the first
+case share share_top {{P1 probe_strap {at {0 10}}} {P2 probe_strap {at {0 0}}}} {
+    {N1 {P1 S P2 S} {channel a share 1}}
+    {N2 {P1 T} {channel a}}
+} {} {channels {a {at 7.0}}}
+
+# Facing straps of two nets on neighbouring tracks, which share an x only
+# when heights are counted from the met4 of the vias
+case exact exact_top {{P1 probe_strap {at {0 10}}} {P2 probe_strap {at {0 0}}}} {
+    {N1 {P1 S} {channel a}}
+    {N2 {P2 S} {channel a}}
+} {} {channels {a {at 7.0}} exact 1}
+
+# A part turned upside down under the channel, whose pin has the part's
+# own drop ending on it from below, shared with a join from above
+case share_own share_own_top {{P1 probe_strap {at {0 10}}} {P2 probe_own {at {0 0} flip 1}}} {
+    {N1 {P1 S P2 S} {channel a share 1}}
+} {} {channels {a {at 7.0}} exact 1}
+
 # REFUSALS
+case exact_off exact_off_top {{P1 probe_strap {at {0 10}}} {P2 probe_strap {at {0 0}}}} {
+    {N1 {P1 S} {channel a}}
+    {N2 {P2 S} {channel a}}
+} {} {channels {a {at 7.0}}}
+
+case exact_garbled exact_garbled_top {{P1 probe_strap {at {0 10}}}} {
+    {N1 {P1 S} {channel a}}
+} {} {channels {a {at 7.0}} exact yes}
+
+case share_off share_off_top {{P1 probe_strap {at {0 10}}} {P2 probe_strap {at {0 0}}}} {
+    {N1 {P1 S P2 S} {channel a}}
+    {N2 {P1 T} {channel a}}
+} {} {channels {a {at 7.0}}}
+
+case share_garbled share_garbled_top {{P1 probe_strap {at {0 10}}} {P2 probe_strap {at {0 0}}}} {
+    {N1 {P1 S P2 S} {channel a share yes}}
+} {} {channels {a {at 7.0}}}
+
 case reach_garbled reach_garbled_top {{P1 probe {at {0 10}}}} {
     {N1 {P1 B} {channel a reach far}}
 } {N1 signal} {channels {a {at 8.0}}}
