@@ -77,7 +77,7 @@ Three PMOS outputs of the mirror feed the VBN diode, the VCN diode and the core'
 | VCP and pull-up | centroid_pair, W 0.42, L 6, ABBA | VCP diode, start-up pull-up |
 | resistor | xhigh_resistor and nd_resistor | 2 segments and 4 segments, dummies at both sides |
 
-Each group is a cell of its own in its own ring, and `nookcell::compose` places them side by side and joins their pins with met4 drops to met3 tracks underneath. The cell is 6425 um², most of it in the two long-L pairs. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml`, and the ring check finds its 102 devices enclosed.
+Each group is a cell of its own in its own ring. `nookcell::compose` places them in three rows over the ports' channel (see the OTAs' Floorplan section) and joins their pins with met4 drops to met3 tracks. The cell is 92.1 x 39.1 um (3618 um²), as wide as the kick pair's row. It passes drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt -j 3`, and `make ringcheck` finds its 106 devices enclosed.
 
 ### Spread
 
@@ -98,7 +98,7 @@ With the composite resistor the current budget becomes 1.5 mA / 1.96 = 0.77 mA a
 
 The row bias_startup of stage1.toml runs bench/bias/startup.tcl on the extracted cell at the three corners, -40, 27 and 125 C, and 1.62 and 1.98 V. Every node starts at 0 V, VDD ramps in 1 us, and the bench reports the time from the end of the ramp until the core current (the sum over the extracted fingers of M1) stays within 1% of its value at 10 us. A run that ends at zero current or still leaves the band in its last microsecond fails. The locked startup row of the OTA will run the same script.
 
-In `signoff run signoff/stage1.toml` the 18 points settle between 0.028 and 0.196 us after the ramp, the slowest at ss, -40 C, 1.62 V, against the 5 us row. tests/bias.test checks the settling arithmetic on waveforms whose answer is known: a sample 1.01% off at 3 us sets 2.000 us and one 0.99% off does not, a run still moving in its last microsecond and one that ends at zero current fail, and a missing, garbled or short simulator output fails.
+In `signoff run signoff/stage1.toml --only spec -j 3` on the cell in three rows the 18 points settle between 0.026 and 0.162 us after the ramp, the slowest at ss, -40 C, 1.62 V, against the 5 us row (0.028 to 0.196 us in one row). tests/bias.test checks the settling arithmetic on waveforms whose answer is known: a sample 1.01% off at 3 us sets 2.000 us and one 0.99% off does not, a run still moving in its last microsecond and one that ends at zero current fail, and a missing, garbled or short simulator output fails.
 
 ## OTAs
 
@@ -136,9 +136,9 @@ For a given gm/ID, L = 0.15 um has about half the gate capacitance of L = 0.25 u
 Each OTA makes its own bias in its own geometry, because the bias cell's 0.42 um pfet_01v8 fingers mirror poorly into wide ones:
 
 - a boost pair of 32 pfet_01v8 fingers, 0.42 x 1 um like the bias cell's mirror, on VBP, which gives 8 times the core current (one unit),
-- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks, a feed of two units into the PMOS diode and a feed of one unit into the cascode bias diode as outputs,
+- an NMOS cascode mirror in 8 x 1 um fingers whose diode takes that current, with the sinks, a feed into the PMOS diode (two units in ota, one in ota2) and a feed of one unit into the cascode bias diode as outputs,
 - the split sinks, a centroid pair on CMFB whose drains join the sinks' cascode sources,
-- a PMOS cascode mirror in 12 x 0.5 um fingers whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
+- a PMOS cascode mirror in 12 x 0.5 um fingers in ota and 6 x 0.5 um in ota2, at one unit a 12 um of width in both, whose diode takes the feed, with the two sources as outputs and the folding nodes on the join ports,
 - the cascode bias, a `nookcell::diode` part of one pfet_01v8 finger of 1.3 x 0.5 um that drives PCASCODE, the gate of the PMOS cascodes,
 - the tail, a centroid pair of 1 um long fingers with both halves on SINKBIAS.
 
@@ -147,18 +147,18 @@ The NMOS cascodes take VCN from the bias cell. Currents are in units of the NMOS
 | | ota | ota2 |
 |---|---|---|
 | input pair, a side | 40 fingers of 7.5 x 0.15 um | 16 fingers of 5 x 0.15 um |
-| tail | 32 fingers of 8 x 1 um, 16 units | 16 fingers of 7 x 1 um, 7 units |
-| PMOS source, a side (input 2 fingers of 12 x 0.5 um at 2 units) | 18 fingers, 18 units | 8 fingers, 8 units |
-| sink on SINKBIAS, a side | 14 fingers of 8 x 1 um, 7 units | 6 fingers, 3 units |
-| sink on CMFB, a side | 8 fingers of 6 x 1 um, 3 units | 4 fingers of 6 x 1 um, 1.5 units |
-| source over tail | 1.125 | 1.14 |
-| area | 22949 um² | 19396 um² |
+| tail | 32 fingers of 8.8 x 1 um, 17.6 units | 16 fingers of 7.7 x 1 um, 7.7 units |
+| PMOS source, a side | 20 fingers of 12 x 0.5 um, 20 units, input 2 fingers at 2 units | 18 fingers of 6 x 0.5 um, 9 units, input 2 fingers at 1 unit |
+| sink on SINKBIAS, a side | 16 fingers of 8 x 1 um, 8 units | 6 fingers, 3 units |
+| sink on CMFB, a side | 8 fingers of 6.4 x 1 um, 3.2 units | 4 fingers of 8.6 x 1 um, 2.15 units |
+| source over tail | 1.136 | 1.169 |
+| area | 12832 um² | 10986 um² |
 
-A source carries half the tail plus both sinks (18 = 8 + 7 + 3 in ota, 8 = 3.5 + 3 + 1.5 in ota2), so the CMFB gate sits at SINKBIAS when every mirror is exact. The sources stay above the tail, so that the folding cascode on the side that the pair steers keeps 1/8 of the tail while the pair slews. The cascode over a split sink carries 10/7 of the diode's current density in ota and 3/2 in ota2.
+These are the sizes after the transconductance step (see Transconductance). A source carries half the tail plus both sinks (20 = 8.8 + 8 + 3.2 in ota, 9 = 3.85 + 3 + 2.15 in ota2), so the CMFB gate sits at SINKBIAS when every mirror is exact. The sources stay above the tail, so that the folding cascode on the side that the pair steers keeps about 1/8 of the tail while the pair slews. The cascode over a split sink carries 1.4 times the diode's current density in ota and 1.72 times in ota2.
 
-The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml` the gate stays between 5.6 mV under and 2.4 mV over SINKBIAS (-5.55 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
+The CMFB gate's range is the difference from SINKBIAS that keeps the integrators' common-mode rows, 50 mV either way. The ac bench prints the gate, SINKBIAS and the common mode at every point, and the rows ota_cm and ota2_cm hold the common mode's distance from VCM within 50 mV. In `signoff run signoff/stage1.toml --only spec -j 3` the gate stays between 6.7 mV under and 0.8 mV over SINKBIAS (-6.7 mV at ff, -40 C, 1.62 V in ota, the worst), and SINKBIAS itself runs from 0.604 to 0.688 V over the 18 points.
 
-The layouts place cgm_bias, the boost pair, the sink mirror, the CMFB pair, the tail, the input pair and the source mirror side by side with `nookcell::compose`. They pass drc, lvs, pex and lef in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef -j 2`, which also gives the areas above, and rebuilt with `--only rebuilt`. `make ringcheck` finds 439 devices of ota and 293 of ota2 inside their rings.
+The layouts are floorplans (see Floorplan). Both pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt -j 3`, and `make ringcheck` finds 457 devices of ota and 331 of ota2 inside their rings, and `make antenna` no violation on either.
 
 ### Sides apart
 
@@ -205,7 +205,53 @@ tclsh bench/point.tcl build/point/step_ss ss high -40 1.62 build/extracted/ota2.
 | ota | 14.883 | 14.388 | 1.660 | 1.609 |
 | ota2 | 14.876 | 14.365 | 1.604 | 1.582 |
 
-The first-build figures come from the same command on the first build's extraction. The results below are from the full signoff run before this change.
+The first-build figures come from the same command on the first build's extraction.
+
+### Floorplan
+
+Both OTAs are drawn as floorplans about a vertical axis, and every differential part, each one common-centroid part holding both sides, stands centred on it. From the ports up:
+
+| row | parts, left to right | channel above it, by level from the top |
+|---|---|---|
+| ports' channel | | INP, INN and the feeds of OUTN, OUTP and CMFB; SINKBIAS; VSS and VBP; VDD |
+| bottom | tail (mirrored), input pair, boost pair (two rows, 32 fingers as before) | FA, FB, OUTP and VSS; TAIL and, in ota2, CMFB |
+| middle | sink mirror, in ota2 with the CMFB sinks left of it | OUTN and PCASCODE; NA and VCN, with BP in ota; NB; CMFB in ota, BP in ota2 |
+| upper | in ota the CMFB sinks (mirrored), source mirror turned upside down, cascode bias diode turned | VCN; VSS and VBP; VDD; OUTP |
+| top | cgm_bias, turned left to right so that its VDD, VBP and VCN ports come to the right | |
+
+The signal path runs up the axis. INP and INN drop from the pair's gate jumpers straight into the ports' channel. The folding nodes rise from the pair's drain risers, DA at the left end and DB at the right, in one met4 line each to the source mirror's join buses, over a track of 0.8 um (`straight`), and cross the sink mirror on the way. The source mirror is turned so that its OUT1 bus lies under it, facing the sink mirror's OUT1 bus, and OUTN joins them point to point in the channel between. Its upper pins, BP from the sink's OUT3 to the source's IN and PCASCODE from the sink's OUT4 to the source's VC and the cascode diode, join in the same channel. OUTP leaves the source mirror's OUT2 bus over its top and runs round the right end of the stack to the sink mirror's OUT2 bus, under the sink. No output or folding node shares a track with another net or runs beside the other side's buses.
+
+The other way round, with the source mirror upright on top and the sink mirror turned under it, OUTP would join straight across and OUTN run round. The sink mirror's upper buses would then face down, away from the source mirror's IN and VC, and BP and PCASCODE would run round the stack with OUTN, so the source mirror is the one turned.
+
+The integrators reach every port of the OTA from below, so the ports lie in the channel under the bottom row. OUTN, OUTP and CMFB hold no pin there, and each reaches the ports' channel through a feed, a track that carries only a link (see the composing notes of the layout primitives). The links of OUTN and OUTP run over the outer rings of the tail and the boost pair, and those of the supplies and the bias lines over their own parts. Each channel is declared level by level, with the tracks of a level side by side at one height, which the composition refuses where two nets' tracks would meet. The tracks of one level were chosen from the pins' places, so that the channels take 4, 2, 4 and 4 levels. `at` places the columns of a net's pins where its tracks of one level stay short. The CMFB sinks stand beside the sink mirror where the width of the bottom row or the bias cell leaves room, which is the case in ota2 after the transconductance step, whose source mirror in 6 um fingers is wider than its sink mirror.
+
+cgm_bias was one row of 260 x 25 um and set the OTA's width. It now stands in three rows over its ports' channel: the PMOS branches, the VBN mirror, the core and the xhigh_po segment at the bottom, the pull-up and the PMOS mirror over them with the n-diffusion resistor at the right end, and the kick on top. The bottom row's upper pins rise across the middle row to the one channel under the kick. The long-L kick pair, one row of 86 um, sets its width. The netlist and the ports did not change.
+
+| cell | row | floorplan | floorplan, transconductance step |
+|---|---|---|---|
+| cgm_bias | 259.5 x 24.6 um (6425 um²) | 92.1 x 39.1 um (3618 um²) | as before |
+| ota | 521.7 x 44.0 um (22949 um²) | 95.5 x 130.7 um (12493 um²) | 96.3 x 133.1 um (12832 um²) |
+| ota2 | 440.9 x 44.0 um (19396 um²) | 92.1 x 128.7 um (11891 um²) | 92.1 x 118.9 um (10986 um²) |
+
+The sizes are from the LEF and the areas from `signoff run signoff/stage1.toml --only drc,lvs -j 3`. ota comes to 0.0125 mm², and 0.0128 mm² with the larger sink and source mirrors of the transconductance step, against the 0.012 mm² that the issue expected. Its parts alone hold 8710 um², 70% of the box, so the rest is the channels and the room beside the narrower rows. The bottom row (95 um, the tail and the boost pair each 30.3 um beside the pair) and the bias cell's kick row set the width.
+
+The net-capacitance bench gives, for the extraction of the row with the sides apart (commit 0e4b9f9), of the floorplan and of the floorplan with the transconductance step (`signoff extract signoff/stage1.toml ota ota2`, then `tclsh bench/stage1/nets.tcl CELL build/extracted/CELL.spice`), each side's total and, after it, the part between the sides:
+
+| net | ota, row | ota, floorplan | ota, transconductance step |
+|---|---|---|---|
+| input, INP and INN | 31.06 and 30.10 fF, 1.42 fF | 29.41 and 28.65 fF, 1.42 fF | 29.41 and 28.65 fF, 1.42 fF |
+| folding node, FA and FB | 141.02 and 135.08 fF, 7.13 fF | 129.92 and 130.93 fF, 4.55 fF | 137.92 and 138.95 fF, 4.78 fF |
+| output, OUTP and OUTN | 126.66 and 140.61 fF, 13.56 fF | 113.25 and 117.11 fF, 0 | 125.29 and 131.05 fF, 0 |
+
+| net | ota2, row | ota2, floorplan | ota2, transconductance step |
+|---|---|---|---|
+| input, INP and INN | 13.41 and 12.69 fF, 0.68 fF | 11.81 and 11.27 fF, 0.69 fF | 11.81 and 11.27 fF, 0.69 fF |
+| folding node, FA and FB | 60.79 and 56.23 fF, 3.27 fF | 54.18 and 54.59 fF, 1.70 fF | 63.11 and 62.73 fF, 2.99 fF |
+| output, OUTP and OUTN | 63.08 and 72.16 fF, 8.49 fF | 57.48 and 59.66 fF, 0 | 65.75 and 66.74 fF, 0 |
+
+The outputs no longer couple to each other at all: the extraction holds no C line between OUTP and OUTN, against 57 fF in the first build and 13.6 fF in the row with the sides apart. To all three nets of the other side, by the sum of the section above, OUTN couples 0.3 fF and OUTP 0.2 fF in ota on the floorplan (16.2 and 14.3 fF in the row). The two outputs now carry nearly the same total, and each couples most to VDD (33.8 and 37.0 fF), VSS and its own folding node (21.5 fF, the cascode's own overlap). What remains between the folding nodes is inside the source mirror, where each side's join bus crosses the other side's join strips, and inside the pair. Between the input gates the pair's own 1.42 fF remains, as in the row. The transconductance step adds fingers to both mirrors of ota and gives ota2's source mirror 18 fingers of 6 um for 8 of 12 um, so its folding nodes and outputs carry more of the devices' own wiring.
+
+The step bench at the worst point, ss with res and cap high, -40 C, 1.62 V, with the commands of the section above and the bench's load before the merge of the input and DAC capacitors (48 units on ota's input), gives 14.054 ns for ota (tau_ns 1.569) and 13.980 ns for ota2 (1.533) on the floorplan, against 14.388 and 14.365 ns in the row. ota misses the 14 ns that the issue expected by 0.05 ns there. The output's total falls by 10 to 17% and its coupling to the other side vanishes, but the load of the step bench (Ci1, the DAC and 0.41 pF of fixed capacitance a side) is ten times the OTA's own wiring, so the step moves by 2%. With the merged integrator's 32 units (see Step bench) ota takes 11.384 ns there, and with the transconductance step 10.498 ns.
 
 ### Folding node
 
@@ -254,26 +300,26 @@ The benches are bench/ota/ota.tcl. Each scales the res_xhigh_po bodies of the ex
 
 The swing was a DC sweep until this change. With the new common-mode source, gmin stepping, which ngspice needed at every point of the sweep, settled ota2 at tt, 125 C, 1.98 V on a false solution (VBP at -0.59 V, every gain near 8 dB), and in other runs jumped to a wrong branch in the middle of a sweep. The transient follows one branch from the start-up. Over the 36 points it gives the same range as the DC sweep within 0.1 mV and a least gain 0 to 0.5 dB lower, because the numerical noise on the input difference is larger, and it takes 17 s a point instead of 50 s.
 
-The figures are from `signoff run signoff/stage1.toml`, the worst of each row over its 18 points and the range of the others.
+The figures are from two runs of `signoff run signoff/stage1.toml --only spec -j 3`: on the floorplans with the sizes of the row (step bench with 48 units on ota's input), and on the floorplans with the transconductance step, after the merge of the input and DAC capacitors (32 units). Each row holds at its 18 points in both. The range is that of the second run.
 
-| row | cell | bound | worst | at | range over the 18 points |
-|---|---|---|---|---|---|
-| ota_gain | ota | 40 dB or more | 59.20 dB | ff, 125 C, 1.62 V | 59.20 to 65.64 dB |
-| ota_swing_range | ota | 0.4 Vpp or more | 1.691 Vpp | ff, 125 C, 1.62 V | 1.691 to 2.592 Vpp |
-| ota_swing_gain | ota | 37 dB or more | 56.54 dB | ff, 125 C, 1.62 V | 56.54 to 60.29 dB |
-| ota_swing_loop | ota | 37 dB or more | 56.36 dB | ff, 125 C, 1.62 V | 56.36 to 60.22 dB |
-| startup | ota | 5 us or less | 0.281 us | ss, -40 C, 1.62 V | 0.049 to 0.281 us |
-| ota_step | ota | 15 ns or less | 14.88 ns | ss, -40 C, 1.62 V | 9.12 to 14.88 ns |
-| ota_cm | ota | within 50 mV | -5.55 mV | ff, -40 C, 1.62 V | -5.55 to 0.28 mV |
-| gm1 | ota | 2.2 mS or more | 2.317 mS | ss, -40 C, 1.62 V | 2.317 to 3.248 mS |
-| ota2_gain | ota2 | 40 dB or more | 58.27 dB | ff, 125 C, 1.62 V | 58.27 to 64.98 dB |
-| ota2_swing_range | ota2 | 0.244 Vpp or more | 1.688 Vpp | ff, 125 C, 1.62 V | 1.688 to 2.589 Vpp |
-| ota2_swing_gain | ota2 | 37 dB or more | 53.09 dB | ff, 125 C, 1.62 V | 53.09 to 56.15 dB |
-| ota2_step | ota2 | 15 ns or less | 14.88 ns | ss, -40 C, 1.62 V | 10.86 to 14.88 ns |
-| ota2_cm | ota2 | within 50 mV | -3.30 mV | ff, -40 C, 1.62 V | -3.30 to 2.37 mV |
-| gm2 | ota2 | 0.75 mS or more | 0.982 mS | ss, 27 C, 1.62 V | 0.982 to 1.347 mS |
+| row | cell | bound | worst, floorplan | worst, transconductance step | at | range |
+|---|---|---|---|---|---|---|
+| ota_gain | ota | 40 dB or more | 59.20 dB | 59.13 dB | ff, 125 C, 1.62 V | 59.13 to 65.58 dB |
+| ota_swing_range | ota | 0.4 Vpp or more | 1.691 Vpp | 1.691 Vpp | ff, 125 C, 1.62 V | 1.691 to 2.592 Vpp |
+| ota_swing_gain | ota | 37 dB or more | 56.40 dB | 56.62 dB | ff, 125 C, 1.62 V | 56.62 to 60.40 dB |
+| ota_swing_loop | ota | 37 dB or more | 56.36 dB | 56.48 dB | ff, 125 C, 1.62 V | 56.48 to 60.40 dB |
+| startup | ota | 5 us or less | 0.455 us | 0.484 us | ss, -40 C, 1.62 V | 0.181 to 0.484 us |
+| ota_step | ota | 15 ns or less | 14.05 ns | 10.50 ns | ss, -40 C, 1.62 V | 6.19 to 10.50 ns |
+| ota_cm | ota | within 50 mV | -5.55 mV | -6.64 mV | ff, -40 C, 1.62 V | -6.64 to -0.92 mV |
+| gm1 | ota | 2.2 mS or more | 2.317 mS | 2.528 mS | ss, -40 C, 1.62 V | 2.528 to 3.533 mS |
+| ota2_gain | ota2 | 40 dB or more | 58.27 dB | 57.24 dB | ff, 125 C, 1.62 V | 57.24 to 64.46 dB |
+| ota2_swing_range | ota2 | 0.244 Vpp or more | 1.688 Vpp | 1.688 Vpp | ff, 125 C, 1.62 V | 1.688 to 2.589 Vpp |
+| ota2_swing_gain | ota2 | 37 dB or more | 53.26 dB | 52.95 dB | ff, 125 C, 1.62 V | 52.95 to 56.16 dB |
+| ota2_step | ota2 | 15 ns or less | 13.98 ns | 12.66 ns | ss, -40 C, 1.62 V | 9.04 to 12.66 ns |
+| ota2_cm | ota2 | within 50 mV | -3.30 mV | -2.04 mV | ff, -40 C, 1.62 V | -2.04 to 0.80 mV |
+| gm2 | ota2 | 0.75 mS or more | 0.982 mS | 1.075 mS | ss, 27 C, 1.62 V | 1.075 to 1.474 mS |
 
-Beside the gain, the ac bench of ota gives a unity-gain frequency of 177 to 248 MHz with 1.4 pF a side, an open-loop phase margin of 58.1 to 60.5 degrees and a second pole of 268 to 371 MHz, and the least VDS - VDSAT of its tail is 0.33 V at ss, -40 C, 1.62 V. ota2 gives 91 to 125 MHz and 73.5 to 76.9 degrees.
+Beside the gain, the ac bench of ota gives a unity-gain frequency of 198 to 277 MHz with 1.4 pF a side, an open-loop phase margin of 56.9 to 59.3 degrees and a second pole of 287 to 399 MHz, and the least VDS - VDSAT of its tail is 0.33 V at ss, -40 C, 1.62 V. ota2 gives 101 to 139 MHz and 73.0 to 76.6 degrees. The OTA's startup row rose from 0.049 to 0.281 us in the row to 0.153 to 0.455 us on the floorplan, most likely because VBP now runs from the bias cell on top to the boost pair in the bottom row, a line of about 90 um; we did not trace it further, and the row's bound is 5 us.
 
 ### Step bench
 
@@ -281,12 +327,14 @@ Beside the gain, the ac bench of ota gives a unity-gain frequency of 177 to 248 
 
 | | ota (integrator1) | ota2 (integrator2) |
 |---|---|---|
-| input capacitor, stepped from its bottom plate | Cs1 and the DAC, 48 units | Cs2, 8 units |
+| input capacitor, stepped from its bottom plate | the DAC, 32 units | Cs2, 8 units |
 | feedback capacitor | Ci1, 32 units | Ci2, 8 units |
 | fixed capacitance at the input | 0.40 pF | 0.10 pF |
 | fixed capacitance at the output | 0.41 pF | 0.37 pF |
 
-The capacitors are sky130_fd_pr__cap_mim_m3_1 of 3.5 x 3.5 um, so the corner's capacitance applies (26.6 fF a unit at tt, 31.3 fF at cap high). At ota's input the fixed part is the conducting series switch (0.323 pF), the open top-plate and reset switches (0.016 and 0.006 pF, their B side facing the input) from the switch table below and 0.05 pF of wiring. At its output it is the summer's 0.15 pF, the CMFB's 0.15 pF, the open CMFB switches (0.035 pF), the open reset switch (0.006 pF), the open switch of Cs2 (0.020 pF) and 0.05 pF of wiring. Cs2 itself is not on x1 in φ2, because it samples x1 in φ1 while the first integrator holds. ota2's switches are not sized yet, so its input carries a sixth of ota's switch capacitance and 0.03 pF of wiring. The bench still steps 48 units on ota's input, Cs1 and the DAC as they were before the merge (see First stage). integrator1 now holds 32, so ota_step judges the OTA with more input capacitance, and a lower feedback factor, than integrator1 gives it.
+The capacitors are sky130_fd_pr__cap_mim_m3_1 of 3.5 x 3.5 um, so the corner's capacitance applies (26.6 fF a unit at tt, 31.3 fF at cap high). At ota's input the fixed part is the conducting series switch (0.323 pF), the open top-plate and reset switches (0.016 and 0.006 pF, their B side facing the input) from the switch table below and 0.05 pF of wiring. At its output it is the summer's 0.15 pF, the CMFB's 0.15 pF, the open CMFB switches (0.035 pF), the open reset switch (0.006 pF), the open switch of Cs2 (0.020 pF) and 0.05 pF of wiring. Cs2 itself is not on x1 in φ2, because it samples x1 in φ1 while the first integrator holds. ota2's switches are not sized yet, so its input carries a sixth of ota's switch capacitance and 0.03 pF of wiring.
+
+The bench stepped Cs1 and the DAC, 48 units, until the merge of the input and DAC capacitors (see First stage), and now steps the DAC's 32 units, the MSB group among them. The merge kept the top-plate, series and reset switches that load the OTA's input, so the fixed capacitance there stays 0.40 pF. The output's 0.41 pF still holds the CMFB's Cc at 4 units, which integrator1 now draws at 2, about 0.06 pF less. At ss with res and cap high, -40 C, 1.62 V, with the OTAs' floorplans (`tclsh bench/point.tcl build/point/step_ss ss high -40 1.62 build/extracted/ota.spice tclsh bench/ota/ota.tcl step ota`), ota_step falls from 14.054 to 11.384 ns and tau_ns from 1.569 to 1.094 ns, because β rises with 16 fewer units on the input.
 
 Large resistors (1 GΩ) set the DC point with the output at -0.25 V differential and leak less than 1e-4 of the step over a hold. The bottom plates then step so that the output moves by +0.5 V and, 60 ns later, by -0.5 V, with 0.1 ns edges, each level held 60 ns. The figure is the later of the two times from the edge after which the output stays within 0.1% of the step of its value at the end of the hold, with the crossing of the band interpolated between samples. The bench also prints tau_ns, the time constant of the up step's tail between its last exits from 2% and 0.2% bands. An output whose step is under half the driven one or against it, one still outside the band in the last 10 ns of its hold, and a record that does not cover the hold fail.
 
@@ -302,14 +350,16 @@ tests/faults/ota_tail_halved.patch halves W of every tail finger of ota in its n
 
 Each ac run prints the supply current of the OTA with its own bias (command.log of each point under build/signoff/stage1/spec/ota_ac and ota2_ac, and under build/crossings for the crossings). The first stage draws nothing else from VDD, because the clock drivers and references are outside it and the CMFB is switched-capacitor.
 
-The constant-gm core's current rises as R falls and as the NMOS slows, so the highest-current point is a crossing, slow transistors with low passives at 125 C and 1.98 V, and not ff with low passives. The plan's line of 1.35 mA, 10% under the 1.5 mA row, is judged there.
+The constant-gm core's current rises as R falls and as the NMOS slows, so the highest-current point is a crossing, slow transistors with low passives at 125 C and 1.98 V, and not ff with low passives. The current row is judged at every signoff point and there.
 
-| point | ota | ota2 | total |
-|---|---|---|---|
-| ss, res and cap high, -40 C, 1.62 V | 0.388 mA | 0.193 mA | 0.580 mA |
-| tt, 27 C, 1.62 V | 0.529 mA | 0.263 mA | 0.792 mA |
-| ff, res and cap low, 125 C, 1.98 V | 0.763 mA | 0.379 mA | 1.142 mA |
-| ss, res and cap low, 125 C, 1.98 V (highest) | 0.864 mA | 0.429 mA | 1.293 mA |
+| point | ota, floorplan | ota, transconductance step | ota2, floorplan | ota2, transconductance step | total, floorplan | total, transconductance step |
+|---|---|---|---|---|---|---|
+| ss, res and cap high, -40 C, 1.62 V | 0.400 mA | 0.440 mA | 0.203 mA | 0.213 mA | 0.604 mA | 0.653 mA |
+| tt, 27 C, 1.62 V | 0.546 mA | 0.599 mA | 0.277 mA | 0.291 mA | 0.823 mA | 0.890 mA |
+| ff, res and cap low, 125 C, 1.98 V | 0.786 mA | 0.863 mA | 0.400 mA | 0.419 mA | 1.186 mA | 1.282 mA |
+| ss, res and cap low, 125 C, 1.98 V (highest) | 0.889 mA | 0.976 mA | 0.452 mA | 0.474 mA | 1.341 mA | 1.450 mA |
+
+The figures are the ac bench's supply_ma at each point (`tclsh bench/point.tcl FOLDER PROCESS RES TEMP VDD build/extracted/CELL.spice tclsh bench/ota/ota.tcl ac CELL`, on each build's extraction), and `make crossings` prints the same at the highest point. The floorplan draws what the row drew, within 1 uA at the highest point. The table that stood here before the cascode bias change read 0.864 and 0.429 mA there.
 
 The as-built OTAs drew 0.948 and 0.515 mA at the highest point, 1.463 mA together. We trimmed them in two attempts, each recorded with the step that ota must still meet:
 
@@ -318,27 +368,64 @@ The as-built OTAs drew 0.948 and 0.515 mA at the highest point, 1.463 mA togethe
 
 The 3.5 um unit costs about 1.1 dB of kT/C noise in sndr_thermal and about 1.2 dB of Monte Carlo spread in sndr_mc, rows that this release already expects short. dac5 and the capacitor plan of the integrators move to it.
 
+### Transconductance
+
+gm1 and gm2 each rise by about 10% (findings D6 and D7 of the fifth review). The whole tail mirrors the local NMOS bias, so gm follows the tail's share of units, and each source must keep carrying half the tail plus both sinks, with the CMFB's share of the sinks about as it was:
+
+| | ota, before | ota, after | ota2, before | ota2, after |
+|---|---|---|---|---|
+| tail | 16 units (8 um fingers) | 17.6 units (8.8 um) | 7 units (7 um) | 7.7 units (7.7 um) |
+| source, a side | 18 units | 20 units | 8 units | 9 units |
+| sink on SINKBIAS, a side | 7 units | 8 units | 3 units | 3 units |
+| sink on CMFB, a side | 3 units | 3.2 units | 1.5 units | 2.15 units |
+| CMFB's share of the sinks | 30% | 29% | 33% | 42% |
+| source over tail | 1.125 | 1.136 | 1.143 | 1.169 |
+| feed into the PMOS diode | 2 units | 2 units | 2 units | 1 unit |
+| supply, in units | 40 | 44 | 20 | 21 |
+
+The sink mirror's outputs and the source mirror's ratio come in whole units, so a source of ota2 can carry only an even number of units from a feed of two. Its feed is therefore one unit, and its source mirror takes 18 fingers of 6 x 0.5 um a side for 8 of 12 x 0.5 um, at the same current a unit of width, so that PCASCODE's diode and the sources keep their VSG. A source of 9 units leaves 5.15 units to the two sinks of ota2, which whole units of the SINKBIAS sink split 3 and 2.15 (42% on CMFB) or 4 and 1.15 (22%); we took the first, which is nearer the 33% of before. ota2's supply rises by 5% for 10% of gm, because its feed halves.
+
+| gm | before | after |
+|---|---|---|
+| gm1 at ss, res and cap high, -40 C, 1.62 V | 2.317 mS | 2.528 mS (+9.1%) |
+| gm1 at ff, res and cap high, -40 C, 1.62 V (the lowest) | 2.040 mS | 2.224 mS (+9.1%) |
+| gm1 at ss, res and cap low, 125 C, 1.98 V | 3.266 mS | 3.572 mS (+9.4%) |
+| gm2 at ss, res and cap high, -40 C, 1.62 V | 0.987 mS | 1.081 mS (+9.5%) |
+| gm2 at ss, res and cap low, 125 C, 1.98 V | 1.254 mS | 1.373 mS (+9.5%) |
+
+The figures are the ac bench's gm_ms on the extractions of the floorplan before and after the step, from `make crossings` and the runs of the table above. At the highest-current crossing the two OTAs with their bias draw 1.450 mA together, against the 1.475 mA that the plan expected and the 1.5 mA row, so no current was taken back. In the schematic at that point (a one-off run of the ac bench on each netlist with its bias cell flattened into it, outside the project's benches) gm1 rose by 9.4% for 9.8% more current and gm2 by 9.5% for 4.8%.
+
 ### Crossings
 
-`make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges, outside CI, and writes build/crossings/report.md. The points are ss with res and cap low at 125 C and 1.98 V, ff with res and cap high at -40 and 125 C and 1.62 V, and sf and fs with res and cap high at -40 C and low at 125 C, each at 1.62 and 1.98 V.
+`make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges, outside CI, and writes build/crossings/report.md. The points are ss with res and cap low at 125 C and 1.98 V, ff with res and cap high at -40 and 125 C and 1.62 V, and sf and fs with res and cap high at -40 C and low at 125 C, each at 1.62 and 1.98 V. The table is from `make crossings` on the floorplans with the transconductance step, with the step bench of the merged first integrator.
 
 | point | ota step | ota gm | ota current | ota2 step | ota2 gm | ota2 current | total |
 |---|---|---|---|---|---|---|---|
-| ss, res and cap low, 125 C, 1.98 V | 9.05 ns | 3.266 mS | 0.889 mA | 11.17 ns | 1.254 mS | 0.452 mA | 1.341 mA |
-| ff, res and cap high, -40 C, 1.62 V | 16.85 ns | 2.039 mS | 0.368 mA | 14.37 ns | 1.033 mS | 0.187 mA | 0.555 mA |
-| ff, res and cap high, 125 C, 1.62 V | 12.98 ns | 2.551 mS | 0.610 mA | 14.49 ns | 0.963 mS | 0.310 mA | 0.920 mA |
-| sf, res and cap high, -40 C, 1.62 V | 15.32 ns | 2.212 mS | 0.383 mA | 14.18 ns | 1.024 mS | 0.195 mA | 0.578 mA |
-| sf, res and cap high, -40 C, 1.98 V | 14.31 ns | 2.328 mS | 0.393 mA | 13.67 ns | 1.046 mS | 0.200 mA | 0.593 mA |
-| sf, res and cap low, 125 C, 1.62 V | 9.43 ns | 3.217 mS | 0.819 mA | 11.73 ns | 1.221 mS | 0.416 mA | 1.235 mA |
-| sf, res and cap low, 125 C, 1.98 V | 8.89 ns | no figure | no figure | 11.32 ns | 1.236 mS | 0.426 mA | no figure |
-| fs, res and cap high, -40 C, 1.62 V | 16.12 ns | 2.171 mS | 0.387 mA | 15.27 ns | 0.984 mS | 0.196 mA | 0.583 mA |
-| fs, res and cap high, -40 C, 1.98 V | 15.12 ns | 2.283 mS | 0.396 mA | 14.74 ns | 1.004 mS | 0.201 mA | 0.597 mA |
-| fs, res and cap low, 125 C, 1.62 V | 9.56 ns | 3.188 mS | 0.825 mA | 12.07 ns | 1.195 mS | 0.419 mA | 1.244 mA |
-| fs, res and cap low, 125 C, 1.98 V | 9.07 ns | 3.281 mS | 0.842 mA | 11.68 ns | 1.212 mS | 0.429 mA | 1.271 mA |
+| ss, res and cap low, 125 C, 1.98 V | 6.14 ns | 3.572 mS | 0.976 mA | 9.58 ns | 1.373 mS | 0.474 mA | 1.450 mA |
+| ff, res and cap high, -40 C, 1.62 V | 11.92 ns | 2.224 mS | 0.404 mA | 12.05 ns | 1.130 mS | 0.196 mA | 0.600 mA |
+| ff, res and cap high, 125 C, 1.62 V | 8.93 ns | 2.775 mS | 0.670 mA | 12.43 ns | 1.053 mS | 0.325 mA | 0.995 mA |
+| sf, res and cap high, -40 C, 1.62 V | 10.80 ns | 2.403 mS | 0.421 mA | 12.02 ns | 1.118 mS | 0.204 mA | 0.625 mA |
+| sf, res and cap high, -40 C, 1.98 V | 10.02 ns | 2.528 mS | 0.431 mA | 11.55 ns | 1.142 mS | 0.209 mA | 0.641 mA |
+| sf, res and cap low, 125 C, 1.62 V | 6.45 ns | 3.505 mS | 0.900 mA | 10.09 ns | 1.333 mS | 0.436 mA | 1.336 mA |
+| sf, res and cap low, 125 C, 1.98 V | 5.99 ns | 3.609 mS | 0.919 mA | 9.71 ns | 1.349 mS | 0.446 mA | 1.365 mA |
+| fs, res and cap high, -40 C, 1.62 V | 11.46 ns | 2.367 mS | 0.425 mA | 12.85 ns | 1.079 mS | 0.206 mA | 0.630 mA |
+| fs, res and cap high, -40 C, 1.98 V | 10.70 ns | 2.489 mS | 0.435 mA | 12.38 ns | 1.102 mS | 0.211 mA | 0.645 mA |
+| fs, res and cap low, 125 C, 1.62 V | 6.56 ns | 3.482 mS | 0.906 mA | 10.35 ns | 1.308 mS | 0.439 mA | 1.345 mA |
+| fs, res and cap low, 125 C, 1.98 V | 6.17 ns | 3.585 mS | 0.925 mA | 10.00 ns | 1.326 mS | 0.449 mA | 1.374 mA |
 
-The table is from `make crossings` on the OTAs with their own cascode bias. Every other gain is 58 dB or more, every phase margin 58.6 degrees or more and every common mode within 7.5 mV of VCM. The highest total current is the first row's, 1.341 mA, 9 uA under the 1.35 mA line. The ac bench of ota at sf, res and cap low, 125 C, 1.98 V gives no figure: its operating point left the outputs at 0.29 V, and the bench refused it because the common mode never settled. A power-up before the operating point, as the transfer bench does, left VBP at -0.58 V and the bias core's resistor nodes below VSS there, a state that no circuit holds, so the gap is listed in signoff/pending (the crossings row). ota2 draws 0.426 mA at that point, and ota drew 0.813 mA there in the build before the cascode bias change.
+Every gain is 56.8 dB or more, every phase margin 57.2 degrees or more and every common mode within 8.5 mV of VCM. The highest total current is the first row's, 1.450 mA. gm1 is lowest at ff with high passives, -40 C, 1.62 V, as before, where it now reaches 2.224 mS.
 
-ota misses its 15 ns step at four cold points with high passives: 16.85 ns at ff, 16.12 ns at fs and 15.32 ns at sf at 1.62 V, and 15.12 ns at fs at 1.98 V, and ota2 at one, 15.27 ns at fs, 1.62 V. gm1 falls to 2.04 mS at ff against the 2.2 mS of its row. The lowest-gm point is therefore fast transistors with high resistors and not ss, although the core holds its own gm at 1/R. We have not separated how much of the 12% comes from the pair's gm/ID against the core's and how much from the mirrors. In the build before the cascode bias change ota missed at three of these points (16.44, 15.70 and 15.20 ns). These points stay as misses in signoff/pending (the crossings row); the settle rows of the first stage, which already miss at ss, -40 C, 1.62 V, carry the same cause.
+The row of the OTAs had missed its 15 ns step at five cold points with high passives: ota with 16.85 ns at ff, 16.12 ns at fs and 15.32 ns at sf at 1.62 V and 15.12 ns at fs at 1.98 V, and ota2 with 15.27 ns at fs at 1.62 V. Every one of them closes:
+
+| point | row | floorplan, merged integrator's bench | transconductance step |
+|---|---|---|---|
+| ota, ff, res and cap high, -40 C, 1.62 V | 16.85 ns | 12.89 ns | 11.92 ns |
+| ota, fs, res and cap high, -40 C, 1.62 V | 16.12 ns | 12.40 ns | 11.46 ns |
+| ota, sf, res and cap high, -40 C, 1.62 V | 15.32 ns | 11.66 ns | 10.80 ns |
+| ota, fs, res and cap high, -40 C, 1.98 V | 15.12 ns | 11.61 ns | 10.70 ns |
+| ota2, fs, res and cap high, -40 C, 1.62 V | 15.27 ns | 14.31 ns | 12.85 ns |
+
+The middle column is `make crossings` on the floorplans with the sizes of the row, after the step bench took the merged integrator's 32 units, so for ota most of the gain there is the bench's smaller input (at ss, -40 C, 1.62 V the floorplan alone took ota from 14.39 to 14.05 ns and the 32 units to 11.38 ns). ota2's bench did not change, and its 0.96 ns is the floorplan's. The ac bench of ota at sf, res and cap low, 125 C, 1.98 V, which had landed in a false operating point, now settles there in both builds (0.837 mA on the floorplan, 0.919 mA with the transconductance step), so signoff/pending keeps only the crossings of the integrators and the first stage, which are not run yet.
 
 ## DAC array
 
@@ -402,7 +489,7 @@ The kit's MiM is 2 fF/um² at tt over the drawn sides each grown by 0.15 um, so 
 
 ### Planted fault
 
-tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. With the map of one edge row a side the first unit drawn is still one of B4_P, and in `signoff run signoff/stage1.toml --only faults -j 2` after the merge lvs found 13 MiM devices in the layout against 12 in the schematic, the opened unit's bottom plate on a net of its own. The second fault on this array, which must fail the sndr row, waits for the sndr bench.
+tests/faults/msb_unit_open_lvs.patch leaves out the contact from the li jumper of the first B4_P unit to the B4_P line in the layout generator, so that unit's bottom plate floats. signoff plants it in a copy and lvs on dac5 must fail. With the map of one edge row a side the first unit drawn is still one of B4_P, and in `signoff run signoff/stage1.toml --only faults -j 2` after the merge lvs found 13 MiM devices in the layout against 12 in the schematic, the opened unit's bottom plate on a net of its own. The second fault on this array, msb_unit_open_sndr, must fail the sndr row (see DAC steps and SNDR).
 
 ## Switches
 
@@ -611,13 +698,32 @@ With the arrays redrawn, Cc went from 4 to 2 units a side, cmfb_cc 2 rows of 2 i
 
 The output is read in the middle of the next φ1, while the integrator holds. The pole at a level is the share of the output that survives the hold, and the gain is the step's change, less the pole's share of the held output, against a1 or a2 times the input. The bench writes transfer.json in the table format of the model's bench (integrators, then x1 or x2 with its level, gain and pole lists) and prints it as a comment line, with gain_error_pct and pole_error_ppm, the largest error of each over the levels, and cm_mv, the settled output common mode less VCM, the larger of the values at the end of the last φ1 and the last φ2.
 
-The extracted cells have each MOS finger and each MiM unit as a device of their own, which made a period of integrator1 take about 20 s. The bench merges every group of parallel fingers of one model, W and L (drain and source in either order) into one instance with m fingers and their junction areas averaged, and every group of MiM units between the same two nets likewise. That takes integrator1 from 1494 MOS devices and 296 MiM units to 251 and 21. Over six periods at tt the merged and the unmerged netlists gave the same output within 1.7 uV, and the run took 19 s instead of 115 s. ngspice runs with KLU at reltol 1e-4, which on the whole run at tt, 27 C, 1.8 V moved the gain error by 0.002% and the common mode by 0.08 mV against reltol 1e-5 and took 48 s instead of 88 s.
+The extracted cells have each MOS finger and each MiM unit as a device of their own, which made a period of integrator1 take about 20 s. The bench merges every group of parallel fingers of one model, W and L (drain and source in either order) into one instance with m fingers and their junction areas averaged, and every group of MiM units between the same two nets likewise. That takes integrator1 from 1494 MOS devices and 296 MiM units to 251 and 21. A merged instance draws its mismatch once, so it carries mult as well as m: the kit's models divide the sigma of that draw by the root of mult, which gives the group the spread of its n fingers. With m alone, as at first, a group of n fingers mismatched as one finger does, which made the sndr bench's first Monte Carlo samples read offsets of several millivolts at the first OTA's input. At the corners mult changes nothing, because the mismatch terms are off there. Over six periods at tt the merged and the unmerged netlists gave the same output within 1.7 uV, and the run took 19 s instead of 115 s. ngspice runs with KLU at reltol 1e-4, which on the whole run at tt, 27 C, 1.8 V moved the gain error by 0.002% and the common mode by 0.08 mV against reltol 1e-5 and took 48 s instead of 88 s.
 
 tests/transfer.test holds the derivation on outputs from a model of known gain and pole: a change of exactly a1 times the input reads as no error, gains 1.01% low and 0.99% high against the 1% row, a pole of 1 - 1e-3, the worse gain and pole of two kept in either order, and levels that do not rise, eight levels, a level that is not a number, an output missing for a period, a garbled output, a short or garbled record and an unknown cell fail. It also holds the power-up deck made from a bench's deck, the reading of its last row (a missing record, a short row and a garbled value fail) and the rails check 0.31 V either side of the supply. tests/bias.test holds the merging.
 
 The charge arithmetic of the merged integrator1 is checked on tests/cases/integrator1_ideal.spice, the same circuit with ideal capacitors, switches of 100 Ω and 1e12 Ω that turn smoothly at 0.9 V, and an amplifier of gain 1e7. tests/transfer.test runs it through the bench's own decks and derivation at 1.8 V, and its gain must be a1 within 1e-5 at every level. These runs take Gear integration at the bench's tolerances. With the bench's trapezoidal integration the same netlist reads gains up to 1.4e-5 off, and at tighter tolerances ngspice stopped on a time step too small, while with Gear the gains lie within 2e-7 of a1. Ci1 made 1.2e-5 larger must read past 1e-5 and 0.8e-5 larger inside it, and both do. In an early version of the netlist an off switch leaked 1.5e-10 S, which put 4e-6 on the gain.
 
 ### Results
+
+On the OTAs' floorplans with the transconductance step (see OTAs), after the merge of the input and DAC capacitors, with the arrays apart, Cc of 2 units and the summer load, `signoff run signoff/stage1.toml --only spec -j 3` gives:
+
+| point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | +0.09% | 1919 ppm | -22.5 mV | -0.17% | 1142 ppm | -17.7 mV |
+| tt, -40 C, 1.98 V | +0.18% | 1516 ppm | -21.8 mV | -0.12% | 995 ppm | -16.2 mV |
+| tt, 125 C, 1.62 V | -0.23% | 2773 ppm | -19.8 mV | -0.56% | 1772 ppm | -21.3 mV |
+| tt, 125 C, 1.98 V | +0.10% | 1869 ppm | -18.2 mV | -0.22% | 1296 ppm | -15.9 mV |
+| ss, -40 C, 1.62 V | +0.07% | 1257 ppm | -16.9 mV | -0.12% | 930 ppm | -14.7 mV |
+| ss, -40 C, 1.98 V | +0.16% | 1004 ppm | -16.4 mV | -0.12% | 882 ppm | -13.4 mV |
+| ss, 125 C, 1.62 V | -0.21% | 1959 ppm | -14.8 mV | -0.45% | 1386 ppm | -15.3 mV |
+| ss, 125 C, 1.98 V | +0.09% | 1334 ppm | -13.8 mV | -0.20% | 998 ppm | -11.3 mV |
+| ff, -40 C, 1.62 V | +0.06% | 2935 ppm | -29.9 mV | -0.24% | 1476 ppm | -23.3 mV |
+| ff, -40 C, 1.98 V | +0.26% | 2097 ppm | -27.4 mV | -0.19% | 1265 ppm | -18.8 mV |
+| ff, 125 C, 1.62 V | -0.29% | 3995 ppm | -25.6 mV | -0.70% | 2295 ppm | -28.8 mV |
+| ff, 125 C, 1.98 V | +0.12% | 2529 ppm | -23.2 mV | -0.32% | 1692 ppm | -22.5 mV |
+
+The four integrator rows hold at every point. The worst gain error is -0.70% in integrator2 and -0.29% in integrator1, both at ff, 125 C, 1.62 V, and the worst common mode -29.9 mV. integrator1's gain error now runs from -0.29 to +0.26%, positive at most points, against -0.11 to -0.55% before; we have not separated the merge's part from the OTA's. The tables below are from the runs before these changes.
 
 `signoff run signoff/stage1.toml --only spec -j 3` runs the transfer test of both extracted integrators, with the summer's capacitors on their outputs, at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). The table is from that run. Both cells pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt -j 2` on the same build, and `make ringcheck` finds 1511 devices of integrator1 and 481 of integrator2 inside their rings.
 
@@ -687,7 +793,7 @@ At tt, 27 C, 1.8 V the ac bench gives a DC gain of 63.61 dB (A = 1516) for the e
 
 ## First stage
 
-stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) with every net they share joined, and the first stage's ports as its own. Each OTA keeps its own bias inside it. Its benches are bench/stage1/settle.tcl and bench/stage1/supply.tcl, and they hold the rows settle_x1, settle_x2, x1_cs2 and supply_current at the twelve points of the first stage (tt, ss with res and cap high and ff with res and cap low, at -40 and 125 C and 1.62 and 1.98 V).
+stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) with every net they share joined, and the first stage's ports as its own. Each OTA keeps its own bias inside it. Its benches are bench/stage1/settle.tcl and bench/stage1/supply.tcl, which hold the rows settle_x1, settle_x2, x1_cs2 and supply_current, and bench/stage1/sndr.tcl, which holds the sndr rows (DAC steps and SNDR below), at the twelve points of the first stage (tt, ss with res and cap high and ff with res and cap low, at -40 and 125 C and 1.62 and 1.98 V).
 
 ### Layout
 
@@ -737,6 +843,25 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 `tclsh bench/stage1/supply.tcl` clocks the extracted stage1, with the summer's capacitors of the settle bench, at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
 
 ### Results
+
+On the OTAs' floorplans with the transconductance step (see OTAs), after the merge of the input and DAC capacitors, with the arrays apart, Cc of 2 units and the summer load, `signoff run signoff/stage1.toml --only spec -j 3` gives:
+
+| point | settle_x1 | settle_x2 | x1_cs2 | x1 tail τ | x1 common mode | x2 common mode | supply current | REFP | REFN |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 15.14 ns | 15.75 ns | 7.61 ns | 1.82 ns | 4.8 mV | -2.3 mV | 0.723 mA | 27.5 uA | -27.9 uA |
+| tt, -40 C, 1.98 V | 14.02 ns | 14.64 ns | 5.30 ns | 1.65 ns | 5.2 mV | -1.8 mV | 0.740 mA | 28.5 uA | -29.2 uA |
+| tt, 125 C, 1.62 V | 12.91 ns | 16.43 ns | 7.88 ns | 1.63 ns | 15.6 mV | 2.0 mV | 1.190 mA | 28.9 uA | -29.1 uA |
+| tt, 125 C, 1.98 V | 12.03 ns | 15.25 ns | 5.52 ns | 1.50 ns | 14.4 mV | 1.5 mV | 1.217 mA | 29.7 uA | -30.5 uA |
+| ss, -40 C, 1.62 V | 16.93 ns | 18.85 ns | 10.87 ns | 1.99 ns | 5.1 mV | -1.6 mV | 0.659 mA | 28.5 uA | -29.1 uA |
+| ss, -40 C, 1.98 V | 15.92 ns | 17.35 ns | 8.43 ns | 1.84 ns | 5.2 mV | -1.2 mV | 0.674 mA | 29.4 uA | -30.3 uA |
+| ss, 125 C, 1.62 V | 14.79 ns | 18.04 ns | 10.48 ns | 1.87 ns | 16.2 mV | 2.1 mV | 1.126 mA | 30.0 uA | -30.3 uA |
+| ss, 125 C, 1.98 V | 14.00 ns | 16.81 ns | 7.88 ns | 1.75 ns | 14.6 mV | 1.4 mV | 1.151 mA | 30.8 uA | -31.7 uA |
+| ff, -40 C, 1.62 V | 13.62 ns | 13.16 ns | 5.83 ns | 1.67 ns | 1.6 mV | -3.6 mV | 0.798 mA | 26.7 uA | -26.9 uA |
+| ff, -40 C, 1.98 V | 12.61 ns | 12.26 ns | 3.96 ns | 1.52 ns | 3.6 mV | -2.0 mV | 0.819 mA | 27.8 uA | -28.3 uA |
+| ff, 125 C, 1.62 V | 11.57 ns | 14.93 ns | 6.12 ns | 1.47 ns | 14.5 mV | 2.5 mV | 1.267 mA | 28.2 uA | -28.2 uA |
+| ff, 125 C, 1.98 V | 10.47 ns | 13.70 ns | 4.09 ns | 1.30 ns | 13.7 mV | 2.3 mV | 1.301 mA | 29.0 uA | -29.6 uA |
+
+settle_x1 and settle_x2 hold at every point, by the least at ss, -40 C, 1.62 V, where x1 settles in 16.93 ns and x2 in 18.85 ns, and signoff/pending lost both rows. x1_cs2 holds with 10.87 ns against 19.5 ns, and supply_current with 1.301 mA at ff, 125 C, 1.98 V against 1.5 mA. On the floorplans alone, before the merge and the arrays apart came to this branch and with the sizes of the row, the same run gave 25.18 ns for x1 and 23.92 ns for x2 at ss, -40 C, 1.62 V, against 26.03 and 24.82 ns in the first build with the summer load, and x1 missed at seven points and x2 at six. The tables below are from the runs before these changes.
 
 `signoff run signoff/stage1.toml --only spec -j 3`, with the summer load, gives:
 
@@ -855,6 +980,167 @@ Attempt 1 is done for ci1, ci2 and the CMFB capacitors, and Cc is halved (see th
 - Settling after the merge (a run on the branch of the merge, which did not have the summer load, the sides apart or Cc of 2 units yet). At tt, 27 C, 1.8 V the bench gives x1_tau_ns = 1.872 ns (`tclsh bench/point.tcl` at that point, build/hand/settle_tt), and gave 2.427 ns before it. ota's ac bench gives gm1 = 2.728 mS there. From the extraction after the merge, with the unit at 26.645 fF, a side's joined top plate and virtual ground carry Ci1 (895.9 fF), the DAC (896.6 fF) and Cp of 886 fF, counted as for β1 in the First stage section but with the gate at 0.148 pF, so β1 = 0.334. The output carries its wiring less its coupling to Ci1's plate (471.2 fF in stage1), the X1P to X1N coupling once more (125.1 fF), the CMFB's 4 units (107 fF), about 0.1 pF of the OTA's own drains and 0.02 pF of open switches, and Ci1 (1 - β1) = 597 fF, 1.42 pF in all. C / (β1 gm1) = 1.56 ns, 17% under the bench. The hand figure leaves out the series switch's resistance and the OTA's second pole. Before the merge the same check, with the top plate's and virtual ground's totals taken whole, gave 2.09 ns, 14% under the bench.
 - Supply. At tt, 27 C, 1.8 V the bench gives 0.8386 mA with and without the summer load, and the ac benches of ota and ota2 at the same point 0.5515 and 0.2804 mA, 0.8319 mA together. The stage draws 0.8% more, within the 3% of the check. The rest is the leakage and the switching of the inverters and switches, whose gates the ideal phase sources drive.
 
+## DAC steps and SNDR
+
+The sndr rows take the behavioural loop of the model (the model notes) and feed it, at each point, with what the extracted stage1 measures there: the DAC's levels at the major carries and the transfer curves of both integrators. Both come from one transient run of the stage, which `tclsh bench/stage1/sndr.tcl` makes and then hands to `python3 -m model.sndr`. `tclsh bench/stage1/dac_step.tcl` makes the DAC steps on their own. Both read the extraction with its parallel devices merged, as the transfer bench does, and run ngspice with KLU at reltol 1e-5 and trtol 100. rshunt (1e12 Ω from every node to ground) gives a floating node a path for the operating point. Without it the plate of an opened unit (see Planted fault) made ngspice's gmin stepping fail, and the operating point it then found left the integrator with about 70% of its gain.
+
+### DAC step bench
+
+Every step is taken from reset at the input that cancels the code's nominal level, U = (k - 15)/8, so x1 moves by less than a millivolt and every step starts and ends at the same x1 (finding R2 of the design review). The codes are 7, 8 and 11 to 17, which give the carries 7 to 8, 11 to 12, 13 to 14, 15 to 16 and 16 to 17, and a last step of code 15 at 0.05 V gives the integrator's own gain. The run is a reset period, one period a step and one period to read the last step in, twelve periods in all.
+
+| time in a step's period | event |
+|---|---|
+| 10.0 ns | x1 of the step before is read, while it holds |
+| 10.2 ns | the input and the code of this step change |
+| 10.5 to 14.0 ns | RST asserted, which resets both integrators |
+| 19.5 and 20.0 ns | P1 and P1D fall, 9.3 ns after the input changed |
+| 28.5 ns | x1 is read before the step |
+| 29.0 to 49.5 ns | P2 and P2D, the step |
+
+The code changes in φ1, earlier than the stage benches change it (5 ns before P2), and still within the timing of the plan, which lets D change once P2D has fallen. With the code changed 5 ns before P2, the code lines coupled into the floating top plates and each step carried part of the code before it. At tt, 27 C, 1.8 V (a one-off run on the build of commit 7ed5759, `tclsh bench/point.tcl`) w2 read 4.0012 against 3.9997 with the code changed in φ1, and the weights moved by at most 4e-5 LSB when the steps were taken in reverse order or each after a period of its own code. With the input changed at 15.2 ns, 4.3 ns before P1 falls, the top plates did not settle through switch_top (460 Ω onto 1.5 pF) and the gain step read 0.4% high.
+
+Each level, in units of the reference, is the input less the x1 change over a1 times the integrator's gain, and the gain is the gain step less the code-15 step. A set bit adds its weight and a clear one takes it off, so 8 (L(k + 1) - L(k)), the carry's step in sixteenths, is twice its bit less twice every bit below it. The carry 16 to 17 gives the LSB, 13 to 14 w1 - w0, 11 to 12 w2 - w1 - w0, 7 to 8 w3 less the three below and 15 to 16 w4 less the four below, and the fixed unit is 16 L(15) plus the step of the carry 15 to 16. An offset common to every step moves only the fixed unit, and a DAC larger than the input by a common factor only scales the weights. The bench prints:
+
+| figure | what |
+|---|---|
+| weight_0 to weight_4 | the bit weights, scaled so that the five bits hold 31 LSB |
+| fixed_unit | the fixed unit in the same LSB |
+| msb_error | the MSB against the four bits below it and one LSB more, as the major carry sees it, a fraction |
+| worst_error_pct | the largest such error of bits 1 to 4 with its sign, in % |
+
+In comment lines it gives the gain, the size of one LSB against a sixteenth of the input capacitor and every level.
+
+tests/sndr.test holds the derivation on known levels: binary weights read binary, an MSB 1e-4 heavy reads msb_error 1e-4, a common scale and an offset move only what they must, the larger of two unequal errors is found first and last and on a lower bit and on the MSB, gains of 0.499 and 1.501 of a1 fail while 0.501 is taken, and a missing code, a garbled x1, a missing step, a code stepped twice, a run without the gain step and carries that give a negative weight fail. It also holds a garbled, a missing and a short record.
+
+#### Ideal capacitors
+
+tests/cases/stage1_ideal.spice is stage1 with ideal capacitors of 26.645 fF units, switches of 100 Ω on and 1e12 Ω off that turn smoothly around 0.9 V, and amplifiers of gain 1e7, with Cs1 apart from the DAC, and tests/cases/stage1_ideal_merged.spice has the MSB group sampling the input in φ1 as the merged integrator1 does, so the bench serves both. Its nets carry the names of the flat extraction, so the power-up seed finds the CMFB nodes. At tt, 27 C, 1.8 V both give the binary weights within 1e-7 (msb_error 1.2e-8 and -6.1e-8). The tests hold both within 1e-5, an MSB 1.2e-5 heavy past 1e-5 and one 0.8e-5 heavy inside it.
+
+#### Resolution and time step
+
+At tt, 27 C, 1.8 V on the build of commit 7ed5759, with the code changed in φ1 (one-off runs with the bench's procedures and other options):
+
+| ngspice options | msb_error | run |
+|---|---|---|
+| reltol 1e-5, trtol 7 (default) | 1.474e-4 | 87 s |
+| reltol 1e-5, trtol 100 | 1.471e-4 | 52 s |
+| reltol 1e-5, trtol 300 | 1.579e-4 | 45 s |
+| reltol 1e-5, trtol 1000 | 1.719e-4 | 33 s |
+| reltol 1e-5, vntol 1e-5, trtol 40 | 1.503e-4 | 66 s |
+| reltol 1e-5, trtol 7, every φ2 held 60 ns | 1.443e-4 | |
+
+With the code changed before P2 (the first version), reltol 1e-6 gave the weights of reltol 1e-5 within 3e-5 LSB, and Gear integration at 1e-5 msb_error 1.35e-4 against 1.50e-4. We keep trtol 100, which moves msb_error by 3e-7, or 0.3 uV of x1, well inside the 0.1 mV of x1 (1e-4 of the MSB) that the steps must resolve.
+
+### SNDR bench
+
+One run at each point carries both measurements, seventeen periods in all: a reset period, six transfer periods and the nine DAC steps of the codes of the carries (without the gain step), and a period to read the last step in.
+
+| transfer period | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| x1 after it | +0.15 V | +0.15 V (hold) | 0 | -0.15 V | -0.15 V (hold) | 0 |
+| code, input | 13, 0.05 V | 15, 0 | 17, -0.05 V | 17, -0.05 V | 15, 0 | 13, 0.05 V |
+| x2 after it, about | 0 | 0.15 V | 0.30 V | 0.30 V | 0.15 V | 0 |
+
+Each move takes the code whose nominal level leaves the smallest input. Every transfer period is an equation of x1 at its start, x1' = p(x1) x1 + g(x1) a1 (U - L(k)), with L(k) the level that the DAC steps measured for its code, so x1's offset sits in L(15) and with it in the fixed unit. Every period is also an equation of x2, x2' - δ2 = p2(x2) x2 + g2(x2) x1, with x1 as it holds in φ1 and δ2 x2's own change a period with x1 near zero, which the DAC steps give, because the reset clears both integrators. The equations that the nominal loop plans at one start form a level, the mean of their measured starts, so that a stage whose offset or DAC error takes x1 and x2 off their targets keeps its levels. A level planned at least 20 mV from zero whose inputs (times a1 or a2) spread at least 20 mV gives its gain and pole by least squares. A level that falls short is left out, and fewer than two levels, or levels that do not rise with their plans, fail the run. We first grouped the equations by their measured starts, and in the Monte Carlo samples, whose offsets moved x2 by tens of millivolts, x2's equations fell apart into levels of one equation each. The short form gives x1 at ±0.15 V (a hold and a move each) and x2 at 0.15 and 0.30 V (two inputs each). The levels take x1's gain at zero, which the x1 curve gives, so the bench derives them twice.
+
+We take the offset out of the pole because the model applies pole(x) x between the levels. The transfer bench's pole, the share of the output that survives a hold, holds an offset of about 90 uV a period as a pole that differs by about 1e-3 between -0.1 and +0.1 V, and the model turns that into a nonlinearity: poles of 0.9975, 0.9965, 0.9985 and 0.9982 at -0.3, -0.1, 0.1 and 0.3 V gave 80.8 dB against 98.0 dB with a flat pole (a one-off model run).
+
+The noise terms take their capacitors from the extraction at the point's cap corner (the kit's area term and width offset with corner_factor 1), each the mean of the two sides:
+
+| key | what |
+|---|---|
+| cs1 | the capacitor that samples the input with its wiring to the top plate: cs1's units before the merge, the MSB group after it |
+| cdac | every group on integrator1's top plate with its wiring |
+| cs2 | integrator2's sampling capacitor with its wiring |
+| ci1 | Ci1 with the C lines between its plates |
+| cp1 | the summing node's and the top plate's C lines less their own MiMs' plates, each coupling between the sides once more, and 0.493 pF of switch and gate capacitance |
+| cl1 | x1's C lines on the same rule, Cc, the summer's 0.15 pF and 0.12 pF of drains and open switches |
+
+The switch, gate and drain capacitance is not in the extraction, and the bench takes it from the hand check of the settle bench at tt (First stage, Hand checks).
+
+The bench writes sndr.json (the weights in LSB, the fixed unit, both curves, the six capacitors and the point's temperature), runs the model with $PYTHON or python3 and prints sndr_db, sndr_d4_db, sndr_thermal_db and sndr_corrected_db, with the DAC step figures and the curves in comment lines. A level missing for a code, a curve of fewer than two levels, a capacitor that the extraction does not hold, a weight missing from the file, a model that ends with an error and a model run that does not print all four figures once each fail the run. tests/sndr.test holds the transfer plan, the least squares on an integrator pair of known gains, poles and offsets, levels planned 0.019 and 0.021 V from zero, inputs that spread 0.0199 and 0.0201 V, a plan of one equation, starts 80 mV off their plan, levels that cross their plans' order, an equation without its plan, the capacitors of a synthetic stage worked by hand with Cs1 apart and merged and at the cap-high corner, the kit nokit, a missing net, the model's file with four weights and with a NaN, the parsing of three, repeated, unknown and garbled figures, a stand-in model that prints three figures, a file without a weight that the model refuses, and one model run.
+
+#### Short and full form
+
+`tclsh bench/stage1/sndr.tcl full` takes x1 to ±0.1, ±0.2 and ±0.3 V with a hold and a move at each, 36 transfer periods that take x2 to ten levels from -0.58 to +0.62 V, and runs at trtol 7 with a largest time step of 0.5 ns. At tt, 27 C, 1.8 V (`tclsh bench/point.tcl` with each form, beside other runs):
+
+| build | form | run | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db | msb_error |
+|---|---|---|---|---|---|---|---|
+| commit 1548458, Cs1 apart | short | 74 s | 85.42 dB | 81.35 dB | 68.92 dB | 94.16 dB | 1.398e-4 |
+| commit 1548458, Cs1 apart | full | 353 s | 85.24 dB | 80.54 dB | 68.86 dB | 96.40 dB | 1.465e-4 |
+| commit a98fa3a, merged | short | 80 s | 83.20 dB | 76.39 dB | 69.48 dB | 92.85 dB | 1.615e-4 |
+| commit a98fa3a, merged | full | 457 s | 82.78 dB | 77.21 dB | 69.97 dB | 94.84 dB | 1.538e-4 |
+
+Before the merge the short form's sndr_db is 0.18 dB from the full form's. On the merged build it is 0.42 dB from it, more than the 0.2 dB we set out to hold. Taking the full form's weights with the short form's curves gives 82.83 dB, and the short form's weights with the full form's curves 82.47 dB (model runs on the two files), so the curves and the weights each move the figure by a few tenths of a dB where the MSB error sets it. The full form adds the curves over the whole swing of both integrators and both signs of x2, where the short form holds x1's curve beyond ±0.15 V and x2's below 0.15 V at their end values, and the finer time step, which moves the weights by up to 1e-4 LSB. sndr_corrected, which reads the output through the measured levels and so leaves the integrators' curves as the largest error, moves by 2.0 to 2.2 dB between the forms, and sndr_d4 by 0.8 dB.
+
+A short run took 65.8 s at tt on the build of commit 7ed5759: about 4.5 s of power-up, 3 s of the model and the rest the transient.
+
+### Results
+
+`signoff run signoff/stage1.toml --only spec -j 3` runs the sndr bench at the twelve points of the first stage's rows. The table is from that run on the build of commit a98fa3a, with the input and DAC capacitors merged.
+
+| point | msb_error | worst_error_pct | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 1.36e-4 | 0.0136% | 83.95 dB | 78.43 dB | 70.84 dB | 92.47 dB |
+| tt, -40 C, 1.98 V | 8.87e-5 | -0.0176% | 85.96 dB | 79.13 dB | 70.89 dB | 96.55 dB |
+| tt, 125 C, 1.62 V | 2.60e-4 | 0.0260% | 79.66 dB | 73.72 dB | 68.49 dB | 94.69 dB |
+| tt, 125 C, 1.98 V | 1.62e-4 | 0.0163% | 82.76 dB | 77.13 dB | 68.60 dB | 93.98 dB |
+| ss, -40 C, 1.62 V | 7.71e-5 | 0.0410% | 87.75 dB | 81.56 dB | 71.76 dB | 96.33 dB |
+| ss, -40 C, 1.98 V | 6.83e-5 | 0.0081% | 88.47 dB | 83.64 dB | 71.57 dB | 93.34 dB |
+| ss, 125 C, 1.62 V | 1.33e-4 | -0.0135% | 83.84 dB | 78.03 dB | 69.19 dB | 97.79 dB |
+| ss, 125 C, 1.98 V | 8.62e-5 | -0.0113% | 87.21 dB | 80.34 dB | 69.23 dB | 94.97 dB |
+| ff, -40 C, 1.62 V | 2.79e-4 | 0.0279% | 78.88 dB | 72.73 dB | 70.11 dB | 98.47 dB |
+| ff, -40 C, 1.98 V | 1.76e-4 | 0.0176% | 81.72 dB | 75.50 dB | 70.36 dB | 96.06 dB |
+| ff, 125 C, 1.62 V | 4.04e-4 | 0.0404% | 75.96 dB | 69.98 dB | 67.46 dB | 96.54 dB |
+| ff, 125 C, 1.98 V | 2.66e-4 | 0.0266% | 78.57 dB | 72.51 dB | 67.59 dB | 93.65 dB |
+
+The sndr row misses 85 dB at eight of the twelve points, by the most at ff, 125 C, 1.62 V with 75.96 dB, and stays in signoff/pending. Its figure follows msb_error: the points where the MSB is 1.33e-4 or more heavy against the rest miss and those at 8.9e-5 or less hold, as the model's sensitivity table puts it (1e-4 on the MSB alone gives about 86 dB). The error is largest at ff and at 125 C with 1.62 V. The static weights of the extraction do not depend on the corner, so what moves is the dynamic part that the Against the ratio bench section describes. sndr_corrected, which reads the output through the measured levels as a foreground calibration would, is 92.5 to 98.5 dB. sndr_thermal is 67.5 to 71.8 dB, about the noise limit that the plan expects, and sndr_d4 is 70.0 to 83.6 dB.
+
+Before the merge (build of commit 1548458, the bench of commit 761d4ab, in the same kind of run) sndr_db was 78.71 to 87.82 dB and missed at six points, at worst 78.71 dB at ff, 125 C, 1.62 V with msb_error 3.03e-4, and sndr_thermal was 66.8 to 70.5 dB.
+
+### Monte Carlo
+
+sndr_mc runs the same bench in 40 samples at tt with the kit's mismatch on, each with signoff's fixed seed. In the run of the table above all 40 ran and gave sndr_db from 64.34 to 88.95 dB, 76.47 dB in the median, and 2 of 40 at 85 dB or more. The model's own Monte Carlo of the MiM mismatch (the model notes) gives 67.7, 77.0 and 85.6 dB. The MSB's error against the rest is 3.0e-4 in the median and 1.25e-3 at most, and sndr_corrected is 88.86 to 98.74 dB. The row stays in signoff/pending, expected short by analysis.
+
+The first samples of an earlier run drew each merged group's mismatch as one finger's (see the Transfer test on mult), read offsets of several millivolts at the first OTA's input, moved x2 off its planned levels and gave fixed units down to 0.56 LSB. The bench now groups the transfer equations by their planned level, and the model holds the fixed unit, which carries the offset, to 0 to 2 and not to 5% of 1.
+
+A run of the bench took 65 to 104 s in those samples, 81 s in the mean, and 108 to 118 s at the points at tt, all beside other runs on a machine loaded to about 1.5 times its cores. signoff also runs the bench once at each of the three corners as their own (tt at 27 C and 1.8 V, ss at 125 C and 1.62 V, ff at -40 C and 1.98 V) for the three stretch rows, which name no points, so a spec run holds 55 runs of the bench: about 74 minutes of one core there and about 55 at the 60 s that a quiet core gives. On CI's two cores the spec rows take about 28 to 37 minutes more than without the sndr bench. At tt, 27 C, 1.8 V that run gave sndr_db 83.20, sndr_d4_db 76.39, sndr_thermal_db 69.48 and sndr_corrected_db 92.85 dB, as the one-off run of the bench at that point did.
+
+### Against the ratio bench
+
+At tt, 27 C, 1.8 V on the build of commit a98fa3a, with the input and DAC capacitors merged, the DAC step bench (`tclsh bench/point.tcl` with bench/stage1/dac_step.tcl) and dac_ratio (`tclsh bench/ratio/dac_ratio.tcl netlist/dac5.spice build/extracted/dac5.spice`) give the weights below. dac_ratio's column is each bit's MiM and wiring on both sides less its coupling to the other side's top plate, scaled to 31 LSB as the step bench scales its own, and the errors are the carry errors of the step bench taken on those weights.
+
+| bit | steps | dac_ratio | difference | carry error, steps | carry error, dac_ratio |
+|---|---|---|---|---|---|
+| B0 | 0.999867 | 1.000320 | -0.0452% | | |
+| B1 | 1.999835 | 2.000208 | -0.0187% | 5.05e-5 | -2.15e-4 |
+| B2 | 3.999388 | 3.999820 | -0.0108% | -4.53e-5 | -2.57e-4 |
+| B3 | 7.999608 | 7.999703 | -0.0012% | 8.14e-5 | -1.21e-4 |
+| B4 | 16.001301 | 15.999949 | 0.0085% | 1.71e-4 | -2.64e-5 |
+| fixed unit | 0.999340 | 0.999377 | -0.0037% | | |
+
+Every weight agrees within 0.05%, the largest difference being 0.045% on B0, and the fixed unit, which also carries the offset of every step, within 0.004%. The carry errors, which the sndr row depends on, do not agree: the steps give the MSB 1.71e-4 heavy against the rest and dac_ratio 2.6e-5 light. The same held before the merge (MSB 1.42e-4 against 3.8e-5 at the same point on the build of commit 1548458). We ran the steps, one-off, on the build of commit 7ed5759, before the merge, with parts of the extraction's C lines taken out (`tclsh bench/point.tcl` on edited copies of the extraction):
+
+| C lines kept | msb_error |
+|---|---|
+| all | 1.474e-4 |
+| none | -9.8e-6 |
+| only those between the DAC's bottom plates and top plates | 4.43e-5 |
+| only those among the DAC's bottom plates, fixed units and top plates | 2.23e-4 |
+| all but those among the DAC's bottom plates and fixed units | 1.08e-4 |
+| only the one between the two top plates | -1.3e-5 |
+
+With the bottom-to-top couplings alone the steps give what dac_ratio gives, so both read the same static weights. The rest comes in as the period ends. Reading x1 at 48.9 ns, before P2 falls, and at 10 ns into the next period, x1 moved by +43 uV after a step of code 15 and by -53 uV after one of code 16 (the same build, one-off probe). Most of the 96 uV between them appears at the fall of P2D, when the F switches open and the bottom plates, the top plates and the summing node all float for 0.5 ns: the top plates jump by +10 and -13 mV between the sides for the two codes, and x1 by 118 uV more for code 16 than for code 15. The couplings between the bottom plates of different bits and of the two sides (87 fF from B4_P to B4_N, 55 fF from B3_N to B4_P in that extraction) make that jump differ from the binary share, and part of it reaches the floating summing node, where it stays into the next φ2. The loop sees that charge with every code, so it is part of the level that the sndr row must take, and the steps take it. We have not traced the path into the summing node further. The dac_ratio row does not see it.
+
+### Hand checks
+
+- Unit charge. At tt, 27 C, 1.8 V on the merged build the step bench gives one LSB as 0.999875 of a sixteenth of the input capacitor, which the sndr bench reads from the extraction as 448.31 fF (the MSB group with its wiring to the top plate). One unit therefore holds 28.016 fF, and a unit step from REFN to REFP, 1.0 V, moves 28.016 fC on a side. The extracted unit, 26.645 fF of MiM and the mean wiring of the DAC's 31 units less their coupling across, is 28.003 fF, 28.003 fC at 1.0 V, 0.045% less.
+- Levels. The same run gives every level within 2.1e-4 of the reference of its nominal value, so x1 moves by 0.11 mV or less over a step, as the cancellation intends.
+
+### Planted fault
+
+tests/faults/msb_unit_open_sndr.patch opens the first B4_P unit in the layout generator as msb_unit_open_lvs does and leaves that unit on a plate of its own in dac5's netlist, so that lvs still matches, as ota_tail_halved keeps lvs with its netlist. Without the netlist change lvs fails, and the extraction that signoff then writes carries no schematic net names (xint1_topp becomes net_731_67_64_335), so the stage benches cannot find their nodes. On a copy with the patch, lvs matches and the sndr bench at tt, 27 C, 1.8 V (`tclsh bench/point.tcl` on the copy's `signoff extract`, build of commit a98fa3a with the patch) gives msb_error -3.16e-2, the differential MSB being 15.5 units of 16, a gain of 0.970 of a1, because the opened unit no longer samples the input either, and sndr_db 36.13 dB. Because the sndr row already misses without the fault, and signoff refuses a fault whose row fails, the fault's entry against spec:sndr waits in signoff/pending, as ota_tail_halved's against settle_x1 does. msb_unit_open_lvs's patch is redrawn on the MiM array as it is drawn now, where the old one no longer applied.
+
 ## Bench library
 
 Every Tcl bench sources bench/common.tcl (namespace `bench`) and nothing from another block's bench folder. The library holds the refusal and the exit codes, the ngspice run and its records, the model lines of a point, the deck's includes, the fixed levels (VCM, VCMI, REFP, REFN and the 1 V full scale), the quantizer summer's capacitors on x1 and x2, the phase plan, the SPICE reader, the resistor temperature correction, the power-up seed and the settling procedures. The phase plan is one table of the rise and fall of P1, P1D, P2 and P2D in a period. The transfer bench makes pulse sources from it, and the stage benches make piecewise sources of periods whose phases may be held longer, with the table's delays and gaps kept around each held phase. The reader gives every subcircuit of a file with its ports, its instances with their parameters and its C and R lines, in the file's case or in lower case. The ratio benches read one subcircuit in lower case, and the layout reads the integrators' and the first stage's netlists through it (`nookcell::read_subckts`).
@@ -932,9 +1218,11 @@ The plan's figures name no side. Both sides of the summing node and the top plat
 
 ## Settling budget at the worst point
 
-The worst point of ota_step over the 18 points is ss, -40 C, 1.62 V, where the OTA takes 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 26.03 ns there with the summer load (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.66 ns of the step bench to 3.28 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output with the summer) stand for about 1.11 and 0.90 pF a side in the extracted stage, cross couplings counted twice and the summer's 0.15 pF included (see the hand check of the settle bench).
+On the OTAs' floorplans with the transconductance step, and with the step bench of the merged first integrator, the worst point of ota_step over the 18 points is still ss, -40 C, 1.62 V, where the OTA takes 10.50 ns with a tail of 0.99 ns (`signoff run signoff/stage1.toml --only spec -j 3`). The φ2 path's switches add at most 0.307 ns of time constant after the merge (see Switches). x1 settles in 16.93 ns there on the extracted stage1, with a tail of 1.99 ns, so the stage still doubles the OTA's time constant.
 
-The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.697 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 48 + (0.40 + 0.148) pF / 26.645 fF) = 0.318 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.99 pF. τ = C / (β gm1) = 1.155 ns against 1.371 ns from the step bench's tail on the extracted ota at the same point, 16% low. The hand figure leaves out the extracted cell's own capacitance at its output and input, which the bench holds.
+Before these changes the worst point of ota_step over the 18 points was ss, -40 C, 1.62 V, where the OTA took 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 26.03 ns there with the summer load (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.66 ns of the step bench to 3.28 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output with the summer) stand for about 1.11 and 0.90 pF a side in the extracted stage, cross couplings counted twice and the summer's 0.15 pF included (see the hand check of the settle bench).
+
+The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.966 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 32 + (0.40 + 0.148) pF / 26.645 fF) = 0.378 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.94 pF. τ = C / (β gm1) = 0.838 ns against 0.788 ns from the step bench's tail on the extracted ota at the same point (`tclsh bench/point.tcl build/hand/step_tt tt nom 27 1.8 build/extracted/ota.spice tclsh bench/ota/ota.tcl step ota`), 6% high. The hand figure leaves out the extracted cell's own capacitance and the second pole, which the loop's unity-gain frequency of β gm1 / C = 190 MHz now comes within a factor of two of. With 48 units on the input and the sizes of the row it was 1.155 ns against 1.371 ns, 16% low.
 
 ## Probe of the switch capacitance
 
