@@ -397,6 +397,8 @@ A connection may carry a third element, a dict of options for its track:
 | channel | a channel of SETTINGS to lay the track in |
 | link | for a track above the parts, {part before} or {part after}, the side of the part where a met4 riser joins the track to its net's track below the parts, as near the part as the pitch allows. For any track, `auto`, {at X} or {near X} joins it by a met4 column to the net's nearest other track with pins, at a free column the engine finds, at X um or at the free column nearest X |
 | to | the side or channel whose track of the net a link joins, in place of the nearest |
+| share | 1 lets a join take the column of another join of its net, so that facing pins of one net at one x meet in one column across the channel |
+| reach | um from the cell's origin in x that the track reaches to, past its columns, so that a port on it can be joined beyond them |
 
 A net listed again with no pins and a span is a shield, a track of that net over exactly the tracks it names and 1.5 um past their ends. A met4 column at each end ties it to the nearest other track of its net, which is lengthened where it falls short, and keeps the clearances that other nets' drops ask for, so that it screens no drop on one side of a pair only.
 
@@ -404,11 +406,7 @@ A net listed again with no pins and a span is a shield, a track of that net over
 
 For a floorplan, a block script places its parts at chosen points. A placing may give `at {X Y}`, the um from the cell's origin to the lower-left corner of the part's box, and the part then stands there instead of in the row. `mirror 1` mirrors it left to right, `flip 1` turns it upside down, and both together turn it by 180 degrees, the box staying where the point puts it. Parts with no point keep the row, so one cell may hold both.
 
-<<<<<<< HEAD
-Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. `link {near X}` takes the free column nearest X within 20 um. Where a net has tracks in three channels or more, `to NAME` names the track that a link joins, because the nearest may be the one that links back. The port lies on the net's first track that is not above the parts.
-=======
-Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. With `stack none` every track of the channel lies at Y, so that the tracks of several nets can share one level side by side, and compose refuses them where two would meet. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. `link {near X}` takes the free column nearest X within 20 um. Where a net has tracks in three channels or more, `to NAME` names the track that a link joins, because the nearest may be the one that links back. The port lies on the net's first track that is not above the parts.
->>>>>>> main
+Channels are declared in SETTINGS as `channels {NAME {at Y stack down} ...}`. The first track of a channel lies at Y um, and the tracks that connections put in it with `channel NAME` follow it in their order, 0.8 um apart, downwards or, with `stack up`, upwards. With `stack none` every track of the channel lies at Y, so that the tracks of several nets can share one level side by side, and compose refuses them where two would meet. With `exact 1` in SETTINGS a column's height is counted from the met4 of its vias instead of from a met3 pad, so that a drop from above and a riser from below of two nets on neighbouring tracks can share an x. The channel under the row and the tracks above the parts work as described above. A net may have tracks with pins in several channels, each one a connection of its own, and `link auto` or `link {at X}` on one of them joins it to the net's nearest other track with pins. The engine takes the free column nearest the middle between the two tracks' columns, within 20 um, and a chosen X must be free. `link {near X}` takes the free column nearest X within 20 um. Where a net has tracks in three channels or more, `to NAME` names the track that a link joins, because the nearest may be the one that links back. The port lies on the net's first track that is not above the parts.
 
 A connection with no pins and a link at or near X is a feed: a track that carries only its link, so that a port can lie in a channel that holds no pin of its net. ota and ota2 bring their outputs and CMFB to the ports' channel under their parts this way, because the integrators reach every port of the OTA from below.
 
