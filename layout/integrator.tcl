@@ -573,7 +573,7 @@ proc integrator::second {cell ota} {
     integrator::row {XCI ci2 0 0} {
         {XRSP XRSN switch_reset top} {XRXP XRXN switch_reset top} {XINVR {} inverter top}
     }
-    integrator::channel B {{X2N X2P} {SUMP SUMN} VSS VDD P2 P2B VCMI P1 P1B CMFB}
+    integrator::channel B {{X2N X2P} {SUMP SUMN} VSS CMFB VCMI VDD P2 P2B P1 P1B}
     integrator::row {XCC cmfb_cc 1 1} {
         {XSERP XSERN switch_series2 top} {XTOPP XTOPN switch_top2 top} {XCM3N XCM3P switch_cmfb top}
     }
@@ -581,11 +581,11 @@ proc integrator::second {cell ota} {
     integrator::row {XCS cs2 0 0} {
         {XCOMP XCOMN switch_common2 bottom} {XINP XINN switch_input2 bottom}
     }
-    integrator::channel D {{BSP BSN} {X1N X1P} VCM P1D P1DB P2D P2DB VDD VSS}
+    integrator::channel D {{BSP BSN} {X1N X1P} VSS VCM VDD P1D P1DB P2D P2DB}
     integrator::row {XCR cmfb_cr 1 0} {
         {XCM4N XCM4P switch_cmfb bottom} {XCM2N XCM2P switch_cmfb bottom} {XCM1N XCM1P switch_cmfb bottom}
     }
-    integrator::channel E {{CRBN CRBP} {CRTN CRTP} CMFB SINKBIAS VCM P1 P1B P2 P2B VDD VSS}
+    integrator::channel E {{CRBN CRBP} {CRTN CRTP} CMFB SINKBIAS VCM VSS VDD P1 P1B P2 P2B}
     integrator::channel P {{} {}} 0
 
     # ROUTES
@@ -612,11 +612,12 @@ proc integrator::second {cell ota} {
 
     # LINKS
     # Links between channels and the feeds run in lanes beyond the rows
-    # they pass, on the side given here or the left. x2's links rise from
-    # the OTA's outputs beside the first row.
+    # they pass, the clocks on the right and the levels, the CMFB and the
+    # bias on the left. A clock's link beside the CMFB node's would kick it
+    # at every edge and move the output common mode.
     set reach [lrange $integrator::reaches 1 end]
     set sides [dict create]
-    foreach net {VDD VCMI P1 P1B P2D P2DB CRBP CRTP X1P X2P} {
+    foreach net {VDD P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB CRBP CRTP X1P X2P} {
         dict set sides $net 1
     }
     set critical {clear 2.0}
