@@ -116,7 +116,7 @@ include bench/mirror/mirror.mk
 include bench/pnp/pnp.mk
 include bench/resistor_tc/resistor_tc.mk
 include bench/switch/switch.mk
-include bench/ota/crossings.mk
+include bench/crossings.mk
 include views/views.mk
 
 # CHECKS

@@ -1,0 +1,3 @@
+[[spec]]
+name = "ota_step"
+max = 15
