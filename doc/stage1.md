@@ -842,7 +842,7 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 
 `tclsh bench/stage1/supply.tcl` clocks the extracted stage1, with the summer's capacitors of the settle bench, at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
 
-At the highest-current crossing, slow transistors with low passives at 125 C and 1.98 V, the stage draws 1.4592 mA, 41 uA under the 1.5 mA row and 16 uA under the 1.475 mA that the plan expected after the transconductance step. The figure is supply.idd_ma from `make -j3 crossings` on the build of commit c39a02c, which ran `tclsh bench/point.tcl FOLDER ss low 125 1.98 build/extracted/stage1.spice tclsh bench/stage1/supply.tcl`. The ac benches of ota and ota2 with their own bias read 0.9761 and 0.4740 mA at that point in the same run, 1.4501 mA together, so clocking the stage adds 9 uA. No current was taken back. The next highest crossings are fs and sf with low passives at 125 C and 1.98 V (1.3868 and 1.3744 mA).
+At the highest-current crossing, slow transistors with low passives at 125 C and 1.98 V, the stage draws 1.4592 mA, 41 uA under the 1.5 mA row and 16 uA under the 1.475 mA that the plan expected after the transconductance step. The figure is supply.idd_ma from `make -j3 crossings` on the build of commit 3441e25, which ran `tclsh bench/point.tcl FOLDER ss low 125 1.98 build/extracted/stage1.spice tclsh bench/stage1/supply.tcl`. The ac benches of ota and ota2 with their own bias read 0.9761 and 0.4740 mA at that point in the same run, 1.4501 mA together, so clocking the stage adds 9 uA. No current was taken back. The next highest crossings are fs and sf with low passives at 125 C and 1.98 V (1.3868 and 1.3744 mA).
 
 ### Results
 
