@@ -427,6 +427,13 @@ The row of the OTAs had missed its 15 ns step at five cold points with high pass
 
 The middle column is `make crossings` on the floorplans with the sizes of the row, after the step bench took the merged integrator's 32 units, so for ota most of the gain there is the bench's smaller input (at ss, -40 C, 1.62 V the floorplan alone took ota from 14.39 to 14.05 ns and the 32 units to 11.38 ns). ota2's bench did not change, and its 0.96 ns is the floorplan's. The ac bench of ota at sf, res and cap low, 125 C, 1.98 V, which had landed in a false operating point, now settles there in both builds (0.837 mA on the floorplan, 0.919 mA with the transconductance step), so signoff/pending keeps only the crossings of the integrators and the first stage, which are not run yet.
 
+The other blocks' benches then ran at the same points in `make -j3 crossings` on the build of commit 3441e25, which took 25 minutes with three runs at once on a machine loaded to about 1.6 times its cores. Bias start-up, the OTAs and integrator1 hold every row there, x1 settles in 17.28 ns at the lowest-gm crossing (ff with res and cap high, -40 C, 1.62 V), and the stage draws 1.4592 mA at the highest-current one (see Supply bench). Three rows miss:
+
+- integrator2_cm at six crossings, by the most at sf with res and cap low, 125 C, 1.98 V (90.46 mV), and integrator2_gain at two, -3.09% at sf and -1.84% at fs with res and cap low, 125 C, 1.62 V. At ss with res and cap low, 125 C, 1.98 V the CMFB gate of integrator2 steps down by 6.3 mV when P2 falls and by 4.4 mV when P1 rises, because the floorplan couples it 3.5 fF to P2 against 1.4 fF to P2B, and 1.6 fF to P1B against 0.2 fF to P1. Cc of 2 units a side brings only about a sixth of the output common mode to the gate, against the gates of the CMFB sinks, so the output common mode rises by 62 mV in φ1 before the gate is back. At 1.62 V the higher common mode compresses the gain at the ends of the range (0.969 at +0.59 V against 0.994 in the middle). With those four couplings taken out of the extracted netlist (a one-off run outside the project's benches) the common mode sampled in φ1 fell from 88 to 27 mV at that point. The transfer bench on this build (`tclsh bench/point.tcl`) gives 74.53 mV at ff with res and cap low, -40 C, 1.98 V, -1.17% at ss with res and cap high, 125 C, 1.62 V and 62.84 mV at tt, 27 C, 1.8 V, against -18.8 mV and -0.45% at those corners in the integrators' results, so the two rows of integrator2 are past their limits at the signoff corners as well. The levers are equal coupling of each phase and its complement to CMFB (or a shield) in integrator2's floorplan, and Cc of 4 units a side again.
+- x1_cs2 at sf with res and cap high, -40 C, 1.62 V, 23.50 ns against 19.5 ns, while x1 itself settles in 16.46 ns. x1's common mode falls by 39 mV over the held φ1, and the input switch of integrator2 that passes X1P near 1.04 V, where its NMOS half is nearly off, follows it more slowly than the one on X1N near 0.54 V. Cs2 holds 0.6 mV more than x1 at 16 ns and comes back to x1 by the end of the window. At the ss corner (res and cap high, -40 C, 1.62 V) the same build gives 11.04 ns. The levers are a wider PMOS half in switch_input2 and a steadier x1 common mode in φ1.
+
+signoff/pending lists these misses in its crossings row.
+
 ## DAC array
 
 dac5 is the feedback DAC of the first integrator, and its MSB group is the integrator's input capacitor Cs1 (see Integrators): one `nookcell::mim_array` of 8 x 8 active units of 3.5 x 3.5 um, 32 a side, in a ring of dummy units, 10 x 10 units and 84.2 x 56.46 um in all (4753.9 um²). The unit went from 4 x 4 to 3.5 x 3.5 um in the second attempt at the current line (see Current). layout/dac5.tcl builds it and netlist/dac5.spice is its netlist.
