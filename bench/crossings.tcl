@@ -99,6 +99,34 @@ proc crossings::read_limits {path} {
     return $rows
 }
 
+# The command of each [[bench]] of a configuration, by its name.
+proc crossings::read_commands {path} {
+    set commands [dict create]
+    set name ""
+    set table ""
+    foreach line [split [bench::read_text $path "no configuration $path"] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set table $line
+            set name ""
+            continue
+        }
+        if {$table ne {[[bench]]}} {
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]+)"$} $line -> name]} {
+            continue
+        }
+        if {[regexp {^command\s*=\s*"(.+)"$} $line -> command]} {
+            if {$name eq ""} {
+                bench::fail "$path: a bench's command comes before its name: $line"
+            }
+            dict set commands $name $command
+        }
+    }
+    return $commands
+}
+
 proc crossings::add_row {rows row file} {
     set line [dict get $row line]
     foreach key {name figure} {

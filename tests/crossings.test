@@ -120,3 +120,24 @@ test crossings-report-fails "a report with a failed run says so" -body {
         {ss_low_125_1.98 fs_high_-40_1.62}] text failures
     set failures
 } -result 17
+
+# COMMANDS
+test crossings-commands "each bench of make crossings runs the command of its signoff bench" -body {
+    set commands [crossings::read_commands signoff/stage1.toml]
+    set channel [open bench/crossings.mk]
+    set text [read $channel]
+    close $channel
+    set differ [list]
+    set count 0
+    foreach {line bench command} [regexp -all -inline -line {^crossing_command_(\w+) := (.*)$} $text] {
+        incr count
+        if {![dict exists $commands $bench] || [dict get $commands $bench] ne $command} {
+            lappend differ $bench
+        }
+    }
+    list $count $differ
+} -result {9 {}}
+
+test crossings-commands-order "a command before its bench's name fails" -body {
+    crossings_refusal {crossings::read_commands tests/cases/crossings_command_first.toml}
+} -result {tests/cases/crossings_command_first.toml: a bench's command comes before its name: command = "tclsh bench/ota/ota.tcl ac ota"}

@@ -1,0 +1,3 @@
+[[bench]]
+command = "tclsh bench/ota/ota.tcl ac ota"
+name = "ota_ac"
