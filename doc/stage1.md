@@ -429,7 +429,7 @@ The middle column is `make crossings` on the floorplans with the sizes of the ro
 
 The other blocks' benches then ran at the same points in `make -j3 crossings` on the build of commit 3441e25, which took 25 minutes with three runs at once on a machine loaded to about 1.6 times its cores. Bias start-up, the OTAs and integrator1 hold every row there, x1 settles in 17.28 ns at the lowest-gm crossing (ff with res and cap high, -40 C, 1.62 V), and the stage draws 1.4592 mA at the highest-current one (see Supply bench). Three rows miss:
 
-- integrator2_cm at six crossings, by the most at sf with res and cap low, 125 C, 1.98 V (90.46 mV), and integrator2_gain at two, -3.09% at sf and -1.84% at fs with res and cap low, 125 C, 1.62 V. At ss with res and cap low, 125 C, 1.98 V the CMFB gate of integrator2 steps down by 6.3 mV when P2 falls and by 4.4 mV when P1 rises, because the floorplan couples it 3.5 fF to P2 against 1.4 fF to P2B, and 1.6 fF to P1B against 0.2 fF to P1. Cc of 2 units a side brings only about a sixth of the output common mode to the gate, against the gates of the CMFB sinks, so the output common mode rises by 62 mV in φ1 before the gate is back. At 1.62 V the higher common mode compresses the gain at the ends of the range (0.969 at +0.59 V against 0.994 in the middle). With those four couplings taken out of the extracted netlist (a one-off run outside the project's benches) the common mode sampled in φ1 fell from 88 to 27 mV at that point. The transfer bench on this build (`tclsh bench/point.tcl`) gives 74.53 mV at ff with res and cap low, -40 C, 1.98 V, -1.17% at ss with res and cap high, 125 C, 1.62 V and 62.84 mV at tt, 27 C, 1.8 V, against -18.8 mV and -0.45% at those corners in the integrators' results, so the two rows of integrator2 are past their limits at the signoff corners as well. The levers are equal coupling of each phase and its complement to CMFB (or a shield) in integrator2's floorplan, and Cc of 4 units a side again.
+- integrator2_cm at six crossings, by the most at sf with res and cap low, 125 C, 1.98 V (90.46 mV), and integrator2_gain at two, -3.09% at sf and -1.84% at fs with res and cap low, 125 C, 1.62 V. At ss with res and cap low, 125 C, 1.98 V the CMFB gate of integrator2 steps down by 6.3 mV when P2 falls and by 4.4 mV when P1 rises, because the floorplan couples it 3.5 fF to P2 against 1.4 fF to P2B, and 1.6 fF to P1B against 0.2 fF to P1. Cc of 2 units a side brings only about a sixth of the output common mode to the gate, against the gates of the CMFB sinks, so the output common mode rises by 62 mV in φ1 before the gate is back. At 1.62 V the higher common mode compresses the gain at the ends of the range (0.969 at +0.59 V against 0.994 in the middle). With those four couplings taken out of the extracted netlist (a one-off run outside the project's benches) the common mode sampled in φ1 fell from 88 to 27 mV at that point, and with Cc of 4 units a side instead, run the same way, to 60 mV. The transfer bench on this build (`tclsh bench/point.tcl`) gives 74.53 mV at ff with res and cap low, -40 C, 1.98 V, -1.17% at ss with res and cap high, 125 C, 1.62 V and 62.84 mV at tt, 27 C, 1.8 V, against -18.8 mV and -0.45% at those corners in the integrators' results, so the two rows of integrator2 are past their limits at the signoff corners as well. The lever is equal coupling of each phase and its complement to CMFB in integrator2's floorplan, or a shield between them, and Cc of 4 units a side would add margin.
 - x1_cs2 at sf with res and cap high, -40 C, 1.62 V, 23.50 ns against 19.5 ns, while x1 itself settles in 16.46 ns. x1's common mode falls by 39 mV over the held φ1, and the input switch of integrator2 that passes X1P near 1.04 V, where its NMOS half is nearly off, follows it more slowly than the one on X1N near 0.54 V. Cs2 holds 0.6 mV more than x1 at 16 ns and comes back to x1 by the end of the window. At the ss corner (res and cap high, -40 C, 1.62 V) the same build gives 11.04 ns. The levers are a wider PMOS half in switch_input2 and a steadier x1 common mode in φ1.
 
 signoff/pending lists these misses in its crossings row.
