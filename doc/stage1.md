@@ -397,7 +397,7 @@ The figures are the ac bench's gm_ms on the extractions of the floorplan before 
 
 ### Crossings
 
-`make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges, outside CI, and writes build/crossings/report.md. The points are ss with res and cap low at 125 C and 1.98 V, ff with res and cap high at -40 and 125 C and 1.62 V, and sf and fs with res and cap high at -40 C and low at 125 C, each at 1.62 and 1.98 V. The table is from `make crossings` on the floorplans with the transconductance step, with the step bench of the merged first integrator.
+`make -j3 crossings` runs the shortest bench of every block at the crossings of the specification's ranges, outside CI, and writes the Crossings report (doc/crossings.md) with each figure against its row. For the OTAs these are the ac and step benches. The points are ss with res and cap low at 125 C and 1.98 V, ff with res and cap high at -40 and 125 C and 1.62 V, and sf and fs with res and cap high at -40 C and low at 125 C, each at 1.62 and 1.98 V. The table is from `make crossings` on the floorplans with the transconductance step, with the step bench of the merged first integrator.
 
 | point | ota step | ota gm | ota current | ota2 step | ota2 gm | ota2 current | total |
 |---|---|---|---|---|---|---|---|
@@ -426,6 +426,13 @@ The row of the OTAs had missed its 15 ns step at five cold points with high pass
 | ota2, fs, res and cap high, -40 C, 1.62 V | 15.27 ns | 14.31 ns | 12.85 ns |
 
 The middle column is `make crossings` on the floorplans with the sizes of the row, after the step bench took the merged integrator's 32 units, so for ota most of the gain there is the bench's smaller input (at ss, -40 C, 1.62 V the floorplan alone took ota from 14.39 to 14.05 ns and the 32 units to 11.38 ns). ota2's bench did not change, and its 0.96 ns is the floorplan's. The ac bench of ota at sf, res and cap low, 125 C, 1.98 V, which had landed in a false operating point, now settles there in both builds (0.837 mA on the floorplan, 0.919 mA with the transconductance step), so signoff/pending keeps only the crossings of the integrators and the first stage, which are not run yet.
+
+The other blocks' benches then ran at the same points in `make -j3 crossings` on the build of commit 3441e25, which took 25 minutes with three runs at once on a machine loaded to about 1.6 times its cores. Bias start-up, the OTAs and integrator1 hold every row there, x1 settles in 17.28 ns at the lowest-gm crossing (ff with res and cap high, -40 C, 1.62 V), and the stage draws 1.4592 mA at the highest-current one (see Supply bench). Three rows miss:
+
+- integrator2_cm at six crossings, by the most at sf with res and cap low, 125 C, 1.98 V (90.46 mV), and integrator2_gain at two, -3.09% at sf and -1.84% at fs with res and cap low, 125 C, 1.62 V. At ss with res and cap low, 125 C, 1.98 V the CMFB gate of integrator2 steps down by 6.3 mV when P2 falls and by 4.4 mV when P1 rises, because the floorplan couples it 3.5 fF to P2 against 1.4 fF to P2B, and 1.6 fF to P1B against 0.2 fF to P1. Cc of 2 units a side brings only about a sixth of the output common mode to the gate, against the gates of the CMFB sinks, so the output common mode rises by 62 mV in φ1 before the gate is back. At 1.62 V the higher common mode compresses the gain at the ends of the range (0.969 at +0.59 V against 0.994 in the middle). With those four couplings taken out of the extracted netlist (a one-off run outside the project's benches) the common mode sampled in φ1 fell from 88 to 27 mV at that point, and with Cc of 4 units a side instead, run the same way, to 60 mV. The transfer bench on this build (`tclsh bench/point.tcl`) gives 74.53 mV at ff with res and cap low, -40 C, 1.98 V, -1.17% at ss with res and cap high, 125 C, 1.62 V and 62.84 mV at tt, 27 C, 1.8 V, against -18.8 mV and -0.45% at those corners in the integrators' results, so the two rows of integrator2 are past their limits at the signoff corners as well. The lever is equal coupling of each phase and its complement to CMFB in integrator2's floorplan, or a shield between them, and Cc of 4 units a side would add margin.
+- x1_cs2 at sf with res and cap high, -40 C, 1.62 V, 23.50 ns against 19.5 ns, while x1 itself settles in 16.46 ns. x1's common mode falls by 39 mV over the held φ1, and the input switch of integrator2 that passes X1P near 1.04 V, where its NMOS half is nearly off, follows it more slowly than the one on X1N near 0.54 V. Cs2 holds 0.6 mV more than x1 at 16 ns and comes back to x1 by the end of the window. At the ss corner (res and cap high, -40 C, 1.62 V) the same build gives 11.04 ns. The levers are a wider PMOS half in switch_input2 and a steadier x1 common mode in φ1.
+
+signoff/pending lists these misses in its crossings row.
 
 ## DAC array
 
@@ -841,6 +848,8 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 ### Supply bench
 
 `tclsh bench/stage1/supply.tcl` clocks the extracted stage1, with the summer's capacitors of the settle bench, at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
+
+At the highest-current crossing, slow transistors with low passives at 125 C and 1.98 V, the stage draws 1.4592 mA, 41 uA under the 1.5 mA row and 16 uA under the 1.475 mA that the plan expected after the transconductance step. The figure is supply.idd_ma from `make -j3 crossings` on the build of commit 3441e25, which ran `tclsh bench/point.tcl FOLDER ss low 125 1.98 build/extracted/stage1.spice tclsh bench/stage1/supply.tcl`. The ac benches of ota and ota2 with their own bias read 0.9761 and 0.4740 mA at that point in the same run, 1.4501 mA together, so clocking the stage adds 9 uA. No current was taken back. The next highest crossings are fs and sf with low passives at 125 C and 1.98 V (1.3868 and 1.3744 mA).
 
 ### Results
 
