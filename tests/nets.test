@@ -76,6 +76,35 @@ test nets-environment "the netlist comes from SIGNOFF_NETLIST" -setup {
     array set ::env $saved
 } -match glob -result "*outn_ff = 38.25*"
 
+# BUDGETS
+# The rows of signoff/stage1.toml on nets_stage1, each against a stage whose
+# nets all lie 0.01 fF over their rows and one whose nets lie 0.01 fF under.
+proc nets_budget {name} {
+    set channel [open signoff/stage1.toml]
+    set text [read $channel]
+    close $channel
+    if {![regexp "name = \"$name\"\nfigure = \"nets_stage1\\.(\\w+)\"\nmax = (\[0-9.\]+)\n" $text -> figure limit]} {
+        error "no $name row on nets_stage1 with a max"
+    }
+    return [list $figure $limit]
+}
+
+foreach {row figure} {
+    net_x1p x1p_ff        net_x1n x1n_ff        net_x1_cross x1p_cross_ff
+    net_sum1p sum1p_ff    net_sum1n sum1n_ff    net_sum1_cross sum1p_cross_ff
+    net_top1p top1p_ff    net_top1n top1n_ff    net_top1_cross top1p_cross_ff
+    net_x2p x2p_ff        net_x2n x2n_ff        net_x2_cross x2p_cross_ff
+    net_sum2p sum2p_ff    net_sum2n sum2n_ff    net_sum2_cross sum2p_cross_ff
+    net_top2p top2p_ff    net_top2n top2n_ff    net_top2_cross top2p_cross_ff
+} {
+    test nets-budget-$row "$figure 0.01 fF over $row misses it and 0.01 fF under meets it" -body {
+        lassign [nets_budget $row] read limit
+        list $read {*}[lmap name {over under} {
+            expr {[nets_figures stage1 budget_$name [list $read]] <= $limit}
+        }]
+    } -result [list $figure 0 1]
+}
+
 # REFUSED INPUTS
 foreach {name pattern} {
     missing   "*net fb of ota is not in tests/cases/nets_missing.spice"
