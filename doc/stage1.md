@@ -1177,7 +1177,7 @@ Every figure agrees exactly but integrator2's pole error, 1043.3 ppm before and 
 | stage1 | X1P, X1N (x1p, x1n), SUMP, SUMN and TOPP, TOPN of XINT1 (sum1p, sum1n, top1p, top1n) and of XINT2 (sum2p, ...), FA, FB of each integrator's OTA (fa1, fb1, fa2, fb2), X2P, X2N (x2p, x2n) |
 | ota, ota2 | INP, INN (inp, inn), FA, FB (fa, fb), OUTP, OUTN (outp, outn) |
 
-In stage1 the OTAs' outputs are x1 and x2. A net that is not in the netlist (missing or renamed), a net with no C line, an unreadable line, an empty or missing file, another cell's netlist, an RC extraction and a MiM without two plates fail the run. tests/nets.test holds a synthetic OTA and a synthetic stage whose sums are worked by hand in the file, with a coupling to the net's own MiM plate left out, a coupling to another net's MiM plate kept and a coupling between the sides counted in both figures, and the refusals. signoff/stage1.toml holds the bench on stage1, ota and ota2 as nets_stage1, nets_ota and nets_ota2, without corners because the extraction does not depend on them. The budget rows come with the floorplans, and until then `signoff run` leaves the three benches out (its note reads "not run, as no row uses them"), so `signoff sim` runs them.
+In stage1 the OTAs' outputs are x1 and x2. A net that is not in the netlist (missing or renamed), a net with no C line, an unreadable line, an empty or missing file, another cell's netlist, an RC extraction and a MiM without two plates fail the run. tests/nets.test holds a synthetic OTA and a synthetic stage whose sums are worked by hand in the file, with a coupling to the net's own MiM plate left out, a coupling to another net's MiM plate kept and a coupling between the sides counted in both figures, and the refusals. signoff/stage1.toml holds the bench on stage1, ota and ota2 as nets_stage1, nets_ota and nets_ota2, without corners because the extraction does not depend on them. The budget rows of our own are on nets_stage1 (see Hand model of settling). nets_ota and nets_ota2 have no row, so `signoff run` leaves them out (its note reads "not run, as no row uses them") and `signoff sim` runs them.
 
 The first build (this one, commit 045b6fc) gives the figures below from `signoff sim signoff/stage1.toml nets_stage1 --corner tt`, and likewise nets_ota2. nets_ota ran at tt, ss and ff with the same figures. `tclsh bench/stage1/nets.tcl stage1 build/extracted/stage1.spice` after `signoff extract signoff/stage1.toml stage1` prints the same. FA stands in the P column.
 
@@ -1223,6 +1223,110 @@ On the OTAs' floorplans with the transconductance step, and with the step bench 
 Before these changes the worst point of ota_step over the 18 points was ss, -40 C, 1.62 V, where the OTA took 14.88 ns to 0.1% of a 0.5 V step with the built switches' capacitance and no switch resistance (14.65 ns before the cascode bias change). The switches of the φ2 path add 0.424 ns of time constant there (series and common), about 2.9 ns at the 6.9 time constants of 0.1%, which gave the plan about 17.6 ns against the 20 ns of settle_x1. The settle bench on the extracted stage1 measures the whole path: x1 settles in 26.03 ns there with the summer load (see First stage), because the wiring of the integrator, and above all the couplings between its two sides, raise the tail's time constant from the 1.66 ns of the step bench to 3.28 ns. The step bench's fixed capacitances (0.40 pF at the input, 0.41 pF at the output with the summer) stand for about 1.11 and 0.90 pF a side in the extracted stage, cross couplings counted twice and the summer's 0.15 pF included (see the hand check of the settle bench).
 
 The hand check of the step bench at tt, 27 C, 1.8 V (`make ota-hand`, schematic operating point) takes gm1 = 2.966 mS, the unit at 2 x 3.65 x 3.65 = 26.645 fF, the pair's gate capacitance (0.148 pF) and the bench's fixed capacitances, so β = 32 / (32 + 32 + (0.40 + 0.148) pF / 26.645 fF) = 0.378 and the effective load is 0.41 pF + 32 units x (1 - β) = 0.94 pF. τ = C / (β gm1) = 0.838 ns against 0.788 ns from the step bench's tail on the extracted ota at the same point (`tclsh bench/point.tcl build/hand/step_tt tt nom 27 1.8 build/extracted/ota.spice tclsh bench/ota/ota.tcl step ota`), 6% high. The hand figure leaves out the extracted cell's own capacitance and the second pole, which the loop's unity-gain frequency of β gm1 / C = 190 MHz now comes within a factor of two of. With 48 units on the input and the sizes of the row it was 1.155 ns against 1.371 ns, 16% low.
+
+## Hand model of settling
+
+We model each integrator in φ2 as the differential half circuit of one side. A coupling between the two sides counts twice in the differential load, so each net's part between the sides is added once more to its total. With Ci the feedback capacitance, Cin the input side (the DAC of integrator1, Cs2 of integrator2), Cp the rest of the joined summing node and top plate, and CL the output's load:
+
+- β = Ci / (Ci + Cin + Cp), and the OTA sees Ceff = CL + Ci (1 - β), CL with Ci in series with Cin + Cp.
+- Just after the step the OTA's input is v0 = 0.5 V · Ci / (Cin + Cp + Ci CL / (Ci + CL)), differential.
+- The pair is linear below vlin = Itail / gm. Above it each output moves at Itail / 2 into Ceff, so slewing takes (v0 - vlin) Ceff / (β Itail).
+- The linear part then takes τ ln(vlin / (β · 0.5 mV)) to 0.1% of the 0.5 V step, with τ = k Ceff / (β gm) + τsw.
+- τsw is each switch's on-resistance times the capacitance it charges: the series switch onto Cin and the top plate's wiring, plus, in integrator1, the MSB's phase and code switches (two switch_dac32 in series) onto its 16 units, and in integrator2 the common switch onto Cs2's 8 units.
+
+k is the one calibrated factor. gm is the pair's gm of one side, as the ac bench prints it.
+
+### Inputs
+
+| input, a side | integrator1 | integrator2 | taken from |
+|---|---|---|---|
+| unit | 26.645 fF at tt, 31.276 fF with cap high | the same | the kit's MiM model on the 3.5 x 3.5 um unit |
+| Ci | 32 units and 42.3 fF of coupling between x1 and the summing node | 8 units and 10.7 fF | the units; the coupling from the lines that nets_stage1 leaves out |
+| Cin | 32 units and 44.0 fF from the bits' bottom plates to the top plate | 8 units and 10.7 fF | the same |
+| wiring in Cp | 258.7 fF | 116.3 fF | summing node plus top plate less twice the coupling between them (14.3 and 4.2 fF, the series switch joins them), each part between the sides once more |
+| switches in Cp | 0.346 pF at tt (series switch on, top-plate and reset switches off) | 0.071 pF | one-off runs of bench/switch/ron.spice at each point, at 1.1 V |
+| pair's gate in Cp | 0.148, 0.138, 0.162 pF | 0.045, 0.041, 0.048 pF | operating point of the ac bench's deck at tt, the crossing and ss |
+| wiring of the output | 342.8 + 13.4 fF | 142.9 + 4.0 fF | nets_stage1, mean of the two sides, and its part between the sides |
+| CMFB | 3 units and 3.6 fF | 3 units and 3.1 fF | Cc (2 units) and Cr (1 unit), which φ2 joins to the output |
+| OTA's own drains | 0.528, 0.519, 0.559 pF | 0.220, 0.216, 0.233 pF | cdd + capbd of every device on OUTP at the operating point |
+| switches on the output | 0.045 pF (CMFB switch on, reset and Cs2's input switch off) | 0.021 pF | ron.spice runs |
+| summer | 0.15 pF | 0.075 pF | the settle bench |
+| gm and tail current | 2.972, 2.224, 2.528 mS and 0.253, 0.177, 0.184 mA | 1.203, 1.130, 1.081 mS and 0.110, 0.077, 0.080 mA | the same operating point |
+| series switch | 128.7, 103.8, 146.4 Ω at 1.1 V | 827.5, 667.2, 972.0 Ω | ron.spice runs |
+| DAC or common switch | 106.2, 85.6, 109.0 Ω each, the worse of 0.3 and 1.3 V | 159.6, 214.7, 731.3 Ω at 0.8 V | ron.spice runs |
+
+Three figures in a cell are at tt, 27 C, 1.8 V, at the crossing of ff with res and cap high at -40 C and 1.62 V, and at ss with res and cap high at -40 C and 1.62 V. The wiring is from `tclsh bench/stage1/nets.tcl stage1 build/extracted/stage1.spice` after `make -j2 layouts` and `signoff extract signoff/stage1.toml stage1` on commit c39a02c. The operating points come from `tclsh bench/point.tcl FOLDER PROCESS RES TEMP 1.62 build/extracted/ota.spice tclsh bench/ota/ota.tcl ac ota` (and ota2), whose deck we ran once more with the pair's cgg, the tail's current and the output devices' capacitances printed after its op. The ron.spice runs are outside `make switch-ron`, on the cells of `signoff extract signoff/primitives.toml`, with headers composed as the probes compose theirs, from the kit's ff or ss files with res and cap high. Cs2 samples x1 in φ1, so in φ2 x1 carries only Cs2's open input switch.
+
+The OTA's own drains hold about 0.53 pF a side in ota, not the 0.1 pF that the hand checks of the settle bench took. The ac bench agrees: gm1 / (2π · 233.5 MHz) at tt is 2.03 pF a side, of which 1.4 pF is the bench's load and about 0.13 pF the output's wiring.
+
+### Calibration
+
+At tt, 27 C, 1.8 V the model with k = 1 gives x1 in 14.09 ns against 12.582 ns from `tclsh bench/point.tcl build/hand/settle_tt tt nom 27 1.8 build/extracted/stage1.spice tclsh bench/stage1/settle.tcl`. k = 0.854 makes the two agree, and we keep it at every point and for both integrators.
+
+| point | | β | CL | Ceff | τ by hand | τsw | v0 | vlin | slewing | linear | model | bench | tail τ, bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | x1 | 0.352 | 1.163 pF | 1.743 pF | 1.667 ns | 0.224 ns | 208 mV | 85 mV | 2.40 ns | 10.18 ns | 12.58 ns | 12.58 ns | 1.48 ns |
+| | x2 | 0.330 | 0.546 pF | 0.696 pF | 1.755 ns | 0.266 ns | 182 mV | 91 mV | 1.75 ns | 11.15 ns | 12.90 ns | 13.26 ns | 1.65 ns |
+| ff, high, -40 C, 1.62 V | x1 | 0.369 | 1.167 pF | 1.826 pF | 2.227 ns | 0.208 ns | 223 mV | 80 mV | 4.02 ns | 12.81 ns | 16.82 ns | 17.28 ns | 2.00 ns |
+| | x2 | 0.348 | 0.557 pF | 0.727 pF | 1.847 ns | 0.266 ns | 196 mV | 68 mV | 3.45 ns | 11.00 ns | 14.45 ns | 14.68 ns | 1.69 ns |
+| ss, high, -40 C, 1.62 V | x1 | 0.366 | 1.205 pF | 1.867 pF | 2.020 ns | 0.282 ns | 220 mV | 73 mV | 4.10 ns | 12.02 ns | 16.11 ns | 16.22 ns | 1.86 ns |
+| | x2 | 0.345 | 0.570 pF | 0.740 pF | 1.987 ns | 0.492 ns | 193 mV | 74 mV | 3.23 ns | 13.25 ns | 16.49 ns | 16.74 ns | 2.00 ns |
+
+τ by hand is Ceff / (β gm) before k. The bench column is `tclsh bench/point.tcl` with bench/stage1/settle.tcl at each point on the same extraction (folders build/hand/settle_tt, settle_ffhigh and settle_sshigh), and the tail's time constant of x2 is the bench's own procedure applied to its up step in the same record. With k = 1 the model gives 14.52 ns for x2 at tt, 18.79 and 16.06 ns at the crossing and 17.88 and 18.25 ns at ss.
+
+### At the lowest-gm crossing
+
+gm1 is lowest at the crossing of ff with high passives, -40 C, 1.62 V (2.224 mS). There the model gives x1 in 16.82 ns and x2 in 14.45 ns, so both close with 10% margin (18 ns). The settle bench at the crossing gives 17.28 and 14.68 ns, 2.7% and 1.6% over the model, and also inside 18 ns. The model reads between 0.7% and 2.7% under the bench at the three points, so it is slightly optimistic.
+
+At ss, -40 C, 1.62 V the model gives x1 in 16.11 ns and x2 in 16.49 ns, and `tclsh bench/point.tcl` at that point 16.22 and 16.74 ns. The whole run of the build of branch ota gave 16.93 and 18.85 ns there. integrator2 drawn as a floorplan carries 143.7 fF on X2P, against 227.6 fF in the first build.
+
+The crossing is not the slowest point of x2. ota2's gm is 1.130 mS there against 1.081 mS at ss, and the bench at the other cold crossings with high passives gives:
+
+| point, -40 C, 1.62 V | x1 | x2 | x1_cs2 |
+|---|---|---|---|
+| ff, res and cap high | 17.28 ns | 14.68 ns | 7.61 ns |
+| fs, res and cap high | 16.91 ns | 16.23 ns | 7.49 ns |
+| sf, res and cap high | 16.46 ns | 15.22 ns | 23.50 ns |
+| ss, res and cap high | 16.22 ns | 16.74 ns | 11.04 ns |
+
+At sf the differential voltage on Cs2 settles within 0.5 mV of its value by about 10 ns, then drifts by 0.58 mV over the 60 ns that the bench holds φ1 and stays outside the band of the value at the end of the window until 23.50 ns. At ss the same drift peaks at 0.49 mV, just inside the band, and x1_cs2 reads 11.04 ns. We have not traced the drift. The crossing is outside the signoff points, where x1_cs2 is 19.5 ns at most.
+
+### Net budgets
+
+Ceff/β sets both the slewing and τ. In it a femtofarad on the output costs 1/β, and one on the summing node or top plate 1 + CL/Ci. We set integrator1's budgets at the crossing, where gm1 is lowest and x1 slowest, and integrator2's at ss, -40 C, 1.62 V, where x2 is slowest.
+
+| at the design point | integrator1, crossing | integrator2, ss |
+|---|---|---|
+| 1/β, the output's cost | 2.71 | 2.90 |
+| 1 + CL/Ci, the summing node's and top plate's cost | 2.12 | 3.18 |
+| model, bench | 16.82 ns, 17.28 ns | 16.49 ns, 16.74 ns |
+| the model's limit, 18 ns scaled by the model's error there | 17.52 ns | 17.73 ns |
+| largest load on the output alone, total and part between the sides | 87.5 fF | 71.3 fF |
+| the same, weighted by its cost | 237 fF | 207 fF |
+| a third of it, on the output | 29.2 fF | 23.8 fF |
+| a third of it, on the summing node and on the top plate each | 37.3 fF | 21.6 fF |
+
+Each net's third went half to its total and half to its part between the sides, above the mean of the two sides, and was rounded down to the femtofarad. With every net at its third the model gives 17.44 ns for x1 at the crossing and 17.71 ns for x2 at ss. We then added each net's excess over its figure to the extracted stage1 (a capacitor between the sides and one from each side to VSS, so that nets.tcl reads each side exactly at its budget) and ran the settle bench on it. x1 took 18.20 ns at the crossing and x2 18.01 ns at ss, both over 18 ns. The model underrates what added capacitance costs: on x1 alone the budget's 27.8 fF added 0.43 ns in the bench and 0.22 ns in the model, and on the summing node and top plate together 0.47 and 0.37 ns. We therefore scaled the thirds down. In integrator1 a scale of 0.75 still gave 18.01 ns at the crossing, so we took 0.65, and in integrator2 0.9. These are the rows of signoff/stage1.toml on nets_stage1:
+
+| net | row, a side | row, between the sides | build, worst side | between the sides | margin, a side | margin, between |
+|---|---|---|---|---|---|---|
+| x1 | 352 fF | 22 fF | 347.76 fF (X1N) | 13.40 fF | 4.24 fF | 8.60 fF |
+| summing node of integrator1 | 126 fF | 33 fF | 114.49 fF | 21.16 fF | 11.51 fF | 11.84 fF |
+| top plate of integrator1 | 127 fF | 48 fF | 115.97 fF | 36.49 fF | 11.03 fF | 11.51 fF |
+| x2 | 153 fF | 14 fF | 143.70 fF | 4.01 fF | 9.30 fF | 9.99 fF |
+| summing node of integrator2 | 65 fF | 17 fF | 56.38 fF | 7.88 fF | 8.62 fF | 9.12 fF |
+| top plate of integrator2 | 58 fF | 21 fF | 49.42 fF | 11.64 fF | 8.58 fF | 9.36 fF |
+
+Each side has its own row on its total (net_x1p, net_x1n and so on) and one row holds the part between the sides (net_x1_cross and so on), which both sides print alike. `signoff sim signoff/stage1.toml nets_stage1` reads the build column and meets all 18 rows. With every net at these budgets, `tclsh bench/point.tcl FOLDER PROCESS high -40 1.62 STAGE tclsh bench/stage1/settle.tcl` on the extraction with the added capacitors gives:
+
+| point, -40 C, 1.62 V | x1 | x2 |
+|---|---|---|
+| ff, res and cap high | 17.91 ns | 15.85 ns |
+| fs, res and cap high | 17.51 ns | 17.43 ns |
+| sf, res and cap high | 17.04 ns | 16.41 ns |
+| ss, res and cap high | 16.77 ns | 17.89 ns |
+
+and the model 17.20 ns for x1 at the crossing and 17.52 ns for x2 at ss. x1 on side N has the least margin. It carries 9.9 fF more than side P, and the budget is set on the mean of the two sides. tests/nets.test reads each row from signoff/stage1.toml and runs the bench on two synthetic stages whose budgeted nets lie 0.01 fF over and under their rows (tests/cases/nets_budget_over.spice and nets_budget_under.spice), each with couplings to its own MiM's other plate that the bench leaves out.
 
 ## Probe of the switch capacitance
 
