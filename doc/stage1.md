@@ -1231,7 +1231,7 @@ We model each integrator in φ2 as the differential half circuit of one side. A 
 - β = Ci / (Ci + Cin + Cp), and the OTA sees Ceff = CL + Ci (1 - β), CL with Ci in series with Cin + Cp.
 - Just after the step the OTA's input is v0 = 0.5 V · Ci / (Cin + Cp + Ci CL / (Ci + CL)), differential.
 - The pair is linear below vlin = Itail / gm. Above it each output moves at Itail / 2 into Ceff, so slewing takes (v0 - vlin) Ceff / (β Itail).
-- The linear part then takes τ ln(vlin / (β · 0.5 mV)) to 0.1% of the 0.5 V step, with τ = k Ceff / (β gm) + τsw.
+- The linear part then takes τ ln(vlin / (β · 0.5 mV)) to 0.1% of the 0.5 V step (v0 in place of vlin if the pair never slews), with τ = k Ceff / (β gm) + τsw.
 - τsw is each switch's on-resistance times the capacitance it charges: the series switch onto Cin and the top plate's wiring, plus, in integrator1, the MSB's phase and code switches (two switch_dac32 in series) onto its 16 units, and in integrator2 the common switch onto Cs2's 8 units.
 
 k is the one calibrated factor. gm is the pair's gm of one side, as the ac bench prints it.
