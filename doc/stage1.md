@@ -1278,7 +1278,7 @@ At tt, 27 C, 1.8 V the model with k = 1 gives x1 in 14.09 ns against 12.582 ns f
 
 gm1 is lowest at the crossing of ff with high passives, -40 C, 1.62 V (2.224 mS). There the model gives x1 in 16.82 ns and x2 in 14.45 ns, so both close with 10% margin (18 ns). The settle bench at the crossing gives 17.28 and 14.68 ns, 2.7% and 1.6% over the model, and also inside 18 ns. The model reads between 0.7% and 2.7% under the bench at the three points, so it is slightly optimistic.
 
-At ss, -40 C, 1.62 V the model gives x1 in 16.11 ns and x2 in 16.49 ns, and `tclsh bench/point.tcl` at that point 16.22 and 16.74 ns. The whole run of the build of branch ota gave 16.93 and 18.85 ns there. integrator2 drawn as a floorplan carries 143.7 fF on X2P, against 227.6 fF in the first build.
+At ss, -40 C, 1.62 V the model gives x1 in 16.11 ns and x2 in 16.49 ns. `signoff run signoff/stage1.toml -j 3` on the same commit gives 16.217 and 16.739 ns there, the slowest of its twelve points for both and the same as `tclsh bench/point.tcl` at that point. The whole run of the build of branch ota gave 16.93 and 18.85 ns there. integrator2 drawn as a floorplan carries 143.7 fF on X2P, against 227.6 fF in the first build.
 
 The crossing is not the slowest point of x2. ota2's gm is 1.130 mS there against 1.081 mS at ss, and the bench at the other cold crossings with high passives gives:
 
