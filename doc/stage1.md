@@ -1306,7 +1306,7 @@ Ceff/β sets both the slewing and τ. In it a femtofarad on the output costs 1/�
 | a third of it, on the output | 29.2 fF | 23.8 fF |
 | a third of it, on the summing node and on the top plate each | 37.3 fF | 21.6 fF |
 
-Each net's third went half to its total and half to its part between the sides, above the mean of the two sides, and was rounded down to the femtofarad. With every net at its third the model gives 17.44 ns for x1 at the crossing and 17.71 ns for x2 at ss. We then added each net's excess over its figure to the extracted stage1 (a capacitor between the sides and one from each side to VSS, so that nets.tcl reads each side exactly at its budget) and ran the settle bench on it. x1 took 18.20 ns at the crossing and x2 18.01 ns at ss, both over 18 ns. The model underrates what added capacitance costs: on x1 alone the budget's 27.8 fF added 0.43 ns in the bench and 0.22 ns in the model, and on the summing node and top plate together 0.47 and 0.37 ns. A variant of the model that takes the OTA's second pole into the loop (the slow root of s² + p2 s + p2 β gm / Ceff, with p2 the ac bench's pole2_mhz times a calibrated 2.3 in place of k) fits the six bench figures of the calibration table within 1.5%, but on x1 alone it still gives 0.25 ns for the 27.8 fF. We therefore scaled the thirds down. In integrator1 a scale of 0.75 still gave 18.01 ns at the crossing, so we took 0.65, and in integrator2 0.9. These are the rows of signoff/stage1.toml on nets_stage1:
+Each net's third went half to its total and half to its part between the sides, above the mean of the two sides, and was rounded down to the femtofarad. With every net at its third the model gives 17.44 ns for x1 at the crossing and 17.71 ns for x2 at ss. We then added each net's excess over its figure to the extracted stage1 (a capacitor between the sides and one from each side to VSS, so that nets.tcl reads each side exactly at its budget) and ran the settle bench on it. x1 took 18.20 ns at the crossing and x2 18.01 ns at ss, both over 18 ns. The model underrates what added capacitance costs: on x1 alone the budget's 27.8 fF added 0.43 ns in the bench and 0.22 ns in the model, and on the summing node and top plate together 0.47 and 0.37 ns. A variant of the model that takes the OTA's second pole into the loop (the slow root of s² + p2 s + p2 β gm / Ceff, with p2 the ac bench's pole2_mhz times a calibrated 2.3 in place of k) fits the six bench figures of the calibration table within 1.5%, but on x1 alone it still gives 0.26 ns for the 27.8 fF. We therefore scaled the thirds down. In integrator1 a scale of 0.75 still gave 18.01 ns at the crossing, so we took 0.65, and in integrator2 0.9. These are the rows of signoff/stage1.toml on nets_stage1:
 
 | net | row, a side | row, between the sides | build, worst side | between the sides | margin, a side | margin, between |
 |---|---|---|---|---|---|---|
