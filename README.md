@@ -72,4 +72,4 @@ make check    # tcltest and pytest suites, ring check, antenna check, signoff ru
 
 The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The switch, an LVT transmission gate, the inverter and the diode-connected MOS draw their ptap and n-well rings themselves with the same procedure.
 
-The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias with its tail on its own mirror and its sink bias brought out for the integrator's CMFB, and dac5, the 5-bit binary MiM DAC array of the first integrator in 3.5 x 3.5 um units, whose MSB group also samples the input, so that the integrator needs no separate input capacitor. The bias and the OTAs are drawn as floorplans by `nookcell::compose`: cgm_bias in three rows, and each OTA about its axis, the input pair over the ports, the sink mirror above it and the source mirror turned over the sink, with the bias cell on top. dac5 is one mim_array with two top plates. The switched-capacitor integrators integrator1 and integrator2 are composed from the OTAs, dac5, their capacitor arrays, the switches and the inverter, and each holds its own switched-capacitor CMFB. stage1, the first stage, holds both integrators, integrator2 turned under integrator1 so that x1 runs straight from the first integrator's outputs to the second's input switches. Each OTA makes the gate of its PMOS cascodes from a `nookcell::diode` part of the cascodes' length. All seven are signed in `signoff/stage1.toml` for drc, lvs, pex, lef and rebuilt. There the integrators' transfer test (bench/integrator/transfer.tcl) holds their gain and output common mode, and the first stage's settle and supply benches (bench/stage1/) hold its settling and current, at the first stage's points, with the quantizer summer's input capacitors on x1 and x2 (0.15 and 0.075 pF a side). The sndr bench (bench/stage1/sndr.tcl) runs the behavioural model on the DAC's levels at the major carries and both integrators' curves, measured on the extracted stage at each point, and bench/stage1/dac_step.tcl makes the DAC steps on their own. doc/stage1.md gives the circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.
+The first blocks built from them are cgm_bias, the constant-gm bias, the two folded-cascode OTAs ota and ota2, each holding its own cgm_bias with its tail on its own mirror and its sink bias brought out for the integrator's CMFB, and dac5, the 5-bit binary MiM DAC array of the first integrator in 3.5 x 3.5 um units, whose MSB group also samples the input, so that the integrator needs no separate input capacitor. The bias and the OTAs are drawn as floorplans by `nookcell::compose`: cgm_bias in three rows, and each OTA about its axis, the input pair over the ports, the sink mirror above it and the source mirror turned over the sink, with the bias cell on top. dac5 is one mim_array with two top plates. The switched-capacitor integrators integrator1 and integrator2 are composed from the OTAs, dac5, their capacitor arrays, the switches and the inverter, and each holds its own switched-capacitor CMFB. They are floorplans too: the OTA on the cell's axis at the top, under it rows of capacitor arrays with their switches beside them, met3 channels between the rows and the links between channels in lanes beyond the flanks. stage1, the first stage, stacks integrator1 over integrator2, turned upside down, on one axis, with its own tracks between them. Each OTA makes the gate of its PMOS cascodes from a `nookcell::diode` part of the cascodes' length. All seven are signed in `signoff/stage1.toml` for drc, lvs, pex, lef and rebuilt. There the integrators' transfer test (bench/integrator/transfer.tcl) holds their gain and output common mode, and the first stage's settle and supply benches (bench/stage1/) hold its settling and current, at the first stage's points, with the quantizer summer's input capacitors on x1 and x2 (0.15 and 0.075 pF a side). The sndr bench (bench/stage1/sndr.tcl) runs the behavioural model on the DAC's levels at the major carries and both integrators' curves, measured on the extracted stage at each point, and bench/stage1/dac_step.tcl makes the DAC steps on their own. doc/stage1.md gives the circuits, their figures over the corners and the current budget. The guard ring notes in `doc/primitives.md` give the drawing rules and the signed sizes.

@@ -515,6 +515,8 @@ Every switch of the first integrator is an LVT transmission gate drawn by `nookc
 | switch_input2 | 5 / 10 um | 0.55 to 1.05 V onto 0.250 pF | 3100 Ω at 0.85 V | 0.775 ns | 1 ns | 0.095 ns |
 | switch_common2 | 15 / 3.75 um | 0.8 V onto 0.250 pF | 731 Ω at 0.80 V | 0.183 ns | 0.3 ns | 0.033 ns |
 
+switch_series now has PMOS fingers of 4.8 um, 38.4 um in all, for the DAC's MSB error (see DAC steps and SNDR). The figures of switch_series in this section are of the 76.8 um switch.
+
 Since the merge the input's charge takes the path of the MSB: in φ1 the MSB group samples the input through switch_input, which Cs1 had, onto the same 16 units, and in φ2 it reaches its reference through its phase and code switches. A bit of the DAC reaches its reference through two switches in series, the phase switch on P2D and the code switch on D or its complement, each of twice the bit's units, so the pair adds the time constant of one switch_dac to each unit (0.079 + 0.079 = 0.158 ns for B0, 0.057 + 0.057 = 0.114 ns for the MSB). With the series switch, which now carries 32 units instead of 48, a φ2 path adds at most 0.147 + 0.160 = 0.307 ns, against 0.424 ns through Cs1's series and common switches before the merge, and under the 0.6 ns of the plan. The top-plate and series switches keep their size, so each now uses about half of its budget. The table is from `make switch-ron` after the merge. The second integrator's switches are sized the same way for Cs2 of 8 units, and its reset and CMFB switches are the first integrator's.
 
 switch_cmfb moves only the refresh capacitor of the CMFB (one unit), so we made it small: at 4 / 5 um it injected enough charge when it opened to hold the output common mode 26 mV above VCM in the schematic integrator at tt, and at 1 / 2.4 um the offset is under 6 mV. At 1.1 V the NMOS of a gate barely conducts at the sizing point, so the top and series switches are almost all PMOS, while at 0.8 V the NMOS carries most of the common switch.
@@ -582,35 +584,75 @@ Every switch is an instance of a cell of the switch table above, and every capac
 
 ### Layout
 
-integrator1 and integrator2 are composed in one row by `layout/integrator.tcl` from their netlists, with every net but integrator1's top plates on a met3 track in the channel under the parts. Left to right, the row holds the OTA, the CMFB and the output resets, the input resets and Ci. The series and top-plate switches of side P follow, then in integrator2 Cs, then those of side N. Each switch of side N is the mirror image of its side P twin, so each top plate sees the clocks of its own switches as the other does and no top plate track runs under the other side's switches. In integrator1 the DAC comes next. The reset inverter, whose nets hold still after the reset, stands after the last array and keeps the input and DAC switches beyond it away from the spines. Every clocked switch keeps 8 um, Magic's coupling reach, from the arrays.
+integrator1 and integrator2 are floorplans, drawn by `integrator::first` and `integrator::second` in `layout/integrator.tcl`. They replace the row layout, in which each integrator was one row of parts over one channel of tracks. A floorplan is a stack of rows from the top down with a channel of met3 tracks under each row. Each row has one part on the cell's axis and flank parts beside it, and every flank part stands as far from the axis as its twin of the other side, which is its mirror image. Side P takes the left half. The OTA stands at the top with the middle of its input pair on the axis, and the arrays follow it in the order of the signal path, each with its switches beside it:
 
-From the parts down, the channel holds VSS, the two top plates (in integrator2), the two virtual grounds and the two outputs, each track between VSS tracks, then the other nets with the two sides of a net side by side. A coupling between the two sides of a differential node counts twice in its differential load, so those sides do not run next to each other. The two tracks of a pair are laid over the same length, and the drops of both sides reach the same depth. Other nets' drops keep 2 um from those of the top plates and virtual grounds where the pins leave room. integrator1's top plates run on two tracks above the parts instead, from the upper ends of the top-plate and series switches' pins to the DAC's spines, because a top plate track under the DAC is crossed by the drop of every bus, and each crossing adds about 0.05 fF to its bit whatever the bit's size. In the first layout of the merge the upper tracks were linked down to top plate tracks in the channel, by risers beside the two top-plate switches. TOPN's riser was longer, because its track lay deeper, and it ran beside a P1B drop of its switch, so TOPN took 1.419 fF of P1B against 1.361 fF for TOPP. P1B rises as the top plates are let go, so that difference would have put an offset on x1. Without the links both take 1.070 fF.
+| row | integrator1 | integrator2 |
+|---|---|---|
+| 1 | ota | ota2 |
+| 2 | ci1, the input and output resets | ci2, the input and output resets, the reset inverter |
+| 3 | cmfb_cc upside down, the series and top-plate switches, the refresh capacitor's output switches | the same, with integrator2's switches |
+| 4 | dac5, the φ1 switches of bits 0 to 3 at its lower edge | cs2, the input and common switches at its lower edge |
+| 5 | under the DAC the fixed unit's two switches, the MSB group's input switches and the MSB's phase switches, beyond them the phase switches of bits 0 to 3, each under its φ1 switch | cmfb_cr and its other six switches |
+| 6 | the code switches on D0 to D4, each under its bit's phase switch, and the inverters of D0 and D1 | |
+| 7 | the code switches on the complements, and the inverters of D2 and D3 | |
+| 8 | cmfb_cr and its other six switches, the inverters of D4 and RST | |
 
-A top plate gains about 0.5 fF a unit to VSS in a row beside the dummy ring. The arrays of eight rows (ci1, dac5, cs2 and ci2) give side P rows 0, 3, 5 and 6 and side N rows 1, 2, 4 and 7, one edge row each at the same centroid and spread. Before the merge dac5 had side P in both edge rows, which cs1's four rows, side N at the edges, made up for. The First stage section gives a trial with each side's rows together, which we did not keep.
+A pin drops in met4 to a track of the channel that its route names, above or below its row. The two sides of a differential net share one level, each side's track on its own half, so x1 (x2 in integrator2), the virtual grounds and the top plates never run beside their other side, and other nets' drops keep 2 um from theirs. The levels of a channel lie in bands by the side their drops come from (above only, both, below only), with a free level between bands, so that two nets dropping from opposite sides never meet at one height. A net with tracks in two channels, and every port, is linked in a lane of its own beyond the rows that the link passes, at the track pitch, and the ports lie on feeds under the last row.
 
-We extracted both cells with `signoff extract` and summed the coupling capacitors between nets. The figures below are the total between the nets, including what the parts hold by themselves.
+- Channel A, under the OTA, holds the OTA's nets (x1, the virtual grounds, CMFB and SINKBIAS) and the resets'. x1 meets Ci's and Cc's bottom plates in channel B in one line a side, at the ends of their buses that lie farthest apart, and links up to the OTA's outputs beside the first row. Its tracks in channel A are integrator1's x1 ports, and they reach beyond the lanes.
+- Channel C, between Cc and the DAC (Cs2 in integrator2), carries the top plates from the top-plate and series switches to the array's spines, so no bus of the array crosses them.
+- Cc's plate is reached from its upper edge, which keeps its via4 clear of the units' met4.
+- Each bit line leaves the DAC at the end of its bus towards its own side, in channel D, and the phase switches join their code switches in channels E and F.
+
+In integrator2 the links of the clocks run on the right, and those of CMFB, the levels and the bias on the left, and in its channels the supply tracks lie between CMFB's track and the clocks'. The first floorplan ran the links of P2, P2B, P1D, P1DB, RST and RSTB on the left beside those of CMFB and SINKBIAS, and laid clock tracks next to CMFB's in channels B and E, which gave integrator2's CMFB gate 3.50 fF of P2 against 1.43 fF of P2B, and 1.63 fF of P1B against 0.19 fF of P1, and SINKBIAS 15.88 fF of RST. Each edge then kicked the CMFB gate. The transfer test (`tclsh bench/point.tcl FOLDER PROCESS RES TEMP VDD build/extracted/integrator2.spice tclsh bench/integrator/transfer.tcl integrator2`, and the same on integrator1) gave:
+
+| point | before the parting | after it | integrator1 on the same build |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | common mode 62.84 mV | -0.3905%, 11.49 mV | -0.1474%, 3.26 mV |
+| ff, low passives, -40 C, 1.98 V | common mode 74.53 mV | -0.4761%, 14.97 mV | -0.1951%, -5.55 mV |
+| sf, low passives, 125 C, 1.98 V | common mode 90.46 mV | -0.5263%, 21.00 mV | -0.1878%, -11.95 mV |
+| ss, high passives, 125 C, 1.62 V | gain error -1.17% | -0.7542%, 10.75 mV | -0.4055%, 7.98 mV |
+
+The last two columns give the gain error and the common mode. The common mode before the parting lay outside the 50 mV of integrator2_cm and the gain error outside the 1% of integrator2_gain. integrator1 has not been parted. Its links on the right are those of VDD, VCMI, P1, P1B, P2D, P2DB, X1P, INP, REFP, D1 and D3 with their complements, and of the refresh capacitor's side P, and all others run on the left, so CMFB's and SINKBIAS's links run beside those of P2, P2B, RST and RSTB. Its CMFB gate takes 2.06 fF of P1B against 0.19 fF of P1 and 2.38 fF of P2B against 0.54 fF of P2, and SINKBIAS 1.71 fF of RST, but its common mode stays within 12 mV at the four points above.
+
+We extracted both cells with `signoff extract signoff/stage1.toml integrator1 integrator2` on the build with switch_series of 38.4 um (see Switches) and summed the C lines between named nets. The figures include what the parts hold by themselves.
 
 | coupling | integrator1 | integrator2 |
 |---|---|---|
-| top plate to output, either side | 0.00 fF | 0.00 fF |
-| virtual ground to the other side's output, P and N | 0.94 and 0.88 fF | 0.49 fF |
-| virtual ground to its own output, beyond Ci's array | 0.29 and 0.23 fF | 0.21 fF |
-| virtual ground to CMFB, P and N | 0.21 and 0.19 fF | 0.18 and 0.16 fF |
-| top plate to P2B, each side | 3.14 fF | 1.12 fF |
-| virtual ground to P2B, each side | 2.79 fF | 1.04 fF |
-| virtual ground to RSTB, P and N | 1.13 and 1.10 fF | 1.41 and 1.37 fF |
-| top plate to any other phase, each side | 1.07 fF at most | 0.90 fF at most |
-| total of TOPP and TOPN | 181.3 and 182.4 fF | 63.2 and 63.0 fF |
-| total of SUMP and SUMN | 236.3 and 235.1 fF | 135.7 and 134.9 fF |
-| total of the outputs, P and N | 492.4 and 495.8 fF | 240.5 and 241.1 fF |
+| top plate to output, either side | 0.001 fF at most | 0.002 fF at most |
+| virtual ground to the other side's output, P and N | 0.54 and 0.55 fF | 0.15 and 0.14 fF |
+| virtual ground to its own output, Ci's wiring to its plate included, P and N | 42.32 and 42.37 fF | 10.70 and 10.74 fF |
+| virtual ground to CMFB, P and N | 0.12 and 0.02 fF | 0.11 and 0.01 fF |
+| top plate to P2B, each side | 1.28 fF | 0.42 fF |
+| virtual ground to P2B, each side | 1.64 fF | 0.73 fF |
+| virtual ground to RSTB, P and N | 0.57 and 0.55 fF | 0.56 and 0.55 fF |
+| top plate to any other phase, P and N | 0.78 and 0.80 fF (P1B) | 0.70 fF (P2) |
+| CMFB to P1 and P1B | 0.19 and 2.06 fF | 0.20 and 0.30 fF |
+| CMFB to P2 and P2B | 0.54 and 2.38 fF | 0.46 and 0.82 fF |
+| CMFB to P1D, P1DB, P2D and P2DB | 0.05 fF at most | none |
+| SINKBIAS to RST | 1.71 fF | 0.002 fF |
+| output, virtual ground and top plate, between the sides | 13.40, 21.16 and 36.49 fF | 4.01, 7.88 and 11.64 fF |
+| total of TOPP and TOPN | 152.36 and 153.04 fF | 59.47 and 60.16 fF |
+| total of SUMP and SUMN | 151.01 and 150.15 fF | 67.06 and 66.55 fF |
+| total of the outputs, P and N | 335.62 and 341.94 fF | 157.46 and 155.84 fF |
 
-The integrator1 column is from the extraction after the merge. The couplings to P2B are mostly inside switch_series, 2.28 fF to A and 2.23 fF to B on its own. In integrator2 the drop of the switch's CKB bus runs 1.1 um beside the top plate's drop over the switch, and in integrator1 the top plates leave the switches upwards and take 3.14 fF of P2B, against 2.72 fF when they ran in the channel. The reset switch leaves room for only one gate drop beyond 1.6 um from its B pin, so the other, RSTB, adds about 1 fF to what the switch holds, which is harmless because RST holds still after the reset. Every coupling of the top plates to a phase is the same on both sides within 0.001 fF, but for 0.011 fF from TOPN to RST, and the DAC's bits keep the wiring to their top plate that dac5 has on its own within 0.022 fF. The longer channel raised the virtual grounds' total capacitance by about 67 fF in both cells over the first composition, and the outputs' by 6 to 18 fF. The wider PMOS fingers of the cascode bias change (see Cascode bias) added another 22 fF to each output of integrator1 and 12 fF to those of integrator2. The integrator2 column is from the extraction after that change for its totals and from the one before it, which did not move the parts' order or the channel, for its couplings.
+In the row layout after the merge the same sums gave 181.3, 236.3 and 492.4 fF for TOPP, SUMP and X1P in integrator1 and 63.2, 135.7 and 240.5 fF in integrator2, with 0.94 and 0.88 fF from each virtual ground to the other side's output and 3.14 fF from each top plate to P2B. Note that three couplings are not equal on the two sides. The top plates take P1B within 0.021 fF (within 0.001 fF in the row layout), CMFB couples to SUMP about 0.1 fF more than to SUMN in both cells, and X1N carries 6.3 fF more than X1P (3.4 fF in the row layout).
 
-Before the merge, `tclsh bench/point.tcl` with `bench/integrator/transfer.tcl` at tt, 27 C, 1.8 V on the extracted cells, with the bench then at reltol 1e-5, gave the largest gain error as -0.338% in integrator1 and -0.346% in integrator2, against -2.26% and -5.81% in the first composition. The pole of integrator2 is 0.99901 to 0.99925 over the ten levels on either side. The pole of integrator1 showed an offset of about +89 uV a period (0.99787 at -0.093 V against 0.99966 at +0.107 V). It stayed at +67 uV when every coupling of a side P net is made equal to that of its side N mirror in the netlist, and fell to +9 uV when the couplings among the DAC's own nets were removed, so it did not come from a difference between the sides of the layout. The schematic showed -23 uV.
+The row layout also left integrator1 with an offset drift of about +89 uV a period, which its poles showed at tt, 27 C, 1.8 V (0.99787 at -0.093 V against 0.99966 at +0.107 V) and which did not come from a difference between the sides of the layout. It stayed at +67 uV with every side P coupling made equal to its side N mirror in the netlist, and fell to +9 uV without the couplings among the DAC's own nets. On the floorplan the same bench at the same point (the run of the table above) reads 0.99873 at -0.094 V and 0.99863 at +0.106 V, about -5 uV a period.
+
+The floorplans measure 186.36 x 437.145 um for integrator1 (81466 um², 0.0815 mm²) and 92.535 x 318.055 um for integrator2 (29431 um², 0.0294 mm²), from the figures line of `signoff run signoff/stage1.toml --only drc,lvs -j 2`, against 0.176 and 0.061 mm² in the first build, 0.155 mm² for integrator1 after the merge, and 0.178 and 0.057 mm² with the OTAs' floorplans in the rows (`signoff run signoff/stage1.toml`). integrator2 meets the plan's 0.03 mm² (section Floorplan and settling), and integrator1 is 0.0215 mm², or 36%, over its 0.06 mm². Its parts' boxes cover 29726 um², 36% of the cell, and ota alone 12832 um² of them. The rest is room between parts:
+
+- The code switch rows set the width. They reach 79.48 um either side of the axis, and the 18 lanes on the left and 12 on the right add 16.1 and 11.3 um. The x1 tracks in channel A reach about 0.8 um past the outermost lanes, so they do not set the width.
+- ota is 96.3 um wide, so about 90 um of the width beside it stays empty over its 133.2 um height, about 12000 um² or 15% of the cell.
+- The eight channels and the feeds take 90 um of the 437 um height, 21% of the cell.
+
+In integrator2 the 92.3 um of ota2 sets the width and its lanes lie inside it.
+
+Both cells pass drc and lvs in `signoff run signoff/stage1.toml --only drc,lvs -j 2`, integrator1 with 348 devices and 24 ports and integrator2 with 158 devices and 17 ports, and `make ringcheck` finds 1457 devices of integrator1 and 519 of integrator2 inside their rings.
 
 #### Arrays drawn for low coupling
 
-In the first build most of the coupling between the two sides of x1 and of the first summing node sat inside ci1 and cmfb_cc. Each of their channels carried the lines of both sides side by side over the array's height, and each coupling counts twice in the differential load. ci1, ci2, cmfb_cc and cmfb_cr are now drawn with the options of `nookcell::mim_array` for differential arrays (see Layout primitives, MiM unit array). Their row maps stay as they were, and cs1, cs2 and dac5 keep their drawing.
+In the first build most of the coupling between the two sides of x1 and of the first summing node sat inside ci1 and cmfb_cc. Each of their channels carried the lines of both sides side by side over the array's height, and each coupling counts twice in the differential load. ci1, ci2, cmfb_cc and cmfb_cr are now drawn with the options of `nookcell::mim_array` for differential arrays (see Layout primitives, MiM unit array). Their row maps stay as they were, and cs2 and dac5 keep their drawing (cs1 has since become the DAC's MSB group).
 
 - In every other column the units of one side turn their tab to the right, and in the columns between those of the other side, so each channel serves one side from the columns on both sides of it. ci1, ci2 and cmfb_cc have an even number of columns, so their first column turns none and its channel carries both sides with a VSS line between them, which gives each side as many lines (five in ci1, two in ci2). cmfb_cr has one column, whose side N turns right.
 - A VSS bus lies between the buses of the two sides.
@@ -635,7 +677,7 @@ What ci1 keeps between its sides is the bottom plates of neighbouring rows of op
 
 The narrower stripes also take wiring from each unit of Ci to its own top plate (ci1 from 42.9 to 41.1 fF a side, ci2 from 10.7 to 10.3 fF), while Cs1 and Cs2 keep theirs. That raises a1 and a2 by about 0.2%, which moves the transfer test's gain errors up by as much.
 
-We tried the variants below in order, each extracted on its own and in both integrators (`signoff extract signoff/stage1.toml integrator1 integrator2`), and ran the transfer test on the integrators with `tclsh bench/point.tcl` at tt, 27 C, 1.8 V and at ff with res and cap low, 125 C, 1.62 V. ci1's own figures, side P and side N:
+We tried the variants below in order, each extracted on its own and in both integrators, which were then still rows (`signoff extract signoff/stage1.toml integrator1 integrator2`), and ran the transfer test on the integrators with `tclsh bench/point.tcl` at tt, 27 C, 1.8 V and at ff with res and cap low, 125 C, 1.62 V. ci1's own figures, side P and side N:
 
 | variant | ci1 x1 total | between | ci1 summing node total | between | kept |
 |---|---|---|---|---|---|
@@ -659,7 +701,7 @@ We tried the variants below in order, each extracted on its own and in both inte
 - Variant 4 failed met4.5b in both integrators, where a via4 that the composition joins under cmfb_cc's top plane stood 0.35 um under a dummy's met4 plate, which is wide metal. The composition keeps 0.3 um from a part's met4. A single top plane of a composed array now reaches 0.4 um below the plates' met4, and the later variants pass.
 - Opening the shield under the plates takes 16.7 fF off each side of x1 and puts 2.7 fF more between the sides, so the differential load of a side (its total and the coupling once more) falls by 14 fF. Openings that keep the shield under the plates' edges save a third of it or less.
 
-In the extracted integrators (the same runs):
+In the extracted integrators, still rows (the same runs):
 
 | figure | as built | variant 4 | variant 5 (1.8 um) | variant 6 | variant 6, Cc of 2 units |
 |---|---|---|---|---|---|
@@ -672,7 +714,7 @@ In the extracted integrators (the same runs):
 | SUMP and SUMN total, integrator2 | 135.7 and 134.9 fF | 135.7 and 135.0 fF | 129.1 and 128.3 fF | 128.3 and 127.4 fF | 126.0 and 125.2 fF |
 | SUMP to SUMN, integrator2 | 16.4 fF | 16.4 fF | 12.2 fF | 11.9 fF | 11.9 fF |
 
-The top plates of Cs1, the DAC and Cs2 keep their figures (TOPP and TOPN 252.5 and 252.0 fF with 72.9 fF between them in integrator1, 63.2 and 63.0 fF with 11.6 fF in integrator2). integrator1 is 13.4 um narrower with variant 6 and Cc of 2 units.
+The top plates of Cs1, the DAC and Cs2 keep their figures (TOPP and TOPN 252.5 and 252.0 fF with 72.9 fF between them in integrator1, 63.2 and 63.0 fF with 11.6 fF in integrator2). The row of integrator1 was 13.4 um shorter with variant 6 and Cc of 2 units.
 
 | variant | integrator1, tt: gain error, pole error | integrator1, ff, 125 C, 1.62 V | integrator2, tt | integrator2, ff, 125 C, 1.62 V |
 |---|---|---|---|---|
@@ -686,7 +728,7 @@ The pole error of integrator1 moves by 2.2% at most. Its offset drift, taken fro
 
 #### CMFB capacitor of 2 units
 
-With the arrays redrawn, Cc went from 4 to 2 units a side, cmfb_cc 2 rows of 2 in a checkered map with the same options. A single row P N N P, its two right-hand columns turning their tabs right as the mirror image of the two on the left, read 11.9 and 10.3 fF with 0.6 fF between the sides in its own extraction, against 10.9 and 12.3 fF with 0.9 fF for the checkered map, which we kept for its shorter row. The 2-unit Cc takes another 14 fF off each side of x1 in integrator1 and of x2 in integrator2 (table above). In `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt,spec -j 2` the rows integrator1_cm and integrator2_cm hold at all twelve points, at worst -28.9 mV in integrator1 (ff, -40 C, 1.62 V) and -33.1 mV in integrator2 (ff, 125 C, 1.62 V), against -27.7 and -26.5 mV in the first build's run with 4 units, and the gain rows hold too (Results of the Transfer test), so we kept it.
+With the arrays redrawn, Cc went from 4 to 2 units a side, cmfb_cc 2 rows of 2 in a checkered map with the same options. A single row P N N P, its two right-hand columns turning their tabs right as the mirror image of the two on the left, read 11.9 and 10.3 fF with 0.6 fF between the sides in its own extraction, against 10.9 and 12.3 fF with 0.9 fF for the checkered map, which we kept for its shorter row. In the row layout the 2-unit Cc took another 14 fF off each side of x1 in integrator1 and of x2 in integrator2 (table above). In `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt,spec -j 2` the rows integrator1_cm and integrator2_cm hold at all twelve points, at worst -28.9 mV in integrator1 (ff, -40 C, 1.62 V) and -33.1 mV in integrator2 (ff, 125 C, 1.62 V), against -27.7 and -26.5 mV in the first build's run with 4 units, and the gain rows hold too (Results of the Transfer test), so we kept it.
 
 ### Transfer test
 
@@ -797,31 +839,52 @@ stage1 is the first stage whole: integrator1 (XINT1) and integrator2 (XINT2) wit
 
 ### Layout
 
-`layout/stage1.tcl` composes stage1 from its netlist with `nookcell::compose`. integrator1 stands above the tracks as built, and integrator2 stands below them turned by 180 degrees, so that the channels of the two cells face each other across the tracks of stage1. We chose this stack over a row for x1. x1 leaves integrator1 on its output tracks, which begin at the first OTA 456 um from its left edge, and enters integrator2 at its input switches, 757 to 769 um from its left edge, the end away from its own OTA. In a row, with integrator2 left of integrator1 or either one mirrored, those two places lie about 470 um apart, and x1 would run some 500 um through the channel with its drops. In the stack, integrator2's input switches stand under integrator1's output tracks, 15 um from their end at the first OTA, where no drop of integrator1 runs below those tracks, and each side of x1 runs in one met4 line of about 75 um from its output track in integrator1 to its input switch in integrator2.
+`layout/stage1.tcl` stacks integrator1 over integrator2, which is turned upside down, on one axis, with the tracks of stage1 between them. Both cells keep side P on the left, and integrator2's feeds face the tracks. stage1 takes integrator1's width, and integrator2 stands in the middle of it. Until the floorplans each integrator was one row of parts over one channel, and stage1 turned integrator2 by 180 degrees under integrator1 with their channels facing, so x1 ran in one met4 line of about 75 um a side.
 
-The tracks of stage1 run from integrator1 down: VSS, X1N, VSS, X1P and VSS, then X2N, VSS, X2P and VSS, then RST, the phases, the levels and the ports of integrator1 alone, and nearest integrator2 the delayed phases of its input and common switches. A placing and three options of compose, which the composing notes of the layout primitives describe, shape x1 and the phases beside it:
+From integrator1 down, the tracks of stage1 hold integrator1's own ports (INP, INN, REFP, REFN and D0 to D4), a free level, x1 with both sides at one height, and the nets that both cells share (RST, the eight phases, VCMI, VCM, VDD and VSS). The free level keeps the drops from integrator1 and the risers from integrator2 of two nets from meeting at one height. The tracks take 21.6 um.
 
-| setting | on | effect |
-|---|---|---|
-| placing `below 1`, `mirror 1` | integrator2 | the cell turned under the tracks, its pins joined by risers |
-| `straight 1` | X1P, X1N | integrator1's drop at the column of integrator2's riser, so that each side is one line over a track 0.8 um long |
-| `twin X1P` | X1N | X1P's drop reaches 1.6 um past its pin in integrator1, up to the height of X1N's pin, so that both sides cross the VSS track between them there |
-| `at` | X2P, X2N, P1D, P1DB | x2 leaves integrator2 15 and 25 um from the end of its output tracks at the second OTA, 10 um apart and beyond Magic's 8 um coupling reach; the risers of P1D and P1DB stand a half pitch either side of the middle between the two input switches |
+integrator1's x1 ports are its tracks in channel A under the OTA, and integrator2's are feeds under its last row. Each side of x1 therefore drops from channel A of integrator1 to its track in stage1 in one met4 line of 309 um, about 70 um left of the axis for X1N and 68 um right of it for X1P, between the switch columns of bits 2 and 3. It enters integrator2 on its feed, and a lane of integrator2 takes it to channel D and the input switches. x2 leaves stage1 at the outer end of each of integrator2's x2 tracks under ota2, about 196 um under the tracks of stage1, where a short track of stage1 joins each side at the free level that integrator2 keeps over them.
 
-Other nets' drops keep 2 um from those of x1 and x2. The risers of P1D and P1DB must stand between the two sides of x1, because integrator2's P1D and P1DB tracks lie between its input switches. Magic's extraction shields a wire behind its nearest neighbour on each side, so X1P sees mostly P1DB and X1N mostly P1D. We therefore set them symmetric about the middle, lay their tracks nearest integrator2 with P1D's under P1DB's, so that both risers are 10 um long, and let the tracks of all four delayed phases reach past both sides of x1, so that each side crosses each of them away from its end. Before these measures X1N took 0.12 fF more from the two clocks than X1P.
-
-We extracted stage1, integrator1 and integrator2 with `signoff extract` and summed the C lines on each net. What stage1 adds is its total less what the two integrators hold on that net alone, couplings included.
+We extracted stage1, integrator1 and integrator2 with `signoff extract signoff/stage1.toml stage1 integrator1 integrator2` and summed the C lines on each net. What stage1 adds is its total less what the two integrators hold on that net alone, couplings included.
 
 | net | stage1 | integrator1 alone | integrator2 alone | added by stage1 |
 |---|---|---|---|---|
-| X1P | 514.38 fF | 492.40 fF | 15.51 fF | 6.47 fF |
-| X1N | 517.76 fF | 495.80 fF | 15.40 fF | 6.56 fF |
-| X2P | 244.72 fF | | 240.51 fF | 4.21 fF |
-| X2N | 245.53 fF | | 241.13 fF | 4.40 fF |
+| X1P | 385.44 fF | 335.62 fF | 19.38 fF | 30.43 fF |
+| X1N | 391.33 fF | 341.94 fF | 17.56 fF | 31.83 fF |
+| X2P | 157.57 fF | | 157.46 fF | 0.12 fF |
+| X2N | 155.98 fF | | 155.84 fF | 0.13 fF |
 
-The table is from the extractions after the merge. Of what x1 gains, 5.65 and 5.74 fF go to VSS, 0.29 and 0.28 fF to P1D and P1DB together, 0.14 fF between the two sides, and 0.07 to 0.09 fF each to P2D, P2DB, VDD and integrator1's SINKBIAS and CMFB, whose tracks it crosses. The two sides differ by 0.09 fF, nearly all of it to VSS. X1N's pin in integrator2 lies 0.8 um deeper than X1P's, where X1P's twin reach only lies over integrator2's own drop, so X1N's line is that much longer; we have not traced the difference further. The totals of X1P and X1N still differ by 3.4 fF, as they do in integrator1 alone.
+Of what x1 gains, 20.7 and 21.1 fF go to VSS and 3.5 and 4.6 fF to VDD, 2.0 and 2.4 fF to integrator1's bit lines and code switch nodes, which the two lines pass, and the rest to the references, levels and clocks. Nothing is added between the two sides. The two sides do not see the delayed clocks of φ1 alike: X1P takes 0.93 fF of P1DB and 0.07 fF of P1D, and X1N 0.34 and 0.67 fF. In the row stack the risers of P1D and P1DB stood symmetric about x1, which removed a difference of 0.12 fF between the sides, and stage1 added 6.5 fF to each side. We have not yet laid x1 in stage1 for balance.
 
-stage1 is 1380.17 x 218.72 um (0.302 mm², 1497.51 x 224.32 um before the merge): integrator1's width, and the heights of the two integrators with 25.2 um of tracks between them. The ring check finds 1920 devices inside their rings, 1439 of integrator1 and 481 of integrator2. `signoff run signoff/stage1.toml --only drc,lvs,pex,lef,rebuilt` passes for stage1 after the merge: drc finds no violation, lvs matches 506 devices and 26 ports (525 before), pex gives 10.5 pF of wiring (11.37 pF before), lef holds the size above with 26 pins, and the built LEF equals the committed one. integrator1 passes the same checks, with 348 devices and 24 ports in lvs and 7.32 pF of wiring.
+stage1 is 186.36 x 776.8 um, 144764 um² (0.145 mm²) in the figures line of `signoff run signoff/stage1.toml --only drc,lvs -j 2`, against 0.336 mm² in the first build, 0.302 mm² after the merge and 0.343 mm² with the OTAs' floorplans in the rows (`signoff run signoff/stage1.toml`). It is 0.045 mm², or 45%, over the plan's 0.1 mm². Besides what integrator1 leaves free (see the integrators' Layout section), integrator2 is 93.8 um narrower than the stage, so the flanks beside it hold about 29800 um² of empty room, 21% of stage1, and the tracks take 4000 um².
+
+In the same run stage1 passes drc and lvs, with 506 devices and 26 ports in lvs. `make ringcheck` finds 1976 devices inside their rings, 1457 of integrator1 and 519 of integrator2.
+
+### Settling steps
+
+After the first build and each step of the plan's section Floorplan and settling we ran the spec check with the summer load. Its settle figures at ss with res and cap high, -40 C, 1.62 V:
+
+| build | run | settle_x1 | settle_x2 |
+|---|---|---|---|
+| first build, each integrator in one row | `signoff run signoff/stage1.toml --only spec -j 3` | 26.03 ns | 24.82 ns |
+| input capacitor merged into the DAC, arrays drawn apart, Cc of 2 units | `signoff run signoff/stage1.toml --only spec -j 3` | 18.33 ns | 20.59 ns |
+| ota and ota2 as floorplans with about 10% more gm, integrators still in rows | `signoff run signoff/stage1.toml` | 16.93 ns | 18.85 ns |
+| integrator1 and integrator2 as floorplans, stacked on one axis | `signoff run signoff/stage1.toml` with the spec check alone, stopped in the sndr check after the settle and supply benches | 16.22 ns | 16.74 ns |
+
+The figures of the current build, with integrator2 parted and switch_series of 38.4 um, are in Results. The floorplans of the integrators gave x2 the larger share, 2.11 ns against 0.71 ns for x1, because they took a quarter of the capacitance off x2 and half of it off integrator2's summing node, while x1 kept most of its own and integrator1's summing node and top plate lost a third and a quarter. `tclsh bench/stage1/nets.tcl stage1 build/extracted/stage1.spice`, after `signoff extract signoff/stage1.toml stage1` on each build, gives each side's total and the part between the sides:
+
+| net in stage1 | integrators in rows | integrators' floorplans | current build |
+|---|---|---|---|
+| x1 | 350.74 and 358.14 fF, 14.28 fF between | 337.87 and 347.76 fF, 13.40 fF | 340.19 and 344.66 fF, 13.40 fF |
+| summing node of integrator1 | 171.31 and 169.65 fF, 21.66 fF | 114.49 and 113.58 fF, 21.16 fF | 108.69 and 107.78 fF, 21.16 fF |
+| top plate of integrator1 | 155.10 and 155.76 fF, 49.19 fF | 115.33 and 115.97 fF, 36.49 fF | 108.39 and 109.06 fF, 36.49 fF |
+| folding nodes of ota | 137.92 and 138.97 fF, 4.78 fF | 137.92 and 138.96 fF, 4.78 fF | 137.92 and 138.96 fF, 4.78 fF |
+| x2 | 186.45 and 187.33 fF, 5.08 fF | 143.70 and 142.01 fF, 4.01 fF | 143.96 and 141.81 fF, 4.01 fF |
+| summing node of integrator2 | 115.85 and 114.72 fF, 8.36 fF | 56.38 and 55.83 fF, 7.88 fF | 56.35 and 55.81 fF, 7.88 fF |
+| top plate of integrator2 | 52.42 and 52.27 fF, 11.64 fF | 48.74 and 49.42 fF, 11.64 fF | 48.74 and 49.42 fF, 11.64 fF |
+| folding nodes of ota2 | 63.11 and 62.73 fF, 2.99 fF | 63.11 and 62.73 fF, 2.99 fF | 63.11 and 62.73 fF, 2.99 fF |
+
+The rows are the build with the OTAs' floorplans, the floorplans the build before integrator2 was parted, and the current build adds the parting and switch_series of 38.4 um, which takes about 6 fF off each side of integrator1's summing node and top plate. Side P comes first, and FA stands for side P of the folding nodes. The bench leaves out the couplings to the other plates of a net's own capacitors, so its totals are lower than the sums of the integrators' Layout section.
 
 ### Settle bench
 
@@ -843,6 +906,8 @@ Each held phase keeps the plan's edges around it (P1D falls 0.5 ns after P1, P2 
 `tclsh bench/stage1/supply.tcl` clocks the extracted stage1, with the summer's capacitors of the settle bench, at fs = 20 MHz for one reset period and ten periods after it, with the inputs and codes of the first ten samples of the model's -6 dBFS run from its reset state (`python3 -m model.codes 10`). It averages the current into VDD over the ten periods by the trapezoid rule and prints supply.idd_ma, and the average currents drawn from REFP, REFN, VCM and VCMI. The averaging refuses a span that is not a whole number of periods, a record that does not cover it and a garbled value, and tests/stage1.test holds those cases and a current of known mean.
 
 ### Results
+
+<!-- FINAL RUN: the lead fills this place with the whole `signoff run signoff/stage1.toml` on the current build (integrators as floorplans, integrator2 parted, switch_series of 38.4 um), its settle_x1 and settle_x2 at ss, -40 C, 1.62 V also ending the table of Settling steps. -->
 
 On the OTAs' floorplans with the transconductance step (see OTAs), after the merge of the input and DAC capacitors, with the arrays apart, Cc of 2 units and the summer load, `signoff run signoff/stage1.toml --only spec -j 3` gives:
 
