@@ -44,7 +44,7 @@ make check    # tcltest and pytest suites, ring check, antenna check, signoff ru
 
 | folder | contents |
 |---|---|
-| layout/ | `nookcell.tcl` (units, shapes, pins and output), nookcell/ (the procedures of each family of primitives and `compose.tcl`, the composition of finished cells), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, the two integrators with their channels facing) |
+| layout/ | `nookcell.tcl` (units, shapes, pins and output), nookcell/ (the procedures of each family of primitives and `compose.tcl`, the composition of finished cells), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, integrator1 stacked over integrator2 turned upside down on one axis) |
 | netlist/ | hand-written SPICE subcircuits |
 | bench/ | ngspice decks and command benches: common.tcl (the bench library, which every Tcl bench sources: running ngspice, the fixed levels, the phase plan, the SPICE reader, the resistor temperature correction and the settling procedures), probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/, ota/, integrator/ and stage1/ (the bias, OTA, integrator and first-stage benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction as a command) and point.tcl (a command bench at one point outside signoff's corners) |
 | check/ | the ring check, the port match and the symbol check |

@@ -812,7 +812,7 @@ The arrays drawn for low coupling with Cc of 2 units (see Layout) were then run 
 
 The rows integrator1_gain and integrator2_gain (within 1% over ±0.6 V) and integrator1_cm and integrator2_cm (within 50 mV of VCM) hold at every point. The worst gain error is -0.56% in integrator2 and -0.55% in integrator1, both at ff, 125 C, 1.62 V, where the levels of ±0.6 V lose about 0.3% against the middle of the range (integrator1 there: 0.9979 at +0.11 V, 0.9969 at +0.46 V, 0.9945 at +0.61 V and 0.9955 at -0.60 V). In the first build's run they were -0.85% and -0.74%. About 0.2% of the difference comes from the narrower top-plate stripes, which take wiring off Ci but not off Cs (see Layout). With the bias cell's VCP the same points missed by up to -7.68%, because the PMOS cascode of the high side left saturation. The worst common mode is -33.1 mV.
 
-`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1439 devices of integrator1 and 481 of integrator2 inside their rings. The table below is from the run after the merge (a run on the branch of the merge, which did not have the summer load, the sides apart or Cc of 2 units yet) of the input and DAC capacitors (see First stage), in which integrator2 reads as before to the last digit, or 1 ppm of pole error.
+`signoff run signoff/stage1.toml` runs the transfer test of both extracted integrators at the twelve points of the first stage's rows (tt, ss and ff at -40 and 125 C and 1.62 and 1.98 V). Both cells pass drc, lvs, pex, lef and rebuilt there, and the ring check finds 1457 devices of integrator1 and 519 of integrator2 inside their rings on the floorplans (`make ringcheck`). The table below is from the run after the merge (a run on the branch of the merge, which did not have the summer load, the sides apart or Cc of 2 units yet) of the input and DAC capacitors (see First stage), in which integrator2 reads as before to the last digit, or 1 ppm of pole error.
 
 | point | integrator1 gain error | pole error | common mode | integrator2 gain error | pole error | common mode |
 |---|---|---|---|---|---|---|
