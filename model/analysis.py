@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from model import loop, spectrum
+from model import loop, sndr, spectrum
 from model.dac import FIXED, FRACTIONAL, WEIGHTS, Dac
 
 # Proposed I, d = 4, from Table I of the paper: overload level in dBFS and
@@ -11,6 +11,7 @@ from model.dac import FIXED, FRACTIONAL, WEIGHTS, Dac
 TABLE_I = {"overload_dbfs": 0.50, "swing": (0.15, 0.10, 0.15, 0.10)}
 MISMATCH = 0.0047        # MiM sigma of dC/C times sqrt(area in um^2)
 UNIT_AREA = 16.0         # um^2, 4 x 4 um unit
+WIDTH_OFFSET = 0.15      # um, the kit's sw_cap_mim_dw at nominal, added to each side
 
 
 def summary(values):
@@ -120,30 +121,75 @@ def mismatched_weights(generator, unit_area=UNIT_AREA):
     return bits, fractional, fixed
 
 
-def monte_carlo(runs=40, unit_area=UNIT_AREA):
+def unit_area(side):
+    """Area of a square MiM unit as the kit's mismatch takes it, in um^2."""
+    return (side + WIDTH_OFFSET) ** 2
+
+
+def monte_carlo(runs=40, unit_area=UNIT_AREA, systematic=None):
+    """SNDR of the nominal code and through the DAC levels in each run.
+    systematic, when given, holds five measured bit weights in LSB whose
+    errors every run carries on top of its draw."""
     signal = spectrum.sine()
+    scale = np.ones(len(WEIGHTS)) if systematic is None else np.asarray(systematic) / np.asarray(WEIGHTS)
     figures = []
     for seed in range(runs):
         bits, fractional, fixed = mismatched_weights(np.random.default_rng(seed), unit_area)
-        out = loop.run(signal, 1, Dac(bits, fractional, fixed))
+        out = loop.run(signal, 1, Dac(np.asarray(bits) * scale, fractional, fixed))
         figures.append((seed, spectrum.sndr(out["y"]), spectrum.sndr(out["level"])))
     return figures
 
 
+def weight_spread(unit_area=UNIT_AREA, share=1.0):
+    """Standard deviation of each bit's weight error once the five bits are
+    scaled to hold 31 LSB, as the DAC step bench scales them. Each unit
+    carries the kit's mismatch on the MiM part (share) of its charge, and
+    a weight is the mean of its two sides."""
+    sigma = share * MISMATCH / np.sqrt(unit_area) / np.sqrt(2)
+    total = sum(WEIGHTS)
+    return [float(sigma * np.sqrt((1 - units / total) ** 2 / units + (total - units) / total ** 2))
+            for units in WEIGHTS]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.analysis")
-    parser.add_argument("study", choices=("table1", "sensitivity", "montecarlo", "bins"))
+    parser.add_argument("study", choices=("table1", "sensitivity", "montecarlo", "bins", "spread"))
     parser.add_argument("--runs", type=int, default=40)
+    parser.add_argument("--unit-area", type=float, default=UNIT_AREA,
+                        help="area of a unit in um^2, each side drawn plus 0.15 um")
+    parser.add_argument("--unit-side", type=float,
+                        help="drawn side of a square unit in um, in place of --unit-area")
+    parser.add_argument("--share", type=float, default=1.0,
+                        help="the MiM's share of a unit's charge, for spread")
+    parser.add_argument("--systematic", help="the sndr bench's sndr.json of a nominal run, whose "
+                        "weight errors every run carries")
     options = parser.parse_args(arguments)
+    area = unit_area(options.unit_side) if options.unit_side is not None else options.unit_area
+    if not (np.isfinite(area) and area > 0) or not 0 < options.share <= 1 or options.runs < 1:
+        print("analysis: the unit area, the share and the runs must be positive, the share at most 1",
+              file=sys.stderr)
+        return 1
+    systematic = None
+    if options.systematic:
+        try:
+            systematic = sndr.read(options.systematic)["weights"]
+        except sndr.InputError as error:
+            print(f"analysis: {error}", file=sys.stderr)
+            return 1
     if options.study == "table1":
         print(table_i())
     elif options.study == "sensitivity":
         print(sensitivity())
+    elif options.study == "spread":
+        print(f"unit area {area:.4g} um^2, MiM share {options.share:.4g}")
+        for bit, deviation in enumerate(weight_spread(area, options.share)):
+            print(f"B{bit}: {deviation:.3e}")
     elif options.study == "bins":
         for bin_, figure in signal_bins():
             print(f"bin {bin_}: sndr {figure:.2f} dB")
     else:
-        figures = monte_carlo(options.runs)
+        figures = monte_carlo(options.runs, area, systematic)
+        print(f"unit area {area:.4g} um^2")
         for seed, plain, corrected in figures:
             print(f"seed {seed:2d}: sndr {plain:.1f} dB, corrected {corrected:.1f} dB")
         for name, values in (("sndr", [row[1] for row in figures]),

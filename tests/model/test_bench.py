@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model import analysis, sndr, spectrum
+from model.dac import WEIGHTS
 
 CASES = "tests/cases"
 
@@ -126,3 +127,47 @@ def test_mismatch_by_hand():
     # over two sides has 0.1175% x 16 / sqrt(32) = 0.332% of a unit
     spread = [analysis.mismatched_weights(np.random.default_rng(seed))[0][4] for seed in range(400)]
     assert np.std(spread) == pytest.approx(0.001175 * 16 / np.sqrt(32), rel=0.1)
+
+
+def test_unit_area_takes_the_width_offset():
+    assert analysis.unit_area(3.5) == pytest.approx(3.65 ** 2)
+
+
+def test_spread_after_scaling_to_31_lsb():
+    # the bench scales the five bits to 31 LSB, which takes about half of
+    # the MSB's variance out: sqrt(16 ((15/31)^2 / 16 + 15/961)) = 0.696 of
+    # the group's own sigma. Draws scaled the same way must agree.
+    predicted = analysis.weight_spread(13.3225)
+    draws = []
+    for seed in range(2000):
+        bits = np.array(analysis.mismatched_weights(np.random.default_rng(seed), 13.3225)[0])
+        draws.append(bits * 31 / bits.sum() / np.array(WEIGHTS) - 1)
+    measured = np.std(draws, axis=0)
+    assert measured == pytest.approx(predicted, rel=0.06)
+    assert predicted[4] == pytest.approx(0.696 * 0.0047 / np.sqrt(13.3225 * 32), rel=1e-3)
+
+
+def test_spread_scales_with_the_share():
+    assert analysis.weight_spread(16, 0.5)[0] == pytest.approx(analysis.weight_spread(16)[0] / 2)
+
+
+def test_systematic_weights_move_every_run():
+    plain = analysis.monte_carlo(2, 1e9)
+    heavy = analysis.monte_carlo(2, 1e9, systematic=[1, 2, 4, 8, 16.0032])
+    assert plain[0][1] > 95
+    assert abs(heavy[0][1] - 80.2) < 1.5
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--unit-area", "0"], "must be positive"),
+    (["--unit-side", "nan"], "must be positive"),
+    (["--share", "1.5"], "at most 1"),
+    (["--runs", "0"], "must be positive"),
+    (["--systematic", f"{CASES}/model_nan.json"], "finite"),
+    (["--systematic", f"{CASES}/absent.json"], "cannot read"),
+])
+def test_bad_monte_carlo_options_fail(arguments, message):
+    result = subprocess.run([sys.executable, "-m", "model.analysis", "montecarlo", *arguments],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr
