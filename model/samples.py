@@ -10,15 +10,18 @@ from model.dac import WEIGHTS
 
 FIGURES = ("sndr_db", "sndr_corrected_db", "msb_error",
            "weight_0", "weight_1", "weight_2", "weight_3", "weight_4")
+POINT_FIGURES = ("sndr_db", "sndr_corrected_db", "msb_error")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 WORST = 5
+POINTS = [f"{process}_temp_{temperature}_vdd_{vdd}" for process in ("tt", "ss", "ff")
+          for temperature in (-40, 125) for vdd in ("1.62", "1.98")]
 
 
 class SampleError(ValueError):
     pass
 
 
-def parse(text, name):
+def parse(text, name, wanted=FIGURES):
     """Figures of one run of the sndr bench, from its command.log."""
     found = {}
     for line in text.splitlines():
@@ -38,7 +41,7 @@ def parse(text, name):
         if key in found:
             raise SampleError(f"{name}: {key} is printed twice")
         found[key] = number
-    missing = [key for key in FIGURES if key not in found]
+    missing = [key for key in wanted if key not in found]
     if missing:
         raise SampleError(f"{name}: no {', '.join(missing)}")
     return found
@@ -63,6 +66,29 @@ def read(folder, count):
     if extra:
         raise SampleError(f"the folder holds sample {extra[0]}, beyond the {count} expected")
     return samples
+
+
+def read_points(folder):
+    """Figures of the twelve points of the sndr row."""
+    folder = pathlib.Path(folder)
+    points = {}
+    for point in POINTS:
+        log = folder / point / "command.log"
+        try:
+            text = log.read_text(encoding="utf-8")
+        except OSError:
+            raise SampleError(f"point {point}: cannot read {log}") from None
+        points[point] = parse(text, f"point {point}", POINT_FIGURES)
+    return points
+
+
+def table_points(points):
+    lines = ["| point | msb_error | sndr_db | sndr_corrected_db |", "|---|---|---|---|"]
+    for point, figures in points.items():
+        process, _, temperature, _, vdd = point.split("_")
+        lines.append(f"| {process}, {temperature} C, {vdd} V | {figures['msb_error']:.3e} | "
+                     f"{figures['sndr_db']:.2f} dB | {figures['sndr_corrected_db']:.2f} dB |")
+    return "\n".join(lines)
 
 
 def errors(figures):
@@ -118,16 +144,21 @@ def main(arguments=None):
                                      description="distribution of the sndr bench's Monte Carlo samples")
     parser.add_argument("folder", help="the run's spec/sndr folder")
     parser.add_argument("--count", type=int, default=40, help="samples the run must hold")
+    parser.add_argument("--points", action="store_true", help="also list the twelve points of the sndr row")
     options = parser.parse_args(arguments)
     if options.count < 1:
         print("samples: the count must be at least 1", file=sys.stderr)
         return 1
     try:
         samples = read(options.folder, options.count)
+        points = read_points(options.folder) if options.points else None
     except SampleError as error:
         print(f"samples: {error}", file=sys.stderr)
         return 1
     print(table(samples))
+    if points:
+        print()
+        print(table_points(points))
     return 0
 
 

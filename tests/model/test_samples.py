@@ -72,3 +72,31 @@ def test_bad_runs_fail(case, count, message):
     assert result.returncode == 1
     assert result.stdout == ""
     assert message in result.stderr
+
+
+# TWELVE POINTS
+def test_points_are_listed():
+    result = run(f"{CASES}/samples_points", "--count", "3", "--points")
+    assert result.returncode == 0, result.stderr
+    points = [row for row in rows(result.stdout) if " C, " in row[0]]
+    assert len(points) == 12
+    assert points[0] == ["tt, -40 C, 1.62 V", "1.000e-04", "80.00 dB", "90.00 dB"]
+    assert points[11] == ["ff, 125 C, 1.98 V", "1.200e-03", "91.00 dB", "101.00 dB"]
+
+
+def test_points_are_not_read_unasked():
+    result = run(f"{CASES}/samples_point_missing", "--count", "3")
+    assert result.returncode == 0, result.stderr
+    assert " C, " not in result.stdout
+
+
+@pytest.mark.parametrize("case, count, message", [
+    ("samples_point_missing", 3, "point ff_temp_125_vdd_1.62: cannot read"),
+    ("samples_point_no_figure", 3, "point ss_temp_-40_vdd_1.98: no sndr_corrected_db"),
+    ("samples_even", 4, "point tt_temp_-40_vdd_1.62: cannot read"),
+])
+def test_bad_points_fail(case, count, message):
+    result = run(f"{CASES}/{case}", "--count", str(count), "--points")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
