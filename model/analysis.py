@@ -151,9 +151,23 @@ def weight_spread(unit_area=UNIT_AREA, share=1.0):
             for units in WEIGHTS]
 
 
+def perturbed(values, scale, runs=8):
+    """sndr_db of a measurement with every bit weight moved by a relative
+    draw of sigma scale, one run a seed."""
+    signal = spectrum.sine()
+    figures = []
+    for seed in range(runs):
+        generator = np.random.default_rng(seed)
+        weights = [weight * (1 + scale * generator.standard_normal()) for weight in values["weights"]]
+        dac = Dac(weights, values["fractional"], values["fixed"])
+        figures.append(spectrum.sndr(loop.run(signal, 1, dac, values["integrators"])["y"]))
+    return figures
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.analysis")
-    parser.add_argument("study", choices=("table1", "sensitivity", "montecarlo", "bins", "spread"))
+    parser.add_argument("study", choices=("table1", "sensitivity", "montecarlo", "bins", "spread",
+                                                  "perturb"))
     parser.add_argument("--runs", type=int, default=40)
     parser.add_argument("--unit-area", type=float, default=UNIT_AREA,
                         help="area of a unit in um^2, each side drawn plus 0.15 um")
@@ -163,12 +177,30 @@ def main(arguments=None):
                         help="the MiM's share of a unit's charge, for spread")
     parser.add_argument("--systematic", help="the sndr bench's sndr.json of a nominal run, whose "
                         "weight errors every run carries")
+    parser.add_argument("--measured", help="the sndr bench's sndr.json, for perturb")
+    parser.add_argument("--scale", type=float, default=1e-7, help="relative sigma of perturb's draws")
     options = parser.parse_args(arguments)
     area = unit_area(options.unit_side) if options.unit_side is not None else options.unit_area
     if not (np.isfinite(area) and area > 0) or not 0 < options.share <= 1 or options.runs < 1:
         print("analysis: the unit area, the share and the runs must be positive, the share at most 1",
               file=sys.stderr)
         return 1
+    if options.study == "perturb":
+        if not options.measured or not (np.isfinite(options.scale) and options.scale >= 0):
+            print("analysis: perturb needs --measured FILE and a scale of 0 or more", file=sys.stderr)
+            return 1
+        try:
+            values = sndr.read(options.measured)
+        except sndr.InputError as error:
+            print(f"analysis: {error}", file=sys.stderr)
+            return 1
+        figures = perturbed(values, options.scale, options.runs)
+        print(f"unperturbed: sndr {sndr.figures(values)['sndr_db']:.2f} dB")
+        for seed, figure in enumerate(figures):
+            print(f"seed {seed}: sndr {figure:.2f} dB")
+        print(f"scale {options.scale:g}: lowest {min(figures):.2f} dB, mean {np.mean(figures):.2f} dB, "
+              f"highest {max(figures):.2f} dB")
+        return 0
     systematic = None
     if options.systematic:
         try:

@@ -171,3 +171,25 @@ def test_bad_monte_carlo_options_fail(arguments, message):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert message in result.stderr
+
+
+def test_perturb_without_a_draw_keeps_the_figure():
+    result = subprocess.run([sys.executable, "-m", "model.analysis", "perturb", "--runs", "2", "--scale", "0",
+                             "--measured", f"{CASES}/model_measured.json"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    figure = lines[0].split("sndr ")[1]
+    assert lines[1] == f"seed 0: sndr {figure}"
+    assert lines[3] == f"scale 0: lowest {figure}, mean {figure}, highest {figure}"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([], "needs --measured"),
+    (["--measured", f"{CASES}/model_measured.json", "--scale=-1e-7"], "a scale of 0 or more"),
+    (["--measured", f"{CASES}/model_garbled.json"], "is not JSON"),
+])
+def test_bad_perturb_fails(arguments, message):
+    result = subprocess.run([sys.executable, "-m", "model.analysis", "perturb", *arguments],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr

@@ -106,3 +106,18 @@ The MSB dominates because it toggles at every crossing of the signal through 1/8
 | through the DAC levels | 96.2 dB | 97.7 dB | 98.9 dB | 40 of 40 |
 
 This is the analysis behind the expected shortfall of sndr_mc. The MSB's sigma is 0.1175% x 16/sqrt(32) = 0.33% of a unit, or 2e-4 of its weight, which the sensitivity table puts near 80 dB, and every run draws one. By the sensitivity table the MSB alone must stay under about 1e-4 for 86 dB. With the worst of 40 draws near 2.2 sigma, that needs a sigma near 4.5e-5, four to five times smaller than now, or about twenty times the unit area, and the other bits add to it. The plan's estimate with every bit counted is 860 um² per unit, far beyond what the current row allows. Reading the output through measured DAC levels brings every run back within 2 dB of the ideal loop, which is why sndr_corrected is kept as a stretch row for the next release.
+
+The kit takes a unit's area with 0.15 um added to each drawn side, so the 4 x 4 um unit of this table is really 17.2 um² (0.113%), and the 3.5 x 3.5 um unit of the design 13.32 um² (0.129%). `--unit-area` gives the area in um² and `--unit-side` the drawn side, from which the model adds the offset. `--systematic FILE` reads the sndr bench's sndr.json of a nominal run and multiplies every draw by that run's weight errors, so that each run carries the measured static and dynamic error of the layout on top of its mismatch. With 40 runs (seeds 0 to 39):
+
+| unit | errors | worst | median | best | runs at 85 dB or more |
+|---|---|---|---|---|---|
+| 3.5 um, 13.32 um² | mismatch | 66.0 dB | 76.4 dB | 85.2 dB | 1 of 40 |
+| 3.5 um, 13.32 um² | mismatch and the tt run's weights | 67.2 dB | 76.3 dB | 84.0 dB | 0 of 40 |
+| 5.8 um, 35.39 um² | mismatch | 70.6 dB | 80.7 dB | 88.6 dB | 7 of 40 |
+| 5.8 um, 35.39 um² | mismatch and the tt run's weights | 69.2 dB | 79.6 dB | 90.8 dB | 5 of 40 |
+| 1100 um² | mismatch | 85.5 dB | 93.6 dB | 96.9 dB | 40 of 40 |
+| 1100 um² | mismatch and the tt run's weights | 79.5 dB | 82.9 dB | 89.0 dB | 9 of 40 |
+
+The tt run is the sndr bench's at tt, 27 C, 1.8 V in `signoff run signoff/stage1.toml` on the build of branch ota (msb_error 1.58e-4, sndr_db 82.33 dB). The first-stage notes (Monte Carlo of the SNDR) explain the choice of the three units.
+
+`python3 -m model.analysis spread --unit-side 3.5 --share 0.9515` gives the standard deviation of each bit's weight error after the five bits are scaled to 31 LSB, as the DAC step bench scales them, with the mismatch on the MiM's share of a unit's charge (26.645 of 28.003 fF in the extraction). The scaling takes about half of the MSB's variance out, so its error spreads 0.696 times as far as its group's own sigma. tests/model/test_bench.py holds the formula against 2000 scaled draws.
