@@ -15,17 +15,31 @@ GM_EXPONENT = 0.96              # gm against current, from the transconductance 
 
 # PARTS OF A SIDE AT SS, RES AND CAP HIGH, -40 C, 1.62 V
 # Units scale with the unit capacitor and the rest stays. The x1 figures
-# are the sndr bench's capacitors at tt on the build of branch ota, the
-# input pair's gate taken at its ss, -40 C value; the x2 figures are the
-# nets bench's on the same extraction with the switch table's and the
-# OTA's devices added.
-STAGES = {
-    "x1": {"feedback": (32, 41.4e-15), "input": (32, 44.0e-15), "parasitic": 911.8e-15,
-           "load": (2, 642.9e-15), "gm": 2.528e-3, "settle_ns": 16.928, "supply_ma": 0.8630},
-    "x2": {"feedback": (8, 11.0e-15), "input": (8, 10.7e-15), "parasitic": 308.6e-15,
-           "load": (2, 336.5e-15), "gm": 1.0806e-3, "settle_ns": 18.853, "supply_ma": 0.4194},
+# are the sndr bench's capacitors at tt, the input pair's gate taken at
+# its ss, -40 C value; the x2 figures are the nets bench's on the same
+# extraction with the switch table's and the OTA's devices added. The
+# settling times are the settle bench's at that point and the supply the
+# supply bench's at ff, 125 C, 1.98 V, the worst point, in the spec run of
+# each build.
+BUILDS = {
+    "ota": {
+        "x1": {"feedback": (32, 41.4e-15), "input": (32, 44.0e-15), "parasitic": 911.8e-15,
+               "load": (2, 642.9e-15), "gm": 2.528e-3, "settle_ns": 16.928, "supply_ma": 0.8630},
+        "x2": {"feedback": (8, 11.0e-15), "input": (8, 10.7e-15), "parasitic": 308.6e-15,
+               "load": (2, 336.5e-15), "gm": 1.0806e-3, "settle_ns": 18.853, "supply_ma": 0.4194},
+        "supply_ma": 1.3013,
+    },
+    "integ": {
+        "x1": {"feedback": (32, 42.3e-15), "input": (32, 44.0e-15), "parasitic": 802.3e-15,
+               "load": (2, 629.8e-15), "gm": 2.528e-3, "settle_ns": 16.217, "supply_ma": 0.8630},
+        "x2": {"feedback": (8, 11.0e-15), "input": (8, 10.7e-15), "parasitic": 245.1e-15,
+               "load": (2, 291.9e-15), "gm": 1.0806e-3, "settle_ns": 16.739, "supply_ma": 0.4194},
+        "supply_ma": 1.3022,
+    },
 }
-SUPPLY_MA = 1.3013              # the supply bench at ff, 125 C, 1.98 V, the worst point
+STAGES = BUILDS["ota"]
+SUPPLY_MA = STAGES["supply_ma"]
+NAMES = ("x1", "x2")
 
 
 def unit(side):
@@ -34,10 +48,10 @@ def unit(side):
     return AREA_CAPACITANCE * (side + WIDTH_OFFSET) ** 2
 
 
-def feedback(name, side):
+def feedback(name, side, build=STAGES):
     """Feedback factor, effective load and time constant in phi2 at the
     stage's measured gm."""
-    parts = STAGES[name]
+    parts = build[name]
     capacitance = unit(side)
     feedback_capacitor = parts["feedback"][0] * capacitance + parts["feedback"][1]
     input_capacitor = parts["input"][0] * capacitance + parts["input"][1]
@@ -46,50 +60,53 @@ def feedback(name, side):
     return beta, load, load / (beta * parts["gm"])
 
 
-def settle(name, side, current=1.0):
+def settle(name, side, current=1.0, build=STAGES):
     """Settling time scaled from the measured one by the time constant,
     with the OTA's current scaled by current. Slewing scales with C/I as
     the linear part does with C/gm, so one factor takes both."""
     if not (np.isfinite(current) and current > 0):
         raise ValueError(f"the current factor must be positive, got {current}")
-    parts = STAGES[name]
-    ratio = feedback(name, side)[2] / feedback(name, SIDE)[2]
+    parts = build[name]
+    ratio = feedback(name, side, build)[2] / feedback(name, SIDE, build)[2]
     return parts["settle_ns"] * ratio / current ** GM_EXPONENT
 
 
-def needs(side, base=SUPPLY_MA):
+def needs(side, base=None, build=STAGES):
     """Current factor of each OTA that brings its settling to the limit,
-    at least 1, and the supply current that follows from base."""
+    at least 1, and the supply current that follows from base, the
+    build's own worst supply unless given."""
+    base = build["supply_ma"] if base is None else base
     factors = {}
-    for name in STAGES:
-        factors[name] = max(1.0, (settle(name, side) / LIMIT) ** (1 / GM_EXPONENT))
-    supply = base + sum(STAGES[name]["supply_ma"] * (factors[name] - 1) for name in STAGES)
+    for name in NAMES:
+        factors[name] = max(1.0, (settle(name, side, build=build) / LIMIT) ** (1 / GM_EXPONENT))
+    supply = base + sum(build[name]["supply_ma"] * (factors[name] - 1) for name in NAMES)
     return factors, supply
 
 
-def largest(base=SUPPLY_MA, low=SIDE, high=50.0):
+def largest(base=None, build=STAGES, low=SIDE, high=50.0):
     """Largest unit side whose supply current stays within the row."""
-    if needs(low, base)[1] > SUPPLY_LIMIT:
+    if needs(low, base, build)[1] > SUPPLY_LIMIT:
         raise ValueError(f"a {low} um unit already needs more than {SUPPLY_LIMIT} mA")
     for _ in range(60):
         middle = (low + high) / 2
-        if needs(middle, base)[1] <= SUPPLY_LIMIT:
+        if needs(middle, base, build)[1] <= SUPPLY_LIMIT:
             low = middle
         else:
             high = middle
     return low
 
 
-def report(side, base=SUPPLY_MA):
-    factors, supply = needs(side, base)
+def report(side, base=None, build=STAGES):
+    factors, supply = needs(side, base, build)
     lines = [f"unit {side:.3f} um, {unit(side) * 1e15:.2f} fF at cap high, "
              f"{analysis.unit_area(side):.2f} um^2 for the mismatch, supply {supply:.4f} mA"]
-    for name in STAGES:
-        beta, load, tau = feedback(name, side)
+    for name in NAMES:
+        beta, load, tau = feedback(name, side, build)
+        gm = build[name]["gm"] * factors[name] ** GM_EXPONENT
         lines.append(f"{name}: beta {beta:.4f}, load {load * 1e15:.1f} fF, tau {tau * 1e9:.3f} ns, "
-                     f"settle {settle(name, side):.2f} ns at the same current, "
-                     f"current x{factors[name]:.4f}, gm {STAGES[name]['gm'] * factors[name] ** GM_EXPONENT * 1e3:.3f} mS, "
-                     f"settle {settle(name, side, factors[name]):.2f} ns")
+                     f"settle {settle(name, side, build=build):.2f} ns at the same current, "
+                     f"current x{factors[name]:.4f}, gm {gm * 1e3:.3f} mS, "
+                     f"settle {settle(name, side, factors[name], build):.2f} ns")
     return "\n".join(lines)
 
 
@@ -97,14 +114,17 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.settling",
                                      description="hand model of the first stage's settling against the unit")
     parser.add_argument("sides", nargs="*", type=float, help="drawn unit sides in um")
-    parser.add_argument("--supply-ma", type=float, default=SUPPLY_MA,
-                        help="the stage's worst supply current with the drawn unit")
+    parser.add_argument("--supply-ma", type=float,
+                        help="the stage's worst supply current with the drawn unit, in place of the build's")
+    parser.add_argument("--build", choices=sorted(BUILDS), default="ota",
+                        help="the build whose capacitors and figures the model takes")
     options = parser.parse_args(arguments)
+    build = BUILDS[options.build]
     try:
-        if not (np.isfinite(options.supply_ma) and options.supply_ma > 0):
+        if options.supply_ma is not None and not (np.isfinite(options.supply_ma) and options.supply_ma > 0):
             raise ValueError(f"the supply current must be positive, got {options.supply_ma}")
-        sides = options.sides or [SIDE, largest(options.supply_ma)]
-        print("\n".join(report(side, options.supply_ma) for side in sides))
+        sides = options.sides or [SIDE, largest(options.supply_ma, build)]
+        print("\n".join(report(side, options.supply_ma, build) for side in sides))
     except ValueError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

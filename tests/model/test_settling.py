@@ -62,3 +62,18 @@ def test_bad_arguments_fail(arguments, message):
 def test_bad_current_factor_fails():
     with pytest.raises(ValueError, match="must be positive"):
         settling.settle("x1", 3.5, 0.0)
+
+
+def test_integrators_floorplans_leave_more_room():
+    # Cp1 802.3 fF on the integ build: beta1 = 1043.2 / (1043.2 + 1045.0 + 802.3)
+    integ = settling.BUILDS["integ"]
+    assert settling.feedback("x1", 3.5, integ)[0] == pytest.approx(0.3609, abs=1e-4)
+    assert settling.settle("x2", 3.5, build=integ) == pytest.approx(16.739)
+    assert settling.largest(build=integ) > settling.largest()
+    assert settling.needs(3.5, build=integ)[1] == 1.3022
+
+
+def test_unknown_build_fails():
+    result = run("--build", "nokit")
+    assert result.returncode == 2
+    assert "invalid choice" in result.stderr
