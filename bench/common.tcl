@@ -198,14 +198,17 @@ proc bench::read_columns {path count} {
 # DECKS
 
 # Model lines of one point of the kit. res and cap move together, and nom
-# takes the typical resistors and capacitors.
-proc bench::models {process res temp vdd} {
+# takes the typical resistors and capacitors. A sample above 0 turns the
+# kit's mismatch on with that seed, as a Monte Carlo sample of signoff does.
+proc bench::models {process res temp vdd {sample 0}} {
+    if {![string is digit -strict $sample]} {
+        fail "sample '$sample' is not a whole number"
+    }
     set rescap [expr {$res eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_$res"}]
     set root $::env(PDK_ROOT)/sky130A/libs.tech/combined
-    set lines [list "* $process res=$res temp=$temp vdd=$vdd"]
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-        lappend lines ".param $name=0"
-    }
+    set title [expr {$sample > 0 ? "$process sample $sample" : $process}]
+    set lines [list "* $title res=$res temp=$temp vdd=$vdd"]
+    lappend lines ".param MC_MM_SWITCH=[expr {$sample > 0}]" ".param MC_PR_SWITCH=0"
     foreach name {corner_factor process_mc_factor mismatch_factor} {
         lappend lines ".param $name=1"
     }
@@ -219,7 +222,7 @@ proc bench::models {process res temp vdd} {
         }
         lappend lines ".include $root/$file.spice"
     }
-    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd"
+    lappend lines ".option seed=[expr {$sample > 0 ? $sample : 1}]" ".temp $temp" ".param vdd=$vdd"
     return [join $lines \n]\n
 }
 

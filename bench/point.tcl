@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/point.tcl FOLDER PROCESS RES TEMP VDD EXTRACTED COMMAND...
+# usage: tclsh bench/point.tcl [--sample N] FOLDER PROCESS RES TEMP VDD EXTRACTED COMMAND...
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -8,8 +8,17 @@ namespace eval point {}
 # Runs a command bench at one point outside signoff's corners, with the
 # environment and model lines that signoff gives a command bench.
 proc point::main {arguments} {
+    set sample 0
+    if {[lindex $arguments 0] eq "--sample"} {
+        set sample [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {![string is digit -strict $sample] || $sample < 1} {
+            puts stderr "point: the sample must be a whole number from 1"
+            return 2
+        }
+    }
     if {[llength $arguments] < 7} {
-        puts stderr "usage: tclsh bench/point.tcl FOLDER PROCESS RES TEMP VDD EXTRACTED COMMAND..."
+        puts stderr "usage: tclsh bench/point.tcl \[--sample N\] FOLDER PROCESS RES TEMP VDD EXTRACTED COMMAND..."
         return 2
     }
     lassign $arguments folder process res temp vdd extracted
@@ -22,7 +31,7 @@ proc point::main {arguments} {
         return 2
     }
     file mkdir $folder
-    bench::write [file join $folder header.spice] [bench::models $process $res $temp $vdd]
+    bench::write [file join $folder header.spice] [bench::models $process $res $temp $vdd $sample]
     set ::env(SIGNOFF_HEADER) [file normalize [file join $folder header.spice]]
     set ::env(SIGNOFF_NETLIST) [file normalize $extracted]
     set ::env(SIGNOFF_DIR) [file normalize $folder]

@@ -115,6 +115,29 @@ test common-models-corner "a corner's lines name its files" -body {
     list [lindex $lines 0] [llength [lsearch -all $lines *_high*]] [lrange $lines end-3 end-1]
 } -result {{* ss res=high temp=-40 vdd=1.62} 4 {{.option seed=1} {.temp -40} {.param vdd=1.62}}}
 
+test common-models-sample "a sample turns the mismatch on with its own seed" -body {
+    set lines [split [bench::models tt nom 27 1.8 7] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lsearch -inline $lines {.option seed=*}]
+} -result {{* tt sample 7 res=nom temp=27 vdd=1.8} {.param MC_MM_SWITCH=1} {.option seed=7}}
+
+test common-models-nominal "without a sample the mismatch stays off" -body {
+    set lines [split [bench::models tt nom 27 1.8] \n]
+    list [lindex $lines 1] [lsearch -inline $lines {.option seed=*}]
+} -result {{.param MC_MM_SWITCH=0} {.option seed=1}}
+
+test common-models-sample-garbled "a sample that is not a whole number fails" -body {
+    common_refusal {bench::models tt nom 27 1.8 7x}
+} -result "sample '7x' is not a whole number"
+
+test common-point-sample "point refuses a sample that is not a whole number from 1" -body {
+    set results {}
+    foreach sample {0 x 1.5} {
+        set status [catch {exec tclsh bench/point.tcl --sample $sample folder tt nom 27 1.8 none.spice true} message]
+        lappend results [string match "*the sample must be a whole number from 1*" $message]
+    }
+    set results
+} -result {1 1 1}
+
 # SUMMER LOAD
 test common-summer "both sides of x1 and x2 take the summer's capacitors" -body {
     split [bench::summer_loads {x1 x1p x1n x2 x2p x2n}] \n
