@@ -112,12 +112,12 @@ The kit takes a unit's area with 0.15 um added to each drawn side, so the 4 x 4 
 | unit | errors | worst | median | best | runs at 85 dB or more |
 |---|---|---|---|---|---|
 | 3.5 um, 13.32 um² | mismatch | 66.0 dB | 76.4 dB | 85.2 dB | 1 of 40 |
-| 3.5 um, 13.32 um² | mismatch and the tt run's weights | 67.2 dB | 76.3 dB | 84.0 dB | 0 of 40 |
+| 3.5 um, 13.32 um² | mismatch and the tt run's weights | 66.2 dB | 75.7 dB | 85.1 dB | 1 of 40 |
 | 5.8 um, 35.39 um² | mismatch | 70.6 dB | 80.7 dB | 88.6 dB | 7 of 40 |
-| 5.8 um, 35.39 um² | mismatch and the tt run's weights | 69.2 dB | 79.6 dB | 90.8 dB | 5 of 40 |
+| 5.8 um, 35.39 um² | mismatch and the tt run's weights | 69.8 dB | 79.7 dB | 90.9 dB | 7 of 40 |
 | 1100 um² | mismatch | 85.5 dB | 93.6 dB | 96.9 dB | 40 of 40 |
-| 1100 um² | mismatch and the tt run's weights | 79.5 dB | 82.9 dB | 89.0 dB | 9 of 40 |
+| 1100 um² | mismatch and the tt run's weights | 77.3 dB | 80.4 dB | 84.1 dB | 0 of 40 |
 
-The tt run is the sndr bench's at tt, 27 C, 1.8 V in `signoff run signoff/stage1.toml` on the build of branch ota (msb_error 1.58e-4, sndr_db 82.33 dB). The first-stage notes (Monte Carlo of the SNDR) explain the choice of the three units.
+The tt run is the sndr bench's at tt, 27 C, 1.8 V (`tclsh bench/point.tcl FOLDER tt nom 27 1.8 EXTRACTED tclsh bench/stage1/sndr.tcl`) on the extraction of branch integ at commit c39a02c, with msb_error 2.39e-4 and sndr_db 76.70 dB. Its weights alone, with ideal integrators, give 80.01 dB. The first-stage notes (Monte Carlo of the SNDR) explain the choice of the three units.
 
 `python3 -m model.analysis spread --unit-side 3.5 --share 0.9515` gives the standard deviation of each bit's weight error after the five bits are scaled to 31 LSB, as the DAC step bench scales them, with the mismatch on the MiM's share of a unit's charge (26.645 of 28.003 fF in the extraction). The scaling takes about half of the MSB's variance out, so its error spreads 0.696 times as far as its group's own sigma. tests/model/test_bench.py holds the formula against 2000 scaled draws.

@@ -1100,7 +1100,7 @@ Before the merge (build of commit 1548458, the bench of commit 761d4ab, in the s
 
 ### Monte Carlo
 
-sndr_mc runs the same bench in 40 samples at tt with the kit's mismatch on, each with signoff's fixed seed. In the run of the table above all 40 ran and gave sndr_db from 64.34 to 88.95 dB, 76.47 dB in the median, and 2 of 40 at 85 dB or more. The model's own Monte Carlo of the MiM mismatch (the model notes) gives 67.7, 77.0 and 85.6 dB. The MSB's error against the rest is 3.0e-4 in the median and 1.25e-3 at most, and sndr_corrected is 88.86 to 98.74 dB. The row stays in signoff/pending, expected short by analysis.
+sndr_mc runs the same bench in 40 samples at tt with the kit's mismatch on, each with signoff's fixed seed. In the run of the table above all 40 ran and gave sndr_db from 64.34 to 88.95 dB, 76.47 dB in the median, and 2 of 40 at 85 dB or more. The model's own Monte Carlo of the MiM mismatch (the model notes) gives 67.7, 77.0 and 85.6 dB. The MSB's error against the rest is 3.0e-4 in the median and 1.25e-3 at most, and sndr_corrected is 88.86 to 98.74 dB. The row stays in signoff/pending, expected short by analysis. The three recorded attempts on the row, with the later builds' runs, are in Monte Carlo of the SNDR.
 
 The first samples of an earlier run drew each merged group's mismatch as one finger's (see the Transfer test on mult), read offsets of several millivolts at the first OTA's input, moved x2 off its planned levels and gave fixed units down to 0.56 LSB. The bench now groups the transfer equations by their planned level, and the model holds the fixed unit, which carries the offset, to 0 to 2 and not to 5% of 1.
 
@@ -1140,6 +1140,141 @@ With the bottom-to-top couplings alone the steps give what dac_ratio gives, so b
 ### Planted fault
 
 tests/faults/msb_unit_open_sndr.patch opens the first B4_P unit in the layout generator as msb_unit_open_lvs does and leaves that unit on a plate of its own in dac5's netlist, so that lvs still matches, as ota_tail_halved keeps lvs with its netlist. Without the netlist change lvs fails, and the extraction that signoff then writes carries no schematic net names (xint1_topp becomes net_731_67_64_335), so the stage benches cannot find their nodes. On a copy with the patch, lvs matches and the sndr bench at tt, 27 C, 1.8 V (`tclsh bench/point.tcl` on the copy's `signoff extract`, build of commit a98fa3a with the patch) gives msb_error -3.16e-2, the differential MSB being 15.5 units of 16, a gain of 0.970 of a1, because the opened unit no longer samples the input either, and sndr_db 36.13 dB. Because the sndr row already misses without the fault, and signoff refuses a fault whose row fails, the fault's entry against spec:sndr waits in signoff/pending, as ota_tail_halved's against settle_x1 does. msb_unit_open_lvs's patch is redrawn on the MiM array as it is drawn now, where the old one no longer applied.
+
+## Monte Carlo of the SNDR
+
+sndr_mc holds the sndr row in 40 samples at tt, 27 C, 1.8 V with the kit's mismatch on, each with signoff's fixed seed, and every sample must read 85 dB or more. The kit draws every MiM with a relative sigma of 0.47%/sqrt(area), where the area is (w + 0.15 um)(l + 0.15 um), so the 3.5 um unit counts as 13.32 um² and carries 0.129%. A weight is the mean of its two sides, because both switch together, and the DAC step bench scales the five bits to 31 LSB, which takes the error common to all bits out. The transistors' mismatch moves the stage's offset, which lands in the fixed unit, and barely changes the integrators' curves. The MSB's carry error therefore sets the figure, as the model notes' sensitivity table puts it.
+
+### Table of the samples
+
+`python3 -m model.samples FOLDER` reads the command.log of tt_sample_1 to tt_sample_40 in a run's spec/sndr folder and writes four tables:
+
+- worst, median and best of sndr_db and sndr_corrected_db,
+- the five samples of lowest sndr_db, with msb_error and the errors of the MSB and the next bit against 16 and 8 LSB,
+- the mean and standard deviation over the samples of each bit's error,
+- every sample's sndr_db and sndr_corrected_db.
+
+`--count N` sets the number of samples that the run must hold, and `--points` adds msb_error, sndr_db and sndr_corrected_db at the twelve points of the sndr row. A missing folder or log, a sample past the count, a line that is neither a comment nor `name = number`, a figure that is not a finite number or is printed twice, and a log without one of the figures end it with status 1 and no table. tests/model/test_samples.py holds five samples in rising and in falling order, which must give the same worst and median and the same worst sample's errors, four unequal samples for the median of an even count, a tie, a spread worked by hand, twelve points, and the refusals (cases in tests/cases/samples_*). The tables read only what the bench printed, so sndr_corrected_db, which signoff judges only at its three corners, is checked in every sample and at every point.
+
+### Attempt 1: the design as built
+
+The design as built is branch integ at commit c39a02c, with the integrators' floorplans and the 3.5 um unit. Its run of `signoff run signoff/stage1.toml -j 3` stopped during the sndr bench, with samples 1 to 18 and the twelve points finished and samples 19 to 21 cut short (empty command.log). We ran samples 19 to 40 with the same bench on the run's extraction, in signoff's model lines for each sample (MC_MM_SWITCH=1, seed N), which `tclsh bench/point.tcl --sample N FOLDER tt nom 27 1.8 EXTRACTED tclsh bench/stage1/sndr.tcl` now writes. That command gives sample 5 of the run, and the same lines gave samples 1 and 15, figure for figure. `python3 -m model.samples FOLDER --points` on the 40 samples gives:
+
+| figure | worst | median | best | samples at 85 dB or more |
+|---|---|---|---|---|
+| sndr_db | 67.97 dB | 75.06 dB | 83.34 dB | 0 of 40 |
+| sndr_corrected_db | 75.82 dB | 86.94 dB | 97.90 dB | 30 of 40 |
+
+| sample | sndr_db | sndr_corrected_db | msb_error | MSB weight error | next bit weight error |
+|---|---|---|---|---|---|
+| 28 | 67.97 dB | 78.06 dB | 6.97e-4 | +3.76e-4 | -3.90e-4 |
+| 34 | 69.31 dB | 87.19 dB | 5.14e-4 | +2.66e-4 | -7.26e-4 |
+| 38 | 70.12 dB | 79.21 dB | 6.61e-4 | +3.28e-4 | -2.78e-4 |
+| 12 | 70.20 dB | 85.13 dB | 3.06e-4 | +2.19e-4 | -8.08e-4 |
+| 2 | 70.37 dB | 86.25 dB | 5.28e-4 | +2.51e-4 | -2.69e-4 |
+
+The spec run of the build of branch ota (the OTAs' floorplans, before the integrators'), read before that folder was overwritten, gave 68.07 dB worst (sample 24, msb_error 7.14e-4), 76.80 dB median and 84.61 dB best, none at 85 dB, and sndr_corrected_db from 86.50 to 98.21 dB. The build before the floorplans gave 64.34, 76.47 and 88.95 dB. Every one of the 40 samples and the twelve points prints sndr_corrected_db. At the twelve points of the run on branch integ it reads 80.34 to 95.69 dB, against 88.41 to 98.06 dB on the build of branch ota, and at tt, 27 C, 1.8 V (`tclsh bench/point.tcl` on the same extraction) it reads 79.73 dB with sndr_db 76.70 dB. Its weights alone with ideal integrators give sndr_db 80.01 dB and sndr_corrected_db 98.00 dB, so on this build the integrators' curves, and not the DAC, limit the corrected figure. That belongs to the sndr row.
+
+### Hand checks
+
+- Worst sample. Sample 28's sndr.json with the integrators' curves removed gives 68.63 dB in the model (`python3 -m model.sndr FILE`), against 67.97 dB from the bench, so its weights set the figure. Its msb_error of 6.97e-4, scaled from the 66.4 dB that the sensitivity table gives 1e-3 on the MSB alone, predicts 69.5 dB, and the other bits take the rest. On the build of branch ota sample 24 gave 68.07 dB and 68.17 dB without the curves.
+- Spread of the weights. The kit's sigma of a group of n units on each side, averaged over the sides, is 0.47% / sqrt(2 n x 13.32 um²). The extracted unit holds 26.645 fF of MiM in 28.003 fF (see the hand checks of DAC steps and SNDR), so the mismatch moves 0.9515 of it, and the scaling to 31 LSB takes each bit's share of the sum out (`python3 -m model.analysis spread --unit-side 3.5 --share 0.9515`). Against the standard deviation over the 40 samples of each run:
+
+| bit | kit, group alone | kit, scaled to 31 LSB | build of branch ota | branch integ | both runs |
+|---|---|---|---|---|---|
+| B0 | 8.66e-4 | 8.52e-4 | 6.63e-4 (-22%) | 9.67e-4 (+13%) | 8.29e-4 (-3%) |
+| B1 | 6.13e-4 | 5.93e-4 | 6.10e-4 (+3%) | 6.62e-4 (+12%) | 6.36e-4 (+7%) |
+| B2 | 4.33e-4 | 4.04e-4 | 4.18e-4 (+3%) | 3.20e-4 (-21%) | 3.72e-4 (-8%) |
+| B3 | 3.06e-4 | 2.64e-4 | 2.65e-4 (0%) | 2.73e-4 (+4%) | 2.69e-4 (+2%) |
+| B4 | 2.17e-4 | 1.51e-4 | 1.49e-4 (-1%) | 1.43e-4 (-5%) | 1.46e-4 (-3%) |
+
+Pooled over both runs, whose draws differ sample by sample, every bit is within 8% of the scaled figure. Each run alone has one bit just past 20% (B0 in one, B2 in the other), which 40 samples allow, because a standard deviation from 40 draws is itself uncertain by about 11%. The MSB spreads 0.70 times as far as its group alone because of the scaling, so the group's figure alone would read 33% high.
+
+### Attempt 2: the largest unit that settling and supply allow
+
+A larger unit lowers the mismatch as 1/sqrt(area), but it loads both OTAs. We take a hand model of the two settling paths at the worst settling point (ss with res and cap high, -40 C, 1.62 V), in which the units of Ci1, the DAC, Cs2, Ci2 and the CMFB capacitors (2 a side) scale with the unit's capacitance at cap high, 2.23 fF/um² x (side + 0.245 um)², and the wiring, switches, gates, drains and the summer's load stay as they are. β = Ci / (Ci + Cin + Cp), the effective load is CL + Ci (1 - β) and τ = load / (β gm). The settling time is the settle bench's figure scaled by τ, because slewing scales with C/I as the linear tail does with C/gm. An OTA whose settling would pass 20 ns gets more current, gm following the current to the power 0.96 (gm1 rose 9.4% for 9.8% in the transconductance step), and the added current counts against the supply row at its worst point. `python3 -m model.settling --build ota` takes the sndr bench's capacitors, the nets bench's x2 nets and the settle and supply figures of the spec run on the build of branch ota (x1 16.93 ns, x2 18.85 ns, 1.3013 mA at ff, 125 C, 1.98 V), and `--build integ` those of the run of attempt 1. tests/model/test_settling.py holds the drawn unit worked by hand, a case just past and inside the supply row, and the refusals.
+
+| figure at ss, -40 C, 1.62 V | 3.5 um, build of branch ota | 5.8 um, same current | 5.8 um, current raised |
+|---|---|---|---|
+| unit at cap high | 31.28 fF | 81.46 fF | 81.46 fF |
+| β1 | 0.348 | 0.426 | 0.426 |
+| effective load of x1 | 1.386 pF | 2.325 pF | 2.325 pF |
+| τ1 by hand | 1.577 ns | 2.157 ns | 1.863 ns |
+| gm1 | 2.528 mS | 2.528 mS | 2.927 mS (x1.165 current) |
+| settle_x1 | 16.93 ns (bench) | 23.15 ns | 20.00 ns |
+| β2, effective load of x2 | 0.314, 0.578 pF | 0.406, 0.893 pF | 0.406, 0.893 pF |
+| gm2 | 1.081 mS | 1.081 mS | 1.220 mS (x1.135 current) |
+| settle_x2 | 18.85 ns (bench) | 22.58 ns | 20.00 ns |
+| supply at ff, 125 C, 1.98 V | 1.301 mA (bench) | 1.301 mA | 1.500 mA |
+
+At its own current the stage takes a unit of up to 4.68 um before x2 reaches 20 ns (4.88 um for x1). Spending the 0.2 mA that the supply row leaves on both OTAs takes it to 5.8 um (35.39 um² for the mismatch), with both settle rows at exactly 20 ns and the supply row at exactly 1.5 mA, so the attempt has no margin at all. On the build of attempt 1, whose floorplans took wiring off the summing nodes and x2, the same model allows 5.97 um (37.43 um², `python3 -m model.settling --build integ`). If the current is judged at the highest-current crossing (1.450 mA in `make crossings`, see Current), only 5.1 um (ota build) or 5.3 um (integ build) remain. The MiM area of every array grows by (5.8/3.5)², 2.7 times.
+
+`python3 -m model.analysis montecarlo --unit-side 5.799` (40 seeds) gives:
+
+| unit | worst | median | best | runs at 85 dB or more |
+|---|---|---|---|---|
+| 3.5 um (13.32 um²), the design | 66.0 dB | 76.4 dB | 85.2 dB | 1 of 40 |
+| 5.1 um (27.59 um²) | 69.3 dB | 79.8 dB | 87.5 dB | 2 of 40 |
+| 5.8 um (35.39 um²) | 70.6 dB | 80.7 dB | 88.6 dB | 7 of 40 |
+| 5.97 um (37.43 um²) | 70.9 dB | 81.0 dB | 88.7 dB | 6 of 40 |
+| 5.8 um, with the weights of the tt run of branch integ (`--systematic FILE`) | 69.8 dB | 79.7 dB | 90.9 dB | 7 of 40 |
+
+The largest unit gains 4.6 dB on the worst sample, about the 4.2 dB that 10 log of the area ratio predicts, and still falls 14 dB short of 85 dB. The supply row would hold at exactly 1.5 mA and both settle rows at exactly 20 ns at ss, -40 C, 1.62 V, by a hand model that reads the tail time constant 21% under the settle bench (1.577 against 1.99 ns), so a layout of this unit would have to be drawn and run before it could be claimed.
+
+### Attempt 3: the unit that 85 dB in every sample needs
+
+`python3 -m model.analysis montecarlo --unit-area A` with the unit area as the only change, from 900 to 1750 um² in steps of 50 um²:
+
+| unit area | worst of 40 | runs under 85 dB |
+|---|---|---|
+| 900, 950, 1000, 1050 um² | 84.65, 84.53, 84.98, 84.84 dB | 1 |
+| 1100 um² | 85.51 dB | 0 |
+| 1150 to 1750 um² | 85.29 to 87.68 dB | 0 |
+
+From 1100 um² on every area of the scan holds, so the row needs about 1100 um² per unit, a 33.0 um square, 83 times the design's unit. The plan's estimate was 860 um². A bisection between 13 and 3000 um² stopped at 998 um² with 85.12 dB, but 957 to 988 um² read 84.2 to 85.0 dB, because the worst figure is not monotonic in the area at this level (see Figure of one FFT below). With that unit `python3 -m model.settling 33.02` gives, at ss, -40 C, 1.62 V:
+
+| figure | 3.5 um | 33.0 um |
+|---|---|---|
+| unit at cap high | 31.28 fF | 2.468 pF |
+| Ci1 and the DAC, a side | 1.04 pF each | 79.0 pF each |
+| β1 | 0.348 | 0.497 |
+| effective load of x1 | 1.39 pF | 45.3 pF |
+| settle_x1 at the same gm1 | 16.93 ns | 387 ns |
+| gm1 for 20 ns | 2.53 mS | 48.9 mS (21.9 times the current) |
+| gm2 for 20 ns | 1.08 mS | 17.0 mS (17.6 times the current) |
+| supply at ff, 125 C, 1.98 V | 1.30 mA | 26.3 mA |
+
+β1 approaches its limit of one half, the load grows with the unit, and the current grows with it, 17.5 times the 1.5 mA row. The hand model holds the input pair's gate and the switches fixed, so the true figure is higher. Even this unit does not reach 85 dB on the layout as built: with the weights of the tt run of branch integ added (`--systematic FILE`) the 1100 um² unit gives 77.3 dB worst and 80.4 dB median, because the dynamic MSB error of the sndr row (2.39e-4 at tt on that build, see Against the ratio bench) stays in every sample.
+
+### Outcome
+
+All three attempts fall short. sndr_mc stays in signoff/pending with the figure of the design as built (67.97 dB, sample 28 of branch integ; the best measured is 68.07 dB on the build of branch ota) and a reason that names the three records of this section. The row cannot be met by the unit alone at any area that the current row allows, and on this layout not even at 1100 um², while the sndr row's dynamic MSB error stands.
+
+### Figure of one FFT
+
+One FFT of this loop is sensitive to changes in the weights far below what any bench resolves. `python3 -m model.analysis perturb --measured FILE --scale 1e-7` moves every weight of a measurement by a relative draw of 1e-7 (8 seeds) and reruns the model:
+
+| measurement | sndr_db | lowest | mean | highest |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V, branch integ | 76.70 dB | 75.65 dB | 76.49 dB | 77.30 dB |
+| sample 28, branch integ | 67.97 dB | 67.59 dB | 68.20 dB | 68.80 dB |
+| sample 15, short form, build of branch ota | 84.61 dB | 83.30 dB | 84.21 dB | 84.98 dB |
+| sample 15, full form, build of branch ota | 84.20 dB | 83.23 dB | 84.04 dB | 84.71 dB |
+
+A change of 1e-7 in the weights, 10 to 300 times less than the two forms of the bench disagree by, moves the figure over 1.2 to 1.7 dB, because the quantizers decide differently in a few samples and the noise pattern of the whole record changes. A figure near 85 dB can therefore pass or miss on such a change, and the same holds for the worst sample of sndr_mc.
+
+### Run time and the short form
+
+In the run on branch integ (`-j 3`, on a machine loaded to about its cores) the sndr bench took 55 to 89 s a run, 73.6 s in the mean over 30 runs and 71.9 s over 18 samples, from each folder's command.log.cmd to its command.log. Our own runs of samples 19 to 40 took 54 to 124 s, two at a time beside other runs, and the spec run of the build of branch ota (`-j 7`) took 71 to 159 s, 93.6 s in the mean. A whole spec run holds 55 runs of the bench, 40 samples, the twelve points and the three corners of the stretch rows, so at 72 s it takes 66 minutes of one core, or 33 of CI's 60 minutes on two cores. The rest of the specification does not fit in the other half: on branch integ the startup, ota_swing, ota_ac, settle and supply benches alone took 6944 s of one core, and in the 51 minutes that the run lasted it had not reached the OTA step, transfer or bias benches.
+
+The full form (36 transfer periods at trtol 7 and a 0.5 ns step) does not run in most samples. In sample 1 of branch integ it ended with "the levels -1.0470, -0.6596, -0.7484, ... do not rise" after 7 minutes: the sample's offset (a fixed unit of 1.016 LSB and an x2 offset of -7.4 mV a period in its short run) drifts x1 by about half a millivolt a period, and x2, which integrates x1, leaves the planned levels by hundreds of millivolts over 36 periods. We compared the forms in sample 15 of the build of branch ota, whose fixed unit (1.006 LSB) and x2 offset (1.3 mV a period) are among the smallest (with signoff's model lines for sample 15, as `tclsh bench/point.tcl --sample 15` writes them, on that build's extraction, adding `full` to the bench's command for the full form):
+
+| form | run | msb_error | sndr_db | perturbed by 1e-7, lowest to highest (mean) | ideal integrators |
+|---|---|---|---|---|---|
+| short | 98 s | 9.13e-5 | 84.61 dB | 83.30 to 84.98 dB (84.21 dB) | 84.32 dB |
+| full | 452 s | 9.02e-5 | 84.20 dB | 83.23 to 84.71 dB (84.04 dB) | 84.01 dB |
+
+The short form reads 0.41 dB above the full one, as the notes found at tt (0.42 dB), but the difference has no cause in the measurement. The forms' MSB errors differ by 1.1e-6, which would move the figure by 0.1 dB the other way. Swapping the weights and the curves between the two files gives 83.57 dB (full weights, short curves), under both forms, and 84.49 dB (short weights, full curves), between them. The spread under perturbation (see Figure of one FFT) covers both figures, and the means differ by 0.17 dB. A form with fewer transfer levels than the short one therefore cannot be held within 0.2 dB of the full one at one sample, because the full form is not reproducible to 0.2 dB itself. In the samples the weights set the figure and the integrators' curves move it by about half a dB (sample 28: 67.97 dB with them, 68.63 dB without, and 68.20 against 68.57 dB in the perturbed means), so the transfer part adds little to sndr_mc, while the sndr row needs it.
 
 ## Bench library
 
