@@ -11,7 +11,7 @@ make          # every layout, GDS, LEF and flat copy into build/
 make check    # tcltest and pytest suites, ring check, antenna check, signoff run on both configurations, then signoff/pending
 ```
 
-`make lef` copies the LEF just built over the committed views, `make ringcheck` runs the ring check on the cells that hold devices, and `make antenna` runs Magic's antenna check on the seven block cells, plane by plane (about 3 minutes). `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the integrators at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V, and `make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges (bench/point.tcl runs a command bench at a point outside signoff's corners). `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eleven runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/. xschem and OpenVAF come with the project's machines and are not installed by `.ci/run`, which stops with a message when either is not on PATH.
+`make lef` copies the LEF just built over the committed views, `make ringcheck` runs the ring check on the cells that hold devices, and `make antenna` runs Magic's antenna check on the seven block cells, plane by plane (about 3 minutes). `make probe` runs the short ngspice probes behind the first-stage notes, and `make mirror`, `make pnp` and `make resistor-tc` characterise the extracted primitives. `make bias-spread` runs the extracted bias cell over the corners, temperatures and supplies, `make gm-id` tabulates the input device's gm/ID against its gate capacitance, `make ota-hand` gives the operating point behind the OTA's hand checks, and `make dac-hand` measures each bit of the extracted dac5 by AC current. `make switch-ron` gives the on-resistance, the terminal capacitance and the added time constant of each extracted switch of the integrators at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V, and `make crossings` runs the ac and step benches of both OTAs at the crossings of the specification's ranges (bench/point.tcl runs a command bench at a point outside signoff's corners, or in one Monte Carlo sample with --sample N). `python3 -m model.samples FOLDER` tabulates the sndr bench's Monte Carlo samples of a run, and `python3 -m model.settling` is the hand model of settling and supply against the unit capacitor. `make model-analysis` writes the model's figures, the Table I comparison, the bit-weight sensitivity and the 40-seed Monte Carlo of doc/model.md into build/model/. None of these eleven runs in CI. `.ci/run` installs what CI needs and calls `make check`. Every package comes from the distribution through apt-get: make, tcl, tcllib and rsync, magic, netgen-lvs and ngspice where the tool is not on PATH, and python3-numpy and python3-pytest when python3 cannot import them. It then runs the model with the first of python3 and /usr/bin/python3 that has both. Only on a machine without apt-get does it take numpy and pytest from PyPI, into a virtual environment under build/. xschem and OpenVAF come with the project's machines and are not installed by `.ci/run`, which stops with a message when either is not on PATH.
 
 ## Hand-over views
 
@@ -46,7 +46,7 @@ make check    # tcltest and pytest suites, ring check, antenna check, signoff ru
 |---|---|
 | layout/ | `nookcell.tcl` (units, shapes, pins and output), nookcell/ (the procedures of each family of primitives and `compose.tcl`, the composition of finished cells), `build.tcl` (the driver), one build script for each family of cells, `capacitors.tcl` (the integrators' capacitor arrays, saved as parts only), `integrator.tcl` (both integrators, composed as their netlists read) and `stage1.tcl` (the first stage, the two integrators with their channels facing) |
 | netlist/ | hand-written SPICE subcircuits |
-| bench/ | ngspice decks and command benches: common.tcl (the bench library, which every Tcl bench sources: running ngspice, the fixed levels, the phase plan, the SPICE reader, the resistor temperature correction and the settling procedures), probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/, ota/, integrator/ and stage1/ (the bias, OTA, integrator and first-stage benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction as a command) and point.tcl (a command bench at one point outside signoff's corners) |
+| bench/ | ngspice decks and command benches: common.tcl (the bench library, which every Tcl bench sources: running ngspice, the fixed levels, the phase plan, the SPICE reader, the resistor temperature correction and the settling procedures), probe/ (probes of the first-stage notes), ratio/ (the ratio benches), bias/, ota/, integrator/ and stage1/ (the bias, OTA, integrator and first-stage benches), mirror/, pnp/, resistor_tc/ and switch/ (characterisation), resistor_tc.tcl (the temperature correction as a command) and point.tcl (a command bench at one point outside signoff's corners or in one sample) |
 | check/ | the ring check, the port match and the symbol check |
 | signoff/ | configurations, the locked limits and pending |
 | tests/ | tcltest suites, pytest suites (model/), cases/, faults/ and misses, the list of cases known to fail with the reason for each (empty when none fails), which `make check` prints |
