@@ -1143,7 +1143,7 @@ tests/faults/msb_unit_open_sndr.patch opens the first B4_P unit in the layout ge
 
 ## Monte Carlo of the SNDR
 
-sndr_mc holds the sndr row in 40 samples at tt, 27 C, 1.8 V with the kit's mismatch on, each with signoff's fixed seed, and every sample must read 85 dB or more. The kit draws every MiM with a relative sigma of 0.47%/sqrt(area), where the area is (w + 0.15 um)(l + 0.15 um), so the 3.5 um unit counts as 13.32 um² and carries 0.129%. A weight is the mean of its two sides, because both switch together, and the DAC step bench scales the five bits to 31 LSB, which takes the error common to all bits out. The transistors' mismatch moves the stage's offset, which lands in the fixed unit, and barely changes the integrators' curves. The MSB's carry error therefore sets the figure, as the model notes' sensitivity table puts it.
+sndr_mc holds the sndr row in 40 samples at tt, 27 C, 1.8 V with the kit's mismatch on, each with signoff's fixed seed, and every sample must read 85 dB or more. The kit draws every MiM with a relative sigma of 0.47%/sqrt(area), where the area is (w + 0.15 um)(l + 0.15 um), so the 3.5 um unit counts as 13.32 um² and carries 0.129%. A weight is the mean of its two sides, because both switch together, and the DAC step bench scales the five bits to 31 LSB, which takes the error common to all bits out. The transistors' mismatch moves the stage's offset, which lands in the fixed unit, and the integrators' curves, which sndr_corrected_db shows. The MSB's carry error sets sndr_db, as the model notes' sensitivity table puts it, and the curves move it by about half a dB in the worst samples (see Hand checks).
 
 ### Table of the samples
 
