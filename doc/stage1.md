@@ -1268,6 +1268,8 @@ Pooled over both runs, whose draws differ sample by sample, every bit is within 
 
 A larger unit lowers the mismatch as 1/sqrt(area), but it loads both OTAs. We take a hand model of the two settling paths at the worst settling point (ss with res and cap high, -40 C, 1.62 V), in which the units of Ci1, the DAC, Cs2, Ci2 and the CMFB capacitors (2 a side) scale with the unit's capacitance at cap high, 2.23 fF/um² x (side + 0.245 um)², and the wiring, switches, gates, drains and the summer's load stay as they are. β = Ci / (Ci + Cin + Cp), the effective load is CL + Ci (1 - β) and τ = load / (β gm). The settling time is the settle bench's figure scaled by τ, because slewing scales with C/I as the linear tail does with C/gm. An OTA whose settling would pass 20 ns gets more current, gm following the current to the power 0.96 (gm1 rose 9.4% for 9.8% in the transconductance step), and the added current counts against the supply row at its worst point. `python3 -m model.settling --build ota` takes the sndr bench's capacitors, the nets bench's x2 nets and the settle and supply figures of the spec run on the build of branch ota (x1 16.93 ns, x2 18.85 ns, 1.3013 mA at ff, 125 C, 1.98 V), and `--build integ` those of the run of attempt 1. tests/model/test_settling.py holds the drawn unit worked by hand, a case just past and inside the supply row, and the refusals.
 
+This is a scaling model, which carries the settle bench's figure to other units. The calibrated model of the stage as built, with slewing, the switches and the OTAs' operating points, is in Hand model of settling, and reads the settling times within 3% of the bench, while this one reads the tail time constant 21% under it (see below).
+
 | figure at ss, -40 C, 1.62 V | 3.5 um, build of branch ota | 5.8 um, same current | 5.8 um, current raised |
 |---|---|---|---|
 | unit at cap high | 31.28 fF | 81.46 fF | 81.46 fF |
