@@ -12,6 +12,21 @@ proc crossings_refusal {body} {
     return "no refusal"
 }
 
+# The run folders' logs are kept as command.txt, because *.log is build
+# output; each test lays them out again as signoff names them.
+proc crossings_runs {} {
+    set runs build/test/crossings_runs
+    file delete -force $runs
+    foreach case [glob -directory tests/cases/crossings_runs */*] {
+        set folder [file join $runs [file tail [file dirname $case]] [file tail $case]]
+        file mkdir $folder
+        foreach text [glob -nocomplain -directory $case command.txt] {
+            file copy $text [file join $folder command.log]
+        }
+    }
+    return $runs
+}
+
 # LOGS
 test crossings-log "a bench log gives its figures" -body {
     crossings::read_log tests/cases/crossings_step.txt {step_ns}
@@ -100,7 +115,7 @@ test crossings-limits-absent "a missing configuration fails" -body {
 set crossings_points {ss_low_125_1.98 sf_high_-40_1.62 ff_high_-40_1.62 fs_high_-40_1.62}
 
 test crossings-table "a value just past its row is the worst and a miss, one just inside is plain, a failed run has no figures" -body {
-    lassign [crossings::table tests/cases/crossings_runs ota_step $crossings_points \
+    lassign [crossings::table [crossings_runs] ota_step $crossings_points \
         [crossings::read_limits tests/cases/crossings_limits.toml]] lines misses failures
     list [join [lrange $lines 2 end] \n] $misses [llength $failures]
 } -result [list [join {
@@ -112,11 +127,11 @@ test crossings-table "a value just past its row is the worst and a miss, one jus
     {| ff, res and cap high, -40 C, 1.62 V | **15.01** (miss) |}
     {| fs, res and cap high, -40 C, 1.62 V | failed |}
     {}
-    {The bench gave no figures at fs, res and cap high, -40 C, 1.62 V: tests/cases/crossings_runs/ota_step/fs_high_-40_1.62/command.log holds no step_ns: ota: the output never settles: it leaves the band at 59.03 ns of a 60.0 ns hold}
+    {The bench gave no figures at fs, res and cap high, -40 C, 1.62 V: build/test/crossings_runs/ota_step/fs_high_-40_1.62/command.log holds no step_ns: ota: the output never settles: it leaves the band at 59.03 ns of a 60.0 ns hold}
 } \n] {{ota_step.step_ns at ff, res and cap high, -40 C, 1.62 V: 15.01 ns against ota_step, at most 15 ns}} 1]
 
 test crossings-report-fails "a report with a failed run says so" -body {
-    lassign [crossings::report tests/cases/crossings_runs tests/cases/crossings_limits.toml test \
+    lassign [crossings::report [crossings_runs] tests/cases/crossings_limits.toml test \
         {ss_low_125_1.98 fs_high_-40_1.62}] text failures
     set failures
 } -result 17

@@ -1,5 +1,8 @@
+import pathlib
+import shutil
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -8,8 +11,22 @@ from model import samples
 CASES = "tests/cases"
 
 
-def run(*arguments):
-    return subprocess.run([sys.executable, "-m", "model.samples", *arguments],
+def laid_out(folder):
+    """A case folder copied with each command.txt as the command.log that signoff writes."""
+    source = pathlib.Path(folder)
+    if not source.is_dir() or not str(source).startswith(CASES):
+        return folder
+    target = pathlib.Path(tempfile.mkdtemp(prefix="samples_")) / source.name
+    for sample in sorted(source.iterdir()):
+        (target / sample.name).mkdir(parents=True)
+        text = sample / "command.txt"
+        if text.exists():
+            shutil.copy(text, target / sample.name / "command.log")
+    return str(target)
+
+
+def run(folder, *arguments):
+    return subprocess.run([sys.executable, "-m", "model.samples", laid_out(folder), *arguments],
                           capture_output=True, text=True)
 
 
