@@ -21,7 +21,7 @@ cells_switch := switch switch_top switch_series switch_input switch_dac switch_r
   switch_cmfb switch_dac2 switch_dac4 switch_dac8 switch_dac16 switch_dac32 switch_top2 switch_series2 \
   switch_input2 switch_common2
 cells_inverter := inverter
-cells_diode := diode_p diode_n
+cells_diode := diode_p diode_n antenna_diode
 parts_capacitors := ci1 cs2 ci2 cmfb_cc cmfb_cr
 cells_dac5 := dac5
 cells_nd_resistor := nd_resistor nd_resistor_wide
@@ -30,7 +30,7 @@ cells_ota := ota ota2
 deps_ota := build/mag/cgm_bias.mag
 cells_integrator := integrator1 integrator2
 # The integrators read their netlists and every part's ports
-deps_integrator := build/mag/ota.mag build/mag/ota2.mag build/mag/dac5.mag build/mag/inverter.mag \
+deps_integrator := build/mag/ota.mag build/mag/ota2.mag build/mag/dac5.mag build/mag/inverter.mag build/mag/antenna_diode.mag \
   $(foreach cell,$(cells_switch),build/mag/$(cell).mag) $(foreach part,$(parts_capacitors),build/mag/$(part).mag) \
   $(wildcard netlist/*.spice)
 cells_stage1 := stage1

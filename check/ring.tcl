@@ -11,6 +11,7 @@ namespace eval ringcheck {
         pnp  {tap ntap layers {}}
         xhigh_po {tap ptap layers {xpolyres}}
         ndiff_resistor {tap ptap layers {ndiffres}}
+        ndiode {tap ptap layers {ndiode ndiodec}}
     }
     # A pnp is its emitter, the p-diffusion inside the nbase marker. The
     # marker also covers the base contact ring, so it cannot stand for the
@@ -66,7 +67,7 @@ proc ringcheck::read_layout {path} {
         close $channel
     }
 
-    set devices [dict create nmos {} pmos {} pnp {} xhigh_po {} ndiff_resistor {}]
+    set devices [dict create nmos {} pmos {} pnp {} xhigh_po {} ndiff_resistor {} ndiode {}]
     set taps [dict create ptap {} ntap {}]
     set markers [list]
     set emitters [list]

@@ -684,7 +684,7 @@ proc integrator::first {cell ota} {
     integrator::channel G {REFN REFP}
     integrator::row {XCR cmfb_cr 1 0} {
         {XCM4N XCM4P switch_cmfb bottom} {XCM2N XCM2P switch_cmfb bottom} {XCM1N XCM1P switch_cmfb bottom}
-        {XINV4 XINVR inverter bottom}
+        {XINV4 XINVR inverter bottom} {{} XANT antenna_diode bottom}
     }
     integrator::channel H {{CRBN CRBP} {CRTN CRTP} CMFB SINKBIAS VCM P1 P1B P2 P2B D4 D4B RST RSTB VDD VSS}
     integrator::channel P {{} {}} 0
@@ -717,7 +717,7 @@ proc integrator::first {cell ota} {
             integrator::route $name$side default E B D
         }
     }
-    foreach name {XCR XCM4N XCM4P XCM2N XCM2P XCM1N XCM1P XINV4 XINVR} {
+    foreach name {XCR XCM4N XCM4P XCM2N XCM2P XCM1N XCM1P XINV4 XINVR XANT} {
         integrator::route $name default H
     }
     integrator::route XINV0 default F

@@ -170,9 +170,9 @@ proc nookcell::whole_numbers {args} {
 # is painted over a contact after it.
 namespace eval nookcell {
     variable shapes [list]
-    variable paint_order {nwell ndiff pdiff ndiffres poly nmoslvt pmoslvt xpolyres locali
+    variable paint_order {nwell ndiff pdiff ndiode ndiffres poly nmoslvt pmoslvt xpolyres locali
                           metal1 metal2 metal3 mimcap metal4 metal5 ndc pdc pc xpc viali
-                          via1 via2 via3 mimcc via4}
+                          ndic via1 via2 via3 mimcc via4}
 }
 
 proc nookcell::shape {layer x0 y0 x1 y1} {

@@ -12,6 +12,7 @@ XINV1 D1 D1B VDD VSS inverter
 XINV2 D2 D2B VDD VSS inverter
 XINV3 D3 D3B VDD VSS inverter
 XINV4 D4 D4B VDD VSS inverter
+XANT P1 VSS antenna_diode
 XINVR RST RSTB VDD VSS inverter
 * TOP PLATES
 XTOPP VCMI TOPP P1 P1B VDD VSS switch_top

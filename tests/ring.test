@@ -69,6 +69,15 @@ test ring-ndiff-resistor {an n-diffusion resistor outside any ring fails} -body 
         [ringtest::case ring_ndiff_resistor]
 } -result {1 1}
 
+test ring-ndiode {an n-diffusion diode outside any ring fails} -body {
+    ringtest::verdict {"*FAIL ring_ndiode: ndiode device at (0.00, 0.00) um: missing ring*"} \
+        [ringtest::case ring_ndiode]
+} -result {1 1}
+
+test ring-antenna-diode {the antenna diode cell, ndiode inside its ptap ring, passes} -body {
+    ringtest::verdict {"*PASS antenna_diode: 1 device enclosed*"} build/flat/antenna_diode.mag
+} -result {0 1}
+
 test ring-resistor-ntap {n-tap ring around an xhigh_po body fails} -body {
     ringtest::verdict {"*FAIL ring_resistor_ntap: xpolyres device at (0.00, 0.00) um: wrong ring kind*"} \
         [ringtest::case ring_resistor_ntap]

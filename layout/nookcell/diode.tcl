@@ -49,3 +49,35 @@ proc nookcell::diode {cell type width length fingers dummies {ring_width 0.5}} {
     enclose $cell [dict get $row plan]
     pin_steps D metal3 {*}$box signal
 }
+
+# ANTENNA DIODE
+
+# Draws an n+ diffusion diode (diode_pw2nd_05v5) of SIDE x SIDE um in a
+# ptap ring (VSS), its cathode on met1 as A. A net that reaches gates only
+# through long upper metal takes one beside its gates, so that the charge
+# the metal gathers in etching has a junction to leave by.
+proc nookcell::antenna_diode {cell {side 0.84} {ring_width 0.5}} {
+    variable base_space
+    set size [units $side "diode side"]
+    if {$size < [units 0.45 "diode side"]} {
+        error "nookcell: diode side must be at least 0.45 um, got '$side'"
+    }
+    ring_arguments ptap 1.0 1.0 $ring_width 0 0
+    open_cell $cell
+
+    # Cathode
+    shape ndiode 0 0 $size $size
+    shape locali -4 -4 [expr {$size + 4}] [expr {$size + 4}]
+    shape metal1 0 0 $size $size
+    shape ndic 12 12 [expr {$size - 12}] [expr {$size - 12}]
+    shape viali 12 12 [expr {$size - 12}] [expr {$size - 12}]
+    paint_shapes
+
+    # Ring and ports
+    set inner [expr {-$base_space}]
+    set span [expr {$side + 2 * $base_space}]
+    set ring [draw_ring ptap $span $span $ring_width $inner $inner]
+    pin A metal1 0 0 $side $side signal
+    lassign [dict get $ring outer] x0 y0 x1 y1
+    pin VSS metal1 $x0 $y0 $x1 [expr {$y0 + $ring_width}] ground
+}
