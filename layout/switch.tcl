@@ -5,7 +5,7 @@ nookcell::write switch
 # cell, NMOS finger width, fingers, PMOS to NMOS width ratio
 foreach {cell width fingers ratio} {
     switch_top      0.5  4 12
-    switch_series   0.6  8 16
+    switch_series   0.6  8 8
     switch_input    5.0  2 2
     switch_dac      1.5  2 0.75
     switch_reset    1.5  2 0.75
