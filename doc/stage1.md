@@ -1031,6 +1031,8 @@ At tt, 27 C, 1.8 V on the build of commit 7ed5759, with the code changed in φ1 
 
 With the code changed before P2 (the first version), reltol 1e-6 gave the weights of reltol 1e-5 within 3e-5 LSB, and Gear integration at 1e-5 msb_error 1.35e-4 against 1.50e-4. We keep trtol 100, which moves msb_error by 3e-7, or 0.3 uV of x1, well inside the 0.1 mV of x1 (1e-4 of the MSB) that the steps must resolve.
 
+On the build of commit c39a02c trtol 100 scatters the steps far more than that comparison showed. At tt, 27 C, 1.8 V (`tclsh bench/point.tcl` with the bench on copies of the extraction), moving four C lines of a bias node of ota2 to VSS (4.0 fF, which no step can see) took msb_error from 1.3408e-4 to 2.0638e-4, and moving seven others (1.7 fF) took it to 2.0446e-4. The decks of the unchanged extraction and of the first copy gave 1.0199e-4 and 1.1326e-4 at trtol 7. In a deck with 20 periods of code 15 at 0 V ahead of the steps (trtol 100), the same step moved x1 by -47 to -62 uV in 15 periods and by -25 to -125 uV in the other five. A step at trtol 100 therefore carries a scatter of some tens of uV, and msb_error one of several 1e-5, which the sndr row, fed by the same options, inherits. The output common mode also settles over about ten periods after the power-up (x1p at the end of the reset rose from 0.79525 to 0.8009 V in that deck), so the first steps see a drift.
+
 ### SNDR bench
 
 One run at each point carries both measurements, seventeen periods in all: a reset period, six transfer periods and the nine DAC steps of the codes of the carries (without the gain step), and a period to read the last step in.
@@ -1077,7 +1079,28 @@ A short run took 65.8 s at tt on the build of commit 7ed5759: about 4.5 s of pow
 
 ### Results
 
-`signoff run signoff/stage1.toml --only spec -j 3` runs the sndr bench at the twelve points of the first stage's rows. The table is from that run on the build of commit a98fa3a, with the input and DAC capacitors merged.
+`signoff run signoff/stage1.toml --only spec -j 3` runs the sndr bench at the twelve points of the first stage's rows. On the floorplans of the integrators and the stage (build of commit c39a02c) sndr_db was 75.59 to 86.58 dB and missed 85 dB at ten of the twelve points, with msb_error up to 3.72e-4 at ff, 125 C, 1.62 V. With switch_series halved (build of commit 2f070a0, see Series switch charge) the same run gives the table below, with the figures of commit c39a02c beside it.
+
+| point | msb_error | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db | msb_error, c39a02c | sndr_db, c39a02c | sndr_corrected_db, c39a02c |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 3.87e-5 | 87.25 dB | 80.27 dB | 70.90 dB | 91.14 dB | 5.13e-5 | 83.96 dB | 95.04 dB |
+| tt, -40 C, 1.98 V | -4.43e-5 | 77.53 dB | 80.00 dB | 70.13 dB | 78.56 dB | 8.68e-5 | 78.32 dB | 80.34 dB |
+| tt, 125 C, 1.62 V | 3.52e-5 | 87.98 dB | 82.69 dB | 68.74 dB | 94.47 dB | 1.03e-4 | 83.55 dB | 92.55 dB |
+| tt, 125 C, 1.98 V | 1.50e-4 | 80.37 dB | 81.61 dB | 68.58 dB | 83.25 dB | 2.51e-5 | 86.58 dB | 95.14 dB |
+| ss, -40 C, 1.62 V | 4.37e-5 | 80.07 dB | 88.12 dB | 71.10 dB | 80.33 dB | 1.19e-4 | 81.44 dB | 95.69 dB |
+| ss, -40 C, 1.98 V | -7.05e-5 | 80.16 dB | 81.01 dB | 71.20 dB | 81.17 dB | 3.31e-5 | 83.87 dB | 90.28 dB |
+| ss, 125 C, 1.62 V | -5.97e-5 | 88.89 dB | 91.04 dB | 69.27 dB | 93.03 dB | 2.53e-4 | 79.02 dB | 91.82 dB |
+| ss, 125 C, 1.98 V | -7.47e-5 | 85.01 dB | 87.10 dB | 69.35 dB | 85.91 dB | -8.12e-5 | 86.02 dB | 90.72 dB |
+| ff, -40 C, 1.62 V | -9.57e-5 | 83.59 dB | 82.63 dB | 70.43 dB | 86.36 dB | 1.45e-4 | 81.39 dB | 87.76 dB |
+| ff, -40 C, 1.98 V | 4.30e-5 | 87.39 dB | 85.68 dB | 70.46 dB | 94.95 dB | 2.18e-4 | 78.05 dB | 84.18 dB |
+| ff, 125 C, 1.62 V | 8.36e-5 | 75.77 dB | 73.69 dB | 67.50 dB | 78.83 dB | 3.72e-4 | 75.59 dB | 93.40 dB |
+| ff, 125 C, 1.98 V | 2.59e-5 | 89.95 dB | 85.30 dB | 68.23 dB | 94.79 dB | 1.80e-4 | 82.03 dB | 93.90 dB |
+
+The MSB is now within 1e-4 of the rest at eleven points and 1.50e-4 heavy at tt, 125 C, 1.98 V, and sndr_db holds at six points, against two before. It still misses at six, 75.77 dB at worst, and at those six sndr_corrected is only 78.56 to 86.36 dB, so the integrators' curves limit there and not the DAC. x1's gain and pole differ by up to 1.4e-3 between -0.15 and +0.15 V at those points (ss, -40 C, 1.98 V: poles 0.998190 and 0.999554). The x1 curve of the short form is not resolved at that level. At ff, 125 C, 1.62 V (`tclsh bench/point.tcl` with bench/stage1/sndr.tcl on copies of the extraction), the stage of commit c39a02c gave sndr_db 75.08 dB with x1's gains 0.998559 and 0.998487 at -0.15 and +0.15 V. The same extraction with the series PMOS fingers edited to 4.8 um gave 85.31 dB and gains 0.998621 and 0.998411, with the dummies edited too 83.47 dB, the stage of commit 2f070a0 77.44 dB with gains 0.998828 and 0.997909, and that stage with the 16 couplings of the old switch put back 81.66 dB. These netlists differ by only a few fF of junction and coupling capacitance around one switch, so we read the spread of 2e-4 to 9e-4 between the two gains, and of 77 to 85 dB, as the bench's resolution rather than as an effect of the layout, which we have not shown. Moving four C lines of an ota2 bias node to VSS in the stage of commit 2f070a0 moved sndr_db by only 0.14 dB there.
+
+dac_ratio is unchanged by the switch (error_pct 0.0474%, msb_error_pct 0.00587%), and settle_x1 and settle_x2 hold at all twelve points, at most 16.06 and 16.74 ns at ss, -40 C, 1.62 V. In that run sndr_mc gave 66.36 to 90.17 dB, 74.90 dB in the median and 1 of 40 samples at 85 dB or more.
+
+Before the floorplans, the build of commit a98fa3a, with the input and DAC capacitors merged, gave the table below in the same run.
 
 | point | msb_error | worst_error_pct | sndr_db | sndr_d4_db | sndr_thermal_db | sndr_corrected_db |
 |---|---|---|---|---|---|---|
@@ -1130,7 +1153,38 @@ Every weight agrees within 0.05%, the largest difference being 0.045% on B0, and
 | all but those among the DAC's bottom plates and fixed units | 1.08e-4 |
 | only the one between the two top plates | -1.3e-5 |
 
-With the bottom-to-top couplings alone the steps give what dac_ratio gives, so both read the same static weights. The rest comes in as the period ends. Reading x1 at 48.9 ns, before P2 falls, and at 10 ns into the next period, x1 moved by +43 uV after a step of code 15 and by -53 uV after one of code 16 (the same build, one-off probe). Most of the 96 uV between them appears at the fall of P2D, when the F switches open and the bottom plates, the top plates and the summing node all float for 0.5 ns: the top plates jump by +10 and -13 mV between the sides for the two codes, and x1 by 118 uV more for code 16 than for code 15. The couplings between the bottom plates of different bits and of the two sides (87 fF from B4_P to B4_N, 55 fF from B3_N to B4_P in that extraction) make that jump differ from the binary share, and part of it reaches the floating summing node, where it stays into the next φ2. The loop sees that charge with every code, so it is part of the level that the sndr row must take, and the steps take it. We have not traced the path into the summing node further. The dac_ratio row does not see it.
+With the bottom-to-top couplings alone the steps give what dac_ratio gives, so both read the same static weights. We first read the rest as charge that the couplings between the bottom plates move at the fall of P2D, because x1 moved most between 49.4 and 49.9 ns in a probe with the edges of the bench. The next section shows that it enters at the fall of P2 instead, through the series switch, and that the OTA's response to it overlapped the fall of P2D in that probe. The dac_ratio row does not see it.
+
+### Series switch charge
+
+The MSB's excess weight comes from switch_series, the P2 switch between each top plate and its summing node. When P2 falls, the channel charge of its PMOS leaves through both terminals. The share that reaches the summing node stays on Ci1, and that share depends on the code, because the top plate's side of the switch reaches the references through the bits' bottom plates. During the edge the top plates jump by about 86 mV, the bottom plates follow them through their MiMs, and their phase and code switches pull them back. A plate on REFN is held by the switches' NMOS, jumps by about 15 mV and returns within 0.05 ns, while a plate on REFP is held by their PMOS and takes about 0.5 ns (ff, 125 C, 1.62 V, the run with the early P2 below). The differential top plate voltage during the edge therefore depends on which units sit on REFP on each side. On REFP the MSB's plates jumped by 36.0 mV and those of B3 by 32.7 mV, so the MSB group does not take exactly the share of its 16 units. The phase plan gives the series switch no help here: the bottom plates are still driven when P2 falls, which makes the charge independent of the input but not of the code.
+
+We measured the steps on copies of the extracted stage (build of commit c39a02c, `signoff extract signoff/stage1.toml stage1`), each run in ngspice on the deck that `tclsh bench/point.tcl ... bench/stage1/dac_step.tcl` writes, with the bench's derivation. These one-off runs used trtol 7, because the bench's trtol 100 scatters msb_error by several 1e-5 (see Resolution and time step).
+
+| copy of the extraction | tt, 27 C, 1.8 V | ff, 125 C, 1.62 V |
+|---|---|---|
+| as extracted | 1.020e-4 | 2.80e-4 |
+| series switches ideal (100 Ω on, no charge) | -2.86e-5 | -2.14e-5 |
+| top-plate switches ideal | | 2.81e-4 |
+| phase and code switches of the DAC ideal | | -4.89e-5 |
+| couplings among the bottom plates moved to VSS | | 3.21e-4 |
+| series switch PMOS at 3/4 of its width | | 1.60e-4 |
+| series switch PMOS at 1/2 of its width | -5.4e-6 | 5.37e-5 |
+
+With ideal series switches the MSB is as light as dac_ratio makes it (-2.6e-5). Ideal top-plate switches change nothing, and taking the couplings between the bottom plates out raises the error by 4e-5, so those couplings do not carry it. Ideal DAC switches also remove it: the series switch's charge makes the error only through the bottom plates' uneven hold on the two references. The error above the static weight falls with about the square of the PMOS width (3.06e-4, 1.86e-4 and 0.80e-4 at full, 3/4 and 1/2 width), as if both the charge and the share of it that depends on the code grew with the width. The charge shows in the summing nodes' common mode in φ2, 1.040 V at full width, 1.075 V at half width and 1.113 V with ideal switches (ff, 125 C, 1.62 V).
+
+The code switches are not the cause. Each bit's phase and code switches carry 6 um of NMOS and 4.5 um of PMOS a unit, exactly binary, and they switch only while the phase switch is open or while P2D holds the plate. In a run with P2 falling at 47.0 ns, 2.5 ns before P2D (ff, 125 C, 1.62 V, trtol 7, the same deck otherwise), msb_error was 2.82e-4, the steps of codes 15 and 16 moved x1 396 uV apart between 46.9 and 49.4 ns, and only 11 uV between 49.4 ns and the reading in the next period, which spans the fall of P2D, the floating bottom plates and the rise of P1.
+
+Hand check. In that run the summing nodes' differential voltage stepped by -0.208 mV for code 15 and by -0.599 mV for code 16 within 0.1 ns of the fall of P2, 0.391 mV apart. A side's summing node then holds its wiring (236 fF), the input pair's gate (0.148 pF) and Ci1 (0.897 pF) in series with the load of x1 (about 1.0 pF, see First stage, Hand checks), about 0.86 pF in all, so the code moves 0.86 pF x 0.391 mV / 2 = 0.168 fC a side. The weights give msb_error 2.80e-4 against the static -2.6e-5, 3.06e-4 of the MSB's 1 V step of x1, which is 306 uV or 0.897 pF x 306 uV / 2 = 0.137 fC a side. The two agree within a factor of 1.23. The PMOS channel of the old switch holds about 170 fC (76.8 x 0.35 um² of gate at 8.4 fF/um² with about 0.76 V of overdrive, for a threshold near 0.3 V), so the code moves under 0.1% of it.
+
+We halved the series switch's PMOS (fingers of 4.8 um instead of 9.6 um, 38.4 um in all, commit 2f070a0). The NMOS stays at 4.8 um. `make switch-ron` reads the halved switch at 295 Ω at 1.10 V, 0.296 ns at the sizing point against its 0.3 ns budget, and 0.193 ns at ff with res and cap low, 125 C, 1.98 V, so the φ2 path adds at most 0.296 + 0.160 = 0.456 ns, under the plan's 0.6 ns. Conducting, it adds 0.169 pF to its node instead of 0.323 pF. The summing node to top plate coupling falls from 14.31 to 10.08 fF a side. The DAC step bench (`tclsh bench/point.tcl` with bench/stage1/dac_step.tcl on `signoff extract`, its own options) gives:
+
+| build | tt, 27 C, 1.8 V | ff, 125 C, 1.62 V |
+|---|---|---|
+| commit c39a02c, before | 1.3408e-4 | 2.8657e-4 |
+| commit 2f070a0, PMOS halved | 3.8722e-5 | 3.1282e-5 |
+
+The sndr bench's input capacitance for the noise terms (0.493 pF of switch and gate capacitance, from the settle bench's hand check) still holds the full switch, 0.154 pF more than the halved one, so its sndr_thermal figure is a little pessimistic.
 
 ### Hand checks
 
