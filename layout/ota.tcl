@@ -213,4 +213,4 @@ proc ota::build {cell sink cmfb_width cmfb_multiplier cmfb_pattern tail_width ta
 }
 
 ota::build ota {8 8 2 1} 6.4 1 ABBA/BAAB 8.8 2 7.5 5 12.0 {10 10}
-ota::build ota2 {3 3 1 1} 8.6 1 ABBA 7.7 1 5.0 2 6.0 {9 9}
+ota::build ota2 {3 3 1 1} 11.0 1 ABBA 7.7 1 5.0 2 6.0 {9 9}

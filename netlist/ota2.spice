@@ -17,9 +17,9 @@ XNC XNC SINKBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=2
 XCNC PCASCODE VCN XNC VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=2
 XDN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=4
 * SINKS ON CMFB, UNDER THE SAME CASCODES
-XKA NA CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1 m=4
-XKB NB CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1 m=4
-XDK VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1 m=2
+XKA NA CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=11.0 l=1 m=4
+XKB NB CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=11.0 l=1 m=4
+XDK VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=11.0 l=1 m=2
 * CASCODE BIAS: DIODE OF THE CASCODES' LENGTH, FED BY THE NMOS MIRROR
 XPC PCASCODE PCASCODE VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.5 m=1
 XDPC VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.5 m=1
