@@ -64,3 +64,16 @@ proc diode_ports {cell} {
 test diode-ports "D on met3 and the ring port on met1 in the built cells" -body {
     list [diode_ports diode_p] [diode_ports diode_n]
 } -result {{{D metal3} {VDD metal1}} {{D metal3} {VSS metal1}}}
+
+# ANTENNA DIODE
+test antenna-diode-small "a side just under 0.45 um is refused" -body {
+    nookcell::antenna_diode antenna 0.445
+} -returnCodes error -result "nookcell: diode side must be at least 0.45 um, got '0.445'"
+
+test antenna-diode-off-grid "a side off the grid is refused" -body {
+    nookcell::antenna_diode antenna 0.8413
+} -returnCodes error -result "nookcell: diode side = 0.8413 um is off the 0.005 um grid"
+
+test antenna-diode-ports "the cathode and the ring port on met1 in the built cell" -body {
+    diode_ports antenna_diode
+} -result {{A metal1} {VSS metal1}}

@@ -69,6 +69,7 @@ make check    # tcltest and pytest suites, ring check, antenna check, signoff ru
 | `nookcell::switch` | switch, and switch_top, switch_series, switch_input, switch_dac, switch_reset, switch_cmfb and switch_dac2 to switch_dac32 for the first integrator, switch_top2, switch_series2, switch_input2 and switch_common2 for the second | NMOS W and L, fingers, PMOS to NMOS width ratio, dummies, ring width, PMOS L |
 | `nookcell::inverter` | inverter | W, L, fingers, PMOS to NMOS width ratio, dummies, ring width |
 | `nookcell::diode` | diode_p, diode_n | type (nmos or pmos), W, L, fingers, dummies, ring width |
+| `nookcell::antenna_diode` | antenna_diode | side, ring width |
 
 The ring is tap diffusion with licon, li, mcon and met1 all round, and the met1 ring is the one port (VSS for ptap, VDD for nwell). The n-well ring's well also covers its interior, so that PMOS devices can be placed inside it. The narrowest ring is 0.29 um, and the interior must be at least 0.27 um each way. The pair and the mirror return the plan of their ring, and the build script draws it with `nookcell::enclose`. The switch, an LVT transmission gate, the inverter and the diode-connected MOS draw their ptap and n-well rings themselves with the same procedure.
 

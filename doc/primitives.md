@@ -366,6 +366,21 @@ A TYPE other than nmos or pmos (the LVT types too), W under 0.42 um, L under 0.1
 
 The sizes are those of the cells' LEF, and the areas those that `signoff run signoff/primitives.toml` reports from the GDS. The GDS of diode_n carries the p+ implant 0.125 um beyond its ptap ring, so its area is that of 6.49 x 4.875 um, and the n-well of diode_p already reaches past its ring's implant. diode_p is the size of the cascode bias, and diode_n exercises the NMOS branch. Both pass drc, lvs, pex, lef and rebuilt in `signoff run signoff/primitives.toml` and the ring check.
 
+## Antenna diode
+
+`nookcell::antenna_diode CELL ?SIDE? ?RING_WIDTH?` draws an n+ diffusion diode (sky130_fd_pr__diode_pw2nd_05v5) of SIDE x SIDE um, 0.84 um unless given, with its contacts, li and met1 over it, in a ptap ring 0.45 um away. A side under 0.45 um or off the grid is refused (tests/diode.test).
+
+| port | layer | net |
+|---|---|---|
+| A | met1 (over the diode) | cathode, the protected net |
+| VSS | met1 (ptap ring) | anode |
+
+integrator1 takes one on P1 (XANT) at the right end of its last row. P1 reaches its gates in the CMFB's and the top plates' switches through met4 links that run the height of the cell, and without the diode Magic's antenna check read 418.5 for P1 on metal4 in integrator1 and 406.0 in stage1, against 400. With it both cells pass. The diode adds its junction, about 1 fF at 0.7 um², to a net that an ideal source drives in every bench. The ring check counts an ndiode as a device that needs a ptap ring.
+
+| cell | side | size (um) |
+|---|---|---|
+| antenna_diode | 0.84 um | 2.99 x 2.99 |
+
 ## Composing cells
 
 `nookcell::compose CELL PARTS CONNECTIONS PORTS ?SETTINGS?` (layout/nookcell/compose.tcl) places finished cells left to right, 1.5 um apart (nwell.2a asks 1.27 um between wells) with their lower edges on one line, and joins their pins. Every generator records its pins, so a connection names a part and a pin, and each net gets a met3 track under the parts. A pin drops to its track in met4 from a via stack at a column of its own, 0.7 um from every other, and the narrowest pins choose their columns first. A pin taller than 1 um is reached near its top, which on a cascode mirror's IN strap lies above the cascode row, clear of the met3 in the channel. The parts built in the same script keep all their wiring below met3 except the mirrors' channel buses, so the drops cross them freely. PORTS names the nets that become ports on their tracks. The parts are saved as .mag files beside the cell and placed as instances. A part is a cell, or a pair {instance cell} where one cell is placed more than once. The integrators are built this way, and the bias cell and both OTAs place their parts at points (see Parts at points and channels).
@@ -431,7 +446,7 @@ compose refuses, with the names of what collided:
 
 ## Ring check
 
-`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp or resistor body that is not enclosed by a closed loop of the right tap: ptap for NMOS and the xhigh_po and n-diffusion resistors, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
+`tclsh check/ring.tcl FILE.mag ...` reads flat Magic layouts and fails any MOS device, pnp, resistor body or n+ diode that is not enclosed by a closed loop of the right tap: ptap for NMOS, the xhigh_po and n-diffusion resistors and the diode, n-tap for PMOS and the pnp. A pnp is taken to be its emitter, the p-diffusion inside the nbase marker, because the marker also covers the base contact ring. Tap pieces that meet only at a corner do not close a loop, and a gap of one grid step opens it. Each device that fails is named with its position and one of `wrong ring kind`, `missing ring`, `open ring` or `outside ring`. A cell with no device, an unreadable or garbled file, a hierarchical file and a technology other than sky130A fail too. The last line counts the cells checked and failed.
 
 `make ringcheck` runs it on the flat copies of the cells listed in the Makefile's RING_CHECK_CELLS (the pairs, mirrors, resistors, pnps, switches, the inverter, the diodes, the bias cell, the OTAs, the integrators and the first stage), and `make check` calls it. An n-diffusion resistor body (ndiffres) needs a ptap ring like the xhigh_po body. tests/ring.test runs the check on the small layouts in tests/cases/.
 
