@@ -375,7 +375,7 @@ The sizes are those of the cells' LEF, and the areas those that `signoff run sig
 | A | met1 (over the diode) | cathode, the protected net |
 | VSS | met1 (ptap ring) | anode |
 
-integrator1 takes one on P1 (XANT) at the right end of its last row. P1 reaches its gates in the CMFB's and the top plates' switches through met4 links that run the height of the cell, and without the diode Magic's antenna check read 418.5 for P1 on metal4 in integrator1 and 406.0 in stage1, against 400. With it both cells pass. The diode adds its junction, about 1 fF at 0.7 um², to a net that an ideal source drives in every bench. The ring check counts an ndiode as a device that needs a ptap ring.
+integrator1 takes one on P1 (XANT) at the right end of its last row. P1 reaches its gates in the CMFB's and the top plates' switches through met4 links that run the height of the cell, and without the diode Magic's antenna check read 418.5 for P1 on metal4 in integrator1 and 406.0 in stage1, against 400. With it both cells pass. The diode adds its junction, about 2 fF for 0.71 um² and 3.36 um of edge, to a net that an ideal source drives in every bench. The ring check counts an ndiode as a device that needs a ptap ring.
 
 | cell | side | size (um) |
 |---|---|---|
