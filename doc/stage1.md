@@ -622,6 +622,20 @@ In integrator2 the links of the clocks run on the right, and those of CMFB, the 
 
 The last two columns give the gain error and the common mode. The common mode before the parting lay outside the 50 mV of integrator2_cm and the gain error outside the 1% of integrator2_gain. integrator1 has not been parted. Its links on the right are those of VDD, VCMI, P1, P1B, P2D, P2DB, X1P, INP, REFP, D1 and D3 with their complements, and of the refresh capacitor's side P, and all others run on the left, so CMFB's and SINKBIAS's links run beside those of P2, P2B, RST and RSTB. Its CMFB gate takes 2.06 fF of P1B against 0.19 fF of P1 and 2.38 fF of P2B against 0.54 fF of P2, and SINKBIAS 1.71 fF of RST, but its common mode stays within 12 mV at the four points above.
 
+After the parting, `signoff run signoff/stage1.toml` on the build with switch_series of 38.4 um held every integrator row but integrator2_gain, which read -1.1075% at ff, 125 C, 1.62 V (the largest gain against a2 over its ten levels, at +0.6 V), with the common mode at +13.7 mV. The middle levels read 0.9937 and +0.6 V 0.9889, so x2 compresses at the top of its swing, where x2p reaches 1.11 V under a 1.62 V supply and the PMOS cascodes run out of headroom. One-off runs of the transfer test at that point (`tclsh bench/point.tcl FOLDER ff low 125 1.62 EXTRACTED tclsh bench/integrator/transfer.tcl integrator2` on edited copies of the extraction) sorted out the causes:
+
+| copy of the extraction | gain error | common mode |
+|---|---|---|
+| as extracted | -1.1075% | 13.73 mV |
+| every coupling of CMFB to a phase removed | -1.1283% | 13.74 mV |
+| and SINKBIAS's too | -1.1330% | 13.58 mV |
+| every C line on the virtual grounds and top plates removed | -0.8415% | 13.87 mV |
+| every C line removed | -0.6934% | -12.30 mV |
+| ota2's CMFB sinks at 10.4 um instead of 8.6 um | -0.9329% | -27.07 mV |
+| ota2's CMFB sinks at 12.0 um | -0.8911% | -46.10 mV |
+
+The phases no longer set the common mode. The integrators in rows had read -0.70% there with the common mode at -28.8 mV, partly because a coupling of 0.52 fF from each output to the virtual ground of its own side, which the floorplan cut to 0.15 fF, worked against Ci2 and raised the gain by about 0.15%. We widened ota2's CMFB sinks from 8.6 to 11.0 um, so that at the sink bias they carry more than their share and the CMFB loop settles x2 about 35 mV under VCM, where both ends of the swing keep their headroom. The same bench on the rebuilt cell gives -0.9051% and -34.44 mV at ff, 125 C, 1.62 V, -0.7615% and -27.67 mV at tt, 125 C, 1.62 V, and -0.6057% and -22.96 mV at ss, high passives, 125 C, 1.62 V, and the OTA's ac bench on ota2 gives its own common mode as -18.08 mV at ff, 125 C, 1.62 V. The margin of integrator2_gain at that point is 0.09%, which is thin. The next levers are a longer PMOS cascode in ota2 or a lower cascode bias, each of which moves every OTA row.
+
 We extracted both cells with `signoff extract signoff/stage1.toml integrator1 integrator2` on the build with switch_series of 38.4 um (see Switches) and summed the C lines between named nets. The figures include what the parts hold by themselves.
 
 | coupling | integrator1 | integrator2 |
