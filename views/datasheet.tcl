@@ -405,7 +405,7 @@ proc datasheet::copy {signoff config pending folder} {
                    "commit $commit" \
                    "verdict [dict get $report verdict]" \
                    "spec [dict get $report checks spec status], [format %.0f [dict get $report checks spec seconds]] s" \
-                   "not_run [join [dict get $report not_run] {, }]"]
+                   "not_run [expr {[llength [dict get $report not_run]] ? [join [dict get $report not_run] {, }] : "none"}]"]
     write_file [file join $folder run.txt] [join $lines \n]\n
     datasheet::rows $folder
 }

@@ -890,9 +890,10 @@ After the first build and each step of the plan's section Floorplan and settling
 | first build, each integrator in one row | `signoff run signoff/stage1.toml --only spec -j 3` | 26.03 ns | 24.82 ns |
 | input capacitor merged into the DAC, arrays drawn apart, Cc of 2 units | `signoff run signoff/stage1.toml --only spec -j 3` | 18.33 ns | 20.59 ns |
 | ota and ota2 as floorplans with about 10% more gm, integrators still in rows | `signoff run signoff/stage1.toml` | 16.93 ns | 18.85 ns |
-| integrator1 and integrator2 as floorplans, stacked on one axis | `signoff run signoff/stage1.toml` with the spec check alone, stopped in the sndr check after the settle and supply benches | 16.22 ns | 16.74 ns |
+| integrator1 and integrator2 as floorplans, stacked on one axis | `signoff run signoff/stage1.toml -j 3`, stopped in the sndr check after the settle and supply benches | 16.22 ns | 16.74 ns |
+| integrator2 parted, switch_series of 38.4 um, ota2's CMFB sinks at 11.0 um, the antenna diode | `signoff run signoff/stage1.toml -j 4` | 16.08 ns | 16.45 ns |
 
-The figures of the current build, with integrator2 parted and switch_series of 38.4 um, are in Results. The floorplans of the integrators gave x2 the larger share, 2.11 ns against 0.71 ns for x1, because they took a quarter of the capacitance off x2 and half of it off integrator2's summing node, while x1 kept most of its own and integrator1's summing node and top plate lost a third and a quarter. `tclsh bench/stage1/nets.tcl stage1 build/extracted/stage1.spice`, after `signoff extract signoff/stage1.toml stage1` on each build, gives each side's total and the part between the sides:
+The figures of every point of the current build are in Results. The floorplans of the integrators gave x2 the larger share, 2.11 ns against 0.71 ns for x1, because they took a quarter of the capacitance off x2 and half of it off integrator2's summing node, while x1 kept most of its own and integrator1's summing node and top plate lost a third and a quarter. `tclsh bench/stage1/nets.tcl stage1 build/extracted/stage1.spice`, after `signoff extract signoff/stage1.toml stage1` on each build, gives each side's total and the part between the sides:
 
 | net in stage1 | integrators in rows | integrators' floorplans | current build |
 |---|---|---|---|
@@ -930,7 +931,26 @@ At the highest-current crossing, slow transistors with low passives at 125 C and
 
 ### Results
 
-<!-- FINAL RUN: the lead fills this place with the whole `signoff run signoff/stage1.toml` on the current build (integrators as floorplans, integrator2 parted, switch_series of 38.4 um), its settle_x1 and settle_x2 at ss, -40 C, 1.62 V also ending the table of Settling steps. -->
+On the current build (the integrators as floorplans, integrator2 parted, switch_series of 38.4 um, ota2's CMFB sinks at 11.0 um and the antenna diode on P1), `signoff run signoff/stage1.toml -j 4` ends SIGNOFF OPEN: every check passes but spec, where only sndr and sndr_mc fail, and both are on the pending list. Its settle and supply benches give:
+
+| point | settle_x1 | settle_x2 | x1_cs2 | x1 tail τ | x1 common mode | x2 common mode | supply current | REFP | REFN |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 13.97 ns | 13.43 ns | 7.90 ns | 1.64 ns | 7.9 mV | -17.2 mV | 0.722 mA | 23.0 uA | -23.5 uA |
+| tt, -40 C, 1.98 V | 12.85 ns | 12.32 ns | 5.22 ns | 1.47 ns | 10.8 mV | -13.1 mV | 0.739 mA | 23.9 uA | -24.8 uA |
+| tt, 125 C, 1.62 V | 11.63 ns | 13.85 ns | 7.92 ns | 1.43 ns | 4.1 mV | -29.0 mV | 1.192 mA | 24.3 uA | -24.7 uA |
+| tt, 125 C, 1.98 V | 10.62 ns | 12.75 ns | 5.33 ns | 1.28 ns | 2.5 mV | -26.4 mV | 1.218 mA | 25.1 uA | -26.1 uA |
+| ss, -40 C, 1.62 V | 16.08 ns | 16.45 ns | 17.72 ns | 1.86 ns | 9.1 mV | -17.0 mV | 0.658 mA | 24.0 uA | -24.8 uA |
+| ss, -40 C, 1.98 V | 15.18 ns | 14.97 ns | 8.47 ns | 1.73 ns | 12.7 mV | -12.7 mV | 0.673 mA | 24.8 uA | -25.9 uA |
+| ss, 125 C, 1.62 V | 13.75 ns | 15.48 ns | 15.77 ns | 1.71 ns | 6.6 mV | -27.7 mV | 1.128 mA | 25.4 uA | -26.0 uA |
+| ss, 125 C, 1.98 V | 12.79 ns | 14.37 ns | 7.67 ns | 1.57 ns | 5.9 mV | -25.2 mV | 1.152 mA | 26.1 uA | -27.3 uA |
+| ff, -40 C, 1.62 V | 12.22 ns | 10.95 ns | 5.96 ns | 1.46 ns | 3.5 mV | -19.2 mV | 0.798 mA | 22.1 uA | -22.5 uA |
+| ff, -40 C, 1.98 V | 11.22 ns | 10.05 ns | 3.78 ns | 1.30 ns | 6.1 mV | -13.7 mV | 0.818 mA | 23.2 uA | -23.9 uA |
+| ff, 125 C, 1.62 V | 10.12 ns | 12.34 ns | 6.03 ns | 1.24 ns | 0.6 mV | -30.4 mV | 1.268 mA | 23.6 uA | -23.9 uA |
+| ff, 125 C, 1.98 V | 9.05 ns | 11.24 ns | 3.77 ns | 1.08 ns | -2.2 mV | -27.5 mV | 1.303 mA | 24.3 uA | -25.1 uA |
+
+settle_x1 and settle_x2 hold at every point, by the least at ss, -40 C, 1.62 V with 16.08 and 16.45 ns, 3.92 and 3.55 ns inside the 20 ns. x1_cs2 holds with 17.72 ns there against 19.5 ns. That point took 11.04 ns on the build before integrator2 was parted. The voltage on Cs2 settles within about 10 ns and then drifts with x1's common mode over the held phase by close to the band, so the figure jumps between builds. supply_current holds with 1.303 mA at ff, 125 C, 1.98 V against 1.5 mA. integrator1's gain error is at most -0.538% (ff, 125 C, 1.62 V) and its common mode within 11.2 mV, and integrator2's at most -0.905% at the same point with its common mode between -34.4 and -7.8 mV.
+
+The tables below are from earlier builds.
 
 On the OTAs' floorplans with the transconductance step (see OTAs), after the merge of the input and DAC capacitors, with the arrays apart, Cc of 2 units and the summer load, `signoff run signoff/stage1.toml --only spec -j 3` gives:
 

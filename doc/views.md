@@ -102,14 +102,14 @@ tests/datasheet.test holds a small run in tests/cases/datasheet: the worst point
 
 ### Run of this datasheet
 
-doc/datasheet_run holds `signoff run signoff/stage1.toml --only spec -j 2` on the build of commit 78d53ae (the build of the model check above), which took 41 minutes (spec 2451 s) and ended SIGNOFF PARTIAL with spec open: settle_x2 (20.585 ns at ss, -40 C, 1.62 V, the one point of twelve that misses), sndr and sndr_mc fail and are pending, and the other 24 rows hold. The run before it, on commit 4d91dbc, gave the same figures and ended SIGNOFF FAIL only because the pending row of settle_x1 covered no failure, so that row left the pending list. The sndr bench landed after this run, so the datasheet gives sndr as not measured. The copy ran at commit 6b07004, whose netlists are those of the run, with the pending list of commit 78d53ae that the run judged by (`tclsh views/datasheet.tcl copy build/signoff/stage1 signoff/stage1.toml PENDING doc/datasheet_run` with that list as PENDING).
+doc/datasheet_run holds the whole `signoff run signoff/stage1.toml -j 4` on the build of commit 523d9b5 (the integrators as floorplans, ota2's CMFB sinks at 11.0 um, the antenna diode), which ended SIGNOFF OPEN: every check passed but spec, where sndr and sndr_mc fail and are pending, and the other 43 rows hold (spec 1828 s). The copy ran at commit 6e2a90a, whose netlists are those of the run, with the pending list written for that run (`make datasheet`). The generator first refused the copy of a whole run, whose list of checks not run is empty, and now writes it as none (tests/datasheet.test, a whole run).
 
 We read three figures of the datasheet against the run's own report (build/signoff/stage1/report.json and its console lines):
 
 | row | datasheet | signoff | margin by hand |
 |---|---|---|---|
-| settle_x2 | 20.585 ns at ss temp=-40 vdd=1.62, -0.585 ns, pending | 20.585 ns (at most 20) at ss temp=-40 vdd=1.62, fail, on the pending list | 20 - 20.585 = -0.585 ns |
-| supply_current | 1.2048 mA at ff temp=125 vdd=1.98, +0.2952 mA, met | 1.2048 mA (at most 1.5) at ff temp=125 vdd=1.98, pass | 1.5 - 1.2048 = 0.2952 mA |
-| integrator1_cm | -28.44 mV at ff temp=-40 vdd=1.62, +21.56 mV, met | -28.44 mV (at least -50, at most 50) at ff temp=-40 vdd=1.62, pass | -28.44 - (-50) = 21.56 mV |
+| settle_x1 | 16.084 ns at ss temp=-40 vdd=1.62, +3.916 ns, met | 16.084 ns (at most 20) at ss temp=-40 vdd=1.62, pass | 20 - 16.084 = 3.916 ns |
+| supply_current | 1.3026 mA at ff temp=125 vdd=1.98, +0.1974 mA, met | 1.3026 mA (at most 1.5) at ff temp=125 vdd=1.98, pass | 1.5 - 1.3026 = 0.1974 mA |
+| integrator1_cm | -11.21 mV at ff temp=125 vdd=1.98, +38.79 mV, met | -11.21 mV (at least -50, at most 50) at ff temp=125 vdd=1.98, pass | -11.21 - (-50) = 38.79 mV |
 
-The reason that signoff/pending gives for sndr says that the first stage is not built, while what is missing is the sndr bench. The datasheet prints the reason as the pending list gives it.
+The model check above and the symbol are from earlier builds; `make views-model` was not rerun on this one.
