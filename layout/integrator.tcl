@@ -474,6 +474,43 @@ proc integrator::channels {} {
     return $channels
 }
 
+# The options of the OTA's outputs, the virtual grounds and the top plates,
+# whose tracks keep 2 um from other nets' drops. The virtual grounds'
+# tracks in channel B carry no link.
+proc integrator::critical_options {output} {
+    set critical {clear 2.0}
+    set options [dict create ${output}N $critical ${output}P $critical SUMP $critical SUMN $critical \
+                     TOPP $critical TOPN $critical]
+    dict set options {SUMP B} [list {*}$critical link {}]
+    dict set options {SUMN B} [list {*}$critical link {}]
+    return $options
+}
+
+# Cc's plate is reached from its upper edge, which keeps its via4 clear of
+# the units' met4. The output meets Ci's and Cc's bottom plates in one line
+# a side, at the ends of their buses that lie farthest apart, and links to
+# the OTA's outputs beside the first row. Its tracks under the OTA reach
+# beyond the lanes, where the stage joins them.
+proc integrator::output_options {options output reach gap} {
+    set critical {clear 2.0}
+    lassign [integrator::pin XCC TOP] c0
+    dict set options {CMFB B} [list at [nookcell::to_um [expr {$c0 + 320}]]]
+    set ends(N) [expr {max([lindex [integrator::pin XCI CI_P] 0], [lindex [integrator::pin XCC CC_N] 0]) + 80}]
+    set ends(P) [expr {min([lindex [integrator::pin XCI CI_N] 2], [lindex [integrator::pin XCC CC_P] 2]) - 80}]
+    lassign [integrator::pin XOTA OUTN] n0 - n1
+    lassign [integrator::pin XOTA OUTP] p0 - p1
+    set outs(N) [nookcell::to_um [expr {max($n0 + 80, min($n1 - 80, -[lindex $reach 0] - $gap))}]]
+    set outs(P) [nookcell::to_um [expr {min($p1 - 80, max($p0 + 80, [lindex $reach 0] + $gap))}]]
+    foreach side {N P} {
+        dict set options [list $output$side A] [list {*}$critical at $outs($side) reach outer]
+    }
+    foreach side {N P} {
+        dict set options [list $output$side B] \
+            [list {*}$critical link [list near $outs($side)] at [nookcell::to_um $ends($side)]]
+    }
+    return $options
+}
+
 # SECOND INTEGRATOR
 # Under the OTA stand Ci2, Cc turned upside down and Cs2 on the axis, then
 # the CMFB's refresh capacitor. The input resets and output resets stand
@@ -541,32 +578,9 @@ proc integrator::second {cell ota} {
     foreach net {VDD P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB CRBP CRTP X1P X2P} {
         dict set sides $net 1
     }
-    set critical {clear 2.0}
-    set options [dict create X2N $critical X2P $critical SUMP $critical SUMN $critical TOPP $critical \
-                     TOPN $critical]
-    dict set options {SUMP B} [list {*}$critical link {}]
-    dict set options {SUMN B} [list {*}$critical link {}]
+    set options [integrator::critical_options X2]
 
-    # Cc's plate is reached from its upper edge, which keeps its via4 clear
-    # of the units' met4
-    lassign [integrator::pin XCC TOP] c0
-    dict set options {CMFB B} [list at [nookcell::to_um [expr {$c0 + 320}]]]
-
-    # x2 meets Ci2's and Cc's bottom plates in one line a side, at the
-    # ends of their buses that lie farthest apart, and links to the OTA's
-    # outputs beside the first row. Its tracks under the OTA reach beyond
-    # the lanes, where the free level over them is left for the stage's
-    # joins.
-    set x2n [expr {max([lindex [integrator::pin XCI CI_P] 0], [lindex [integrator::pin XCC CC_N] 0]) + 80}]
-    set x2p [expr {min([lindex [integrator::pin XCI CI_N] 2], [lindex [integrator::pin XCC CC_P] 2]) - 80}]
-    lassign [integrator::pin XOTA OUTN] n0 - n1
-    lassign [integrator::pin XOTA OUTP] p0 - p1
-    set outn [nookcell::to_um [expr {max($n0 + 80, min($n1 - 80, -[lindex $reach 0] - $gap))}]]
-    set outp [nookcell::to_um [expr {min($p1 - 80, max($p0 + 80, [lindex $reach 0] + $gap))}]]
-    dict set options {X2N A} [list {*}$critical at $outn reach outer]
-    dict set options {X2P A} [list {*}$critical at $outp reach outer]
-    dict set options {X2N B} [list {*}$critical link [list near $outn] at [nookcell::to_um $x2n]]
-    dict set options {X2P B} [list {*}$critical link [list near $outp] at [nookcell::to_um $x2p]]
+    set options [integrator::output_options $options X2 $reach $gap]
 
     # Every port but x2 lies on a feed under the last row
     set feeds {VSS VDD VCM VCMI RST P2 P2B P1 P1B P1D P1DB P2D P2DB X1N X1P}
@@ -735,11 +749,7 @@ proc integrator::first {cell ota} {
     foreach net {VDD VCMI P1 P1B P2D P2DB CRBP CRTP X1P INP REFP D1 D1B D3 D3B} {
         dict set sides $net 1
     }
-    set critical {clear 2.0}
-    set options [dict create X1N $critical X1P $critical SUMP $critical SUMN $critical TOPP $critical \
-                     TOPN $critical]
-    dict set options {SUMP B} [list {*}$critical link {}]
-    dict set options {SUMN B} [list {*}$critical link {}]
+    set options [integrator::critical_options X1]
 
     # Each bit line leaves the DAC at the end of its bus towards its side
     foreach stem {B0 B1 B2 B3 B4 FIXED} net {B0 B1 B2 B3 B4 F} {
@@ -755,25 +765,7 @@ proc integrator::first {cell ota} {
         dict set options [list M${bit}N F] {share 1 link auto}
     }
 
-    # Cc's plate is reached from its upper edge, which keeps its via4 clear
-    # of the units' met4
-    lassign [integrator::pin XCC TOP] c0
-    dict set options {CMFB B} [list at [nookcell::to_um [expr {$c0 + 320}]]]
-
-    # x1 meets Ci1's and Cc's bottom plates in one line a side, at the
-    # ends of their buses that lie farthest apart, and links to the OTA's
-    # outputs beside the first row. Its tracks under the OTA reach beyond
-    # the lanes, where the stage joins them.
-    set x1n [expr {max([lindex [integrator::pin XCI CI_P] 0], [lindex [integrator::pin XCC CC_N] 0]) + 80}]
-    set x1p [expr {min([lindex [integrator::pin XCI CI_N] 2], [lindex [integrator::pin XCC CC_P] 2]) - 80}]
-    lassign [integrator::pin XOTA OUTN] n0 - n1
-    lassign [integrator::pin XOTA OUTP] p0 - p1
-    set outn [nookcell::to_um [expr {max($n0 + 80, min($n1 - 80, -[lindex $reach 0] - $gap))}]]
-    set outp [nookcell::to_um [expr {min($p1 - 80, max($p0 + 80, [lindex $reach 0] + $gap))}]]
-    dict set options {X1N A} [list {*}$critical at $outn reach outer]
-    dict set options {X1P A} [list {*}$critical at $outp reach outer]
-    dict set options {X1N B} [list {*}$critical link [list near $outn] at [nookcell::to_um $x1n]]
-    dict set options {X1P B} [list {*}$critical link [list near $outp] at [nookcell::to_um $x1p]]
+    set options [integrator::output_options $options X1 $reach $gap]
 
     # Every port but x1 lies on a feed under the last row
     set feeds {VSS VDD VCM VCMI RST P2 P2B P1 P1B P1D P1DB P2D P2DB INN INP REFN REFP D0 D1 D2 D3 D4}
