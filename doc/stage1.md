@@ -1,6 +1,6 @@
 # First stage design notes
 
-The first stage is laid out and characterised (First stage below), and its settle_x1 row is not met yet. These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
+The first stage is laid out and characterised (First stage below), and at the specification's points every binding row holds but sndr and sndr_mc, which signoff/pending lists (see First stage, Results). These notes hold the rules that its blocks and benches must follow where the plan left a gap, from the second review of the plan (see the design review, second table). Each rule names the probe that made its figures. The probes are `make probe-NAME`, outside CI, with decks in bench/probe/ and figures in build/probe/NAME/figures. They use representative devices, not the final cells.
 
 ## Timing
 
